@@ -1,0 +1,43 @@
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.ONESHELL:
+
+KITS := sky130
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GENERATOR := target/release/pistil-gen
+
+.PHONY: build test unit python signoff
+
+build:
+	@start=$$(date +%s)
+	cargo build --locked --release -p pistil-gen
+	for kit in $(KITS); do
+		$(GENERATOR) build --kit $$kit --out build/$$kit
+	done
+	echo "== build took $$(( $$(date +%s) - start )) s"
+
+test: build unit python signoff
+	@echo "== signoff/pending"
+	cat signoff/pending
+
+unit:
+	@start=$$(date +%s)
+	cargo test --locked --release
+	echo "== unit took $$(( $$(date +%s) - start )) s"
+
+# pytest exits 5 when it collects nothing, which is no failure while the tree has no Python tests
+python:
+	@if compgen -G "tests/test_*.py" >/dev/null || compgen -G "checks/test_*.py" >/dev/null || compgen -G "measure/test_*.py" >/dev/null; then
+		python3 -m pytest -q
+	else
+		echo "pytest: the tree has no Python tests yet"
+	fi
+
+signoff: build
+	@status=0
+	for config in $(CONFIGS); do
+		start=$$(date +%s)
+		signoff run $$config || status=1
+		echo "== $$config took $$(( $$(date +%s) - start )) s"
+	done
+	exit $$status

@@ -1,0 +1,51 @@
+use pistil::grid;
+use pistil::kit::Kit;
+use pistil::{Error, Result};
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+const USAGE: &str = "usage: pistil-gen build --kit KIT --out DIR [--kits DIR]";
+
+fn run(args: &[String]) -> Result<()> {
+    let Some(command) = args.first() else {
+        return Err(Error::new(USAGE));
+    };
+    let mut kit_name = None;
+    let mut out = None;
+    let mut kits = PathBuf::from("kits");
+    let mut rest = args[1..].iter();
+    while let Some(flag) = rest.next() {
+        let value = rest
+            .next()
+            .ok_or_else(|| Error::new(format!("{flag} needs a value; {USAGE}")))?;
+        match flag.as_str() {
+            "--kit" => kit_name = Some(value.clone()),
+            "--out" => out = Some(PathBuf::from(value)),
+            "--kits" => kits = PathBuf::from(value),
+            _ => return Err(Error::new(format!("unknown option {flag}; {USAGE}"))),
+        }
+    }
+    match command.as_str() {
+        "build" => {
+            let kit_name = kit_name.ok_or_else(|| Error::new(format!("build needs --kit; {USAGE}")))?;
+            let out = out.ok_or_else(|| Error::new(format!("build needs --out; {USAGE}")))?;
+            let kit = Kit::load(&kits, &kit_name)?;
+            let cells = grid::elaborate(&kit)?;
+            grid::write(&kit, &cells, &out)?;
+            println!("pistil-gen: {} cells for {} in {}", cells.len(), kit.name, out.display());
+            Ok(())
+        }
+        _ => Err(Error::new(format!("unknown command {command}; {USAGE}"))),
+    }
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    match run(&args) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("pistil-gen: error: {error}");
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,137 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = fs::remove_dir_all(&dir);
+    fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn run(args: &[&str]) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_pistil-gen"))
+        .args(args)
+        .current_dir(root())
+        .output()
+        .unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
+}
+
+fn copy_kit(to: &Path) {
+    let kit = to.join("sky130");
+    fs::create_dir_all(&kit).unwrap();
+    for file in ["layers.toml", "rules.toml", "devices.toml"] {
+        fs::copy(root().join("kits/sky130").join(file), kit.join(file)).unwrap();
+    }
+}
+
+fn assert_clean_failure(args: &[&str], out: &Path, expect: &str) {
+    let (ok, stderr) = run(args);
+    assert!(!ok, "succeeded: {args:?}");
+    let lines: Vec<&str> = stderr.lines().collect();
+    assert_eq!(lines.len(), 1, "not one line: {stderr}");
+    assert!(lines[0].starts_with("pistil-gen: error: "), "{stderr}");
+    assert!(lines[0].contains(expect), "{stderr}");
+    assert!(!out.exists(), "partial output left in {}", out.display());
+}
+
+#[test]
+fn unknown_kit_stops() {
+    let out = scratch("nokit").join("out");
+    assert_clean_failure(&["build", "--kit", "nokit", "--out", out.to_str().unwrap()], &out, "unknown kit 'nokit'");
+}
+
+#[test]
+fn missing_rule_stops() {
+    let dir = scratch("missing_rule");
+    copy_kit(&dir);
+    let rules = dir.join("sky130/rules.toml");
+    let text = fs::read_to_string(&rules).unwrap();
+    let start = text.find("[poly_space]").expect("poly_space in rules.toml");
+    let end = text[start + 1..].find("\n[").map(|i| start + 2 + i).unwrap_or(text.len());
+    fs::write(&rules, format!("{}{}", &text[..start], &text[end..])).unwrap();
+    let out = dir.join("out");
+    assert_clean_failure(
+        &["build", "--kit", "sky130", "--kits", dir.to_str().unwrap(), "--out", out.to_str().unwrap()],
+        &out,
+        "rules.toml has no rule poly_space",
+    );
+}
+
+#[test]
+fn grid_size_under_a_raised_minimum_stops() {
+    let dir = scratch("raised_minimum");
+    copy_kit(&dir);
+    let rules = dir.join("sky130/rules.toml");
+    let text = fs::read_to_string(&rules).unwrap();
+    let start = text.find("[gate_length_min]").unwrap();
+    let line = start + text[start..].find("value").unwrap();
+    let line_end = line + text[line..].find('\n').unwrap();
+    fs::write(&rules, format!("{}value = 1.005{}", &text[..line], &text[line_end..])).unwrap();
+    let out = dir.join("out");
+    assert_clean_failure(
+        &["build", "--kit", "sky130", "--kits", dir.to_str().unwrap(), "--out", out.to_str().unwrap()],
+        &out,
+        "L 1 um is under the kit's minimum 1.005 um",
+    );
+}
+
+#[test]
+fn grid_builds_and_reads_back() {
+    let out = scratch("grid").join("out");
+    let (ok, stderr) = run(&["build", "--kit", "sky130", "--out", out.to_str().unwrap()]);
+    assert!(ok, "{stderr}");
+    let kit = pistil::kit::Kit::load(&root().join("kits"), "sky130").unwrap();
+    for point in pistil::grid::points(&kit) {
+        let library = gds21::GdsLibrary::load(out.join("gds").join(format!("{}.gds", point.name))).unwrap();
+        assert_eq!(library.structs.len(), 1);
+        let cell = &library.structs[0];
+        assert_eq!(cell.name, point.name);
+        let spice = fs::read_to_string(out.join("spice").join(format!("{}.spice", point.name))).unwrap();
+        let header = spice.lines().next().unwrap();
+        let ports: Vec<&str> = header.split_whitespace().skip(2).collect();
+        assert!(!ports.is_empty());
+        for port in ports {
+            let label = cell.elems.iter().find_map(|e| match e {
+                gds21::GdsElement::GdsTextElem(t) if t.string == port => Some(t.clone()),
+                _ => None,
+            });
+            let label = label.unwrap_or_else(|| panic!("{}: no label {port}", point.name));
+            let spec = kit.layers.values().find(|l| l.label == Some((label.layer, label.texttype)));
+            let spec = spec.unwrap_or_else(|| panic!("{}: label {port} is not on a label layer", point.name));
+            let pin = spec.pin.unwrap();
+            let covered = cell.elems.iter().any(|e| match e {
+                gds21::GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == pin => {
+                    let xs: Vec<i32> = b.xy.iter().map(|p| p.x).collect();
+                    let ys: Vec<i32> = b.xy.iter().map(|p| p.y).collect();
+                    let inside_x = *xs.iter().min().unwrap() <= label.xy.x && label.xy.x <= *xs.iter().max().unwrap();
+                    let inside_y = *ys.iter().min().unwrap() <= label.xy.y && label.xy.y <= *ys.iter().max().unwrap();
+                    inside_x && inside_y
+                }
+                _ => false,
+            });
+            assert!(covered, "{}: label {port} has no pin shape under it", point.name);
+        }
+        assert!(out.join("lef").join(format!("{}.lef", point.name)).exists());
+    }
+}
+
+#[test]
+fn configuration_lists_the_grid() {
+    let kit = pistil::kit::Kit::load(&root().join("kits"), "sky130").unwrap();
+    let text = fs::read_to_string(root().join("signoff/primitives_sky130.toml")).unwrap();
+    let config: toml::Table = toml::from_str(&text).unwrap();
+    let listed: Vec<String> = config["library"]["cells"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .map(|v| v.as_str().unwrap().to_string())
+        .collect();
+    let grid: Vec<String> = pistil::grid::points(&kit).iter().map(|p| p.name.to_string()).collect();
+    assert_eq!(listed, grid);
+}

@@ -1,0 +1,60 @@
+use crate::cell::Cell;
+use crate::geometry::{Layer, Rect};
+use crate::kit::Kit;
+use crate::{Error, Result};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
+
+fn boundary(layer: (i16, i16), rect: &Rect) -> Result<GdsElement> {
+    let point = |x: i64, y: i64| -> Result<GdsPoint> {
+        let x = i32::try_from(x).map_err(|_| Error::new("layout coordinate out of GDS range"))?;
+        let y = i32::try_from(y).map_err(|_| Error::new("layout coordinate out of GDS range"))?;
+        Ok(GdsPoint::new(x, y))
+    };
+    Ok(GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.0,
+        datatype: layer.1,
+        xy: vec![
+            point(rect.x0, rect.y0)?,
+            point(rect.x1, rect.y0)?,
+            point(rect.x1, rect.y1)?,
+            point(rect.x0, rect.y1)?,
+            point(rect.x0, rect.y0)?,
+        ],
+        ..Default::default()
+    }))
+}
+
+pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
+    let mut structure = GdsStruct::new(cell.name.clone());
+    for shape in &cell.layout.shapes {
+        if shape.rect.width() <= 0 || shape.rect.height() <= 0 {
+            continue;
+        }
+        structure.elems.push(boundary(kit.gds(shape.layer), &shape.rect)?);
+    }
+    for pin in &cell.layout.pins {
+        let spec = kit.layer(pin.layer);
+        let (Some(pin_layer), Some(label_layer)) = (spec.pin, spec.label) else {
+            return Err(Error::new(format!("kit {}: layer {} has no pin purpose", kit.name, pin.layer.key())));
+        };
+        structure.elems.push(boundary(pin_layer, &pin.rect)?);
+        let (cx, cy) = pin.rect.center();
+        structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: pin.net.clone(),
+            layer: label_layer.0,
+            texttype: label_layer.1,
+            xy: GdsPoint::new(cx as i32, cy as i32),
+            ..Default::default()
+        }));
+    }
+    let mut library = GdsLibrary::new(cell.name.clone());
+    library.structs.push(structure);
+    Ok(library)
+}
+
+pub fn pin_layers(kit: &Kit) -> Vec<(Layer, (i16, i16))> {
+    Layer::ALL
+        .iter()
+        .filter_map(|layer| kit.layer(*layer).label.map(|label| (*layer, label)))
+        .collect()
+}

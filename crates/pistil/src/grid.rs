@@ -1,0 +1,123 @@
+use crate::cell::Cell;
+use crate::geometry::{nm, Rect};
+use crate::kit::{Kit, MosKind};
+use crate::primitives::guard_ring::{GuardRing, RingKind};
+use crate::primitives::mirror::Mirror;
+use crate::primitives::mos::Mos;
+use crate::{gds, lef, Error, Result};
+use std::path::Path;
+
+#[derive(Clone, Debug)]
+pub enum Primitive {
+    Mos(Mos),
+    Mirror(Mirror),
+    GuardRing(GuardRing),
+}
+
+#[derive(Clone, Debug)]
+pub struct GridPoint {
+    pub name: &'static str,
+    pub primitive: Primitive,
+}
+
+impl Primitive {
+    pub fn cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
+        match self {
+            Primitive::Mos(p) => p.cell(kit, name),
+            Primitive::Mirror(p) => p.cell(kit, name),
+            Primitive::GuardRing(p) => p.cell(kit, name),
+        }
+    }
+}
+
+fn mos(kind: MosKind, width: f64, length: f64, fingers: usize) -> Primitive {
+    Primitive::Mos(Mos {
+        kind,
+        width: nm(width),
+        length: nm(length),
+        fingers,
+    })
+}
+
+fn mirror(kind: MosKind, input_units: usize, output_units: usize, width: f64, length: f64, cascode: bool) -> Primitive {
+    Primitive::Mirror(Mirror {
+        kind,
+        input_units,
+        output_units,
+        width: nm(width),
+        length: nm(length),
+        dummies: 1,
+        cascode,
+    })
+}
+
+// The smallest legal device takes its W and L from the kit's rules.
+pub fn points(kit: &Kit) -> Vec<GridPoint> {
+    use MosKind::{Nmos, Pmos};
+    let w_min = crate::geometry::um(kit.rules.gate_width_min);
+    let l_min = crate::geometry::um(kit.rules.gate_length_min);
+    let ring_box = Rect::new(0, 0, nm(4.0), nm(3.0));
+    vec![
+        GridPoint { name: "mos_n_min", primitive: mos(Nmos, w_min, l_min, 1) },
+        GridPoint { name: "mos_p_min", primitive: mos(Pmos, w_min, l_min, 1) },
+        GridPoint { name: "mos_n_w2_l1_f8", primitive: mos(Nmos, 2.0, 1.0, 8) },
+        GridPoint { name: "mos_p_w4_l1_f4", primitive: mos(Pmos, 4.0, 1.0, 4) },
+        GridPoint { name: "mirror_n_1to1", primitive: mirror(Nmos, 1, 1, 2.0, 2.0, false) },
+        GridPoint { name: "mirror_n_1to4", primitive: mirror(Nmos, 1, 4, 2.0, 2.0, false) },
+        GridPoint { name: "mirror_p_1to2_cascode", primitive: mirror(Pmos, 1, 2, 3.0, 2.0, true) },
+        GridPoint {
+            name: "ring_substrate",
+            primitive: Primitive::GuardRing(GuardRing { kind: RingKind::Substrate, inner: ring_box, net: "B".into() }),
+        },
+        GridPoint {
+            name: "ring_well",
+            primitive: Primitive::GuardRing(GuardRing { kind: RingKind::Well, inner: ring_box, net: "B".into() }),
+        },
+    ]
+}
+
+pub fn elaborate(kit: &Kit) -> Result<Vec<Cell>> {
+    points(kit)
+        .iter()
+        .map(|point| {
+            point
+                .primitive
+                .cell(kit, point.name)
+                .map_err(|e| Error::new(format!("{}: {}", point.name, e)))
+        })
+        .collect()
+}
+
+struct Views {
+    name: String,
+    spice: String,
+    gds: gds21::GdsLibrary,
+    lef: String,
+}
+
+// Every view is made in memory first, so a failure leaves no partial output.
+pub fn write(kit: &Kit, cells: &[Cell], out: &Path) -> Result<()> {
+    let mut views = Vec::new();
+    for cell in cells {
+        views.push(Views {
+            name: cell.name.clone(),
+            spice: cell.spice(kit),
+            gds: gds::library(kit, cell)?,
+            lef: lef::library(kit, cell)?
+                .to_string()
+                .map_err(|e| Error::new(format!("{}: LEF: {e:?}", cell.name)))?,
+        });
+    }
+    let io = |e: std::io::Error| Error::new(format!("cannot write {}: {e}", out.display()));
+    for folder in ["spice", "gds", "lef"] {
+        std::fs::create_dir_all(out.join(folder)).map_err(io)?;
+    }
+    for view in views {
+        std::fs::write(out.join("spice").join(format!("{}.spice", view.name)), view.spice).map_err(io)?;
+        std::fs::write(out.join("lef").join(format!("{}.lef", view.name)), view.lef).map_err(io)?;
+        view.gds
+            .save(out.join("gds").join(format!("{}.gds", view.name)))
+            .map_err(|e| Error::new(format!("{}: GDS: {e:?}", view.name)))?;
+    }
+    Ok(())
+}

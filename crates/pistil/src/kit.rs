@@ -1,0 +1,238 @@
+use crate::geometry::{nm, Layer, Nm};
+use crate::{bail, Error, Result};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LayerSpec {
+    pub gds: Option<(i16, i16)>,
+    pub pin: Option<(i16, i16)>,
+    pub label: Option<(i16, i16)>,
+    pub lef: Option<String>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RuleSpec {
+    pub value: f64,
+    pub rule: String,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DeviceSpec {
+    pub model: String,
+    pub element: String,
+    pub length_unit: f64,
+    pub body: String,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum MosKind {
+    Nmos,
+    Pmos,
+}
+
+impl MosKind {
+    pub fn key(self) -> &'static str {
+        match self {
+            MosKind::Nmos => "nmos",
+            MosKind::Pmos => "pmos",
+        }
+    }
+}
+
+macro_rules! rules {
+    ($($field:ident),* $(,)?) => {
+        #[derive(Clone, Debug)]
+        pub struct Rules {
+            $(pub $field: Nm,)*
+        }
+
+        pub const RULE_NAMES: &[&str] = &[$(stringify!($field)),*];
+
+        impl Rules {
+            fn from_map(kit: &str, map: &BTreeMap<String, RuleSpec>) -> Result<Rules> {
+                Ok(Rules {
+                    $($field: lookup(kit, map, stringify!($field))?,)*
+                })
+            }
+        }
+    };
+}
+
+rules!(
+    grid,
+    gate_length_min,
+    gate_width_min,
+    poly_width,
+    poly_space,
+    poly_endcap,
+    diff_extension,
+    poly_diff_space,
+    diff_width,
+    diff_space,
+    tap_width,
+    diff_tap_space,
+    licon_size,
+    licon_space,
+    licon_diff_enclosure,
+    licon_diff_enclosure_end,
+    licon_tap_enclosure,
+    licon_tap_enclosure_end,
+    licon_poly_enclosure,
+    licon_poly_enclosure_end,
+    licon_gate_space,
+    poly_licon_diff_space,
+    poly_licon_pdiff_space,
+    npc_licon_enclosure,
+    li_width,
+    li_space,
+    li_licon_enclosure_end,
+    li_area,
+    mcon_size,
+    mcon_space,
+    met1_mcon_enclosure,
+    met1_mcon_enclosure_end,
+    met1_width,
+    met1_space,
+    met1_area,
+    via_size,
+    via_space,
+    met1_via_enclosure,
+    met1_via_enclosure_end,
+    met2_via_enclosure,
+    met2_via_enclosure_end,
+    met2_width,
+    met2_space,
+    met2_area,
+    implant_width,
+    implant_space,
+    implant_diff_enclosure,
+    hvi_width,
+    hvi_space,
+    hvi_diff_enclosure,
+    nwell_width,
+    nwell_space,
+    nwell_pdiff_enclosure,
+    nwell_ndiff_space,
+    nwell_ntap_enclosure,
+    nwell_ptap_space,
+    hvntm_width,
+    hvntm_space,
+    hvntm_ndiff_enclosure,
+    hvntm_pdiff_space,
+);
+
+fn lookup(kit: &str, map: &BTreeMap<String, RuleSpec>, name: &str) -> Result<Nm> {
+    match map.get(name) {
+        Some(spec) => {
+            let value = if name.ends_with("_area") {
+                (spec.value * 1e6).round() as Nm
+            } else {
+                nm(spec.value)
+            };
+            if value < 0 {
+                bail!("kit {kit}: rule {name} ({}) is negative", spec.rule);
+            }
+            Ok(value)
+        }
+        None => bail!("kit {kit}: rules.toml has no rule {name}"),
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Kit {
+    pub name: String,
+    pub dir: PathBuf,
+    pub layers: BTreeMap<String, LayerSpec>,
+    pub rules: Rules,
+    pub rule_names: BTreeMap<String, String>,
+    pub devices: BTreeMap<String, DeviceSpec>,
+}
+
+fn read_table<T: for<'de> Deserialize<'de>>(path: &Path, kit: &str) -> Result<BTreeMap<String, T>> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| Error::new(format!("kit {kit}: cannot read {}: {e}", path.display())))?;
+    toml::from_str(&text).map_err(|e| {
+        let first = e.to_string().lines().next().unwrap_or("").to_string();
+        Error::new(format!("kit {kit}: {} does not parse: {first}", path.display()))
+    })
+}
+
+impl Kit {
+    pub fn load(kits_root: &Path, name: &str) -> Result<Kit> {
+        let dir = kits_root.join(name);
+        if name.is_empty() || name.contains('/') || !dir.is_dir() {
+            bail!("unknown kit '{name}': no folder {}", dir.display());
+        }
+        let layers: BTreeMap<String, LayerSpec> = read_table(&dir.join("layers.toml"), name)?;
+        let rule_specs: BTreeMap<String, RuleSpec> = read_table(&dir.join("rules.toml"), name)?;
+        let devices: BTreeMap<String, DeviceSpec> = read_table(&dir.join("devices.toml"), name)?;
+
+        for layer in Layer::ALL {
+            if !layers.contains_key(layer.key()) {
+                bail!("kit {name}: layers.toml has no layer {}", layer.key());
+            }
+            let spec = &layers[layer.key()];
+            if spec.gds.is_none() {
+                bail!("kit {name}: layer {} has no gds entry", layer.key());
+            }
+            if layer.is_routing() {
+                if spec.pin.is_none() || spec.label.is_none() || spec.lef.is_none() {
+                    bail!("kit {name}: layer {} needs pin, label and lef entries", layer.key());
+                }
+            }
+        }
+        for kind in [MosKind::Nmos, MosKind::Pmos] {
+            if !devices.contains_key(kind.key()) {
+                bail!("kit {name}: devices.toml has no device {}", kind.key());
+            }
+        }
+
+        let rules = Rules::from_map(name, &rule_specs)?;
+        for (rule, spec) in &rule_specs {
+            let value = nm(spec.value);
+            if RULE_NAMES.contains(&rule.as_str()) && !rule.ends_with("_area") && rule != "grid" && value % rules.grid != 0 {
+                bail!("kit {name}: rule {rule} ({}) is off the {} nm grid", spec.rule, rules.grid);
+            }
+        }
+        let rule_names = rule_specs.iter().map(|(k, v)| (k.clone(), v.rule.clone())).collect();
+
+        Ok(Kit {
+            name: name.to_string(),
+            dir,
+            layers,
+            rules,
+            rule_names,
+            devices,
+        })
+    }
+
+    pub fn gds(&self, layer: Layer) -> (i16, i16) {
+        self.layers[layer.key()].gds.expect("kit load checks a gds entry for every drawn layer")
+    }
+
+    pub fn layer(&self, layer: Layer) -> &LayerSpec {
+        &self.layers[layer.key()]
+    }
+
+    pub fn device(&self, kind: MosKind) -> &DeviceSpec {
+        &self.devices[kind.key()]
+    }
+
+    pub fn rule_name<'a>(&'a self, rule: &'a str) -> &'a str {
+        self.rule_names.get(rule).map(|s| s.as_str()).unwrap_or(rule)
+    }
+
+    pub fn snap_up(&self, value: Nm) -> Nm {
+        let g = self.rules.grid;
+        (value + g - 1).div_euclid(g) * g
+    }
+
+    pub fn snap_down(&self, value: Nm) -> Nm {
+        value.div_euclid(self.rules.grid) * self.rules.grid
+    }
+}

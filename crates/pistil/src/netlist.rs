@@ -1,0 +1,84 @@
+use crate::geometry::{um, Nm};
+use crate::kit::{Kit, MosKind};
+use std::fmt::Write;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub kind: MosKind,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub body: String,
+    pub width: Nm,
+    pub length: Nm,
+}
+
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Netlist {
+    pub devices: Vec<Device>,
+}
+
+impl Netlist {
+    pub fn new() -> Self {
+        Netlist::default()
+    }
+
+    pub fn add(&mut self, device: Device) {
+        self.devices.push(device);
+    }
+
+    pub fn append(&mut self, other: Netlist) {
+        self.devices.extend(other.devices);
+    }
+
+    pub fn rename_nets(&mut self, map: &dyn Fn(&str) -> String) {
+        for d in &mut self.devices {
+            d.drain = map(&d.drain);
+            d.gate = map(&d.gate);
+            d.source = map(&d.source);
+            d.body = map(&d.body);
+        }
+    }
+
+    pub fn prefix_names(&mut self, prefix: &str) {
+        for d in &mut self.devices {
+            d.name = format!("{prefix}{}", d.name);
+        }
+    }
+
+    pub fn subckt(&self, kit: &Kit, name: &str, ports: &[String]) -> String {
+        let mut out = String::new();
+        writeln!(out, ".subckt {} {}", name, ports.join(" ")).unwrap();
+        for d in &self.devices {
+            let spec = kit.device(d.kind);
+            let scale = 1e-6 / spec.length_unit;
+            writeln!(
+                out,
+                "{}{} {} {} {} {} {} w={} l={}",
+                spec.element,
+                d.name,
+                d.drain,
+                d.gate,
+                d.source,
+                d.body,
+                spec.model,
+                number(um(d.width) * scale),
+                number(um(d.length) * scale)
+            )
+            .unwrap();
+        }
+        writeln!(out, ".ends {}", name).unwrap();
+        out
+    }
+}
+
+fn number(value: f64) -> String {
+    let text = format!("{:.6}", value);
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    if text.is_empty() {
+        "0".to_string()
+    } else {
+        text.to_string()
+    }
+}

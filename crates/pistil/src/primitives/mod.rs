@@ -1,0 +1,3 @@
+pub mod guard_ring;
+pub mod mirror;
+pub mod mos;

@@ -1,0 +1,374 @@
+use crate::geometry::{Layer, Layout, Nm, Rect};
+use crate::kit::{Kit, MosKind};
+use crate::netlist::{Device, Netlist};
+use crate::{bail, Result};
+use std::collections::BTreeMap;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Side {
+    Left,
+    Right,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Route {
+    Up,
+    Down,
+    Join,
+    Stay,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Gate {
+    Strap,
+    Dummy(Side),
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Terminal {
+    pub net: String,
+    pub route: Route,
+}
+
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Island {
+    pub terminals: Vec<Terminal>,
+    pub gates: Vec<Gate>,
+}
+
+impl Island {
+    pub fn start(net: &str, route: Route) -> Self {
+        Island {
+            terminals: vec![Terminal {
+                net: net.to_string(),
+                route,
+            }],
+            gates: Vec::new(),
+        }
+    }
+
+    pub fn then(&mut self, gate: Gate, net: &str, route: Route) -> &mut Self {
+        self.gates.push(gate);
+        self.terminals.push(Terminal {
+            net: net.to_string(),
+            route,
+        });
+        self
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct RowSpec {
+    pub kind: MosKind,
+    pub width: Nm,
+    pub length: Nm,
+    pub islands: Vec<Island>,
+    pub strap_net: String,
+    pub body_net: String,
+    pub device_prefix: String,
+}
+
+#[derive(Clone, Debug)]
+pub struct Column {
+    pub x: Nm,
+    pub net: String,
+    pub route: Route,
+    pub met1_y0: Nm,
+    pub met1_y1: Nm,
+}
+
+#[derive(Clone, Debug)]
+pub struct Strap {
+    pub net: String,
+    pub li: Rect,
+}
+
+#[derive(Clone, Debug)]
+pub struct Row {
+    pub layout: Layout,
+    pub netlist: Netlist,
+    pub columns: Vec<Column>,
+    pub strap: Option<Strap>,
+    pub diff: Rect,
+    pub y_min: Nm,
+    pub y_max: Nm,
+    pub x_min: Nm,
+    pub x_max: Nm,
+}
+
+pub fn stripe_width(kit: &Kit) -> Nm {
+    let r = &kit.rules;
+    let width = (r.mcon_size + 2 * r.met1_mcon_enclosure)
+        .max(r.via_size + 2 * r.met1_via_enclosure_end)
+        .max(r.met1_width);
+    kit.snap_up(width / 2) * 2
+}
+
+pub fn track_height(kit: &Kit) -> Nm {
+    let r = &kit.rules;
+    let height = (r.via_size + 2 * r.met2_via_enclosure_end).max(r.met2_width);
+    kit.snap_up(height / 2) * 2
+}
+
+fn count_fit(length: Nm, size: Nm, space: Nm) -> i64 {
+    if length < size {
+        0
+    } else {
+        (length - size) / (size + space) + 1
+    }
+}
+
+fn spread(kit: &Kit, from: Nm, to: Nm, size: Nm, space: Nm) -> Vec<Nm> {
+    let n = count_fit(to - from, size, space);
+    if n == 0 {
+        return Vec::new();
+    }
+    let used = n * size + (n - 1) * space;
+    let start = kit.snap_down(from + (to - from - used) / 2);
+    (0..n).map(|i| start + i * (size + space)).collect()
+}
+
+pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
+    let r = &kit.rules;
+    let w = spec.width;
+    let l = spec.length;
+    if spec.islands.is_empty() {
+        bail!("a device row needs at least one island");
+    }
+    if w < r.gate_width_min {
+        bail!(
+            "W {} um is under the kit's minimum {} um ({})",
+            crate::geometry::um(w),
+            crate::geometry::um(r.gate_width_min),
+            kit.rule_name("gate_width_min")
+        );
+    }
+    if l < r.gate_length_min {
+        bail!(
+            "L {} um is under the kit's minimum {} um ({})",
+            crate::geometry::um(l),
+            crate::geometry::um(r.gate_length_min),
+            kit.rule_name("gate_length_min")
+        );
+    }
+    if w % r.grid != 0 || l % r.grid != 0 {
+        bail!("W and L must lie on the kit's {} nm grid", r.grid);
+    }
+
+    let lc = r.licon_size;
+    let lgs = r.licon_gate_space;
+    let enclosure = r.licon_diff_enclosure_end.max(r.licon_diff_enclosure);
+    let lgs = kit.snap_up(lgs.max((r.poly_space - lc + 1) / 2));
+    let end_extension = kit.snap_up((lgs + lc + enclosure).max(r.diff_extension));
+    let outer = end_extension - lgs - lc / 2;
+    let li_end = r.li_licon_enclosure_end;
+    let poly_licon_space = match spec.kind {
+        MosKind::Nmos => r.poly_licon_diff_space,
+        MosKind::Pmos => r.poly_licon_diff_space.max(r.poly_licon_pdiff_space),
+    };
+
+    // contact column heights
+    let licon_ys = spread(kit, enclosure, w - enclosure, lc, r.licon_space);
+    if licon_ys.is_empty() {
+        bail!("W {} um is too narrow for one diffusion contact", crate::geometry::um(w));
+    }
+    let licon_bottom = licon_ys[0];
+    let licon_top = *licon_ys.last().unwrap() + lc;
+    let mut li_y0 = licon_bottom - li_end;
+    let mut li_y1 = licon_top + li_end;
+    let li_width = lc.max(r.li_width);
+    let li_min_length = kit.snap_up((r.li_area + li_width - 1) / li_width + r.grid);
+    if li_y1 - li_y0 < li_min_length {
+        let grow = kit.snap_up((li_min_length - (li_y1 - li_y0) + 1) / 2);
+        li_y0 -= grow;
+        li_y1 += grow;
+    }
+    let mcon_ys = spread(kit, li_y0, li_y1, r.mcon_size, r.mcon_space);
+    if mcon_ys.is_empty() {
+        bail!("W {} um is too narrow for one metal contact", crate::geometry::um(w));
+    }
+    let met1_y0 = mcon_ys[0] - r.met1_mcon_enclosure_end;
+    let met1_y1 = *mcon_ys.last().unwrap() + r.mcon_size + r.met1_mcon_enclosure_end;
+
+    // gate strap heights
+    let strap_licon_y0 = kit.snap_up((li_y1 + r.li_space + li_end).max(w + poly_licon_space));
+    let strap_licon_y1 = strap_licon_y0 + lc;
+    let strap_poly_y0 = strap_licon_y0 - r.licon_poly_enclosure_end;
+    let strap_poly_y1 = strap_licon_y1 + r.licon_poly_enclosure_end;
+    if strap_poly_y0 - w < r.poly_diff_space {
+        bail!("gate strap too close to diffusion");
+    }
+
+    // dummy pad heights
+    let pad_licon_y1 = kit.snap_down((-poly_licon_space).min(li_y0 - r.li_space - li_end));
+    let pad_licon_y0 = pad_licon_y1 - lc;
+    let pad_poly_y0 = pad_licon_y0 - r.licon_poly_enclosure_end;
+    let pad_li_y0 = pad_licon_y0 - li_end;
+    let pad_li_y1 = pad_licon_y1 + li_end;
+
+    let mut layout = Layout::new();
+    let mut netlist = Netlist::new();
+    let mut columns = Vec::new();
+    let mut strap_gates: Vec<(Nm, Nm)> = Vec::new();
+    let mut x = 0;
+    let mut device_index = 0;
+    let mut y_min = -r.poly_endcap;
+    let mut y_max = w + r.poly_endcap;
+    let mut extended: BTreeMap<usize, Nm> = BTreeMap::new();
+    let mut x_max = 0;
+
+    for (island_index, island) in spec.islands.iter().enumerate() {
+        if island.terminals.len() != island.gates.len() + 1 || island.gates.is_empty() {
+            bail!("island {island_index} needs one more terminal than gates, and one gate at least");
+        }
+        if island_index > 0 {
+            x += r.diff_space;
+        }
+        let diff_x0 = x;
+        let mut centers = Vec::new();
+        let mut cursor = diff_x0 + outer;
+        for _ in &island.terminals {
+            centers.push(cursor);
+            cursor += lc / 2 + lgs + l + lgs + lc / 2;
+        }
+        let diff_x1 = *centers.last().unwrap() + outer;
+        layout.add(Layer::Diff, Rect::new(diff_x0, 0, diff_x1, w));
+
+        // contact columns
+        let first_column = columns.len();
+        for (i, terminal) in island.terminals.iter().enumerate() {
+            let cx = centers[i];
+            for &y in &licon_ys {
+                layout.add_net(Layer::Licon, Rect::new(cx - lc / 2, y, cx - lc / 2 + lc, y + lc), &terminal.net);
+            }
+            for &y in &mcon_ys {
+                layout.add_net(
+                    Layer::Mcon,
+                    Rect::new(cx - r.mcon_size / 2, y, cx - r.mcon_size / 2 + r.mcon_size, y + r.mcon_size),
+                    &terminal.net,
+                );
+            }
+            columns.push(Column {
+                x: cx,
+                net: terminal.net.clone(),
+                route: terminal.route,
+                met1_y0,
+                met1_y1,
+            });
+        }
+
+        // gates
+        for (i, gate) in island.gates.iter().enumerate() {
+            let gate_x0 = centers[i] + lc / 2 + lgs;
+            let gate_x1 = gate_x0 + l;
+            let (left, right) = (&island.terminals[i], &island.terminals[i + 1]);
+            let gate_net = match gate {
+                Gate::Strap => {
+                    layout.add_net(Layer::Poly, Rect::new(gate_x0, -r.poly_endcap, gate_x1, strap_poly_y1), &spec.strap_net);
+                    strap_gates.push((gate_x0, gate_x1));
+                    spec.strap_net.clone()
+                }
+                Gate::Dummy(side) => {
+                    let (neighbour, neighbour_column) = match side {
+                        Side::Left => (left, first_column + i),
+                        Side::Right => (right, first_column + i + 1),
+                    };
+                    let gx = kit.snap_down((gate_x0 + gate_x1) / 2);
+                    let pad_width = l.max(lc + 2 * r.licon_poly_enclosure);
+                    layout.add_net(Layer::Poly, Rect::new(gate_x0, pad_poly_y0, gate_x1, w + r.poly_endcap), &neighbour.net);
+                    if pad_width > l {
+                        layout.add_net(
+                            Layer::Poly,
+                            Rect::new(gx - pad_width / 2, pad_poly_y0, gx - pad_width / 2 + pad_width, pad_licon_y1 + r.licon_poly_enclosure_end),
+                            &neighbour.net,
+                        );
+                    }
+                    let licon = Rect::new(gx - lc / 2, pad_licon_y0, gx - lc / 2 + lc, pad_licon_y1);
+                    layout.add_net(Layer::Licon, licon, &neighbour.net);
+                    layout.add(Layer::Npc, licon.grow(r.npc_licon_enclosure));
+                    let column_x = centers[match side {
+                        Side::Left => i,
+                        Side::Right => i + 1,
+                    }];
+                    let other_x = centers[match side {
+                        Side::Left => i + 1,
+                        Side::Right => i,
+                    }];
+                    if (gx - other_x).abs() - li_width < r.li_space {
+                        bail!("L {} um leaves no room for a dummy gate contact", crate::geometry::um(l));
+                    }
+                    layout.add_net(Layer::Li, Rect::new(gx - li_width / 2, pad_li_y0, gx - li_width / 2 + li_width, pad_li_y1), &neighbour.net);
+                    layout.add_net(Layer::Li, Rect::new(gx.min(column_x), pad_li_y0, gx.max(column_x), pad_li_y0 + li_width), &neighbour.net);
+                    extended.insert(neighbour_column, pad_li_y0);
+                    y_min = y_min.min(pad_poly_y0).min(pad_li_y0).min(licon.y0 - r.npc_licon_enclosure);
+                    neighbour.net.clone()
+                }
+            };
+            let (source, drain) = if i % 2 == 0 { (left, right) } else { (right, left) };
+            netlist.add(Device {
+                name: format!("{}{}", spec.device_prefix, device_index),
+                kind: spec.kind,
+                drain: drain.net.clone(),
+                gate: gate_net,
+                source: source.net.clone(),
+                body: spec.body_net.clone(),
+                width: w,
+                length: l,
+            });
+            device_index += 1;
+        }
+        x = diff_x1;
+        x_max = x_max.max(diff_x1);
+    }
+
+    // column li, extended down where a dummy gate ties to it
+    for (index, column) in columns.iter().enumerate() {
+        let y0 = extended.get(&index).copied().unwrap_or(li_y0);
+        layout.add_net(
+            Layer::Li,
+            Rect::new(column.x - li_width / 2, y0, column.x - li_width / 2 + li_width, li_y1),
+            &column.net,
+        );
+    }
+
+    // gate strap
+    let mut strap = None;
+    if !strap_gates.is_empty() {
+        let x0 = strap_gates.iter().map(|g| g.0).min().unwrap();
+        let x1 = strap_gates.iter().map(|g| g.1).max().unwrap();
+        layout.add_net(Layer::Poly, Rect::new(x0, strap_poly_y0, x1, strap_poly_y1), &spec.strap_net);
+        let xs = spread(kit, x0 + r.licon_poly_enclosure, x1 - r.licon_poly_enclosure, lc, r.licon_space);
+        if xs.is_empty() {
+            bail!("gate strap too short for a contact");
+        }
+        for &lx in &xs {
+            layout.add_net(Layer::Licon, Rect::new(lx, strap_licon_y0, lx + lc, strap_licon_y1), &spec.strap_net);
+        }
+        let npc = Rect::new(xs[0], strap_licon_y0, *xs.last().unwrap() + lc, strap_licon_y1).grow(r.npc_licon_enclosure);
+        layout.add(Layer::Npc, npc);
+        let li = Rect::new(
+            xs[0] - li_end,
+            strap_licon_y0 - li_end,
+            *xs.last().unwrap() + lc + li_end,
+            strap_licon_y1 + li_end,
+        );
+        y_max = y_max.max(strap_poly_y1).max(npc.y1).max(li.y1);
+        strap = Some(Strap {
+            net: spec.strap_net.clone(),
+            li,
+        });
+    }
+
+    let diff = Rect::new(0, 0, x_max, w);
+    Ok(Row {
+        layout,
+        netlist,
+        columns,
+        strap,
+        diff,
+        y_min,
+        y_max,
+        x_min: 0,
+        x_max,
+    })
+}

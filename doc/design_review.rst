@@ -1,0 +1,120 @@
+Design review
+=============
+
+We keep one row here for each finding of the design review of the first plan (DR1 to DR15) and one for each case of the second review (R2.1 to R2.5). Each row gives the failing case, the fix that the plan carries or the reason for none, and the bench row, test or run that is to cover it. The DR fixes are already in the plan. The R2 rules are not, and each is to be built by the step that its row names.
+
+No covering test or run exists yet. Each row says "not built yet" and names the step of the order of work in the architecture that builds its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 30 25
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - serious
+     - At tt and 1 uA, a 50:1 output mirror with the kit's AVT of 12 mV um for pfet_g5v0d10v5 spreads 8 to 9% at 3 sigma on SKY130, against plus or minus 5%.
+     - A goes from 50 to 20, and the SKY130 output unit is sized from the fitted AVT for a sigma of at most 1.2%, about 600 um2 a unit.
+     - The ``readout_mismatch`` row, and the sizing report held against the mirror bench under Monte Carlo, not built yet (step 4, device fit and sizing module, and step 6, relaxation oscillator and readout bench).
+   * - DR2
+     - serious
+     - At tt and 70 kOhm, the idle Imes and the idle IREF copy overwhelm a single 100 nA follower, and Tdis/Tch moves by up to 5.2% with the output unit of DR1.
+     - Two dump nodes, one at VDD/4 for Imes and one at 3VDD/4 for the IREF copy, each held by a follower of at least 150 nA that absorbs its own idle current.
+     - The ``readout_error`` row at 70 kOhm and ``readout.dump_mv``, not built yet (step 6, relaxation oscillator and readout bench).
+   * - DR3
+     - serious
+     - A ladder of diode-connected PMOS sized for 50 nA at tt draws about 4.5 uA at ff_hot, more than the 3 uA allowed for the whole core.
+     - A resistive ladder of about 22 MOhm from the Resistor primitive, with a MIM divider as the fallback, and every supply figure budgeted at ff_hot as well as at tt.
+     - The ``supply_current`` row at ff_hot, not built yet (step 6, relaxation oscillator and readout bench).
+   * - DR4
+     - serious
+     - The transients alone need at least 84 core-minutes and the whole run 170 to 270, while 60 minutes on 2 cores gives 120.
+     - A = 20 shortens Tch, the readout bench starts from a preset CT and latch and measures one period, the rail bench starts from an initial condition, and the plan keeps a time budget per configuration.
+     - The wall time of ``.ci/run`` pinned to two cores, reported in each closing note, not built yet (step 1, SKY130 foundation, brings the first measurement).
+   * - DR5
+     - moderate
+     - A one-stage comparator at 3VDD/4 leaves the next inverter drawing 55 uA, and even with a second stage the switching costs 0.4 to 0.7 uA at ff_hot and 10 uA.
+     - Two-stage comparators with current-starved output inverters, and a supply table at both tt and ff_hot.
+     - ``readout.idd_ua`` at ff_hot with r2 = 70 kOhm, not built yet (step 6, relaxation oscillator and readout bench).
+   * - DR6
+     - moderate
+     - With the kit's AVT and realistic gm/ID, a 200 um2 pair with 20 um2 loads gives 2.2 to 2.5 mV, so a new 40-sample draw would read over 3 mV about 4% of the time.
+     - On SKY130 the pair is at least 600 um2 a side and the loads and mirrors at least 60 um2, for about 1.4 mV. The budget follows *A low-power integrated potentiostat for Chagas disease detection*, section 2.1, with fitted constants only.
+     - The ``offset_sigma`` row, and the sizing report within 30% of the Monte Carlo sigma, not built yet (step 4, device fit and sizing module, and step 5, OTA and output stage with the offset bench).
+   * - DR7
+     - moderate
+     - A strip's 100 nF double layer across R2 adds a pole near 160 Hz, below the crossover, and leaves 6.5 to 7.9 degrees of margin.
+     - A small capacitor from CE to the OTA's inverting input, with a large element from RE to that input, sized by the stability study. The Randles row stays stretch until that study.
+     - ``loop.pm_randles_deg`` at 70 and 700 kOhm, not built yet (step 5, OTA and output stage with the loop bench, and step 8, stability study against the Randles strip).
+   * - DR8
+     - moderate
+     - Comparing only Tdis/Tch, with a tolerance of a factor of 4, passes a doubled A or IREF and cannot see a doubled CT or threshold span.
+     - Tch and Tdis are compared separately within 10% and their ratio within 2%, with planted cases for 2A, 2CT, 2IREF and swapped Imes and IREF.
+     - The pytest cases of ``measure/phase_model.py`` against the readout bench at 2 uA, not built yet (step 6, relaxation oscillator and readout bench).
+   * - DR9
+     - moderate
+     - An ideal IREF source hung from VDD adds 100 nA to I(VDD) - I(R2), which the supply row excludes.
+     - IREF has a source node of its own in every bench.
+     - ``readout.idd_ua`` compared once with the sum of the branch currents, not built yet (step 6, relaxation oscillator and readout bench).
+   * - DR10
+     - note
+     - A readout deck that takes A from the built netlist follows a patched ratio and reports no error.
+     - A and IREF are written in the readout deck as the design values.
+     - The ``mirror_ratio`` fault, not built yet (step 7, whole core on both kits with the four faults).
+   * - DR11
+     - serious
+     - At 4 V peak, 1 kOhm per pin and 20 uA, a cross-coupled PMOS pair stays on and returns charge to the pin, so the rail reaches only 2.74 to 2.78 V against 3.0 V.
+     - The NMOS pair stays cross-coupled, and the PMOS pair becomes comparator-driven active diodes.
+     - The ``rail_voltage`` row at all three corners, not built yet (step 9, rectifier, limiter, reference and rail-good detector).
+   * - DR12
+     - serious
+     - A thick-oxide VGS moves by plus or minus 22% over the corners, four times the plus or minus 5.3% release window, and a MOS limiter stack turns on anywhere from 2.39 to 4.02 V.
+     - One temperature-compensated reference from the Resistor primitive and MOS devices, within plus or minus 3% and 0.5 uA, against which comparators drive the detector and the shunt.
+     - The railgood rows, ``rail_limit`` and ``rail_voltage``, first on the schematic at ss_cold and ff_hot, not built yet (step 9, rectifier, limiter, reference and rail-good detector).
+   * - DR13
+     - serious
+     - Turning the core on and charging the strip's double layer drops a 100 nF rail by 98 to 174 mV, more than a 100 mV hysteresis, so EN falls and rises again.
+     - At least 200 mV of hysteresis, the CE current limited to about 20 uA, CT discharged and PHASE low while EN is low, the first period marked invalid, and a row for a single rise of EN.
+     - The ``enable_once`` row of the rectifier's startup bench, not built yet (step 9, rectifier, limiter, reference and rail-good detector).
+   * - DR14
+     - serious
+     - With the rail held at 3.45 V and 8 V peak input, 5.0 to 6.1 V stands across the RF pins and the gates of the cross-coupled devices, which signoff does not judge.
+     - The limiter also shunts at the RF pins from the same error signal, and a row bounds the largest voltage between any two of RF+, RF-, VDD and VSS at 3.6 V.
+     - The ``rail_stress`` row at 8 V peak, not built yet (step 9, rectifier, limiter, reference and rail-good detector).
+   * - DR15
+     - moderate
+     - With 100 nF on the rail, the rail is still at 2.13 V after 1 ms and rising, so a 1 ms bench never settles.
+     - The rail rows run with the on-chip storage and 1 nF from an initial condition near the settled rail, and fail when the rail drifts by more than 10 mV over the last 50 us. Only the startup bench carries 100 nF.
+     - The rail and startup benches, timed in CI, not built yet (step 9, rectifier, limiter, reference and rail-good detector).
+   * - R2.1
+     - serious
+     - A probe at CE breaks only the slow path through RE, so the capacitor loop of the DR7 fix, with its crossover near 50 kHz, is never measured and ``pm_deg`` can pass on a core that rings.
+     - Place the Tian probe between the OTA output, with its compensation capacitor, and the gate of M5, which both feedback paths cross, for both phase-margin rows.
+     - The ``phase_margin`` and ``phase_margin_randles`` rows with the probe at the gate of M5, not built yet (step 5, OTA and output stage with the loop bench, and step 8, stability study against the Randles strip).
+   * - R2.2
+     - serious
+     - At field-on into an 8 V peak field, or on a 4 to 8 V step, the unpowered reference and limiter must start while the rail charges through 3.0 to 3.6 V in about 55 us with 100 nF or under 1 us with 1 nF, and only a settled rail is judged.
+     - ``vstress_v`` also takes the maximum over an 8 V field-on from a discharged rail and a 4 to 8 V step, each with the smallest and the largest external capacitor.
+     - The ``rail_stress`` row over the settled, field-on and step runs, not built yet (step 9, rectifier, limiter, reference and rail-good detector).
+   * - R2.3
+     - serious
+     - At ff_hot and 10 uA with CT = 2 pF, PHASE toggles near 23 kHz, and a 20 pF pin load adds about 1.7 uA, for about 3.9 uA against the 3 uA limit.
+     - Load PHASE with 20 pF in the core benches, count its current in the supply budget, and enlarge CT to about 6 pF, which the area budget allows, to lower the frequency.
+     - The ``supply_current`` row at ff_hot and 10 uA with PHASE loaded, not built yet (step 6, relaxation oscillator and readout bench).
+   * - R2.4
+     - serious
+     - A detector that releases at 2.75 V with 300 mV of hysteresis holds EN down to 2.45 V, below the 2.6 V that the cell path needs, so PHASE keeps toggling with a wrong but plausible reading.
+     - Set a minimum hold threshold with its tolerance, and run the readout bench at that rail at ss_cold, holding the 5% limit and the RE potential there.
+     - A readout run at the minimum hold threshold at ss_cold, not built yet (step 6, relaxation oscillator and readout bench, and step 9, rectifier, limiter, reference and rail-good detector).
+   * - R2.5
+     - serious
+     - A discharged Randles strip (700 kOhm, 100 nF) takes the core's 20 uA limit for about 3.6 ms until RE reaches 0.7 V, so about a hundred 36 us periods read about 20 uA in place of 1 uA.
+     - Define the first valid reading by the strip's settling time, add a Randles run to the startup bench, and publish its worst settling time in the port description and the datasheet.
+     - The Randles run of the startup bench, and the settling time in the port description and datasheet, not built yet (steps 5 to 7, startup bench, and step 10, datasheet).
+
+The second review gave no severities. We assigned the R2 severities by reading each case against the plan, and marked a case serious where the shipped part would break a locked limit.
+
+Nothing has been simulated for the R2 cases. Each was entered after reading it against the plan, with the rule that the later step must build, and the figures in its row are those of the second review.

@@ -1,0 +1,49 @@
+# pistil-gen
+
+pistil-gen is a micropower potentiostat with a current-to-time read-out, made for a disposable point-of-care reader of amperometric test strips that runs from harvested NFC power. The core holds the strip's reference electrode at VREF and turns the cell current into the two phase times of one digital output, PHASE, which the reader's microcontroller counts. A rectifier with a rail limiter and a rail-good detector supplies it from the field.
+
+The core keeps the architecture of *A low-power integrated potentiostat for Chagas disease detection* (sections 2.1 and 2.2), moved to 3.3 V thick-oxide devices. One Rust source describes every cell and block once and writes the SPICE subcircuit, the GDS and the LEF for SKY130 and for IHP SG13G2. The design review findings, and where each stands, are kept in `doc/design_review.rst`.
+
+## Requirements
+
+| Tool | Used for |
+|---|---|
+| Rust stable, with cargo | the generator |
+| ngspice 45 | the benches |
+| Magic and netgen | extraction and LVS, run by signoff |
+| KLayout | the kits' DRC decks and our own layout checks |
+| Python 3.11 with numpy, scipy and pytest | the measure scripts and their tests |
+| SKY130 and IHP SG13G2 under `$PDK_ROOT` | models, rules and device names |
+| `signoff` | the sign-off command |
+
+`signoff` judges what the build wrote and builds nothing itself. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` exits 0, but it means only that all that failed is listed in `signoff/pending`.
+
+## Building and testing
+
+| Command | What it does |
+|---|---|
+| `make build` | builds the generator and writes the views of each kit that the Makefile lists into `build/KIT` |
+| `make test` | runs `cargo test --locked`, the pytest cases and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+Today that is SKY130 alone, so `make build` writes `build/sky130`. SG13G2 follows in a later step. CI runs `.ci/run`, which installs what CI needs and calls `make test`.
+
+The generator can be run for one kit on its own. It writes `spice/`, `gds/` and `lef/` under the output folder.
+
+    pistil-gen build --kit sky130 --out build/sky130
+
+## Tree
+
+| Path | Holds |
+|---|---|
+| `crates/pistil/` | the library: geometry, kit data, primitives, sizing, blocks and writers |
+| `crates/pistil-gen/` | the command line: build, size and fit |
+| `kits/` | our own TOML for each kit: layers, the rules that the generators use, devices and the fitted constants |
+| `benches/` | ngspice decks, one per bench, shared by both kits |
+| `signoff/` | one configuration per design and kit, the locked limits and `pending` |
+| `checks/` | KLayout Python layout checks |
+| `measure/` | Python for the phase-time model, the mismatch fit and the datasheet tables |
+| `views/` | xschem symbols, the Verilog-A model and the committed LEF |
+| `tests/cases/` | test inputs that the project writes itself |
+| `tests/fixtures/` | files taken from elsewhere, such as kit Monte Carlo logs |
+| `tests/faults/` | planted faults as patches |
+| `doc/` | the datasheet, design notes and the review table |
