@@ -24,18 +24,24 @@ Eout2 force2 0 in2 0 1
 Vsense2 out2 force2 0
 
 .control
-op
-let ratio1 = i(vsense1) / 1u
-let ratio4 = i(vsense4) / 1u
-let ratio2 = i(vsense2) / 1u
-let error1 = 100 * abs(ratio1 / 1 - 1)
-let error4 = 100 * abs(ratio4 / 4 - 1)
-let error2 = 100 * abs(ratio2 / 2 - 1)
-echo "ratio_n_1to1 = $&ratio1"
-echo "ratio_n_1to4 = $&ratio4"
-echo "ratio_p_1to2_cascode = $&ratio2"
-echo "ratio_err_pct = $&error1"
-echo "ratio_err_pct = $&error4"
-echo "ratio_err_pct = $&error2"
+* the core's mirrors carry 50 nA to 10 uA
+foreach current 100n 1u 10u
+  alterparam iunit = $current
+  reset
+  op
+  let unit = $current
+  let ratio1 = i(vsense1) / unit
+  let ratio4 = i(vsense4) / unit
+  let ratio2 = i(vsense2) / unit
+  let error1 = 100 * abs(ratio1 / 1 - 1)
+  let error4 = 100 * abs(ratio4 / 4 - 1)
+  let error2 = 100 * abs(ratio2 / 2 - 1)
+  echo "ratio_n_1to1 = $&ratio1"
+  echo "ratio_n_1to4 = $&ratio4"
+  echo "ratio_p_1to2_cascode = $&ratio2"
+  echo "ratio_err_pct = $&error1"
+  echo "ratio_err_pct = $&error4"
+  echo "ratio_err_pct = $&error2"
+end
 .endc
 .end

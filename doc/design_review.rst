@@ -3,7 +3,7 @@ Design review
 
 We keep one row here for each finding of the design review of the first plan (DR1 to DR15) and one for each case of the second review (R2.1 to R2.5). Each row gives the failing case, the fix that the plan carries or the reason for none, and the bench row, test or run that is to cover it. The DR fixes are already in the plan. The R2 rules are not, and each is to be built by the step that its row names.
 
-No covering test or run exists yet. Each row says "not built yet" and names the step of the order of work in the architecture that builds its cover.
+Only DR4 has its cover so far. Every other row says "not built yet" and names the step of the order of work in the architecture that builds its cover.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ No covering test or run exists yet. Each row says "not built yet" and names the 
      - serious
      - The transients alone need at least 84 core-minutes and the whole run 170 to 270, while 60 minutes on 2 cores gives 120.
      - A = 20 shortens Tch, the readout bench starts from a preset CT and latch and measures one period, the rail bench starts from an initial condition, and the plan keeps a time budget per configuration.
-     - The wall time of ``.ci/run`` pinned to two cores, reported in each closing note, not built yet (step 1, SKY130 foundation, brings the first measurement).
+     - The wall time of ``.ci/run`` on a clean clone pinned to two cores, reported in each closing note. The SKY130 foundation step gave the first measurement, with its split by step in that step's closing note.
    * - DR5
      - moderate
      - A one-stage comparator at 3VDD/4 leaves the next inverter drawing 55 uA, and even with a second stage the switching costs 0.4 to 0.7 uA at ff_hot and 10 uA.
@@ -105,7 +105,7 @@ No covering test or run exists yet. Each row says "not built yet" and names the 
      - Load PHASE with 20 pF in the core benches, count its current in the supply budget, and enlarge CT to about 6 pF, which the area budget allows, to lower the frequency.
      - The ``supply_current`` row at ff_hot and 10 uA with PHASE loaded, not built yet (step 6, relaxation oscillator and readout bench).
    * - R2.4
-     - serious
+     - moderate
      - A detector that releases at 2.75 V with 300 mV of hysteresis holds EN down to 2.45 V, below the 2.6 V that the cell path needs, so PHASE keeps toggling with a wrong but plausible reading.
      - Set a minimum hold threshold with its tolerance, and run the readout bench at that rail at ss_cold, holding the 5% limit and the RE potential there.
      - A readout run at the minimum hold threshold at ss_cold, not built yet (step 6, relaxation oscillator and readout bench, and step 9, rectifier, limiter, reference and rail-good detector).
@@ -115,6 +115,6 @@ No covering test or run exists yet. Each row says "not built yet" and names the 
      - Define the first valid reading by the strip's settling time, add a Randles run to the startup bench, and publish its worst settling time in the port description and the datasheet.
      - The Randles run of the startup bench, and the settling time in the port description and datasheet, not built yet (steps 5 to 7, startup bench, and step 10, datasheet).
 
-The second review gave no severities. We assigned the R2 severities by reading each case against the plan, and marked a case serious where the shipped part would break a locked limit.
+The second review gave no severities. We assigned the R2 severities by reading each case against the plan, and marked a case serious where the shipped part would break a locked limit. R2.4 is moderate, since the locked read-out limit is judged only from 3.0 V, but the wrong reading below it is still a defect of the part.
 
 Nothing has been simulated for the R2 cases. Each was entered after reading it against the plan, with the rule that the later step must build, and the figures in its row are those of the second review.

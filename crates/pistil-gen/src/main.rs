@@ -32,7 +32,12 @@ fn run(args: &[String]) -> Result<()> {
             let kit = Kit::load(&kits, &kit_name)?;
             let cells = grid::elaborate(&kit)?;
             grid::write(&kit, &cells, &out)?;
-            println!("pistil-gen: {} cells for {} in {}", cells.len(), kit.name, out.display());
+            println!(
+                "pistil-gen: {} cells for {} in {}",
+                cells.len(),
+                kit.name,
+                out.display()
+            );
             Ok(())
         }
         _ => Err(Error::new(format!("unknown command {command}; {USAGE}"))),

@@ -19,7 +19,10 @@ fn run(args: &[&str]) -> (bool, String) {
         .current_dir(root())
         .output()
         .unwrap();
-    (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
+    (
+        output.status.success(),
+        String::from_utf8_lossy(&output.stderr).to_string(),
+    )
 }
 
 fn copy_kit(to: &Path) {
@@ -43,7 +46,11 @@ fn assert_clean_failure(args: &[&str], out: &Path, expect: &str) {
 #[test]
 fn unknown_kit_stops() {
     let out = scratch("nokit").join("out");
-    assert_clean_failure(&["build", "--kit", "nokit", "--out", out.to_str().unwrap()], &out, "unknown kit 'nokit'");
+    assert_clean_failure(
+        &["build", "--kit", "nokit", "--out", out.to_str().unwrap()],
+        &out,
+        "unknown kit 'nokit'",
+    );
 }
 
 #[test]
@@ -53,11 +60,22 @@ fn missing_rule_stops() {
     let rules = dir.join("sky130/rules.toml");
     let text = fs::read_to_string(&rules).unwrap();
     let start = text.find("[poly_space]").expect("poly_space in rules.toml");
-    let end = text[start + 1..].find("\n[").map(|i| start + 2 + i).unwrap_or(text.len());
+    let end = text[start + 1..]
+        .find("\n[")
+        .map(|i| start + 2 + i)
+        .unwrap_or(text.len());
     fs::write(&rules, format!("{}{}", &text[..start], &text[end..])).unwrap();
     let out = dir.join("out");
     assert_clean_failure(
-        &["build", "--kit", "sky130", "--kits", dir.to_str().unwrap(), "--out", out.to_str().unwrap()],
+        &[
+            "build",
+            "--kit",
+            "sky130",
+            "--kits",
+            dir.to_str().unwrap(),
+            "--out",
+            out.to_str().unwrap(),
+        ],
         &out,
         "rules.toml has no rule poly_space",
     );
@@ -75,7 +93,15 @@ fn grid_size_under_a_raised_minimum_stops() {
     fs::write(&rules, format!("{}value = 1.005{}", &text[..line], &text[line_end..])).unwrap();
     let out = dir.join("out");
     assert_clean_failure(
-        &["build", "--kit", "sky130", "--kits", dir.to_str().unwrap(), "--out", out.to_str().unwrap()],
+        &[
+            "build",
+            "--kit",
+            "sky130",
+            "--kits",
+            dir.to_str().unwrap(),
+            "--out",
+            out.to_str().unwrap(),
+        ],
         &out,
         "L 1 um is under the kit's minimum 1.005 um",
     );
@@ -102,7 +128,10 @@ fn grid_builds_and_reads_back() {
                 _ => None,
             });
             let label = label.unwrap_or_else(|| panic!("{}: no label {port}", point.name));
-            let spec = kit.layers.values().find(|l| l.label == Some((label.layer, label.texttype)));
+            let spec = kit
+                .layers
+                .values()
+                .find(|l| l.label == Some((label.layer, label.texttype)));
             let spec = spec.unwrap_or_else(|| panic!("{}: label {port} is not on a label layer", point.name));
             let pin = spec.pin.unwrap();
             let covered = cell.elems.iter().any(|e| match e {

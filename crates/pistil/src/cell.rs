@@ -53,10 +53,18 @@ pub fn enclose_stack(kit: &Kit, stack: &Stack, kind: MosKind, body: &str) -> Res
     }
 
     let content = layout.bbox().expect("stack has shapes");
-    let margin = [r.diff_tap_space, r.met1_space, r.li_space, r.poly_space, r.hvntm_pdiff_space, r.implant_space]
-        .into_iter()
-        .max()
-        .unwrap();
+    let margin = [
+        r.diff_tap_space,
+        r.ndiff_ptap_space,
+        r.hvntm_ptap_space,
+        r.met1_space,
+        r.li_space,
+        r.poly_space,
+        r.implant_space,
+    ]
+    .into_iter()
+    .max()
+    .unwrap();
     let ring_kind = match kind {
         MosKind::Nmos => RingKind::Substrate,
         MosKind::Pmos => RingKind::Well,

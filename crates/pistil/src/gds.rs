@@ -1,5 +1,5 @@
 use crate::cell::Cell;
-use crate::geometry::{Layer, Rect};
+use crate::geometry::Rect;
 use crate::kit::Kit;
 use crate::{Error, Result};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
@@ -35,7 +35,11 @@ pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
     for pin in &cell.layout.pins {
         let spec = kit.layer(pin.layer);
         let (Some(pin_layer), Some(label_layer)) = (spec.pin, spec.label) else {
-            return Err(Error::new(format!("kit {}: layer {} has no pin purpose", kit.name, pin.layer.key())));
+            return Err(Error::new(format!(
+                "kit {}: layer {} has no pin purpose",
+                kit.name,
+                pin.layer.key()
+            )));
         };
         structure.elems.push(boundary(pin_layer, &pin.rect)?);
         let (cx, cy) = pin.rect.center();
@@ -50,11 +54,4 @@ pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
     let mut library = GdsLibrary::new(cell.name.clone());
     library.structs.push(structure);
     Ok(library)
-}
-
-pub fn pin_layers(kit: &Kit) -> Vec<(Layer, (i16, i16))> {
-    Layer::ALL
-        .iter()
-        .filter_map(|layer| kit.layer(*layer).label.map(|label| (*layer, label)))
-        .collect()
 }

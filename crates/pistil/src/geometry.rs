@@ -84,7 +84,12 @@ impl Rect {
     }
 
     pub fn centered(cx: Nm, cy: Nm, width: Nm, height: Nm) -> Self {
-        Rect::new(cx - width / 2, cy - height / 2, cx - width / 2 + width, cy - height / 2 + height)
+        Rect::new(
+            cx - width / 2,
+            cy - height / 2,
+            cx - width / 2 + width,
+            cy - height / 2 + height,
+        )
     }
 
     pub fn width(&self) -> Nm {
@@ -213,26 +218,7 @@ impl Layout {
         self.shapes.iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
     }
 
-    pub fn bbox_of(&self, layers: &[Layer]) -> Option<Rect> {
-        self.shapes
-            .iter()
-            .filter(|s| layers.contains(&s.layer))
-            .map(|s| s.rect)
-            .reduce(|a, b| a.union(&b))
-    }
-
     pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Shape> {
         self.shapes.iter().filter(move |s| s.layer == layer)
-    }
-
-    pub fn rename_nets(&mut self, map: &dyn Fn(&str) -> String) {
-        for shape in &mut self.shapes {
-            if let Some(net) = &shape.net {
-                shape.net = Some(map(net));
-            }
-        }
-        for pin in &mut self.pins {
-            pin.net = map(&pin.net);
-        }
     }
 }

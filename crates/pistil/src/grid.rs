@@ -58,20 +58,49 @@ pub fn points(kit: &Kit) -> Vec<GridPoint> {
     let l_min = crate::geometry::um(kit.rules.gate_length_min);
     let ring_box = Rect::new(0, 0, nm(4.0), nm(3.0));
     vec![
-        GridPoint { name: "mos_n_min", primitive: mos(Nmos, w_min, l_min, 1) },
-        GridPoint { name: "mos_p_min", primitive: mos(Pmos, w_min, l_min, 1) },
-        GridPoint { name: "mos_n_w2_l1_f8", primitive: mos(Nmos, 2.0, 1.0, 8) },
-        GridPoint { name: "mos_p_w4_l1_f4", primitive: mos(Pmos, 4.0, 1.0, 4) },
-        GridPoint { name: "mirror_n_1to1", primitive: mirror(Nmos, 1, 1, 2.0, 2.0, false) },
-        GridPoint { name: "mirror_n_1to4", primitive: mirror(Nmos, 1, 4, 2.0, 2.0, false) },
-        GridPoint { name: "mirror_p_1to2_cascode", primitive: mirror(Pmos, 1, 2, 3.0, 2.0, true) },
+        GridPoint {
+            name: "mos_n_min",
+            primitive: mos(Nmos, w_min, l_min, 1),
+        },
+        GridPoint {
+            name: "mos_p_min",
+            primitive: mos(Pmos, w_min, l_min, 1),
+        },
+        GridPoint {
+            name: "mos_n_w2_l1_f8",
+            primitive: mos(Nmos, 2.0, 1.0, 8),
+        },
+        GridPoint {
+            name: "mos_p_w4_l1_f4",
+            primitive: mos(Pmos, 4.0, 1.0, 4),
+        },
+        GridPoint {
+            name: "mirror_n_1to1",
+            primitive: mirror(Nmos, 2, 2, 2.0, 2.0, false),
+        },
+        GridPoint {
+            name: "mirror_n_1to4",
+            primitive: mirror(Nmos, 1, 4, 2.0, 2.0, false),
+        },
+        GridPoint {
+            name: "mirror_p_1to2_cascode",
+            primitive: mirror(Pmos, 1, 2, 3.0, 2.0, true),
+        },
         GridPoint {
             name: "ring_substrate",
-            primitive: Primitive::GuardRing(GuardRing { kind: RingKind::Substrate, inner: ring_box, net: "B".into() }),
+            primitive: Primitive::GuardRing(GuardRing {
+                kind: RingKind::Substrate,
+                inner: ring_box,
+                net: "B".into(),
+            }),
         },
         GridPoint {
             name: "ring_well",
-            primitive: Primitive::GuardRing(GuardRing { kind: RingKind::Well, inner: ring_box, net: "B".into() }),
+            primitive: Primitive::GuardRing(GuardRing {
+                kind: RingKind::Well,
+                inner: ring_box,
+                net: "B".into(),
+            }),
         },
     ]
 }

@@ -76,6 +76,7 @@ rules!(
     diff_space,
     tap_width,
     diff_tap_space,
+    ndiff_ptap_space,
     licon_size,
     licon_space,
     licon_diff_enclosure,
@@ -124,6 +125,7 @@ rules!(
     hvntm_space,
     hvntm_ndiff_enclosure,
     hvntm_pdiff_space,
+    hvntm_ptap_space,
 );
 
 fn lookup(kit: &str, map: &BTreeMap<String, RuleSpec>, name: &str) -> Result<Nm> {
@@ -180,10 +182,8 @@ impl Kit {
             if spec.gds.is_none() {
                 bail!("kit {name}: layer {} has no gds entry", layer.key());
             }
-            if layer.is_routing() {
-                if spec.pin.is_none() || spec.label.is_none() || spec.lef.is_none() {
-                    bail!("kit {name}: layer {} needs pin, label and lef entries", layer.key());
-                }
+            if layer.is_routing() && (spec.pin.is_none() || spec.label.is_none() || spec.lef.is_none()) {
+                bail!("kit {name}: layer {} needs pin, label and lef entries", layer.key());
             }
         }
         for kind in [MosKind::Nmos, MosKind::Pmos] {
@@ -195,8 +195,16 @@ impl Kit {
         let rules = Rules::from_map(name, &rule_specs)?;
         for (rule, spec) in &rule_specs {
             let value = nm(spec.value);
-            if RULE_NAMES.contains(&rule.as_str()) && !rule.ends_with("_area") && rule != "grid" && value % rules.grid != 0 {
-                bail!("kit {name}: rule {rule} ({}) is off the {} nm grid", spec.rule, rules.grid);
+            if RULE_NAMES.contains(&rule.as_str())
+                && !rule.ends_with("_area")
+                && rule != "grid"
+                && value % rules.grid != 0
+            {
+                bail!(
+                    "kit {name}: rule {rule} ({}) is off the {} nm grid",
+                    spec.rule,
+                    rules.grid
+                );
             }
         }
         let rule_names = rule_specs.iter().map(|(k, v)| (k.clone(), v.rule.clone())).collect();
@@ -212,7 +220,9 @@ impl Kit {
     }
 
     pub fn gds(&self, layer: Layer) -> (i16, i16) {
-        self.layers[layer.key()].gds.expect("kit load checks a gds entry for every drawn layer")
+        self.layers[layer.key()]
+            .gds
+            .expect("kit load checks a gds entry for every drawn layer")
     }
 
     pub fn layer(&self, layer: Layer) -> &LayerSpec {

@@ -3,8 +3,8 @@ use crate::geometry::{um, Rect};
 use crate::kit::Kit;
 use crate::{Error, Result};
 use lef21::{
-    LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPoint,
-    LefPort, LefShape, Unsupported,
+    LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPoint, LefPort, LefShape, Unsupported,
 };
 use std::collections::BTreeMap;
 use std::str::FromStr;
@@ -42,10 +42,19 @@ pub fn library(kit: &Kit, cell: &Cell) -> Result<LefLibrary> {
         if !shape.layer.is_routing() {
             continue;
         }
-        let lef_layer = kit.layer(shape.layer).lef.clone().expect("kit checks lef names of routing layers");
+        let lef_layer = kit
+            .layer(shape.layer)
+            .lef
+            .clone()
+            .expect("kit checks lef names of routing layers");
         match &shape.net {
             Some(net) if cell.ports.contains(net) => {
-                port_shapes.entry(net.clone()).or_default().entry(lef_layer).or_default().push(shape.rect);
+                port_shapes
+                    .entry(net.clone())
+                    .or_default()
+                    .entry(lef_layer)
+                    .or_default()
+                    .push(shape.rect);
             }
             _ => obstruction.entry(lef_layer).or_default().push(shape.rect),
         }

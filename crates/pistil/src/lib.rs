@@ -1,13 +1,13 @@
+pub mod cell;
 pub mod error;
+pub mod gds;
 pub mod geometry;
+pub mod grid;
 pub mod kit;
+pub mod lef;
 pub mod netlist;
+pub mod primitives;
 pub mod row;
 pub mod stack;
-pub mod primitives;
-pub mod cell;
-pub mod gds;
-pub mod lef;
-pub mod grid;
 
 pub use error::{Error, Result};

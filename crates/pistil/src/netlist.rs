@@ -32,21 +32,6 @@ impl Netlist {
         self.devices.extend(other.devices);
     }
 
-    pub fn rename_nets(&mut self, map: &dyn Fn(&str) -> String) {
-        for d in &mut self.devices {
-            d.drain = map(&d.drain);
-            d.gate = map(&d.gate);
-            d.source = map(&d.source);
-            d.body = map(&d.body);
-        }
-    }
-
-    pub fn prefix_names(&mut self, prefix: &str) {
-        for d in &mut self.devices {
-            d.name = format!("{prefix}{}", d.name);
-        }
-    }
-
     pub fn subckt(&self, kit: &Kit, name: &str, ports: &[String]) -> String {
         let mut out = String::new();
         writeln!(out, ".subckt {} {}", name, ports.join(" ")).unwrap();

@@ -92,7 +92,6 @@ pub struct Row {
     pub diff: Rect,
     pub y_min: Nm,
     pub y_max: Nm,
-    pub x_min: Nm,
     pub x_max: Nm,
 }
 
@@ -170,7 +169,10 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
     // contact column heights
     let licon_ys = spread(kit, enclosure, w - enclosure, lc, r.licon_space);
     if licon_ys.is_empty() {
-        bail!("W {} um is too narrow for one diffusion contact", crate::geometry::um(w));
+        bail!(
+            "W {} um is too narrow for one diffusion contact",
+            crate::geometry::um(w)
+        );
     }
     let licon_bottom = licon_ys[0];
     let licon_top = *licon_ys.last().unwrap() + lc;
@@ -239,12 +241,21 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
         for (i, terminal) in island.terminals.iter().enumerate() {
             let cx = centers[i];
             for &y in &licon_ys {
-                layout.add_net(Layer::Licon, Rect::new(cx - lc / 2, y, cx - lc / 2 + lc, y + lc), &terminal.net);
+                layout.add_net(
+                    Layer::Licon,
+                    Rect::new(cx - lc / 2, y, cx - lc / 2 + lc, y + lc),
+                    &terminal.net,
+                );
             }
             for &y in &mcon_ys {
                 layout.add_net(
                     Layer::Mcon,
-                    Rect::new(cx - r.mcon_size / 2, y, cx - r.mcon_size / 2 + r.mcon_size, y + r.mcon_size),
+                    Rect::new(
+                        cx - r.mcon_size / 2,
+                        y,
+                        cx - r.mcon_size / 2 + r.mcon_size,
+                        y + r.mcon_size,
+                    ),
                     &terminal.net,
                 );
             }
@@ -264,43 +275,66 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
             let (left, right) = (&island.terminals[i], &island.terminals[i + 1]);
             let gate_net = match gate {
                 Gate::Strap => {
-                    layout.add_net(Layer::Poly, Rect::new(gate_x0, -r.poly_endcap, gate_x1, strap_poly_y1), &spec.strap_net);
+                    layout.add_net(
+                        Layer::Poly,
+                        Rect::new(gate_x0, -r.poly_endcap, gate_x1, strap_poly_y1),
+                        &spec.strap_net,
+                    );
                     strap_gates.push((gate_x0, gate_x1));
                     spec.strap_net.clone()
                 }
                 Gate::Dummy(side) => {
-                    let (neighbour, neighbour_column) = match side {
-                        Side::Left => (left, first_column + i),
-                        Side::Right => (right, first_column + i + 1),
+                    // the gate ties to the outer terminal, the other one keeps its clearance
+                    let (near, far) = match side {
+                        Side::Left => (i, i + 1),
+                        Side::Right => (i + 1, i),
                     };
+                    let neighbour = &island.terminals[near];
                     let gx = kit.snap_down((gate_x0 + gate_x1) / 2);
                     let pad_width = l.max(lc + 2 * r.licon_poly_enclosure);
-                    layout.add_net(Layer::Poly, Rect::new(gate_x0, pad_poly_y0, gate_x1, w + r.poly_endcap), &neighbour.net);
+                    layout.add_net(
+                        Layer::Poly,
+                        Rect::new(gate_x0, pad_poly_y0, gate_x1, w + r.poly_endcap),
+                        &neighbour.net,
+                    );
                     if pad_width > l {
                         layout.add_net(
                             Layer::Poly,
-                            Rect::new(gx - pad_width / 2, pad_poly_y0, gx - pad_width / 2 + pad_width, pad_licon_y1 + r.licon_poly_enclosure_end),
+                            Rect::new(
+                                gx - pad_width / 2,
+                                pad_poly_y0,
+                                gx - pad_width / 2 + pad_width,
+                                pad_licon_y1 + r.licon_poly_enclosure_end,
+                            ),
                             &neighbour.net,
                         );
                     }
                     let licon = Rect::new(gx - lc / 2, pad_licon_y0, gx - lc / 2 + lc, pad_licon_y1);
                     layout.add_net(Layer::Licon, licon, &neighbour.net);
                     layout.add(Layer::Npc, licon.grow(r.npc_licon_enclosure));
-                    let column_x = centers[match side {
-                        Side::Left => i,
-                        Side::Right => i + 1,
-                    }];
-                    let other_x = centers[match side {
-                        Side::Left => i + 1,
-                        Side::Right => i,
-                    }];
+                    let column_x = centers[near];
+                    let other_x = centers[far];
                     if (gx - other_x).abs() - li_width < r.li_space {
-                        bail!("L {} um leaves no room for a dummy gate contact", crate::geometry::um(l));
+                        bail!(
+                            "L {} um leaves no room for a dummy gate contact",
+                            crate::geometry::um(l)
+                        );
                     }
-                    layout.add_net(Layer::Li, Rect::new(gx - li_width / 2, pad_li_y0, gx - li_width / 2 + li_width, pad_li_y1), &neighbour.net);
-                    layout.add_net(Layer::Li, Rect::new(gx.min(column_x), pad_li_y0, gx.max(column_x), pad_li_y0 + li_width), &neighbour.net);
-                    extended.insert(neighbour_column, pad_li_y0);
-                    y_min = y_min.min(pad_poly_y0).min(pad_li_y0).min(licon.y0 - r.npc_licon_enclosure);
+                    layout.add_net(
+                        Layer::Li,
+                        Rect::new(gx - li_width / 2, pad_li_y0, gx - li_width / 2 + li_width, pad_li_y1),
+                        &neighbour.net,
+                    );
+                    layout.add_net(
+                        Layer::Li,
+                        Rect::new(gx.min(column_x), pad_li_y0, gx.max(column_x), pad_li_y0 + li_width),
+                        &neighbour.net,
+                    );
+                    extended.insert(first_column + near, pad_li_y0);
+                    y_min = y_min
+                        .min(pad_poly_y0)
+                        .min(pad_li_y0)
+                        .min(licon.y0 - r.npc_licon_enclosure);
                     neighbour.net.clone()
                 }
             };
@@ -336,15 +370,30 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
     if !strap_gates.is_empty() {
         let x0 = strap_gates.iter().map(|g| g.0).min().unwrap();
         let x1 = strap_gates.iter().map(|g| g.1).max().unwrap();
-        layout.add_net(Layer::Poly, Rect::new(x0, strap_poly_y0, x1, strap_poly_y1), &spec.strap_net);
-        let xs = spread(kit, x0 + r.licon_poly_enclosure, x1 - r.licon_poly_enclosure, lc, r.licon_space);
+        layout.add_net(
+            Layer::Poly,
+            Rect::new(x0, strap_poly_y0, x1, strap_poly_y1),
+            &spec.strap_net,
+        );
+        let xs = spread(
+            kit,
+            x0 + r.licon_poly_enclosure,
+            x1 - r.licon_poly_enclosure,
+            lc,
+            r.licon_space,
+        );
         if xs.is_empty() {
             bail!("gate strap too short for a contact");
         }
         for &lx in &xs {
-            layout.add_net(Layer::Licon, Rect::new(lx, strap_licon_y0, lx + lc, strap_licon_y1), &spec.strap_net);
+            layout.add_net(
+                Layer::Licon,
+                Rect::new(lx, strap_licon_y0, lx + lc, strap_licon_y1),
+                &spec.strap_net,
+            );
         }
-        let npc = Rect::new(xs[0], strap_licon_y0, *xs.last().unwrap() + lc, strap_licon_y1).grow(r.npc_licon_enclosure);
+        let npc =
+            Rect::new(xs[0], strap_licon_y0, *xs.last().unwrap() + lc, strap_licon_y1).grow(r.npc_licon_enclosure);
         layout.add(Layer::Npc, npc);
         let li = Rect::new(
             xs[0] - li_end,
@@ -368,7 +417,6 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
         diff,
         y_min,
         y_max,
-        x_min: 0,
         x_max,
     })
 }

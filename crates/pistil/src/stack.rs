@@ -27,7 +27,11 @@ struct Track {
 pub fn build_stack(kit: &Kit, spec: &StackSpec, ports: &[String]) -> Result<Stack> {
     let r = &kit.rules;
     if spec.channels.len() != spec.rows.len() + 1 {
-        bail!("a stack of {} rows needs {} channels", spec.rows.len(), spec.rows.len() + 1);
+        bail!(
+            "a stack of {} rows needs {} channels",
+            spec.rows.len(),
+            spec.rows.len() + 1
+        );
     }
     let rows: Vec<Row> = spec.rows.iter().map(|row| build_row(kit, row)).collect::<Result<_>>()?;
 
@@ -49,7 +53,13 @@ pub fn build_stack(kit: &Kit, spec: &StackSpec, ports: &[String]) -> Result<Stac
                 if map.contains_key(net) {
                     bail!("net {net} has two tracks in channel {index}");
                 }
-                map.insert(net.clone(), Track { y: y + track_h / 2, xs: Vec::new() });
+                map.insert(
+                    net.clone(),
+                    Track {
+                        y: y + track_h / 2,
+                        xs: Vec::new(),
+                    },
+                );
                 y += pitch;
             }
             y += clearance;
@@ -75,7 +85,12 @@ pub fn build_stack(kit: &Kit, spec: &StackSpec, ports: &[String]) -> Result<Stac
     let half = stripe / 2;
     for (index, (row, dy)) in rows.iter().zip(&offsets).enumerate() {
         for column in &row.columns {
-            let pad = Rect::new(column.x - half, column.met1_y0 + dy, column.x + half, column.met1_y1 + dy);
+            let pad = Rect::new(
+                column.x - half,
+                column.met1_y0 + dy,
+                column.x + half,
+                column.met1_y1 + dy,
+            );
             layout.add_net(Layer::Met1, pad, &column.net);
             let reach = match column.route {
                 Route::Stay => None,
@@ -85,8 +100,16 @@ pub fn build_stack(kit: &Kit, spec: &StackSpec, ports: &[String]) -> Result<Stac
                         bail!("net {} has no track in channel {channel}", column.net);
                     };
                     track.xs.push(column.x);
-                    layout.add_net(Layer::Via, Rect::centered(column.x, track.y, r.via_size, r.via_size), &column.net);
-                    Some(if column.route == Route::Down { track.y - via_reach } else { track.y + via_reach })
+                    layout.add_net(
+                        Layer::Via,
+                        Rect::centered(column.x, track.y, r.via_size, r.via_size),
+                        &column.net,
+                    );
+                    Some(if column.route == Route::Down {
+                        track.y - via_reach
+                    } else {
+                        track.y + via_reach
+                    })
                 }
                 Route::Join => {
                     if index == 0 {
@@ -116,18 +139,17 @@ pub fn build_stack(kit: &Kit, spec: &StackSpec, ports: &[String]) -> Result<Stac
             *channel_count.entry(net.clone()).or_default() += 1;
         }
     }
-    let mut spine_nets: BTreeSet<String> = channel_count.iter().filter(|(_, n)| **n > 1).map(|(k, _)| k.clone()).collect();
+    let mut spine_nets: BTreeSet<String> = channel_count
+        .iter()
+        .filter(|(_, n)| **n > 1)
+        .map(|(k, _)| k.clone())
+        .collect();
     for row in &rows {
         if let Some(strap) = &row.strap {
             spine_nets.insert(strap.net.clone());
         }
     }
-    let content_right = layout
-        .shapes
-        .iter()
-        .map(|s| s.rect.x1)
-        .max()
-        .unwrap_or(0);
+    let content_right = layout.shapes.iter().map(|s| s.rect.x1).max().unwrap_or(0);
     let spine_pitch = kit.snap_up(stripe + r.met1_space.max(r.via_space) + r.grid);
     let mut spine_x: BTreeMap<String, Nm> = BTreeMap::new();
     let mut x = kit.snap_up(content_right + clearance + half);
@@ -146,10 +168,18 @@ pub fn build_stack(kit: &Kit, spec: &StackSpec, ports: &[String]) -> Result<Stac
             let sx = spine_x[&strap.net];
             let li = strap.li.shift(0, *dy);
             let li_end = r.li_licon_enclosure_end.max(r.mcon_size / 2);
-            layout.add_net(Layer::Li, Rect::new(li.x0, li.y0, sx + r.mcon_size / 2 + li_end, li.y1), &strap.net);
+            layout.add_net(
+                Layer::Li,
+                Rect::new(li.x0, li.y0, sx + r.mcon_size / 2 + li_end, li.y1),
+                &strap.net,
+            );
             let (_, cy) = li.center();
             let cy = kit.snap_down(cy);
-            layout.add_net(Layer::Mcon, Rect::centered(sx, cy, r.mcon_size, r.mcon_size), &strap.net);
+            layout.add_net(
+                Layer::Mcon,
+                Rect::centered(sx, cy, r.mcon_size, r.mcon_size),
+                &strap.net,
+            );
             let reach = r.mcon_size / 2 + r.met1_mcon_enclosure_end;
             extend(&strap.net, cy - reach, cy + reach);
         }

@@ -77,6 +77,7 @@ fn interdigitation_centres_the_minority() {
     assert_eq!(interdigitate(1, 4), vec![B, B, A, B, B]);
     assert_eq!(interdigitate(4, 1), vec![A, A, B, A, A]);
     assert_eq!(interdigitate(1, 2), vec![B, A, B]);
+    assert_eq!(interdigitate(2, 2), vec![A, B, B, A]);
     assert_eq!(interdigitate(2, 6), vec![B, A, B, B, B, B, A, B]);
 }
 
@@ -103,12 +104,19 @@ fn size_just_under_the_minimum_is_refused() {
         fingers: 1,
     };
     assert!(mos(r.gate_width_min, r.gate_length_min).cell(&kit, "ok").is_ok());
-    let narrow = mos(r.gate_width_min - r.grid, r.gate_length_min).cell(&kit, "w").unwrap_err();
+    let narrow = mos(r.gate_width_min - r.grid, r.gate_length_min)
+        .cell(&kit, "w")
+        .unwrap_err();
     assert!(narrow.0.contains("W 0.415 um is under the kit's minimum"), "{narrow}");
-    let short = mos(r.gate_width_min, r.gate_length_min - r.grid).cell(&kit, "l").unwrap_err();
+    let short = mos(r.gate_width_min, r.gate_length_min - r.grid)
+        .cell(&kit, "l")
+        .unwrap_err();
     assert!(short.0.contains("L 0.495 um is under the kit's minimum"), "{short}");
     assert!(mos(r.gate_width_min, r.gate_length_min).cell(&kit, "ok").is_ok());
-    let no_fingers = Mos { fingers: 0, ..mos(r.gate_width_min, r.gate_length_min) };
+    let no_fingers = Mos {
+        fingers: 0,
+        ..mos(r.gate_width_min, r.gate_length_min)
+    };
     assert!(no_fingers.cell(&kit, "f").is_err());
 }
 
@@ -124,7 +132,10 @@ fn union_area(rects: &[Rect]) -> i64 {
     for i in 0..xs.len().saturating_sub(1) {
         for j in 0..ys.len().saturating_sub(1) {
             let cell = Rect::new(xs[i], ys[j], xs[i + 1], ys[j + 1]);
-            if rects.iter().any(|r| r.x0 <= cell.x0 && cell.x1 <= r.x1 && r.y0 <= cell.y0 && cell.y1 <= r.y1) {
+            if rects
+                .iter()
+                .any(|r| r.x0 <= cell.x0 && cell.x1 <= r.x1 && r.y0 <= cell.y0 && cell.y1 <= r.y1)
+            {
                 area += cell.area();
             }
         }
@@ -137,13 +148,21 @@ fn guard_ring_conductors_close_around_the_box() {
     let kit = sky130();
     let inner = Rect::new(0, 0, nm(4.0), nm(3.0));
     for kind in [RingKind::Substrate, RingKind::Well] {
-        let ring = GuardRing { kind, inner, net: "B".into() };
+        let ring = GuardRing {
+            kind,
+            inner,
+            net: "B".into(),
+        };
         let layout = ring.layout(&kit).unwrap();
         for layer in [Layer::Tap, Layer::Li, Layer::Met1] {
             let rects: Vec<Rect> = layout.on(layer).map(|s| s.rect).collect();
             let outer = rects.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
             assert!(rects.iter().all(|r| !r.overlaps(&inner)), "{layer:?} enters the box");
-            assert_eq!(union_area(&rects), outer.area() - inner.area(), "{layer:?} ring has a gap");
+            assert_eq!(
+                union_area(&rects),
+                outer.area() - inner.area(),
+                "{layer:?} ring has a gap"
+            );
         }
         assert!(layout.on(Layer::Licon).count() >= 4);
         assert!(layout.on(Layer::Mcon).count() >= 4);
@@ -156,7 +175,13 @@ fn guard_ring_conductors_close_around_the_box() {
 fn ring_check_sees_a_missing_side() {
     let kit = sky130();
     let inner = Rect::new(0, 0, nm(4.0), nm(3.0));
-    let mut layout = GuardRing { kind: RingKind::Substrate, inner, net: "B".into() }.layout(&kit).unwrap();
+    let mut layout = GuardRing {
+        kind: RingKind::Substrate,
+        inner,
+        net: "B".into(),
+    }
+    .layout(&kit)
+    .unwrap();
     let first = layout.shapes.iter().position(|s| s.layer == Layer::Tap).unwrap();
     layout.shapes.remove(first);
     let rects: Vec<Rect> = layout.on(Layer::Tap).map(|s| s.rect).collect();
@@ -170,7 +195,15 @@ fn grid_has_every_required_point() {
     let points = grid::points(&kit);
     assert!(points.len() >= 8);
     let names: Vec<&str> = points.iter().map(|p| p.name).collect();
-    for name in ["mos_n_min", "mos_p_min", "mirror_n_1to1", "mirror_n_1to4", "mirror_p_1to2_cascode", "ring_substrate", "ring_well"] {
+    for name in [
+        "mos_n_min",
+        "mos_p_min",
+        "mirror_n_1to1",
+        "mirror_n_1to4",
+        "mirror_p_1to2_cascode",
+        "ring_substrate",
+        "ring_well",
+    ] {
         assert!(names.contains(&name), "{name} missing");
     }
 }

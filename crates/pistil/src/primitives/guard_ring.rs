@@ -67,7 +67,10 @@ impl GuardRing {
             RingKind::Substrate => Layer::Psdm,
             RingKind::Well => Layer::Nsdm,
         };
-        for rect in band(outer.grow(r.implant_diff_enclosure), inner.grow(-r.implant_diff_enclosure)) {
+        for rect in band(
+            outer.grow(r.implant_diff_enclosure),
+            inner.grow(-r.implant_diff_enclosure),
+        ) {
             layout.add(implant, rect);
         }
 

@@ -22,7 +22,11 @@ impl Mos {
         }
         let mut island = Island::start("S", Route::Down);
         for finger in 0..self.fingers {
-            let (net, route) = if finger % 2 == 0 { ("D", Route::Up) } else { ("S", Route::Down) };
+            let (net, route) = if finger % 2 == 0 {
+                ("D", Route::Up)
+            } else {
+                ("S", Route::Down)
+            };
             island.then(Gate::Strap, net, route);
         }
         let row = RowSpec {
