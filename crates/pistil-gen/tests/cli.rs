@@ -43,6 +43,19 @@ fn assert_clean_failure(args: &[&str], out: &Path, expect: &str) {
     assert!(!out.exists(), "partial output left in {}", out.display());
 }
 
+fn assert_copied_kit_fails(kits: &Path, out: &Path, expect: &str) {
+    let args = [
+        "build",
+        "--kit",
+        "sky130",
+        "--kits",
+        kits.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+    ];
+    assert_clean_failure(&args, out, expect);
+}
+
 #[test]
 fn unknown_kit_stops() {
     let out = scratch("nokit").join("out");
@@ -66,19 +79,7 @@ fn missing_rule_stops() {
         .unwrap_or(text.len());
     fs::write(&rules, format!("{}{}", &text[..start], &text[end..])).unwrap();
     let out = dir.join("out");
-    assert_clean_failure(
-        &[
-            "build",
-            "--kit",
-            "sky130",
-            "--kits",
-            dir.to_str().unwrap(),
-            "--out",
-            out.to_str().unwrap(),
-        ],
-        &out,
-        "rules.toml has no rule poly_space",
-    );
+    assert_copied_kit_fails(&dir, &out, "rules.toml has no rule poly_space");
 }
 
 #[test]
@@ -92,19 +93,7 @@ fn grid_size_under_a_raised_minimum_stops() {
     let line_end = line + text[line..].find('\n').unwrap();
     fs::write(&rules, format!("{}value = 1.005{}", &text[..line], &text[line_end..])).unwrap();
     let out = dir.join("out");
-    assert_clean_failure(
-        &[
-            "build",
-            "--kit",
-            "sky130",
-            "--kits",
-            dir.to_str().unwrap(),
-            "--out",
-            out.to_str().unwrap(),
-        ],
-        &out,
-        "L 1 um is under the kit's minimum 1.005 um",
-    );
+    assert_copied_kit_fails(&dir, &out, "L 1 um is under the kit's minimum 1.005 um");
 }
 
 #[test]

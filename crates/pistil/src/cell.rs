@@ -2,7 +2,7 @@ use crate::geometry::{Layer, Layout, Rect};
 use crate::kit::{Kit, MosKind};
 use crate::netlist::Netlist;
 use crate::primitives::guard_ring::{GuardRing, RingKind};
-use crate::stack::Stack;
+use crate::stack::{build_stack, Stack, StackSpec};
 use crate::Result;
 
 #[derive(Clone, Debug)]
@@ -76,4 +76,17 @@ pub fn enclose_stack(kit: &Kit, stack: &Stack, kind: MosKind, body: &str) -> Res
     };
     layout.append(ring.layout(kit)?);
     Ok(layout)
+}
+
+pub fn stack_cell(kit: &Kit, name: &str, ports: Vec<String>, spec: &StackSpec, kind: MosKind) -> Result<Cell> {
+    let stack = build_stack(kit, spec, &ports)?;
+    let layout = enclose_stack(kit, &stack, kind, "B")?;
+    let mut cell = Cell {
+        name: name.to_string(),
+        ports,
+        netlist: stack.netlist,
+        layout,
+    };
+    cell.normalize();
+    Ok(cell)
 }

@@ -1,4 +1,4 @@
-use crate::geometry::{Layer, Layout, Nm, Rect};
+use crate::geometry::{um, Layer, Layout, Nm, Rect};
 use crate::kit::{Kit, MosKind};
 use crate::netlist::{Device, Netlist};
 use crate::{bail, Result};
@@ -127,6 +127,18 @@ fn spread(kit: &Kit, from: Nm, to: Nm, size: Nm, space: Nm) -> Vec<Nm> {
     (0..n).map(|i| start + i * (size + space)).collect()
 }
 
+fn at_least(kit: &Kit, what: &str, value: Nm, minimum: Nm, rule: &str) -> Result<()> {
+    if value < minimum {
+        bail!(
+            "{what} {} um is under the kit's minimum {} um ({})",
+            um(value),
+            um(minimum),
+            kit.rule_name(rule)
+        );
+    }
+    Ok(())
+}
+
 pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
     let r = &kit.rules;
     let w = spec.width;
@@ -134,22 +146,8 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
     if spec.islands.is_empty() {
         bail!("a device row needs at least one island");
     }
-    if w < r.gate_width_min {
-        bail!(
-            "W {} um is under the kit's minimum {} um ({})",
-            crate::geometry::um(w),
-            crate::geometry::um(r.gate_width_min),
-            kit.rule_name("gate_width_min")
-        );
-    }
-    if l < r.gate_length_min {
-        bail!(
-            "L {} um is under the kit's minimum {} um ({})",
-            crate::geometry::um(l),
-            crate::geometry::um(r.gate_length_min),
-            kit.rule_name("gate_length_min")
-        );
-    }
+    at_least(kit, "W", w, r.gate_width_min, "gate_width_min")?;
+    at_least(kit, "L", l, r.gate_length_min, "gate_length_min")?;
     if w % r.grid != 0 || l % r.grid != 0 {
         bail!("W and L must lie on the kit's {} nm grid", r.grid);
     }
@@ -169,10 +167,7 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
     // contact column heights
     let licon_ys = spread(kit, enclosure, w - enclosure, lc, r.licon_space);
     if licon_ys.is_empty() {
-        bail!(
-            "W {} um is too narrow for one diffusion contact",
-            crate::geometry::um(w)
-        );
+        bail!("W {} um is too narrow for one diffusion contact", um(w));
     }
     let licon_bottom = licon_ys[0];
     let licon_top = *licon_ys.last().unwrap() + lc;
@@ -187,7 +182,7 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
     }
     let mcon_ys = spread(kit, li_y0, li_y1, r.mcon_size, r.mcon_space);
     if mcon_ys.is_empty() {
-        bail!("W {} um is too narrow for one metal contact", crate::geometry::um(w));
+        bail!("W {} um is too narrow for one metal contact", um(w));
     }
     let met1_y0 = mcon_ys[0] - r.met1_mcon_enclosure_end;
     let met1_y1 = *mcon_ys.last().unwrap() + r.mcon_size + r.met1_mcon_enclosure_end;
@@ -315,10 +310,7 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
                     let column_x = centers[near];
                     let other_x = centers[far];
                     if (gx - other_x).abs() - li_width < r.li_space {
-                        bail!(
-                            "L {} um leaves no room for a dummy gate contact",
-                            crate::geometry::um(l)
-                        );
+                        bail!("L {} um leaves no room for a dummy gate contact", um(l));
                     }
                     layout.add_net(
                         Layer::Li,

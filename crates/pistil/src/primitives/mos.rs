@@ -1,8 +1,8 @@
-use crate::cell::{enclose_stack, ports, Cell};
+use crate::cell::{ports, stack_cell, Cell};
 use crate::geometry::Nm;
 use crate::kit::{Kit, MosKind};
 use crate::row::{Gate, Island, Route, RowSpec};
-use crate::stack::{build_stack, StackSpec};
+use crate::stack::StackSpec;
 use crate::{bail, Result};
 
 #[derive(Clone, Debug, PartialEq)]
@@ -45,16 +45,6 @@ impl Mos {
     }
 
     pub fn cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
-        let ports = ports(&Self::PORTS);
-        let stack = build_stack(kit, &self.stack()?, &ports)?;
-        let layout = enclose_stack(kit, &stack, self.kind, "B")?;
-        let mut cell = Cell {
-            name: name.to_string(),
-            ports,
-            netlist: stack.netlist,
-            layout,
-        };
-        cell.normalize();
-        Ok(cell)
+        stack_cell(kit, name, ports(&Self::PORTS), &self.stack()?, self.kind)
     }
 }
