@@ -33,6 +33,8 @@ The generator can be run for one kit on its own. It writes `spice/`, `gds/` and 
 
 ## Tree
 
+Some folders are still empty, and each appears with the step of the plan that fills it. The primitives and the SKY130 grid are described in `doc/primitives.md`.
+
 | Path | Holds |
 |---|---|
 | `crates/pistil/` | the library: geometry, kit data, primitives, sizing, blocks and writers |
