@@ -24,7 +24,7 @@ Eout2 force2 0 in2 0 1
 Vsense2 out2 force2 0
 
 .control
-* the core's mirrors carry 50 nA to 10 uA
+* 0.1 to 10 uA, most of the range that the core's mirrors carry
 foreach current 100n 1u 10u
   alterparam iunit = $current
   reset
