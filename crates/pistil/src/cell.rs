@@ -14,7 +14,7 @@ pub struct Cell {
 }
 
 impl Cell {
-    pub fn spice(&self, kit: &Kit) -> String {
+    pub fn spice(&self, kit: &Kit) -> Result<String> {
         self.netlist.subckt(kit, &self.name, &self.ports)
     }
 

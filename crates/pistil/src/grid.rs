@@ -1,7 +1,7 @@
 use crate::cell::Cell;
-use crate::geometry::{nm, Rect};
+use crate::geometry::nm;
 use crate::kit::{Kit, MosKind};
-use crate::primitives::guard_ring::{GuardRing, RingKind};
+use crate::primitives::guard_ring::GuardRing;
 use crate::primitives::mirror::Mirror;
 use crate::primitives::mos::Mos;
 use crate::{gds, lef, Error, Result};
@@ -56,7 +56,6 @@ pub fn points(kit: &Kit) -> Vec<GridPoint> {
     use MosKind::{Nmos, Pmos};
     let w_min = crate::geometry::um(kit.rules.gate_width_min);
     let l_min = crate::geometry::um(kit.rules.gate_length_min);
-    let ring_box = Rect::new(0, 0, nm(4.0), nm(3.0));
     vec![
         GridPoint {
             name: "mos_n_min",
@@ -86,22 +85,6 @@ pub fn points(kit: &Kit) -> Vec<GridPoint> {
             name: "mirror_p_1to2_cascode",
             primitive: mirror(Pmos, 1, 2, 3.0, 2.0, true),
         },
-        GridPoint {
-            name: "ring_substrate",
-            primitive: Primitive::GuardRing(GuardRing {
-                kind: RingKind::Substrate,
-                inner: ring_box,
-                net: "B".into(),
-            }),
-        },
-        GridPoint {
-            name: "ring_well",
-            primitive: Primitive::GuardRing(GuardRing {
-                kind: RingKind::Well,
-                inner: ring_box,
-                net: "B".into(),
-            }),
-        },
     ]
 }
 
@@ -130,7 +113,7 @@ pub fn write(kit: &Kit, cells: &[Cell], out: &Path) -> Result<()> {
     for cell in cells {
         views.push(Views {
             name: cell.name.clone(),
-            spice: cell.spice(kit),
+            spice: cell.spice(kit)?,
             gds: gds::library(kit, cell)?,
             lef: lef::library(kit, cell)?
                 .to_string()

@@ -233,6 +233,12 @@ impl Kit {
         &self.devices[kind.key()]
     }
 
+    pub fn device_named(&self, key: &str) -> Result<&DeviceSpec> {
+        self.devices
+            .get(key)
+            .ok_or_else(|| Error::new(format!("kit {}: devices.toml has no device {key}", self.name)))
+    }
+
     pub fn rule_name<'a>(&'a self, rule: &'a str) -> &'a str {
         self.rule_names.get(rule).map(|s| s.as_str()).unwrap_or(rule)
     }

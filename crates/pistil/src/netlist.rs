@@ -1,5 +1,6 @@
 use crate::geometry::{um, Nm};
 use crate::kit::{Kit, MosKind};
+use crate::Result;
 use std::fmt::Write;
 
 #[derive(Clone, Debug, PartialEq)]
@@ -14,9 +15,21 @@ pub struct Device {
     pub length: Nm,
 }
 
+// A resistor or capacitor, written with the model that devices.toml gives
+// under `device`, its terminals in the model's order.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Passive {
+    pub name: String,
+    pub device: String,
+    pub terminals: Vec<String>,
+    pub width: Nm,
+    pub length: Nm,
+}
+
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Netlist {
     pub devices: Vec<Device>,
+    pub passives: Vec<Passive>,
 }
 
 impl Netlist {
@@ -28,11 +41,16 @@ impl Netlist {
         self.devices.push(device);
     }
 
-    pub fn append(&mut self, other: Netlist) {
-        self.devices.extend(other.devices);
+    pub fn add_passive(&mut self, passive: Passive) {
+        self.passives.push(passive);
     }
 
-    pub fn subckt(&self, kit: &Kit, name: &str, ports: &[String]) -> String {
+    pub fn append(&mut self, other: Netlist) {
+        self.devices.extend(other.devices);
+        self.passives.extend(other.passives);
+    }
+
+    pub fn subckt(&self, kit: &Kit, name: &str, ports: &[String]) -> Result<String> {
         let mut out = String::new();
         writeln!(out, ".subckt {} {}", name, ports.join(" ")).unwrap();
         for d in &self.devices {
@@ -53,8 +71,23 @@ impl Netlist {
             )
             .unwrap();
         }
+        for p in &self.passives {
+            let spec = kit.device_named(&p.device)?;
+            let scale = 1e-6 / spec.length_unit;
+            writeln!(
+                out,
+                "{}{} {} {} w={} l={}",
+                spec.element,
+                p.name,
+                p.terminals.join(" "),
+                spec.model,
+                number(um(p.width) * scale),
+                number(um(p.length) * scale)
+            )
+            .unwrap();
+        }
         writeln!(out, ".ends {}", name).unwrap();
-        out
+        Ok(out)
     }
 }
 
