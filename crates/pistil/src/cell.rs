@@ -1,7 +1,7 @@
 use crate::geometry::{Layer, Layout, Rect};
 use crate::kit::{Kit, MosKind};
 use crate::netlist::Netlist;
-use crate::primitives::guard_ring::{GuardRing, RingKind};
+use crate::primitives::guard_ring::{ring_width, GuardRing, RingKind};
 use crate::stack::{build_stack, Stack, StackSpec};
 use crate::Result;
 
@@ -75,6 +75,22 @@ pub fn enclose_stack(kit: &Kit, stack: &Stack, kind: MosKind, body: &str) -> Res
         net: body.to_string(),
     };
     layout.append(ring.layout(kit)?);
+
+    // tracks of the body net run left onto the ring and drop a via there
+    let band_x = kit.snap_down(ring.inner.x0 - ring_width(kit) / 2);
+    let reach = r.via_size / 2 + r.met2_via_enclosure_end;
+    for (net, track) in &stack.tracks {
+        if net != body {
+            continue;
+        }
+        let (_, cy) = track.center();
+        layout.add_net(
+            Layer::Met2,
+            Rect::new(band_x - reach, track.y0, track.x1, track.y1),
+            net,
+        );
+        layout.add_net(Layer::Via, Rect::centered(band_x, cy, r.via_size, r.via_size), net);
+    }
     Ok(layout)
 }
 

@@ -1,6 +1,7 @@
 use crate::cell::Cell;
 use crate::geometry::nm;
 use crate::kit::{Kit, MosKind};
+use crate::primitives::diff_pair::DiffPair;
 use crate::primitives::guard_ring::GuardRing;
 use crate::primitives::mirror::Mirror;
 use crate::primitives::mos::Mos;
@@ -11,6 +12,7 @@ use std::path::Path;
 pub enum Primitive {
     Mos(Mos),
     Mirror(Mirror),
+    DiffPair(DiffPair),
     GuardRing(GuardRing),
 }
 
@@ -25,6 +27,7 @@ impl Primitive {
         match self {
             Primitive::Mos(p) => p.cell(kit, name),
             Primitive::Mirror(p) => p.cell(kit, name),
+            Primitive::DiffPair(p) => p.cell(kit, name),
             Primitive::GuardRing(p) => p.cell(kit, name),
         }
     }
@@ -48,6 +51,16 @@ fn mirror(kind: MosKind, input_units: usize, output_units: usize, width: f64, le
         length: nm(length),
         dummies: 1,
         cascode,
+    })
+}
+
+fn pair(kind: MosKind, width: f64, length: f64, units: usize) -> Primitive {
+    Primitive::DiffPair(DiffPair {
+        kind,
+        width: nm(width),
+        length: nm(length),
+        units,
+        dummies: 1,
     })
 }
 
@@ -84,6 +97,18 @@ pub fn points(kit: &Kit) -> Vec<GridPoint> {
         GridPoint {
             name: "mirror_p_1to2_cascode",
             primitive: mirror(Pmos, 1, 2, 3.0, 2.0, true),
+        },
+        GridPoint {
+            name: "pair_n_min",
+            primitive: pair(Nmos, w_min, l_min, 2),
+        },
+        GridPoint {
+            name: "pair_p_min",
+            primitive: pair(Pmos, w_min, l_min, 2),
+        },
+        GridPoint {
+            name: "pair_p_w4_l2_u4",
+            primitive: pair(Pmos, 4.0, 2.0, 4),
         },
     ]
 }

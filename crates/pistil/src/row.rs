@@ -21,6 +21,7 @@ pub enum Route {
 #[derive(Clone, Debug, PartialEq)]
 pub enum Gate {
     Strap,
+    Local(String),
     Dummy(Side),
 }
 
@@ -188,7 +189,22 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
     let met1_y1 = *mcon_ys.last().unwrap() + r.mcon_size + r.met1_mcon_enclosure_end;
 
     // gate strap heights
-    let strap_licon_y0 = kit.snap_up((li_y1 + r.li_space + li_end).max(w + poly_licon_space));
+    let has_local = spec
+        .islands
+        .iter()
+        .any(|island| island.gates.iter().any(|g| matches!(g, Gate::Local(_))));
+    let has_strap = spec
+        .islands
+        .iter()
+        .any(|island| island.gates.iter().any(|g| *g == Gate::Strap));
+    if has_local && has_strap {
+        bail!("a row takes either one gate strap or local straps, not both");
+    }
+    let mut strap_licon_y0 = kit.snap_up((li_y1 + r.li_space + li_end).max(w + poly_licon_space));
+    if has_local {
+        let pad_floor = met1_y1 + r.met1_space + r.met1_mcon_enclosure_end - (lc - r.mcon_size) / 2;
+        strap_licon_y0 = strap_licon_y0.max(kit.snap_up(pad_floor));
+    }
     let strap_licon_y1 = strap_licon_y0 + lc;
     let strap_poly_y0 = strap_licon_y0 - r.licon_poly_enclosure_end;
     let strap_poly_y1 = strap_licon_y1 + r.licon_poly_enclosure_end;
@@ -213,6 +229,7 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
     let mut y_max = w + r.poly_endcap;
     let mut extended: BTreeMap<usize, Nm> = BTreeMap::new();
     let mut x_max = 0;
+    let mut local_runs: Vec<(String, Nm, Nm)> = Vec::new();
 
     for (island_index, island) in spec.islands.iter().enumerate() {
         if island.terminals.len() != island.gates.len() + 1 || island.gates.is_empty() {
@@ -264,11 +281,30 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
         }
 
         // gates
+        let mut previous_local: Option<String> = None;
         for (i, gate) in island.gates.iter().enumerate() {
             let gate_x0 = centers[i] + lc / 2 + lgs;
             let gate_x1 = gate_x0 + l;
             let (left, right) = (&island.terminals[i], &island.terminals[i + 1]);
+            let continues = matches!((gate, &previous_local), (Gate::Local(net), Some(last)) if net == last);
+            previous_local = match gate {
+                Gate::Local(net) => Some(net.clone()),
+                _ => None,
+            };
             let gate_net = match gate {
+                Gate::Local(net) => {
+                    layout.add_net(
+                        Layer::Poly,
+                        Rect::new(gate_x0, -r.poly_endcap, gate_x1, strap_poly_y1),
+                        net,
+                    );
+                    if continues {
+                        local_runs.last_mut().expect("a run in progress").2 = gate_x1;
+                    } else {
+                        local_runs.push((net.clone(), gate_x0, gate_x1));
+                    }
+                    net.clone()
+                }
                 Gate::Strap => {
                     layout.add_net(
                         Layer::Poly,
@@ -398,6 +434,64 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
             net: spec.strap_net.clone(),
             li,
         });
+    }
+
+    // local straps, each brought up in metal 1 from its middle
+    let mut npc_span: Option<Rect> = None;
+    for (net, x0, x1) in &local_runs {
+        layout.add_net(Layer::Poly, Rect::new(*x0, strap_poly_y0, *x1, strap_poly_y1), net);
+        let xs = spread(
+            kit,
+            x0 + r.licon_poly_enclosure,
+            x1 - r.licon_poly_enclosure,
+            lc,
+            r.licon_space,
+        );
+        if xs.is_empty() {
+            bail!("local gate strap of net {net} too short for a contact");
+        }
+        for &lx in &xs {
+            layout.add_net(
+                Layer::Licon,
+                Rect::new(lx, strap_licon_y0, lx + lc, strap_licon_y1),
+                net,
+            );
+        }
+        let contacts = Rect::new(xs[0], strap_licon_y0, *xs.last().unwrap() + lc, strap_licon_y1);
+        let npc = contacts.grow(r.npc_licon_enclosure);
+        npc_span = Some(npc_span.map_or(npc, |span| span.union(&npc)));
+        let li = contacts.grow(li_end);
+        layout.add_net(Layer::Li, li, net);
+        let cx = kit.snap_down((x0 + x1) / 2);
+        let mcon_y0 = strap_licon_y0 + (lc - r.mcon_size) / 2;
+        layout.add_net(
+            Layer::Mcon,
+            Rect::new(
+                cx - r.mcon_size / 2,
+                mcon_y0,
+                cx - r.mcon_size / 2 + r.mcon_size,
+                mcon_y0 + r.mcon_size,
+            ),
+            net,
+        );
+        let half = stripe_width(kit) / 2;
+        if let Some(column) = columns
+            .iter()
+            .find(|c| c.route == Route::Up && (c.x - cx).abs() < 2 * half + r.met1_space)
+        {
+            bail!("local gate strap of net {net} rises where net {} rises", column.net);
+        }
+        columns.push(Column {
+            x: cx,
+            net: net.clone(),
+            route: Route::Up,
+            met1_y0: mcon_y0 - r.met1_mcon_enclosure_end,
+            met1_y1: mcon_y0 + r.mcon_size + r.met1_mcon_enclosure_end,
+        });
+        y_max = y_max.max(strap_poly_y1).max(li.y1).max(npc.y1);
+    }
+    if let Some(npc) = npc_span {
+        layout.add(Layer::Npc, npc);
     }
 
     let diff = Rect::new(0, 0, x_max, w);

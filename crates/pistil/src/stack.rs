@@ -17,6 +17,7 @@ pub struct Stack {
     pub netlist: Netlist,
     pub rows: Vec<Row>,
     pub row_offsets: Vec<Nm>,
+    pub tracks: Vec<(String, Rect)>,
 }
 
 struct Track {
@@ -206,6 +207,7 @@ pub fn build_stack(kit: &Kit, spec: &StackSpec, ports: &[String]) -> Result<Stac
     // tracks
     let reach = r.via_size / 2 + r.met2_via_enclosure_end;
     let mut pin_done: BTreeSet<String> = BTreeSet::new();
+    let mut drawn_tracks = Vec::new();
     for map in &tracks {
         for (net, track) in map {
             if track.xs.is_empty() {
@@ -219,6 +221,7 @@ pub fn build_stack(kit: &Kit, spec: &StackSpec, ports: &[String]) -> Result<Stac
             }
             let rect = Rect::new(x0, track.y - track_h / 2, x1, track.y - track_h / 2 + track_h);
             layout.add_net(Layer::Met2, rect, net);
+            drawn_tracks.push((net.clone(), rect));
             if ports.contains(net) && pin_done.insert(net.clone()) {
                 layout.pin(Layer::Met2, rect, net);
             }
@@ -236,5 +239,6 @@ pub fn build_stack(kit: &Kit, spec: &StackSpec, ports: &[String]) -> Result<Stac
         netlist,
         rows,
         row_offsets: offsets,
+        tracks: drawn_tracks,
     })
 }
