@@ -49,6 +49,28 @@ A unit is two fingers that share their middle terminal, so each unit is a device
 
 With a cascode, both rows have the same islands, one for each run of units of one device and one for each group of dummies. The middle node of each unit runs straight up in metal 1 to the source of its own cascode, so each unit and its cascode form one series branch with a node of its own (`X0`, `X1` and so on in the netlist).
 
+## DiffPair
+
+Each side of the pair has `units` units, and a unit is two fingers that share their drain. Half of each side's units sit in each of two rows. The first row is interdigitated like a 1:1 mirror, ABBA for four units a side, and the second row is the first with the sides exchanged, BAAB. Both devices then share one centroid in x and in y. With two units a side the pair becomes a cross-coupled quad, AB over BA.
+
+The two gates cannot share one strap, so each run of neighbouring fingers on one gate net gets a local poly strap above the row. The strap is contacted along its length and rises in metal 1 from its middle to a metal 2 track of its net in the channel above. Sources and drains go down to the channel below. Every row ends in `dummies` dummy fingers tied to S.
+
+| Parameter | Meaning |
+|---|---|
+| `kind` | `Nmos` or `Pmos` |
+| `width`, `length` | W and L of one finger |
+| `units` | units per side, even and at least 2 |
+| `dummies` | dummy fingers at each end of each row, at least one |
+
+| Port | Function |
+|---|---|
+| G1, G2 | gates of sides 1 and 2 |
+| D1, D2 | drains of sides 1 and 2 |
+| S | common source, also the dummies' rail |
+| B | body, on the substrate ring (NMOS only) |
+
+A PMOS pair sits in a well ring of its own, whose net is S. Each S track runs left onto the ring and drops a via there, so the well is tied to the common source inside the cell and the pair has no B port.
+
 ## GuardRing
 
 | Parameter | Meaning |
