@@ -95,8 +95,20 @@ pub fn enclose_stack(kit: &Kit, stack: &Stack, kind: MosKind, body: &str) -> Res
 }
 
 pub fn stack_cell(kit: &Kit, name: &str, ports: Vec<String>, spec: &StackSpec, kind: MosKind) -> Result<Cell> {
+    stack_cell_on(kit, name, ports, spec, kind, "B")
+}
+
+// A cell whose ring carries the body net `body`.
+pub fn stack_cell_on(
+    kit: &Kit,
+    name: &str,
+    ports: Vec<String>,
+    spec: &StackSpec,
+    kind: MosKind,
+    body: &str,
+) -> Result<Cell> {
     let stack = build_stack(kit, spec, &ports)?;
-    let layout = enclose_stack(kit, &stack, kind, "B")?;
+    let layout = enclose_stack(kit, &stack, kind, body)?;
     let mut cell = Cell {
         name: name.to_string(),
         ports,

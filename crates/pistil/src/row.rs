@@ -140,6 +140,26 @@ fn at_least(kit: &Kit, what: &str, value: Nm, minimum: Nm, rule: &str) -> Result
     Ok(())
 }
 
+// A row of poly contacts along a gate strap from x0 to x1, returning their box.
+fn strap_contacts(kit: &Kit, layout: &mut Layout, net: &str, x0: Nm, x1: Nm, licon_y0: Nm) -> Result<Rect> {
+    let r = &kit.rules;
+    let lc = r.licon_size;
+    let xs = spread(
+        kit,
+        x0 + r.licon_poly_enclosure,
+        x1 - r.licon_poly_enclosure,
+        lc,
+        r.licon_space,
+    );
+    if xs.is_empty() {
+        bail!("gate strap of net {net} too short for a contact");
+    }
+    for &lx in &xs {
+        layout.add_net(Layer::Licon, Rect::new(lx, licon_y0, lx + lc, licon_y0 + lc), net);
+    }
+    Ok(Rect::new(xs[0], licon_y0, *xs.last().unwrap() + lc, licon_y0 + lc))
+}
+
 pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
     let r = &kit.rules;
     let w = spec.width;
@@ -403,32 +423,10 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
             Rect::new(x0, strap_poly_y0, x1, strap_poly_y1),
             &spec.strap_net,
         );
-        let xs = spread(
-            kit,
-            x0 + r.licon_poly_enclosure,
-            x1 - r.licon_poly_enclosure,
-            lc,
-            r.licon_space,
-        );
-        if xs.is_empty() {
-            bail!("gate strap too short for a contact");
-        }
-        for &lx in &xs {
-            layout.add_net(
-                Layer::Licon,
-                Rect::new(lx, strap_licon_y0, lx + lc, strap_licon_y1),
-                &spec.strap_net,
-            );
-        }
-        let npc =
-            Rect::new(xs[0], strap_licon_y0, *xs.last().unwrap() + lc, strap_licon_y1).grow(r.npc_licon_enclosure);
+        let contacts = strap_contacts(kit, &mut layout, &spec.strap_net, x0, x1, strap_licon_y0)?;
+        let npc = contacts.grow(r.npc_licon_enclosure);
         layout.add(Layer::Npc, npc);
-        let li = Rect::new(
-            xs[0] - li_end,
-            strap_licon_y0 - li_end,
-            *xs.last().unwrap() + lc + li_end,
-            strap_licon_y1 + li_end,
-        );
+        let li = contacts.grow(li_end);
         y_max = y_max.max(strap_poly_y1).max(npc.y1).max(li.y1);
         strap = Some(Strap {
             net: spec.strap_net.clone(),
@@ -440,24 +438,7 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
     let mut npc_span: Option<Rect> = None;
     for (net, x0, x1) in &local_runs {
         layout.add_net(Layer::Poly, Rect::new(*x0, strap_poly_y0, *x1, strap_poly_y1), net);
-        let xs = spread(
-            kit,
-            x0 + r.licon_poly_enclosure,
-            x1 - r.licon_poly_enclosure,
-            lc,
-            r.licon_space,
-        );
-        if xs.is_empty() {
-            bail!("local gate strap of net {net} too short for a contact");
-        }
-        for &lx in &xs {
-            layout.add_net(
-                Layer::Licon,
-                Rect::new(lx, strap_licon_y0, lx + lc, strap_licon_y1),
-                net,
-            );
-        }
-        let contacts = Rect::new(xs[0], strap_licon_y0, *xs.last().unwrap() + lc, strap_licon_y1);
+        let contacts = strap_contacts(kit, &mut layout, net, *x0, *x1, strap_licon_y0)?;
         let npc = contacts.grow(r.npc_licon_enclosure);
         npc_span = Some(npc_span.map_or(npc, |span| span.union(&npc)));
         let li = contacts.grow(li_end);

@@ -1,9 +1,9 @@
-use crate::cell::{enclose_stack, ports, Cell};
+use crate::cell::{ports, stack_cell_on, Cell};
 use crate::geometry::Nm;
 use crate::kit::{Kit, MosKind};
 use crate::primitives::mirror::{interdigitate, Unit};
 use crate::row::{Gate, Island, Route, RowSpec, Side};
-use crate::stack::{build_stack, StackSpec};
+use crate::stack::StackSpec;
 use crate::{bail, Result};
 
 #[derive(Clone, Debug, PartialEq)]
@@ -100,16 +100,6 @@ impl DiffPair {
     }
 
     pub fn cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
-        let ports = self.ports();
-        let stack = build_stack(kit, &self.stack()?, &ports)?;
-        let layout = enclose_stack(kit, &stack, self.kind, self.body())?;
-        let mut cell = Cell {
-            name: name.to_string(),
-            ports,
-            netlist: stack.netlist,
-            layout,
-        };
-        cell.normalize();
-        Ok(cell)
+        stack_cell_on(kit, name, self.ports(), &self.stack()?, self.kind, self.body())
     }
 }
