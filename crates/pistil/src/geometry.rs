@@ -19,10 +19,12 @@ pub enum Layer {
     Npc,
     Hvi,
     Hvntm,
+    Urpm,
+    PolyRes,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 15] = [
+    pub const ALL: [Layer; 17] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -38,6 +40,8 @@ impl Layer {
         Layer::Npc,
         Layer::Hvi,
         Layer::Hvntm,
+        Layer::Urpm,
+        Layer::PolyRes,
     ];
 
     pub fn key(self) -> &'static str {
@@ -57,6 +61,8 @@ impl Layer {
             Layer::Npc => "npc",
             Layer::Hvi => "hvi",
             Layer::Hvntm => "hvntm",
+            Layer::Urpm => "urpm",
+            Layer::PolyRes => "polyres",
         }
     }
 

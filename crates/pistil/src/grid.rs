@@ -4,6 +4,7 @@ use crate::kit::{Kit, MosKind};
 use crate::primitives::guard_ring::GuardRing;
 use crate::primitives::mirror::Mirror;
 use crate::primitives::mos::Mos;
+use crate::primitives::resistor::Resistor;
 use crate::{gds, lef, Error, Result};
 use std::path::Path;
 
@@ -12,6 +13,7 @@ pub enum Primitive {
     Mos(Mos),
     Mirror(Mirror),
     GuardRing(GuardRing),
+    Resistor(Resistor),
 }
 
 #[derive(Clone, Debug)]
@@ -26,6 +28,7 @@ impl Primitive {
             Primitive::Mos(p) => p.cell(kit, name),
             Primitive::Mirror(p) => p.cell(kit, name),
             Primitive::GuardRing(p) => p.cell(kit, name),
+            Primitive::Resistor(p) => p.cell(kit, name),
         }
     }
 }
@@ -51,11 +54,25 @@ fn mirror(kind: MosKind, input_units: usize, output_units: usize, width: f64, le
     })
 }
 
+fn resistor(segments: usize, width: f64, length: f64) -> Primitive {
+    Primitive::Resistor(Resistor {
+        segments,
+        length: nm(length),
+        width: nm(width),
+    })
+}
+
 // The smallest legal device takes its W and L from the kit's rules.
 pub fn points(kit: &Kit) -> Vec<GridPoint> {
     use MosKind::{Nmos, Pmos};
     let w_min = crate::geometry::um(kit.rules.gate_width_min);
     let l_min = crate::geometry::um(kit.rules.gate_length_min);
+    let resistor_width_min = kit
+        .rule_choices
+        .get("resistor_widths")
+        .and_then(|widths| widths.iter().min())
+        .map_or(0.0, |&w| crate::geometry::um(w));
+    let resistor_length_min = crate::geometry::um(kit.rules.resistor_length_min);
     vec![
         GridPoint {
             name: "mos_n_min",
@@ -84,6 +101,18 @@ pub fn points(kit: &Kit) -> Vec<GridPoint> {
         GridPoint {
             name: "mirror_p_1to2_cascode",
             primitive: mirror(Pmos, 1, 2, 3.0, 2.0, true),
+        },
+        GridPoint {
+            name: "resistor_min",
+            primitive: resistor(2, resistor_width_min, resistor_length_min),
+        },
+        GridPoint {
+            name: "resistor_w0p35_l40_s24",
+            primitive: resistor(24, 0.35, 40.0),
+        },
+        GridPoint {
+            name: "resistor_w1p41_l10_s3",
+            primitive: resistor(3, 1.41, 10.0),
         },
     ]
 }

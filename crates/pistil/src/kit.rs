@@ -16,7 +16,8 @@ pub struct LayerSpec {
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct RuleSpec {
-    pub value: f64,
+    pub value: Option<f64>,
+    pub values: Option<Vec<f64>>,
     pub rule: String,
 }
 
@@ -27,6 +28,22 @@ pub struct DeviceSpec {
     pub element: String,
     pub length_unit: f64,
     pub body: String,
+    #[serde(default)]
+    pub width_models: Vec<(f64, String)>,
+}
+
+impl DeviceSpec {
+    // A device with width models takes its model from the width, and the
+    // width is not written.
+    pub fn model_for(&self, width: Nm) -> Option<(&str, bool)> {
+        if self.width_models.is_empty() {
+            return Some((self.model.as_str(), true));
+        }
+        self.width_models
+            .iter()
+            .find(|(w, _)| nm(*w) == width)
+            .map(|(_, model)| (model.as_str(), false))
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -126,15 +143,28 @@ rules!(
     hvntm_ndiff_enclosure,
     hvntm_pdiff_space,
     hvntm_ptap_space,
+    resistor_length_min,
+    resistor_space,
+    resistor_tap_space,
+    resistor_contact_width,
+    resistor_contact_length,
+    resistor_contact_space,
+    urpm_width,
+    urpm_poly_enclosure,
+    npc_resistor_enclosure,
+    psdm_resistor_enclosure,
 );
 
 fn lookup(kit: &str, map: &BTreeMap<String, RuleSpec>, name: &str) -> Result<Nm> {
     match map.get(name) {
         Some(spec) => {
+            let Some(value) = spec.value else {
+                bail!("kit {kit}: rule {name} ({}) has no single value", spec.rule);
+            };
             let value = if name.ends_with("_area") {
-                (spec.value * 1e6).round() as Nm
+                (value * 1e6).round() as Nm
             } else {
-                nm(spec.value)
+                nm(value)
             };
             if value < 0 {
                 bail!("kit {kit}: rule {name} ({}) is negative", spec.rule);
@@ -152,6 +182,7 @@ pub struct Kit {
     pub layers: BTreeMap<String, LayerSpec>,
     pub rules: Rules,
     pub rule_names: BTreeMap<String, String>,
+    pub rule_choices: BTreeMap<String, Vec<Nm>>,
     pub devices: BTreeMap<String, DeviceSpec>,
 }
 
@@ -193,18 +224,34 @@ impl Kit {
         }
 
         let rules = Rules::from_map(name, &rule_specs)?;
+        let mut rule_choices = BTreeMap::new();
         for (rule, spec) in &rule_specs {
-            let value = nm(spec.value);
-            if RULE_NAMES.contains(&rule.as_str())
-                && !rule.ends_with("_area")
-                && rule != "grid"
-                && value % rules.grid != 0
-            {
-                bail!(
-                    "kit {name}: rule {rule} ({}) is off the {} nm grid",
-                    spec.rule,
-                    rules.grid
-                );
+            if spec.value.is_some() == spec.values.is_some() {
+                bail!("kit {name}: rule {rule} ({}) needs either value or values", spec.rule);
+            }
+            if let Some(value) = spec.value {
+                if RULE_NAMES.contains(&rule.as_str())
+                    && !rule.ends_with("_area")
+                    && rule != "grid"
+                    && nm(value) % rules.grid != 0
+                {
+                    bail!(
+                        "kit {name}: rule {rule} ({}) is off the {} nm grid",
+                        spec.rule,
+                        rules.grid
+                    );
+                }
+            }
+            if let Some(values) = &spec.values {
+                let choices: Vec<Nm> = values.iter().map(|&v| nm(v)).collect();
+                if choices.is_empty() || choices.iter().any(|&v| v <= 0 || v % rules.grid != 0) {
+                    bail!(
+                        "kit {name}: rule {rule} ({}) needs positive values on the {} nm grid",
+                        spec.rule,
+                        rules.grid
+                    );
+                }
+                rule_choices.insert(rule.clone(), choices);
             }
         }
         let rule_names = rule_specs.iter().map(|(k, v)| (k.clone(), v.rule.clone())).collect();
@@ -215,6 +262,7 @@ impl Kit {
             layers,
             rules,
             rule_names,
+            rule_choices,
             devices,
         })
     }
@@ -237,6 +285,13 @@ impl Kit {
         self.devices
             .get(key)
             .ok_or_else(|| Error::new(format!("kit {}: devices.toml has no device {key}", self.name)))
+    }
+
+    pub fn choices(&self, rule: &str) -> Result<&[Nm]> {
+        self.rule_choices
+            .get(rule)
+            .map(|v| v.as_slice())
+            .ok_or_else(|| Error::new(format!("kit {}: rules.toml has no list {rule}", self.name)))
     }
 
     pub fn rule_name<'a>(&'a self, rule: &'a str) -> &'a str {

@@ -1,6 +1,6 @@
 use crate::geometry::{um, Nm};
 use crate::kit::{Kit, MosKind};
-use crate::Result;
+use crate::{bail, Result};
 use std::fmt::Write;
 
 #[derive(Clone, Debug, PartialEq)]
@@ -74,14 +74,27 @@ impl Netlist {
         for p in &self.passives {
             let spec = kit.device_named(&p.device)?;
             let scale = 1e-6 / spec.length_unit;
+            let Some((model, width_parameter)) = spec.model_for(p.width) else {
+                bail!(
+                    "kit {}: device {} has no model for width {} um",
+                    kit.name,
+                    p.device,
+                    um(p.width)
+                );
+            };
+            let width = if width_parameter {
+                format!(" w={}", number(um(p.width) * scale))
+            } else {
+                String::new()
+            };
             writeln!(
                 out,
-                "{}{} {} {} w={} l={}",
+                "{}{} {} {}{} l={}",
                 spec.element,
                 p.name,
                 p.terminals.join(" "),
-                spec.model,
-                number(um(p.width) * scale),
+                model,
+                width,
                 number(um(p.length) * scale)
             )
             .unwrap();

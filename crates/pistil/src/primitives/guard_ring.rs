@@ -17,7 +17,7 @@ pub struct GuardRing {
     pub net: String,
 }
 
-fn spread(kit: &Kit, from: Nm, to: Nm, size: Nm, space: Nm) -> Vec<Nm> {
+pub(crate) fn spread(kit: &Kit, from: Nm, to: Nm, size: Nm, space: Nm) -> Vec<Nm> {
     if to - from < size {
         return Vec::new();
     }

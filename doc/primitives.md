@@ -80,3 +80,38 @@ In that run every cell passed drc and lef, and every cell with devices passed lv
 ## Mirror bench
 
 `benches/mirror.sp` feeds each grid mirror from an ideal current and forces the output to the diode's voltage. It prints `ratio_err_pct`, the output against the drawn ratio, at 0.1, 1 and 10 uA for the three mirrors. In the run above, on the extracted netlists, the worst error was 4.9e-8 % at tt, 2.9e-8 % at ss_cold and 2.4e-8 % at ff_hot, against a limit of 1%. With both drains held at one voltage, the bench sees only what the layout and extraction add to the drawn ratio, such as a unit missing from a row. The error that a real output voltage adds belongs to the block benches.
+
+## Resistor
+
+A Resistor is a row of straight `sky130_fd_pr__res_xhigh_po` segments of one width and one length, side by side at 0.48 um (poly.9). Each segment is a single poly rectangle with a contact head at each end. The heads of neighbouring segments are joined in local interconnect, at the top and the bottom in turn, so the poly is never bent and each segment is a device of its own. LVS merges the series chain.
+
+- The resistor marker (66/13) covers the body from contact to contact, so the drawn length is the model's `l`, and Magic extracts the same value.
+- Each head holds 0.19 um contact slots along its 2.0 um length (licon.1b, licon.1c), with 0.08 um of poly and local interconnect around them.
+- URPM, NPC and the p+ implant cover the segments. The implant fills the whole ring, so that it merges with the ring's own implant.
+- The row sits in a substrate guard ring on B, at least 0.48 um from the poly.
+
+Magic extracts each kit width as a model of its own, such as `sky130_fd_pr__res_xhigh_po_0p35`, written with `l` alone and with the terminals in the order r0, r1, body. The schematic uses the same models and order, with B as the body, from `width_models` in `kits/sky130/devices.toml`.
+
+A width other than 0.35, 0.69, 1.41, 2.85 or 5.73 um is refused, and so is a length under 0.51 um. Magic measures the body 0.08 um inside each contact and holds it to the 0.35 um width rule in both directions, so the 0.50 um minimum of the kit's own generator fails Magic's check.
+
+| Parameter | Meaning |
+|---|---|
+| `segments` | number of segments, at least one |
+| `width` | width of each segment, one of the kit's widths |
+| `length` | length of each segment between its contacts |
+
+| Port | Function |
+|---|---|
+| P | first end, on the metal 1 head of the first segment |
+| N | last end, on the metal 1 head of the last segment |
+| B | body, on the guard ring |
+
+These grid cells were judged by `signoff run signoff/primitives_sky130.toml --only drc,lvs,pex,lef` made for the Resistor step, in which each passed drc, lvs, pex and lef. The areas are from that run.
+
+| Cell | Parameters | Area, um2 |
+|---|---|---|
+| resistor_min | two segments, W 0.35, L 0.51 | 22.6 |
+| resistor_w0p35_l40_s24 | 24 segments, W 0.35, L 40 | 999.2 |
+| resistor_w1p41_l10_s3 | three segments, W 1.41, L 10 | 119.5 |
+
+At tt and 27 C the model gives each 0.35 um segment a body of 2000 ohm per square and 588 ohm of contact ends. An ngspice operating point of the extracted `resistor_w0p35_l40_s24` with the kit's tt models and 0.1 V across gave 5.50 MOhm, in line with the hand figure of 24 x (114.3 squares x 2000 + 588) ohm. That run was made by hand and is not a signoff bench. A ladder of about 22 MOhm therefore takes four such cells.
