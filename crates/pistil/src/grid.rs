@@ -5,6 +5,7 @@ use crate::primitives::diff_pair::DiffPair;
 use crate::primitives::guard_ring::GuardRing;
 use crate::primitives::mirror::Mirror;
 use crate::primitives::mos::Mos;
+use crate::primitives::resistor::Resistor;
 use crate::{gds, lef, Error, Result};
 use std::path::Path;
 
@@ -14,6 +15,7 @@ pub enum Primitive {
     Mirror(Mirror),
     DiffPair(DiffPair),
     GuardRing(GuardRing),
+    Resistor(Resistor),
 }
 
 #[derive(Clone, Debug)]
@@ -29,6 +31,7 @@ impl Primitive {
             Primitive::Mirror(p) => p.cell(kit, name),
             Primitive::DiffPair(p) => p.cell(kit, name),
             Primitive::GuardRing(p) => p.cell(kit, name),
+            Primitive::Resistor(p) => p.cell(kit, name),
         }
     }
 }
@@ -64,11 +67,25 @@ fn pair(kind: MosKind, width: f64, length: f64, units: usize) -> Primitive {
     })
 }
 
+fn resistor(segments: usize, width: f64, length: f64) -> Primitive {
+    Primitive::Resistor(Resistor {
+        segments,
+        length: nm(length),
+        width: nm(width),
+    })
+}
+
 // The smallest legal device takes its W and L from the kit's rules.
 pub fn points(kit: &Kit) -> Vec<GridPoint> {
     use MosKind::{Nmos, Pmos};
     let w_min = crate::geometry::um(kit.rules.gate_width_min);
     let l_min = crate::geometry::um(kit.rules.gate_length_min);
+    let resistor_width_min = kit
+        .rule_choices
+        .get("resistor_widths")
+        .and_then(|widths| widths.iter().min())
+        .map_or(0.0, |&w| crate::geometry::um(w));
+    let resistor_length_min = crate::geometry::um(kit.rules.resistor_length_min);
     vec![
         GridPoint {
             name: "mos_n_min",
@@ -109,6 +126,18 @@ pub fn points(kit: &Kit) -> Vec<GridPoint> {
         GridPoint {
             name: "pair_p_w4_l2_u4",
             primitive: pair(Pmos, 4.0, 2.0, 4),
+        },
+        GridPoint {
+            name: "resistor_min",
+            primitive: resistor(2, resistor_width_min, resistor_length_min),
+        },
+        GridPoint {
+            name: "resistor_w0p35_l40_s24",
+            primitive: resistor(24, 0.35, 40.0),
+        },
+        GridPoint {
+            name: "resistor_w1p41_l10_s3",
+            primitive: resistor(3, 1.41, 10.0),
         },
     ]
 }
