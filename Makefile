@@ -6,7 +6,7 @@ KITS := sky130
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATOR := target/release/pistil-gen
 
-.PHONY: build test unit python signoff
+.PHONY: build test rings unit python signoff
 
 build:
 	@start=$$(date +%s)
@@ -16,9 +16,18 @@ build:
 	done
 	echo "== build took $$(( $$(date +%s) - start )) s"
 
-test: build unit python signoff
+test: build rings unit python signoff
 	@echo "== signoff/pending"
 	cat signoff/pending
+
+rings:
+	@start=$$(date +%s)
+	status=0
+	for kit in $(KITS); do
+		python3 checks/rings.py --kit $$kit build/$$kit/gds/*.gds || status=1
+	done
+	echo "== rings took $$(( $$(date +%s) - start )) s"
+	exit $$status
 
 unit:
 	@start=$$(date +%s)

@@ -1,0 +1,187 @@
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CHECK = ROOT / "checks" / "rings.py"
+CASES = ROOT / "tests" / "cases" / "rings"
+KITS = ROOT / "kits"
+
+
+def load(path):
+    with open(path, "rb") as file:
+        return tomllib.load(file)
+
+
+def layer_numbers():
+    layers = load(KITS / "sky130" / "layers.toml")
+    drawn = {key: tuple(entry["gds"]) for key, entry in layers.items() if "gds" in entry}
+    labels = {key: tuple(entry["label"]) for key, entry in layers.items() if "label" in entry}
+    return drawn, labels
+
+
+def write_case(case, gds):
+    drawn, label_layers = layer_numbers()
+    shapes = {}
+    labels = []
+    sources = [load(CASES / "parts" / f"{part}.toml") for part in case.get("parts", [])] + [case]
+    for source in sources:
+        for shape in source.get("shape", []):
+            for key in shape["layers"]:
+                for box in shape["boxes"]:
+                    shapes.setdefault(key, db.Region()).insert(db.DBox(*box).to_itype(0.001))
+        labels += source.get("label", [])
+    for cut in case.get("cut", []):
+        for key in cut["layers"]:
+            shapes[key] = shapes.get(key, db.Region()) - db.Region(db.DBox(*cut["box"]).to_itype(0.001))
+    labels = [label for label in labels if label["text"] not in case.get("drop_labels", [])]
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(case["cell"])
+    cell = top
+    if "place" in case:
+        cell = layout.create_cell(f"{case['cell']}_part")
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(*case["place"]))))
+    for key, region in shapes.items():
+        cell.shapes(layout.layer(*drawn[key])).insert(region)
+    for label in labels:
+        text = db.DText(label["text"], db.DTrans(db.DVector(*label["at"])))
+        cell.shapes(layout.layer(*label_layers[label["layer"]])).insert(text)
+    layout.write(str(gds))
+
+
+def run(*args):
+    result = subprocess.run(
+        [sys.executable, str(CHECK), *map(str, args)],
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+    return result.returncode, result.stdout.splitlines()
+
+
+# CASES
+
+CASE_FILES = sorted(CASES.glob("*.toml"))
+
+
+def test_every_case_is_collected():
+    names = {path.stem for path in CASE_FILES}
+    required = {"clean", "ring_segment", "contact_row", "right_dummy", "no_ring", "unlabelled_dummy", "li_gap", "met1_gap"}
+    assert required <= names
+
+
+@pytest.mark.parametrize("path", CASE_FILES, ids=lambda path: path.stem)
+def test_case(path, tmp_path):
+    case = load(path)
+    gds = tmp_path / f"{case['cell']}.gds"
+    write_case(case, gds)
+    code, lines = run("--kit", "sky130", gds)
+    assert code == case["exit"], lines
+    for line in case.get("expect", []):
+        assert line in lines
+    for pattern in case.get("match", []):
+        assert any(re.fullmatch(pattern, line) for line in lines), lines
+    for text in case.get("absent", []):
+        assert not any(text in line for line in lines), lines
+    if case["exit"] == 0:
+        assert len(lines) == 1
+
+
+def test_one_failing_cell_fails_the_run(tmp_path):
+    clean = tmp_path / "clean.gds"
+    broken = tmp_path / "segment.gds"
+    write_case(load(CASES / "clean.toml"), clean)
+    write_case(load(CASES / "ring_segment.toml"), broken)
+    for order in ([clean, broken], [broken, clean]):
+        code, lines = run("--kit", "sky130", *order)
+        assert code == 1
+        assert "rings: rings_clean: ok (1 rings, 1 matched rows)" in lines
+        assert any(line.startswith("rings: rings_segment: ") and "gap in tap" in line for line in lines)
+
+
+# INPUTS
+
+
+def test_missing_gds(tmp_path):
+    code, lines = run("--kit", "sky130", tmp_path / "absent.gds")
+    assert code != 0
+    assert lines == [f"rings: {tmp_path / 'absent.gds'}: no such GDS"]
+
+
+def test_garbled_gds(tmp_path):
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 8)
+    code, lines = run("--kit", "sky130", gds)
+    assert code != 0
+    assert len(lines) == 1
+    assert lines[0].startswith(f"rings: {gds}: cannot read GDS")
+
+
+def test_unknown_kit(tmp_path):
+    gds = tmp_path / "clean.gds"
+    write_case(load(CASES / "clean.toml"), gds)
+    code, lines = run("--kit", "nokit", gds)
+    assert code != 0
+    assert lines == [f"rings: no kit nokit in {KITS}"]
+
+
+def kit_copy(tmp_path, guarded, extra_layer=None):
+    kits = tmp_path / "kits"
+    shutil.copytree(KITS / "sky130", kits / "sky130")
+    roles = (kits / "sky130" / "checks.toml").read_text()
+    roles = roles.replace("layers = []", f"layers = {guarded!r}".replace("'", '"'))
+    (kits / "sky130" / "checks.toml").write_text(roles)
+    if extra_layer:
+        with open(kits / "sky130" / "layers.toml", "a") as file:
+            file.write(f"\n[{extra_layer}]\ngds = [89, 44]\n")
+    return kits
+
+
+def test_guarded_layer_missing_from_the_kit(tmp_path):
+    kits = kit_copy(tmp_path, ["capm"])
+    gds = tmp_path / "clean.gds"
+    write_case(load(CASES / "clean.toml"), gds)
+    code, lines = run("--kit", "sky130", "--kits", kits, gds)
+    assert code != 0
+    layers = kits / "sky130" / "layers.toml"
+    assert lines == [f"rings: {layers} has no layer capm, named as guarded layer in checks.toml"]
+
+
+def test_garbled_kit_file(tmp_path):
+    kits = kit_copy(tmp_path, [])
+    (kits / "sky130" / "checks.toml").write_text("[ring\nconductors = tap\n")
+    gds = tmp_path / "clean.gds"
+    write_case(load(CASES / "clean.toml"), gds)
+    code, lines = run("--kit", "sky130", "--kits", kits, gds)
+    assert code != 0
+    assert len(lines) == 1
+    assert lines[0].startswith(f"rings: {kits / 'sky130' / 'checks.toml'} is not valid TOML")
+
+
+@pytest.mark.parametrize("where, passes", [((6, 6.5), True), ((13, 6.5), False)])
+def test_guarded_layer_shape(tmp_path, where, passes):
+    kits = kit_copy(tmp_path, ["capm"], extra_layer="capm")
+    x, y = where
+    gds = tmp_path / "guarded.gds"
+    write_case(load(CASES / "clean.toml"), gds)
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.top_cell().shapes(layout.layer(89, 44)).insert(db.DBox(x, y, x + 0.5, y + 0.5))
+    layout.write(str(gds))
+
+    code, lines = run("--kit", "sky130", "--kits", kits, gds)
+    if passes:
+        assert (code, lines) == (0, ["rings: rings_clean: ok (1 rings, 1 matched rows)"])
+    else:
+        assert code == 1
+        box = f"({x:.3f}, {y:.3f}) to ({x + 0.5:.3f}, {y + 0.5:.3f})"
+        assert lines == [f"rings: rings_clean: device at {box} lies in no guard ring"]

@@ -80,3 +80,41 @@ In that run every cell passed drc and lef, and every cell with devices passed lv
 ## Mirror bench
 
 `benches/mirror.sp` feeds each grid mirror from an ideal current and forces the output to the diode's voltage. It prints `ratio_err_pct`, the output against the drawn ratio, at 0.1, 1 and 10 uA for the three mirrors. In the run above, on the extracted netlists, the worst error was 4.9e-8 % at tt, 2.9e-8 % at ss_cold and 2.4e-8 % at ff_hot, against a limit of 1%. With both drains held at one voltage, the bench sees only what the layout and extraction add to the drawn ratio, such as a unit missing from a row. The error that a real output voltage adds belongs to the block benches.
+
+## Rings check
+
+`checks/rings.py` reads the GDS of each cell and proves two things about it.
+
+- Every guarded shape lies inside a guard ring, and each ring is one closed rectangular loop on every conductor of the ring stack. On SKY130 that stack is tap, li and met1, joined by licon and mcon. Each of the four sides carries at least one contact of each kind that is enclosed by both conductors it joins.
+- Every matched row ends in a dummy at each end, and each dummy's gate, source and drain are one net that carries a port label.
+
+The guarded shapes are the MOS gates, poly over diffusion, and any shape on the layers that `kits/KIT/checks.toml` lists under `guarded`. That file gives the role of each layer, so another kit is described there without a change to the check. Each name in it must be a layer of `layers.toml`.
+
+A ring is found as a tap polygon with a hole, and it guards what lies inside its hole. Li and met1 count as closed when one of their polygons has a hole that holds the same shapes. The devices and nets are extracted with KLayout's LayoutToNetlist, and a gate inside the thick-oxide marker is kept apart from one outside it. A row is the set of gates inside one ring that share one y span. A device is one gate net with one pair of source and drain nets, so a Mos of many fingers is one device and needs no dummies. A row whose active gates form two or more devices is matched, as in a mirror, a differential pair or a series-parallel association.
+
+### Running it
+
+    python3 checks/rings.py --kit sky130 build/sky130/gds/*.gds
+
+`make rings` runs it on every GDS of each kit in `KITS`, and `make test` runs it after the build. Its cases are in `checks/test_rings.py`. Each case is a short TOML description under `tests/cases/rings/` that the test draws into a GDS.
+
+### Output
+
+A cell that passes prints one line, and a cell that fails prints one line for each fault.
+
+| Line | Meaning |
+|---|---|
+| `rings: CELL: ok (N rings, M matched rows)` | the cell passed |
+| `rings: CELL: ring NET BOX: gap in LAYER at BOX` | the loop is cut on that layer across the whole band |
+| `rings: CELL: ring NET BOX: gap in LAYER, no LAYER loop holds the devices inside the ring` | the layer has no loop around the devices, and no single cut was found |
+| `rings: CELL: ring NET BOX: no CONTACT joins LOWER to UPPER on the SIDE side BOX` | a side lacks that contact row |
+| `rings: CELL: ring NET BOX: tap is not one rectangular loop ...` | the check knows only rectangular rings |
+| `rings: CELL: device at BOX lies in no guard ring` | a gate or guarded shape is outside every ring |
+| `rings: CELL: row at y Y0 to Y1: left end gate at POINT is not a dummy ...` | a matched row has an active gate at its end |
+| `rings: CELL: row at y Y0 to Y1: right end gate at POINT is a dummy tied to NET, which carries no port label` | the dummy's net is no rail |
+
+Boxes and points are in um. A ring is named by the label of its net and by its outer box. The run exits 0 only when every cell passed. A missing or unreadable GDS, a cell with no shape on the first ring layer, an unknown kit and a layer that `layers.toml` lacks each print one line and give a non-zero exit.
+
+When the tap loop is open, the ring's inner box is taken from the tap that remains. A side that is missing altogether is assumed as wide as the opposite side, which holds for today's rings.
+
+In the `make rings` run on the grid of this tree, all seven cells passed. The plain mirrors have one matched row each and the cascode mirror has two.
