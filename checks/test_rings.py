@@ -137,7 +137,9 @@ def kit_copy(tmp_path, guarded, extra_layer=None):
     kits = tmp_path / "kits"
     shutil.copytree(KITS / "sky130", kits / "sky130")
     roles = (kits / "sky130" / "checks.toml").read_text()
-    roles = roles.replace("layers = []", f"layers = {guarded!r}".replace("'", '"'))
+    head, guarded_table = roles.split("[guarded]")
+    guarded_table = re.sub(r"(?m)^layers = .*$", f"layers = {guarded!r}".replace("'", '"'), guarded_table)
+    roles = head + "[guarded]" + guarded_table
     (kits / "sky130" / "checks.toml").write_text(roles)
     if extra_layer:
         with open(kits / "sky130" / "layers.toml", "a") as file:
