@@ -19,10 +19,14 @@ pub enum Layer {
     Npc,
     Hvi,
     Hvntm,
+    Met3,
+    Capm,
+    Via3,
+    Met4,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 15] = [
+    pub const ALL: [Layer; 19] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -38,6 +42,10 @@ impl Layer {
         Layer::Npc,
         Layer::Hvi,
         Layer::Hvntm,
+        Layer::Met3,
+        Layer::Capm,
+        Layer::Via3,
+        Layer::Met4,
     ];
 
     pub fn key(self) -> &'static str {
@@ -57,11 +65,15 @@ impl Layer {
             Layer::Npc => "npc",
             Layer::Hvi => "hvi",
             Layer::Hvntm => "hvntm",
+            Layer::Met3 => "met3",
+            Layer::Capm => "capm",
+            Layer::Via3 => "via3",
+            Layer::Met4 => "met4",
         }
     }
 
     pub fn is_routing(self) -> bool {
-        matches!(self, Layer::Li | Layer::Met1 | Layer::Met2)
+        matches!(self, Layer::Li | Layer::Met1 | Layer::Met2 | Layer::Met3 | Layer::Met4)
     }
 }
 

@@ -1,7 +1,8 @@
 use crate::cell::Cell;
-use crate::geometry::nm;
+use crate::geometry::{nm, Nm};
 use crate::kit::{Kit, MosKind};
 use crate::primitives::guard_ring::GuardRing;
+use crate::primitives::mim_array::MimArray;
 use crate::primitives::mirror::Mirror;
 use crate::primitives::mos::Mos;
 use crate::{gds, lef, Error, Result};
@@ -12,6 +13,7 @@ pub enum Primitive {
     Mos(Mos),
     Mirror(Mirror),
     GuardRing(GuardRing),
+    MimArray(MimArray),
 }
 
 #[derive(Clone, Debug)]
@@ -26,6 +28,7 @@ impl Primitive {
             Primitive::Mos(p) => p.cell(kit, name),
             Primitive::Mirror(p) => p.cell(kit, name),
             Primitive::GuardRing(p) => p.cell(kit, name),
+            Primitive::MimArray(p) => p.cell(kit, name),
         }
     }
 }
@@ -48,6 +51,16 @@ fn mirror(kind: MosKind, input_units: usize, output_units: usize, width: f64, le
         length: nm(length),
         dummies: 1,
         cascode,
+    })
+}
+
+fn mim(width: Nm, length: Nm, rows: usize, columns: usize, pattern: &[usize]) -> Primitive {
+    Primitive::MimArray(MimArray {
+        width,
+        length,
+        rows,
+        columns,
+        pattern: pattern.to_vec(),
     })
 }
 
@@ -84,6 +97,14 @@ pub fn points(kit: &Kit) -> Vec<GridPoint> {
         GridPoint {
             name: "mirror_p_1to2_cascode",
             primitive: mirror(Pmos, 1, 2, 3.0, 2.0, true),
+        },
+        GridPoint {
+            name: "mim_min",
+            primitive: mim(kit.rules.capm_width, kit.rules.capm_width, 1, 3, &[1, 2]),
+        },
+        GridPoint {
+            name: "mim_5x5_4by4",
+            primitive: mim(nm(5.0), nm(5.0), 4, 4, &[6, 10]),
         },
     ]
 }

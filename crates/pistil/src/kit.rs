@@ -26,7 +26,8 @@ pub struct DeviceSpec {
     pub model: String,
     pub element: String,
     pub length_unit: f64,
-    pub body: String,
+    #[serde(default)]
+    pub body: Option<String>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -126,6 +127,20 @@ rules!(
     hvntm_ndiff_enclosure,
     hvntm_pdiff_space,
     hvntm_ptap_space,
+    capm_width,
+    capm_space,
+    capm_aspect_max,
+    met3_capm_enclosure,
+    capm_via3_enclosure,
+    capm_via3_space,
+    via3_size,
+    via3_space,
+    met3_via3_enclosure,
+    met3_via3_enclosure_end,
+    met4_via3_enclosure,
+    met4_width,
+    met4_space,
+    met4_area,
 );
 
 fn lookup(kit: &str, map: &BTreeMap<String, RuleSpec>, name: &str) -> Result<Nm> {

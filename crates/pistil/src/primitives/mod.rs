@@ -1,3 +1,4 @@
 pub mod guard_ring;
+pub mod mim_array;
 pub mod mirror;
 pub mod mos;

@@ -59,6 +59,45 @@ With a cascode, both rows have the same islands, one for each run of units of on
 
 The ring is one closed loop of tap, local interconnect and metal 1, with a contact row along each side. The thick-oxide marker covers the ring and everything inside it.
 
+## MimArray
+
+A MimArray is a grid of equal `sky130_fd_pr__cap_mim_m3_1` units. The core holds `rows` by `columns` units, and one ring of dummy units surrounds it. All units stand on one met3 sheet, which is the shared bottom plate `BOT`. Because the sheet fills the space between the units, the 1.2 um spacing between separate bottom plates (capm.2b) never arises. Each top plate is contacted by a column of via3 along one edge and joined in met4.
+
+The units are assigned so that every capacitor is point-symmetric about the centre of the array.
+
+- Each unit in the lower half of the core is paired with its mirror through the centre, and the pairs are dealt in raster order to the capacitor that is furthest behind its share.
+- A capacitor with an odd count takes the centre unit. Only a core with an odd number of units has one, so at most one count may be odd.
+- The counts must fill the core exactly. A pattern that does not is refused, and so is one with more odd counts than the core can centre.
+
+Two capacitors of one unit each cannot share a centroid, so the smallest legal array is a 1 by 3 core with counts 1 and 2.
+
+`C1` is contacted at the left edge of its units and `C2` at the right edge. Each column has a met4 track for `C1` in the gap to its left, running up to a bar above the array, and a track for `C2` in the gap to its right, running down to a bar below it. The column gap is therefore 0.9 um, two met4 tracks and their spacing, rather than the 0.84 um of capm.2a. Rows keep 0.84 um. The assignment takes any number of capacitors, but the layout draws two and refuses more.
+
+A dummy's top plate is tied to `BOT` through a via3 at its outer edge and a short met4 tie to a via3 on the sheet beyond the array, so no tie crosses a track. The array sits in a substrate guard ring on `B`, which no device in the schematic touches.
+
+| Parameter | Meaning |
+|---|---|
+| `width`, `length` | size of one unit plate in x and in y, each at least 1 um (capm.1), with a length to width ratio of at most 20 (capm.6) |
+| `rows`, `columns` | size of the core in units, without the dummy ring |
+| `pattern` | units of each capacitor, `C1` first, at least two capacitors |
+
+| Port | Function |
+|---|---|
+| C1, C2 | top plates, on the met4 bars above and below the array |
+| BOT | shared bottom plate, on the met3 sheet at its lower left corner |
+| B | body, on the guard ring |
+
+Each unit is a device of its own in the schematic, with the top plate first, as Magic extracts it. Magic gives `w` along x and `l` along y, as the schematic does. Signoff's lvs merges parallel units into one device per capacitor and compares their total area, and it drops a dummy whose plates are both on `BOT` from both netlists. A schematic without the dummies therefore also matches. A dummy tie that lands on another net still fails, because that unit then counts as a device. In the checks made for this step, a schematic with the dummies on `B`, or with one dummy on `C1`, failed lvs.
+
+### Grid points
+
+| Cell | Core | Unit, um | Pattern | Area, um2 | C1, fF | C2, fF |
+|---|---|---|---|---|---|---|
+| mim_min | 1 by 3 | 1 by 1 | 1, 2 | 83.7 | 2.64 (4.58) | 5.28 (7.94) |
+| mim_5x5_4by4 | 4 by 4 | 5 by 5 | 6, 10 | 1,366.2 | 319.7 (344.1) | 532.8 (560.4) |
+
+The areas are those of the `signoff run signoff/primitives_sky130.toml --only drc,lvs,pex,lef` made for this step, in which both cells passed drc, lvs, pex and lef. Each capacitance is the one seen at that port by an ngspice AC run at 1 MHz and the tt corner, with every other port grounded. The first figure is from the schematic and the one in brackets from the pex netlist of that run, which adds the wiring. In mim_5x5_4by4 the wiring puts 6.4 fF between `C1` and `C2`, where the tracks of the two capacitors share a gap, and 15.6 fF from `C1` and 18.3 fF from `C2` to `BOT`, where the tracks pass over the sheet.
+
 ## SKY130 grid
 
 `pistil-gen build --kit sky130` writes these cells, and `signoff/primitives_sky130.toml` judges each of them. The areas are those of the `signoff run signoff/primitives_sky130.toml` made for the SKY130 foundation step.
