@@ -21,10 +21,14 @@ pub enum Layer {
     Hvntm,
     Urpm,
     PolyRes,
+    Met3,
+    Capm,
+    Via3,
+    Met4,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 17] = [
+    pub const ALL: [Layer; 21] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -42,6 +46,10 @@ impl Layer {
         Layer::Hvntm,
         Layer::Urpm,
         Layer::PolyRes,
+        Layer::Met3,
+        Layer::Capm,
+        Layer::Via3,
+        Layer::Met4,
     ];
 
     pub fn key(self) -> &'static str {
@@ -63,11 +71,15 @@ impl Layer {
             Layer::Hvntm => "hvntm",
             Layer::Urpm => "urpm",
             Layer::PolyRes => "polyres",
+            Layer::Met3 => "met3",
+            Layer::Capm => "capm",
+            Layer::Via3 => "via3",
+            Layer::Met4 => "met4",
         }
     }
 
     pub fn is_routing(self) -> bool {
-        matches!(self, Layer::Li | Layer::Met1 | Layer::Met2)
+        matches!(self, Layer::Li | Layer::Met1 | Layer::Met2 | Layer::Met3 | Layer::Met4)
     }
 }
 

@@ -1,8 +1,9 @@
 use crate::cell::Cell;
-use crate::geometry::nm;
+use crate::geometry::{nm, Nm};
 use crate::kit::{Kit, MosKind};
 use crate::primitives::diff_pair::DiffPair;
 use crate::primitives::guard_ring::GuardRing;
+use crate::primitives::mim_array::MimArray;
 use crate::primitives::mirror::Mirror;
 use crate::primitives::mos::Mos;
 use crate::primitives::resistor::Resistor;
@@ -16,6 +17,7 @@ pub enum Primitive {
     DiffPair(DiffPair),
     GuardRing(GuardRing),
     Resistor(Resistor),
+    MimArray(MimArray),
 }
 
 #[derive(Clone, Debug)]
@@ -32,6 +34,7 @@ impl Primitive {
             Primitive::DiffPair(p) => p.cell(kit, name),
             Primitive::GuardRing(p) => p.cell(kit, name),
             Primitive::Resistor(p) => p.cell(kit, name),
+            Primitive::MimArray(p) => p.cell(kit, name),
         }
     }
 }
@@ -72,6 +75,16 @@ fn resistor(segments: usize, width: f64, length: f64) -> Primitive {
         segments,
         length: nm(length),
         width: nm(width),
+    })
+}
+
+fn mim(width: Nm, length: Nm, rows: usize, columns: usize, pattern: &[usize]) -> Primitive {
+    Primitive::MimArray(MimArray {
+        width,
+        length,
+        rows,
+        columns,
+        pattern: pattern.to_vec(),
     })
 }
 
@@ -138,6 +151,14 @@ pub fn points(kit: &Kit) -> Vec<GridPoint> {
         GridPoint {
             name: "resistor_w1p41_l10_s3",
             primitive: resistor(3, 1.41, 10.0),
+        },
+        GridPoint {
+            name: "mim_min",
+            primitive: mim(kit.rules.capm_width, kit.rules.capm_width, 1, 3, &[1, 2]),
+        },
+        GridPoint {
+            name: "mim_5x5_4by4",
+            primitive: mim(nm(5.0), nm(5.0), 4, 4, &[6, 10]),
         },
     ]
 }

@@ -27,7 +27,8 @@ pub struct DeviceSpec {
     pub model: String,
     pub element: String,
     pub length_unit: f64,
-    pub body: String,
+    #[serde(default)]
+    pub body: Option<String>,
     #[serde(default)]
     pub width_models: Vec<(f64, String)>,
 }
@@ -153,6 +154,20 @@ rules!(
     urpm_poly_enclosure,
     npc_resistor_enclosure,
     psdm_resistor_enclosure,
+    capm_width,
+    capm_space,
+    capm_aspect_max,
+    met3_capm_enclosure,
+    capm_via3_enclosure,
+    capm_via3_space,
+    via3_size,
+    via3_space,
+    met3_via3_enclosure,
+    met3_via3_enclosure_end,
+    met4_via3_enclosure,
+    met4_width,
+    met4_space,
+    met4_area,
 );
 
 fn lookup(kit: &str, map: &BTreeMap<String, RuleSpec>, name: &str) -> Result<Nm> {
