@@ -11,7 +11,7 @@ The core keeps the architecture of *A low-power integrated potentiostat for Chag
 | Rust stable, with cargo | the generator |
 | ngspice 45 | the benches |
 | Magic and netgen | extraction and LVS, run by signoff |
-| KLayout | the kits' DRC decks and our own layout checks |
+| KLayout, with its Python module | the kits' DRC decks and our own layout checks |
 | Python 3.11 with numpy, scipy and pytest | the measure scripts and their tests |
 | SKY130 and IHP SG13G2 under `$PDK_ROOT` | models, rules and device names |
 | `signoff` | the sign-off command |
@@ -23,7 +23,7 @@ The core keeps the architecture of *A low-power integrated potentiostat for Chag
 | Command | What it does |
 |---|---|
 | `make build` | builds the generator and writes the views of each kit that the Makefile lists into `build/KIT` |
-| `make test` | runs `cargo test --locked`, the pytest cases and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the rings check on every built GDS, `cargo test --locked`, the pytest cases and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 Today that is SKY130 alone, so `make build` writes `build/sky130`. SG13G2 follows in a later step. CI runs `.ci/run`, which installs what CI needs and calls `make test`.
 
