@@ -1,6 +1,7 @@
 use crate::cell::Cell;
 use crate::geometry::nm;
 use crate::kit::{Kit, MosKind};
+use crate::primitives::association::Association;
 use crate::primitives::guard_ring::GuardRing;
 use crate::primitives::mirror::Mirror;
 use crate::primitives::mos::Mos;
@@ -12,6 +13,7 @@ pub enum Primitive {
     Mos(Mos),
     Mirror(Mirror),
     GuardRing(GuardRing),
+    Association(Association),
 }
 
 #[derive(Clone, Debug)]
@@ -26,6 +28,7 @@ impl Primitive {
             Primitive::Mos(p) => p.cell(kit, name),
             Primitive::Mirror(p) => p.cell(kit, name),
             Primitive::GuardRing(p) => p.cell(kit, name),
+            Primitive::Association(p) => p.cell(kit, name),
         }
     }
 }
@@ -50,6 +53,24 @@ fn mirror(kind: MosKind, input_units: usize, output_units: usize, width: f64, le
         cascode,
     })
 }
+
+fn association(kind: MosKind, parallel: usize, series: usize, width: f64, length: f64) -> Primitive {
+    Primitive::Association(Association {
+        kind,
+        parallel,
+        series,
+        width: nm(width),
+        length: nm(length),
+        dummies: 1,
+    })
+}
+
+// Unit sizes come from the unit length study in doc/primitives.md. No size
+// studied lets the large NMOS point meet association_match.
+const SMALL_NMOS_UNIT_LENGTH: f64 = 3.0;
+const LARGE_NMOS_UNIT_WIDTH: f64 = 5.0;
+const LARGE_NMOS_UNIT_LENGTH: f64 = 2.0;
+const SMALL_PMOS_UNIT_LENGTH: f64 = 2.0;
 
 // The smallest legal device takes its W and L from the kit's rules.
 pub fn points(kit: &Kit) -> Vec<GridPoint> {
@@ -84,6 +105,30 @@ pub fn points(kit: &Kit) -> Vec<GridPoint> {
         GridPoint {
             name: "mirror_p_1to2_cascode",
             primitive: mirror(Pmos, 1, 2, 3.0, 2.0, true),
+        },
+        GridPoint {
+            name: "assoc_n_1x2",
+            primitive: association(Nmos, 1, 2, w_min, SMALL_NMOS_UNIT_LENGTH),
+        },
+        GridPoint {
+            name: "assoc_n_1x2_equivalent",
+            primitive: mos(Nmos, w_min, 2.0 * SMALL_NMOS_UNIT_LENGTH, 1),
+        },
+        GridPoint {
+            name: "assoc_n_4x4",
+            primitive: association(Nmos, 4, 4, LARGE_NMOS_UNIT_WIDTH, LARGE_NMOS_UNIT_LENGTH),
+        },
+        GridPoint {
+            name: "assoc_n_4x4_equivalent",
+            primitive: mos(Nmos, 4.0 * LARGE_NMOS_UNIT_WIDTH, 4.0 * LARGE_NMOS_UNIT_LENGTH, 1),
+        },
+        GridPoint {
+            name: "assoc_p_1x2",
+            primitive: association(Pmos, 1, 2, w_min, SMALL_PMOS_UNIT_LENGTH),
+        },
+        GridPoint {
+            name: "assoc_p_1x2_equivalent",
+            primitive: mos(Pmos, w_min, 2.0 * SMALL_PMOS_UNIT_LENGTH, 1),
         },
     ]
 }

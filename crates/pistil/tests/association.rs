@@ -1,0 +1,180 @@
+use pistil::cell::Cell;
+use pistil::geometry::nm;
+use pistil::grid;
+use pistil::kit::{Kit, MosKind};
+use pistil::netlist::Device;
+use pistil::primitives::association::Association;
+use std::collections::BTreeSet;
+use std::path::PathBuf;
+
+fn sky130() -> Kit {
+    let kits = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../kits");
+    Kit::load(&kits, "sky130").expect("sky130 kit loads")
+}
+
+fn association(kind: MosKind, parallel: usize, series: usize) -> Association {
+    Association {
+        kind,
+        parallel,
+        series,
+        width: nm(1.0),
+        length: nm(1.0),
+        dummies: 2,
+    }
+}
+
+fn units(cell: &Cell) -> Vec<&Device> {
+    cell.netlist.devices.iter().filter(|d| d.gate == "G").collect()
+}
+
+fn dummies(cell: &Cell) -> Vec<&Device> {
+    cell.netlist.devices.iter().filter(|d| d.gate != "G").collect()
+}
+
+// Walks each chain from S through the unit devices, one unused device at a
+// time, and returns the nets it passes, S and D included.
+fn chains(cell: &Cell) -> Vec<Vec<String>> {
+    let mut free: Vec<&Device> = units(cell);
+    let mut found = Vec::new();
+    while let Some(start) = free.iter().position(|d| d.source == "S" || d.drain == "S") {
+        let first = free.remove(start);
+        let mut path = vec!["S".to_string()];
+        let mut here = if first.source == "S" {
+            first.drain.clone()
+        } else {
+            first.source.clone()
+        };
+        path.push(here.clone());
+        while here != "D" {
+            let Some(next) = free.iter().position(|d| d.source == here || d.drain == here) else {
+                break;
+            };
+            let device = free.remove(next);
+            here = if device.source == here {
+                device.drain.clone()
+            } else {
+                device.source.clone()
+            };
+            path.push(here.clone());
+        }
+        found.push(path);
+    }
+    assert!(free.is_empty(), "units left outside every chain: {free:?}");
+    found
+}
+
+#[test]
+fn device_count_is_parallel_times_series() {
+    let kit = sky130();
+    for (parallel, series) in [(1, 1), (1, 2), (2, 1), (3, 2), (4, 4), (2, 5)] {
+        let cell = association(MosKind::Nmos, parallel, series).cell(&kit, "a").unwrap();
+        assert_eq!(units(&cell).len(), parallel * series, "{parallel} by {series}");
+        assert_eq!(cell.ports, vec!["D", "G", "S", "B"]);
+    }
+}
+
+#[test]
+fn each_column_is_one_series_chain_with_its_own_inner_nets() {
+    let kit = sky130();
+    for kind in [MosKind::Nmos, MosKind::Pmos] {
+        for (parallel, series) in [(1, 2), (2, 3), (3, 4), (4, 4)] {
+            let cell = association(kind, parallel, series).cell(&kit, "a").unwrap();
+            let paths = chains(&cell);
+            assert_eq!(paths.len(), parallel, "{parallel} by {series}");
+            let mut inner = BTreeSet::new();
+            for path in &paths {
+                assert_eq!(path.len(), series + 1, "{path:?}");
+                assert_eq!(path.last().unwrap(), "D", "{path:?}");
+                for net in &path[1..series] {
+                    assert!(net != "S" && net != "D" && net != "G" && net != "B", "{path:?}");
+                    assert!(inner.insert(net.clone()), "{net} is shared between chains");
+                }
+            }
+            assert_eq!(inner.len(), parallel * (series - 1));
+        }
+    }
+}
+
+#[test]
+fn dummies_at_both_ends_are_tied_to_the_source_rail() {
+    let kit = sky130();
+    for parallel in [1, 2, 3, 4] {
+        let cell = association(MosKind::Nmos, parallel, 2).cell(&kit, "a").unwrap();
+        let all = &cell.netlist.devices;
+        let ends = dummies(&cell);
+        assert_eq!(ends.len(), 4, "{parallel} columns");
+        for dummy in &ends {
+            assert_eq!(dummy.gate, "S");
+        }
+        for (outer, inner) in [(&all[0], &all[1]), (&all[all.len() - 1], &all[all.len() - 2])] {
+            assert!(
+                outer.gate == "S" && outer.source == "S" && outer.drain == "S",
+                "{outer:?}"
+            );
+            assert_eq!(inner.gate, "S", "{inner:?}");
+        }
+        let loose = ends.iter().filter(|d| d.source != "S" || d.drain != "S").count();
+        assert_eq!(loose, parallel % 2, "{parallel} columns");
+    }
+}
+
+#[test]
+fn empty_association_is_refused() {
+    let kit = sky130();
+    for (parallel, series) in [(0, 2), (2, 0), (0, 0)] {
+        let error = association(MosKind::Nmos, parallel, series)
+            .cell(&kit, "bad")
+            .unwrap_err();
+        assert!(error.0.contains("has no units"), "{error}");
+    }
+    let mut no_dummies = association(MosKind::Nmos, 1, 2);
+    no_dummies.dummies = 0;
+    assert!(no_dummies.cell(&kit, "bad").is_err());
+}
+
+#[test]
+fn unit_just_under_the_minimum_is_refused() {
+    let kit = sky130();
+    let r = &kit.rules;
+    let unit = |width, length| Association {
+        width,
+        length,
+        ..association(MosKind::Pmos, 2, 2)
+    };
+    assert!(unit(r.gate_width_min, r.gate_length_min).cell(&kit, "ok").is_ok());
+    let narrow = unit(r.gate_width_min - r.grid, r.gate_length_min)
+        .cell(&kit, "w")
+        .unwrap_err();
+    assert!(narrow.0.contains("W 0.415 um is under the kit's minimum"), "{narrow}");
+    assert!(narrow.0.contains("difftap.2"), "{narrow}");
+    let short = unit(r.gate_width_min, r.gate_length_min - r.grid)
+        .cell(&kit, "l")
+        .unwrap_err();
+    assert!(short.0.contains("L 0.495 um is under the kit's minimum"), "{short}");
+    assert!(short.0.contains("hvpoly.13"), "{short}");
+}
+
+#[test]
+fn every_association_point_has_its_equivalent_device() {
+    let kit = sky130();
+    let points = grid::points(&kit);
+    let mut associations = 0;
+    for point in &points {
+        let grid::Primitive::Association(association) = &point.primitive else {
+            continue;
+        };
+        associations += 1;
+        let name = format!("{}_equivalent", point.name);
+        let Some(partner) = points.iter().find(|p| p.name == name) else {
+            panic!("{name} missing");
+        };
+        let grid::Primitive::Mos(mos) = &partner.primitive else {
+            panic!("{name} is not a Mos");
+        };
+        assert_eq!(mos.kind, association.kind, "{name}");
+        assert_eq!(mos.fingers, 1, "{name}");
+        assert_eq!(mos.width, association.width * association.parallel as i64, "{name}");
+        assert_eq!(mos.length, association.length * association.series as i64, "{name}");
+    }
+    assert!(associations >= 2);
+}
