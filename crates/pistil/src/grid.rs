@@ -1,6 +1,7 @@
 use crate::cell::Cell;
 use crate::geometry::{nm, Nm};
 use crate::kit::{Kit, MosKind};
+use crate::primitives::association::Association;
 use crate::primitives::diff_pair::DiffPair;
 use crate::primitives::guard_ring::GuardRing;
 use crate::primitives::mim_array::MimArray;
@@ -18,6 +19,7 @@ pub enum Primitive {
     GuardRing(GuardRing),
     Resistor(Resistor),
     MimArray(MimArray),
+    Association(Association),
 }
 
 #[derive(Clone, Debug)]
@@ -35,6 +37,7 @@ impl Primitive {
             Primitive::GuardRing(p) => p.cell(kit, name),
             Primitive::Resistor(p) => p.cell(kit, name),
             Primitive::MimArray(p) => p.cell(kit, name),
+            Primitive::Association(p) => p.cell(kit, name),
         }
     }
 }
@@ -70,6 +73,17 @@ fn pair(kind: MosKind, width: f64, length: f64, units: usize) -> Primitive {
     })
 }
 
+fn association(kind: MosKind, parallel: usize, series: usize, width: f64, length: f64) -> Primitive {
+    Primitive::Association(Association {
+        kind,
+        parallel,
+        series,
+        width: nm(width),
+        length: nm(length),
+        dummies: 1,
+    })
+}
+
 fn resistor(segments: usize, width: f64, length: f64) -> Primitive {
     Primitive::Resistor(Resistor {
         segments,
@@ -87,6 +101,13 @@ fn mim(width: Nm, length: Nm, rows: usize, columns: usize, pattern: &[usize]) ->
         pattern: pattern.to_vec(),
     })
 }
+
+// Unit sizes come from the unit length study in doc/primitives.md. No size
+// studied lets the large NMOS point meet association_match.
+const SMALL_NMOS_UNIT_LENGTH: f64 = 3.0;
+const LARGE_NMOS_UNIT_WIDTH: f64 = 5.0;
+const LARGE_NMOS_UNIT_LENGTH: f64 = 2.0;
+const SMALL_PMOS_UNIT_LENGTH: f64 = 2.0;
 
 // The smallest legal device takes its W and L from the kit's rules.
 pub fn points(kit: &Kit) -> Vec<GridPoint> {
@@ -159,6 +180,30 @@ pub fn points(kit: &Kit) -> Vec<GridPoint> {
         GridPoint {
             name: "mim_5x5_4by4",
             primitive: mim(nm(5.0), nm(5.0), 4, 4, &[6, 10]),
+        },
+        GridPoint {
+            name: "assoc_n_1x2",
+            primitive: association(Nmos, 1, 2, w_min, SMALL_NMOS_UNIT_LENGTH),
+        },
+        GridPoint {
+            name: "assoc_n_1x2_equivalent",
+            primitive: mos(Nmos, w_min, 2.0 * SMALL_NMOS_UNIT_LENGTH, 1),
+        },
+        GridPoint {
+            name: "assoc_n_4x4",
+            primitive: association(Nmos, 4, 4, LARGE_NMOS_UNIT_WIDTH, LARGE_NMOS_UNIT_LENGTH),
+        },
+        GridPoint {
+            name: "assoc_n_4x4_equivalent",
+            primitive: mos(Nmos, 4.0 * LARGE_NMOS_UNIT_WIDTH, 4.0 * LARGE_NMOS_UNIT_LENGTH, 1),
+        },
+        GridPoint {
+            name: "assoc_p_1x2",
+            primitive: association(Pmos, 1, 2, w_min, SMALL_PMOS_UNIT_LENGTH),
+        },
+        GridPoint {
+            name: "assoc_p_1x2_equivalent",
+            primitive: mos(Pmos, w_min, 2.0 * SMALL_PMOS_UNIT_LENGTH, 1),
         },
     ]
 }

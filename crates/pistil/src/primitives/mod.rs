@@ -1,3 +1,4 @@
+pub mod association;
 pub mod diff_pair;
 pub mod guard_ring;
 pub mod mim_array;
