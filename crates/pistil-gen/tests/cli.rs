@@ -97,6 +97,28 @@ fn grid_size_under_a_raised_minimum_stops() {
 }
 
 #[test]
+fn garbled_model_bins_stop() {
+    for (name, bins, expect) in [
+        (
+            "bins_falling",
+            "length_bins = [8.0, 4.0]",
+            "length_bins of device nmos must be two or more rising",
+        ),
+        ("bins_text", "length_bins = \"8\"", "devices.toml does not parse"),
+    ] {
+        let dir = scratch(name);
+        copy_kit(&dir);
+        let devices = dir.join("sky130/devices.toml");
+        let text = fs::read_to_string(&devices).unwrap();
+        let start = text.find("length_bins").expect("length_bins in devices.toml");
+        let end = start + text[start..].find('\n').unwrap();
+        fs::write(&devices, format!("{}{bins}{}", &text[..start], &text[end..])).unwrap();
+        let out = dir.join("out");
+        assert_copied_kit_fails(&dir, &out, expect);
+    }
+}
+
+#[test]
 fn grid_builds_and_reads_back() {
     let out = scratch("grid").join("out");
     let (ok, stderr) = run(&["build", "--kit", "sky130", "--out", out.to_str().unwrap()]);

@@ -1,5 +1,5 @@
 use crate::cell::Cell;
-use crate::geometry::{nm, Nm};
+use crate::geometry::{nm, um, Nm};
 use crate::kit::{Kit, MosKind};
 use crate::primitives::association::Association;
 use crate::primitives::diff_pair::DiffPair;
@@ -102,24 +102,89 @@ fn mim(width: Nm, length: Nm, rows: usize, columns: usize, pattern: &[usize]) ->
     })
 }
 
-// Unit sizes come from the unit length study in doc/primitives.md. No size
-// studied lets the large NMOS point meet association_match.
-const SMALL_NMOS_UNIT_LENGTH: f64 = 3.0;
-const LARGE_NMOS_UNIT_WIDTH: f64 = 5.0;
-const LARGE_NMOS_UNIT_LENGTH: f64 = 2.0;
-const SMALL_PMOS_UNIT_LENGTH: f64 = 2.0;
+// Each association comes with its single equivalent device, W = n W and
+// L = m L in one finger, for benches/assoc.sp.
+fn association_points(
+    name: &'static str,
+    equivalent: &'static str,
+    kind: MosKind,
+    parallel: usize,
+    series: usize,
+    width: f64,
+    length: f64,
+) -> [GridPoint; 2] {
+    [
+        GridPoint {
+            name,
+            primitive: association(kind, parallel, series, width, length),
+        },
+        GridPoint {
+            name: equivalent,
+            primitive: mos(kind, width * parallel as f64, length * series as f64, 1),
+        },
+    ]
+}
+
+// The smallest legal association takes the shortest unit that the kit's
+// model bins allow for a series pair.
+pub fn points(kit: &Kit) -> Vec<GridPoint> {
+    let mut points = sized_points(kit);
+    let shortest = |kind| {
+        let length = Association::shortest_unit(kit, kind, 2).expect("the kit's length bins allow a series pair");
+        um(length)
+    };
+    let w_min = um(kit.rules.gate_width_min);
+    use MosKind::{Nmos, Pmos};
+    points.extend(association_points(
+        "assoc_n_1x2",
+        "assoc_n_1x2_equivalent",
+        Nmos,
+        1,
+        2,
+        w_min,
+        shortest(Nmos),
+    ));
+    points.extend(association_points(
+        "assoc_p_1x2",
+        "assoc_p_1x2_equivalent",
+        Pmos,
+        1,
+        2,
+        w_min,
+        shortest(Pmos),
+    ));
+    points.extend(association_points(
+        "assoc_n_2x2",
+        "assoc_n_2x2_equivalent",
+        Nmos,
+        2,
+        2,
+        20.0,
+        8.0,
+    ));
+    points.extend(association_points(
+        "assoc_p_2x2",
+        "assoc_p_2x2_equivalent",
+        Pmos,
+        2,
+        2,
+        20.0,
+        8.0,
+    ));
+    points
+}
 
 // The smallest legal device takes its W and L from the kit's rules.
-pub fn points(kit: &Kit) -> Vec<GridPoint> {
+fn sized_points(kit: &Kit) -> Vec<GridPoint> {
     use MosKind::{Nmos, Pmos};
-    let w_min = crate::geometry::um(kit.rules.gate_width_min);
-    let l_min = crate::geometry::um(kit.rules.gate_length_min);
+    let w_min = um(kit.rules.gate_width_min);
+    let l_min = um(kit.rules.gate_length_min);
     let resistor_width_min = kit
         .rule_choices
         .get("resistor_widths")
         .and_then(|widths| widths.iter().min())
-        .map_or(0.0, |&w| crate::geometry::um(w));
-    let resistor_length_min = crate::geometry::um(kit.rules.resistor_length_min);
+        .map_or(0.0, |&w| um(w));
+    let resistor_length_min = um(kit.rules.resistor_length_min);
     vec![
         GridPoint {
             name: "mos_n_min",
@@ -180,30 +245,6 @@ pub fn points(kit: &Kit) -> Vec<GridPoint> {
         GridPoint {
             name: "mim_5x5_4by4",
             primitive: mim(nm(5.0), nm(5.0), 4, 4, &[6, 10]),
-        },
-        GridPoint {
-            name: "assoc_n_1x2",
-            primitive: association(Nmos, 1, 2, w_min, SMALL_NMOS_UNIT_LENGTH),
-        },
-        GridPoint {
-            name: "assoc_n_1x2_equivalent",
-            primitive: mos(Nmos, w_min, 2.0 * SMALL_NMOS_UNIT_LENGTH, 1),
-        },
-        GridPoint {
-            name: "assoc_n_4x4",
-            primitive: association(Nmos, 4, 4, LARGE_NMOS_UNIT_WIDTH, LARGE_NMOS_UNIT_LENGTH),
-        },
-        GridPoint {
-            name: "assoc_n_4x4_equivalent",
-            primitive: mos(Nmos, 4.0 * LARGE_NMOS_UNIT_WIDTH, 4.0 * LARGE_NMOS_UNIT_LENGTH, 1),
-        },
-        GridPoint {
-            name: "assoc_p_1x2",
-            primitive: association(Pmos, 1, 2, w_min, SMALL_PMOS_UNIT_LENGTH),
-        },
-        GridPoint {
-            name: "assoc_p_1x2_equivalent",
-            primitive: mos(Pmos, w_min, 2.0 * SMALL_PMOS_UNIT_LENGTH, 1),
         },
     ]
 }

@@ -31,6 +31,17 @@ pub struct DeviceSpec {
     pub body: Option<String>,
     #[serde(default)]
     pub width_models: Vec<(f64, String)>,
+    #[serde(default)]
+    pub width_bins: Vec<f64>,
+    #[serde(default)]
+    pub length_bins: Vec<f64>,
+}
+
+// The bin [edge i, edge i+1) that holds a size, or None outside every bin.
+pub fn bin_of(edges: &[f64], size: Nm) -> Option<usize> {
+    edges
+        .windows(2)
+        .position(|pair| nm(pair[0]) <= size && size < nm(pair[1]))
 }
 
 impl DeviceSpec {
@@ -235,6 +246,16 @@ impl Kit {
         for kind in [MosKind::Nmos, MosKind::Pmos] {
             if !devices.contains_key(kind.key()) {
                 bail!("kit {name}: devices.toml has no device {}", kind.key());
+            }
+        }
+        for (key, device) in &devices {
+            for (what, edges) in [("width_bins", &device.width_bins), ("length_bins", &device.length_bins)] {
+                if edges.len() == 1
+                    || edges.windows(2).any(|pair| pair[0] >= pair[1])
+                    || edges.iter().any(|e| *e <= 0.0)
+                {
+                    bail!("kit {name}: {what} of device {key} must be two or more rising positive edges");
+                }
             }
         }
 

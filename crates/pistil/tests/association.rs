@@ -12,6 +12,16 @@ fn sky130() -> Kit {
     Kit::load(&kits, "sky130").expect("sky130 kit loads")
 }
 
+// The drawing tests use units that the model bins would refuse.
+fn unbinned() -> Kit {
+    let mut kit = sky130();
+    for device in kit.devices.values_mut() {
+        device.width_bins.clear();
+        device.length_bins.clear();
+    }
+    kit
+}
+
 fn association(kind: MosKind, parallel: usize, series: usize) -> Association {
     Association {
         kind,
@@ -65,7 +75,7 @@ fn chains(cell: &Cell) -> Vec<Vec<String>> {
 
 #[test]
 fn device_count_is_parallel_times_series() {
-    let kit = sky130();
+    let kit = unbinned();
     for (parallel, series) in [(1, 1), (1, 2), (2, 1), (3, 2), (4, 4), (2, 5)] {
         let cell = association(MosKind::Nmos, parallel, series).cell(&kit, "a").unwrap();
         assert_eq!(units(&cell).len(), parallel * series, "{parallel} by {series}");
@@ -75,7 +85,7 @@ fn device_count_is_parallel_times_series() {
 
 #[test]
 fn each_column_is_one_series_chain_with_its_own_inner_nets() {
-    let kit = sky130();
+    let kit = unbinned();
     for kind in [MosKind::Nmos, MosKind::Pmos] {
         for (parallel, series) in [(1, 2), (2, 3), (3, 4), (4, 4)] {
             let cell = association(kind, parallel, series).cell(&kit, "a").unwrap();
@@ -97,7 +107,7 @@ fn each_column_is_one_series_chain_with_its_own_inner_nets() {
 
 #[test]
 fn dummies_at_both_ends_are_tied_to_the_source_rail() {
-    let kit = sky130();
+    let kit = unbinned();
     for parallel in [1, 2, 3, 4] {
         let cell = association(MosKind::Nmos, parallel, 2).cell(&kit, "a").unwrap();
         let all = &cell.netlist.devices;
@@ -113,14 +123,16 @@ fn dummies_at_both_ends_are_tied_to_the_source_rail() {
             );
             assert_eq!(inner.gate, "S", "{inner:?}");
         }
-        let loose = ends.iter().filter(|d| d.source != "S" || d.drain != "S").count();
-        assert_eq!(loose, parallel % 2, "{parallel} columns");
+        assert!(
+            ends.iter().all(|d| d.source == "S" && d.drain == "S"),
+            "{parallel} columns: a dummy touches another net"
+        );
     }
 }
 
 #[test]
 fn empty_association_is_refused() {
-    let kit = sky130();
+    let kit = unbinned();
     for (parallel, series) in [(0, 2), (2, 0), (0, 0)] {
         let error = association(MosKind::Nmos, parallel, series)
             .cell(&kit, "bad")
@@ -134,7 +146,7 @@ fn empty_association_is_refused() {
 
 #[test]
 fn unit_just_under_the_minimum_is_refused() {
-    let kit = sky130();
+    let kit = unbinned();
     let r = &kit.rules;
     let unit = |width, length| Association {
         width,
@@ -177,4 +189,42 @@ fn every_association_point_has_its_equivalent_device() {
         assert_eq!(mos.length, association.length * association.series as i64, "{name}");
     }
     assert!(associations >= 2);
+}
+
+#[test]
+fn sizes_across_the_model_bins_are_refused() {
+    let kit = sky130();
+    let unit = |parallel, series, width: f64, length: f64| Association {
+        width: nm(width),
+        length: nm(length),
+        ..association(MosKind::Nmos, parallel, series)
+    };
+    assert!(unit(1, 2, 0.42, 8.0).cell(&kit, "ok").is_ok());
+    assert!(unit(2, 2, 20.0, 8.0).cell(&kit, "ok").is_ok());
+
+    let short = unit(1, 2, 0.42, 7.995).cell(&kit, "l").unwrap_err();
+    assert!(short.0.contains("unit L 7.995 um and equivalent L 15.99 um"), "{short}");
+    let narrow = unit(2, 2, 19.995, 8.0).cell(&kit, "w").unwrap_err();
+    assert!(
+        narrow.0.contains("unit W 19.995 um and equivalent W 39.99 um"),
+        "{narrow}"
+    );
+    let long = unit(1, 3, 0.42, 8.0).cell(&kit, "l").unwrap_err();
+    assert!(long.0.contains("different model bins"), "{long}");
+}
+
+#[test]
+fn shortest_unit_follows_the_length_bins() {
+    let kit = sky130();
+    assert_eq!(Association::shortest_unit(&kit, MosKind::Nmos, 2), Some(nm(8.0)));
+    assert_eq!(Association::shortest_unit(&kit, MosKind::Pmos, 3), Some(nm(20.0)));
+    assert_eq!(
+        Association::shortest_unit(&kit, MosKind::Nmos, 1),
+        Some(kit.rules.gate_length_min)
+    );
+    let plain = unbinned();
+    assert_eq!(
+        Association::shortest_unit(&plain, MosKind::Nmos, 4),
+        Some(plain.rules.gate_length_min)
+    );
 }

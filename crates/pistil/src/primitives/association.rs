@@ -1,6 +1,6 @@
 use crate::cell::{ports, stack_cell, Cell};
-use crate::geometry::Nm;
-use crate::kit::{Kit, MosKind};
+use crate::geometry::{nm, um, Nm};
+use crate::kit::{bin_of, Kit, MosKind};
 use crate::row::{Gate, Island, Route, RowSpec, Side};
 use crate::stack::StackSpec;
 use crate::{bail, Result};
@@ -32,20 +32,75 @@ impl Association {
         Ok(())
     }
 
+    // A unit and the single device that the association stands for must take
+    // one model card of the kit, as the association holds only for units with
+    // the technological parameters of the equivalent device. A kit without
+    // binned models lists no bins and allows every size.
+    fn check_bins(&self, kit: &Kit) -> Result<()> {
+        let device = kit.device(self.kind);
+        let sizes = [
+            ("W", &device.width_bins, self.width, self.width * self.parallel as Nm),
+            ("L", &device.length_bins, self.length, self.length * self.series as Nm),
+        ];
+        for (what, edges, unit, equivalent) in sizes {
+            if edges.is_empty() {
+                continue;
+            }
+            let (unit_bin, equivalent_bin) = (bin_of(edges, unit), bin_of(edges, equivalent));
+            if unit_bin.is_none() || unit_bin != equivalent_bin {
+                bail!(
+                    "unit {what} {} um and equivalent {what} {} um fall in different model bins of {} (edges {:?} um)",
+                    um(unit),
+                    um(equivalent),
+                    device.model,
+                    edges
+                );
+            }
+        }
+        Ok(())
+    }
+
+    // The shortest unit at or above the kit's minimum whose series chain
+    // stays in the unit's length bin.
+    pub fn shortest_unit(kit: &Kit, kind: MosKind, series: usize) -> Option<Nm> {
+        let edges = &kit.device(kind).length_bins;
+        let minimum = kit.rules.gate_length_min;
+        if edges.is_empty() {
+            return Some(minimum);
+        }
+        let starts = std::iter::once(minimum).chain(edges.iter().map(|&edge| nm(edge)));
+        starts.filter(|&l| l >= minimum).find(|&l| {
+            let bin = bin_of(edges, l);
+            bin.is_some() && bin == bin_of(edges, l * series as Nm)
+        })
+    }
+
     pub fn inner_net(column: usize, step: usize) -> String {
         format!("X{column}_{step}")
     }
 
+    fn dummy_island(&self, side: Side) -> Island {
+        let mut island = Island::start("S", Route::Down);
+        for _ in 0..self.dummies {
+            island.then(Gate::Dummy(side), "S", Route::Down);
+        }
+        island
+    }
+
     // Odd columns run from D back to S, so neighbouring columns share the
-    // terminal between them and the whole row is one diffusion.
+    // terminal between them. An odd column count ends the chain on D, and
+    // then both groups of dummies stand on islands of their own so that every
+    // dummy lies between two S terminals.
     pub fn stack(&self) -> Result<StackSpec> {
         self.check()?;
         let end = |net: &str| if net == "S" { Route::Down } else { Route::Up };
+        let separate = self.parallel % 2 == 1;
 
-        let mut island = Island::start("S", Route::Down);
-        for _ in 0..self.dummies {
-            island.then(Gate::Dummy(Side::Left), "S", Route::Down);
-        }
+        let mut island = if separate {
+            Island::start("S", Route::Down)
+        } else {
+            self.dummy_island(Side::Left)
+        };
         for column in 0..self.parallel {
             let last = if column % 2 == 0 { "D" } else { "S" };
             for step in 1..self.series {
@@ -53,18 +108,20 @@ impl Association {
             }
             island.then(Gate::Strap, last, end(last));
         }
-
-        // with an odd column count the row ends on D, and the first right
-        // dummy sits between D and the source rail
-        for _ in 0..self.dummies {
-            island.then(Gate::Dummy(Side::Right), "S", Route::Down);
-        }
+        let islands = if separate {
+            vec![self.dummy_island(Side::Left), island, self.dummy_island(Side::Right)]
+        } else {
+            for _ in 0..self.dummies {
+                island.then(Gate::Dummy(Side::Right), "S", Route::Down);
+            }
+            vec![island]
+        };
 
         let row = RowSpec {
             kind: self.kind,
             width: self.width,
             length: self.length,
-            islands: vec![island],
+            islands,
             strap_net: "G".into(),
             body_net: "B".into(),
             device_prefix: "M".into(),
@@ -76,6 +133,8 @@ impl Association {
     }
 
     pub fn cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
-        stack_cell(kit, name, ports(&Self::PORTS), &self.stack()?, self.kind)
+        let cell = stack_cell(kit, name, ports(&Self::PORTS), &self.stack()?, self.kind)?;
+        self.check_bins(kit)?;
+        Ok(cell)
     }
 }
