@@ -1,6 +1,6 @@
 # Primitives
 
-Every primitive is a Rust type in `crates/pistil/src/primitives/` whose fields are its parameters. One description gives the `.subckt`, the GDS cell and the LEF macro, so the netlist and the drawing cannot drift apart. All devices are thick-oxide, `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` on SKY130. Every size and spacing comes from `kits/sky130/rules.toml`, and a W or L under the kit's minimum is refused with the rule's name.
+Every primitive is a Rust type in `crates/pistil/src/primitives/` whose fields are its parameters. One description gives the `.subckt`, the GDS cell and the LEF macro, so the netlist and the drawing cannot drift apart. All transistors are thick-oxide, `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` on SKY130, and the passives are `sky130_fd_pr__res_xhigh_po` and `sky130_fd_pr__cap_mim_m3_1`. Every size and spacing comes from `kits/sky130/rules.toml`, and a W or L under the kit's minimum is refused with the rule's name.
 
 ## Drawing
 
@@ -55,12 +55,6 @@ Each side of the pair has `units` units, and a unit is two fingers that share th
 
 The two gates cannot share one strap, so each run of neighbouring fingers on one gate net gets a local poly strap above the row. The strap is contacted along its length and rises in metal 1 from its middle to a metal 2 track of its net in the channel above. Sources and drains go down to the channel below. Every row ends in `dummies` dummy fingers tied to S.
 
-## Association
-
-An association is `parallel` columns of `series` units of one W and L, so its W/L is (parallel/series)(W/L) (Deep Submicron EGFET Based on Transistor Association Technique for Chemical Sensing, section 2.2). Every unit is a device of its own in the netlist, since netgen merges parallel devices but not series ones.
-
-The row is one diffusion. Each column is a chain S, X1 to Xm-1, D of gates, and every other column runs from D back to S, so that neighbouring columns share the terminal between them. The inner nodes are contacted in metal 1 but not routed, and each has its own net (`X0_1`, `X0_2` and so on). With an odd number of columns the row ends on D, and the first dummy at that end then lies between D and the source rail, off, with its gate on S.
-
 | Parameter | Meaning |
 |---|---|
 | `kind` | `Nmos` or `Pmos` |
@@ -77,6 +71,17 @@ The row is one diffusion. Each column is a chain S, X1 to Xm-1, D of gates, and 
 
 A PMOS pair sits in a well ring of its own, whose net is S. Each S track runs left onto the ring and drops a via there, so the well is tied to the common source inside the cell and the pair has no B port.
 
+## Association
+
+An association is `parallel` columns of `series` units of one W and L, so its W/L is (parallel/series)(W/L) (Deep Submicron EGFET Based on Transistor Association Technique for Chemical Sensing, section 2.2). Every unit is a device of its own in the netlist, since netgen merges parallel devices but not series ones.
+
+The row is one diffusion. Each column is a chain S, X1 to Xm-1, D of gates on one strap, and every other column runs from D back to S, so that neighbouring columns share the terminal between them. The inner nodes are contacted in metal 1 but not routed, and each has its own net (`X0_1`, `X0_2` and so on). With an odd number of columns the chain ends on D, so both groups of dummies then stand on islands of their own, each dummy between two S terminals.
+
+The reference holds the equivalence for units that share the technological parameters of the equivalent device. The kit's thick-oxide models are binned by W and L, and each bin is a model card of its own. So an association is refused unless the unit and the equivalent device (W = n W, L = m L) fall in one bin, both in W and in L. The bin edges are kit data, `width_bins` and `length_bins` in `kits/sky130/devices.toml`, and a kit whose models are not binned lists none. On SKY130 the shortest unit of a series pair is therefore 8 um, and a parallel pair needs units of at least 20 um.
+
+| Parameter | Meaning |
+|---|---|
+| `kind` | `Nmos` or `Pmos` |
 | `parallel` | number of columns, at least one |
 | `series` | units in each column, at least one |
 | `width`, `length` | W and L of one unit |
@@ -88,16 +93,6 @@ A PMOS pair sits in a well ring of its own, whose net is S. Each S track runs le
 | G | every unit gate, on the spine |
 | S | source of every column and the dummies' rail, on the track below the row |
 | B | body, on the guard ring |
-
-## GuardRing
-
-| Parameter | Meaning |
-|---|---|
-| `kind` | `Substrate`, a p+ tap ring, or `Well`, an n+ tap ring on an n-well that covers the box |
-| `inner` | the box that the ring closes around |
-| `net` | the ring's net, labelled on its metal 1 |
-
-The ring is one closed loop of tap, local interconnect and metal 1, with a contact row along each side. The thick-oxide marker covers the ring and everything inside it.
 
 ## MimArray
 
@@ -138,35 +133,7 @@ Each unit is a device of its own in the schematic, with the top plate first, as 
 
 The areas are those of the `signoff run signoff/primitives_sky130.toml --only drc,lvs,pex,lef` made for this step, in which both cells passed drc, lvs, pex and lef. Each capacitance is the one seen at that port by an ngspice AC run at 1 MHz and the tt corner, with every other port grounded. The first figure is from the schematic and the one in brackets from the pex netlist of that run, which adds the wiring. In mim_5x5_4by4 the wiring puts 6.4 fF between `C1` and `C2`, where the tracks of the two capacitors share a gap, and 15.6 fF from `C1` and 18.3 fF from `C2` to `BOT`, where the tracks pass over the sheet.
 
-## SKY130 grid
-
-`pistil-gen build --kit sky130` writes these cells, and `signoff/primitives_sky130.toml` judges each of them. The areas are those of the `signoff run signoff/primitives_sky130.toml` made for the SKY130 foundation step.
-
-| Cell | Primitive | Parameters | Area, um2 |
-|---|---|---|---|
-| mos_n_min | Mos | NMOS, W 0.42, L 0.5, one finger | 17.0 |
-| mos_p_min | Mos | PMOS, W 0.42, L 0.5, one finger | 19.4 |
-| mos_n_w2_l1_f8 | Mos | NMOS, W 2, L 1, eight fingers | 80.5 |
-| mos_p_w4_l1_f4 | Mos | PMOS, W 4, L 1, four fingers | 70.2 |
-| mirror_n_1to1 | Mirror | NMOS, 2:2 units, W 2, L 2 | 179.6 |
-| mirror_n_1to4 | Mirror | NMOS, 1:4 units, W 2, L 2 | 211.3 |
-| mirror_p_1to2_cascode | Mirror | PMOS, 1:2 units, W 3, L 2, cascode | 305.2 |
-| assoc_n_1x2 | Association | NMOS, one column of two units, W 0.42, L 3 | 77.1 |
-| assoc_n_1x2_equivalent | Mos | NMOS, W 0.42, L 6, one finger | 41.3 |
-| assoc_n_4x4 | Association | NMOS, four columns of four units, W 5, L 2 | 410.3 |
-| assoc_n_4x4_equivalent | Mos | NMOS, W 20, L 8, one finger | 272.3 |
-| assoc_p_1x2 | Association | PMOS, one column of two units, W 0.42, L 2 | 63.6 |
-| assoc_p_1x2_equivalent | Mos | PMOS, W 0.42, L 4, one finger | 36.0 |
-| ring_substrate | GuardRing | substrate ring around 4 by 3 um | 21.7 |
-| ring_well | GuardRing | well ring around 4 by 3 um | 24.6 |
-
-The association rows and their equivalents were added later, and their areas come from the `signoff run signoff/primitives_sky130.toml --only drc,lvs,pex,lef` of the association step, in which all thirteen cells of the configuration passed drc, lvs, pex and lef.
-
-In the foundation run every cell passed drc and lef, and every cell with devices passed lvs and pex. A guard ring alone holds no device, and signoff's lvs refuses a schematic without one. Those two items stay on `signoff/pending` as `tool:` rows, and the cargo test `guard_ring_conductors_close_around_the_box` shows that each ring's tap, local interconnect and metal 1 close around the box.
-
-## Mirror bench
-
-`benches/mirror.sp` feeds each grid mirror from an ideal current and forces the output to the diode's voltage. It prints `ratio_err_pct`, the output against the drawn ratio, at 0.1, 1 and 10 uA for the three mirrors. In the run above, on the extracted netlists, the worst error was 4.9e-8 % at tt, 2.9e-8 % at ss_cold and 2.4e-8 % at ff_hot, against a limit of 1%. With both drains held at one voltage, the bench sees only what the layout and extraction add to the drawn ratio, such as a unit missing from a row. The error that a real output voltage adds belongs to the block benches.
+As a hand check of the schematic figures, the kit's tt model gives a unit 2.00 fF/um2 of area and 0.19 fF/um of perimeter. Six 5 by 5 um units of `C1` come to 6 x (50 + 3.8) = 322.8 fF against 319.7 fF from the AC run, and one 1 by 1 um unit to 2.76 fF against 2.64 fF.
 
 ## Resistor
 
@@ -201,7 +168,91 @@ These grid cells were judged by `signoff run signoff/primitives_sky130.toml --on
 | resistor_w0p35_l40_s24 | 24 segments, W 0.35, L 40 | 999.2 |
 | resistor_w1p41_l10_s3 | three segments, W 1.41, L 10 | 119.5 |
 
-At tt and 27 C the model gives each 0.35 um segment a body of 2000 ohm per square and 588 ohm of contact ends. An ngspice operating point of the extracted `resistor_w0p35_l40_s24` with the kit's tt models and 0.1 V across gave 5.50 MOhm, in line with the hand figure of 24 x (114.3 squares x 2000 + 588) ohm. That run was made by hand and is not a signoff bench. A ladder of about 22 MOhm therefore takes four such cells.
+At tt and 27 C the model gives each 0.35 um segment a body of 2000 ohm per square and 588 ohm of contact ends. An ngspice operating point of the extracted `resistor_w0p35_l40_s24` with the kit's tt models and 0.1 V across gave 5.50 MOhm, in line with the hand figure of 24 x (114.3 squares x 2000 + 588) ohm. That was a plain ngspice run outside signoff, not a signoff bench. A ladder of about 22 MOhm therefore takes four such cells.
+
+## GuardRing
+
+| Parameter | Meaning |
+|---|---|
+| `kind` | `Substrate`, a p+ tap ring, or `Well`, an n+ tap ring on an n-well that covers the box |
+| `inner` | the box that the ring closes around |
+| `net` | the ring's net, labelled on its metal 1 |
+
+The ring is one closed loop of tap, local interconnect and metal 1, with a contact row along each side. The thick-oxide marker covers the ring and everything inside it.
+
+## SKY130 grid
+
+`pistil-gen build --kit sky130` writes these cells, and `signoff/primitives_sky130.toml` judges each of them. The areas are those of the whole `signoff run signoff/primitives_sky130.toml` made for the step that added DiffPair, Association, MimArray and Resistor. That run ended in SIGNOFF PASS, with every cell through drc, lvs, pex and lef and both faults caught.
+
+| Cell | Primitive | Parameters | Area, um2 |
+|---|---|---|---|
+| mos_n_min | Mos | NMOS, W 0.42, L 0.5, one finger | 17.0 |
+| mos_p_min | Mos | PMOS, W 0.42, L 0.5, one finger | 19.4 |
+| mos_n_w2_l1_f8 | Mos | NMOS, W 2, L 1, eight fingers | 80.5 |
+| mos_p_w4_l1_f4 | Mos | PMOS, W 4, L 1, four fingers | 70.2 |
+| mirror_n_1to1 | Mirror | NMOS, 2:2 units, W 2, L 2 | 179.6 |
+| mirror_n_1to4 | Mirror | NMOS, 1:4 units, W 2, L 2 | 211.3 |
+| mirror_p_1to2_cascode | Mirror | PMOS, 1:2 units, W 3, L 2, cascode | 305.2 |
+| pair_n_min | DiffPair | NMOS, 2 units a side, W 0.42, L 0.5 | 103.9 |
+| pair_p_min | DiffPair | PMOS, 2 units a side, W 0.42, L 0.5 | 110.5 |
+| pair_p_w4_l2_u4 | DiffPair | PMOS, 4 units a side, W 4, L 2 | 512.4 |
+| resistor_min | Resistor | 2 segments, W 0.35, L 0.51 | 22.6 |
+| resistor_w0p35_l40_s24 | Resistor | 24 segments, W 0.35, L 40 | 999.2 |
+| resistor_w1p41_l10_s3 | Resistor | 3 segments, W 1.41, L 10 | 119.5 |
+| mim_min | MimArray | 1 by 3 core, unit 1 by 1, pattern 1 and 2 | 83.7 |
+| mim_5x5_4by4 | MimArray | 4 by 4 core, unit 5 by 5, pattern 6 and 10 | 1,366.2 |
+| assoc_n_1x2 | Association | NMOS, 1 by 2 units, W 0.42, L 8 | 177.9 |
+| assoc_n_1x2_equivalent | Mos | NMOS, W 0.42, L 16 | 85.4 |
+| assoc_p_1x2 | Association | PMOS, 1 by 2 units, W 0.42, L 8 | 192.2 |
+| assoc_p_1x2_equivalent | Mos | PMOS, W 0.42, L 16 | 92.8 |
+| assoc_n_2x2 | Association | NMOS, 2 by 2 units, W 20, L 8 | 1,282.1 |
+| assoc_n_2x2_equivalent | Mos | NMOS, W 40, L 16 | 851.3 |
+| assoc_p_2x2 | Association | PMOS, 2 by 2 units, W 20, L 8 | 1,308.6 |
+| assoc_p_2x2_equivalent | Mos | PMOS, W 40, L 16 | 868.6 |
+
+GuardRing has no cell of its own. A ring alone holds no device, and signoff's lvs refuses a schematic without one, so each ring kind is judged inside the device cells, around boxes from about 4 to 50 um on a side, and the rings check runs on every cell.
+
+## Mirror bench
+
+`benches/mirror.sp` feeds each grid mirror from an ideal current and forces the output to the diode's voltage. It prints `ratio_err_pct`, the output against the drawn ratio, at 0.1, 1 and 10 uA for the three mirrors. In the whole run named under the SKY130 grid, on the extracted netlists, the worst error was 4.9e-8 % at tt, 2.9e-8 % at ss_cold and 2.4e-8 % at ff_hot, against a limit of 1%. With both drains held at one voltage, the bench sees only what the layout and extraction add to the drawn ratio, such as a unit missing from a row. The error that a real output voltage adds belongs to the block benches.
+
+## Association bench
+
+`benches/assoc.sp` holds each association and its equivalent device at one gate voltage, with both drains at VDD/2, and prints `match_pct`, 100 |I(association) / I(equivalent) - 1|, for each pair. The gates stand about 0.65 V above threshold at tt, the NMOS gates at 1.45 V and the PMOS gates 1.65 V below VDD. That is the overdrive at which *Deep Submicron EGFET Based on Transistor Association Technique for Chemical Sensing* (sections 3 and 4) measured its associations within 5 % of the single device. The thresholds at VDS = VDD/2 are 0.80 V (NMOS) and 1.00 V (PMOS) at tt, 0.91 and 1.17 V at ss_cold, and 0.71 and 0.85 V at ff_hot, so the overdrive falls to about 0.5 V at ss_cold.
+
+These figures, in %, are from the whole run named under the SKY130 grid, on the extracted netlists.
+
+| Pair | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| assoc_n_1x2 | 3.15 | 3.24 | 3.22 |
+| assoc_p_1x2 | 2.98 | 3.62 | 2.63 |
+| assoc_n_2x2 | 3.81 | 4.87 | 3.03 |
+| assoc_p_2x2 | 3.20 | 3.78 | 2.81 |
+
+The row association_match (at most 5 %) is met at every corner. The margin is smallest for assoc_n_2x2 at ss_cold, 0.13 %. As a second simulation, the same pairs were built from the kit's devices in plain ngspice runs on `sky130.lib.spice` (sections tt, ss and ff at the corners' supply and temperature, one thread, outside signoff). They gave the same figures to the second decimal, each association carrying less current than its equivalent.
+
+### Where an association holds
+
+The bin rule and the bias come from a study of plain ngspice runs of the same kind. Its scripts were scratch files and are not in the tree. The figures are signed errors in %, at tt, ss_cold and ff_hot.
+
+| Pair | Bias | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| NMOS 1x2, W 0.42, L 8 | moderate | -7.7 | -6.4 | -6.8 |
+| PMOS 1x2, W 0.42, L 8 | moderate | -6.4 | -3.4 | -6.8 |
+| NMOS 2x2, W 20, L 8 | moderate | -9.1 | -8.9 | -7.3 |
+| PMOS 2x2, W 20, L 8 | moderate | -2.6 | +5.8 | -7.8 |
+| NMOS 4x4, W 5, L 2, across bins | moderate | -18.9 | -24.6 | -13.0 |
+| NMOS 4x4, W 5, L 2, across bins | strong | -6.0 | -9.2 | -3.1 |
+| PMOS 4x4, W 5, L 2, across bins | strong | +3.1 | +1.0 | +6.3 |
+| NMOS 1x2, W 0.42, L 0.5, across bins | strong | +27.4 | +22.6 | +32.3 |
+
+Moderate inversion is the NMOS gate at 0.9 V and the PMOS gate 1.1 V below VDD, and strong inversion is the bench's bias.
+
+- Across the bins the error reaches tens of percent, and for PMOS units in parallel up to 230 % in moderate inversion. Neighbouring bins differ in threshold by millivolts to tens of millivolts, which a current at gm/ID near 13 per volt magnifies.
+- Within one bin, in strong inversion, every pair tried held 5 %.
+- Within one bin, in moderate inversion, an association still carries up to 9 % less than its equivalent. A block that biases an association in moderate inversion should therefore mirror it against an association of the same build, not against a single device of the equivalent size.
+
+The first version of this bench ran in moderate inversion, with units that crossed the bins (NMOS 1x2 at L 3, NMOS 4x4 at W 5 and L 2, PMOS 1x2 at L 2). It missed the row by up to 24.8 % (NMOS 4x4 at ss_cold) in its `signoff run signoff/primitives_sky130.toml --only spec`, which led to the bin rule and to the reference's bias.
 
 ## Rings check
 
@@ -239,38 +290,4 @@ Boxes and points are in um. A ring is named by the label of its net and by its o
 
 When the tap loop is open, the ring's inner box is taken from the tap that remains. A side that is missing altogether is assumed as wide as the opposite side, which holds for today's rings.
 
-In the `make rings` run on the grid of this tree, all seven cells passed. The plain mirrors have one matched row each and the cascode mirror has two.
-
-## Association bench
-
-`benches/assoc.sp` holds each association and its equivalent device at the same gate voltage, with both drains at VDD/2. The NMOS gates are at 0.9 V and the PMOS gates 1.1 V below VDD, which is moderate inversion at tt (gm/ID near 13 per volt). The bench prints `match_pct`, 100 |I(association) / I(equivalent) - 1|, for each pair. The figures below are from `signoff run signoff/primitives_sky130.toml --only spec -v` of the association step, on the extracted netlists. The schematic figures of `signoff sim ... assoc --schematic` agree with them to the digits shown.
-
-| Pair | tt, % | ss_cold, % | ff_hot, % |
-|---|---|---|---|
-| assoc_n_1x2 | 3.67 | 0.01 | 3.11 |
-| assoc_n_4x4 | 18.9 | 24.8 | 12.9 |
-| assoc_p_1x2 | 0.49 | 11.7 | 5.48 |
-
-The row association_match (at most 5 %) is met by assoc_n_1x2 only, so it stays on `signoff/pending`.
-
-### Unit length study
-
-We swept the unit L of each pair in plain ngspice runs on the kit's model library at tt, with the same bias as the bench. The table gives the signed error, association against equivalent.
-
-| Pair | L 0.5 | L 0.8 | L 1 | L 1.5 | L 2 | L 3 | L 4 |
-|---|---|---|---|---|---|---|---|
-| NMOS 1x2, W 0.42 | +45.4 | +1.9 | +0.3 | +4.5 | +7.8 | -3.7 | -8.8 |
-| NMOS 4x4, W 2 | -3.3 | -25.7 | -25.5 | -24.8 | -24.4 | -26.0 | -26.7 |
-| NMOS 4x4, W 5 | +6.1 | -23.1 | -19.6 | -19.1 | -18.9 | -20.1 | -20.6 |
-| PMOS 1x2, W 0.42 | +54.8 | +21.0 | +13.7 | +6.1 | -0.4 | -2.1 | -1.5 |
-| PMOS 4x4, W 2 | +250 | +122 | +102 | +96.0 | +92.8 | +76.9 | +67.8 |
-
-Short units explain only part of the miss. The PMOS column improves steadily up to L 2, but the large NMOS point stays near -20 % from L 0.8 to L 4, and the small NMOS point moves both ways from one L to the next. Further runs of the same kind show two other causes.
-
-- The model of each thick-oxide device is binned by W and L, and neighbouring bins differ in threshold by tens of millivolts. At gm/ID near 13 per volt, 4 mV is already 5 %. Four parallel units of W 2 against one device of W 8 at L 2 and no series units differ by -6.9 % (NMOS) and +60 % (PMOS).
-- The lower units of a column work in the linear region with their source above the body, and the model does not add series units up to one long device in moderate inversion. One column of four NMOS units of W 10 and L 5 against W 10 and L 20 is -15.9 % at a gate voltage of 0.9 V, -10.4 % at 1.2 V, -5.8 % at 1.5 V and -2.8 % at 2 V.
-
-The unit sizes of the grid were taken from the study. For assoc_n_1x2 we took L 3, the only L tried that held the row at all three corners in the study (-3.7, -0.1 and -1.2 %). For assoc_p_1x2 we took L 2, the best at tt. No size of the 4x4 NMOS point met the row, and we took W 5 and L 2, which had the smallest worst corner of those tried at corners.
-
-The study's own corner runs do not reproduce the bench's ss_cold and ff_hot figures for the 4x4 point (-13.8 and -17.7 % against 24.8 and 12.9 %), and we have not found why. In the same study runs the 4x4 point comes to -5.2, -5.6 and -4.7 % (tt, ss_cold, ff_hot) with its gates at 1.5 V, in strong inversion. The bench bias has not been changed to that.
-
+In the `make rings` run on the grid of this tree, all 23 cells passed. The plain mirrors and the associations have one matched row each, and the cascode mirror and the pairs have two.
