@@ -133,7 +133,7 @@ def test_unknown_kit(tmp_path):
     assert lines == [f"rings: no kit nokit in {KITS}"]
 
 
-def kit_copy(tmp_path, guarded, extra_layer=None):
+def kit_copy(tmp_path, guarded):
     kits = tmp_path / "kits"
     shutil.copytree(KITS / "sky130", kits / "sky130")
     roles = (kits / "sky130" / "checks.toml").read_text()
@@ -141,20 +141,17 @@ def kit_copy(tmp_path, guarded, extra_layer=None):
     guarded_table = re.sub(r"(?m)^layers = .*$", f"layers = {guarded!r}".replace("'", '"'), guarded_table)
     roles = head + "[guarded]" + guarded_table
     (kits / "sky130" / "checks.toml").write_text(roles)
-    if extra_layer:
-        with open(kits / "sky130" / "layers.toml", "a") as file:
-            file.write(f"\n[{extra_layer}]\ngds = [89, 44]\n")
     return kits
 
 
 def test_guarded_layer_missing_from_the_kit(tmp_path):
-    kits = kit_copy(tmp_path, ["capm"])
+    kits = kit_copy(tmp_path, ["nolayer"])
     gds = tmp_path / "clean.gds"
     write_case(load(CASES / "clean.toml"), gds)
     code, lines = run("--kit", "sky130", "--kits", kits, gds)
     assert code != 0
     layers = kits / "sky130" / "layers.toml"
-    assert lines == [f"rings: {layers} has no layer capm, named as guarded layer in checks.toml"]
+    assert lines == [f"rings: {layers} has no layer nolayer, named as guarded layer in checks.toml"]
 
 
 def test_garbled_kit_file(tmp_path):
@@ -170,7 +167,7 @@ def test_garbled_kit_file(tmp_path):
 
 @pytest.mark.parametrize("where, passes", [((6, 6.5), True), ((13, 6.5), False)])
 def test_guarded_layer_shape(tmp_path, where, passes):
-    kits = kit_copy(tmp_path, ["capm"], extra_layer="capm")
+    kits = kit_copy(tmp_path, ["capm"])
     x, y = where
     gds = tmp_path / "guarded.gds"
     write_case(load(CASES / "clean.toml"), gds)

@@ -118,7 +118,7 @@ fn count_fit(length: Nm, size: Nm, space: Nm) -> i64 {
     }
 }
 
-fn spread(kit: &Kit, from: Nm, to: Nm, size: Nm, space: Nm) -> Vec<Nm> {
+pub(crate) fn spread(kit: &Kit, from: Nm, to: Nm, size: Nm, space: Nm) -> Vec<Nm> {
     let n = count_fit(to - from, size, space);
     if n == 0 {
         return Vec::new();
@@ -128,7 +128,7 @@ fn spread(kit: &Kit, from: Nm, to: Nm, size: Nm, space: Nm) -> Vec<Nm> {
     (0..n).map(|i| start + i * (size + space)).collect()
 }
 
-fn at_least(kit: &Kit, what: &str, value: Nm, minimum: Nm, rule: &str) -> Result<()> {
+pub(crate) fn at_least(kit: &Kit, what: &str, value: Nm, minimum: Nm, rule: &str) -> Result<()> {
     if value < minimum {
         bail!(
             "{what} {} um is under the kit's minimum {} um ({})",

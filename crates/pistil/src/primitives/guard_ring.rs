@@ -2,6 +2,7 @@ use crate::cell::{ports, Cell};
 use crate::geometry::{Layer, Layout, Nm, Rect};
 use crate::kit::Kit;
 use crate::netlist::Netlist;
+use crate::row::spread;
 use crate::{bail, Result};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -15,16 +16,6 @@ pub struct GuardRing {
     pub kind: RingKind,
     pub inner: Rect,
     pub net: String,
-}
-
-pub(crate) fn spread(kit: &Kit, from: Nm, to: Nm, size: Nm, space: Nm) -> Vec<Nm> {
-    if to - from < size {
-        return Vec::new();
-    }
-    let n = (to - from - size) / (size + space) + 1;
-    let used = n * size + (n - 1) * space;
-    let start = kit.snap_down(from + (to - from - used) / 2);
-    (0..n).map(|i| start + i * (size + space)).collect()
 }
 
 pub fn ring_width(kit: &Kit) -> Nm {

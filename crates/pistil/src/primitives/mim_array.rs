@@ -3,6 +3,7 @@ use crate::geometry::{um, Layer, Layout, Nm, Rect};
 use crate::kit::Kit;
 use crate::netlist::{Netlist, Passive};
 use crate::primitives::guard_ring::{GuardRing, RingKind};
+use crate::row::{at_least, spread};
 use crate::{bail, Result};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -25,26 +26,6 @@ pub const BOTTOM: &str = "BOT";
 
 pub fn capacitor_port(index: usize) -> String {
     format!("C{}", index + 1)
-}
-
-fn at_least(kit: &Kit, what: &str, value: Nm, minimum: Nm, rule: &str) -> Result<()> {
-    if value < minimum {
-        bail!(
-            "{what} {} um is under the kit's minimum {} um ({})",
-            um(value),
-            um(minimum),
-            kit.rule_name(rule)
-        );
-    }
-    Ok(())
-}
-
-fn spread(from: Nm, to: Nm, size: Nm, space: Nm) -> Vec<Nm> {
-    if to - from < size {
-        return Vec::new();
-    }
-    let count = (to - from - size) / (size + space) + 1;
-    (0..count).map(|i| from + i * (size + space)).collect()
 }
 
 struct Plan {
@@ -259,7 +240,7 @@ impl MimArray {
                 } else {
                     plate.x1 - enclosure - via
                 };
-                for y in spread(plate.y0 + enclosure, plate.y1 - enclosure, via, r.via3_space) {
+                for y in spread(kit, plate.y0 + enclosure, plate.y1 - enclosure, via, r.via3_space) {
                     layout.add_net(Layer::Via3, Rect::new(via_x, y, via_x + via, y + via), &net);
                 }
                 let (x0, x1) = if k == 0 {

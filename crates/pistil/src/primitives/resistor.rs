@@ -2,7 +2,8 @@ use crate::cell::{ports, Cell};
 use crate::geometry::{um, Layer, Layout, Nm, Rect};
 use crate::kit::Kit;
 use crate::netlist::{Netlist, Passive};
-use crate::primitives::guard_ring::{spread, GuardRing, RingKind};
+use crate::primitives::guard_ring::{GuardRing, RingKind};
+use crate::row::spread;
 use crate::{bail, Result};
 
 #[derive(Clone, Debug, PartialEq)]
