@@ -30,7 +30,10 @@ pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
         if shape.rect.width() <= 0 || shape.rect.height() <= 0 {
             continue;
         }
-        structure.elems.push(boundary(kit.gds(shape.layer), &shape.rect)?);
+        let Some(layer) = kit.gds(shape.layer) else {
+            continue;
+        };
+        structure.elems.push(boundary(layer, &shape.rect)?);
     }
     for pin in &cell.layout.pins {
         let spec = kit.layer(pin.layer);

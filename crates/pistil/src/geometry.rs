@@ -25,10 +25,13 @@ pub enum Layer {
     Capm,
     Via3,
     Met4,
+    ResistorImplant,
+    SalBlock,
+    ExtBlock,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 21] = [
+    pub const ALL: [Layer; 24] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -50,6 +53,9 @@ impl Layer {
         Layer::Capm,
         Layer::Via3,
         Layer::Met4,
+        Layer::ResistorImplant,
+        Layer::SalBlock,
+        Layer::ExtBlock,
     ];
 
     pub fn key(self) -> &'static str {
@@ -75,6 +81,9 @@ impl Layer {
             Layer::Capm => "capm",
             Layer::Via3 => "via3",
             Layer::Met4 => "met4",
+            Layer::ResistorImplant => "resistor_implant",
+            Layer::SalBlock => "salblock",
+            Layer::ExtBlock => "extblock",
         }
     }
 

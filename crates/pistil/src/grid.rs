@@ -179,12 +179,17 @@ fn sized_points(kit: &Kit) -> Vec<GridPoint> {
     use MosKind::{Nmos, Pmos};
     let w_min = um(kit.rules.gate_width_min);
     let l_min = um(kit.rules.gate_length_min);
-    let resistor_width_min = kit
-        .rule_choices
-        .get("resistor_widths")
-        .and_then(|widths| widths.iter().min())
-        .map_or(0.0, |&w| um(w));
+    let resistor_widths = kit.choices("resistor_widths").unwrap_or(&[]);
+    let resistor_narrow = resistor_widths.iter().copied().min().unwrap_or(0);
+    let resistor_wide = resistor_widths
+        .iter()
+        .copied()
+        .filter(|&w| w >= 4 * resistor_narrow)
+        .min()
+        .unwrap_or(resistor_narrow);
+    let (resistor_narrow, resistor_wide) = (um(resistor_narrow), um(resistor_wide));
     let resistor_length_min = um(kit.rules.resistor_length_min);
+    let mim_unit = MimArray::smallest_unit(kit);
     vec![
         GridPoint {
             name: "mos_n_min",
@@ -228,19 +233,19 @@ fn sized_points(kit: &Kit) -> Vec<GridPoint> {
         },
         GridPoint {
             name: "resistor_min",
-            primitive: resistor(2, resistor_width_min, resistor_length_min),
+            primitive: resistor(2, resistor_narrow, resistor_length_min),
         },
         GridPoint {
-            name: "resistor_w0p35_l40_s24",
-            primitive: resistor(24, 0.35, 40.0),
+            name: "resistor_l40_s24",
+            primitive: resistor(24, resistor_narrow, 40.0),
         },
         GridPoint {
-            name: "resistor_w1p41_l10_s3",
-            primitive: resistor(3, 1.41, 10.0),
+            name: "resistor_wide_l10_s3",
+            primitive: resistor(3, resistor_wide, 10.0),
         },
         GridPoint {
             name: "mim_min",
-            primitive: mim(kit.rules.capm_width, kit.rules.capm_width, 1, 3, &[1, 2]),
+            primitive: mim(mim_unit, mim_unit, 1, 3, &[1, 2]),
         },
         GridPoint {
             name: "mim_5x5_4by4",

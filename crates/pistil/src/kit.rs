@@ -21,12 +21,43 @@ pub struct RuleSpec {
     pub rule: String,
 }
 
+// A layer drawn over a resistor: its poly, or only the bodies between the
+// contacts, grown by a rule. One with `space` keeps that rule's distance from
+// the guard ring's implant. One with `fill` covers the whole inside of the
+// guard ring instead, so that it merges with the ring's own implant.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Cover {
+    pub layer: String,
+    pub around: CoverBase,
+    #[serde(default)]
+    pub grow: Option<String>,
+    #[serde(default)]
+    pub grow_across: Option<String>,
+    #[serde(default)]
+    pub width: Option<String>,
+    #[serde(default)]
+    pub space: Option<String>,
+    #[serde(default)]
+    pub fill: bool,
+}
+
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum CoverBase {
+    Poly,
+    Body,
+}
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct DeviceSpec {
     pub model: String,
     pub element: String,
     pub length_unit: f64,
+    // Written after every length, as in w=0.45u.
+    #[serde(default)]
+    pub length_suffix: String,
     #[serde(default)]
     pub body: Option<String>,
     #[serde(default)]
@@ -35,6 +66,8 @@ pub struct DeviceSpec {
     pub width_bins: Vec<f64>,
     #[serde(default)]
     pub length_bins: Vec<f64>,
+    #[serde(default)]
+    pub cover: Vec<Cover>,
 }
 
 // The bin [edge i, edge i+1) that holds a size, or None outside every bin.
@@ -114,6 +147,9 @@ rules!(
     licon_tap_enclosure_end,
     licon_poly_enclosure,
     licon_poly_enclosure_end,
+    li_licon_enclosure,
+    li_mcon_enclosure,
+    li_mcon_enclosure_end,
     licon_gate_space,
     poly_licon_diff_space,
     poly_licon_pdiff_space,
@@ -161,6 +197,7 @@ rules!(
     resistor_contact_width,
     resistor_contact_length,
     resistor_contact_space,
+    resistor_contact_gap,
     urpm_width,
     urpm_poly_enclosure,
     npc_resistor_enclosure,
@@ -168,6 +205,8 @@ rules!(
     capm_width,
     capm_space,
     capm_aspect_max,
+    capm_area,
+    met4_capm_space,
     met3_capm_enclosure,
     capm_via3_enclosure,
     capm_via3_space,
@@ -209,6 +248,7 @@ pub struct Kit {
     pub rules: Rules,
     pub rule_names: BTreeMap<String, String>,
     pub rule_choices: BTreeMap<String, Vec<Nm>>,
+    pub rule_values: BTreeMap<String, Nm>,
     pub devices: BTreeMap<String, DeviceSpec>,
 }
 
@@ -236,11 +276,13 @@ impl Kit {
                 bail!("kit {name}: layers.toml has no layer {}", layer.key());
             }
             let spec = &layers[layer.key()];
-            if spec.gds.is_none() {
-                bail!("kit {name}: layer {} has no gds entry", layer.key());
-            }
-            if layer.is_routing() && (spec.pin.is_none() || spec.label.is_none() || spec.lef.is_none()) {
-                bail!("kit {name}: layer {} needs pin, label and lef entries", layer.key());
+            if layer.is_routing()
+                && (spec.gds.is_none() || spec.pin.is_none() || spec.label.is_none() || spec.lef.is_none())
+            {
+                bail!(
+                    "kit {name}: layer {} needs gds, pin, label and lef entries",
+                    layer.key()
+                );
             }
         }
         for kind in [MosKind::Nmos, MosKind::Pmos] {
@@ -249,6 +291,19 @@ impl Kit {
             }
         }
         for (key, device) in &devices {
+            for cover in &device.cover {
+                if !Layer::ALL.iter().any(|layer| layer.key() == cover.layer) {
+                    bail!("kit {name}: device {key} covers with an unknown layer {}", cover.layer);
+                }
+                for rule in [&cover.grow, &cover.grow_across, &cover.width, &cover.space]
+                    .into_iter()
+                    .flatten()
+                {
+                    if !rule_specs.contains_key(rule) {
+                        bail!("kit {name}: device {key} covers with rule {rule}, which rules.toml lacks");
+                    }
+                }
+            }
             for (what, edges) in [("width_bins", &device.width_bins), ("length_bins", &device.length_bins)] {
                 if edges.len() == 1
                     || edges.windows(2).any(|pair| pair[0] >= pair[1])
@@ -291,6 +346,12 @@ impl Kit {
             }
         }
         let rule_names = rule_specs.iter().map(|(k, v)| (k.clone(), v.rule.clone())).collect();
+        let mut rule_values = BTreeMap::new();
+        for (rule, spec) in &rule_specs {
+            if spec.value.is_some() {
+                rule_values.insert(rule.clone(), lookup(name, &rule_specs, rule)?);
+            }
+        }
 
         Ok(Kit {
             name: name.to_string(),
@@ -299,14 +360,33 @@ impl Kit {
             rules,
             rule_names,
             rule_choices,
+            rule_values,
             devices,
         })
     }
 
-    pub fn gds(&self, layer: Layer) -> (i16, i16) {
-        self.layers[layer.key()]
-            .gds
-            .expect("kit load checks a gds entry for every drawn layer")
+    // None where the kit has no layer in this role.
+    pub fn gds(&self, layer: Layer) -> Option<(i16, i16)> {
+        self.layers[layer.key()].gds
+    }
+
+    pub fn draws(&self, layer: Layer) -> bool {
+        self.gds(layer).is_some()
+    }
+
+    pub fn layer_named(&self, key: &str) -> Result<Layer> {
+        Layer::ALL
+            .into_iter()
+            .find(|layer| layer.key() == key)
+            .ok_or_else(|| Error::new(format!("kit {}: no layer role {key}", self.name)))
+    }
+
+    // A rule that may be in rules.toml beyond the fixed list, read by name.
+    pub fn rule(&self, name: &str) -> Result<Nm> {
+        let Some(value) = self.rule_values.get(name) else {
+            bail!("kit {}: rules.toml has no rule {name}", self.name);
+        };
+        Ok(*value)
     }
 
     pub fn layer(&self, layer: Layer) -> &LayerSpec {

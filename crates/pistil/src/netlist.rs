@@ -56,9 +56,10 @@ impl Netlist {
         for d in &self.devices {
             let spec = kit.device(d.kind);
             let scale = 1e-6 / spec.length_unit;
+            let suffix = &spec.length_suffix;
             writeln!(
                 out,
-                "{}{} {} {} {} {} {} w={} l={}",
+                "{}{} {} {} {} {} {} w={}{suffix} l={}{suffix}",
                 spec.element,
                 d.name,
                 d.drain,
@@ -82,14 +83,15 @@ impl Netlist {
                     um(p.width)
                 );
             };
+            let suffix = &spec.length_suffix;
             let width = if width_parameter {
-                format!(" w={}", number(um(p.width) * scale))
+                format!(" w={}{suffix}", number(um(p.width) * scale))
             } else {
                 String::new()
             };
             writeln!(
                 out,
-                "{}{} {} {}{} l={}",
+                "{}{} {} {}{} l={}{suffix}",
                 spec.element,
                 p.name,
                 p.terminals.join(" "),

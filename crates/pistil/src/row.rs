@@ -104,6 +104,15 @@ pub fn stripe_width(kit: &Kit) -> Nm {
     kit.snap_up(width / 2) * 2
 }
 
+// The narrowest li that holds both a contact and an mcon.
+pub fn li_column_width(kit: &Kit) -> Nm {
+    let r = &kit.rules;
+    let width = (r.licon_size + 2 * r.li_licon_enclosure)
+        .max(r.mcon_size + 2 * r.li_mcon_enclosure)
+        .max(r.li_width);
+    kit.snap_up(width / 2) * 2
+}
+
 pub fn track_height(kit: &Kit) -> Nm {
     let r = &kit.rules;
     let height = (r.via_size + 2 * r.met2_via_enclosure_end).max(r.met2_width);
@@ -194,14 +203,20 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
     let licon_top = *licon_ys.last().unwrap() + lc;
     let mut li_y0 = licon_bottom - li_end;
     let mut li_y1 = licon_top + li_end;
-    let li_width = lc.max(r.li_width);
+    let li_width = li_column_width(kit);
     let li_min_length = kit.snap_up((r.li_area + li_width - 1) / li_width + r.grid);
     if li_y1 - li_y0 < li_min_length {
         let grow = kit.snap_up((li_min_length - (li_y1 - li_y0) + 1) / 2);
         li_y0 -= grow;
         li_y1 += grow;
     }
-    let mcon_ys = spread(kit, li_y0, li_y1, r.mcon_size, r.mcon_space);
+    let mcon_ys = spread(
+        kit,
+        li_y0 + r.li_mcon_enclosure_end,
+        li_y1 - r.li_mcon_enclosure_end,
+        r.mcon_size,
+        r.mcon_space,
+    );
     if mcon_ys.is_empty() {
         bail!("W {} um is too narrow for one metal contact", um(w));
     }

@@ -86,12 +86,20 @@ pub fn build_stack(kit: &Kit, spec: &StackSpec, ports: &[String]) -> Result<Stac
     let half = stripe / 2;
     for (index, (row, dy)) in rows.iter().zip(&offsets).enumerate() {
         for column in &row.columns {
-            let pad = Rect::new(
+            let mut pad = Rect::new(
                 column.x - half,
                 column.met1_y0 + dy,
                 column.x + half,
                 column.met1_y1 + dy,
             );
+            // A pad that no stripe or join lengthens must meet the area rule alone.
+            let joined_from_above = rows
+                .get(index + 1)
+                .is_some_and(|above| above.columns.iter().any(|c| c.x == column.x && c.route == Route::Join));
+            if column.route == Route::Stay && !joined_from_above && pad.area() < r.met1_area {
+                let height = kit.snap_up(r.met1_area / stripe + r.grid);
+                pad = pad.grow_xy(0, kit.snap_up((height - pad.height() + 1) / 2));
+            }
             layout.add_net(Layer::Met1, pad, &column.net);
             let reach = match column.route {
                 Route::Stay => None,
@@ -168,7 +176,10 @@ pub fn build_stack(kit: &Kit, spec: &StackSpec, ports: &[String]) -> Result<Stac
         if let Some(strap) = &row.strap {
             let sx = spine_x[&strap.net];
             let li = strap.li.shift(0, *dy);
-            let li_end = r.li_licon_enclosure_end.max(r.mcon_size / 2);
+            let li_end = r
+                .li_licon_enclosure_end
+                .max(r.li_mcon_enclosure_end)
+                .max(r.mcon_size / 2);
             layout.add_net(
                 Layer::Li,
                 Rect::new(li.x0, li.y0, sx + r.mcon_size / 2 + li_end, li.y1),

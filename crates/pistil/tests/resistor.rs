@@ -155,7 +155,7 @@ fn grid_holds_the_smallest_and_a_large_resistor() {
     assert_eq!(smallest.netlist.passives.len(), 2);
     assert_eq!(smallest.netlist.passives[0].width, nm(0.35));
     assert_eq!(smallest.netlist.passives[0].length, kit.rules.resistor_length_min);
-    let large = find("resistor_w0p35_l40_s24");
+    let large = find("resistor_l40_s24");
     assert_eq!(large.netlist.passives.len(), 24);
 }
 

@@ -24,6 +24,7 @@ pub fn ring_width(kit: &Kit) -> Nm {
         .tap_width
         .max(r.licon_size + 2 * r.licon_tap_enclosure_end)
         .max(r.licon_size + 2 * r.li_licon_enclosure_end)
+        .max(r.mcon_size + 2 * r.li_mcon_enclosure_end)
         .max(r.mcon_size + 2 * r.met1_mcon_enclosure_end);
     kit.snap_up(width / 2) * 2
 }
@@ -69,7 +70,7 @@ impl GuardRing {
         let lc = r.licon_size;
         let mc = r.mcon_size;
         let licon_end = r.licon_tap_enclosure_end.max(r.li_licon_enclosure_end);
-        let mcon_end = r.met1_mcon_enclosure_end;
+        let mcon_end = r.met1_mcon_enclosure_end.max(r.li_mcon_enclosure_end);
         let horizontal = [(outer.y0 + inner.y0) / 2, (outer.y1 + inner.y1) / 2];
         let vertical = [(outer.x0 + inner.x0) / 2, (outer.x1 + inner.x1) / 2];
         for &cy in &horizontal {

@@ -129,10 +129,38 @@ impl MimArray {
         Ok(units)
     }
 
+    // Each unit takes its top-plate contact and the other capacitor's track
+    // beside it, and a dummy's contact in the middle clears both tracks.
+    fn contact_width(kit: &Kit) -> Nm {
+        let r = &kit.rules;
+        let reach = r.capm_via3_enclosure + r.via3_size + r.met4_via3_enclosure;
+        let tie = (r.via3_size + 2 * r.met4_via3_enclosure).max(r.met4_width);
+        let middle = tie + 2 * r.met4_space;
+        (reach + r.met4_space).max(middle)
+    }
+
+    // The smallest square unit that the kit and the contacts allow.
+    pub fn smallest_unit(kit: &Kit) -> Nm {
+        let r = &kit.rules;
+        let mut side = r.capm_width.max(Self::contact_width(kit));
+        while side * side < r.capm_area {
+            side += r.grid;
+        }
+        side
+    }
+
     fn check_size(&self, kit: &Kit) -> Result<()> {
         let r = &kit.rules;
         at_least(kit, "unit width", self.width, r.capm_width, "capm_width")?;
         at_least(kit, "unit length", self.length, r.capm_width, "capm_width")?;
+        if self.width * self.length < r.capm_area {
+            bail!(
+                "unit area {:.4} um2 is under the kit's minimum {:.4} um2 ({})",
+                (self.width * self.length) as f64 * 1e-6,
+                r.capm_area as f64 * 1e-6,
+                kit.rule_name("capm_area")
+            );
+        }
         let long = self.width.max(self.length);
         let short = self.width.min(self.length);
         if long * 1000 > r.capm_aspect_max * short {
@@ -189,18 +217,19 @@ impl MimArray {
         let pad = r.met4_via3_enclosure;
         let reach = enclosure + via + pad;
 
-        // A contact at a unit's edge must clear the other side's track, and a
-        // dummy's contact in the middle must clear both.
-        if self.width < reach + r.met4_space || self.width / 2 < via / 2 + pad + r.met4_space {
+        if self.width < Self::contact_width(kit) {
             bail!(
                 "unit width {} um leaves no room for the top-plate contacts between two met4 tracks",
                 um(self.width)
             );
         }
 
+        // Tracks keep the kit's distance from plates they do not contact, and
+        // the contact strips of two units in a column keep the met4 spacing.
+        let gap = r.met4_capm_space;
         let plan = Plan {
-            pitch_x: self.width + kit.snap_up(r.capm_space.max(2 * track + r.met4_space)),
-            pitch_y: self.length + r.capm_space,
+            pitch_x: self.width + kit.snap_up(r.capm_space.max(2 * (track + gap) + r.met4_space)),
+            pitch_y: self.length + kit.snap_up(r.capm_space.max(r.met4_space - 2 * (enclosure - pad))),
             width: self.width,
             length: self.length,
         };
@@ -224,8 +253,14 @@ impl MimArray {
         }
 
         // CAPACITOR CONTACTS AND TRACKS
-        let top_bar_y = array.y1 + reach + r.met4_space;
-        let bottom_bar_y = array.y0 - reach - r.met4_space;
+        // The bars clear the ties of the dummies in the top and bottom rows.
+        let tie_width = (via + 2 * pad).max(track);
+        let tie_side = kit.snap_up((tie_width - via) / 2);
+        let tie_half = reach
+            .max(r.capm_via3_space + via + pad)
+            .max(kit.snap_up(r.met4_area / (2 * tie_width)));
+        let top_bar_y = array.y1 + tie_half + r.met4_space;
+        let bottom_bar_y = array.y0 - tie_half - r.met4_space;
         for column in 1..columns - 1 {
             let mut low = [None::<Nm>; 2];
             let mut high = [None::<Nm>; 2];
@@ -244,9 +279,9 @@ impl MimArray {
                     layout.add_net(Layer::Via3, Rect::new(via_x, y, via_x + via, y + via), &net);
                 }
                 let (x0, x1) = if k == 0 {
-                    (plate.x0 - track, plate.x0 + reach)
+                    (plate.x0 - gap - track, plate.x0 + reach)
                 } else {
-                    (plate.x1 - reach, plate.x1 + track)
+                    (plate.x1 - reach, plate.x1 + gap + track)
                 };
                 let strip = Rect::new(x0, plate.y0 + enclosure - pad, x1, plate.y1 - enclosure + pad);
                 layout.add_net(Layer::Met4, strip, &net);
@@ -255,11 +290,11 @@ impl MimArray {
             }
             let plate = plan.unit(0, column);
             if let Some(from) = low[0] {
-                let rail = Rect::new(plate.x0 - track, from, plate.x0, top_bar_y + track);
+                let rail = Rect::new(plate.x0 - gap - track, from, plate.x0 - gap, top_bar_y + track);
                 layout.add_net(Layer::Met4, rail, &capacitor_port(0));
             }
             if let Some(to) = high[1] {
-                let rail = Rect::new(plate.x1, bottom_bar_y - track, plate.x1 + track, to);
+                let rail = Rect::new(plate.x1 + gap, bottom_bar_y - track, plate.x1 + gap + track, to);
                 layout.add_net(Layer::Met4, rail, &capacitor_port(1));
             }
         }
@@ -272,7 +307,6 @@ impl MimArray {
         // A dummy's top plate goes outwards to a via on the bottom plate beyond
         // the array, so that no tie crosses a track.
         let half = kit.snap_down(via / 2);
-        let tie_half = reach.max(kit.snap_up(r.met4_area / (2 * (via + 2 * pad))));
         for row in 0..rows {
             for column in 0..columns {
                 if units[row][column] != Unit::Dummy {
@@ -286,14 +320,24 @@ impl MimArray {
                     let edge = if column == 0 { plate.x0 } else { plate.x1 };
                     let inner_x = edge - sign * (enclosure + half);
                     let outer_x = edge + sign * (r.capm_via3_space + half);
-                    let tie = Rect::new(edge - tie_half, cy - half - pad, edge + tie_half, cy - half + via + pad);
+                    let tie = Rect::new(
+                        edge - tie_half,
+                        cy - half - tie_side,
+                        edge + tie_half,
+                        cy - half + via + tie_side,
+                    );
                     ((inner_x, cy), (outer_x, cy), tie)
                 } else {
                     let sign = if row == 0 { -1 } else { 1 };
                     let edge = if row == 0 { plate.y0 } else { plate.y1 };
                     let inner_y = edge - sign * (enclosure + half);
                     let outer_y = edge + sign * (r.capm_via3_space + half);
-                    let tie = Rect::new(cx - half - pad, edge - tie_half, cx - half + via + pad, edge + tie_half);
+                    let tie = Rect::new(
+                        cx - half - tie_side,
+                        edge - tie_half,
+                        cx - half + via + tie_side,
+                        edge + tie_half,
+                    );
                     ((cx, inner_y), (cx, outer_y), tie)
                 };
                 for (x, y) in [inner, outer] {

@@ -1,6 +1,6 @@
 use crate::cell::{ports, Cell};
 use crate::geometry::{um, Layer, Layout, Nm, Rect};
-use crate::kit::Kit;
+use crate::kit::{CoverBase, Kit};
 use crate::netlist::{Netlist, Passive};
 use crate::primitives::guard_ring::{GuardRing, RingKind};
 use crate::row::spread;
@@ -77,10 +77,11 @@ impl Resistor {
         let l = self.length;
         let pitch = w + r.resistor_space;
         let enclosure = r.licon_poly_enclosure_end.max(r.li_licon_enclosure_end);
-        let head = r.resistor_contact_length + enclosure;
+        let gap = r.resistor_contact_gap;
+        let head = gap + r.resistor_contact_length + enclosure;
         let mut layout = Layout::new();
 
-        // segments and their contact heads
+        // SEGMENTS AND CONTACT HEADS
         let slots = spread(
             kit,
             enclosure,
@@ -97,18 +98,14 @@ impl Resistor {
             layout.add(Layer::PolyRes, Rect::new(x0, 0, x0 + w, l));
             for &x in &slots {
                 let x = x0 + x;
-                layout.add(
-                    Layer::Licon,
-                    Rect::new(x, -r.resistor_contact_length, x + r.resistor_contact_width, 0),
-                );
-                layout.add(
-                    Layer::Licon,
-                    Rect::new(x, l, x + r.resistor_contact_width, l + r.resistor_contact_length),
-                );
+                let contact_x1 = x + r.resistor_contact_width;
+                let length = r.resistor_contact_length;
+                layout.add(Layer::Licon, Rect::new(x, -gap - length, contact_x1, -gap));
+                layout.add(Layer::Licon, Rect::new(x, l + gap, contact_x1, l + gap + length));
             }
         }
 
-        // end-to-end joins in local interconnect
+        // END-TO-END JOINS
         for node in 0..=self.segments {
             let net = self.node(node);
             let first = node.saturating_sub(1).min(self.segments - 1) as Nm;
@@ -121,28 +118,58 @@ impl Resistor {
             }
         }
 
-        // implants and markers
-        let body = layout.bbox().expect("a resistor has shapes");
-        let mut urpm = body.grow(r.urpm_poly_enclosure);
-        let narrow = (r.urpm_width - urpm.width()).max(0);
-        let short = (r.urpm_width - urpm.height()).max(0);
-        urpm = urpm.grow_xy(kit.snap_up((narrow + 1) / 2), kit.snap_up((short + 1) / 2));
-        layout.add(Layer::Urpm, urpm);
-        layout.add(Layer::Npc, body.grow(r.npc_resistor_enclosure));
-
-        // The p+ implant fills the ring, so that it merges with the ring's own
-        // implant instead of leaving a gap under the implant spacing rule.
-        let margin = [
-            r.resistor_tap_space,
-            r.psdm_resistor_enclosure,
-            r.li_space,
-            r.met1_space,
-        ]
-        .into_iter()
-        .max()
-        .unwrap();
-        let inner = body.grow(kit.snap_up(margin)).union(&urpm);
-        layout.add(Layer::Psdm, inner);
+        // COVERS
+        let poly = layout.bbox().expect("a resistor has shapes");
+        let body = Rect::new(0, 0, (self.segments as Nm - 1) * pitch + w, l);
+        let mut inner = poly.grow(
+            kit.snap_up(
+                [r.resistor_tap_space, r.li_space, r.met1_space]
+                    .into_iter()
+                    .max()
+                    .unwrap(),
+            ),
+        );
+        let mut fills = Vec::new();
+        let covers = &kit.device_named("resistor")?.cover;
+        for cover in covers {
+            let layer = kit.layer_named(&cover.layer)?;
+            let base = match cover.around {
+                CoverBase::Poly => poly,
+                CoverBase::Body => body,
+            };
+            let grow = cover
+                .grow
+                .as_deref()
+                .map(|rule| kit.rule(rule))
+                .transpose()?
+                .unwrap_or(0);
+            let across = cover
+                .grow_across
+                .as_deref()
+                .map(|rule| kit.rule(rule))
+                .transpose()?
+                .unwrap_or(0);
+            let mut rect = base.grow_xy(grow + across, grow);
+            if let Some(rule) = cover.width.as_deref() {
+                let width = kit.rule(rule)?;
+                let narrow = (width - rect.width()).max(0);
+                let short = (width - rect.height()).max(0);
+                rect = rect.grow_xy(kit.snap_up((narrow + 1) / 2), kit.snap_up((short + 1) / 2));
+            }
+            if cover.fill {
+                fills.push(layer);
+                continue;
+            }
+            layout.add(layer, rect);
+            let clearance = match cover.space.as_deref() {
+                Some(rule) => kit.rule(rule)? + r.implant_diff_enclosure,
+                None => 0,
+            };
+            inner = inner.union(&rect.grow(kit.snap_up(clearance)));
+        }
+        for layer in fills {
+            layout.add(layer, inner);
+        }
         let ring = GuardRing {
             kind: RingKind::Substrate,
             inner,
@@ -154,7 +181,7 @@ impl Resistor {
 
     fn port(&self, kit: &Kit, layout: &mut Layout, head: Rect, net: &str) -> Result<()> {
         let r = &kit.rules;
-        let end = r.met1_mcon_enclosure_end;
+        let end = r.met1_mcon_enclosure_end.max(r.li_mcon_enclosure_end);
         let xs = spread(kit, head.x0 + end, head.x1 - end, r.mcon_size, r.mcon_space);
         let ys = spread(kit, head.y0 + end, head.y1 - end, r.mcon_size, r.mcon_space);
         if xs.is_empty() || ys.is_empty() {
