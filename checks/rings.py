@@ -215,9 +215,20 @@ class Cell:
 
     def run(self):
         tap = self.kit.ring_conductors[0]
+        number = "/".join(str(n) for n in self.kit.drawn[tap])
         if self.region(tap).is_empty():
-            number = "/".join(str(n) for n in self.kit.drawn[tap])
             raise CheckError(f"{self.path}: cell {self.name} has no shapes on the ring layer {tap} ({number})")
+
+        # A tap shape that holds a gate is transistor diffusion drawn on the same layer.
+        self.gate_region = self.region(self.kit.poly) & self.region(self.kit.diffusion)
+        self.ring_tap = self.region(tap).not_overlapping(self.gate_region)
+        looped = any(polygon.holes() for polygon in self.region(tap).each_merged())
+        if self.ring_tap.is_empty() and not looped:
+            raise CheckError(
+                f"{self.path}: cell {self.name} has no shapes on the ring layer {tap} ({number})"
+                " apart from transistor diffusion"
+            )
+
         gates = self.extract()
         guarded = self.gate_region.dup()
         for key in self.kit.guarded:
@@ -239,17 +250,27 @@ class Cell:
         return net.name
 
     def find_rings(self, guarded):
-        tap = self.region(self.kit.ring_conductors[0])
+        layer = self.kit.ring_conductors[0]
+        tap = self.ring_tap
         rings = []
         loose = guarded.dup()
-        for polygon in tap.each_merged():
+        for polygon in self.region(layer).each_merged():
             if polygon.holes() == 0:
                 continue
             outer = polygon.bbox()
             net = self.ring_net(polygon)
+            held = self.gate_region.overlapping(db.Region(polygon))
+            if not held.is_empty():
+                gate = next(iter(held.each_merged())).bbox()
+                self.fault(
+                    f"ring {net} {place(outer, self.dbu)}: {layer} loop holds the gate at"
+                    f" {place(gate, self.dbu)}, so the ring cannot be told from transistor diffusion"
+                )
+                loose = loose.outside(db.Region(db.Polygon(list(polygon.each_point_hull()))))
+                continue
             if not is_rectangular_loop(polygon):
                 self.fault(
-                    f"ring {net} {place(outer, self.dbu)}: {self.kit.ring_conductors[0]} is not one rectangular loop"
+                    f"ring {net} {place(outer, self.dbu)}: {layer} is not one rectangular loop"
                     f" ({polygon.holes()} holes, {polygon.num_points()} corners), and the check knows only"
                     " rectangular rings"
                 )
@@ -322,7 +343,7 @@ class Cell:
 
         conductors = {}
         for index, key in enumerate(self.kit.ring_conductors):
-            region = self.region(key)
+            region = self.ring_tap if index == 0 else self.region(key)
             conductors[key] = region
             if index == 0 and ring.closed:
                 continue
@@ -355,12 +376,16 @@ class Cell:
         gate = layers[kit.poly] & layers[kit.diffusion]
         thick = gate & layers[kit.marker]
         thin = gate - layers[kit.marker]
-        layers[kit.diffusion] = layers[kit.diffusion] - gate
+
+        # Tap drawn on the diffusion's layer would join source to drain through the channel.
+        for key, number in kit.drawn.items():
+            if number == kit.drawn[kit.diffusion]:
+                layers[key] = layers[key] - gate
+
         l2n.register(thick, "thick_gate")
         l2n.register(thin, "thin_gate")
         l2n.register(layers[kit.diffusion], "source_drain")
         self.layers = layers
-        self.gate_region = self.region(kit.poly) & self.region(kit.diffusion)
 
         for kind, region in (("thick", thick), ("thin", thin)):
             extractor = db.DeviceExtractorMOS3Transistor(kind)

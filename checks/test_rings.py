@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "rings.py"
 CASES = ROOT / "tests" / "cases" / "rings"
 KITS = ROOT / "kits"
+KIT_NAMES = ["sky130", "sg13g2"]
 
 
 def load(path):
@@ -19,15 +20,15 @@ def load(path):
         return tomllib.load(file)
 
 
-def layer_numbers():
-    layers = load(KITS / "sky130" / "layers.toml")
+def layer_numbers(kit):
+    layers = load(KITS / kit / "layers.toml")
     drawn = {key: tuple(entry["gds"]) for key, entry in layers.items() if "gds" in entry}
     labels = {key: tuple(entry["label"]) for key, entry in layers.items() if "label" in entry}
-    return drawn, labels
+    return layers, drawn, labels
 
 
-def write_case(case, gds):
-    drawn, label_layers = layer_numbers()
+def write_case(case, gds, kit):
+    roles, drawn, label_layers = layer_numbers(kit)
     shapes = {}
     labels = []
     sources = [load(CASES / "parts" / f"{part}.toml") for part in case.get("parts", [])] + [case]
@@ -50,7 +51,10 @@ def write_case(case, gds):
         cell = layout.create_cell(f"{case['cell']}_part")
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(*case["place"]))))
     for key, region in shapes.items():
-        cell.shapes(layout.layer(*drawn[key])).insert(region)
+        assert key in roles, f"{key} is no layer role of {kit}"
+        # a role with no gds entry is not drawn on this kit
+        if key in drawn:
+            cell.shapes(layout.layer(*drawn[key])).insert(region)
     for label in labels:
         text = db.DText(label["text"], db.DTrans(db.DVector(*label["at"])))
         cell.shapes(layout.layer(*label_layers[label["layer"]])).insert(text)
@@ -72,36 +76,52 @@ def run(*args):
 CASE_FILES = sorted(CASES.glob("*.toml"))
 
 
+def verdict(case, kit):
+    expected = {key: case[key] for key in ("exit", "expect", "match", "absent") if key in case}
+    expected.update(case.get("kit", {}).get(kit, {}))
+    return expected
+
+
 def test_every_case_is_collected():
     names = {path.stem for path in CASE_FILES}
     required = {"clean", "ring_segment", "contact_row", "right_dummy", "no_ring", "unlabelled_dummy", "li_gap", "met1_gap"}
+    required |= {"diffusion_apart", "diffusion_abutting", "diffusion_beside", "diffusion_beside_gap"}
+    required |= {"diffusion_in_gap"}
     assert required <= names
 
 
+def test_every_kit_table_names_a_kit():
+    for path in CASE_FILES:
+        assert set(load(path).get("kit", {})) <= set(KIT_NAMES), path.name
+
+
 @pytest.mark.parametrize("path", CASE_FILES, ids=lambda path: path.stem)
-def test_case(path, tmp_path):
+@pytest.mark.parametrize("kit", KIT_NAMES)
+def test_case(kit, path, tmp_path):
     case = load(path)
+    expected = verdict(case, kit)
     gds = tmp_path / f"{case['cell']}.gds"
-    write_case(case, gds)
-    code, lines = run("--kit", "sky130", gds)
-    assert code == case["exit"], lines
-    for line in case.get("expect", []):
+    write_case(case, gds, kit)
+    code, lines = run("--kit", kit, gds)
+    assert code == expected["exit"], lines
+    for line in expected.get("expect", []):
         assert line in lines
-    for pattern in case.get("match", []):
+    for pattern in expected.get("match", []):
         assert any(re.fullmatch(pattern, line) for line in lines), lines
-    for text in case.get("absent", []):
+    for text in expected.get("absent", []):
         assert not any(text in line for line in lines), lines
-    if case["exit"] == 0:
+    if expected["exit"] == 0:
         assert len(lines) == 1
 
 
-def test_one_failing_cell_fails_the_run(tmp_path):
+@pytest.mark.parametrize("kit", KIT_NAMES)
+def test_one_failing_cell_fails_the_run(kit, tmp_path):
     clean = tmp_path / "clean.gds"
     broken = tmp_path / "segment.gds"
-    write_case(load(CASES / "clean.toml"), clean)
-    write_case(load(CASES / "ring_segment.toml"), broken)
+    write_case(load(CASES / "clean.toml"), clean, kit)
+    write_case(load(CASES / "ring_segment.toml"), broken, kit)
     for order in ([clean, broken], [broken, clean]):
-        code, lines = run("--kit", "sky130", *order)
+        code, lines = run("--kit", kit, *order)
         assert code == 1
         assert "rings: rings_clean: ok (1 rings, 1 matched rows)" in lines
         assert any(line.startswith("rings: rings_segment: ") and "gap in tap" in line for line in lines)
@@ -110,16 +130,18 @@ def test_one_failing_cell_fails_the_run(tmp_path):
 # INPUTS
 
 
-def test_missing_gds(tmp_path):
-    code, lines = run("--kit", "sky130", tmp_path / "absent.gds")
+@pytest.mark.parametrize("kit", KIT_NAMES)
+def test_missing_gds(kit, tmp_path):
+    code, lines = run("--kit", kit, tmp_path / "absent.gds")
     assert code != 0
     assert lines == [f"rings: {tmp_path / 'absent.gds'}: no such GDS"]
 
 
-def test_garbled_gds(tmp_path):
+@pytest.mark.parametrize("kit", KIT_NAMES)
+def test_garbled_gds(kit, tmp_path):
     gds = tmp_path / "garbled.gds"
     gds.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 8)
-    code, lines = run("--kit", "sky130", gds)
+    code, lines = run("--kit", kit, gds)
     assert code != 0
     assert len(lines) == 1
     assert lines[0].startswith(f"rings: {gds}: cannot read GDS")
@@ -127,57 +149,72 @@ def test_garbled_gds(tmp_path):
 
 def test_unknown_kit(tmp_path):
     gds = tmp_path / "clean.gds"
-    write_case(load(CASES / "clean.toml"), gds)
+    write_case(load(CASES / "clean.toml"), gds, "sky130")
     code, lines = run("--kit", "nokit", gds)
     assert code != 0
     assert lines == [f"rings: no kit nokit in {KITS}"]
 
 
-def kit_copy(tmp_path, guarded):
+def kit_copy(tmp_path, kit, guarded):
     kits = tmp_path / "kits"
-    shutil.copytree(KITS / "sky130", kits / "sky130")
-    roles = (kits / "sky130" / "checks.toml").read_text()
+    shutil.copytree(KITS / kit, kits / kit)
+    roles = (kits / kit / "checks.toml").read_text()
     head, guarded_table = roles.split("[guarded]")
     guarded_table = re.sub(r"(?m)^layers = .*$", f"layers = {guarded!r}".replace("'", '"'), guarded_table)
     roles = head + "[guarded]" + guarded_table
-    (kits / "sky130" / "checks.toml").write_text(roles)
+    (kits / kit / "checks.toml").write_text(roles)
     return kits
 
 
-def test_guarded_layer_missing_from_the_kit(tmp_path):
-    kits = kit_copy(tmp_path, ["nolayer"])
+@pytest.mark.parametrize("kit", KIT_NAMES)
+def test_guarded_layer_missing_from_the_kit(kit, tmp_path):
+    kits = kit_copy(tmp_path, kit, ["nolayer"])
     gds = tmp_path / "clean.gds"
-    write_case(load(CASES / "clean.toml"), gds)
-    code, lines = run("--kit", "sky130", "--kits", kits, gds)
+    write_case(load(CASES / "clean.toml"), gds, kit)
+    code, lines = run("--kit", kit, "--kits", kits, gds)
     assert code != 0
-    layers = kits / "sky130" / "layers.toml"
+    layers = kits / kit / "layers.toml"
     assert lines == [f"rings: {layers} has no layer nolayer, named as guarded layer in checks.toml"]
 
 
-def test_garbled_kit_file(tmp_path):
-    kits = kit_copy(tmp_path, [])
-    (kits / "sky130" / "checks.toml").write_text("[ring\nconductors = tap\n")
+def test_guarded_layer_not_drawn_on_the_kit(tmp_path):
+    kits = kit_copy(tmp_path, "sg13g2", ["nsdm"])
     gds = tmp_path / "clean.gds"
-    write_case(load(CASES / "clean.toml"), gds)
-    code, lines = run("--kit", "sky130", "--kits", kits, gds)
+    write_case(load(CASES / "clean.toml"), gds, "sg13g2")
+    code, lines = run("--kit", "sg13g2", "--kits", kits, gds)
+    assert code != 0
+    layers = kits / "sg13g2" / "layers.toml"
+    assert lines == [f"rings: {layers}: layer nsdm has no gds entry, needed as guarded layer"]
+
+
+@pytest.mark.parametrize("kit", KIT_NAMES)
+def test_garbled_kit_file(kit, tmp_path):
+    kits = kit_copy(tmp_path, kit, [])
+    (kits / kit / "checks.toml").write_text("[ring\nconductors = tap\n")
+    gds = tmp_path / "clean.gds"
+    write_case(load(CASES / "clean.toml"), gds, kit)
+    code, lines = run("--kit", kit, "--kits", kits, gds)
     assert code != 0
     assert len(lines) == 1
-    assert lines[0].startswith(f"rings: {kits / 'sky130' / 'checks.toml'} is not valid TOML")
+    assert lines[0].startswith(f"rings: {kits / kit / 'checks.toml'} is not valid TOML")
 
 
+@pytest.mark.parametrize("guarded", ["capm", "polyres"])
 @pytest.mark.parametrize("where, passes", [((6, 6.5), True), ((13, 6.5), False)])
-def test_guarded_layer_shape(tmp_path, where, passes):
-    kits = kit_copy(tmp_path, ["capm"])
+@pytest.mark.parametrize("kit", KIT_NAMES)
+def test_guarded_layer_shape(tmp_path, kit, guarded, where, passes):
+    kits = kit_copy(tmp_path, kit, [guarded])
     x, y = where
     gds = tmp_path / "guarded.gds"
-    write_case(load(CASES / "clean.toml"), gds)
+    write_case(load(CASES / "clean.toml"), gds, kit)
 
+    _, drawn, _ = layer_numbers(kit)
     layout = db.Layout()
     layout.read(str(gds))
-    layout.top_cell().shapes(layout.layer(89, 44)).insert(db.DBox(x, y, x + 0.5, y + 0.5))
+    layout.top_cell().shapes(layout.layer(*drawn[guarded])).insert(db.DBox(x, y, x + 0.5, y + 0.5))
     layout.write(str(gds))
 
-    code, lines = run("--kit", "sky130", "--kits", kits, gds)
+    code, lines = run("--kit", kit, "--kits", kits, gds)
     if passes:
         assert (code, lines) == (0, ["rings: rings_clean: ok (1 rings, 1 matched rows)"])
     else:

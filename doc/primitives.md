@@ -282,12 +282,15 @@ A cell that passes prints one line, and a cell that fails prints one line for ea
 | `rings: CELL: ring NET BOX: gap in LAYER, no LAYER loop holds the devices inside the ring` | the layer has no loop around the devices, and no single cut was found |
 | `rings: CELL: ring NET BOX: no CONTACT joins LOWER to UPPER on the SIDE side BOX` | a side lacks that contact row |
 | `rings: CELL: ring NET BOX: tap is not one rectangular loop ...` | the check knows only rectangular rings |
+| `rings: CELL: ring NET BOX: tap loop holds the gate at BOX, so the ring cannot be told from transistor diffusion` | the tap loop overlaps a gate, which happens only where tap and diffusion share a layer |
 | `rings: CELL: device at BOX lies in no guard ring` | a gate or guarded shape is outside every ring |
 | `rings: CELL: row at y Y0 to Y1: left end gate at POINT is not a dummy ...` | a matched row has an active gate at its end |
 | `rings: CELL: row at y Y0 to Y1: right end gate at POINT is a dummy tied to NET, which carries no port label` | the dummy's net is no rail |
 
-Boxes and points are in um. A ring is named by the label of its net and by its outer box. The run exits 0 only when every cell passed. A missing or unreadable GDS, a cell with no shape on the first ring layer, an unknown kit and a layer that `layers.toml` lacks each print one line and give a non-zero exit.
+Boxes and points are in um. A ring is named by the label of its net and by its outer box. The run exits 0 only when every cell passed. A missing or unreadable GDS, a cell with no shape on the first ring layer (or none apart from transistor diffusion), an unknown kit and a layer that `layers.toml` lacks each print one line and give a non-zero exit.
 
 When the tap loop is open, the ring's inner box is taken from the tap that remains. A side that is missing altogether is assumed as wide as the opposite side, which holds for today's rings.
+
+On SG13G2 the tap and diffusion roles are both Activ, so the layer alone cannot tell a ring from a transistor. The check takes a tap polygon that overlaps a gate for diffusion and looks for rings among the others. It also cuts the gates out of the tap before extraction, since the tap would otherwise join each source to its drain through the channel. A tap loop that overlaps a gate, as when a diffusion abuts the ring or fills a gap in it, fails, because the check cannot say which part is ring. On SKY130 a tap never overlaps a gate, so its results are unchanged.
 
 In the `make rings` run on the grid of this tree, all 23 cells passed. The plain mirrors and the associations have one matched row each, and the cascode mirror and the pairs have two.
