@@ -40,6 +40,16 @@ impl Primitive {
             Primitive::Association(p) => p.cell(kit, name),
         }
     }
+
+    // One cell per kit from the same parameters.
+    pub fn cells(&self, kits: &[Kit], name: &str) -> Result<Vec<Cell>> {
+        kits.iter()
+            .map(|kit| {
+                self.cell(kit, name)
+                    .map_err(|e| Error::new(format!("{name} on {}: {e}", kit.name)))
+            })
+            .collect()
+    }
 }
 
 fn mos(kind: MosKind, width: f64, length: f64, fingers: usize) -> Primitive {

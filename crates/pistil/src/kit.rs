@@ -68,6 +68,10 @@ pub struct DeviceSpec {
     pub length_bins: Vec<f64>,
     #[serde(default)]
     pub cover: Vec<Cover>,
+    // The shortest unit, in um, at which a series association matches its
+    // equivalent device. Kits whose bins already set it leave it out.
+    #[serde(default)]
+    pub association_length_min: Option<f64>,
 }
 
 // The bin [edge i, edge i+1) that holds a size, or None outside every bin.

@@ -38,6 +38,16 @@ impl Association {
     // binned models lists no bins and allows every size.
     fn check_bins(&self, kit: &Kit) -> Result<()> {
         let device = kit.device(self.kind);
+        if let Some(shortest) = device.association_length_min {
+            if self.series > 1 && self.length < nm(shortest) {
+                bail!(
+                    "unit L {} um is under the {} um at which a series association of {} holds (devices.toml)",
+                    um(self.length),
+                    shortest,
+                    device.model
+                );
+            }
+        }
         let sizes = [
             ("W", &device.width_bins, self.width, self.width * self.parallel as Nm),
             ("L", &device.length_bins, self.length, self.length * self.series as Nm),
@@ -63,8 +73,12 @@ impl Association {
     // The shortest unit at or above the kit's minimum whose series chain
     // stays in the unit's length bin.
     pub fn shortest_unit(kit: &Kit, kind: MosKind, series: usize) -> Option<Nm> {
-        let edges = &kit.device(kind).length_bins;
-        let minimum = kit.rules.gate_length_min;
+        let device = kit.device(kind);
+        let edges = &device.length_bins;
+        let minimum = kit
+            .rules
+            .gate_length_min
+            .max(device.association_length_min.map_or(0, |l| nm(l)));
         if edges.is_empty() {
             return Some(minimum);
         }
