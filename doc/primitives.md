@@ -1,12 +1,58 @@
 # Primitives
 
-Every primitive is a Rust type in `crates/pistil/src/primitives/` whose fields are its parameters. One description gives the `.subckt`, the GDS cell and the LEF macro, so the netlist and the drawing cannot drift apart. All transistors are thick-oxide, `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` on SKY130, and the passives are `sky130_fd_pr__res_xhigh_po` and `sky130_fd_pr__cap_mim_m3_1`. Every size and spacing comes from `kits/sky130/rules.toml`, and a W or L under the kit's minimum is refused with the rule's name.
+Every primitive is a Rust type in `crates/pistil/src/primitives/` whose fields are its parameters. One description gives the `.subckt`, the GDS cell and the LEF macro, so the netlist and the drawing cannot drift apart. Every size and spacing comes from `kits/KIT/rules.toml`, and a W or L under the kit's minimum is refused with the rule's name.
+
+| Device | SKY130 | SG13G2 |
+|---|---|---|
+| NMOS | `sky130_fd_pr__nfet_g5v0d10v5` | `sg13_hv_nmos` |
+| PMOS | `sky130_fd_pr__pfet_g5v0d10v5` | `sg13_hv_pmos` |
+| Resistor | `sky130_fd_pr__res_xhigh_po` | `rhigh` |
+| Capacitor | `sky130_fd_pr__cap_mim_m3_1` | `cap_cmim` |
+
+## Kits
+
+The generators draw layer roles, not layers, and no generator tests the kit's name. `kits/KIT/layers.toml` says which layer of the kit takes each role, and the roles are named after SKY130, where they were first drawn. SG13G2 has no local interconnect, so each metal role moves up one level there.
+
+| Role | SKY130 | SG13G2 |
+|---|---|---|
+| diff, tap | diff, tap | Activ, both roles |
+| poly | poly | GatPoly |
+| licon | licon | Cont |
+| li | li | Metal1 |
+| mcon | mcon | Via1 |
+| met1 | met1 | Metal2 |
+| via | via | Via2 |
+| met2 | met2 | Metal3 |
+| met3, capm, via3, met4 | met3, capm, via3, met4 | Metal5, MIM, TopVia1, TopMetal1 |
+| psdm | psdm | pSD |
+| nsdm | nsdm | none, as n+ is the default |
+| hvi | hvi | ThickGateOx |
+| hvntm, npc, urpm | hvntm, npc, urpm | none |
+| polyres | poly resistor marker (66/13) | PolyRes |
+| resistor_implant, salblock, extblock | none | nSD, SalBlock, EXTBlock |
+
+A role with no `gds` entry has no layer on that kit. Its shapes are still placed, so the spacings around them hold, but they are not written to the GDS. The rest of what differs between the kits is also data.
+
+- A rule that only one kit has is 0 on the other, with the reason in its `rule` text, as `met4_capm_space` (MIM.e on SG13G2) and `resistor_contact_gap` (Rhi.d) are.
+- Each kit lists the layers drawn over a resistor as `[[resistor.cover]]` in `devices.toml`. On SKY130 they are URPM, NPC and the p+ implant that fills the ring, and on SG13G2 pSD, nSD and EXTBlock as one rectangle with the salicide block over the bodies.
+- SG13G2's models take sizes in metres, so its devices carry `length_suffix = "u"`. SKY130's library sets `.option scale=1u` and takes bare numbers.
+- SG13G2's PSP models are not binned. The shortest association unit is `association_length_min` in its `devices.toml` instead.
+
+Several SG13G2 rules are taken at their thick-oxide or wide-line values for every shape, which costs some area.
+
+| Rule | Value, um | Instead of |
+|---|---|---|
+| Gat.b1, space between unrelated 3.3 V gates | 0.25 | Gat.b, 0.18 |
+| pSD.i1, pSD around a thick-oxide PFET gate | 0.40 | pSD.c, 0.18 |
+| TGO.c, ThickGateOx beyond a gate | 0.34 | TGO.a, 0.27 |
+| Cnt.a + 2 Cnt.c, the narrowest W with a contact across it | 0.30 | Act.a, 0.15 |
+| Gat.a3, the NFET's shortest L, also for the PFET | 0.45 | Gat.a4, 0.40 |
 
 ## Drawing
 
 A primitive is drawn as one or two rows of gate fingers over a common diffusion.
 
-- Each source or drain region has a column of diffusion contacts under a local-interconnect strip and a metal 1 stripe.
+- Each source or drain region has a column of diffusion contacts under a local-interconnect strip and a metal 1 stripe. On SG13G2 these are Metal1 and Metal2, and the tracks below are Metal3.
 - Gates of one row meet on a poly strap above the row, contacted in local interconnect. The strap reaches a metal 1 spine at the right edge of the cell.
 - Each stripe runs up or down to a metal 2 track of its net, above or below the row. Ports are labelled on their track, or on the spine where a net has no track.
 - A dummy gate is contacted below the row and tied in local interconnect to its outer neighbour, which is on the source rail. Dummies are off and carry no current.
@@ -77,7 +123,9 @@ An association is `parallel` columns of `series` units of one W and L, so its W/
 
 The row is one diffusion. Each column is a chain S, X1 to Xm-1, D of gates on one strap, and every other column runs from D back to S, so that neighbouring columns share the terminal between them. The inner nodes are contacted in metal 1 but not routed, and each has its own net (`X0_1`, `X0_2` and so on). With an odd number of columns the chain ends on D, so both groups of dummies then stand on islands of their own, each dummy between two S terminals.
 
-The reference holds the equivalence for units that share the technological parameters of the equivalent device. The kit's thick-oxide models are binned by W and L, and each bin is a model card of its own. So an association is refused unless the unit and the equivalent device (W = n W, L = m L) fall in one bin, both in W and in L. The bin edges are kit data, `width_bins` and `length_bins` in `kits/sky130/devices.toml`, and a kit whose models are not binned lists none. On SKY130 the shortest unit of a series pair is therefore 8 um, and a parallel pair needs units of at least 20 um.
+The reference holds the equivalence for units that share the technological parameters of the equivalent device. The SKY130 thick-oxide models are binned by W and L, and each bin is a model card of its own. So an association is refused unless the unit and the equivalent device (W = n W, L = m L) fall in one bin, both in W and in L. The bin edges are kit data, `width_bins` and `length_bins` in `kits/sky130/devices.toml`, and a kit whose models are not binned lists none. On SKY130 the shortest unit of a series pair is therefore 8 um, and a parallel pair needs units of at least 20 um.
+
+SG13G2's PSP models are not binned, but short units still do not add up in series. There a series unit shorter than `association_length_min` in `kits/sg13g2/devices.toml` is refused, 0.6 um for NMOS and 3 um for PMOS. These are the shortest units of the minimum width, 0.3 um, whose series pair matched its equivalent within 5 % at every corner in the study under the association bench.
 
 | Parameter | Meaning |
 |---|---|
@@ -96,7 +144,7 @@ The reference holds the equivalence for units that share the technological param
 
 ## MimArray
 
-A MimArray is a grid of equal `sky130_fd_pr__cap_mim_m3_1` units. The core holds `rows` by `columns` units, and one ring of dummy units surrounds it. All units stand on one met3 sheet, which is the shared bottom plate `BOT`. Because the sheet fills the space between the units, the 1.2 um spacing between separate bottom plates (capm.2b) never arises. Each top plate is contacted by a column of via3 along one edge and joined in met4.
+A MimArray is a grid of equal MIM units. The roles below are SKY130's, and on SG13G2 the sheet is Metal5, the contacts TopVia1 and the tracks TopMetal1. The core holds `rows` by `columns` units, and one ring of dummy units surrounds it. All units stand on one met3 sheet, which is the shared bottom plate `BOT`. Because the sheet fills the space between the units, the 1.2 um spacing between separate bottom plates (capm.2b) never arises. Each top plate is contacted by a column of via3 along one edge and joined in met4.
 
 The units are assigned so that every capacitor is point-symmetric about the centre of the array.
 
@@ -106,7 +154,9 @@ The units are assigned so that every capacitor is point-symmetric about the cent
 
 Two capacitors of one unit each cannot share a centroid, so the smallest legal array is a 1 by 3 core with counts 1 and 2.
 
-`C1` is contacted at the left edge of its units and `C2` at the right edge. Each column has a met4 track for `C1` in the gap to its left, running up to a bar above the array, and a track for `C2` in the gap to its right, running down to a bar below it. The column gap is therefore 0.9 um, two met4 tracks and their spacing, rather than the 0.84 um of capm.2a. Rows keep 0.84 um. The assignment takes any number of capacitors, but the layout draws two and refuses more.
+`C1` is contacted at the left edge of its units and `C2` at the right edge. Each column has a met4 track for `C1` in the gap to its left, running up to a bar above the array, and a track for `C2` in the gap to its right, running down to a bar below it. The column gap is therefore 0.9 um, two met4 tracks and their spacing, rather than the 0.84 um of capm.2a. Rows keep 0.84 um.
+
+On SG13G2 a TopMetal1 track keeps 0.6 um from any MIM plate that it does not cross (MIM.e), and the contact strips of two units in a column keep 1.64 um (TM1.b). The column gap there is 6.12 um and the row gap 1.76 um. The smallest unit that fits a contact beside the other capacitor's track and a dummy tie between both tracks is 4.54 um square. `MimArray::smallest_unit` works this out from the rules for each kit, and `mim_min` takes it, 1 um on SKY130. The assignment takes any number of capacitors, but the layout draws two and refuses more.
 
 A dummy's top plate is tied to `BOT` through a via3 at its outer edge and a short met4 tie to a via3 on the sheet beyond the array, so no tie crosses a track. The array sits in a substrate guard ring on `B`, which no device in the schematic touches.
 
@@ -131,18 +181,26 @@ Each unit is a device of its own in the schematic, with the top plate first, as 
 | mim_min | 1 by 3 | 1 by 1 | 1, 2 | 83.7 | 2.64 (4.58) | 5.28 (7.94) |
 | mim_5x5_4by4 | 4 by 4 | 5 by 5 | 6, 10 | 1,366.2 | 319.7 (344.1) | 532.8 (560.4) |
 
-The areas are those of the `signoff run signoff/primitives_sky130.toml --only drc,lvs,pex,lef` made for this step, in which both cells passed drc, lvs, pex and lef. Each capacitance is the one seen at that port by an ngspice AC run at 1 MHz and the tt corner, with every other port grounded. The first figure is from the schematic and the one in brackets from the pex netlist of that run, which adds the wiring. In mim_5x5_4by4 the wiring puts 6.4 fF between `C1` and `C2`, where the tracks of the two capacitors share a gap, and 15.6 fF from `C1` and 18.3 fF from `C2` to `BOT`, where the tracks pass over the sheet.
+These are the SKY130 cells. The areas are those of the `signoff run signoff/primitives_sky130.toml --only drc,lvs,pex,lef` made for this step, in which both cells passed drc, lvs, pex and lef. Each capacitance is the one seen at that port by an ngspice AC run at 1 MHz and the tt corner, with every other port grounded. The first figure is from the schematic and the one in brackets from the pex netlist of that run, which adds the wiring. In mim_5x5_4by4 the wiring puts 6.4 fF between `C1` and `C2`, where the tracks of the two capacitors share a gap, and 15.6 fF from `C1` and 18.3 fF from `C2` to `BOT`, where the tracks pass over the sheet.
 
 As a hand check of the schematic figures, the kit's tt model gives a unit 2.00 fF/um2 of area and 0.19 fF/um of perimeter. Six 5 by 5 um units of `C1` come to 6 x (50 + 3.8) = 322.8 fF against 319.7 fF from the AC run, and one 1 by 1 um unit to 2.76 fF against 2.64 fF.
 
 ## Resistor
 
-A Resistor is a row of straight `sky130_fd_pr__res_xhigh_po` segments of one width and one length, side by side at 0.48 um (poly.9). Each segment is a single poly rectangle with a contact head at each end. The heads of neighbouring segments are joined in local interconnect, at the top and the bottom in turn, so the poly is never bent and each segment is a device of its own. LVS merges the series chain.
+A Resistor is a row of straight high-resistance poly segments of one width and one length, side by side at 0.48 um (poly.9). Each segment is a single poly rectangle with a contact head at each end. The heads of neighbouring segments are joined in local interconnect, at the top and the bottom in turn, so the poly is never bent and each segment is a device of its own. LVS merges the series chain.
 
 - The resistor marker (66/13) covers the body from contact to contact, so the drawn length is the model's `l`, and Magic extracts the same value.
 - Each head holds 0.19 um contact slots along its 2.0 um length (licon.1b, licon.1c), with 0.08 um of poly and local interconnect around them.
 - URPM, NPC and the p+ implant cover the segments. The implant fills the whole ring, so that it merges with the ring's own implant.
 - The row sits in a substrate guard ring on B, at least 0.48 um from the poly.
+
+The SKY130 details above differ on SG13G2 in these ways.
+
+- Each head holds square 0.16 um contacts (Cnt.a), 0.20 um beyond the body (Rhi.d).
+- The salicide block covers the bodies exactly and reaches 0.20 um past the poly on each side (Sal.c).
+- pSD, nSD and EXTBlock are one rectangle 0.18 um around the poly (Rhi.b, Rhi.c, Rhi.e), kept 0.31 um from the ring's pSD (pSD.b, EXTB.c).
+- PolyRes marks each body, and the segments stand 0.22 um apart, so that the Metal1 heads of neighbouring nodes keep M1.e.
+- `rhigh` takes any width from 0.50 um. The kit data offers 0.5, 1 and 2 um, and the shortest segment is 0.50 um (Rhi.f).
 
 Magic extracts each kit width as a model of its own, such as `sky130_fd_pr__res_xhigh_po_0p35`, written with `l` alone and with the terminals in the order r0, r1, body. The schematic uses the same models and order, with B as the body, from `width_models` in `kits/sky130/devices.toml`.
 
@@ -160,15 +218,15 @@ A width other than 0.35, 0.69, 1.41, 2.85 or 5.73 um is refused, and so is a len
 | N | last end, on the metal 1 head of the last segment |
 | B | body, on the guard ring |
 
-These grid cells were judged by `signoff run signoff/primitives_sky130.toml --only drc,lvs,pex,lef` made for the Resistor step, in which each passed drc, lvs, pex and lef. The areas are from that run.
+The grid takes the kit's narrowest width for `resistor_min` and `resistor_l40_s24`, and the narrowest that is at least four times that for `resistor_wide_l10_s3`. These SKY130 cells were judged by `signoff run signoff/primitives_sky130.toml --only drc,lvs,pex,lef` made for the Resistor step, in which each passed drc, lvs, pex and lef. The areas are from that run. The two larger cells were then named `resistor_w0p35_l40_s24` and `resistor_w1p41_l10_s3`.
 
 | Cell | Parameters | Area, um2 |
 |---|---|---|
 | resistor_min | two segments, W 0.35, L 0.51 | 22.6 |
-| resistor_w0p35_l40_s24 | 24 segments, W 0.35, L 40 | 999.2 |
-| resistor_w1p41_l10_s3 | three segments, W 1.41, L 10 | 119.5 |
+| resistor_l40_s24 | 24 segments, W 0.35, L 40 | 999.2 |
+| resistor_wide_l10_s3 | three segments, W 1.41, L 10 | 119.5 |
 
-At tt and 27 C the model gives each 0.35 um segment a body of 2000 ohm per square and 588 ohm of contact ends. An ngspice operating point of the extracted `resistor_w0p35_l40_s24` with the kit's tt models and 0.1 V across gave 5.50 MOhm, in line with the hand figure of 24 x (114.3 squares x 2000 + 588) ohm. That was a plain ngspice run outside signoff, not a signoff bench. A ladder of about 22 MOhm therefore takes four such cells.
+At tt and 27 C the model gives each 0.35 um segment a body of 2000 ohm per square and 588 ohm of contact ends. An ngspice operating point of the extracted `resistor_l40_s24` (then `resistor_w0p35_l40_s24`) with the kit's tt models and 0.1 V across gave 5.50 MOhm, in line with the hand figure of 24 x (114.3 squares x 2000 + 588) ohm. That was a plain ngspice run outside signoff, not a signoff bench. A ladder of about 22 MOhm therefore takes four such cells.
 
 ## GuardRing
 
@@ -178,7 +236,7 @@ At tt and 27 C the model gives each 0.35 um segment a body of 2000 ohm per squar
 | `inner` | the box that the ring closes around |
 | `net` | the ring's net, labelled on its metal 1 |
 
-The ring is one closed loop of tap, local interconnect and metal 1, with a contact row along each side. The thick-oxide marker covers the ring and everything inside it.
+The ring is one closed loop of tap, local interconnect and metal 1, with a contact row along each side. The thick-oxide marker covers the ring and everything inside it. On SG13G2 the loop is Activ, Metal1 and Metal2, a well ring is Activ without pSD in an n-well, and the n-well reaches 0.62 um past the tap (NW.e1).
 
 ## SKY130 grid
 
@@ -197,8 +255,8 @@ The ring is one closed loop of tap, local interconnect and metal 1, with a conta
 | pair_p_min | DiffPair | PMOS, 2 units a side, W 0.42, L 0.5 | 110.5 |
 | pair_p_w4_l2_u4 | DiffPair | PMOS, 4 units a side, W 4, L 2 | 512.4 |
 | resistor_min | Resistor | 2 segments, W 0.35, L 0.51 | 22.6 |
-| resistor_w0p35_l40_s24 | Resistor | 24 segments, W 0.35, L 40 | 999.2 |
-| resistor_w1p41_l10_s3 | Resistor | 3 segments, W 1.41, L 10 | 119.5 |
+| resistor_l40_s24 | Resistor | 24 segments, W 0.35, L 40 | 999.2 |
+| resistor_wide_l10_s3 | Resistor | 3 segments, W 1.41, L 10 | 119.5 |
 | mim_min | MimArray | 1 by 3 core, unit 1 by 1, pattern 1 and 2 | 83.7 |
 | mim_5x5_4by4 | MimArray | 4 by 4 core, unit 5 by 5, pattern 6 and 10 | 1,366.2 |
 | assoc_n_1x2 | Association | NMOS, 1 by 2 units, W 0.42, L 8 | 177.9 |
@@ -209,6 +267,8 @@ The ring is one closed loop of tap, local interconnect and metal 1, with a conta
 | assoc_n_2x2_equivalent | Mos | NMOS, W 40, L 16 | 851.3 |
 | assoc_p_2x2 | Association | PMOS, 2 by 2 units, W 20, L 8 | 1,308.6 |
 | assoc_p_2x2_equivalent | Mos | PMOS, W 40, L 16 | 868.6 |
+
+The port to SG13G2 left every SKY130 cell as it was. The shapes of all 23 cells of a build from this tree, compared layer by layer with KLayout against a build of the tree before the port (commit aa90232), were identical. Only the two larger resistor cells were renamed. The whole `signoff run signoff/primitives_sky130.toml` of this step also ended in SIGNOFF PASS.
 
 GuardRing has no cell of its own. A ring alone holds no device, and signoff's lvs refuses a schematic without one, so each ring kind is judged inside the device cells, around boxes from about 4 to 50 um on a side, and the rings check runs on every cell.
 
