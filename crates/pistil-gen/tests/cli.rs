@@ -26,10 +26,14 @@ fn run(args: &[&str]) -> (bool, String) {
 }
 
 fn copy_kit(to: &Path) {
-    let kit = to.join("sky130");
+    copy_kit_named(to, "sky130");
+}
+
+fn copy_kit_named(to: &Path, name: &str) {
+    let kit = to.join(name);
     fs::create_dir_all(&kit).unwrap();
     for file in ["layers.toml", "rules.toml", "devices.toml"] {
-        fs::copy(root().join("kits/sky130").join(file), kit.join(file)).unwrap();
+        fs::copy(root().join("kits").join(name).join(file), kit.join(file)).unwrap();
     }
 }
 
@@ -44,10 +48,14 @@ fn assert_clean_failure(args: &[&str], out: &Path, expect: &str) {
 }
 
 fn assert_copied_kit_fails(kits: &Path, out: &Path, expect: &str) {
+    assert_copied_kit_fails_on("sky130", kits, out, expect);
+}
+
+fn assert_copied_kit_fails_on(kit: &str, kits: &Path, out: &Path, expect: &str) {
     let args = [
         "build",
         "--kit",
-        "sky130",
+        kit,
         "--kits",
         kits.to_str().unwrap(),
         "--out",
@@ -120,10 +128,24 @@ fn garbled_model_bins_stop() {
 
 #[test]
 fn grid_builds_and_reads_back() {
-    let out = scratch("grid").join("out");
-    let (ok, stderr) = run(&["build", "--kit", "sky130", "--out", out.to_str().unwrap()]);
+    builds_and_reads_back("sky130");
+}
+
+#[test]
+fn second_kit_grid_builds_and_reads_back() {
+    builds_and_reads_back("sg13g2");
+    let names = |kit: &str| -> Vec<&str> {
+        let kit = pistil::kit::Kit::load(&root().join("kits"), kit).unwrap();
+        pistil::grid::points(&kit).iter().map(|p| p.name).collect()
+    };
+    assert_eq!(names("sg13g2"), names("sky130"));
+}
+
+fn builds_and_reads_back(kit_name: &str) {
+    let out = scratch(&format!("grid_{kit_name}")).join("out");
+    let (ok, stderr) = run(&["build", "--kit", kit_name, "--out", out.to_str().unwrap()]);
     assert!(ok, "{stderr}");
-    let kit = pistil::kit::Kit::load(&root().join("kits"), "sky130").unwrap();
+    let kit = pistil::kit::Kit::load(&root().join("kits"), kit_name).unwrap();
     for point in pistil::grid::points(&kit) {
         let library = gds21::GdsLibrary::load(out.join("gds").join(format!("{}.gds", point.name))).unwrap();
         assert_eq!(library.structs.len(), 1);
@@ -163,8 +185,14 @@ fn grid_builds_and_reads_back() {
 
 #[test]
 fn configuration_lists_the_grid() {
-    let kit = pistil::kit::Kit::load(&root().join("kits"), "sky130").unwrap();
-    let text = fs::read_to_string(root().join("signoff/primitives_sky130.toml")).unwrap();
+    for kit_name in ["sky130", "sg13g2"] {
+        configuration_lists_the_grid_of(kit_name);
+    }
+}
+
+fn configuration_lists_the_grid_of(kit_name: &str) {
+    let kit = pistil::kit::Kit::load(&root().join("kits"), kit_name).unwrap();
+    let text = fs::read_to_string(root().join(format!("signoff/primitives_{kit_name}.toml"))).unwrap();
     let config: toml::Table = toml::from_str(&text).unwrap();
     let listed: Vec<String> = config["library"]["cells"]
         .as_array()
@@ -174,4 +202,60 @@ fn configuration_lists_the_grid() {
         .collect();
     let grid: Vec<String> = pistil::grid::points(&kit).iter().map(|p| p.name.to_string()).collect();
     assert_eq!(listed, grid);
+}
+
+// Each case edits one line of the copied kit's devices.toml or drops one
+// rule from its rules.toml.
+#[test]
+fn cover_with_an_unknown_layer_or_rule_stops() {
+    for (name, file, from, to, expect) in [
+        (
+            "cover_layer",
+            "devices.toml",
+            "layer = \"extblock\"",
+            "layer = \"extblocks\"",
+            "device resistor covers with an unknown layer extblocks",
+        ),
+        (
+            "cover_rule",
+            "rules.toml",
+            "[extblock_implant_space]\nvalue = 0.31\nrule = \"EXTB.c\"\n",
+            "",
+            "device resistor covers with rule extblock_implant_space, which rules.toml lacks",
+        ),
+        (
+            "cover_rule_named",
+            "devices.toml",
+            "grow_across = \"salblock_extension\"",
+            "grow_across = \"salblock_enclosure\"",
+            "device resistor covers with rule salblock_enclosure, which rules.toml lacks",
+        ),
+    ] {
+        let dir = scratch(name);
+        copy_kit_named(&dir, "sg13g2");
+        let path = dir.join("sg13g2").join(file);
+        let text = fs::read_to_string(&path).unwrap();
+        assert_eq!(text.matches(from).count(), 1, "{name}: {from} in {file}");
+        fs::write(&path, text.replace(from, to)).unwrap();
+        let out = dir.join("out");
+        assert_copied_kit_fails_on("sg13g2", &dir, &out, expect);
+    }
+}
+
+#[test]
+fn copied_second_kit_builds_unchanged() {
+    let dir = scratch("copied_sg13g2");
+    copy_kit_named(&dir, "sg13g2");
+    let out = dir.join("out");
+    let (ok, stderr) = run(&[
+        "build",
+        "--kit",
+        "sg13g2",
+        "--kits",
+        dir.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+    ]);
+    assert!(ok, "{stderr}");
+    assert!(out.join("gds/mim_5x5_4by4.gds").exists());
 }
