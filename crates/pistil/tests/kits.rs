@@ -410,7 +410,7 @@ fn association_unit_under_the_kit_length_is_refused() {
         assert!(association(kind, 2, shortest).cell(&kit, "ok").is_ok(), "{model}");
         let error = association(kind, 2, under).cell(&kit, "short").unwrap_err();
         let expect = format!(
-            "unit L {under} um is under the {shortest} um at which a series association of {model} holds (devices.toml)"
+            "unit L {under} um is under the {shortest} um at which a series association of {model} holds (association_length_min in devices.toml)"
         );
         assert!(error.0.contains(&expect), "{error}");
         assert!(association(kind, 1, under).cell(&kit, "single").is_ok(), "{model}");

@@ -41,7 +41,7 @@ impl Association {
         if let Some(shortest) = device.association_length_min {
             if self.series > 1 && self.length < nm(shortest) {
                 bail!(
-                    "unit L {} um is under the {} um at which a series association of {} holds (devices.toml)",
+                    "unit L {} um is under the {} um at which a series association of {} holds (association_length_min in devices.toml)",
                     um(self.length),
                     shortest,
                     device.model
