@@ -1,19 +1,20 @@
 series-parallel associations against their single equivalent devices
 * Both devices of a pair share the gate voltage and have their drains held at
-* VDD/2 by zero-volt sources, which read the currents. The gates stand about
-* 0.65 V above threshold at tt (NMOS 1.45 V, PMOS 1.65 V below VDD), the
-* overdrive at which Deep Submicron EGFET Based on Transistor Association
-* Technique for Chemical Sensing (sections 3 and 4) measured its associations
-* within 5% of the single device. Every pair is in saturation at every corner.
-* In moderate inversion the match is poorer, and doc/primitives.md gives the
-* figures.
+* VDD/2 by zero-volt sources, which read the currents. On SKY130 the gates
+* stand about 0.65 V above threshold at tt (NMOS 1.45 V, PMOS 1.65 V below
+* VDD), the overdrive at which Deep Submicron EGFET Based on Transistor
+* Association Technique for Chemical Sensing (sections 3 and 4) measured its
+* associations within 5% of the single device. At tt the same voltages stand
+* 0.8 to 1.0 V above threshold on SG13G2. Every pair is in saturation at every
+* corner. In moderate inversion the match is poorer, and doc/primitives.md
+* gives the figures.
 
 Vdd vdd 0 {vdd}
 Ehalf half 0 vdd 0 0.5
 Vgn gn 0 1.45
 Vgp vdd gp 1.65
 
-* NMOS, one column of two units, the shortest that the model bins allow
+* NMOS, one column of two units, the shortest that the kit allows
 Vn12 half dn12 0
 Xn12 dn12 gn 0 0 assoc_n_1x2
 Vn12e half dn12e 0

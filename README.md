@@ -25,15 +25,16 @@ The core keeps the architecture of *A low-power integrated potentiostat for Chag
 | `make build` | builds the generator and writes the views of each kit that the Makefile lists into `build/KIT` |
 | `make test` | runs the rings check on every built GDS, `cargo test --locked`, the pytest cases and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-Today that is SKY130 alone, so `make build` writes `build/sky130`. SG13G2 follows in a later step. CI runs `.ci/run`, which installs what CI needs and calls `make test`.
+The Makefile lists SKY130 and SG13G2, so `make build` writes `build/sky130` and `build/sg13g2` from the same source, and `make test` signs off both primitive grids. CI runs `.ci/run`, which installs what CI needs and calls `make test`.
 
 The generator can be run for one kit on its own. It writes `spice/`, `gds/` and `lef/` under the output folder.
 
     pistil-gen build --kit sky130 --out build/sky130
+    pistil-gen build --kit sg13g2 --out build/sg13g2
 
 ## Tree
 
-Some folders are still empty, and each appears with the step of the plan that fills it. The primitives and the SKY130 grid are described in `doc/primitives.md`.
+Some folders are still empty, and each appears with the step of the plan that fills it. The primitives and the grids of both kits are described in `doc/primitives.md`.
 
 | Path | Holds |
 |---|---|

@@ -272,6 +272,38 @@ The port to SG13G2 left every SKY130 cell as it was. The shapes of all 23 cells 
 
 GuardRing has no cell of its own. A ring alone holds no device, and signoff's lvs refuses a schematic without one, so each ring kind is judged inside the device cells, around boxes from about 4 to 50 um on a side, and the rings check runs on every cell.
 
+## SG13G2 grid
+
+`pistil-gen build --kit sg13g2` writes the same 23 cells from the same source, and `signoff/primitives_sg13g2.toml` judges each of them against the SG13G2 limits. The mirror and assoc benches are the same decks as on SKY130. Where a SKY130 point takes a kit minimum, the SG13G2 point takes SG13G2's. The areas are those of the whole `signoff run signoff/primitives_sg13g2.toml` made for this step, which ended in SIGNOFF PASS, with every cell through drc, lvs, pex and lef and both faults caught.
+
+| Cell | Primitive | Parameters | Area, um2 |
+|---|---|---|---|
+| mos_n_min | Mos | NMOS, W 0.3, L 0.45, one finger | 22.6 |
+| mos_p_min | Mos | PMOS, W 0.3, L 0.45, one finger | 26.9 |
+| mos_n_w2_l1_f8 | Mos | NMOS, W 2, L 1, eight fingers | 96.8 |
+| mos_p_w4_l1_f4 | Mos | PMOS, W 4, L 1, four fingers | 86.5 |
+| mirror_n_1to1 | Mirror | NMOS, 2:2 units, W 2, L 2 | 201.6 |
+| mirror_n_1to4 | Mirror | NMOS, 1:4 units, W 2, L 2 | 236.4 |
+| mirror_p_1to2_cascode | Mirror | PMOS, 1:2 units, W 3, L 2, cascode | 329.6 |
+| pair_n_min | DiffPair | NMOS, 2 units a side, W 0.3, L 0.45 | 124.4 |
+| pair_p_min | DiffPair | PMOS, 2 units a side, W 0.3, L 0.45 | 134.4 |
+| pair_p_w4_l2_u4 | DiffPair | PMOS, 4 units a side, W 4, L 2 | 563.5 |
+| resistor_min | Resistor | 2 segments, W 0.5, L 0.5 | 20.0 |
+| resistor_l40_s24 | Resistor | 24 segments, W 0.5, L 40 | 891.4 |
+| resistor_wide_l10_s3 | Resistor | 3 segments, W 2, L 10 | 135.1 |
+| mim_min | MimArray | 1 by 3 core, unit 4.54 by 4.54, pattern 1 and 2 | 1,524.3 |
+| mim_5x5_4by4 | MimArray | 4 by 4 core, unit 5 by 5, pattern 6 and 10 | 3,179.5 |
+| assoc_n_1x2 | Association | NMOS, 1 by 2 units, W 0.3, L 0.6 | 45.9 |
+| assoc_n_1x2_equivalent | Mos | NMOS, W 0.3, L 1.2 | 26.3 |
+| assoc_p_1x2 | Association | PMOS, 1 by 2 units, W 0.3, L 3 | 107.2 |
+| assoc_p_1x2_equivalent | Mos | PMOS, W 0.3, L 6 | 56.8 |
+| assoc_n_2x2 | Association | NMOS, 2 by 2 units, W 20, L 8 | 1,332.6 |
+| assoc_n_2x2_equivalent | Mos | NMOS, W 40, L 16 | 894.7 |
+| assoc_p_2x2 | Association | PMOS, 2 by 2 units, W 20, L 8 | 1,367.4 |
+| assoc_p_2x2_equivalent | Mos | PMOS, W 40, L 16 | 923.3 |
+
+The MIM arrays are two to three times larger than on SKY130, because TopMetal1 is 1.64 um wide and spaced, and keeps 0.6 um from the plates. The rest are 10 to 30 % larger, mostly from the thick-oxide n-well and pSD values above.
+
 ## Mirror bench
 
 `benches/mirror.sp` feeds each grid mirror from an ideal current and forces the output to the diode's voltage. It prints `ratio_err_pct`, the output against the drawn ratio, at 0.1, 1 and 10 uA for the three mirrors. In the whole run named under the SKY130 grid, on the extracted netlists, the worst error was 4.9e-8 % at tt, 2.9e-8 % at ss_cold and 2.4e-8 % at ff_hot, against a limit of 1%. With both drains held at one voltage, the bench sees only what the layout and extraction add to the drawn ratio, such as a unit missing from a row. The error that a real output voltage adds belongs to the block benches.
@@ -289,7 +321,18 @@ These figures, in %, are from the whole run named under the SKY130 grid, on the 
 | assoc_n_2x2 | 3.81 | 4.87 | 3.03 |
 | assoc_p_2x2 | 3.20 | 3.78 | 2.81 |
 
-The row association_match (at most 5 %) is met at every corner. The margin is smallest for assoc_n_2x2 at ss_cold, 0.13 %. As a second simulation, the same pairs were built from the kit's devices in plain ngspice runs on `sky130.lib.spice` (sections tt, ss and ff at the corners' supply and temperature, one thread, outside signoff). They gave the same figures to the second decimal, each association carrying less current than its equivalent.
+The row association_match (at most 5 %) is met at every corner. The margin is smallest for assoc_n_2x2 at ss_cold, 0.13 %.
+
+On SG13G2 these figures, in %, are from the whole run named under the SG13G2 grid, on the extracted netlists.
+
+| Pair | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| assoc_n_1x2 | 0.83 | 3.86 | 3.95 |
+| assoc_p_1x2 | 3.44 | 3.07 | 3.77 |
+| assoc_n_2x2 | 1.34 | 2.92 | 0.68 |
+| assoc_p_2x2 | 1.92 | 1.90 | 1.99 |
+
+The first SG13G2 run took the shortest units at the kit's minimum L of 0.45 um. Its 1x2 pairs missed the row, by 11.7 % (NMOS) and 10.9 % (PMOS) at tt and 18.5 % and 20.7 % at ff_hot, which led to `association_length_min`. The margin is now smallest for assoc_n_1x2 at ff_hot, 1.05 %. In the same run the mirror row's worst error was 8.5e-8 % at tt, 1.6e-8 % at ss_cold and 5.3e-8 % at ff_hot. As a second simulation, the same pairs were built from the kit's devices in plain ngspice runs on `sky130.lib.spice` (sections tt, ss and ff at the corners' supply and temperature, one thread, outside signoff). They gave the same figures to the second decimal, each association carrying less current than its equivalent.
 
 ### Where an association holds
 
