@@ -302,7 +302,7 @@ GuardRing has no cell of its own. A ring alone holds no device, and signoff's lv
 | assoc_p_2x2 | Association | PMOS, 2 by 2 units, W 20, L 8 | 1,367.4 |
 | assoc_p_2x2_equivalent | Mos | PMOS, W 40, L 16 | 923.3 |
 
-The MIM arrays are two to three times larger than on SKY130, because TopMetal1 is 1.64 um wide and spaced, and keeps 0.6 um from the plates. The rest are 10 to 30 % larger, mostly from the thick-oxide n-well and pSD values above.
+The MIM arrays are two to three times larger than on SKY130, because TopMetal1 is 1.64 um wide and spaced, and keeps 0.6 um from the plates. Transistor cells with the same parameters on both kits are 4 to 23 % larger on SG13G2, mostly from the thick-oxide n-well and pSD values above.
 
 ## Mirror bench
 
