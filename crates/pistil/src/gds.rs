@@ -46,13 +46,15 @@ pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
         };
         structure.elems.push(boundary(pin_layer, &pin.rect)?);
         let (cx, cy) = pin.rect.center();
-        structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: pin.net.clone(),
-            layer: label_layer.0,
-            texttype: label_layer.1,
-            xy: GdsPoint::new(cx as i32, cy as i32),
-            ..Default::default()
-        }));
+        for text_layer in std::iter::once(label_layer).chain(spec.text) {
+            structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: pin.net.clone(),
+                layer: text_layer.0,
+                texttype: text_layer.1,
+                xy: GdsPoint::new(cx as i32, cy as i32),
+                ..Default::default()
+            }));
+        }
     }
     let mut library = GdsLibrary::new(cell.name.clone());
     library.structs.push(structure);

@@ -10,6 +10,9 @@ pub struct LayerSpec {
     pub gds: Option<(i16, i16)>,
     pub pin: Option<(i16, i16)>,
     pub label: Option<(i16, i16)>,
+    // A second copy of each pin's label, for tools that read net names there.
+    #[serde(default)]
+    pub text: Option<(i16, i16)>,
     pub lef: Option<String>,
 }
 

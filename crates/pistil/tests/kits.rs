@@ -297,7 +297,7 @@ fn read_back(library: &GdsLibrary, file: &str) -> GdsLibrary {
 fn listed(kit: &Kit) -> BTreeSet<(i16, i16)> {
     kit.layers
         .values()
-        .flat_map(|spec| [spec.gds, spec.pin, spec.label])
+        .flat_map(|spec| [spec.gds, spec.pin, spec.label, spec.text])
         .flatten()
         .collect()
 }
@@ -331,6 +331,14 @@ fn boundaries(library: &GdsLibrary) -> Vec<(i16, i16)> {
         .collect()
 }
 
+fn texts(library: &GdsLibrary) -> usize {
+    library.structs[0]
+        .elems
+        .iter()
+        .filter(|e| matches!(e, GdsElement::GdsTextElem(_)))
+        .count()
+}
+
 // A shape on every role and a pin on every routing layer.
 fn every_role() -> Cell {
     let mut layout = Layout::new();
@@ -358,6 +366,11 @@ fn roles_without_a_layer_are_not_written() {
     let undrawn = Layer::ALL.len() - drawn;
     assert_eq!(undrawn, 4, "sg13g2 leaves nsdm, npc, hvntm and urpm undrawn");
     assert_eq!(boundaries(&library).len(), drawn + 5);
+    assert_eq!(
+        texts(&library),
+        10,
+        "each of the 5 pins is labelled on its pin and its text datatype"
+    );
 
     let sky130 = load("sky130");
     let foreign = read_back(&gds::library(&sky130, &every_role()).unwrap(), "every_role_sky130.gds");
