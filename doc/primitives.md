@@ -37,6 +37,7 @@ A role with no `gds` entry has no layer on that kit. Its shapes are still placed
 - Each kit lists the layers drawn over a resistor as `[[resistor.cover]]` in `devices.toml`. On SKY130 they are URPM, NPC and the p+ implant that fills the ring, and on SG13G2 pSD, nSD and EXTBlock as one rectangle with the salicide block over the bodies.
 - SG13G2's models take sizes in metres, so its devices carry `length_suffix = "u"`. SKY130's library sets `.option scale=1u` and takes bare numbers.
 - SG13G2's PSP models are not binned. The shortest association unit is `association_length_min` in its `devices.toml` instead.
+- A pin's label is written on the pin datatype, where Magic takes it for a port. On SG13G2 it is written again on the text datatype (25), where the kit's KLayout LVS reads net names.
 
 Several SG13G2 rules are taken at their thick-oxide or wide-line values for every shape, which costs some area.
 
