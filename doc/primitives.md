@@ -294,3 +294,63 @@ When the tap loop is open, the ring's inner box is taken from the tap that remai
 On SG13G2 the tap and diffusion roles are both Activ, so the layer alone cannot tell a ring from a transistor. The check takes a tap polygon that overlaps a gate for diffusion and looks for rings among the others. It also cuts the gates out of the tap before extraction, since the tap would otherwise join each source to its drain through the channel. A tap loop that overlaps a gate, as when a diffusion abuts the ring or fills a gap in it, fails, because the check cannot say which part is ring. On SKY130 a tap never overlaps a gate, so its results are unchanged.
 
 In the `make rings` run on the grid of this tree, all 23 cells passed. The plain mirrors and the associations have one matched row each, and the cascode mirror and the pairs have two.
+
+## Association lengths on SG13G2
+
+`measure/association_study.py` sets two units of one W and unit L in series against one device of W and 2L, for NMOS and PMOS, biased as `benches/assoc.sp` biases them. It writes one ngspice deck for each corner of `signoff/primitives_KIT.limits.toml` into the run folder given by `--out`, runs each with one thread, and prints the signed error 100 (I(series) / I(2L) - 1) in % for every unit L and corner. The model library, its section for each process and the compiled models to load are kit data in `kits/KIT/simulation.toml`, and the model names come from `kits/KIT/devices.toml`. A missing kit file, tool or result line ends the run with one line and a non-zero exit.
+
+For each kind the study reports two lengths.
+
+- The first L at which every corner holds 5 %. The `association_length_min` of `devices.toml` is this figure at W 0.3 um, NMOS 0.6 um and PMOS 3.0 um.
+- The L from which every longer L of the sweep holds at every corner, or none when the sweep ends on a miss.
+
+### W 0.3 um
+
+Made by `python3 measure/association_study.py --kit sg13g2 --width 0.3 --out build/association_study/sg13g2_w0.3`.
+
+| Unit L, um | NMOS tt | NMOS ss_cold | NMOS ff_hot | PMOS tt | PMOS ss_cold | PMOS ff_hot |
+|---|---|---|---|---|---|---|
+| 0.45 | +11.67 | +1.44 | +18.51 | +10.85 | -0.76 | +20.74 |
+| 0.5 | +5.69 | -1.98 | +10.80 | +9.71 | -0.25 | +17.84 |
+| 0.6 | +0.83 | -3.86 | +3.95 | +9.18 | +1.65 | +14.96 |
+| 0.8 | -1.75 | -4.10 | -0.18 | +8.29 | +3.72 | +11.62 |
+| 1 | -1.19 | -2.67 | -0.19 | +7.39 | +4.39 | +9.55 |
+| 1.5 | -0.10 | -0.74 | +0.35 | +5.66 | +4.29 | +6.67 |
+| 2 | +0.38 | +0.02 | +0.65 | +4.59 | +3.81 | +5.21 |
+| 3 | +13.02 | +27.22 | +7.73 | +3.44 | +3.07 | +3.77 |
+| 4 | +20.81 | +44.11 | +12.07 | +2.84 | +2.62 | +3.07 |
+| 6 | +14.80 | +28.03 | +9.03 | +2.24 | +2.12 | +2.39 |
+| 8 | +11.07 | +19.96 | +6.95 | +1.94 | +1.86 | +2.05 |
+| 10 | +9.08 | +15.98 | +5.80 | +1.76 | +1.70 | +1.86 |
+
+NMOS first holds at 0.6 um and misses again from 3 um, so no L of the sweep holds onwards. PMOS holds from 3 um.
+
+### W 20 um
+
+Made by `python3 measure/association_study.py --kit sg13g2 --width 20 --out build/association_study/sg13g2_w20`.
+
+| Unit L, um | NMOS tt | NMOS ss_cold | NMOS ff_hot | PMOS tt | PMOS ss_cold | PMOS ff_hot |
+|---|---|---|---|---|---|---|
+| 0.45 | +17.77 | +13.78 | +20.56 | +11.71 | +3.49 | +18.70 |
+| 0.5 | +10.94 | +9.25 | +12.40 | +10.23 | +3.23 | +15.97 |
+| 0.6 | +5.41 | +6.34 | +5.33 | +9.18 | +3.96 | +13.25 |
+| 0.8 | +1.64 | +3.86 | +0.74 | +7.79 | +4.68 | +10.13 |
+| 1 | +1.18 | +3.38 | +0.24 | +6.73 | +4.72 | +8.24 |
+| 1.5 | +1.23 | +3.26 | +0.34 | +4.98 | +4.09 | +5.69 |
+| 2 | +1.44 | +3.35 | +0.60 | +3.99 | +3.48 | +4.42 |
+| 3 | +1.72 | +3.50 | +0.94 | +2.95 | +2.72 | +3.19 |
+| 4 | +1.88 | +3.60 | +1.14 | +2.43 | +2.28 | +2.60 |
+| 6 | +2.06 | +3.71 | +1.36 | +1.91 | +1.83 | +2.03 |
+| 8 | +2.16 | +3.78 | +1.47 | +1.66 | +1.60 | +1.75 |
+| 10 | +2.22 | +3.82 | +1.54 | +1.51 | +1.46 | +1.59 |
+
+NMOS holds from 0.8 um and PMOS from 2 um.
+
+### What the figures mean
+
+- The 0.6 um NMOS minimum holds at W 0.3 for units of 0.6 to 2 um only. At W 0.3 a unit of 3 to 10 um passes the rule but misses by up to 44.1 % (L 4, ss_cold). At W 20 the 0.6 um unit itself misses by 6.34 % at ss_cold.
+- Runs at W 1 and W 5 with the same command (`--width 1`, `--width 5`) put the NMOS first holding L at 0.6 and 3 um. At W 1 every L from 0.8 to 10 um misses, by up to 29.98 % (L 1, ss_cold). PMOS holds from 2 um at both widths.
+- The NMOS misses follow the single device. In a scratch ngspice operating point outside the study, a W 0.3 NMOS at the bench's bias and tt carried I times L of 13.0 to 13.1 uA um from L 0.6 to 4 um, then 12.2 at 5 um and 11.5 at 6 um. Against a 6 um device the 3 um pair is 13 % stronger, as the table shows.
+- The PMOS error falls with L from 1 um on at every corner and width tried, and stays under 4 % from 3 um.
+
+On SKY130, `python3 measure/association_study.py --kit sky130 --width 0.42 --lengths 0.5 0.6 0.8 1 1.5 2 3 4 6 8 9 10 --out build/association_study/sky130_w0.42` gave NMOS first holding at 1 um and holding from 3 um, and PMOS at 1.5 and 6 um. The grid's 8 um units, within one model bin, gave -3.15, -3.25 and -3.22 % (NMOS) and -2.98, -3.61 and -2.62 % (PMOS). The combined library has no card above L 20.2 um, so a sweep stops at a unit of 10 um, and a longer unit ends the run on ngspice's error.
