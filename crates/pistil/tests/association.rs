@@ -209,6 +209,10 @@ fn sizes_across_the_model_bins_are_refused() {
         narrow.0.contains("unit W 19.995 um and equivalent W 39.99 um"),
         "{narrow}"
     );
+    // the 7 to 15 um card holds a parallel pair of 7 um units, and the 5 to 7 um card none
+    assert!(unit(2, 2, 7.0, 8.0).cell(&kit, "ok").is_ok());
+    let split = unit(2, 2, 5.0, 8.0).cell(&kit, "w").unwrap_err();
+    assert!(split.0.contains("unit W 5 um and equivalent W 10 um"), "{split}");
     let long = unit(1, 3, 0.42, 8.0).cell(&kit, "l").unwrap_err();
     assert!(long.0.contains("different model bins"), "{long}");
 }
@@ -217,7 +221,9 @@ fn sizes_across_the_model_bins_are_refused() {
 fn shortest_unit_follows_the_length_bins() {
     let kit = sky130();
     assert_eq!(Association::shortest_unit(&kit, MosKind::Nmos, 2), Some(nm(8.0)));
-    assert_eq!(Association::shortest_unit(&kit, MosKind::Pmos, 3), Some(nm(20.0)));
+    assert_eq!(Association::shortest_unit(&kit, MosKind::Nmos, 2), Some(nm(8.0)));
+    // no card of the library holds a chain of three at any L
+    assert_eq!(Association::shortest_unit(&kit, MosKind::Pmos, 3), None);
     assert_eq!(
         Association::shortest_unit(&kit, MosKind::Nmos, 1),
         Some(kit.rules.gate_length_min)

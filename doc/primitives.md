@@ -124,7 +124,9 @@ An association is `parallel` columns of `series` units of one W and L, so its W/
 
 The row is one diffusion. Each column is a chain S, X1 to Xm-1, D of gates on one strap, and every other column runs from D back to S, so that neighbouring columns share the terminal between them. The inner nodes are contacted in metal 1 but not routed, and each has its own net (`X0_1`, `X0_2` and so on). With an odd number of columns the chain ends on D, so both groups of dummies then stand on islands of their own, each dummy between two S terminals.
 
-The reference holds the equivalence for units that share the technological parameters of the equivalent device. The SKY130 thick-oxide models are binned by W and L, and each bin is a model card of its own. So an association is refused unless the unit and the equivalent device (W = n W, L = m L) fall in one bin, both in W and in L. The bin edges are kit data, `width_bins` and `length_bins` in `kits/sky130/devices.toml`, and a kit whose models are not binned lists none. On SKY130 the shortest unit of a series pair is therefore 8 um, and a parallel pair needs units of at least 20 um.
+The reference holds the equivalence for units that share the technological parameters of the equivalent device. The SKY130 thick-oxide models are binned by W and L, and each bin is a model card of its own. So an association is refused unless the unit and the equivalent device (W = n W, L = m L) fall in one bin, both in W and in L. The bin edges are kit data, `width_bins` and `length_bins` in `kits/sky130/devices.toml`, and a kit whose models are not binned lists none. On SKY130 the shortest unit of a series pair is therefore 8 um. A parallel pair takes units of 1 to 1.5 um, 7 to 7.5 um, or 20 um and more, and for PMOS also 3 to 3.5 um.
+
+The edges are those of the cards in `libs.tech/combined/continuous/models_fet.spice`, the library that signoff simulates, and no card there holds an L over 20.2 um. Until this step they were read from the older `tt.pm3.spice` cards, whose edges differ in W (0.7, 1.5, 10 and 100 um) and end in L at 100 um. The grid's points lie in the same cards either way, so no cell changed.
 
 SG13G2's PSP models are not binned, but short units still do not add up in series. There a series unit shorter than `association_length_min` in `kits/sg13g2/devices.toml` is refused, 0.6 um for NMOS and 3 um for PMOS. These are the shortest units of the minimum width, 0.3 um, whose series pair matched its equivalent within 5 % at every corner in the study under the association bench.
 
@@ -427,7 +429,7 @@ Made by `python3 measure/association_study.py --kit sg13g2 --width 0.3 --out bui
 | 8 | +11.07 | +19.96 | +6.95 | +1.94 | +1.86 | +2.05 |
 | 10 | +9.08 | +15.98 | +5.80 | +1.76 | +1.70 | +1.86 |
 
-NMOS first holds at 0.6 um and misses again from 3 um, so no L of the sweep holds onwards. PMOS holds from 3 um.
+NMOS first holds at 0.6 um and misses again from 3 um, so no L of the sweep holds onwards. PMOS holds from 3 um. The rows at 0.45 um and at the grid's units, 0.6 um (NMOS) and 3 um (PMOS), agree to the second decimal with signoff's assoc bench on the SG13G2 grid, in its first run and in the run named under the SG13G2 grid, although signoff simulates the extracted cells.
 
 ### W 20 um
 
