@@ -1,5 +1,6 @@
 pub mod cell;
 pub mod error;
+pub mod fitted;
 pub mod gds;
 pub mod geometry;
 pub mod grid;

@@ -1,0 +1,132 @@
+use crate::kit::MosKind;
+use crate::{bail, Error, Result};
+use serde::{Deserialize, Serialize};
+use std::path::Path;
+
+pub const BOLTZMANN_OVER_CHARGE: f64 = 8.617_333_262e-5;
+
+pub fn thermal_voltage(temp_c: f64) -> f64 {
+    BOLTZMANN_OVER_CHARGE * (temp_c + 273.15)
+}
+
+// PMOS figures are magnitudes, so VT0, VGS and ID are positive for both kinds.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct AcmFit {
+    pub corner: String,
+    pub temp: f64,
+    pub width_um: f64,
+    pub length_um: f64,
+    pub isq_na: f64,
+    pub slope: f64,
+    pub vt0_v: f64,
+    pub residual_mv: f64,
+}
+
+impl AcmFit {
+    pub fn thermal_voltage(&self) -> f64 {
+        thermal_voltage(self.temp)
+    }
+
+    pub fn specific_current(&self, width_um: f64, length_um: f64) -> f64 {
+        self.isq_na * 1e-9 * width_um / length_um
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DeviceFit {
+    pub model: String,
+    pub vds_v: f64,
+    pub avt_mv_um: f64,
+    pub abeta_pct_um: f64,
+    pub mismatch_areas_um2: Vec<f64>,
+    pub mismatch_samples: usize,
+    pub acm: Vec<AcmFit>,
+}
+
+impl DeviceFit {
+    pub fn lengths(&self, corner: &str) -> Vec<f64> {
+        let mut lengths: Vec<f64> = self
+            .acm
+            .iter()
+            .filter(|fit| fit.corner == corner)
+            .map(|fit| fit.length_um)
+            .collect();
+        lengths.sort_by(f64::total_cmp);
+        lengths
+    }
+
+    pub fn corners(&self) -> Vec<String> {
+        let mut corners: Vec<String> = Vec::new();
+        for fit in &self.acm {
+            if !corners.contains(&fit.corner) {
+                corners.push(fit.corner.clone());
+            }
+        }
+        corners
+    }
+
+    pub fn acm(&self, corner: &str, length_um: f64) -> Result<&AcmFit> {
+        self.acm
+            .iter()
+            .find(|fit| fit.corner == corner && (fit.length_um - length_um).abs() < 1e-3)
+            .ok_or_else(|| {
+                Error::new(format!(
+                    "{} was not fitted at L = {length_um} um at corner {corner} (fitted lengths {:?})",
+                    self.model,
+                    self.lengths(corner)
+                ))
+            })
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Fitted {
+    pub nmos: DeviceFit,
+    pub pmos: DeviceFit,
+}
+
+impl Fitted {
+    pub fn device(&self, kind: MosKind) -> &DeviceFit {
+        match kind {
+            MosKind::Nmos => &self.nmos,
+            MosKind::Pmos => &self.pmos,
+        }
+    }
+
+    pub fn parse(text: &str, origin: &str) -> Result<Fitted> {
+        let fitted: Fitted = toml::from_str(text).map_err(|e| {
+            let first = e.to_string().lines().next().unwrap_or("").to_string();
+            Error::new(format!("{origin} does not parse: {first}"))
+        })?;
+        for kind in [MosKind::Nmos, MosKind::Pmos] {
+            let device = fitted.device(kind);
+            if device.acm.is_empty() {
+                bail!("{origin}: {} has no ACM fit", kind.key());
+            }
+            let positive = [device.vds_v, device.avt_mv_um]
+                .into_iter()
+                .chain(device.acm.iter().flat_map(|fit| [fit.isq_na, fit.slope, fit.width_um, fit.length_um]));
+            if positive.into_iter().any(|value| !(value > 0.0 && value.is_finite())) {
+                bail!("{origin}: {} holds a value that is zero, negative or not a number", kind.key());
+            }
+            if !(device.abeta_pct_um >= 0.0) {
+                bail!("{origin}: {} has a negative or missing abeta_pct_um", kind.key());
+            }
+        }
+        Ok(fitted)
+    }
+
+    pub fn load(kits_root: &Path, kit: &str) -> Result<Fitted> {
+        let path = kits_root.join(kit).join("fitted.toml");
+        let text = std::fs::read_to_string(&path).map_err(|e| {
+            Error::new(format!(
+                "kit {kit}: cannot read {} ({e}); run pistil-gen fit --kit {kit}",
+                path.display()
+            ))
+        })?;
+        Fitted::parse(&text, &path.display().to_string())
+    }
+}
