@@ -13,8 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SWEEP = [0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0]
 BIAS_SOURCES = {"vdd": ("vdd", "0"), "ehalf": ("half", "0"), "vgn": ("gn", "0"), "vgp": ("vdd", "gp")}
 KINDS = ["nmos", "pmos"]
-RESULT = re.compile(r"^assoc\b")
-RESULT_LINE = re.compile(r"^assoc (\d+) (\S+) (\S+)\s*$")
 
 
 class StudyError(Exception):
@@ -39,6 +37,14 @@ class Device:
 
     def size(self, um):
         return f"{round(um * 1e-6 / self.length_unit, 9):g}{self.length_suffix}"
+
+
+@dataclass
+class Models:
+    library: Path
+    section: str
+    mismatch_section: str | None
+    osdi: list
 
 
 @dataclass
@@ -117,6 +123,23 @@ def read_device(devices, kind, path):
     )
 
 
+def read_models(path):
+    simulation = read_toml(path)
+    library = expand(entry(simulation, ["models", "library"], path), path)
+    if not library.is_file():
+        raise StudyError(f"model library {library} from {path} is missing")
+    osdi = [expand(text, path) for text in entry(simulation, ["models", "osdi"], path)]
+    for file in osdi:
+        if not file.is_file():
+            raise StudyError(f"osdi file {file} from {path} is missing")
+    return Models(
+        library=library,
+        section=entry(simulation, ["models", "section"], path),
+        mismatch_section=simulation["models"].get("mismatch_section"),
+        osdi=osdi,
+    )
+
+
 def load_kit(name, kits=ROOT / "kits", signoff=ROOT / "signoff"):
     folder = Path(kits) / name
     if not folder.is_dir():
@@ -124,28 +147,19 @@ def load_kit(name, kits=ROOT / "kits", signoff=ROOT / "signoff"):
     limits_path = Path(signoff) / f"primitives_{name}.limits.toml"
     devices_path = folder / "devices.toml"
     rules_path = folder / "rules.toml"
-    simulation_path = folder / "simulation.toml"
 
     devices = read_toml(devices_path)
     rules = read_toml(rules_path)
-    simulation = read_toml(simulation_path)
-
-    library = expand(entry(simulation, ["models", "library"], simulation_path), simulation_path)
-    if not library.is_file():
-        raise StudyError(f"model library {library} from {simulation_path} is missing")
-    osdi = [expand(text, simulation_path) for text in entry(simulation, ["models", "osdi"], simulation_path)]
-    for path in osdi:
-        if not path.is_file():
-            raise StudyError(f"osdi file {path} from {simulation_path} is missing")
+    models = read_models(folder / "simulation.toml")
 
     return Kit(
         name=name,
         corners=read_corners(limits_path),
         limit=read_limit(limits_path),
         devices={kind: read_device(devices, kind, devices_path) for kind in KINDS},
-        library=library,
-        section=entry(simulation, ["models", "section"], simulation_path),
-        osdi=osdi,
+        library=models.library,
+        section=models.section,
+        osdi=models.osdi,
         length_min=float(entry(rules, ["gate_length_min", "value"], rules_path)),
         width_min=float(entry(rules, ["gate_width_min", "value"], rules_path)),
     )
@@ -218,33 +232,35 @@ def write_deck(kit, corner, bias, width, lengths):
     return "\n".join(lines) + "\n"
 
 
-def write_spiceinit(kit):
-    return "".join(["set num_threads=1\n"] + [f"osdi {path}\n" for path in kit.osdi])
+def write_spiceinit(osdi):
+    return "".join(["set num_threads=1\n"] + [f"osdi {path}\n" for path in osdi])
 
 
 # RESULTS
 
 
-def parse_results(text, count, where):
+def parse_results(text, count, where, name="assoc", width=2):
+    start = re.compile(rf"^{name}\b")
+    layout = re.compile(rf"^{name} (\d+)" + r" (\S+)" * width + r"\s*$")
     values = {}
     for line in text.splitlines():
-        if not RESULT.match(line):
+        if not start.match(line):
             continue
-        match = RESULT_LINE.match(line)
+        match = layout.match(line)
         if not match:
             raise StudyError(f"{where}: unparsed result line '{line.strip()}'")
         index = int(match[1])
         try:
-            pair = (float(match[2]), float(match[3]))
+            row = tuple(float(match[2 + position]) for position in range(width))
         except ValueError:
             raise StudyError(f"{where}: unparsed result line '{line.strip()}'")
-        if not all(math.isfinite(value) for value in pair):
+        if not all(math.isfinite(value) for value in row):
             raise StudyError(f"{where}: result line '{line.strip()}' is not a finite number")
         if index >= count:
-            raise StudyError(f"{where}: result line '{line.strip()}' has an index beyond the {count} lengths")
+            raise StudyError(f"{where}: result line '{line.strip()}' has an index beyond {count - 1}")
         if index in values:
             raise StudyError(f"{where}: result {index} is given twice")
-        values[index] = pair
+        values[index] = row
     missing = [index for index in range(count) if index not in values]
     if missing:
         raise StudyError(f"{where}: no result line for index {', '.join(map(str, missing))}")
@@ -274,18 +290,23 @@ def holding_onwards(lengths, worsts, limit):
 # RUN
 
 
-def run_corner(kit, corner, bias, width, lengths, folder):
-    deck = folder / f"{corner.name}.sp"
-    log = folder / f"{corner.name}.log"
-    deck.write_text(write_deck(kit, corner, bias, width, lengths))
+def run_ngspice(folder, stem, deck):
+    path = folder / f"{stem}.sp"
+    log = folder / f"{stem}.log"
+    path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment
+        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment
     )
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise StudyError(f"{corner.name}: ngspice exited with {result.returncode}, see {log}")
-    return parse_results(result.stdout, len(lengths), f"{corner.name} ({log})")
+        raise StudyError(f"{stem}: ngspice exited with {result.returncode}, see {log}")
+    return result.stdout, log
+
+
+def run_corner(kit, corner, bias, width, lengths, folder):
+    output, log = run_ngspice(folder, corner.name, write_deck(kit, corner, bias, width, lengths))
+    return parse_results(output, len(lengths), f"{corner.name} ({log})")
 
 
 def prepare_folder(out):
@@ -352,7 +373,7 @@ def study(args):
         raise StudyError("ngspice is not on PATH")
 
     folder = prepare_folder(args.out)
-    (folder / ".spiceinit").write_text(write_spiceinit(kit))
+    (folder / ".spiceinit").write_text(write_spiceinit(kit.osdi))
     results = {corner.name: run_corner(kit, corner, bias, width, lengths, folder) for corner in kit.corners}
     return report(kit, width, lengths, results)
 

@@ -184,7 +184,7 @@ def test_sky130_deck_writes_plain_um():
     assert f".lib {kit.library} ss" in deck
     assert "XNa0 ns0a gn ns0m 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8" in deck
     assert "XPe0 pe0 gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16" in deck
-    assert study.write_spiceinit(kit) == "set num_threads=1\n"
+    assert study.write_spiceinit(kit.osdi) == "set num_threads=1\n"
 
 
 def test_sg13g2_deck_writes_micrometres():
@@ -195,7 +195,7 @@ def test_sg13g2_deck_writes_micrometres():
     assert ".temp 85" in deck and ".param vdd=3.6" in deck
     assert "XNe0 ne0 gn 0 0 sg13_hv_nmos w=0.3u l=1.2u" in deck
     assert "XPb0 ps0m gp vdd vdd sg13_hv_pmos w=0.3u l=0.6u" in deck
-    spiceinit = study.write_spiceinit(kit)
+    spiceinit = study.write_spiceinit(kit.osdi)
     assert spiceinit.startswith("set num_threads=1\n")
     assert spiceinit.count("osdi ") == 2
 
