@@ -1,7 +1,7 @@
 use pistil::grid;
 use pistil::kit::Kit;
 use pistil::{Error, Result};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: pistil-gen build --kit KIT --out DIR [--kits DIR]";
@@ -10,6 +10,9 @@ fn run(args: &[String]) -> Result<()> {
     let Some(command) = args.first() else {
         return Err(Error::new(USAGE));
     };
+    if command == "fit" {
+        return fit(&args[1..]);
+    }
     let mut kit_name = None;
     let mut out = None;
     let mut kits = PathBuf::from("kits");
@@ -42,6 +45,51 @@ fn run(args: &[String]) -> Result<()> {
         }
         _ => Err(Error::new(format!("unknown command {command}; {USAGE}"))),
     }
+}
+
+const FIT_USAGE: &str = "usage: pistil-gen fit --kit KIT [--kits DIR] [--data DIR] [--check]";
+
+fn fit(args: &[String]) -> Result<()> {
+    let mut kit_name = None;
+    let mut kits = PathBuf::from("kits");
+    let mut data = PathBuf::from("tests/cases/fit");
+    let mut check = false;
+    let mut rest = args.iter();
+    while let Some(flag) = rest.next() {
+        if flag == "--check" {
+            check = true;
+            continue;
+        }
+        let value = rest
+            .next()
+            .ok_or_else(|| Error::new(format!("{flag} needs a value; {FIT_USAGE}")))?;
+        match flag.as_str() {
+            "--kit" => kit_name = Some(value.clone()),
+            "--kits" => kits = PathBuf::from(value),
+            "--data" => data = PathBuf::from(value),
+            _ => return Err(Error::new(format!("unknown option {flag}; {FIT_USAGE}"))),
+        }
+    }
+    let kit_name = kit_name.ok_or_else(|| Error::new(format!("fit needs --kit; {FIT_USAGE}")))?;
+    if check {
+        let paths = pistil::fit::check(&kits, &data, &kit_name)?;
+        println!(
+            "pistil-gen: {} matches the regressions on {} and {}",
+            paths.fitted.display(),
+            paths.sweep_csv.display(),
+            paths.mismatch_csv.display()
+        );
+        return Ok(());
+    }
+    let report = pistil::fit::fit(&kits, &data, Path::new("signoff"), Path::new("build/fit"), &kit_name)?;
+    println!(
+        "pistil-gen: wrote {} from {} and {} in {:.0} s",
+        report.paths.fitted.display(),
+        report.paths.sweep_csv.display(),
+        report.paths.mismatch_csv.display(),
+        report.seconds
+    );
+    Ok(())
 }
 
 fn main() -> ExitCode {

@@ -1,5 +1,6 @@
 pub mod cell;
 pub mod error;
+pub mod fit;
 pub mod fitted;
 pub mod gds;
 pub mod geometry;
@@ -9,6 +10,7 @@ pub mod lef;
 pub mod netlist;
 pub mod primitives;
 pub mod row;
+pub mod simulation;
 pub mod stack;
 
 pub use error::{Error, Result};
