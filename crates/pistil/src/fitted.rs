@@ -106,11 +106,17 @@ impl Fitted {
             if device.acm.is_empty() {
                 bail!("{origin}: {} has no ACM fit", kind.key());
             }
-            let positive = [device.vds_v, device.avt_mv_um]
-                .into_iter()
-                .chain(device.acm.iter().flat_map(|fit| [fit.isq_na, fit.slope, fit.width_um, fit.length_um]));
+            let positive = [device.vds_v, device.avt_mv_um].into_iter().chain(
+                device
+                    .acm
+                    .iter()
+                    .flat_map(|fit| [fit.isq_na, fit.slope, fit.width_um, fit.length_um]),
+            );
             if positive.into_iter().any(|value| !(value > 0.0 && value.is_finite())) {
-                bail!("{origin}: {} holds a value that is zero, negative or not a number", kind.key());
+                bail!(
+                    "{origin}: {} holds a value that is zero, negative or not a number",
+                    kind.key()
+                );
             }
             if !(device.abeta_pct_um >= 0.0) {
                 bail!("{origin}: {} has a negative or missing abeta_pct_um", kind.key());
