@@ -10,7 +10,9 @@ use std::time::Instant;
 
 pub const VDS_V: f64 = 1.65;
 pub const SWEEP_WIDTH_UM: f64 = 10.0;
-pub const SWEEP_LENGTHS_UM: [f64; 5] = [1.0, 2.0, 5.0, 10.0, 20.0];
+// Unit length and units in series. The stack of two 20 um units stands in
+// for a 40 um device, which no SKY130 model card holds.
+pub const SWEEP_GEOMETRIES: [(f64, usize); 6] = [(1.0, 1), (2.0, 1), (5.0, 1), (10.0, 1), (20.0, 1), (20.0, 2)];
 pub const SWEEP_STOP_V: f64 = 2.5;
 pub const SWEEP_STEP_V: f64 = 0.025;
 
@@ -203,17 +205,19 @@ pub struct Sweep {
     pub temp: f64,
     pub width_um: f64,
     pub lengths_um: Vec<f64>,
+    pub series: Vec<usize>,
     pub vg: Vec<f64>,
-    // One curve per length, magnitudes in A.
+    // One curve per geometry, magnitudes in A.
     pub id: Vec<Vec<f64>>,
 }
 
 impl Sweep {
     pub fn fit(&self, index: usize) -> Result<AcmFit> {
         let length = self.lengths_um[index];
+        let series = self.series[index];
         let what = || {
             format!(
-                "{} at {} W = {} um L = {length} um",
+                "{} at {} W = {} um L = {series} x {length} um",
                 self.device.key(),
                 self.corner,
                 self.width_um
@@ -229,7 +233,8 @@ impl Sweep {
             temp: self.temp,
             width_um: self.width_um,
             length_um: length,
-            isq_na: acm.specific_current * length / self.width_um * 1e9,
+            series,
+            isq_na: acm.specific_current * length * series as f64 / self.width_um * 1e9,
             slope: acm.slope,
             vt0_v: acm.vt0,
             residual_mv: acm.residual * 1e3,
@@ -243,13 +248,21 @@ impl Sweep {
 
 const SWEEP_KEYS: [&str; 4] = ["device", "corner", "temp_c", "vg_v"];
 
-fn current_column(width_um: f64, length_um: f64) -> String {
-    format!("id_w{width_um}_l{length_um}")
+fn current_column(width_um: f64, length_um: f64, series: usize) -> String {
+    if series == 1 {
+        format!("id_w{width_um}_l{length_um}")
+    } else {
+        format!("id_w{width_um}_l{length_um}_s{series}")
+    }
 }
 
-fn parse_current_column(name: &str) -> Option<(f64, f64)> {
-    let (width, length) = name.strip_prefix("id_w")?.split_once("_l")?;
-    Some((width.parse().ok()?, length.parse().ok()?))
+fn parse_current_column(name: &str) -> Option<(f64, f64, usize)> {
+    let (width, rest) = name.strip_prefix("id_w")?.split_once("_l")?;
+    let (length, series) = match rest.split_once("_s") {
+        Some((length, series)) => (length, series.parse().ok().filter(|s| *s > 1)?),
+        None => (rest, 1),
+    };
+    Some((width.parse().ok()?, length.parse().ok()?, series))
 }
 
 pub fn write_sweeps(sweeps: &[Sweep]) -> Result<String> {
@@ -257,12 +270,12 @@ pub fn write_sweeps(sweeps: &[Sweep]) -> Result<String> {
         bail!("no sweep to write");
     };
     let mut text = SWEEP_KEYS.join(",");
-    for length in &first.lengths_um {
-        write!(text, ",{}", current_column(first.width_um, *length)).unwrap();
+    for (length, series) in first.lengths_um.iter().zip(&first.series) {
+        write!(text, ",{}", current_column(first.width_um, *length, *series)).unwrap();
     }
     text.push('\n');
     for sweep in sweeps {
-        if sweep.width_um != first.width_um || sweep.lengths_um != first.lengths_um {
+        if sweep.width_um != first.width_um || sweep.lengths_um != first.lengths_um || sweep.series != first.series {
             bail!("sweeps of different sizes cannot share one file");
         }
         for (point, vg) in sweep.vg.iter().enumerate() {
@@ -359,15 +372,16 @@ pub fn read_sweeps(path: &Path) -> Result<Vec<Sweep>> {
     let mut sizes = Vec::new();
     for name in &table.header[SWEEP_KEYS.len()..] {
         let Some(size) = parse_current_column(name) else {
-            bail!("{origin}: column {name} is not id_wW_lL");
+            bail!("{origin}: column {name} is not id_wW_lL or id_wW_lL_sS");
         };
         sizes.push(size);
     }
-    if sizes.is_empty() || sizes.iter().any(|(w, _)| *w != sizes[0].0) {
+    if sizes.is_empty() || sizes.iter().any(|(w, _, _)| *w != sizes[0].0) {
         bail!("{origin}: the current columns need one common width");
     }
     let width_um = sizes[0].0;
-    let lengths_um: Vec<f64> = sizes.iter().map(|(_, l)| *l).collect();
+    let lengths_um: Vec<f64> = sizes.iter().map(|(_, l, _)| *l).collect();
+    let series: Vec<usize> = sizes.iter().map(|(_, _, s)| *s).collect();
     let mut sweeps: Vec<Sweep> = Vec::new();
     for (line, fields) in &table.rows {
         let device = table.device(*line, fields)?;
@@ -391,6 +405,7 @@ pub fn read_sweeps(path: &Path) -> Result<Vec<Sweep>> {
                     temp,
                     width_um,
                     lengths_um: lengths_um.clone(),
+                    series: series.clone(),
                     vg: Vec::new(),
                     id: vec![Vec::new(); lengths_um.len()],
                 });
@@ -721,9 +736,15 @@ pub fn first_difference(computed: &Fitted, written: &Fitted) -> Option<String> {
             ));
         }
         for (index, (a, b)) in c.acm.iter().zip(&w.acm).enumerate() {
-            let place = format!("{key}.acm[{index}] ({} L = {} um)", a.corner, a.length_um);
+            let place = format!(
+                "{key}.acm[{index}] ({} L = {} x {} um)",
+                a.corner, a.series, a.length_um
+            );
             if a.corner != b.corner {
                 return Some(format!("{place} corner is {}", b.corner));
+            }
+            if a.series != b.series {
+                return Some(format!("{place} series is {}", b.series));
             }
             for (name, x, y) in [
                 ("temp", a.temp, b.temp),
@@ -839,16 +860,38 @@ pub fn sweep_deck(kit: &Kit, simulation: &Simulation, kind: MosKind, corner: &Co
     lines.extend(supply);
     lines.push("Vsw sw 0 0".into());
     lines.push(gate(kind, "g", "g", "v(sw)", corner.vdd));
-    for (index, length) in SWEEP_LENGTHS_UM.iter().enumerate() {
+    for (index, (length, series)) in SWEEP_GEOMETRIES.iter().enumerate() {
         let drain = format!("d{index}");
         lines.push(sense(kind, &format!("d{index}"), &drain));
-        lines.push(instance(
-            spec,
-            &format!("m{index}"),
-            [&drain, "g", source, source],
-            SWEEP_WIDTH_UM,
-            *length,
-        ));
+        if *series == 1 {
+            lines.push(instance(
+                spec,
+                &format!("m{index}"),
+                [&drain, "g", source, source],
+                SWEEP_WIDTH_UM,
+                *length,
+            ));
+            continue;
+        }
+        for unit in 0..*series {
+            let upper = if unit == 0 {
+                drain.clone()
+            } else {
+                format!("s{index}_{unit}")
+            };
+            let lower = if unit + 1 == *series {
+                source.to_string()
+            } else {
+                format!("s{index}_{}", unit + 1)
+            };
+            lines.push(instance(
+                spec,
+                &format!("m{index}_{unit}"),
+                [&upper, "g", &lower, source],
+                SWEEP_WIDTH_UM,
+                *length,
+            ));
+        }
     }
     lines.push(".control".into());
     lines.push("set filetype=ascii".into());
@@ -866,13 +909,12 @@ pub fn sweep_from_raw(raw: &Raw, kind: MosKind, corner: &Corner) -> Result<Sweep
         bail!("the sweep holds {} points, not {expected}", vg.len());
     }
     let mut id = Vec::new();
-    for index in 0..SWEEP_LENGTHS_UM.len() {
+    for (index, (length, series)) in SWEEP_GEOMETRIES.iter().enumerate() {
         let curve = raw.vector(&format!("i(vd{index})"))?.to_vec();
         if let Some(bad) = curve.iter().find(|i| !(**i > 0.0)) {
             bail!(
-                "{} at L = {} um reads a drain current of {bad} A",
-                kind.key(),
-                SWEEP_LENGTHS_UM[index]
+                "{} at L = {series} x {length} um reads a drain current of {bad} A",
+                kind.key()
             );
         }
         id.push(curve);
@@ -882,7 +924,8 @@ pub fn sweep_from_raw(raw: &Raw, kind: MosKind, corner: &Corner) -> Result<Sweep
         corner: corner.name.clone(),
         temp: corner.temp,
         width_um: SWEEP_WIDTH_UM,
-        lengths_um: SWEEP_LENGTHS_UM.to_vec(),
+        lengths_um: SWEEP_GEOMETRIES.iter().map(|(length, _)| *length).collect(),
+        series: SWEEP_GEOMETRIES.iter().map(|(_, series)| *series).collect(),
         vg,
         id,
     })
@@ -903,7 +946,7 @@ pub fn biases(fits: &[AcmFit]) -> Result<Vec<Bias>> {
         .map(|&side| {
             let fit = fits
                 .iter()
-                .find(|f| f.corner == MISMATCH_CORNER && (f.length_um - side).abs() < 1e-9)
+                .find(|f| f.corner == MISMATCH_CORNER && f.series == 1 && (f.length_um - side).abs() < 1e-9)
                 .ok_or_else(|| Error::new(format!("no {MISMATCH_CORNER} fit at L = {side} um")))?;
             let round = |v: f64| (v * 1e3).round() / 1e3;
             Ok(Bias {

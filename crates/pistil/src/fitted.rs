@@ -17,10 +17,17 @@ pub struct AcmFit {
     pub temp: f64,
     pub width_um: f64,
     pub length_um: f64,
+    // Units of length_um in series, so that IS = ISQ W / (series L).
+    #[serde(default = "single")]
+    pub series: usize,
     pub isq_na: f64,
     pub slope: f64,
     pub vt0_v: f64,
     pub residual_mv: f64,
+}
+
+fn single() -> usize {
+    1
 }
 
 impl AcmFit {
@@ -28,8 +35,9 @@ impl AcmFit {
         thermal_voltage(self.temp)
     }
 
+    // IS of a device of this fit's stack, with length_um the unit length.
     pub fn specific_current(&self, width_um: f64, length_um: f64) -> f64 {
-        self.isq_na * 1e-9 * width_um / length_um
+        self.isq_na * 1e-9 * width_um / (length_um * self.series as f64)
     }
 }
 
@@ -50,11 +58,24 @@ impl DeviceFit {
         let mut lengths: Vec<f64> = self
             .acm
             .iter()
-            .filter(|fit| fit.corner == corner)
+            .filter(|fit| fit.corner == corner && fit.series == 1)
             .map(|fit| fit.length_um)
             .collect();
         lengths.sort_by(f64::total_cmp);
         lengths
+    }
+
+    // Unit length and units in series of every fit at a corner, single
+    // devices first.
+    pub fn stacks(&self, corner: &str) -> Vec<(f64, usize)> {
+        let mut stacks: Vec<(f64, usize)> = self
+            .acm
+            .iter()
+            .filter(|fit| fit.corner == corner)
+            .map(|fit| (fit.length_um, fit.series))
+            .collect();
+        stacks.sort_by(|a, b| a.1.cmp(&b.1).then(a.0.total_cmp(&b.0)));
+        stacks
     }
 
     pub fn corners(&self) -> Vec<String> {
@@ -68,14 +89,18 @@ impl DeviceFit {
     }
 
     pub fn acm(&self, corner: &str, length_um: f64) -> Result<&AcmFit> {
+        self.stack(corner, length_um, 1)
+    }
+
+    pub fn stack(&self, corner: &str, length_um: f64, series: usize) -> Result<&AcmFit> {
         self.acm
             .iter()
-            .find(|fit| fit.corner == corner && (fit.length_um - length_um).abs() < 1e-3)
+            .find(|fit| fit.corner == corner && fit.series == series && (fit.length_um - length_um).abs() < 1e-3)
             .ok_or_else(|| {
                 Error::new(format!(
-                    "{} was not fitted at L = {length_um} um at corner {corner} (fitted lengths {:?})",
+                    "{} was not fitted at L = {series} x {length_um} um at corner {corner} (fitted {:?})",
                     self.model,
-                    self.lengths(corner)
+                    self.stacks(corner)
                 ))
             })
     }

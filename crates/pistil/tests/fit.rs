@@ -65,14 +65,16 @@ const SLOPE: f64 = 1.42;
 const VT0: f64 = 0.71;
 
 fn synthetic_sweep(floor: f64) -> Sweep {
-    let lengths = vec![1.0, 5.0, 20.0];
+    let lengths = vec![1.0, 5.0, 20.0, 20.0];
+    let series = vec![1, 1, 1, 2];
     let temp = 27.0;
     let ut = thermal_voltage(temp);
     let vg: Vec<f64> = (0..=100).map(|k| k as f64 * 0.025).collect();
     let id = lengths
         .iter()
-        .map(|length| {
-            let specific = ISQ_NA * 1e-9 * 10.0 / length;
+        .zip(&series)
+        .map(|(length, units)| {
+            let specific = ISQ_NA * 1e-9 * 10.0 / (length * *units as f64);
             vg.iter()
                 .map(|v| acm_current(*v, specific, SLOPE, VT0, ut) + floor)
                 .collect()
@@ -84,6 +86,7 @@ fn synthetic_sweep(floor: f64) -> Sweep {
         temp,
         width_um: 10.0,
         lengths_um: lengths,
+        series,
         vg,
         id,
     }
@@ -222,6 +225,7 @@ fn csv_files_read_back_what_was_written() {
     let back = read_sweeps(&dir.join("sweep.csv")).unwrap();
     assert_eq!(back.len(), 1);
     assert_eq!(back[0].lengths_um, sweep.lengths_um);
+    assert_eq!(back[0].series, sweep.series);
     assert_eq!(back[0].vg.len(), sweep.vg.len());
 }
 
