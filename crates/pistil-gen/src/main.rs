@@ -1,7 +1,9 @@
+use pistil::fitted::Fitted;
 use pistil::grid;
 use pistil::kit::Kit;
+use pistil::sizing::{self, Limits};
 use pistil::{Error, Result};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: pistil-gen build --kit KIT --out DIR [--kits DIR]";
@@ -40,8 +42,34 @@ fn run(args: &[String]) -> Result<()> {
             );
             Ok(())
         }
+        "size" => {
+            let kit_name = kit_name.ok_or_else(|| Error::new(format!("size needs --kit; {SIZE_USAGE}")))?;
+            size(&kits, &kit_name, out.as_deref())
+        }
         _ => Err(Error::new(format!("unknown command {command}; {USAGE}"))),
     }
+}
+
+const SIZE_USAGE: &str = "usage: pistil-gen size --kit KIT [--kits DIR] [--out DIR]";
+
+fn size(kits: &Path, kit_name: &str, out: Option<&Path>) -> Result<()> {
+    let kit = Kit::load(kits, kit_name)?;
+    let fitted = Fitted::load(kits, kit_name)?;
+    let limits = Limits::load(kits, kit_name)?;
+    let sizing = sizing::size(&kit, &fitted, &limits)?;
+    let fitted_path = kits.join(kit_name).join("fitted.toml");
+    if let Some(out) = out {
+        sizing.write(&kit, &fitted_path, out)?;
+    }
+    print!("{}", sizing.report(&fitted_path));
+    if let Some(out) = out {
+        println!(
+            "pistil-gen: sizing.toml and 2 subcircuits for {} in {}",
+            kit.name,
+            out.display()
+        );
+    }
+    Ok(())
 }
 
 fn main() -> ExitCode {

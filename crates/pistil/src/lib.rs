@@ -9,6 +9,7 @@ pub mod lef;
 pub mod netlist;
 pub mod primitives;
 pub mod row;
+pub mod sizing;
 pub mod stack;
 
 pub use error::{Error, Result};

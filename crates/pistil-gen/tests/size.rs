@@ -1,0 +1,226 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("size").join(name);
+    let _ = fs::remove_dir_all(&dir);
+    fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn run(args: &[&str]) -> (bool, String, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_pistil-gen"))
+        .args(args)
+        .current_dir(root())
+        .output()
+        .unwrap();
+    (
+        output.status.success(),
+        String::from_utf8_lossy(&output.stdout).to_string(),
+        String::from_utf8_lossy(&output.stderr).to_string(),
+    )
+}
+
+// A kits folder with the kit's own files, the sizing fixture as fitted.toml
+// unless `fitted` says otherwise, and the limits beside it.
+fn kits_with(dir: &Path, kit: &str, fitted: Option<&str>) -> PathBuf {
+    let kits = dir.join("kits");
+    let folder = kits.join(kit);
+    fs::create_dir_all(&folder).unwrap();
+    for file in ["layers.toml", "rules.toml", "devices.toml"] {
+        fs::copy(root().join("kits").join(kit).join(file), folder.join(file)).unwrap();
+    }
+    if let Some(text) = fitted {
+        fs::write(folder.join("fitted.toml"), text).unwrap();
+    }
+    fs::create_dir_all(dir.join("signoff")).unwrap();
+    let limits = format!("potentiostat_{kit}.limits.toml");
+    fs::copy(root().join("signoff").join(&limits), dir.join("signoff").join(&limits)).unwrap();
+    kits
+}
+
+fn fixture(kit: &str) -> String {
+    fs::read_to_string(root().join(format!("tests/cases/sizing/{kit}_fitted.toml"))).unwrap()
+}
+
+fn assert_one_line_failure(args: &[&str], out: &Path, expect: &str) {
+    let (ok, _, stderr) = run(args);
+    assert!(!ok, "succeeded: {args:?}");
+    let lines: Vec<&str> = stderr.lines().collect();
+    assert_eq!(lines.len(), 1, "not one line: {stderr}");
+    assert!(lines[0].starts_with("pistil-gen: error: "), "{stderr}");
+    assert!(lines[0].contains(expect), "{stderr}");
+    assert!(!out.exists(), "output left in {}", out.display());
+}
+
+#[test]
+fn unknown_kit_stops() {
+    let out = scratch("nokit").join("out");
+    assert_one_line_failure(
+        &["size", "--kit", "nokit", "--out", out.to_str().unwrap()],
+        &out,
+        "unknown kit 'nokit'",
+    );
+}
+
+#[test]
+fn missing_fitted_file_stops() {
+    let dir = scratch("missing");
+    let kits = kits_with(&dir, "sky130", None);
+    let out = dir.join("out");
+    let args = [
+        "size",
+        "--kit",
+        "sky130",
+        "--kits",
+        kits.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+    ];
+    assert_one_line_failure(&args, &out, "fitted.toml");
+}
+
+#[test]
+fn garbled_fitted_file_stops() {
+    let dir = scratch("garbled");
+    let garbled = fixture("sg13g2").replacen("isq_na = ", "isq_na = \"", 1);
+    let kits = kits_with(&dir, "sg13g2", Some(&garbled));
+    let out = dir.join("out");
+    let args = [
+        "size",
+        "--kit",
+        "sg13g2",
+        "--kits",
+        kits.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+    ];
+    assert_one_line_failure(&args, &out, "does not parse");
+}
+
+#[test]
+fn missing_limits_stop() {
+    let dir = scratch("limits");
+    let kits = kits_with(&dir, "sg13g2", Some(&fixture("sg13g2")));
+    fs::remove_file(dir.join("signoff/potentiostat_sg13g2.limits.toml")).unwrap();
+    let out = dir.join("out");
+    let args = [
+        "size",
+        "--kit",
+        "sg13g2",
+        "--kits",
+        kits.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+    ];
+    assert_one_line_failure(&args, &out, "potentiostat_sg13g2.limits.toml");
+}
+
+#[test]
+fn unreachable_offset_target_stops() {
+    let dir = scratch("offset");
+    let kits = kits_with(&dir, "sky130", Some(&fixture("sky130")));
+    let out = dir.join("out");
+    let args = [
+        "size",
+        "--kit",
+        "sky130",
+        "--kits",
+        kits.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+    ];
+    assert_one_line_failure(&args, &out, "no OTA pair meets the offset target");
+}
+
+fn keys(table: &toml::Table) -> Vec<&str> {
+    let mut keys: Vec<&str> = table.keys().map(|k| k.as_str()).collect();
+    keys.sort();
+    keys
+}
+
+#[test]
+fn fixture_writes_sizing_and_subcircuits() {
+    let dir = scratch("written");
+    let kits = kits_with(&dir, "sg13g2", Some(&fixture("sg13g2")));
+    let out = dir.join("out");
+    let (ok, stdout, stderr) = run(&[
+        "size",
+        "--kit",
+        "sg13g2",
+        "--kits",
+        kits.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+    ]);
+    assert!(ok, "{stderr}");
+    for heading in [
+        "pair M1 M2",
+        "Inversion level",
+        "OTA offset budget",
+        "total",
+        "Mirror ratio sigma",
+    ] {
+        assert!(stdout.contains(heading), "report lacks {heading}:\n{stdout}");
+    }
+
+    let text = fs::read_to_string(out.join("sizing.toml")).unwrap();
+    assert!(text.starts_with("# Written by pistil-gen size --kit sg13g2 from "));
+    let sizing: toml::Table = text.parse().unwrap();
+    assert_eq!(
+        keys(&sizing),
+        ["corner", "kit", "output_mirror", "pair_device", "temp", "vdd"]
+    );
+    let pair = sizing["pair_device"].as_table().unwrap();
+    assert_eq!(
+        keys(pair),
+        [
+            "cell",
+            "fingers",
+            "gm_s",
+            "id_a",
+            "inversion",
+            "kind",
+            "length_um",
+            "vds_v",
+            "vgs_v",
+            "width_um"
+        ]
+    );
+    let mirror = sizing["output_mirror"].as_table().unwrap();
+    assert_eq!(
+        keys(mirror),
+        [
+            "cascode",
+            "cell",
+            "input_current_a",
+            "input_units",
+            "kind",
+            "length_um",
+            "output_units",
+            "sigma_ratio_pct",
+            "width_um"
+        ]
+    );
+    assert_eq!(sizing["vdd"].as_float(), Some(3.3));
+    assert_eq!(pair["id_a"].as_float(), Some(7.5e-8));
+    assert_eq!(mirror["input_current_a"].as_float(), Some(1e-6));
+
+    let pair_spice = fs::read_to_string(out.join("spice/size_pair_unit.spice")).unwrap();
+    assert!(
+        pair_spice.starts_with(".subckt size_pair_unit D G S B\n"),
+        "{pair_spice}"
+    );
+    let fingers = pair["fingers"].as_integer().unwrap() as usize;
+    assert_eq!(pair_spice.lines().filter(|l| l.starts_with('X')).count(), fingers);
+    let mirror_spice = fs::read_to_string(out.join("spice/size_output_mirror.spice")).unwrap();
+    assert!(
+        mirror_spice.starts_with(".subckt size_output_mirror IN OUT VCAS S B\n"),
+        "{mirror_spice}"
+    );
+}
