@@ -1,9 +1,7 @@
-use pistil::fitted::Fitted;
 use pistil::grid;
 use pistil::kit::Kit;
-use pistil::sizing::{self, Limits};
 use pistil::{Error, Result};
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: pistil-gen build --kit KIT --out DIR [--kits DIR]";
@@ -52,11 +50,11 @@ fn run(args: &[String]) -> Result<()> {
 
 const SIZE_USAGE: &str = "usage: pistil-gen size --kit KIT [--kits DIR] [--out DIR]";
 
-fn size(kits: &Path, kit_name: &str, out: Option<&Path>) -> Result<()> {
+fn size(kits: &std::path::Path, kit_name: &str, out: Option<&std::path::Path>) -> Result<()> {
     let kit = Kit::load(kits, kit_name)?;
-    let fitted = Fitted::load(kits, kit_name)?;
-    let limits = Limits::load(kits, kit_name)?;
-    let sizing = sizing::size(&kit, &fitted, &limits)?;
+    let fitted = pistil::fitted::Fitted::load(kits, kit_name)?;
+    let limits = pistil::sizing::Limits::load(kits, kit_name)?;
+    let sizing = pistil::sizing::size(&kit, &fitted, &limits)?;
     let fitted_path = kits.join(kit_name).join("fitted.toml");
     if let Some(out) = out {
         sizing.write(&kit, &fitted_path, out)?;
