@@ -57,7 +57,8 @@ pub const MIRROR_UNIT_FINGERS: usize = 2;
 pub const DUMMIES: usize = 1;
 
 // A candidate within this share of the smallest area is preferred when it is
-// longer, since a longer device matches and copies better than the model says.
+// longer, since a longer device matches and copies better than the model
+// says, or when it has fewer fingers.
 pub const AREA_SLACK: f64 = 1.1;
 
 const PAIR_FINGERS_MAX: usize = 256;
@@ -544,21 +545,19 @@ fn widths(kit: &Kit) -> Vec<f64> {
     values.into_iter().map(um).collect()
 }
 
-// The smallest area, or a longer candidate within AREA_SLACK of it.
+// Among the candidates within AREA_SLACK of the smallest area, the longest,
+// then the one of fewest fingers or units, then the smallest.
 fn pick(candidates: &[Candidate]) -> Option<Candidate> {
     let smallest = candidates.iter().map(|c| c.area_um2).fold(f64::INFINITY, f64::min);
     candidates
         .iter()
         .filter(|c| c.area_um2 <= AREA_SLACK * smallest)
         .copied()
-        .reduce(|best, c| {
-            let longer = c.length_um > best.length_um;
-            let smaller = c.length_um == best.length_um && c.area_um2 < best.area_um2;
-            if longer || smaller {
-                c
-            } else {
-                best
-            }
+        .min_by(|a, b| {
+            b.length_um
+                .total_cmp(&a.length_um)
+                .then(a.count.cmp(&b.count))
+                .then(a.area_um2.total_cmp(&b.area_um2))
         })
 }
 
@@ -1384,6 +1383,28 @@ mod tests {
         assert!(low.contains("loads M3 M4") && low.contains("9.99"), "{low}");
         let high = load_at(100.1).check_moderate().unwrap_err().to_string();
         assert!(high.contains("100.10"), "{high}");
+    }
+
+    #[test]
+    fn pick_prefers_longer_then_fewer_within_the_slack_in_both_orders() {
+        let candidate = |length_um, count, area_um2| Candidate {
+            length_um,
+            width_um: 1.0,
+            count,
+            area_um2,
+        };
+        let mut candidates = vec![
+            candidate(10.0, 4, 100.0),
+            candidate(20.0, 8, 105.0),
+            candidate(20.0, 4, 109.0),
+            candidate(20.0, 4, 108.0),
+            candidate(50.0, 1, 111.0),
+        ];
+        let expected = candidate(20.0, 4, 108.0);
+        assert_eq!(pick(&candidates), Some(expected));
+        candidates.reverse();
+        assert_eq!(pick(&candidates), Some(expected));
+        assert_eq!(pick(&[]), None);
     }
 
     #[test]
