@@ -43,6 +43,10 @@ fn run(args: &[String]) -> Result<()> {
             );
             Ok(())
         }
+        "size" => {
+            let kit_name = kit_name.ok_or_else(|| Error::new(format!("size needs --kit; {SIZE_USAGE}")))?;
+            size(&kits, &kit_name, out.as_deref())
+        }
         _ => Err(Error::new(format!("unknown command {command}; {USAGE}"))),
     }
 }
@@ -89,6 +93,28 @@ fn fit(args: &[String]) -> Result<()> {
         report.paths.mismatch_csv.display(),
         report.seconds
     );
+    Ok(())
+}
+
+const SIZE_USAGE: &str = "usage: pistil-gen size --kit KIT [--kits DIR] [--out DIR]";
+
+fn size(kits: &Path, kit_name: &str, out: Option<&Path>) -> Result<()> {
+    let kit = Kit::load(kits, kit_name)?;
+    let fitted = pistil::fitted::Fitted::load(kits, kit_name)?;
+    let limits = pistil::sizing::Limits::load(kits, kit_name)?;
+    let sizing = pistil::sizing::size(&kit, &fitted, &limits)?;
+    let fitted_path = kits.join(kit_name).join("fitted.toml");
+    if let Some(out) = out {
+        sizing.write(&kit, &fitted_path, out)?;
+    }
+    print!("{}", sizing.report(&fitted_path));
+    if let Some(out) = out {
+        println!(
+            "pistil-gen: sizing.toml and 2 subcircuits for {} in {}",
+            kit.name,
+            out.display()
+        );
+    }
     Ok(())
 }
 

@@ -11,6 +11,7 @@ pub mod netlist;
 pub mod primitives;
 pub mod row;
 pub mod simulation;
+pub mod sizing;
 pub mod stack;
 
 pub use error::{Error, Result};
