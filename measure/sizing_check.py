@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import shutil
 import statistics
 import sys
@@ -11,6 +12,11 @@ from association_study import StudyError
 ROOT = Path(__file__).resolve().parent.parent
 SEED = 4017
 SAMPLES = 40
+# The samples are split over decks of their own seeds, run two at a time.
+# ngspice expands subckts in a time that grows about as the square of the
+# device count, and one deck of 40 SKY130 cascode mirrors took over 3 minutes.
+DECKS = 4
+WORKERS = 2
 STEP_V = 1e-3
 CASCODE_BIAS_V = 0.3
 OPERATING_LIMIT = 0.10
@@ -190,13 +196,19 @@ def write_pair_deck(sizing, models, section, subckt):
     return "\n".join(lines) + "\n"
 
 
-def write_mirror_deck(sizing, models, section, subckt):
+def deck_samples(deck_index):
+    per_deck = SAMPLES // DECKS
+    return range(deck_index * per_deck, (deck_index + 1) * per_deck)
+
+
+def write_mirror_deck(sizing, models, section, subckt, deck_index=0):
     mirror = sizing.mirror
     kind = mirror["kind"]
     supply = rail(kind)
+    samples = deck_samples(deck_index)
     lines = header(f"sizing_check output mirror {sizing.kit} {sizing.corner}", models, section, sizing.temp, sizing.vdd)
-    lines += [f".option seed={SEED}", f".include {subckt}"]
-    for index in range(SAMPLES):
+    lines += [f".option seed={SEED + deck_index}", f".include {subckt}"]
+    for index in samples:
         cascode = f"cas{index} " if mirror["cascode"] else ""
         lines.append("")
         if kind == "pmos":
@@ -213,8 +225,8 @@ def write_mirror_deck(sizing, models, section, subckt):
         else:
             lines.append(f"Vsense{index} force{index} out{index} 0")
     lines += ["", ".control", "op"]
-    for index in range(SAMPLES):
-        lines += [f"let out{index} = i(vsense{index})", f'echo "mirror {index} $&out{index}"']
+    for number, index in enumerate(samples):
+        lines += [f"let out{index} = i(vsense{index})", f'echo "mirror_{deck_index} {number} $&out{index}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -323,8 +335,15 @@ def check(args):
     [(current, gm)] = simulate(run / "pair", "pair", deck, models, 1, 2)
 
     section = models.mismatch_section.format(process=corner.process)
-    deck = write_mirror_deck(sizing, models, section, mirror_subckt.resolve())
-    currents = [value for (value,) in simulate(run / "mirror", "mirror", deck, models, SAMPLES, 1)]
+
+    def mirror_run(deck_index):
+        deck = write_mirror_deck(sizing, models, section, mirror_subckt.resolve(), deck_index)
+        stem = f"mirror_{deck_index}"
+        return [value for (value,) in simulate(run / stem, stem, deck, models, SAMPLES // DECKS, 1)]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(mirror_run, range(DECKS)))
+    currents = [value for result in results for value in result]
     for index, value in enumerate(currents):
         if value <= 0:
             raise StudyError(f"mirror sample {index} gives {value:g} A at OUT, not a mirrored current")

@@ -161,10 +161,12 @@ def test_pmos_decks():
     assert "Vgmid vdd gmid 0.9\nVdmid vdd dmid 1.65\nXmid dmid gmid vdd vdd size_pair_unit\n" in deck
     assert "Vgup vdd gup 0.901\n" in deck and "Vgdown vdd gdown 0.899\n" in deck
 
-    deck = check.write_mirror_deck(sizing, models, "tt_mm", Path("/cases/size_output_mirror.spice"))
+    last = check.DECKS - 1
+    deck = check.write_mirror_deck(sizing, models, "tt_mm", Path("/cases/size_output_mirror.spice"), last)
     assert f".lib {models.library} tt_mm\n" in deck
-    assert f".option seed={check.SEED}\n" in deck
-    assert deck.count(" size_output_mirror\n") == check.SAMPLES
+    assert f".option seed={check.SEED + last}\n" in deck
+    assert deck.count(" size_output_mirror\n") == check.SAMPLES // check.DECKS
+    assert f'echo "mirror_{last} 0 $&out30"' in deck
     assert "Iin39 in39 0 1e-06\nX39 in39 out39 cas39 vdd vdd size_output_mirror\n" in deck
     assert "Bcas39 cas39 0 V = V(in39) - 0.3\nEout39 force39 0 in39 0 1\nVsense39 out39 force39 0\n" in deck
     assert " m=" not in deck
@@ -216,7 +218,7 @@ def test_garbled_sizing_fails(capsys, tmp_path):
     "old, new, message",
     [
         ("gm_s = 4.15e-6\n", "", "has no pair_device.gm_s"),
-        ("sigma_ratio_pct = 4.3\n", "", "has no output_mirror.sigma_ratio_pct"),
+        ("sigma_ratio_pct = 4.8\n", "", "has no output_mirror.sigma_ratio_pct"),
         ("vdd = 3.3\n", "", "has no vdd"),
         ("[output_mirror]", "[mirror]", "has no output_mirror"),
         ("vdd = 3.3\n\n[pair_device]", "vdd = 3.3\npair_device = 3\n\n[pair_old]", ": pair_device is not a table"),
@@ -331,17 +333,18 @@ def test_failed_simulation_fails(capsys, tmp_path):
 
 def test_unparsed_result_fails(capsys, tmp_path, monkeypatch):
     monkeypatch.setattr(check, "SAMPLES", 2)
+    monkeypatch.setattr(check, "DECKS", 1)
     real = study.run_ngspice
 
     def garble(folder, stem, deck):
         output, log = real(folder, stem, deck)
-        return output.replace("mirror 1 ", "mirror 1 x"), log
+        return output.replace("mirror_0 1 ", "mirror_0 1 x"), log
 
     monkeypatch.setattr(study, "run_ngspice", garble)
     status, lines = run(capsys, tmp_path, "sg13g2")
     assert status == 1
     assert len(lines) == 1
-    assert lines[0].startswith("sizing_check: mirror (") and "unparsed result line 'mirror 1 x" in lines[0]
+    assert lines[0].startswith("sizing_check: mirror_0 (") and "unparsed result line 'mirror_0 1 x" in lines[0]
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
@@ -360,12 +363,12 @@ FIXTURE_LINES = {
     "sky130": [
         "sizing_check sky130 pair_id: predicted 1.95e-07 A, ngspice 2.03e-07 A, +4.0 % (limit 10 %) met",
         "sizing_check sky130 pair_gm: predicted 4.15e-06 S, ngspice 3.99e-06 S, -3.8 % (limit 10 %) met",
-        "sizing_check sky130 mirror_sigma: predicted 4.30 %, ngspice 4.66 % over 40 samples, +8.3 % (limit 30 %) met",
+        "sizing_check sky130 mirror_sigma: predicted 4.80 %, ngspice 5.19 % over 40 samples, +8.2 % (limit 30 %) met",
     ],
     "sg13g2": [
         "sizing_check sg13g2 pair_id: predicted 6.30e-07 A, ngspice 6.00e-07 A, -4.7 % (limit 10 %) met",
         "sizing_check sg13g2 pair_gm: predicted 1.55e-05 S, ngspice 1.62e-05 S, +4.3 % (limit 10 %) met",
-        "sizing_check sg13g2 mirror_sigma: predicted 4.00 %, ngspice 3.66 % over 40 samples, -8.5 % (limit 30 %) met",
+        "sizing_check sg13g2 mirror_sigma: predicted 4.00 %, ngspice 3.72 % over 40 samples, -7.0 % (limit 30 %) met",
     ],
 }
 
@@ -378,10 +381,11 @@ def test_fixture(capsys, tmp_path, kit):
 
     out = tmp_path / "run"
     assert sorted(str(path.relative_to(out)) for path in out.rglob("*")) == [
-        "mirror", "mirror/.spiceinit", "mirror/mirror.log", "mirror/mirror.sp",
+        *[f"mirror_{k}{suffix}" for k in range(check.DECKS) for suffix in
+          ["", "/.spiceinit", f"/mirror_{k}.log", f"/mirror_{k}.sp"]],
         "pair", "pair/.spiceinit", "pair/pair.log", "pair/pair.sp",
     ]
     osdi = study.read_models(KITS / kit / "simulation.toml").osdi
     assert len(osdi) == (2 if kit == "sg13g2" else 0)
-    for stem in ["pair", "mirror"]:
+    for stem in ["pair", *[f"mirror_{k}" for k in range(check.DECKS)]]:
         assert (out / stem / ".spiceinit").read_text() == study.write_spiceinit(osdi)

@@ -24,4 +24,4 @@ width_um = 3.0
 length_um = 2.0
 cascode = true
 input_current_a = 1.0e-6
-sigma_ratio_pct = 4.3
+sigma_ratio_pct = 4.8
