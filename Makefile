@@ -6,7 +6,7 @@ KITS := sky130 sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATOR := target/release/pistil-gen
 
-.PHONY: build test rings unit python signoff
+.PHONY: build test rings unit python sizing signoff
 
 build:
 	@start=$$(date +%s)
@@ -17,7 +17,7 @@ build:
 	done
 	echo "== build took $$(( $$(date +%s) - start )) s"
 
-test: build rings unit python signoff
+test: build rings unit python sizing signoff
 	@echo "== signoff/pending"
 	cat signoff/pending
 
@@ -42,6 +42,24 @@ python:
 	else
 		echo "pytest: the tree has no Python tests yet"
 	fi
+
+# The fit itself runs outside CI (pistil-gen fit --kit KIT). CI repeats its
+# regressions on the committed samples, sizes the core from the fitted file and
+# holds the sizes against ngspice.
+sizing: build
+	@start=$$(date +%s)
+	status=0
+	for kit in $(KITS); do
+		rm -rf build/sizing/$$kit build/sizing_check/$$kit
+		$(GENERATOR) fit --kit $$kit --check || status=1
+		if $(GENERATOR) size --kit $$kit --out build/sizing/$$kit; then
+			python3 measure/sizing_check.py --kit $$kit --sizing build/sizing/$$kit --run build/sizing_check/$$kit || status=1
+		else
+			status=1
+		fi
+	done
+	echo "== sizing took $$(( $$(date +%s) - start )) s"
+	exit $$status
 
 signoff: build
 	@status=0
