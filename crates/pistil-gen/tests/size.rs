@@ -224,3 +224,15 @@ fn fixture_writes_sizing_and_subcircuits() {
         "{mirror_spice}"
     );
 }
+
+#[test]
+fn kit_fit_sizes_with_stacked_loads() {
+    let out = scratch("sky130").join("out");
+    let (ok, stdout, stderr) = run(&["size", "--kit", "sky130", "--out", out.to_str().unwrap()]);
+    assert!(ok, "{stderr}");
+    let loads = stdout.lines().find(|l| l.starts_with("loads M3 M4")).unwrap();
+    assert!(loads.contains(" 2 x 20.0 "), "{loads}");
+    let sizing: toml::Table = fs::read_to_string(out.join("sizing.toml")).unwrap().parse().unwrap();
+    assert_eq!(sizing["pair_device"]["kind"].as_str(), Some("pmos"));
+    assert!(sizing["pair_device"]["inversion"].as_float().unwrap() < 0.5);
+}

@@ -1,4 +1,4 @@
-use crate::fitted::{thermal_voltage, AcmFit, DeviceFit, Fitted};
+use crate::fitted::{pinch_off, thermal_voltage, AcmFit, DeviceFit, Fitted};
 use crate::kit::{DeviceSpec, Kit, MosKind};
 use crate::simulation::{corners, run_ngspice, Corner, Raw, Simulation};
 use crate::{bail, Error, Result};
@@ -51,21 +51,6 @@ pub struct Acm {
     pub slope: f64,
     pub vt0: f64,
     pub residual: f64,
-}
-
-// Pinch-off voltage over UT at an inversion level, with sqrt(1 + if) - 1
-// written as if / (sqrt(1 + if) + 1) to keep it exact in weak inversion.
-pub fn pinch_off(inversion: f64) -> f64 {
-    let root = (1.0 + inversion).sqrt();
-    root - 2.0 + (inversion / (root + 1.0)).ln()
-}
-
-pub fn gate_voltage(fit: &AcmFit, inversion: f64) -> f64 {
-    fit.vt0_v + fit.slope * fit.thermal_voltage() * pinch_off(inversion)
-}
-
-pub fn gm_over_id(slope: f64, ut: f64, inversion: f64) -> f64 {
-    2.0 / (slope * ut * (1.0 + (1.0 + inversion).sqrt()))
 }
 
 // Least squares of VG = VT0 + n VP at one IS, returning (VT0, n, rms).
@@ -951,8 +936,8 @@ pub fn biases(fits: &[AcmFit]) -> Result<Vec<Bias>> {
             let round = |v: f64| (v * 1e3).round() / 1e3;
             Ok(Bias {
                 side_um: side,
-                weak_vg: round(gate_voltage(fit, WEAK_INVERSION)),
-                strong_vg: round(gate_voltage(fit, STRONG_INVERSION)),
+                weak_vg: round(fit.gate_voltage(WEAK_INVERSION)),
+                strong_vg: round(fit.gate_voltage(STRONG_INVERSION)),
             })
         })
         .collect()

@@ -9,6 +9,19 @@ pub fn thermal_voltage(temp_c: f64) -> f64 {
     BOLTZMANN_OVER_CHARGE * (temp_c + 273.15)
 }
 
+// ACM
+
+// Pinch-off voltage over UT at an inversion level, with sqrt(1 + if) - 1
+// written as if / (sqrt(1 + if) + 1) to keep it exact in weak inversion.
+pub fn pinch_off(inversion: f64) -> f64 {
+    let root = (1.0 + inversion).sqrt();
+    root - 2.0 + (inversion / (root + 1.0)).ln()
+}
+
+pub fn gm_over_id(slope: f64, thermal_voltage: f64, inversion: f64) -> f64 {
+    2.0 / (slope * thermal_voltage * (1.0 + (1.0 + inversion).sqrt()))
+}
+
 // PMOS figures are magnitudes, so VT0, VGS and ID are positive for both kinds.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -33,6 +46,15 @@ fn single() -> usize {
 impl AcmFit {
     pub fn thermal_voltage(&self) -> f64 {
         thermal_voltage(self.temp)
+    }
+
+    pub fn gm_over_id(&self, inversion: f64) -> f64 {
+        gm_over_id(self.slope, self.thermal_voltage(), inversion)
+    }
+
+    // Saturation, source on bulk.
+    pub fn gate_voltage(&self, inversion: f64) -> f64 {
+        self.vt0_v + self.slope * self.thermal_voltage() * pinch_off(inversion)
     }
 
     // IS of a device of this fit's stack, with length_um the unit length.

@@ -1,6 +1,8 @@
+use crate::cell::Cell;
 use crate::fitted::{AcmFit, DeviceFit, Fitted};
 use crate::geometry::{nm, um, Nm};
 use crate::kit::{Kit, MosKind};
+use crate::primitives::association::Association;
 use crate::primitives::diff_pair::DiffPair;
 use crate::primitives::mirror::Mirror;
 use crate::primitives::mos::Mos;
@@ -60,6 +62,10 @@ pub const DUMMIES: usize = 1;
 // longer, since a longer device matches and copies better than the model
 // says, or when it has fewer fingers.
 pub const AREA_SLACK: f64 = 1.1;
+
+// Pair candidates whose worst if lies within this share of the highest are
+// taken as level, since the width step moves if by a few percent.
+pub const PAIR_INVERSION_SHARE: f64 = 0.9;
 
 const PAIR_FINGERS_MAX: usize = 256;
 const COMPARATOR_FINGERS_MAX: usize = 64;
@@ -173,16 +179,6 @@ impl Limits {
 
 // ACM
 
-pub fn gm_over_id(slope: f64, thermal_voltage: f64, inversion: f64) -> f64 {
-    2.0 / (slope * thermal_voltage * (1.0 + (1.0 + inversion).sqrt()))
-}
-
-// Saturation, source on bulk.
-pub fn gate_voltage(fit: &AcmFit, inversion: f64) -> f64 {
-    let root = (1.0 + inversion).sqrt();
-    fit.vt0_v + fit.slope * fit.thermal_voltage() * (root - 2.0 + (root - 1.0).ln())
-}
-
 #[derive(Clone, Debug, PartialEq)]
 pub struct Operating {
     pub corner: String,
@@ -192,16 +188,17 @@ pub struct Operating {
     pub vgs_v: f64,
 }
 
-// `width_um` is the whole device's width, all fingers together.
+// `width_um` is the whole device's width, all fingers together, and
+// `length_um` the length of one unit of the fit's stack.
 pub fn operate(fit: &AcmFit, current_a: f64, width_um: f64, length_um: f64) -> Operating {
     let inversion = current_a / fit.specific_current(width_um, length_um);
-    let ratio = gm_over_id(fit.slope, fit.thermal_voltage(), inversion);
+    let ratio = fit.gm_over_id(inversion);
     Operating {
         corner: fit.corner.clone(),
         inversion,
         gm_over_id: ratio,
         gm_s: ratio * current_a,
-        vgs_v: gate_voltage(fit, inversion),
+        vgs_v: fit.gate_voltage(inversion),
     }
 }
 
@@ -286,13 +283,15 @@ impl Role {
 }
 
 // One device at its current, with the nominal corner's figures at the top
-// level and every corner's in `corners`.
+// level and every corner's in `corners`. A device of `series` units of
+// `length_um` is an Association of `fingers` columns.
 #[derive(Clone, Debug, PartialEq)]
 pub struct SizedDevice {
     pub role: Role,
     pub kind: MosKind,
     pub width_um: f64,
     pub length_um: f64,
+    pub series: usize,
     pub fingers: usize,
     pub current_a: f64,
     pub inversion: f64,
@@ -310,7 +309,7 @@ impl SizedDevice {
         device: &DeviceFit,
         corners: &[Corner],
         width_um: f64,
-        length_um: f64,
+        (length_um, series): (f64, usize),
         fingers: usize,
         current_a: f64,
     ) -> Result<SizedDevice> {
@@ -318,7 +317,7 @@ impl SizedDevice {
         let mut points = Vec::new();
         for corner in corners {
             points.push(operate(
-                device.acm(&corner.name, length_um)?,
+                device.stack(&corner.name, length_um, series)?,
                 current_a,
                 total_width,
                 length_um,
@@ -334,6 +333,7 @@ impl SizedDevice {
             kind,
             width_um,
             length_um,
+            series,
             fingers,
             current_a,
             inversion: nominal.inversion,
@@ -345,7 +345,11 @@ impl SizedDevice {
     }
 
     pub fn area_um2(&self) -> f64 {
-        self.fingers as f64 * self.width_um * self.length_um
+        (self.series * self.fingers) as f64 * self.width_um * self.length_um
+    }
+
+    pub fn length_label(&self) -> String {
+        stack_label(self.length_um, self.series)
     }
 
     pub fn inversion_range(&self) -> (f64, f64) {
@@ -379,7 +383,7 @@ impl SizedDevice {
             self.kind.key(),
             self.fingers,
             self.width_um,
-            self.length_um
+            self.length_label()
         )
     }
 
@@ -410,18 +414,43 @@ impl SizedDevice {
         Ok(())
     }
 
-    pub fn mos(&self) -> Mos {
-        Mos {
+    pub fn mos(&self) -> Result<Mos> {
+        if self.series != 1 {
+            bail!("{} is a stack and is drawn as an Association", self.describe());
+        }
+        Ok(Mos {
             kind: self.kind,
             width: nm(self.width_um),
             length: nm(self.length_um),
             fingers: self.fingers,
+        })
+    }
+
+    pub fn association(&self) -> Association {
+        Association {
+            kind: self.kind,
+            parallel: self.fingers,
+            series: self.series,
+            width: nm(self.width_um),
+            length: nm(self.length_um),
+            dummies: DUMMIES,
+        }
+    }
+
+    // A single device as a Mos, a stack as an Association.
+    pub fn cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
+        match self.series {
+            1 => self.mos()?.cell(kit, name),
+            _ => self.association().cell(kit, name),
         }
     }
 
     // The DiffPair whose sides are this device. A side of 4k fingers is 2k
     // units of two fingers, which the pair splits over its two rows.
     pub fn diff_pair(&self) -> Result<DiffPair> {
+        if self.series != 1 {
+            bail!("{}: a DiffPair has no series units", self.describe());
+        }
         if self.fingers % 4 != 0 {
             bail!(
                 "{}: {} fingers a side do not make an even number of two-finger units",
@@ -472,8 +501,11 @@ impl SizedMirror {
             .expect("every mirror is evaluated at every corner")
     }
 
-    pub fn primitive(&self) -> Mirror {
-        Mirror {
+    pub fn primitive(&self) -> Result<Mirror> {
+        if self.unit.series != 1 {
+            bail!("{}: the Mirror primitive has no series units", self.unit.describe());
+        }
+        Ok(Mirror {
             kind: self.unit.kind,
             input_units: self.input_units,
             output_units: self.output_units,
@@ -481,7 +513,7 @@ impl SizedMirror {
             length: nm(self.unit.length_um),
             dummies: DUMMIES,
             cascode: self.cascode,
-        }
+        })
     }
 }
 
@@ -523,9 +555,23 @@ pub struct CoreSizing {
 
 // SEARCH
 
+// Unit length and units in series, as the fit gives them.
+pub type Stack = (f64, usize);
+
+pub fn stack_label(length_um: f64, series: usize) -> String {
+    match series {
+        1 => format!("{length_um:.1}"),
+        _ => format!("{series} x {length_um:.1}"),
+    }
+}
+
+fn equivalent_length((length_um, series): Stack) -> f64 {
+    length_um * series as f64
+}
+
 #[derive(Clone, Copy, Debug, PartialEq)]
 struct Candidate {
-    length_um: f64,
+    stack: Stack,
     width_um: f64,
     count: usize,
     area_um2: f64,
@@ -554,29 +600,35 @@ fn pick(candidates: &[Candidate]) -> Option<Candidate> {
         .filter(|c| c.area_um2 <= AREA_SLACK * smallest)
         .copied()
         .min_by(|a, b| {
-            b.length_um
-                .total_cmp(&a.length_um)
+            equivalent_length(b.stack)
+                .total_cmp(&equivalent_length(a.stack))
                 .then(a.count.cmp(&b.count))
                 .then(a.area_um2.total_cmp(&b.area_um2))
         })
 }
 
-fn fits_at<'a>(device: &'a DeviceFit, corners: &[Corner], length_um: f64) -> Result<Vec<&'a AcmFit>> {
+fn fits_at<'a>(device: &'a DeviceFit, corners: &[Corner], (length, series): Stack) -> Result<Vec<&'a AcmFit>> {
     corners
         .iter()
-        .map(|corner| device.acm(&corner.name, length_um))
+        .map(|corner| device.stack(&corner.name, length, series))
         .collect()
 }
 
-fn nominal_lengths(device: &DeviceFit) -> Result<Vec<f64>> {
-    let lengths = device.lengths(NOMINAL_CORNER);
-    if lengths.is_empty() {
+// Every fitted stack of the device at the nominal corner, or its single
+// devices only.
+fn nominal_stacks(device: &DeviceFit, stacked: bool) -> Result<Vec<Stack>> {
+    let stacks: Vec<Stack> = device
+        .stacks(NOMINAL_CORNER)
+        .into_iter()
+        .filter(|&(_, series)| stacked || series == 1)
+        .collect();
+    if stacks.is_empty() {
         bail!("{} has no ACM fit at corner {NOMINAL_CORNER}", device.model);
     }
-    Ok(lengths)
+    Ok(stacks)
 }
 
-// Longest fitted length, with the width that puts the device at
+// Longest fitted stack, with the width that puts the device at
 // MODERATE_INVERSION_DESIGN at the nominal corner.
 fn size_moderate(
     kit: &Kit,
@@ -586,14 +638,21 @@ fn size_moderate(
     corners: &[Corner],
     current_a: f64,
 ) -> Result<SizedDevice> {
-    let length = *nominal_lengths(device)?.last().expect("not empty");
-    let fit = device.acm(NOMINAL_CORNER, length)?;
-    let width_total = current_a / MODERATE_INVERSION_DESIGN / (fit.isq_na * 1e-9) * length;
+    let stack = nominal_stacks(device, true)?
+        .into_iter()
+        .max_by(|a, b| {
+            equivalent_length(*a)
+                .total_cmp(&equivalent_length(*b))
+                .then(b.1.cmp(&a.1))
+        })
+        .expect("not empty");
+    let fit = device.stack(NOMINAL_CORNER, stack.0, stack.1)?;
+    let width_total = current_a / MODERATE_INVERSION_DESIGN / (fit.isq_na * 1e-9) * equivalent_length(stack);
     let fingers = (width_total / FINGER_WIDTH_MAX_UM).ceil().max(1.0) as usize;
     let step = nm(WIDTH_STEP_UM);
     let width = (nm(width_total / fingers as f64) + step / 2) / step * step;
     let width = um(width.max(kit.rules.gate_width_min));
-    let sized = SizedDevice::new(role, kind, device, corners, width, length, fingers, current_a)?;
+    let sized = SizedDevice::new(role, kind, device, corners, width, stack, fingers, current_a)?;
     sized.check_moderate()?;
     Ok(sized)
 }
@@ -613,17 +672,17 @@ fn size_comparator(
 ) -> Result<SizedDevice> {
     let current = COMPARATOR_TAIL_A / 2.0;
     let mut candidates = Vec::new();
-    for length in nominal_lengths(device)? {
-        let fits = fits_at(device, corners, length)?;
+    for stack in nominal_stacks(device, false)? {
+        let fits = fits_at(device, corners, stack)?;
         for fingers in (4..=COMPARATOR_FINGERS_MAX).step_by(4) {
             for width in widths(kit) {
                 let total = width * fingers as f64;
-                if weak_everywhere(&fits, current, total, length) {
+                if weak_everywhere(&fits, current, total, stack.0) {
                     candidates.push(Candidate {
-                        length_um: length,
+                        stack,
                         width_um: width,
                         count: fingers,
-                        area_um2: total * length,
+                        area_um2: total * stack.0,
                     });
                     break;
                 }
@@ -643,7 +702,7 @@ fn size_comparator(
         device,
         corners,
         best.width_um,
-        best.length_um,
+        best.stack,
         best.count,
         current,
     )?;
@@ -672,49 +731,64 @@ impl OffsetContext<'_> {
             })
             .collect()
     }
+
+    fn meets(&self, device: &DeviceFit, fits: &[&AcmFit], current: f64, total: f64, length: f64) -> bool {
+        let points: Vec<Operating> = fits.iter().map(|fit| operate(fit, current, total, length)).collect();
+        let matched: Vec<Matched> = points
+            .iter()
+            .map(|point| Matched {
+                gm_s: point.gm_s,
+                current_a: current,
+                area_um2: total * length,
+                avt_mv_um: device.avt_mv_um,
+                abeta_pct_um: device.abeta_pct_um,
+            })
+            .collect();
+        let target = self.target_v.powi(2);
+        self.variances(&points, &matched)
+            .iter()
+            .all(|terms| terms.iter().sum::<f64>() <= target)
+    }
 }
 
+// At each fitted length the narrowest pair that meets the offset target
+// with if at most WEAK_INVERSION_DESIGN at every corner, in the fewest
+// fingers. Of these the pair is the smallest of those nearest the design
+// level. Where no length meets the target at that level, the longest length
+// widened until it does comes nearest.
 fn size_pair(kit: &Kit, device: &DeviceFit, context: &OffsetContext) -> Result<SizedDevice> {
     let current = OTA_BRANCH_A;
-    let target = context.target_v.powi(2);
-    let mut candidates = Vec::new();
-    for length in nominal_lengths(device)? {
-        let fits = fits_at(device, context.corners, length)?;
-        for fingers in (4..=PAIR_FINGERS_MAX).step_by(4) {
-            for width in widths(kit) {
+    let mut levels = Vec::new();
+    for stack in nominal_stacks(device, false)? {
+        let fits = fits_at(device, context.corners, stack)?;
+        let found = (4..=PAIR_FINGERS_MAX).step_by(4).find_map(|fingers| {
+            widths(kit).into_iter().find_map(|width| {
                 let total = width * fingers as f64;
-                if !weak_everywhere(&fits, current, total, length) {
-                    continue;
-                }
-                let points: Vec<Operating> = fits.iter().map(|fit| operate(fit, current, total, length)).collect();
-                let matched: Vec<Matched> = points
-                    .iter()
-                    .map(|point| Matched {
-                        gm_s: point.gm_s,
-                        current_a: current,
-                        area_um2: total * length,
-                        avt_mv_um: device.avt_mv_um,
-                        abeta_pct_um: device.abeta_pct_um,
-                    })
-                    .collect();
-                let variances = context.variances(&points, &matched);
-                if variances.iter().all(|terms| terms.iter().sum::<f64>() <= target) {
-                    candidates.push(Candidate {
-                        length_um: length,
-                        width_um: width,
-                        count: fingers,
-                        area_um2: total * length,
-                    });
-                    break;
-                }
-            }
+                (weak_everywhere(&fits, current, total, stack.0)
+                    && context.meets(device, &fits, current, total, stack.0))
+                .then_some(Candidate {
+                    stack,
+                    width_um: width,
+                    count: fingers,
+                    area_um2: total * stack.0,
+                })
+            })
+        });
+        if let Some(candidate) = found {
+            let total = candidate.width_um * candidate.count as f64;
+            let level = fits
+                .iter()
+                .map(|fit| current / fit.specific_current(total, stack.0))
+                .fold(0.0, f64::max);
+            levels.push((candidate, level));
         }
     }
-    let Some(best) = pick(&candidates) else {
+    let Some(best) = pick_level(&levels) else {
         // the others' share with the pair's gm at its weak-inversion limit
+        let longest = *nominal_stacks(device, false)?.last().expect("not empty");
         let mut worst_share = (String::new(), 0.0);
         for corner in context.corners {
-            let fit = device.acm(&corner.name, *nominal_lengths(device)?.last().expect("not empty"))?;
+            let fit = device.stack(&corner.name, longest.0, longest.1)?;
             let gm = current / (fit.slope * fit.thermal_voltage());
             let share: f64 = context
                 .others
@@ -739,7 +813,7 @@ fn size_pair(kit: &Kit, device: &DeviceFit, context: &OffsetContext) -> Result<S
         device,
         context.corners,
         best.width_um,
-        best.length_um,
+        best.stack,
         best.count,
         current,
     )?;
@@ -747,23 +821,36 @@ fn size_pair(kit: &Kit, device: &DeviceFit, context: &OffsetContext) -> Result<S
     Ok(sized)
 }
 
+// Of the candidates and their worst-corner if, those within
+// PAIR_INVERSION_SHARE of the highest if, and of them the smallest, then the
+// one of fewest fingers.
+fn pick_level(levels: &[(Candidate, f64)]) -> Option<Candidate> {
+    let highest = levels.iter().map(|(_, level)| *level).fold(0.0, f64::max);
+    levels
+        .iter()
+        .filter(|(_, level)| *level >= PAIR_INVERSION_SHARE * highest)
+        .map(|(candidate, _)| *candidate)
+        .min_by(|a, b| a.area_um2.total_cmp(&b.area_um2).then(a.count.cmp(&b.count)))
+}
+
+#[allow(clippy::too_many_arguments)]
 fn mirror_sigmas(
     device: &DeviceFit,
     fits: &[&AcmFit],
     unit_current: f64,
     unit_width: f64,
-    length: f64,
+    stack: Stack,
     input_units: usize,
     output_units: usize,
 ) -> Vec<(String, f64)> {
     fits.iter()
         .map(|fit| {
-            let point = operate(fit, unit_current, unit_width, length);
+            let point = operate(fit, unit_current, unit_width, stack.0);
             let unit = unit_sigma(
                 point.gm_over_id,
                 device.avt_mv_um,
                 device.abeta_pct_um,
-                unit_width * length,
+                unit_width * equivalent_length(stack),
             );
             (fit.corner.clone(), ratio_sigma(unit, input_units, output_units))
         })
@@ -772,10 +859,12 @@ fn mirror_sigmas(
 
 // A and 1 units, or a multiple of both, of one PMOS unit. Sigma is held at
 // the smallest cell current and the inversion level at the current limit.
+// Both mirrors take single devices only, as the Mirror primitive has no
+// series units.
 fn size_output_mirror(kit: &Kit, device: &DeviceFit, corners: &[Corner]) -> Result<SizedMirror> {
     let mut candidates = Vec::new();
-    for length in nominal_lengths(device)? {
-        let fits = fits_at(device, corners, length)?;
+    for stack in nominal_stacks(device, false)? {
+        let fits = fits_at(device, corners, stack)?;
         for multiple in 1..=OUTPUT_MIRROR_MULTIPLE_MAX {
             let (input, output) = (MIRROR_RATIO * multiple, multiple);
             for width in widths(kit) {
@@ -783,22 +872,22 @@ fn size_output_mirror(kit: &Kit, device: &DeviceFit, corners: &[Corner]) -> Resu
                 let limit_current = CELL_CURRENT_LIMIT_A / input as f64;
                 let bounded = fits
                     .iter()
-                    .all(|fit| limit_current / fit.specific_current(unit_width, length) <= MIRROR_INVERSION_MAX);
+                    .all(|fit| limit_current / fit.specific_current(unit_width, stack.0) <= MIRROR_INVERSION_MAX);
                 let sigmas = mirror_sigmas(
                     device,
                     &fits,
                     CELL_CURRENT_MIN_A / input as f64,
                     unit_width,
-                    length,
+                    stack,
                     input,
                     output,
                 );
                 if bounded && sigmas.iter().all(|(_, sigma)| *sigma <= OUTPUT_MIRROR_SIGMA_MAX) {
                     candidates.push(Candidate {
-                        length_um: length,
+                        stack,
                         width_um: width,
                         count: multiple,
-                        area_um2: (input + output) as f64 * unit_width * length,
+                        area_um2: (input + output) as f64 * unit_width * equivalent_length(stack),
                     });
                     break;
                 }
@@ -831,8 +920,8 @@ fn size_output_mirror(kit: &Kit, device: &DeviceFit, corners: &[Corner]) -> Resu
 // 1:1 in an even number of units a side, so that the row has a common centroid.
 fn size_discharge_mirror(kit: &Kit, device: &DeviceFit, corners: &[Corner]) -> Result<SizedMirror> {
     let mut candidates = Vec::new();
-    for length in nominal_lengths(device)? {
-        let fits = fits_at(device, corners, length)?;
+    for stack in nominal_stacks(device, false)? {
+        let fits = fits_at(device, corners, stack)?;
         for units in (2..=DISCHARGE_UNITS_MAX).step_by(2) {
             for width in widths(kit) {
                 let unit_width = width * MIRROR_UNIT_FINGERS as f64;
@@ -841,16 +930,16 @@ fn size_discharge_mirror(kit: &Kit, device: &DeviceFit, corners: &[Corner]) -> R
                     &fits,
                     DISCHARGE_CURRENT_A / units as f64,
                     unit_width,
-                    length,
+                    stack,
                     units,
                     units,
                 );
                 if sigmas.iter().all(|(_, sigma)| *sigma <= DISCHARGE_MIRROR_SIGMA_MAX) {
                     candidates.push(Candidate {
-                        length_um: length,
+                        stack,
                         width_um: width,
                         count: units,
-                        area_um2: 2.0 * units as f64 * unit_width * length,
+                        area_um2: 2.0 * units as f64 * unit_width * equivalent_length(stack),
                     });
                     break;
                 }
@@ -897,18 +986,18 @@ fn finish_mirror(
         device,
         corners,
         best.width_um,
-        best.length_um,
+        best.stack,
         MIRROR_UNIT_FINGERS,
         unit_current,
     )?;
-    let fits = fits_at(device, corners, best.length_um)?;
+    let fits = fits_at(device, corners, best.stack)?;
     let unit_width = best.width_um * MIRROR_UNIT_FINGERS as f64;
     let sigma_ratio = mirror_sigmas(
         device,
         &fits,
         unit_current,
         unit_width,
-        best.length_um,
+        best.stack,
         input_units,
         output_units,
     );
@@ -919,7 +1008,7 @@ fn finish_mirror(
                 let current = limit / input_units as f64;
                 (
                     fit.corner.clone(),
-                    current / fit.specific_current(unit_width, best.length_um),
+                    current / fit.specific_current(unit_width, best.stack.0),
                 )
             })
             .collect(),
@@ -1071,7 +1160,7 @@ impl CoreSizing {
         .unwrap();
         writeln!(
             out,
-            "Devices at {nominal}. W is one finger, and a mirror unit is {MIRROR_UNIT_FINGERS} fingers at the unit current."
+            "Devices at {nominal}. W is one finger, an L of 2 x 20.0 is two units in series, and a mirror unit is {MIRROR_UNIT_FINGERS} fingers at the unit current."
         )
         .unwrap();
         writeln!(
@@ -1086,7 +1175,7 @@ impl CoreSizing {
         writeln!(out).unwrap();
         writeln!(
             out,
-            "{:<24}{:>6}{:>8}{:>7}{:>10}{:>9}{:>9}{:>8}{:>9}{:>10}",
+            "{:<24}{:>6}{:>8}{:>10}{:>10}{:>9}{:>9}{:>8}{:>9}{:>10}",
             "device", "kind", "W um", "L um", "units", "ID nA", "if", "gm/ID", "gm nS", "area um2"
         )
         .unwrap();
@@ -1101,11 +1190,11 @@ impl CoreSizing {
             };
             writeln!(
                 out,
-                "{:<24}{:>6}{:>8.2}{:>7.1}{:>10}{:>9.1}{:>9.3}{:>8.2}{:>9.1}{:>10.1}",
+                "{:<24}{:>6}{:>8.2}{:>10}{:>10}{:>9.1}{:>9.3}{:>8.2}{:>9.1}{:>10.1}",
                 device.role.label(),
                 device.kind.key(),
                 device.width_um,
-                device.length_um,
+                device.length_label(),
                 units,
                 device.current_a * 1e9,
                 device.inversion,
@@ -1251,10 +1340,10 @@ impl CoreSizing {
     // sizing.toml and the two subcircuits under `out`, built in full before
     // anything is written.
     pub fn write(&self, kit: &Kit, fitted_path: &Path, out: &Path) -> Result<()> {
-        let pair = self.pair.mos().cell(kit, PAIR_CELL)?.spice(kit)?;
+        let pair = self.pair.cell(kit, PAIR_CELL)?.spice(kit)?;
         let mirror = self
             .output_mirror
-            .primitive()
+            .primitive()?
             .cell(kit, OUTPUT_MIRROR_CELL)?
             .spice(kit)?;
         let toml = self.sizing_toml(fitted_path);
@@ -1313,7 +1402,7 @@ mod tests {
             &fitted.pmos,
             &corners()[..1],
             width,
-            20.0,
+            (20.0, 1),
             1,
             OTA_BRANCH_A,
         )
@@ -1349,7 +1438,7 @@ mod tests {
             &fitted.pmos,
             &corners(),
             width,
-            20.0,
+            (20.0, 1),
             1,
             OTA_BRANCH_A,
         )
@@ -1368,7 +1457,7 @@ mod tests {
             &fitted.nmos,
             &corners(),
             width,
-            20.0,
+            (20.0, 1),
             1,
             OTA_BRANCH_A,
         )
@@ -1388,7 +1477,7 @@ mod tests {
     #[test]
     fn pick_prefers_longer_then_fewer_within_the_slack_in_both_orders() {
         let candidate = |length_um, count, area_um2| Candidate {
-            length_um,
+            stack: (length_um, 1),
             width_um: 1.0,
             count,
             area_um2,
@@ -1405,6 +1494,99 @@ mod tests {
         candidates.reverse();
         assert_eq!(pick(&candidates), Some(expected));
         assert_eq!(pick(&[]), None);
+    }
+
+    #[test]
+    fn pair_pick_takes_the_smallest_near_the_highest_level_in_both_orders() {
+        let candidate = |length_um, area_um2| Candidate {
+            stack: (length_um, 1),
+            width_um: 10.0,
+            count: 4,
+            area_um2,
+        };
+        let mut levels = vec![
+            (candidate(1.0, 42.0), 0.089),
+            (candidate(2.0, 43.0), 0.349),
+            (candidate(5.0, 198.0), 0.498),
+            (candidate(10.0, 816.0), 0.499),
+            (candidate(20.0, 3312.0), 0.5),
+        ];
+        assert_eq!(pick_level(&levels), Some(candidate(5.0, 198.0)));
+        levels.reverse();
+        assert_eq!(pick_level(&levels), Some(candidate(5.0, 198.0)));
+
+        // 0.45 is the share of the highest level
+        let inside = [(candidate(10.0, 100.0), 0.451), (candidate(20.0, 200.0), 0.5)];
+        assert_eq!(pick_level(&inside), Some(candidate(10.0, 100.0)));
+        let past = [(candidate(20.0, 200.0), 0.5), (candidate(10.0, 100.0), 0.449)];
+        assert_eq!(pick_level(&past), Some(candidate(20.0, 200.0)));
+        assert_eq!(pick_level(&[]), None);
+    }
+
+    fn kit_sizing(name: &str) -> (Kit, Fitted, CoreSizing) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../kits");
+        let kit = kit(name);
+        let fitted = Fitted::load(&root, name).unwrap();
+        let limits = Limits::load(&root, name).unwrap();
+        let sizing = size(&kit, &fitted, &limits).unwrap();
+        (kit, fitted, sizing)
+    }
+
+    // The committed fits of both kits size within every bound, with the loads
+    // and mirrors on the stack of two 20 um units, drawn as Associations.
+    #[test]
+    fn kit_fits_size_within_every_bound_with_stacked_loads() {
+        for name in ["sky130", "sg13g2"] {
+            let (kit, fitted, sizing) = kit_sizing(name);
+            assert!(sizing.offset.worst().1 <= sizing.offset.target_v, "{name}");
+            assert!(sizing.output_mirror.worst_sigma().1 <= OUTPUT_MIRROR_SIGMA_MAX);
+            assert!(sizing.discharge_mirror.worst_sigma().1 <= DISCHARGE_MIRROR_SIGMA_MAX);
+            for device in sizing.devices() {
+                let stack = (device.length_um, device.series);
+                assert!(fitted.device(device.kind).stacks("tt").contains(&stack), "{name}");
+            }
+            for device in [&sizing.loads, &sizing.copies, &sizing.mirror] {
+                device.check_moderate().unwrap();
+                assert_eq!((device.length_um, device.series), (20.0, 2), "{name}");
+                assert!(device.mos().is_err());
+                let cell = device.cell(&kit, "stack").unwrap();
+                assert_eq!(cell.netlist.devices.iter().filter(|d| d.gate == "G").count(), 2);
+            }
+
+            // weak inversion near the design level, in few fingers
+            let pair = &sizing.pair;
+            pair.check_weak().unwrap();
+            let (_, highest) = pair.inversion_range();
+            assert!(highest > 0.8 * WEAK_INVERSION_DESIGN, "{name}: if {highest}");
+            assert!(pair.fingers <= 8, "{name}: {} fingers", pair.fingers);
+            pair.diff_pair().unwrap().cell(&kit, "pair").unwrap();
+        }
+    }
+
+    #[test]
+    fn stacks_are_refused_where_the_primitive_has_no_series_units() {
+        let (_, _, sizing) = kit_sizing("sky130");
+        let mut stacked = sizing.pair.clone();
+        stacked.series = 2;
+        assert!(stacked.diff_pair().unwrap_err().to_string().contains("no series units"));
+        let mut mirror = sizing.output_mirror.clone();
+        mirror.unit.series = 2;
+        assert!(mirror.primitive().unwrap_err().to_string().contains("no series units"));
+        assert!(close(
+            mirror.unit.area_um2(),
+            2.0 * sizing.output_mirror.unit.area_um2(),
+            1e-12
+        ));
+    }
+
+    #[test]
+    fn report_shows_a_stack_as_units_by_length() {
+        let (_, _, sizing) = kit_sizing("sky130");
+        let report = sizing.report(Path::new("fitted.toml"));
+        let loads = report.lines().find(|line| line.starts_with("loads M3 M4")).unwrap();
+        assert!(loads.contains(" 2 x 20.0 "), "{loads}");
+        let pair = report.lines().find(|line| line.starts_with("pair M1 M2")).unwrap();
+        assert!(!pair.contains(" x "), "{pair}");
     }
 
     #[test]
@@ -1514,11 +1696,12 @@ mod tests {
             assert!(device.width_um <= FINGER_WIDTH_MAX_UM);
             assert!(nm(device.width_um) >= kit.rules.gate_width_min);
             assert!(fitted.device(device.kind).lengths("tt").contains(&device.length_um));
+            assert_eq!(device.series, 1);
         }
         let terms: Vec<Role> = sizing.offset.terms.iter().map(|term| term.role).collect();
         assert_eq!(terms, [Role::Copies, Role::Mirror, Role::Pair, Role::Loads]);
         sizing.pair.diff_pair().unwrap().cell(&kit, "pair").unwrap();
-        sizing.output_mirror.primitive().cell(&kit, "mirror").unwrap();
+        sizing.output_mirror.primitive().unwrap().cell(&kit, "mirror").unwrap();
     }
 
     #[test]

@@ -213,8 +213,43 @@ fn sizes_across_the_model_bins_are_refused() {
     assert!(unit(2, 2, 7.0, 8.0).cell(&kit, "ok").is_ok());
     let split = unit(2, 2, 5.0, 8.0).cell(&kit, "w").unwrap_err();
     assert!(split.0.contains("unit W 5 um and equivalent W 10 um"), "{split}");
-    let long = unit(1, 3, 0.42, 8.0).cell(&kit, "l").unwrap_err();
+    let long = unit(1, 3, 0.42, 4.0).cell(&kit, "l").unwrap_err();
     assert!(long.0.contains("different model bins"), "{long}");
+}
+
+#[test]
+fn series_chain_past_the_last_length_bin_takes_the_units_card() {
+    let kit = sky130();
+    let unit = |kind, series, length: f64| Association {
+        width: nm(10.0),
+        length: nm(length),
+        dummies: 1,
+        ..association(kind, 1, series)
+    };
+
+    // the fitted SKY130 stack of two 20 um units, 40 um past the 20.2 um edge
+    for kind in [MosKind::Nmos, MosKind::Pmos] {
+        let cell = unit(kind, 2, 20.0).cell(&kit, "stack").unwrap();
+        let gates: Vec<&Device> = units(&cell);
+        assert_eq!(gates.len(), 2);
+        assert!(gates.iter().all(|d| d.length == nm(20.0)), "{gates:?}");
+    }
+    assert!(unit(MosKind::Nmos, 3, 8.0).cell(&kit, "chain").is_ok());
+    // 10.1 um units end on the edge itself, which no bin holds
+    assert!(unit(MosKind::Nmos, 2, 10.1).cell(&kit, "edge").is_ok());
+
+    // equivalents inside another bin, or units below the last bin
+    let inside = unit(MosKind::Nmos, 2, 5.0).cell(&kit, "inside").unwrap_err();
+    assert!(
+        inside
+            .0
+            .contains("unit L 5 um and equivalent L 10 um fall in different model bins"),
+        "{inside}"
+    );
+    let under = unit(MosKind::Nmos, 2, 7.995).cell(&kit, "under").unwrap_err();
+    assert!(under.0.contains("equivalent L 15.99 um"), "{under}");
+    let short_units = unit(MosKind::Nmos, 5, 5.0).cell(&kit, "short").unwrap_err();
+    assert!(short_units.0.contains("equivalent L 25 um"), "{short_units}");
 }
 
 #[test]

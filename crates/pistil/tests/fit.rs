@@ -1,8 +1,8 @@
 use pistil::fit::{
-    self, fit_window, pelgrom, pinch_off, read_pairs, read_sweeps, write_pairs, write_sweeps, PairSample, Paths, Sweep,
+    self, fit_window, pelgrom, read_pairs, read_sweeps, write_pairs, write_sweeps, PairSample, Paths, Sweep,
     FLOOR_MARGIN, HIGH_SIDE,
 };
-use pistil::fitted::{thermal_voltage, Fitted};
+use pistil::fitted::{pinch_off, thermal_voltage, Fitted};
 use pistil::kit::{Kit, MosKind};
 use pistil::simulation::Raw;
 use std::fs;

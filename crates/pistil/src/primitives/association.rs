@@ -35,7 +35,10 @@ impl Association {
     // A unit and the single device that the association stands for must take
     // one model card of the kit, as the association holds only for units with
     // the technological parameters of the equivalent device. A kit without
-    // binned models lists no bins and allows every size.
+    // binned models lists no bins and allows every size. A series chain of
+    // units in the last length bin whose equivalent length lies past that
+    // bin's end is allowed, as no card exists there to disagree with the
+    // units' card.
     fn check_bins(&self, kit: &Kit) -> Result<()> {
         let device = kit.device(self.kind);
         if let Some(shortest) = device.association_length_min {
@@ -57,7 +60,9 @@ impl Association {
                 continue;
             }
             let (unit_bin, equivalent_bin) = (bin_of(edges, unit), bin_of(edges, equivalent));
-            if unit_bin.is_none() || unit_bin != equivalent_bin {
+            let last = edges.len().checked_sub(2);
+            let past_last = what == "L" && unit_bin == last && equivalent >= nm(edges[edges.len() - 1]);
+            if unit_bin.is_none() || (unit_bin != equivalent_bin && !past_last) {
                 bail!(
                     "unit {what} {} um and equivalent {what} {} um fall in different model bins of {} (edges {:?} um)",
                     um(unit),

@@ -126,6 +126,8 @@ The row is one diffusion. Each column is a chain S, X1 to Xm-1, D of gates on on
 
 The reference holds the equivalence for units that share the technological parameters of the equivalent device. The SKY130 thick-oxide models are binned by W and L, and each bin is a model card of its own. So an association is refused unless the unit and the equivalent device (W = n W, L = m L) fall in one bin, both in W and in L. The bin edges are kit data, `width_bins` and `length_bins` in `kits/sky130/devices.toml`, and a kit whose models are not binned lists none. On SKY130 the shortest unit of a series pair is therefore 8 um. A parallel pair takes units of 1 to 1.5 um, 7 to 7.5 um, or 20 um and more, and for PMOS also 3 to 3.5 um.
 
+One case is let through. A series chain of units in the last length bin whose equivalent L lies at or past that bin's end is allowed, since no card holds the equivalent device and so none can disagree with the units' card. The sizing's stacks of two 20 um units are such chains. Their ACM constants come from a fit of the stack itself (`series = 2` in `kits/K/fitted.toml`), not from a single device of 40 um.
+
 The edges are those of the cards in `libs.tech/combined/continuous/models_fet.spice`, the library that signoff simulates, and no card there holds an L over 20.2 um. Until this step they were read from the older `tt.pm3.spice` cards, whose edges differ in W (0.7, 1.5, 10 and 100 um) and end in L at 100 um. The grid's points lie in the same cards either way, so no cell changed.
 
 SG13G2's PSP models are not binned, but short units still do not add up in series. There a series unit shorter than `association_length_min` in `kits/sg13g2/devices.toml` is refused, 0.6 um for NMOS and 3 um for PMOS. These are the shortest units of the minimum width, 0.3 um, whose series pair matched its equivalent within 5 % at every corner in the study under the association bench.
