@@ -3,7 +3,7 @@ Design review
 
 We keep one row here for each finding of the design review of the first plan (DR1 to DR15) and one for each case of the second review (R2.1 to R2.5). Each row gives the failing case, the fix that the plan carries or the reason for none, and the bench row, test or run that is to cover it. The DR fixes are already in the plan. The R2 rules are not, and each is to be built by the step that its row names.
 
-Only DR4 has its cover so far. Every other row says "not built yet" and names the step of the order of work in the architecture that builds its cover.
+Only DR4 has its whole cover so far, and DR1 and DR6 have part of theirs. Every other row says "not built yet" and names the step of the order of work in the architecture that builds its cover.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ Only DR4 has its cover so far. Every other row says "not built yet" and names th
      - serious
      - At tt and 1 uA, a 50:1 output mirror with the kit's AVT of 12 mV um for pfet_g5v0d10v5 spreads 8 to 9% at 3 sigma on SKY130, against plus or minus 5%.
      - A goes from 50 to 20, and the SKY130 output unit is sized from the fitted AVT for a sigma of at most 1.2%, about 600 um2 a unit.
-     - The ``readout_mismatch`` row, and the sizing report held against the mirror bench under Monte Carlo, not built yet (step 4, device fit and sizing module, and step 6, relaxation oscillator and readout bench).
+     - The sizing report's output mirror sigma, held in ``make sizing`` against a 40-sample Monte Carlo of the Mirror primitive's schematic within 30 % on both kits (doc/sizing.md). The ``readout_mismatch`` row is not built yet (step 6, relaxation oscillator and readout bench).
    * - DR2
      - serious
      - At tt and 70 kOhm, the idle Imes and the idle IREF copy overwhelm a single 100 nA follower, and Tdis/Tch moves by up to 5.2% with the output unit of DR1.
@@ -43,7 +43,7 @@ Only DR4 has its cover so far. Every other row says "not built yet" and names th
      - moderate
      - With the kit's AVT and realistic gm/ID, a 200 um2 pair with 20 um2 loads gives 2.2 to 2.5 mV, so a new 40-sample draw would read over 3 mV about 4% of the time.
      - On SKY130 the pair is at least 600 um2 a side and the loads and mirrors at least 60 um2, for about 1.4 mV. The budget follows *A low-power integrated potentiostat for Chagas disease detection*, section 2.1, with fitted constants only.
-     - The ``offset_sigma`` row, and the sizing report within 30% of the Monte Carlo sigma, not built yet (step 4, device fit and sizing module, and step 5, OTA and output stage with the offset bench).
+     - The sizing module sizes the OTA from fitted constants only (doc/sizing.md). The ``offset_sigma`` row, and the predicted offset within 30% of its Monte Carlo sigma, are not built yet (step 5, OTA and output stage with the offset bench).
    * - DR7
      - moderate
      - A strip's 100 nF double layer across R2 adds a pole near 160 Hz, below the crossover, and leaves 6.5 to 7.9 degrees of margin.

@@ -59,8 +59,8 @@ pub const MIRROR_UNIT_FINGERS: usize = 2;
 pub const DUMMIES: usize = 1;
 
 // A candidate within this share of the smallest area is preferred when it is
-// longer, since a longer device matches and copies better than the model
-// says, or when it has fewer fingers.
+// longer, since a longer device copies with less channel-length modulation,
+// or when it has fewer fingers.
 pub const AREA_SLACK: f64 = 1.1;
 
 // Pair candidates whose worst if lies within this share of the highest are

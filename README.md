@@ -23,7 +23,8 @@ The core keeps the architecture of *A low-power integrated potentiostat for Chag
 | Command | What it does |
 |---|---|
 | `make build` | builds the generator and writes the views of each kit that the Makefile lists into `build/KIT` |
-| `make test` | runs the rings check on every built GDS, `cargo test --locked`, the pytest cases and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the rings check on every built GDS, `cargo test --locked`, the pytest cases, `make sizing` and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make sizing` | repeats the device fit's regressions on the committed samples, sizes the core for each kit and holds the sizes against ngspice |
 
 The Makefile lists SKY130 and SG13G2, so `make build` writes `build/sky130` and `build/sg13g2` from the same source, and `make test` signs off both primitive grids. CI runs `.ci/run`, which installs what CI needs and calls `make test`.
 
@@ -31,6 +32,12 @@ The generator can be run for one kit on its own. It writes `spice/`, `gds/` and 
 
     pistil-gen build --kit sky130 --out build/sky130
     pistil-gen build --kit sg13g2 --out build/sg13g2
+
+The device fit and the sizing are commands of the same tool, and `doc/sizing.md` describes both. The fit runs ngspice and is run by hand when a kit changes. CI runs only `fit --check`, which repeats its regressions on the committed samples.
+
+    pistil-gen fit --kit sky130
+    pistil-gen fit --kit sky130 --check
+    pistil-gen size --kit sky130
 
 ## Tree
 
@@ -40,13 +47,13 @@ Some folders are still empty, and each appears with the step of the plan that fi
 |---|---|
 | `crates/pistil/` | the library: geometry, kit data, primitives, sizing, blocks and writers |
 | `crates/pistil-gen/` | the command line: build, size and fit |
-| `kits/` | our own TOML for each kit: layers, the rules that the generators use, devices and the fitted constants |
+| `kits/` | our own TOML for each kit: layers, the rules that the generators use, devices, simulation data and the fitted constants |
 | `benches/` | ngspice decks, one per bench, shared by both kits |
 | `signoff/` | one configuration per design and kit, the locked limits and `pending` |
 | `checks/` | KLayout Python layout checks |
-| `measure/` | Python for the phase-time model, the mismatch fit and the datasheet tables |
+| `measure/` | Python for the association study, the sizing check against ngspice, and later the phase-time model and the datasheet tables |
 | `views/` | xschem symbols, the Verilog-A model and the committed LEF |
-| `tests/cases/` | test inputs that the project writes itself |
+| `tests/cases/` | test inputs that the project writes itself, including the device fit's raw samples |
 | `tests/fixtures/` | files taken from elsewhere, such as kit Monte Carlo logs |
 | `tests/faults/` | planted faults as patches |
 | `doc/` | the datasheet, design notes and the review table |

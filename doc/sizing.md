@@ -1,0 +1,153 @@
+# Sizing
+
+Every size of the core comes from the kits' own simulations. `pistil-gen fit` fits the ACM parameters and the mismatch constants of the thick-oxide NMOS and PMOS from ngspice runs, and `pistil-gen size` sizes the core's matched devices from the fitted file. The blocks take their sizes from the sizing module in Rust (`crates/pistil/src/sizing.rs`), never from numbers copied out of a report.
+
+| Command | What it does | Where it runs |
+|---|---|---|
+| `pistil-gen fit --kit K` | runs the sweeps and the Monte Carlo, writes `kits/K/fitted.toml` and the raw results in `tests/cases/fit/` | by hand, when the kit or the method changes |
+| `pistil-gen fit --kit K --check` | repeats the regressions on the committed CSV files and compares them with `kits/K/fitted.toml` | CI (`make sizing`) |
+| `pistil-gen size --kit K [--out DIR]` | prints the sizing report, and with `--out` writes `sizing.toml` and two subcircuits for the comparison | CI (`make sizing`) |
+| `python3 measure/sizing_check.py --kit K --sizing DIR --run RUN` | holds the sizing's predictions against ngspice | CI (`make sizing`) |
+
+## The ACM model
+
+The sizing uses the ACM model. With the specific current IS = ISQ W/L and the inversion coefficient if = ID/IS, a device in saturation with its source on the bulk has
+
+    gm/ID = 2 / (n UT (1 + sqrt(1 + if)))
+    VGS   = VT0 + n UT (sqrt(1 + if) - 2 + ln(sqrt(1 + if) - 1))
+
+UT is kT/q at the corner's temperature. PMOS figures are magnitudes. A stack of m units of length L in series is one device of length m L.
+
+## Device fit
+
+### Sweeps
+
+For each device and each corner of `signoff/potentiostat_K.limits.toml`, one ngspice run holds devices at W = 10 um and L = 1, 2, 5, 10 and 20 um, and a stack of two 20 um units. |VDS| is 1.65 V and |VG| goes from 0 to 2.5 V in 25 mV steps. The stack stands in for a 40 um device, which no SKY130 model card holds.
+
+For each curve, the fit takes a window from the weak-inversion plateau of gm/ID up to a quarter of its peak, which is near if = 50. Points within three decades of the curve's lowest current are left out, since leakage and ngspice's gmin bend gm/ID there. IS is found by a search on log IS, and at each IS a straight line VG = VT0 + n VP gives n and VT0. The file keeps ISQ = IS L/W, n, VT0 and the rms residual in VG.
+
+### Mismatch
+
+For each device, one ngspice run at tt with the kit's mismatch section (`tt_mm` on SKY130, `mos_tt_mismatch` on SG13G2) holds 200 pairs at each of W = L = 2, 5 and 10 um, with a fixed seed. Both kits draw mismatch for each device instance, so each pair is one sample. Each pair is biased near if = 0.1 and near if = 30, with 5 mV either side of each point for gm/ID. With g the pair's mean gm/ID at a point, d ln ID = -g dVT + dbeta/beta at both points gives dVT and dbeta/beta for every pair. The sigmas at the three areas are regressed through the origin on 1/sqrt(WL).
+
+The constants are per device, as in equations 9 and 10 of *A low-power integrated potentiostat for Chagas disease detection*, section 2.1. A pair difference spreads by sqrt(2) times as much.
+
+### Mismatch constants
+
+The fitted figures come from `pistil-gen fit --kit K`. The kit figures are read from the kits' model files (`models_global.spice` on SKY130, `sg13g2_moshv_mismatch.lib` on SG13G2), and `crates/pistil/tests/fitted_against_kit.rs` holds the fit within 15 % of them in CI.
+
+| Kit | Device | AVT fitted, mV um | AVT in the kit, mV um | Abeta fitted, % um | Abeta in the kit, % um |
+|---|---|---|---|---|---|
+| SKY130 | nfet_g5v0d10v5 | 7.776 | 8.2 | 0.135 | none |
+| SKY130 | pfet_g5v0d10v5 | 12.48 | 12.0 | 0.486 | none |
+| SG13G2 | sg13_hv_nmos | 7.129 | 7.0 | 0.675 | 0.656 |
+| SG13G2 | sg13_hv_pmos | 4.721 | 4.5 | 0.566 | 0.583 |
+
+The SG13G2 kit figure for Abeta combines its mobility factor (0.5 and 0.4 % um) with dW and dL of 3 nm each, which add 0.42 % um on square devices.
+
+The 0.6 um process of the reference (Table 3 of the same paper) gives AVT of 12.9 for NMOS and 13.5 for PMOS, with the unit printed as uV/um in our copy, and Abeta of 1.84 and 1.61 % um. Our fitted beta terms are a third of these or less, and the SG13G2 PMOS is about three times better matched in VT.
+
+The SKY130 models have no beta term. The fitted Abeta there comes from the model itself, as a shift of VTH0 alone also moves the strong-inversion current by more than gm/ID times the shift. Its dbeta correlates fully with dVT. The sizing treats the two as independent, and the term is small next to AVT.
+
+### ACM constants at tt
+
+From `pistil-gen fit --kit K`, at W = 10 um. Each entry is ISQ in nA, n and VT0 in V. The ss_cold and ff_hot entries are in `kits/K/fitted.toml`.
+
+| Kit | Device | L = 1 | L = 5 | L = 20 | L = 2 x 20 |
+|---|---|---|---|---|---|
+| SKY130 | NMOS | 290, 2.02, 0.902 | 222, 2.02, 0.884 | 171, 1.91, 0.861 | 171, 1.98, 0.868 |
+| SKY130 | PMOS | 92.6, 1.82, 1.092 | 69.8, 1.87, 1.104 | 59.4, 1.82, 1.096 | 57.0, 1.87, 1.096 |
+| SG13G2 | NMOS | 70.1, 1.33, 0.632 | 59.9, 1.37, 0.585 | 58.5, 1.38, 0.575 | 60.5, 1.38, 0.576 |
+| SG13G2 | PMOS | 28.6, 1.52, 0.666 | 26.0, 1.53, 0.682 | 24.9, 1.52, 0.683 | 25.0, 1.52, 0.682 |
+
+The rms residual in VG is 0.2 to 1.0 mV on SG13G2 at every corner, 1.0 to 3.4 mV for the SKY130 PMOS and 2.2 to 5.8 mV for the SKY130 NMOS.
+
+- The SKY130 NMOS gm/ID does not follow one slope factor. At L = 10 um and tt the committed sweep gives 17.6 to 18.0 per volt from 8 nA to 120 nA, while the fitted n of 1.98 gives 19.6 per volt in weak inversion, about 9 % above.
+- The stack of two 20 um units fits the same ISQ as a single 20 um device to within 4 % on both kits at tt, as the series composition of the ACM model says.
+- On SG13G2 at ff_hot, the lowest current of the sweep is still channel current, so the three-decade cut starts the window at if of 0.025 to 0.25. Below that the fit is extrapolated.
+
+## Sizing the core
+
+### Design inputs
+
+The inputs are constants of the sizing module, named after the lines of the architecture that set them.
+
+| Input | Value | Source |
+|---|---|---|
+| IREF | 100 nA | ports |
+| OTA tail | 150 nA, 75 nA a side | first sizing |
+| Output mirror ratio A | 20 | first sizing |
+| Cell current | 1 to 20 uA, the top being the CE limit | operation |
+| Comparators | 100 nA tail and 50 nA second stage each | supply budget, 300 nA for two |
+| Output mirror ratio sigma | at most 1.2 % | read-out error budget |
+| Discharge mirror ratio sigma | at most 0.5 % | read-out error budget |
+| OTA offset target | 1.2 mV, 0.4 of the 3 mV `offset_sigma` limit | see below |
+
+The limit is read from `signoff/potentiostat_K.limits.toml`. The target is set at 0.4 of it because the prediction may read 30 % low, and a 40-sample sigma reads up to a third high, so 1.2 mV x 1.3 x 1.33 is still only about 2.1 mV.
+
+### Rules
+
+- Lengths are those of the fit only, so no constant is interpolated.
+- The OTA pair is PMOS in weak inversion. It is designed for if of at most 0.5 at its worst corner, and a pair with if of 1 or more at any corner is refused.
+- The OTA follows the reference's current-mirror OTA. The NMOS loads M3 and M4, the NMOS copies M7 and M8 and the PMOS mirror M9 and M10 all carry 75 nA and sit at if between 10 and 100 at tt, designed at 12, on the longest fitted device, which is the stack of two 20 um units.
+- The offset budget sums, for each matched pair of devices, 2 (gm^2 sigma_VT^2 + ID^2 sigma_beta^2) over gm of the pair squared, as in equations 11 to 17 of the reference. It is computed at every corner, and the worst is held against the target. The pair is then the smallest that meets the target at the design inversion level.
+- The output mirror is PMOS with a cascode, 20 units on the diode side and one at the output. Its ratio sigma at a cell current of 1 uA must be at most 1.2 % at every corner, and its unit at most at if = 100 at the 20 uA limit. A Mirror unit is two fingers.
+- The discharge mirror is NMOS with a cascode, 1:1 in units that allow a common centroid, for at most 0.5 %.
+- The comparator input pairs are in weak inversion, NMOS for the high threshold and PMOS for the low one. Their offset moves the thresholds and cancels in the read-out, so they are not sized for it.
+
+A mirror ratio sigma is sigma_unit^2 (1/input units + 1/output units), with sigma_unit^2 = (gm/ID)^2 AVT^2/area + Abeta^2/area for one unit at the unit current.
+
+### Results
+
+From `pistil-gen size --kit sky130` and `pistil-gen size --kit sg13g2`. W is one finger, and the area is the gate area of one side of a pair, or of a whole mirror.
+
+| Device | SKY130 W/L, units | if | gm/ID | Area, um2 | SG13G2 W/L, units | if | gm/ID | Area, um2 |
+|---|---|---|---|---|---|---|---|---|
+| Pair M1 M2 | 17.25/20, 4 | 0.37 | 19.6 | 1,380 | 9.9/5, 4 | 0.36 | 23.4 | 198 |
+| Loads M3 M4 | 1.45/(2 x 20), 1 | 12.1 | 8.5 | 58 | 4.15/(2 x 20), 1 | 12.0 | 12.2 | 166 |
+| Copies M7 M8 | 1.45/(2 x 20), 1 | 12.1 | 8.5 | 58 | 4.15/(2 x 20), 1 | 12.0 | 12.2 | 166 |
+| Mirror M9 M10 | 4.4/(2 x 20), 1 | 12.0 | 9.0 | 176 | 10/(2 x 20), 1 | 12.0 | 11.1 | 400 |
+| Output mirror | 14.45/20, 20:1 | 0.58 | 18.8 | 12,138 | 3.45/10, 20:1 | 2.86 | 17.1 | 1,449 |
+| Discharge mirror | 19.4/20, 4:4 | 0.075 | 19.9 | 6,208 | 15.35/20, 8:8 | 0.14 | 27.1 | 9,824 |
+| High comparator pair | 0.42/1, 4 | 0.10 | 18.7 | 1.7 | 0.6/1, 4 | 0.30 | 27.2 | 2.4 |
+| Low comparator pair | 0.42/1, 4 | 0.32 | 19.7 | 1.7 | 1.25/1, 4 | 0.35 | 23.5 | 5.0 |
+
+| Figure | SKY130 tt / ss_cold / ff_hot | SG13G2 tt / ss_cold / ff_hot |
+|---|---|---|
+| Predicted OTA offset sigma, mV | 1.173 / 1.179 / 1.200 | 0.764 / 0.698 / 0.803 |
+| Pair term of the offset, mV | 0.475 | 0.475 |
+| Output mirror ratio sigma at 1 uA, % | 1.002 / 1.198 / 0.864 | 0.999 / 1.196 / 0.874 |
+| Discharge mirror ratio sigma, % | 0.393 / 0.500 / 0.333 | 0.390 / 0.500 / 0.318 |
+
+The SKY130 pair meets the offset target at 1,380 um2 a side, above the 600 um2 of design review DR6, and its total sits on the target at ff_hot. The pair term of the two kits agrees by chance.
+
+### Findings
+
+- **Stacks for the SKY130 loads.** With single devices, the loads, copies and mirror M9 M10 reach at most L = 20 um, the longest SKY130 card. At if of 10 an NMOS load then has only about 15 um2, each of these three terms is about 1.2 mV, and no pair meets the target. A device in strong inversion adds offset in proportion to 1/L whatever its width, so the remedy is a longer device. The loads are therefore stacks of two 20 um units. The Association primitive draws them, and it now lets a series chain through when its equivalent length lies past the last card (doc/primitives.md).
+- **The discharge mirror is larger than its area line.** At 100 nA a mirror for 0.5 % is bound by area, and it needs 6,208 um2 on SKY130 and 9,824 um2 on SG13G2 against 2,000 um2 in the area budget. A stack of two 20 um units would take 5,104 and 6,912 um2, but the Mirror primitive has no series units yet. The same holds for the SKY130 output mirror, which would take 7,224 um2 as stacks instead of 12,138 um2.
+- **The output mirror unit matches the plan.** On SKY130 it is 578 um2 a unit, against about 600 um2 in the first sizing.
+
+## Second simulation
+
+`make sizing` holds three of the sizing's figures against ngspice on each kit, through `measure/sizing_check.py`.
+
+- **Pair device.** One side of the OTA pair, as the netlist writer writes it, is biased at the predicted VGS and |VDS| = 1.65 V at tt with the nominal models. ID comes from the operating point, and gm from two more copies at VGS plus and minus 1 mV. Both must lie within 10 % of the prediction.
+- **Output mirror.** Forty instances of the Mirror primitive's schematic of the output mirror run with the tt mismatch section, in four decks of ten with seeds 4017 to 4020. Each takes 1 uA at IN, with OUT held at the voltage of IN and the cascode gate 0.3 V below it. The sigma of the ratio must lie within 30 % of the prediction.
+
+A factor of 2 either way fails all three, which the tests in `measure/test_sizing_check.py` show.
+
+| Kit | Figure | Predicted | ngspice | Difference | Limit |
+|---|---|---|---|---|---|
+| SKY130 | pair ID | 75.0 nA | 72.3 nA | -3.7 % | 10 % |
+| SKY130 | pair gm | 1.47 uS | 1.35 uS | -8.4 % | 10 % |
+| SKY130 | output mirror sigma | 1.00 % | 0.76 % | -23.7 % | 30 % |
+| SG13G2 | pair ID | 75.0 nA | 74.3 nA | -0.9 % | 10 % |
+| SG13G2 | pair gm | 1.75 uS | 1.75 uS | +0.0 % | 10 % |
+| SG13G2 | output mirror sigma | 1.00 % | 0.91 % | -9.3 % | 30 % |
+
+All six are met. The SKY130 predictions are high, in the way that the fit leads one to expect.
+
+- The pair's gm reads 8.4 % below the prediction. A single slope factor overstates the SKY130 gm/ID in weak inversion, as noted under the ACM constants.
+- The mirror unit of 578 um2 lies well above the largest area of the mismatch fit (100 um2), so its AVT is an extrapolation of the regression.
+
+The predicted OTA offset is not compared here. It is held against the Monte Carlo of the offset bench once the OTA exists, and `sizing:offset_budget` stays in `signoff/pending` until then.
