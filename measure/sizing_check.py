@@ -139,6 +139,11 @@ def find_corner(sizing, signoff):
     path = Path(signoff) / f"potentiostat_{sizing.kit}.limits.toml"
     for corner in study.read_corners(path):
         if corner.name == sizing.corner:
+            if abs(corner.temp - sizing.temp) > 1e-9 or abs(corner.vdd - sizing.vdd) > 1e-9:
+                raise StudyError(
+                    f"{sizing.folder / 'sizing.toml'} gives {sizing.temp:g} C and {sizing.vdd:g} V at {sizing.corner}, "
+                    f"where {path} gives {corner.temp:g} C and {corner.vdd:g} V"
+                )
             return corner
     raise StudyError(f"corner {sizing.corner} of {sizing.folder / 'sizing.toml'} is not a [[corner]] of {path}")
 

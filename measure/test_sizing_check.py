@@ -242,10 +242,18 @@ def test_bad_sizing_fails(capsys, tmp_path, old, new, message):
 
 def test_cold_corner_reads(tmp_path):
     folder = copy_case(tmp_path, "sky130")
-    edit(folder, 'corner = "tt"\ntemp = 27.0', 'corner = "ss_cold"\ntemp = -40')
+    edit(folder, 'corner = "tt"\ntemp = 27.0\nvdd = 3.3', 'corner = "ss_cold"\ntemp = -40\nvdd = 3.0')
     sizing = check.read_sizing(folder)
     assert (sizing.corner, sizing.temp) == ("ss_cold", -40.0)
     assert check.find_corner(sizing, ROOT / "signoff").process == "ss"
+
+
+@pytest.mark.parametrize("old, new", [("temp = 27.0", "temp = 28.0"), ("vdd = 3.3", "vdd = 3.0")])
+def test_corner_unlike_the_limits_fails(tmp_path, old, new):
+    folder = copy_case(tmp_path, "sky130")
+    edit(folder, old, new)
+    with pytest.raises(check.StudyError, match="where .*potentiostat_sky130.limits.toml gives 27 C and 3.3 V"):
+        check.find_corner(check.read_sizing(folder), ROOT / "signoff")
 
 
 def test_sizing_of_another_kit_fails(capsys, tmp_path):

@@ -4,7 +4,8 @@ use pistil::{Error, Result};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: pistil-gen build --kit KIT --out DIR [--kits DIR]";
+const USAGE: &str =
+    "usage: pistil-gen build --kit KIT --out DIR [--kits DIR], pistil-gen fit --kit KIT [--check] or pistil-gen size --kit KIT [--out DIR]";
 
 fn run(args: &[String]) -> Result<()> {
     let Some(command) = args.first() else {
@@ -85,7 +86,9 @@ fn fit(args: &[String]) -> Result<()> {
         );
         return Ok(());
     }
-    let report = pistil::fit::fit(&kits, &data, Path::new("signoff"), Path::new("build/fit"), &kit_name)?;
+    // The limits sit beside the kits folder, as the sizing reads them.
+    let signoff = kits.parent().unwrap_or(Path::new("")).join("signoff");
+    let report = pistil::fit::fit(&kits, &data, &signoff, Path::new("build/fit"), &kit_name)?;
     println!(
         "pistil-gen: wrote {} from {} and {} in {:.0} s",
         report.paths.fitted.display(),

@@ -100,16 +100,6 @@ impl DeviceFit {
         stacks
     }
 
-    pub fn corners(&self) -> Vec<String> {
-        let mut corners: Vec<String> = Vec::new();
-        for fit in &self.acm {
-            if !corners.contains(&fit.corner) {
-                corners.push(fit.corner.clone());
-            }
-        }
-        corners
-    }
-
     pub fn acm(&self, corner: &str, length_um: f64) -> Result<&AcmFit> {
         self.stack(corner, length_um, 1)
     }
@@ -157,7 +147,7 @@ impl Fitted {
                 device
                     .acm
                     .iter()
-                    .flat_map(|fit| [fit.isq_na, fit.slope, fit.width_um, fit.length_um]),
+                    .flat_map(|fit| [fit.isq_na, fit.slope, fit.width_um, fit.length_um, fit.series as f64]),
             );
             if positive.into_iter().any(|value| !(value > 0.0 && value.is_finite())) {
                 bail!(

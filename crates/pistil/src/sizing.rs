@@ -17,6 +17,8 @@ pub const OTA_TAIL_A: f64 = 150e-9;
 pub const OTA_BRANCH_A: f64 = OTA_TAIL_A / 2.0;
 pub const MIRROR_RATIO: usize = 20;
 pub const CELL_CURRENT_MIN_A: f64 = 1e-6;
+// The CE limit's design value. The ce_current_limit row allows 12 to 30 uA
+// over the corners, and the block that sets it is sized against that row.
 pub const CELL_CURRENT_LIMIT_A: f64 = 20e-6;
 pub const DISCHARGE_CURRENT_A: f64 = IREF_A;
 
@@ -168,13 +170,6 @@ impl Limits {
     pub fn offset_target_v(&self) -> f64 {
         OFFSET_TARGET_SHARE * self.offset_limit_v
     }
-
-    pub fn nominal(&self) -> &Corner {
-        self.corners
-            .iter()
-            .find(|corner| corner.name == NOMINAL_CORNER)
-            .expect("checked on parse")
-    }
 }
 
 // ACM
@@ -316,12 +311,9 @@ impl SizedDevice {
         let total_width = width_um * fingers as f64;
         let mut points = Vec::new();
         for corner in corners {
-            points.push(operate(
-                device.stack(&corner.name, length_um, series)?,
-                current_a,
-                total_width,
-                length_um,
-            ));
+            let fit = device.stack(&corner.name, length_um, series)?;
+            same_temperature(fit, corner)?;
+            points.push(operate(fit, current_a, total_width, length_um));
         }
         let nominal = points
             .iter()
@@ -485,8 +477,11 @@ pub struct SizedMirror {
 }
 
 impl SizedMirror {
+    // Gate area of the mirror devices and, as the Mirror primitive draws one
+    // cascode of the same size over each finger, of the cascodes.
     pub fn area_um2(&self) -> f64 {
-        (self.input_units + self.output_units) as f64 * self.unit.area_um2()
+        let rows = if self.cascode { 2.0 } else { 1.0 };
+        rows * (self.input_units + self.output_units) as f64 * self.unit.area_um2()
     }
 
     pub fn worst_sigma(&self) -> &(String, f64) {
@@ -607,10 +602,29 @@ fn pick(candidates: &[Candidate]) -> Option<Candidate> {
         })
 }
 
+// A fit made at another temperature than the limits now give would size
+// with the wrong UT, so it is refused until the kit is fitted again.
+fn same_temperature(fit: &AcmFit, corner: &Corner) -> Result<()> {
+    if (fit.temp - corner.temp).abs() > 1e-6 {
+        bail!(
+            "{} was fitted at {} C at corner {}, where the limits give {} C; run pistil-gen fit again",
+            fit.corner,
+            fit.temp,
+            corner.name,
+            corner.temp
+        );
+    }
+    Ok(())
+}
+
 fn fits_at<'a>(device: &'a DeviceFit, corners: &[Corner], (length, series): Stack) -> Result<Vec<&'a AcmFit>> {
     corners
         .iter()
-        .map(|corner| device.stack(&corner.name, length, series))
+        .map(|corner| {
+            let fit = device.stack(&corner.name, length, series)?;
+            same_temperature(fit, corner)?;
+            Ok(fit)
+        })
         .collect()
 }
 
@@ -754,8 +768,7 @@ impl OffsetContext<'_> {
 // At each fitted length the narrowest pair that meets the offset target
 // with if at most WEAK_INVERSION_DESIGN at every corner, in the fewest
 // fingers. Of these the pair is the smallest of those nearest the design
-// level. Where no length meets the target at that level, the longest length
-// widened until it does comes nearest.
+// level. Where no length meets the target, the pair is refused.
 fn size_pair(kit: &Kit, device: &DeviceFit, context: &OffsetContext) -> Result<SizedDevice> {
     let current = OTA_BRANCH_A;
     let mut levels = Vec::new();
@@ -784,7 +797,7 @@ fn size_pair(kit: &Kit, device: &DeviceFit, context: &OffsetContext) -> Result<S
         }
     }
     let Some(best) = pick_level(&levels) else {
-        // the others' share with the pair's gm at its weak-inversion limit
+        // the others' share with the pair at its largest gm/ID
         let longest = *nominal_stacks(device, false)?.last().expect("not empty");
         let mut worst_share = (String::new(), 0.0);
         for corner in context.corners {
@@ -1026,7 +1039,7 @@ fn finish_mirror(
         limit_inversion,
     };
     let (corner, sigma) = mirror.worst_sigma();
-    if *sigma > sigma_max {
+    if !(*sigma <= sigma_max) {
         bail!(
             "{}: ratio sigma {:.3} % at {corner} is over {:.3} %",
             role.label(),
@@ -1035,7 +1048,7 @@ fn finish_mirror(
         );
     }
     if let Some((corner, inversion)) = worst(&mirror.limit_inversion) {
-        if *inversion > MIRROR_INVERSION_MAX {
+        if !(*inversion <= MIRROR_INVERSION_MAX) {
             bail!(
                 "{}: if {inversion:.1} at {corner} at the current limit is over {MIRROR_INVERSION_MAX}",
                 role.label()
@@ -1264,7 +1277,7 @@ impl CoreSizing {
             let (corner, sigma) = mirror.worst_sigma();
             writeln!(
                 out,
-                "{}: {}:{} units, cascode, worst {:.3} % at {corner} against {:.1} %, gate area {:.0} um2",
+                "{}: {}:{} units, cascode, worst {:.3} % at {corner} against {:.1} %, gate area with cascodes {:.0} um2",
                 mirror.unit.role.label().trim_end_matches(" unit"),
                 mirror.input_units,
                 mirror.output_units,
@@ -1430,8 +1443,9 @@ mod tests {
             .collect();
         let lowest = fits.iter().cloned().fold(f64::INFINITY, f64::min);
         let highest = fits.iter().cloned().fold(0.0, f64::max);
-        // just inside at the corner of highest ISQ, so past at the lowest
-        let width = OTA_BRANCH_A / 0.999 / (highest * 1e-9) * 20.0;
+        // just inside at tt, so past at ss_cold, where ISQ is lowest
+        let nominal = fitted.pmos.acm(NOMINAL_CORNER, 20.0).unwrap().isq_na;
+        let width = OTA_BRANCH_A / 0.999 / (nominal * 1e-9) * 20.0;
         let device = SizedDevice::new(
             Role::Pair,
             MosKind::Pmos,
@@ -1443,8 +1457,49 @@ mod tests {
             OTA_BRANCH_A,
         )
         .unwrap();
-        assert!(lowest < highest);
-        assert!(device.check_weak().is_err());
+        assert!(lowest < nominal && nominal < highest);
+        assert!((device.inversion - 0.999).abs() < 1e-9);
+        let error = device.check_weak().unwrap_err().to_string();
+        assert!(error.contains("ss_cold"), "{error}");
+    }
+
+    #[test]
+    fn a_fit_at_another_temperature_is_refused() {
+        let fitted = fixture("sky130");
+        let mut moved = corners();
+        let cold = moved.iter_mut().find(|c| c.name == "ss_cold").unwrap();
+        cold.temp += 1.0;
+        let error = SizedDevice::new(
+            Role::Pair,
+            MosKind::Pmos,
+            &fitted.pmos,
+            &moved,
+            20.0,
+            (20.0, 1),
+            4,
+            OTA_BRANCH_A,
+        )
+        .unwrap_err()
+        .to_string();
+        assert!(error.contains("ss_cold") && error.contains("fit again"), "{error}");
+    }
+
+    #[test]
+    fn a_mirror_unit_is_drawn_as_two_fingers() {
+        let mirror = Mirror {
+            kind: MosKind::Pmos,
+            input_units: 3,
+            output_units: 1,
+            width: nm(2.0),
+            length: nm(2.0),
+            dummies: 1,
+            cascode: false,
+        };
+        for name in ["sky130", "sg13g2"] {
+            let cell = mirror.cell(&kit(name), "unit_fingers").unwrap();
+            let strapped = cell.netlist.devices.iter().filter(|d| d.gate == "IN").count();
+            assert_eq!(strapped, MIRROR_UNIT_FINGERS * 4, "{name}");
+        }
     }
 
     fn load_at(inversion: f64) -> SizedDevice {

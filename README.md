@@ -33,7 +33,7 @@ The generator can be run for one kit on its own. It writes `spice/`, `gds/` and 
     pistil-gen build --kit sky130 --out build/sky130
     pistil-gen build --kit sg13g2 --out build/sg13g2
 
-The device fit and the sizing are commands of the same tool, and `doc/sizing.md` describes both. The fit runs ngspice and is run by hand when a kit changes. CI runs only `fit --check`, which repeats its regressions on the committed samples.
+The device fit and the sizing are commands of the same tool, and `doc/sizing.md` describes both. The fit runs ngspice outside CI, when a kit changes. CI runs only `fit --check`, which repeats its regressions on the committed samples.
 
     pistil-gen fit --kit sky130
     pistil-gen fit --kit sky130 --check

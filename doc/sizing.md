@@ -4,7 +4,7 @@ Every size of the core comes from the kits' own simulations. `pistil-gen fit` fi
 
 | Command | What it does | Where it runs |
 |---|---|---|
-| `pistil-gen fit --kit K` | runs the sweeps and the Monte Carlo, writes `kits/K/fitted.toml` and the raw results in `tests/cases/fit/` | by hand, when the kit or the method changes |
+| `pistil-gen fit --kit K` | runs the sweeps and the Monte Carlo, writes `kits/K/fitted.toml` and the raw results in `tests/cases/fit/` | outside CI, when a kit or the method changes |
 | `pistil-gen fit --kit K --check` | repeats the regressions on the committed CSV files and compares them with `kits/K/fitted.toml` | CI (`make sizing`) |
 | `pistil-gen size --kit K [--out DIR]` | prints the sizing report, and with `--out` writes `sizing.toml` and two subcircuits for the comparison | CI (`make sizing`) |
 | `python3 measure/sizing_check.py --kit K --sizing DIR --run RUN` | holds the sizing's predictions against ngspice | CI (`make sizing`) |
@@ -89,9 +89,9 @@ The limit is read from `signoff/potentiostat_K.limits.toml`. The target is set a
 
 - Lengths are those of the fit only, so no constant is interpolated.
 - The OTA pair is PMOS in weak inversion. It is designed for if of at most 0.5 at its worst corner, and a pair with if of 1 or more at any corner is refused.
-- The OTA follows the reference's current-mirror OTA. The NMOS loads M3 and M4, the NMOS copies M7 and M8 and the PMOS mirror M9 and M10 all carry 75 nA and sit at if between 10 and 100 at tt, designed at 12, on the longest fitted device, which is the stack of two 20 um units.
+- The OTA follows the reference's current-mirror OTA. The NMOS loads M3 and M4, the NMOS copies M7 and M8 and the PMOS mirror M9 and M10 all carry 75 nA and sit at if between 10 and 100 at tt, designed at 12, on the longest fitted device, which is the stack of two 20 um units. The window is held at tt only. At ff_hot these devices fall to if of 9.6 (SKY130 M9 M10) and 8.2 (SG13G2 loads and copies), still in moderate inversion.
 - The offset budget sums, for each matched pair of devices, 2 (gm^2 sigma_VT^2 + ID^2 sigma_beta^2) over gm of the pair squared, as in equations 11 to 17 of the reference. It is computed at every corner, and the worst is held against the target. The pair is then the smallest that meets the target at the design inversion level.
-- The output mirror is PMOS with a cascode, 20 units on the diode side and one at the output. Its ratio sigma at a cell current of 1 uA must be at most 1.2 % at every corner, and its unit at most at if = 100 at the 20 uA limit. A Mirror unit is two fingers.
+- The output mirror is PMOS with a cascode, 20 units on the diode side and one at the output. Its ratio sigma at a cell current of 1 uA must be at most 1.2 % at every corner, and its unit at most at if = 100 at the 20 uA design value of the CE limit. A Mirror unit is two fingers. The `ce_current_limit` row allows up to 30 uA, where the SG13G2 unit would reach about if = 118 at ss_cold.
 - The discharge mirror is NMOS with a cascode, 1:1 in units that allow a common centroid, for at most 0.5 %.
 - The comparator input pairs are in weak inversion, NMOS for the high threshold and PMOS for the low one. Their offset moves the thresholds and cancels in the read-out, so they are not sized for it.
 
@@ -99,7 +99,7 @@ A mirror ratio sigma is sigma_unit^2 (1/input units + 1/output units), with sigm
 
 ### Results
 
-From `pistil-gen size --kit sky130` and `pistil-gen size --kit sg13g2`. W is one finger, and the area is the gate area of one side of a pair, or of a whole mirror.
+From `pistil-gen size --kit sky130` and `pistil-gen size --kit sg13g2`. W is one finger. The area is the gate area of one side of a pair, or of a whole mirror with its cascodes, since the Mirror primitive draws a cascode of the unit's size over each finger.
 
 | Device | SKY130 W/L, units | if | gm/ID | Area, um2 | SG13G2 W/L, units | if | gm/ID | Area, um2 |
 |---|---|---|---|---|---|---|---|---|
@@ -107,8 +107,8 @@ From `pistil-gen size --kit sky130` and `pistil-gen size --kit sg13g2`. W is one
 | Loads M3 M4 | 1.45/(2 x 20), 1 | 12.1 | 8.5 | 58 | 4.15/(2 x 20), 1 | 12.0 | 12.2 | 166 |
 | Copies M7 M8 | 1.45/(2 x 20), 1 | 12.1 | 8.5 | 58 | 4.15/(2 x 20), 1 | 12.0 | 12.2 | 166 |
 | Mirror M9 M10 | 4.4/(2 x 20), 1 | 12.0 | 9.0 | 176 | 10/(2 x 20), 1 | 12.0 | 11.1 | 400 |
-| Output mirror | 14.45/20, 20:1 | 0.58 | 18.8 | 12,138 | 3.45/10, 20:1 | 2.86 | 17.1 | 1,449 |
-| Discharge mirror | 19.4/20, 4:4 | 0.075 | 19.9 | 6,208 | 15.35/20, 8:8 | 0.14 | 27.1 | 9,824 |
+| Output mirror | 14.45/20, 20:1 | 0.58 | 18.8 | 24,276 | 3.45/10, 20:1 | 2.86 | 17.1 | 2,898 |
+| Discharge mirror | 19.4/20, 4:4 | 0.075 | 19.9 | 12,416 | 15.35/20, 8:8 | 0.14 | 27.1 | 19,648 |
 | High comparator pair | 0.42/1, 4 | 0.10 | 18.7 | 1.7 | 0.6/1, 4 | 0.30 | 27.2 | 2.4 |
 | Low comparator pair | 0.42/1, 4 | 0.32 | 19.7 | 1.7 | 1.25/1, 4 | 0.35 | 23.5 | 5.0 |
 
@@ -124,7 +124,8 @@ The SKY130 pair meets the offset target at 1,380 um2 a side, above the 600 um2 o
 ### Findings
 
 - **Stacks for the SKY130 loads.** With single devices, the loads, copies and mirror M9 M10 reach at most L = 20 um, the longest SKY130 card. At if of 10 an NMOS load then has only about 15 um2, each of these three terms is about 1.2 mV, and no pair meets the target. A device in strong inversion adds offset in proportion to 1/L whatever its width, so the remedy is a longer device. The loads are therefore stacks of two 20 um units. The Association primitive draws them, and it now lets a series chain through when its equivalent length lies past the last card (doc/primitives.md).
-- **The discharge mirror is larger than its area line.** At 100 nA a mirror for 0.5 % is bound by area, and it needs 6,208 um2 on SKY130 and 9,824 um2 on SG13G2 against 2,000 um2 in the area budget. A stack of two 20 um units would take 5,104 and 6,912 um2, but the Mirror primitive has no series units yet. The same holds for the SKY130 output mirror, which would take 7,224 um2 as stacks instead of 12,138 um2.
+- **The mirrors are larger than their area lines.** At 100 nA a mirror for 0.5 % is bound by area. The discharge mirror's devices need 6,208 um2 on SKY130 and 9,824 um2 on SG13G2, and with cascodes of the same size 12,416 and 19,648 um2, against 2,000 um2 in the area budget. The SKY130 output mirror comes to 24,276 um2 with its cascodes, against 16,000 um2 for the mirror, its cascodes and M5.
+- **Two ways to shrink them are open.** The cascodes need not match, so shorter cascodes would take most of their half away. And stacks of two 20 um units would take 5,104 and 6,912 um2 for the discharge mirror devices, and 7,224 um2 for the SKY130 output mirror devices. The Mirror primitive has neither option yet, and both change grid cells.
 - **The output mirror unit matches the plan.** On SKY130 it is 578 um2 a unit, against about 600 um2 in the first sizing.
 
 ## Second simulation
@@ -147,7 +148,7 @@ A factor of 2 either way fails all three, which the tests in `measure/test_sizin
 
 All six are met. The SKY130 predictions are high, in the way that the fit leads one to expect.
 
-- The pair's gm reads 8.4 % below the prediction. A single slope factor overstates the SKY130 gm/ID in weak inversion, as noted under the ACM constants.
+- The pair's gm reads 8.4 % below the prediction. It is measured at the predicted VGS, so it carries the 3.7 % of ID as well, and gm/ID alone reads 4.9 % low. A single slope factor overstates the SKY130 gm/ID in weak inversion, as noted under the ACM constants.
 - The mirror unit of 578 um2 lies well above the largest area of the mismatch fit (100 um2), so its AVT is an extrapolation of the regression.
 
 The predicted OTA offset is not compared here. It is held against the Monte Carlo of the offset bench once the OTA exists, and `sizing:offset_budget` stays in `signoff/pending` until then.
