@@ -107,13 +107,15 @@ fn size(kits: &Path, kit_name: &str, out: Option<&Path>) -> Result<()> {
     let limits = pistil::sizing::Limits::load(kits, kit_name)?;
     let sizing = pistil::sizing::size(&kit, &fitted, &limits)?;
     let fitted_path = kits.join(kit_name).join("fitted.toml");
-    if let Some(out) = out {
-        sizing.write(&kit, &fitted_path, out)?;
-    }
+    let written = match out {
+        Some(out) => Some(sizing.write(&kit, &fitted_path, out)?),
+        None => None,
+    };
     print!("{}", sizing.report(&fitted_path));
-    if let Some(out) = out {
+    print!("{}", sizing.area_report(&kit)?);
+    if let (Some(out), Some(count)) = (out, written) {
         println!(
-            "pistil-gen: sizing.toml and 2 subcircuits for {} in {}",
+            "pistil-gen: sizing.toml and {count} subcircuits for {} in {}",
             kit.name,
             out.display()
         );

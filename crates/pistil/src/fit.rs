@@ -644,6 +644,7 @@ pub fn regress(kit: &Kit, sweeps: &[Sweep], samples: &[PairSample]) -> Result<Fi
             abeta_pct_um: spread.abeta_pct_um,
             mismatch_areas_um2: spread.areas.iter().map(|a| a.area_um2).collect(),
             mismatch_samples: counts[0],
+            cox_ff_um2: 0.0,
             acm,
         });
     }

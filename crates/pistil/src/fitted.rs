@@ -72,6 +72,7 @@ pub struct DeviceFit {
     pub abeta_pct_um: f64,
     pub mismatch_areas_um2: Vec<f64>,
     pub mismatch_samples: usize,
+    pub cox_ff_um2: f64,
     pub acm: Vec<AcmFit>,
 }
 

@@ -5,7 +5,7 @@ use crate::primitives::association::Association;
 use crate::primitives::diff_pair::DiffPair;
 use crate::primitives::guard_ring::GuardRing;
 use crate::primitives::mim_array::MimArray;
-use crate::primitives::mirror::Mirror;
+use crate::primitives::mirror::{Cascode, Mirror};
 use crate::primitives::mos::Mos;
 use crate::primitives::resistor::Resistor;
 use crate::{gds, lef, Error, Result};
@@ -68,8 +68,12 @@ fn mirror(kind: MosKind, input_units: usize, output_units: usize, width: f64, le
         output_units,
         width: nm(width),
         length: nm(length),
+        series: 1,
         dummies: 1,
-        cascode,
+        cascode: cascode.then_some(Cascode {
+            width: nm(width),
+            length: nm(length),
+        }),
     })
 }
 

@@ -11,6 +11,12 @@ pub enum Unit {
     Output,
 }
 
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Cascode {
+    pub width: Nm,
+    pub length: Nm,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Mirror {
     pub kind: MosKind,
@@ -18,8 +24,9 @@ pub struct Mirror {
     pub output_units: usize,
     pub width: Nm,
     pub length: Nm,
+    pub series: usize,
     pub dummies: usize,
-    pub cascode: bool,
+    pub cascode: Option<Cascode>,
 }
 
 // Minority units sit at evenly spread places, mirrored about the middle of
@@ -48,7 +55,7 @@ pub fn interdigitate(input_units: usize, output_units: usize) -> Vec<Unit> {
 
 impl Mirror {
     pub fn ports(&self) -> Vec<String> {
-        if self.cascode {
+        if self.cascode.is_some() {
             ports(&["IN", "OUT", "VCAS", "S", "B"])
         } else {
             ports(&["IN", "OUT", "S", "B"])
@@ -65,6 +72,14 @@ impl Mirror {
         }
         if self.dummies == 0 {
             bail!("a mirror row needs at least one dummy at each end");
+        }
+        if self.series != 1 {
+            bail!("mirror units of {} devices in series are not drawn yet", self.series);
+        }
+        if let Some(cascode) = self.cascode {
+            if cascode.width != self.width || cascode.length != self.length {
+                bail!("a cascode of another size than the mirror is not drawn yet");
+            }
         }
         Ok(())
     }
@@ -101,7 +116,7 @@ impl Mirror {
             device_prefix: prefix.into(),
         };
 
-        if !self.cascode {
+        if self.cascode.is_none() {
             let mut island = Island::start("S", Route::Down);
             for _ in 0..self.dummies {
                 island.then(Gate::Dummy(Side::Left), "S", Route::Down);
