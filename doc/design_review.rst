@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep one row here for each finding of the design review of the first plan (DR1 to DR15) and one for each case of the second review (R2.1 to R2.5). Each row gives the failing case, the fix that the plan carries or the reason for none, and the bench row, test or run that is to cover it. The DR fixes are already in the plan. The R2 rules are not, and each is to be built by the step that its row names.
+We keep one row here for each finding of the design review of the first plan (DR1 to DR15), one for each case of the second review (R2.1 to R2.5) and one for each case of the third review (R3.1 to R3.5). Each row gives the failing case, the fix that the plan carries or the reason for none, and the bench row, test or run that is to cover it. The DR fixes are already in the plan. The R2 rules are not, and each is to be built by the step that its row names.
 
 Only DR4 has its whole cover so far, and DR1 and DR6 have part of theirs. Every other row says "not built yet" and names the step of the order of work in the architecture that builds its cover.
 
@@ -114,7 +114,34 @@ Only DR4 has its whole cover so far, and DR1 and DR6 have part of theirs. Every 
      - A discharged Randles strip (700 kOhm, 100 nF) takes the core's 20 uA limit for about 3.6 ms until RE reaches 0.7 V, so about a hundred 36 us periods read about 20 uA in place of 1 uA.
      - Define the first valid reading by the strip's settling time, add a Randles run to the startup bench, and publish its worst settling time in the port description and the datasheet.
      - The Randles run of the startup bench, and the settling time in the port description and datasheet, not built yet (steps 5 to 7, startup bench, and step 10, datasheet).
+   * - R3.1
+     - serious
+     - Least-area OTA loads of 0.42/(8 x 20) at 75 nA leave the pair with 0.19 V of VSD at -40 C, 0.01 V at 27 C and -0.14 V at 85 C, and the same stack as a discharge mirror holds 1% only down to 0.71 V at 85 C.
+     - Every headroom and input-range test runs at all three fitted corners with the rail at 2.6 V and 0.1 V of margin, including the Imes output against CT at 3VDD/4 plus its overshoot and the discharge output against VDD/4 less its undershoot.
+     - The sizing's headroom tests (``crates/pistil/src/sizing.rs``, section HEADROOM), which every size of the search must pass, with unit cases at the edge of a test at one corner only, cold for the output mirror's diode side and hot for the discharge output. ``make sizing`` holds the pair's VSD above its loads at ff_hot and 2.6 V against one ngspice operating point within 30 %. The phase bench at 2.6 V is not built yet (step 6, relaxation oscillator).
+   * - R3.2
+     - serious
+     - Each mirror's output node follows CT only in its own phase, so Tdis/Tch gains (CT + C_D)/(CT + C_M), +0.33% at 10 pF with the first sizing's cascodes, and about 0.1% per 100 um of route between ``driver`` and ``oscillator``.
+     - The Imes steering pair sits at the driver's output cascode, so the route is part of CT in both phases, and the extracted capacitances on the two sides differ by at most 10 fF.
+     - The phase bench's ``ratio_err_pct`` with the extracted C_M on the Imes node, and the extracted capacitance figure in the oscillator note, not built yet (step 6, relaxation oscillator).
+   * - R3.3
+     - serious
+     - With the inner path of DR7 the loop crosses near 47 kHz, where an NMOS load of 0.42/(8 x 20) at 75 nA (pole 108 kHz) lags 29 degrees and M9 M10 of 1/(4 x 20) lag 26 degrees.
+     - Each mirror in the OTA's signal path keeps its pole, gm over the gate capacitance of its node, at 250 kHz or more at every corner.
+     - The sizing's pole bound on the loads and on M9 M10 at every corner, with a unit case just under the bound and a hand calculation of the capacitance and the pole. ``make sizing`` holds the load pole against one ngspice AC run within 30 %. ``loop.pm_deg`` is not built yet (step 5, OTA and output stage with the loop bench).
+   * - R3.4
+     - moderate
+     - At 10 uA on 2.6 V a minimum inverter into 20 pF rises in 0.33 to 0.38 us and falls in 0.24 to 0.30 us, and the 85 ns difference reads as 0.4% of error.
+     - A tapered PHASE driver whose delays agree within 20 ns at every corner, with Tch and Tdis measured at the pin at 0.7 VDD and 0.3 VDD, and a budget line of 0.1%.
+     - The phase bench's ``phase_skew_ns`` and the readout benches, which measure at the pin, not built yet (step 6, relaxation oscillator and readout bench).
+   * - R3.5
+     - moderate
+     - A minimum reset NMOS of 0.42/0.5 passes 30 to 53 pA at 85 C over the ramp, 0.14% at 1 uA against the 0.1% leakage line.
+     - The reset device is drawn 0.42/10, which leaks 0.02 pA at 85 C and still clears 10 pF in 7.5 us at -40 C.
+     - The phase bench's ``ratio_err_pct`` at 50 nA and ff_hot, not built yet (step 6, relaxation oscillator).
 
 The second review gave no severities. We assigned the R2 severities by reading each case against the plan, and marked a case serious where the shipped part would break a locked limit. R2.4 is moderate, since the locked read-out limit is judged only from 3.0 V, but the wrong reading below it is still a defect of the part.
 
 Nothing has been simulated for the R2 cases. Each was entered after reading it against the plan, with the rule that the later step must build, and the figures in its row are those of the second review.
+
+The R3 severities are the third review's own. R3.1 and R3.3 are covered by the least-area sizing and its comparisons, and the other three wait for the oscillator.

@@ -31,6 +31,10 @@ fn fixture(kit: &str) -> String {
     fs::read_to_string(root().join(format!("tests/cases/sizing/{kit}_fitted.toml"))).unwrap()
 }
 
+fn kit_fit(kit: &str) -> String {
+    fs::read_to_string(root().join(format!("kits/{kit}/fitted.toml"))).unwrap()
+}
+
 fn assert_one_line_failure(args: &[&str], out: &Path, expect: &str) {
     let (ok, _, stderr) = run(args);
     assert!(!ok, "succeeded: {args:?}");
@@ -107,6 +111,28 @@ fn missing_limits_stop() {
 #[test]
 fn unreachable_offset_target_stops() {
     let dir = scratch("offset");
+    let kits = kits_with(&dir, "sky130", Some(&kit_fit("sky130")));
+    let limits = dir.join("signoff/potentiostat_sky130.limits.toml");
+    let text = fs::read_to_string(&limits).unwrap();
+    let tenth = text.replacen("name = \"offset_sigma\"\nfigure = \"offset.vos_mv\"\nmax = 3\n", "name = \"offset_sigma\"\nfigure = \"offset.vos_mv\"\nmax = 0.3\n", 1);
+    assert_ne!(text, tenth, "the offset row moved in the limits");
+    fs::write(&limits, tenth).unwrap();
+    let out = dir.join("out");
+    let args = [
+        "size",
+        "--kit",
+        "sky130",
+        "--kits",
+        kits.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+    ];
+    assert_one_line_failure(&args, &out, "no OTA pair meets the offset target of 0.12 mV");
+}
+
+#[test]
+fn fitted_file_without_the_long_stacks_stops() {
+    let dir = scratch("stacks");
     let kits = kits_with(&dir, "sky130", Some(&fixture("sky130")));
     let out = dir.join("out");
     let args = [
@@ -118,7 +144,7 @@ fn unreachable_offset_target_stops() {
         "--out",
         out.to_str().unwrap(),
     ];
-    assert_one_line_failure(&args, &out, "no OTA pair meets the offset target");
+    assert_one_line_failure(&args, &out, "which the least-area search needs");
 }
 
 fn keys(table: &toml::Table) -> Vec<&str> {
@@ -128,9 +154,9 @@ fn keys(table: &toml::Table) -> Vec<&str> {
 }
 
 #[test]
-fn fixture_writes_sizing_and_subcircuits() {
+fn kit_fit_writes_sizing_and_subcircuits() {
     let dir = scratch("written");
-    let kits = kits_with(&dir, "sg13g2", Some(&fixture("sg13g2")));
+    let kits = kits_with(&dir, "sg13g2", Some(&kit_fit("sg13g2")));
     let out = dir.join("out");
     let (ok, stdout, stderr) = run(&[
         "size",
@@ -145,9 +171,13 @@ fn fixture_writes_sizing_and_subcircuits() {
     for heading in [
         "pair M1 M2",
         "Inversion level",
+        "Headroom on a 2.6 V rail",
+        "Poles of the OTA",
         "OTA offset budget",
         "total",
         "Mirror ratio sigma",
+        "Area in um2",
+        "pistil-gen: sizing.toml and 4 subcircuits",
     ] {
         assert!(stdout.contains(heading), "report lacks {heading}:\n{stdout}");
     }
@@ -157,7 +187,17 @@ fn fixture_writes_sizing_and_subcircuits() {
     let sizing: toml::Table = text.parse().unwrap();
     assert_eq!(
         keys(&sizing),
-        ["corner", "kit", "output_mirror", "pair_device", "temp", "vdd"]
+        [
+            "corner",
+            "discharge_mirror",
+            "headroom",
+            "kit",
+            "load_pole",
+            "output_mirror",
+            "pair_device",
+            "temp",
+            "vdd"
+        ]
     );
     let pair = sizing["pair_device"].as_table().unwrap();
     assert_eq!(
@@ -176,20 +216,64 @@ fn fixture_writes_sizing_and_subcircuits() {
         ]
     );
     let mirror = sizing["output_mirror"].as_table().unwrap();
+    for section in ["output_mirror", "discharge_mirror"] {
+        assert_eq!(
+            keys(sizing[section].as_table().unwrap()),
+            [
+                "cascode",
+                "cascode_length_um",
+                "cascode_width_um",
+                "cell",
+                "input_current_a",
+                "input_units",
+                "kind",
+                "length_um",
+                "output_units",
+                "series",
+                "sigma_ratio_pct",
+                "width_um"
+            ],
+            "{section}"
+        );
+    }
     assert_eq!(
-        keys(mirror),
+        keys(sizing["load_pole"].as_table().unwrap()),
         [
-            "cascode",
             "cell",
-            "input_current_a",
-            "input_units",
+            "corner",
+            "current_a",
+            "devices",
+            "fingers",
+            "gate_capacitance_f",
+            "gm_s",
             "kind",
             "length_um",
-            "output_units",
-            "sigma_ratio_pct",
+            "pole_hz",
+            "series",
+            "temp",
+            "vdd",
             "width_um"
         ]
     );
+    let headroom = sizing["headroom"].as_table().unwrap();
+    assert_eq!(
+        keys(headroom),
+        [
+            "corner",
+            "current_a",
+            "figure",
+            "load_cell",
+            "load_vgs_v",
+            "pair_cell",
+            "pair_vsg_v",
+            "temp",
+            "vdd",
+            "vref_v",
+            "vsd_v"
+        ]
+    );
+    assert_eq!(headroom["vdd"].as_float(), Some(2.6));
+    assert_eq!(headroom["corner"].as_str(), Some("ff_hot"));
     assert_eq!(sizing["vdd"].as_float(), Some(3.3));
     assert_eq!(pair["id_a"].as_float(), Some(7.5e-8));
     assert_eq!(mirror["input_current_a"].as_float(), Some(1e-6));
@@ -201,20 +285,20 @@ fn fixture_writes_sizing_and_subcircuits() {
     );
     let fingers = pair["fingers"].as_integer().unwrap() as usize;
     assert_eq!(pair_spice.lines().filter(|l| l.starts_with('X')).count(), fingers);
-    let mirror_spice = fs::read_to_string(out.join("spice/size_output_mirror.spice")).unwrap();
-    assert!(
-        mirror_spice.starts_with(".subckt size_output_mirror IN OUT VCAS S B\n"),
-        "{mirror_spice}"
-    );
+    for cell in ["size_output_mirror", "size_discharge_mirror"] {
+        let spice = fs::read_to_string(out.join(format!("spice/{cell}.spice"))).unwrap();
+        assert!(spice.starts_with(&format!(".subckt {cell} IN OUT VCAS S B\n")), "{spice}");
+    }
+    let load = fs::read_to_string(out.join("spice/size_load.spice")).unwrap();
+    assert!(load.starts_with(".subckt size_load D G S B\n"), "{load}");
 }
 
 #[test]
-fn kit_fit_sizes_with_stacked_loads() {
+fn kit_fit_sizes_the_sky130_core() {
     let out = scratch("sky130").join("out");
     let (ok, stdout, stderr) = run(&["size", "--kit", "sky130", "--out", out.to_str().unwrap()]);
     assert!(ok, "{stderr}");
-    let loads = stdout.lines().find(|l| l.starts_with("loads M3 M4")).unwrap();
-    assert!(loads.contains(" 2 x 20.0 "), "{loads}");
+    assert!(stdout.lines().any(|l| l.starts_with("discharge mirror with cascodes")), "{stdout}");
     let sizing: toml::Table = fs::read_to_string(out.join("sizing.toml")).unwrap().parse().unwrap();
     assert_eq!(sizing["pair_device"]["kind"].as_str(), Some("pmos"));
     assert!(sizing["pair_device"]["inversion"].as_float().unwrap() < 0.5);

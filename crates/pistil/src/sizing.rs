@@ -1743,17 +1743,24 @@ impl CoreSizing {
         }
         writeln!(out).unwrap();
 
-        writeln!(out, "Inversion level if over the corners").unwrap();
-        self.corner_header(&mut out, "device");
-        for device in self.devices() {
-            let values: Vec<(String, f64)> = device
-                .corners
-                .iter()
-                .map(|point| (point.corner.clone(), point.inversion))
-                .collect();
-            self.corner_row(&mut out, device.role.label(), &values, 1.0, 3);
+        let tables: [(&str, fn(&Operating) -> f64); 3] = [
+            ("Inversion level if over the corners", |point| point.inversion),
+            ("VGS in V over the corners", |point| point.vgs_v),
+            ("VDSAT in V over the corners", |point| point.vdsat_v),
+        ];
+        for (title, value) in tables {
+            writeln!(out, "{title}").unwrap();
+            self.corner_header(&mut out, "device");
+            for device in self.devices() {
+                let values: Vec<(String, f64)> = device
+                    .corners
+                    .iter()
+                    .map(|point| (point.corner.clone(), value(point)))
+                    .collect();
+                self.corner_row(&mut out, device.role.label(), &values, 1.0, 3);
+            }
+            writeln!(out).unwrap();
         }
-        writeln!(out).unwrap();
 
         writeln!(
             out,
