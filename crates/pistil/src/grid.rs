@@ -5,7 +5,7 @@ use crate::primitives::association::Association;
 use crate::primitives::diff_pair::DiffPair;
 use crate::primitives::guard_ring::GuardRing;
 use crate::primitives::mim_array::MimArray;
-use crate::primitives::mirror::Mirror;
+use crate::primitives::mirror::{Cascode, Mirror};
 use crate::primitives::mos::Mos;
 use crate::primitives::resistor::Resistor;
 use crate::{gds, lef, Error, Result};
@@ -61,15 +61,27 @@ fn mos(kind: MosKind, width: f64, length: f64, fingers: usize) -> Primitive {
     })
 }
 
-fn mirror(kind: MosKind, input_units: usize, output_units: usize, width: f64, length: f64, cascode: bool) -> Primitive {
+// The cascode is given as its W and L.
+fn mirror(
+    kind: MosKind,
+    (input_units, output_units): (usize, usize),
+    width: f64,
+    length: f64,
+    series: usize,
+    cascode: Option<(f64, f64)>,
+) -> Primitive {
     Primitive::Mirror(Mirror {
         kind,
         input_units,
         output_units,
         width: nm(width),
         length: nm(length),
+        series,
         dummies: 1,
-        cascode,
+        cascode: cascode.map(|(width, length)| Cascode {
+            width: nm(width),
+            length: nm(length),
+        }),
     })
 }
 
@@ -219,15 +231,23 @@ fn sized_points(kit: &Kit) -> Vec<GridPoint> {
         },
         GridPoint {
             name: "mirror_n_1to1",
-            primitive: mirror(Nmos, 2, 2, 2.0, 2.0, false),
+            primitive: mirror(Nmos, (2, 2), 2.0, 2.0, 1, None),
         },
         GridPoint {
             name: "mirror_n_1to4",
-            primitive: mirror(Nmos, 1, 4, 2.0, 2.0, false),
+            primitive: mirror(Nmos, (1, 4), 2.0, 2.0, 1, None),
         },
         GridPoint {
             name: "mirror_p_1to2_cascode",
-            primitive: mirror(Pmos, 1, 2, 3.0, 2.0, true),
+            primitive: mirror(Pmos, (1, 2), 3.0, 2.0, 1, Some((3.0, 2.0))),
+        },
+        GridPoint {
+            name: "mirror_n_1to1_w1_l8_s4",
+            primitive: mirror(Nmos, (2, 2), 1.0, 8.0, 4, None),
+        },
+        GridPoint {
+            name: "mirror_p_1to4_s2_cascode_w4_l1",
+            primitive: mirror(Pmos, (1, 4), 2.0, 8.0, 2, Some((4.0, 1.0))),
         },
         GridPoint {
             name: "pair_n_min",

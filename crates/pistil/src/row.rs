@@ -31,10 +31,13 @@ pub struct Terminal {
     pub route: Route,
 }
 
+// An island with an `x` has the left edge of its diffusion there, and
+// otherwise follows the island before it at the diffusion spacing.
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Island {
     pub terminals: Vec<Terminal>,
     pub gates: Vec<Gate>,
+    pub x: Option<Nm>,
 }
 
 impl Island {
@@ -45,7 +48,13 @@ impl Island {
                 route,
             }],
             gates: Vec::new(),
+            x: None,
         }
+    }
+
+    pub fn at(mut self, x: Nm) -> Self {
+        self.x = Some(x);
+        self
     }
 
     pub fn then(&mut self, gate: Gate, net: &str, route: Route) -> &mut Self {
@@ -149,6 +158,34 @@ pub(crate) fn at_least(kit: &Kit, what: &str, value: Nm, minimum: Nm, rule: &str
     Ok(())
 }
 
+struct Spacing {
+    gate: Nm,
+    end: Nm,
+}
+
+// The contact-to-gate gap and the diffusion beyond an island's outer contacts.
+fn spacing(kit: &Kit) -> Spacing {
+    let r = &kit.rules;
+    let lc = r.licon_size;
+    let enclosure = r.licon_diff_enclosure_end.max(r.licon_diff_enclosure);
+    let gate = kit.snap_up(r.licon_gate_space.max((r.poly_space - lc + 1) / 2));
+    let end = kit.snap_up((gate + lc + enclosure).max(r.diff_extension));
+    Spacing { gate, end }
+}
+
+// Distance between the centres of neighbouring contact columns across a gate of length `length`.
+pub fn terminal_pitch(kit: &Kit, length: Nm) -> Nm {
+    let lc = kit.rules.licon_size;
+    let gate = spacing(kit).gate;
+    lc / 2 + gate + length + gate + lc / 2
+}
+
+// Distance from an island's outer contact column to the end of its diffusion.
+pub fn terminal_margin(kit: &Kit) -> Nm {
+    let spacing = spacing(kit);
+    spacing.end - spacing.gate - kit.rules.licon_size / 2
+}
+
 // A row of poly contacts along a gate strap from x0 to x1, returning their box.
 fn strap_contacts(kit: &Kit, layout: &mut Layout, net: &str, x0: Nm, x1: Nm, licon_y0: Nm) -> Result<Rect> {
     let r = &kit.rules;
@@ -183,11 +220,10 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
     }
 
     let lc = r.licon_size;
-    let lgs = r.licon_gate_space;
+    let lgs = spacing(kit).gate;
     let enclosure = r.licon_diff_enclosure_end.max(r.licon_diff_enclosure);
-    let lgs = kit.snap_up(lgs.max((r.poly_space - lc + 1) / 2));
-    let end_extension = kit.snap_up((lgs + lc + enclosure).max(r.diff_extension));
-    let outer = end_extension - lgs - lc / 2;
+    let outer = terminal_margin(kit);
+    let pitch = terminal_pitch(kit, l);
     let li_end = r.li_licon_enclosure_end;
     let poly_licon_space = match spec.kind {
         MosKind::Nmos => r.poly_licon_diff_space,
@@ -264,6 +300,7 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
     let mut y_max = w + r.poly_endcap;
     let mut extended: BTreeMap<usize, Nm> = BTreeMap::new();
     let mut x_max = 0;
+    let mut x_min: Option<Nm> = None;
     let mut local_runs: Vec<(String, Nm, Nm)> = Vec::new();
 
     for (island_index, island) in spec.islands.iter().enumerate() {
@@ -273,12 +310,22 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
         if island_index > 0 {
             x += r.diff_space;
         }
+        if let Some(at) = island.x {
+            if at < x || at % r.grid != 0 {
+                bail!(
+                    "island {island_index} at x {} um is off the grid or within the diffusion spacing of the island before it",
+                    um(at)
+                );
+            }
+            x = at;
+        }
         let diff_x0 = x;
+        x_min.get_or_insert(diff_x0);
         let mut centers = Vec::new();
         let mut cursor = diff_x0 + outer;
         for _ in &island.terminals {
             centers.push(cursor);
-            cursor += lc / 2 + lgs + l + lgs + lc / 2;
+            cursor += pitch;
         }
         let diff_x1 = *centers.last().unwrap() + outer;
         layout.add(Layer::Diff, Rect::new(diff_x0, 0, diff_x1, w));
@@ -490,7 +537,7 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
         layout.add(Layer::Npc, npc);
     }
 
-    let diff = Rect::new(0, 0, x_max, w);
+    let diff = Rect::new(x_min.unwrap_or(0), 0, x_max, w);
     Ok(Row {
         layout,
         netlist,

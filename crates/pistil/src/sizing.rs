@@ -4,7 +4,7 @@ use crate::geometry::{nm, um, Nm};
 use crate::kit::{Kit, MosKind};
 use crate::primitives::association::Association;
 use crate::primitives::diff_pair::DiffPair;
-use crate::primitives::mirror::Mirror;
+use crate::primitives::mirror::{Cascode, Mirror};
 use crate::primitives::mos::Mos;
 use crate::{bail, Error, Result};
 use std::fmt::Write;
@@ -497,17 +497,16 @@ impl SizedMirror {
     }
 
     pub fn primitive(&self) -> Result<Mirror> {
-        if self.unit.series != 1 {
-            bail!("{}: the Mirror primitive has no series units", self.unit.describe());
-        }
+        let (width, length) = (nm(self.unit.width_um), nm(self.unit.length_um));
         Ok(Mirror {
             kind: self.unit.kind,
             input_units: self.input_units,
             output_units: self.output_units,
-            width: nm(self.unit.width_um),
-            length: nm(self.unit.length_um),
+            width,
+            length,
+            series: self.unit.series,
             dummies: DUMMIES,
-            cascode: self.cascode,
+            cascode: self.cascode.then_some(Cascode { width, length }),
         })
     }
 }
@@ -1492,8 +1491,9 @@ mod tests {
             output_units: 1,
             width: nm(2.0),
             length: nm(2.0),
+            series: 1,
             dummies: 1,
-            cascode: false,
+            cascode: None,
         };
         for name in ["sky130", "sg13g2"] {
             let cell = mirror.cell(&kit(name), "unit_fingers").unwrap();
@@ -1619,14 +1619,19 @@ mod tests {
     }
 
     #[test]
-    fn stacks_are_refused_where_the_primitive_has_no_series_units() {
-        let (_, _, sizing) = kit_sizing("sky130");
+    fn a_stacked_mirror_is_drawn_and_a_stacked_pair_refused() {
+        let (kit, _, sizing) = kit_sizing("sky130");
         let mut stacked = sizing.pair.clone();
         stacked.series = 2;
         assert!(stacked.diff_pair().unwrap_err().to_string().contains("no series units"));
         let mut mirror = sizing.output_mirror.clone();
         mirror.unit.series = 2;
-        assert!(mirror.primitive().unwrap_err().to_string().contains("no series units"));
+        let primitive = mirror.primitive().unwrap();
+        assert_eq!(primitive.series, 2);
+        let cell = primitive.cell(&kit, "stacked").unwrap();
+        let fingers = MIRROR_UNIT_FINGERS * (mirror.input_units + mirror.output_units);
+        let gates = cell.netlist.devices.iter().filter(|d| d.gate == "IN").count();
+        assert_eq!(gates, 2 * fingers);
         assert!(close(
             mirror.unit.area_um2(),
             2.0 * sizing.output_mirror.unit.area_um2(),

@@ -7,7 +7,7 @@ use pistil::netlist::Netlist;
 use pistil::primitives::association::Association;
 use pistil::primitives::diff_pair::DiffPair;
 use pistil::primitives::mim_array::MimArray;
-use pistil::primitives::mirror::Mirror;
+use pistil::primitives::mirror::{Cascode, Mirror};
 use pistil::primitives::mos::Mos;
 use pistil::primitives::resistor::Resistor;
 use pistil::{gds, Error};
@@ -118,8 +118,9 @@ fn primitives() -> Vec<(&'static str, Primitive)> {
                 output_units: 4,
                 width: nm(2.0),
                 length: nm(2.0),
+                series: 1,
                 dummies: 1,
-                cascode: false,
+                cascode: None,
             }),
         ),
         (
@@ -130,8 +131,12 @@ fn primitives() -> Vec<(&'static str, Primitive)> {
                 output_units: 2,
                 width: nm(3.0),
                 length: nm(2.0),
+                series: 1,
                 dummies: 1,
-                cascode: true,
+                cascode: Some(Cascode {
+                    width: nm(3.0),
+                    length: nm(2.0),
+                }),
             }),
         ),
         (
@@ -163,6 +168,22 @@ fn primitives() -> Vec<(&'static str, Primitive)> {
                 width: nm(20.0),
                 length: nm(8.0),
                 dummies: 1,
+            }),
+        ),
+        (
+            "mirror_p_1to4_s2_cascode_w4_l1",
+            Primitive::Mirror(Mirror {
+                kind: MosKind::Pmos,
+                input_units: 1,
+                output_units: 4,
+                width: nm(2.0),
+                length: nm(8.0),
+                series: 2,
+                dummies: 1,
+                cascode: Some(Cascode {
+                    width: nm(4.0),
+                    length: nm(1.0),
+                }),
             }),
         ),
     ]

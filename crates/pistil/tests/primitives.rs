@@ -2,8 +2,9 @@ use pistil::geometry::{nm, Layer, Rect};
 use pistil::grid;
 use pistil::kit::{Kit, MosKind};
 use pistil::primitives::guard_ring::{GuardRing, RingKind};
-use pistil::primitives::mirror::{interdigitate, Mirror, Unit};
+use pistil::primitives::mirror::{interdigitate, Cascode, Mirror, Unit};
 use pistil::primitives::mos::Mos;
+use pistil::row::{build_row, Gate, Island, Route, RowSpec};
 use std::path::PathBuf;
 
 fn kits() -> PathBuf {
@@ -21,8 +22,9 @@ fn mirror(input_units: usize, output_units: usize) -> Mirror {
         output_units,
         width: nm(2.0),
         length: nm(2.0),
+        series: 1,
         dummies: 1,
-        cascode: false,
+        cascode: None,
     }
 }
 
@@ -62,7 +64,10 @@ fn cascode_mirror_stacks_one_cascode_per_finger() {
     let kit = sky130();
     let mut spec = mirror(1, 2);
     spec.kind = MosKind::Pmos;
-    spec.cascode = true;
+    spec.cascode = Some(Cascode {
+        width: spec.width,
+        length: spec.length,
+    });
     spec.dummies = 2;
     let cell = spec.cell(&kit, "m12c").unwrap();
     let cascodes = cell.netlist.devices.iter().filter(|d| d.gate == "VCAS").count();
@@ -201,7 +206,50 @@ fn grid_has_every_required_point() {
         "mirror_n_1to1",
         "mirror_n_1to4",
         "mirror_p_1to2_cascode",
+        "mirror_n_1to1_w1_l8_s4",
+        "mirror_p_1to4_s2_cascode_w4_l1",
     ] {
         assert!(names.contains(&name), "{name} missing");
     }
+}
+
+fn two_islands(second: Option<i64>) -> RowSpec {
+    let island = || {
+        let mut island = Island::start("S", Route::Down);
+        island.then(Gate::Strap, "D", Route::Up);
+        island
+    };
+    let placed = match second {
+        Some(x) => island().at(x),
+        None => island(),
+    };
+    RowSpec {
+        kind: MosKind::Nmos,
+        width: nm(1.0),
+        length: nm(1.0),
+        islands: vec![island(), placed],
+        strap_net: "G".into(),
+        body_net: "B".into(),
+        device_prefix: "M".into(),
+    }
+}
+
+#[test]
+fn island_placed_within_the_diffusion_spacing_is_refused() {
+    let kit = sky130();
+    let r = &kit.rules;
+    let free = build_row(&kit, &two_islands(None)).unwrap();
+    let mut rects: Vec<Rect> = free.layout.on(Layer::Diff).map(|s| s.rect).collect();
+    rects.sort_by_key(|r| r.x0);
+    assert_eq!(rects[1].x0 - rects[0].x1, r.diff_space);
+
+    let far = rects[1].x0 + 10 * r.grid;
+    let placed = build_row(&kit, &two_islands(Some(far))).unwrap();
+    assert!(placed.layout.on(Layer::Diff).any(|s| s.rect.x0 == far));
+    assert_eq!(placed.diff.x0, 0);
+    assert!(build_row(&kit, &two_islands(Some(rects[1].x0))).is_ok());
+    let close = build_row(&kit, &two_islands(Some(rects[1].x0 - r.grid))).unwrap_err();
+    assert!(close.0.contains("within the diffusion spacing"), "{close}");
+    let off_grid = build_row(&kit, &two_islands(Some(far + 1))).unwrap_err();
+    assert!(off_grid.0.contains("off the grid"), "{off_grid}");
 }

@@ -5,6 +5,49 @@ use crate::row::{Gate, Island, Route, RowSpec, Side};
 use crate::stack::StackSpec;
 use crate::{bail, Result};
 
+// A unit and the single device that the association stands for must take
+// one model card of the kit, as the association holds only for units with
+// the technological parameters of the equivalent device. A kit without
+// binned models lists no bins and allows every size. A series chain of
+// units in the last length bin whose equivalent length lies past that
+// bin's end is allowed, as no card exists there to disagree with the
+// units' card.
+pub fn check_bins(kit: &Kit, kind: MosKind, width: Nm, length: Nm, parallel: usize, series: usize) -> Result<()> {
+    let device = kit.device(kind);
+    if let Some(shortest) = device.association_length_min {
+        if series > 1 && length < nm(shortest) {
+            bail!(
+                "unit L {} um is under the {} um at which a series association of {} holds (association_length_min in devices.toml)",
+                um(length),
+                shortest,
+                device.model
+            );
+        }
+    }
+    let sizes = [
+        ("W", &device.width_bins, width, width * parallel as Nm),
+        ("L", &device.length_bins, length, length * series as Nm),
+    ];
+    for (what, edges, unit, equivalent) in sizes {
+        if edges.is_empty() {
+            continue;
+        }
+        let (unit_bin, equivalent_bin) = (bin_of(edges, unit), bin_of(edges, equivalent));
+        let last = edges.len().checked_sub(2);
+        let past_last = what == "L" && unit_bin == last && equivalent >= nm(edges[edges.len() - 1]);
+        if unit_bin.is_none() || (unit_bin != equivalent_bin && !past_last) {
+            bail!(
+                "unit {what} {} um and equivalent {what} {} um fall in different model bins of {} (edges {:?} um)",
+                um(unit),
+                um(equivalent),
+                device.model,
+                edges
+            );
+        }
+    }
+    Ok(())
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Association {
     pub kind: MosKind,
@@ -28,49 +71,6 @@ impl Association {
         }
         if self.dummies == 0 {
             bail!("an association row needs at least one dummy at each end");
-        }
-        Ok(())
-    }
-
-    // A unit and the single device that the association stands for must take
-    // one model card of the kit, as the association holds only for units with
-    // the technological parameters of the equivalent device. A kit without
-    // binned models lists no bins and allows every size. A series chain of
-    // units in the last length bin whose equivalent length lies past that
-    // bin's end is allowed, as no card exists there to disagree with the
-    // units' card.
-    fn check_bins(&self, kit: &Kit) -> Result<()> {
-        let device = kit.device(self.kind);
-        if let Some(shortest) = device.association_length_min {
-            if self.series > 1 && self.length < nm(shortest) {
-                bail!(
-                    "unit L {} um is under the {} um at which a series association of {} holds (association_length_min in devices.toml)",
-                    um(self.length),
-                    shortest,
-                    device.model
-                );
-            }
-        }
-        let sizes = [
-            ("W", &device.width_bins, self.width, self.width * self.parallel as Nm),
-            ("L", &device.length_bins, self.length, self.length * self.series as Nm),
-        ];
-        for (what, edges, unit, equivalent) in sizes {
-            if edges.is_empty() {
-                continue;
-            }
-            let (unit_bin, equivalent_bin) = (bin_of(edges, unit), bin_of(edges, equivalent));
-            let last = edges.len().checked_sub(2);
-            let past_last = what == "L" && unit_bin == last && equivalent >= nm(edges[edges.len() - 1]);
-            if unit_bin.is_none() || (unit_bin != equivalent_bin && !past_last) {
-                bail!(
-                    "unit {what} {} um and equivalent {what} {} um fall in different model bins of {} (edges {:?} um)",
-                    um(unit),
-                    um(equivalent),
-                    device.model,
-                    edges
-                );
-            }
         }
         Ok(())
     }
@@ -153,7 +153,7 @@ impl Association {
 
     pub fn cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
         let cell = stack_cell(kit, name, ports(&Self::PORTS), &self.stack()?, self.kind)?;
-        self.check_bins(kit)?;
+        check_bins(kit, self.kind, self.width, self.length, self.parallel, self.series)?;
         Ok(cell)
     }
 }

@@ -1,14 +1,21 @@
 use crate::cell::{ports, stack_cell, Cell};
 use crate::geometry::Nm;
 use crate::kit::{Kit, MosKind};
-use crate::row::{Gate, Island, Route, RowSpec, Side};
+use crate::primitives::association::check_bins;
+use crate::row::{terminal_margin, terminal_pitch, Gate, Island, Route, RowSpec, Side};
 use crate::stack::StackSpec;
-use crate::{bail, Result};
+use crate::{bail, Error, Result};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Unit {
     Input,
     Output,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Cascode {
+    pub width: Nm,
+    pub length: Nm,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -18,8 +25,9 @@ pub struct Mirror {
     pub output_units: usize,
     pub width: Nm,
     pub length: Nm,
+    pub series: usize,
     pub dummies: usize,
-    pub cascode: bool,
+    pub cascode: Option<Cascode>,
 }
 
 // Minority units sit at evenly spread places, mirrored about the middle of
@@ -48,7 +56,7 @@ pub fn interdigitate(input_units: usize, output_units: usize) -> Vec<Unit> {
 
 impl Mirror {
     pub fn ports(&self) -> Vec<String> {
-        if self.cascode {
+        if self.cascode.is_some() {
             ports(&["IN", "OUT", "VCAS", "S", "B"])
         } else {
             ports(&["IN", "OUT", "S", "B"])
@@ -62,6 +70,9 @@ impl Mirror {
                 self.input_units,
                 self.output_units
             );
+        }
+        if self.series == 0 {
+            bail!("a mirror finger needs at least one gate in series");
         }
         if self.dummies == 0 {
             bail!("a mirror row needs at least one dummy at each end");
@@ -80,6 +91,25 @@ impl Mirror {
         }
     }
 
+    // The terminals of a unit are numbered from its left source, so that the
+    // middle one is `series`. That one is the drain, or X{index} with a
+    // cascode, and the others are the inner nodes of the two chains.
+    pub fn inner_net(index: usize, place: usize) -> String {
+        format!("X{index}_{place}")
+    }
+
+    // Both fingers of one unit, from the source on its left to the source on its right.
+    fn unit_fingers(&self, island: &mut Island, index: usize, middle: &str, route: Route) {
+        for place in 1..2 * self.series {
+            if place == self.series {
+                island.then(Gate::Strap, middle, route);
+            } else {
+                island.then(Gate::Strap, &Self::inner_net(index, place), Route::Stay);
+            }
+        }
+        island.then(Gate::Strap, "S", Route::Down);
+    }
+
     fn dummy_island(&self, side: Side, route: Route) -> Island {
         let mut island = Island::start("S", route);
         for _ in 0..self.dummies {
@@ -88,39 +118,47 @@ impl Mirror {
         island
     }
 
-    pub fn stack(&self) -> Result<StackSpec> {
-        self.check()?;
-        let pattern = self.pattern();
-        let row = |islands: Vec<Island>, strap: &str, prefix: &str| RowSpec {
+    fn row(&self, width: Nm, length: Nm, islands: Vec<Island>, strap: &str, prefix: &str) -> RowSpec {
+        RowSpec {
             kind: self.kind,
-            width: self.width,
-            length: self.length,
+            width,
+            length,
             islands,
             strap_net: strap.into(),
             body_net: "B".into(),
             device_prefix: prefix.into(),
-        };
+        }
+    }
 
-        if !self.cascode {
+    pub fn stack(&self, kit: &Kit) -> Result<StackSpec> {
+        self.check()?;
+        let pattern = self.pattern();
+        let Some(cascode) = self.cascode else {
             let mut island = Island::start("S", Route::Down);
             for _ in 0..self.dummies {
                 island.then(Gate::Dummy(Side::Left), "S", Route::Down);
             }
-            for &unit in &pattern {
-                island.then(Gate::Strap, Self::drain(unit), Route::Up);
-                island.then(Gate::Strap, "S", Route::Down);
+            for (index, &unit) in pattern.iter().enumerate() {
+                self.unit_fingers(&mut island, index, Self::drain(unit), Route::Up);
             }
             for _ in 0..self.dummies {
                 island.then(Gate::Dummy(Side::Right), "S", Route::Down);
             }
             return Ok(StackSpec {
-                rows: vec![row(vec![island], "IN", "M")],
+                rows: vec![self.row(self.width, self.length, vec![island], "IN", "M")],
                 channels: vec![vec!["S".into()], vec!["IN".into(), "OUT".into()]],
             });
+        };
+        if self.series == 1 && cascode.length == self.length {
+            Ok(self.aligned_stack(&pattern, cascode))
+        } else {
+            Ok(self.slotted_stack(kit, &pattern, cascode))
         }
+    }
 
-        // both rows share one island structure, so the middle node of each
-        // unit joins its cascode straight up in metal 1
+    // Both rows share one island structure, so the middle node of each unit
+    // joins its cascode straight up in metal 1.
+    fn aligned_stack(&self, pattern: &[Unit], cascode: Cascode) -> StackSpec {
         let mut runs: Vec<(Unit, Vec<usize>)> = Vec::new();
         for (index, &unit) in pattern.iter().enumerate() {
             match runs.last_mut() {
@@ -135,8 +173,7 @@ impl Mirror {
             let mut top = Island::start(Self::drain(*unit), Route::Up);
             for &index in members {
                 let middle = format!("X{index}");
-                bottom.then(Gate::Strap, &middle, Route::Stay);
-                bottom.then(Gate::Strap, "S", Route::Down);
+                self.unit_fingers(&mut bottom, index, &middle, Route::Stay);
                 top.then(Gate::Strap, &middle, Route::Join);
                 top.then(Gate::Strap, Self::drain(*unit), Route::Up);
             }
@@ -145,13 +182,81 @@ impl Mirror {
         }
         lower.push(self.dummy_island(Side::Right, Route::Down));
         upper.push(self.dummy_island(Side::Right, Route::Join));
-        Ok(StackSpec {
-            rows: vec![row(lower, "IN", "M"), row(upper, "VCAS", "MC")],
+        StackSpec {
+            rows: vec![
+                self.row(self.width, self.length, lower, "IN", "M"),
+                self.row(cascode.width, cascode.length, upper, "VCAS", "MC"),
+            ],
             channels: vec![vec!["S".into()], vec![], vec!["IN".into(), "OUT".into()]],
-        })
+        }
+    }
+
+    // Every unit and every cascode pair is an island of its own, centred on
+    // a common slot so that the middle contacts of both rows line up. The
+    // slot takes the longer of the two islands and the diffusion spacing. The
+    // end dummies of each row keep the gap that its units keep, or as much of
+    // it as the other row's length leaves. The cascode row's dummies have no
+    // source column below them to join, so they go down to a source track
+    // between the rows.
+    fn slotted_stack(&self, kit: &Kit, pattern: &[Unit], cascode: Cascode) -> StackSpec {
+        let margin = terminal_margin(kit);
+        let space = kit.rules.diff_space;
+
+        // each row's middle contact to the end of a unit's diffusion, and its dummy island's length
+        let rows = [
+            (self.series, terminal_pitch(kit, self.length)),
+            (1, terminal_pitch(kit, cascode.length)),
+        ]
+        .map(|(series, pitch)| (series as Nm * pitch + margin, 2 * margin + self.dummies as Nm * pitch));
+        let slot = 2 * rows[0].0.max(rows[1].0) + space;
+        let first = rows
+            .iter()
+            .map(|(half, dummy)| half + space + dummy)
+            .max()
+            .expect("two rows");
+        let last = first + (pattern.len() as Nm - 1) * slot;
+
+        let mut islands = Vec::new();
+        for (row, &(half, dummy)) in rows.iter().enumerate() {
+            let gap = (slot - 2 * half).min(first - half - dummy);
+            let mut placed = vec![self
+                .dummy_island(Side::Left, Route::Down)
+                .at(first - half - gap - dummy)];
+            for (index, &unit) in pattern.iter().enumerate() {
+                let middle = format!("X{index}");
+                let island = if row == 0 {
+                    let mut bottom = Island::start("S", Route::Down);
+                    self.unit_fingers(&mut bottom, index, &middle, Route::Stay);
+                    bottom
+                } else {
+                    let drain = Self::drain(unit);
+                    let mut top = Island::start(drain, Route::Up);
+                    top.then(Gate::Strap, &middle, Route::Join);
+                    top.then(Gate::Strap, drain, Route::Up);
+                    top
+                };
+                placed.push(island.at(first + index as Nm * slot - half));
+            }
+            placed.push(self.dummy_island(Side::Right, Route::Down).at(last + half + gap));
+            islands.push(placed);
+        }
+        let upper = islands.pop().expect("two rows");
+        let lower = islands.pop().expect("two rows");
+        StackSpec {
+            rows: vec![
+                self.row(self.width, self.length, lower, "IN", "M"),
+                self.row(cascode.width, cascode.length, upper, "VCAS", "MC"),
+            ],
+            channels: vec![vec!["S".into()], vec!["S".into()], vec!["IN".into(), "OUT".into()]],
+        }
     }
 
     pub fn cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
-        stack_cell(kit, name, self.ports(), &self.stack()?, self.kind)
+        let cell = stack_cell(kit, name, self.ports(), &self.stack(kit)?, self.kind)?;
+        if self.series > 1 {
+            check_bins(kit, self.kind, self.width, self.length, 1, self.series)
+                .map_err(|e| Error::new(format!("a mirror finger of {} gates in series: {e}", self.series)))?;
+        }
+        Ok(cell)
     }
 }

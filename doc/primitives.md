@@ -78,13 +78,16 @@ A primitive is drawn as one or two rows of gate fingers over a common diffusion.
 
 A unit is two fingers that share their middle terminal, so each unit is a device of width 2W. The input and output units are spread along the row so that the device with fewer units sits at evenly mirrored places about the middle, as in BBABB for 1:4. With two units a side, a 1:1 mirror is drawn ABBA. Every row ends in `dummies` dummy fingers at each end.
 
+Each finger is a chain of `series` gates of one W and L, from the source to the middle terminal, so a unit of m gates a finger stands for a device of 2W by mL. Every gate is a device of its own in the netlist. The inner nodes of unit k are `Xk_1` to `Xk_2m-1`, counted from its left source and skipping the middle terminal. A finger of more than one gate is refused unless it meets the model-bin rule of an Association of one column of m units (see Association), so on SKY130 its gates are at least 8 um long, and on SG13G2 at least `association_length_min`.
+
 | Parameter | Meaning |
 |---|---|
 | `kind` | `Nmos` or `Pmos` |
 | `input_units`, `output_units` | the ratio, input to output, each at least one |
-| `width`, `length` | W and L of one finger |
+| `width`, `length` | W and L of one gate |
+| `series` | gates in series in each finger, 1 for a single device |
 | `dummies` | dummy fingers at each end of each row, at least one |
-| `cascode` | adds a wide-swing cascode row above the mirror row |
+| `cascode` | `None`, or the W and L of a wide-swing cascode row above the mirror row, one gate for each mirror finger |
 
 | Port | Function |
 |---|---|
@@ -94,7 +97,14 @@ A unit is two fingers that share their middle terminal, so each unit is a device
 | S | source rail, also the dummies' rail |
 | B | body, on the guard ring |
 
-With a cascode, both rows have the same islands, one for each run of units of one device and one for each group of dummies. The middle node of each unit runs straight up in metal 1 to the source of its own cascode, so each unit and its cascode form one series branch with a node of its own (`X0`, `X1` and so on in the netlist).
+With a cascode, the middle node of each unit runs straight up in metal 1 to the source of its own cascode pair, so each unit and its cascodes form one series branch with a node of its own (`X0`, `X1` and so on in the netlist). When the cascode has the mirror's L over single-gate fingers, both rows have the same islands, one for each run of units of one device and one for each group of dummies.
+
+A cascode of any other length cannot share those islands, so each unit becomes an island of its own, S to X to S, with its cascode pair D, X, D centred over it.
+
+- The units stand at a common pitch, the longer of the two islands plus the diffusion spacing, and the X contacts of both rows line up.
+- The end dummies of each row keep the gap that its units keep, or as much of it as the other row's length leaves.
+- The cascode row's dummies have no source column below them, so a second S track runs between the rows for them.
+- A cascode W other than the mirror's only changes the height of the upper row.
 
 ## DiffPair
 
@@ -256,6 +266,8 @@ The ring is one closed loop of tap, local interconnect and metal 1, with a conta
 | mirror_n_1to1 | Mirror | NMOS, 2:2 units, W 2, L 2 | 179.6 |
 | mirror_n_1to4 | Mirror | NMOS, 1:4 units, W 2, L 2 | 211.3 |
 | mirror_p_1to2_cascode | Mirror | PMOS, 1:2 units, W 3, L 2, cascode | 305.2 |
+| mirror_n_1to1_w1_l8_s4 | Mirror | NMOS, 2:2 units, W 1, four gates of L 8 a finger | 1,684.8 |
+| mirror_p_1to4_s2_cascode_w4_l1 | Mirror | PMOS, 1:4 units, W 2, two gates of L 8 a finger, cascode W 4, L 1 | 2,538.5 |
 | pair_n_min | DiffPair | NMOS, 2 units a side, W 0.42, L 0.5 | 103.9 |
 | pair_p_min | DiffPair | PMOS, 2 units a side, W 0.42, L 0.5 | 110.5 |
 | pair_p_w4_l2_u4 | DiffPair | PMOS, 4 units a side, W 4, L 2 | 512.4 |
@@ -275,11 +287,13 @@ The ring is one closed loop of tap, local interconnect and metal 1, with a conta
 
 The port to SG13G2 left every SKY130 cell as it was. The shapes of all 23 cells of a build from this tree, compared layer by layer with KLayout against a build of the tree before the port (commit aa90232), were identical. Only the two larger resistor cells were renamed. The whole `signoff run signoff/primitives_sky130.toml` of this step also ended in SIGNOFF PASS.
 
+The two mirrors with series gates came with the step that gave Mirror its `series` field and a cascode size of its own. Their areas are from that step's whole `signoff run signoff/primitives_sky130.toml`, which ended in SIGNOFF PASS. The other 23 cells of that build were compared with a build of the tree before the step, SPICE and LEF byte for byte and GDS with KLayout's `LayoutDiff`, on both kits, and all were identical.
+
 GuardRing has no cell of its own. A ring alone holds no device, and signoff's lvs refuses a schematic without one, so each ring kind is judged inside the device cells, around boxes from about 4 to 50 um on a side, and the rings check runs on every cell.
 
 ## SG13G2 grid
 
-`pistil-gen build --kit sg13g2` writes the same 23 cells from the same source, and `signoff/primitives_sg13g2.toml` judges each of them against the SG13G2 limits. The mirror and assoc benches are the same decks as on SKY130. Where a SKY130 point takes a kit minimum, the SG13G2 point takes SG13G2's. The areas are those of the whole `signoff run signoff/primitives_sg13g2.toml` made for this step, which ended in SIGNOFF PASS, with every cell through drc, lvs, pex and lef and both faults caught.
+`pistil-gen build --kit sg13g2` writes the same cells from the same source, and `signoff/primitives_sg13g2.toml` judges each of them against the SG13G2 limits. The mirror and assoc benches are the same decks as on SKY130. Where a SKY130 point takes a kit minimum, the SG13G2 point takes SG13G2's. The areas are those of the whole `signoff run signoff/primitives_sg13g2.toml` made for this step, which ended in SIGNOFF PASS, with every cell through drc, lvs, pex and lef and both faults caught.
 
 | Cell | Primitive | Parameters | Area, um2 |
 |---|---|---|---|
@@ -290,6 +304,8 @@ GuardRing has no cell of its own. A ring alone holds no device, and signoff's lv
 | mirror_n_1to1 | Mirror | NMOS, 2:2 units, W 2, L 2 | 201.6 |
 | mirror_n_1to4 | Mirror | NMOS, 1:4 units, W 2, L 2 | 236.4 |
 | mirror_p_1to2_cascode | Mirror | PMOS, 1:2 units, W 3, L 2, cascode | 329.6 |
+| mirror_n_1to1_w1_l8_s4 | Mirror | NMOS, 2:2 units, W 1, four gates of L 8 a finger | 1,818.5 |
+| mirror_p_1to4_s2_cascode_w4_l1 | Mirror | PMOS, 1:4 units, W 2, two gates of L 8 a finger, cascode W 4, L 1 | 2,671.7 |
 | pair_n_min | DiffPair | NMOS, 2 units a side, W 0.3, L 0.45 | 124.4 |
 | pair_p_min | DiffPair | PMOS, 2 units a side, W 0.3, L 0.45 | 134.4 |
 | pair_p_w4_l2_u4 | DiffPair | PMOS, 4 units a side, W 4, L 2 | 563.5 |
@@ -307,11 +323,22 @@ GuardRing has no cell of its own. A ring alone holds no device, and signoff's lv
 | assoc_p_2x2 | Association | PMOS, 2 by 2 units, W 20, L 8 | 1,367.4 |
 | assoc_p_2x2_equivalent | Mos | PMOS, W 40, L 16 | 923.3 |
 
+The areas of the two series mirrors are from the whole `signoff run signoff/primitives_sg13g2.toml` of the step that added them, which also ended in SIGNOFF PASS.
+
 The MIM arrays are two to three times larger than on SKY130, because TopMetal1 is 1.64 um wide and spaced, and keeps 0.6 um from the plates. Transistor cells with the same parameters on both kits are 4 to 23 % larger on SG13G2, mostly from the thick-oxide n-well and pSD values above.
 
 ## Mirror bench
 
-`benches/mirror.sp` feeds each grid mirror from an ideal current and forces the output to the diode's voltage. It prints `ratio_err_pct`, the output against the drawn ratio, at 0.1, 1 and 10 uA for the three mirrors. In the whole run named under the SKY130 grid, on the extracted netlists, the worst error was 4.9e-8 % at tt, 2.9e-8 % at ss_cold and 2.4e-8 % at ff_hot, against a limit of 1%. With both drains held at one voltage, the bench sees only what the layout and extraction add to the drawn ratio, such as a unit missing from a row. The error that a real output voltage adds belongs to the block benches.
+`benches/mirror.sp` feeds each grid mirror from an ideal current and forces the output to the diode's voltage. It prints `ratio_err_pct`, the output against the drawn ratio, at 0.1, 1 and 10 uA for the five mirrors. The whole run named first under the SKY130 grid had only the first three. On its extracted netlists the worst error was 4.9e-8 % at tt, 2.9e-8 % at ss_cold and 2.4e-8 % at ff_hot, against a limit of 1%. With both drains held at one voltage, the bench sees only what the layout and extraction add to the drawn ratio, such as a unit missing from a row. The error that a real output voltage adds belongs to the block benches.
+
+The two series mirrors joined the bench in the step that added them. In that step's whole `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/primitives_sg13g2.toml`, on the extracted netlists, the worst error over all five mirrors was as follows, in %.
+
+| Kit | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SKY130 | 3.9e-8 | 1.3e-8 | 2.5e-8 |
+| SG13G2 | 1.1e-7 | 1.6e-7 | 5.3e-8 |
+
+Their sizes suit 0.1 to 1 uA, so at 10 uA both are well into strong inversion and the PMOS diode takes most of the supply. The bench still sees no error there, since both sides stand at the same voltages.
 
 ## Association bench
 
