@@ -2631,4 +2631,49 @@ mod tests {
             assert!(report.contains(label), "{label}:\n{report}");
         }
     }
+
+    #[test]
+    fn a_mirror_unit_is_drawn_as_two_fingers() {
+        let mirror = Mirror {
+            kind: MosKind::Pmos,
+            input_units: 3,
+            output_units: 1,
+            width: nm(2.0),
+            length: nm(2.0),
+            series: 1,
+            dummies: 1,
+            cascode: None,
+        };
+        for name in ["sky130", "sg13g2"] {
+            let cell = mirror.cell(&kit(name), "unit_fingers").unwrap();
+            let strapped = cell.netlist.devices.iter().filter(|d| d.gate == "IN").count();
+            assert_eq!(strapped, MIRROR_UNIT_FINGERS * 4, "{name}");
+        }
+    }
+
+    #[test]
+    fn a_stacked_mirror_is_drawn_with_its_own_cascode_and_a_stacked_pair_refused() {
+        let (kit, _, sizing) = kit_sizing("sky130");
+        let mut stacked = sizing.pair.clone();
+        stacked.series = 2;
+        assert!(stacked.diff_pair().unwrap_err().to_string().contains("no series units"));
+        for mirror in sizing.mirrors() {
+            let primitive = mirror.primitive().unwrap();
+            assert_eq!(primitive.series, mirror.unit.series);
+            let cascode = mirror.cascode.as_ref().unwrap();
+            assert_eq!(
+                primitive.cascode,
+                Some(Cascode {
+                    width: nm(cascode.width_um),
+                    length: nm(cascode.length_um)
+                })
+            );
+            let cell = primitive.cell(&kit, "stacked").unwrap();
+            let fingers = MIRROR_UNIT_FINGERS * mirror.units();
+            let gates = cell.netlist.devices.iter().filter(|d| d.gate == "IN").count();
+            assert_eq!(gates, mirror.unit.series * fingers);
+            let cascodes = cell.netlist.devices.iter().filter(|d| d.gate == "VCAS").count();
+            assert_eq!(cascodes, fingers);
+        }
+    }
 }
