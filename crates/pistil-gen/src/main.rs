@@ -79,10 +79,9 @@ fn fit(args: &[String]) -> Result<()> {
     if check {
         let paths = pistil::fit::check(&kits, &data, &kit_name)?;
         println!(
-            "pistil-gen: {} matches the regressions on {} and {}",
+            "pistil-gen: {} matches the regressions on {}",
             paths.fitted.display(),
-            paths.sweep_csv.display(),
-            paths.mismatch_csv.display()
+            paths.sources()
         );
         return Ok(());
     }
@@ -90,12 +89,27 @@ fn fit(args: &[String]) -> Result<()> {
     let signoff = kits.parent().unwrap_or(Path::new("")).join("signoff");
     let report = pistil::fit::fit(&kits, &data, &signoff, Path::new("build/fit"), &kit_name)?;
     println!(
-        "pistil-gen: wrote {} from {} and {} in {:.0} s",
+        "pistil-gen: wrote {} from {} in {:.0} s",
         report.paths.fitted.display(),
-        report.paths.sweep_csv.display(),
-        report.paths.mismatch_csv.display(),
+        report.paths.sources(),
         report.seconds
     );
+    for (kind, device) in [("nmos", &report.fitted.nmos), ("pmos", &report.fitted.pmos)] {
+        println!("{kind}: Cox {:.4} fF/um2", device.cox_ff_um2);
+        for stack in &device.stack_mismatch {
+            println!(
+                "{kind}: W = {} um L = {} x {} um, {} pairs: sigma VT {:.3} mV against {:.3} mV, sigma beta {:.3} % against {:.3} %",
+                stack.width_um,
+                stack.series,
+                stack.length_um,
+                stack.samples,
+                stack.sigma_vt_mv,
+                stack.predicted_vt_mv,
+                stack.sigma_beta_pct,
+                stack.predicted_beta_pct
+            );
+        }
+    }
     Ok(())
 }
 

@@ -94,6 +94,32 @@ fn a_missing_or_garbled_csv_fails_with_one_line() {
 }
 
 #[test]
+fn a_missing_stack_or_cox_csv_fails_with_one_line() {
+    let data = scratch("stack_cox");
+    for name in ["sky130_sweep.csv", "sky130_mismatch.csv"] {
+        fs::copy(root().join("tests/cases/fit").join(name), data.join(name)).unwrap();
+    }
+    let check = ["fit", "--kit", "sky130", "--check", "--data", data.to_str().unwrap()];
+    one_error_line(&check, "sky130_stack_mismatch.csv");
+
+    fs::copy(
+        root().join("tests/cases/fit/sky130_stack_mismatch.csv"),
+        data.join("sky130_stack_mismatch.csv"),
+    )
+    .unwrap();
+    one_error_line(&check, "sky130_cox.csv");
+
+    let text = fs::read_to_string(root().join("tests/cases/fit/sky130_cox.csv")).unwrap();
+    let without_pmos: Vec<&str> = text.lines().filter(|line| !line.starts_with("pmos,")).collect();
+    fs::write(data.join("sky130_cox.csv"), without_pmos.join("\n")).unwrap();
+    one_error_line(&check, "pmos: Cox needs two gate capacitances, the data hold 0");
+
+    fs::write(data.join("sky130_cox.csv"), &text).unwrap();
+    let (ok, _, stderr) = run(&check);
+    assert!(ok, "{stderr}");
+}
+
+#[test]
 fn fit_needs_a_kit() {
     one_error_line(&["fit", "--check"], "fit needs --kit");
 }

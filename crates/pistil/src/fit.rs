@@ -1,4 +1,4 @@
-use crate::fitted::{pinch_off, thermal_voltage, AcmFit, DeviceFit, Fitted};
+use crate::fitted::{pair_sigma, pinch_off, thermal_voltage, AcmFit, DeviceFit, Fitted, StackMismatch};
 use crate::kit::{DeviceSpec, Kit, MosKind};
 use crate::simulation::{corners, run_ngspice, Corner, Raw, Simulation};
 use crate::{bail, Error, Result};
@@ -10,9 +10,18 @@ use std::time::Instant;
 
 pub const VDS_V: f64 = 1.65;
 pub const SWEEP_WIDTH_UM: f64 = 10.0;
-// Unit length and units in series. The stack of two 20 um units stands in
-// for a 40 um device, which no SKY130 model card holds.
-pub const SWEEP_GEOMETRIES: [(f64, usize); 6] = [(1.0, 1), (2.0, 1), (5.0, 1), (10.0, 1), (20.0, 1), (20.0, 2)];
+// Unit length and units in series. The stacks of 20 um units stand in for
+// devices of 40 to 160 um, which no SKY130 model card holds.
+pub const SWEEP_GEOMETRIES: [(f64, usize); 8] = [
+    (1.0, 1),
+    (2.0, 1),
+    (5.0, 1),
+    (10.0, 1),
+    (20.0, 1),
+    (20.0, 2),
+    (20.0, 4),
+    (20.0, 8),
+];
 pub const SWEEP_STOP_V: f64 = 2.5;
 pub const SWEEP_STEP_V: f64 = 0.025;
 
@@ -22,6 +31,18 @@ pub const WEAK_INVERSION: f64 = 0.1;
 pub const STRONG_INVERSION: f64 = 30.0;
 pub const MISMATCH_STEP_V: f64 = 0.005;
 pub const MISMATCH_CORNER: &str = "tt";
+
+// Stacks whose pairs check the Pelgrom constants, at the width of a
+// least-area mirror.
+pub const STACK_MISMATCH_GEOMETRIES: [(f64, usize); 2] = [(20.0, 4), (20.0, 8)];
+pub const STACK_MISMATCH_WIDTH_UM: f64 = 1.0;
+
+// Gate capacitance at tt in strong inversion. The difference of two lengths
+// leaves the overlap and fringe out.
+pub const COX_LENGTHS_UM: [f64; 2] = [10.0, 20.0];
+pub const COX_GATE_V: f64 = 2.5;
+pub const COX_FREQUENCY_HZ: f64 = 1e3;
+pub const COX_CORNER: &str = "tt";
 
 // Points within three decades of the lowest current of a curve are left out
 // of the window, as leakage and ngspice's gmin across the junctions bend
@@ -285,7 +306,12 @@ impl Table {
     fn read(path: &Path) -> Result<Table> {
         let origin = path.display().to_string();
         let text = std::fs::read_to_string(path).map_err(|e| Error::new(format!("cannot read {origin} ({e})")))?;
-        let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty());
+        let mut lines = text
+            .lines()
+            .enumerate()
+            .filter(|(_, line)| !line.trim().is_empty())
+            .peekable();
+        while lines.next_if(|(_, line)| line.starts_with('#')).is_some() {}
         let Some((_, header)) = lines.next() else {
             bail!("{origin} is empty");
         };
@@ -338,6 +364,16 @@ impl Table {
             );
         }
         Ok(value)
+    }
+
+    fn count(&self, line: usize, fields: &[String], column: usize) -> Result<usize> {
+        let field = &fields[column];
+        field.parse::<usize>().map_err(|_| {
+            Error::new(format!(
+                "{} line {line}: {} is not a count: '{field}'",
+                self.origin, self.header[column]
+            ))
+        })
     }
 
     fn device(&self, line: usize, fields: &[String]) -> Result<MosKind> {
@@ -454,24 +490,27 @@ const MISMATCH_KEYS: [&str; 14] = [
     "b_strong_high_a",
 ];
 
+// dVT and dbeta/beta of a against b from d ln ID = -g dVT + dbeta/beta at
+// the weak and the strong bias, with g the pair's mean gm/ID there.
+pub fn pair_difference(step: f64, a: &[f64; 4], b: &[f64; 4]) -> (f64, f64) {
+    let ratio = |low: usize, high: usize| {
+        let a = (a[high] / a[low]).ln();
+        let b = (b[high] / b[low]).ln();
+        (a + b) / (4.0 * step)
+    };
+    let log_ratio = |low: usize, high: usize| ((a[low] / b[low]).ln() + (a[high] / b[high]).ln()) / 2.0;
+    let weak_g = ratio(WEAK_LOW, WEAK_HIGH);
+    let strong_g = ratio(STRONG_LOW, STRONG_HIGH);
+    let weak = log_ratio(WEAK_LOW, WEAK_HIGH);
+    let strong = log_ratio(STRONG_LOW, STRONG_HIGH);
+    let dvt = (strong - weak) / (weak_g - strong_g);
+    let dbeta = weak + weak_g * dvt;
+    (dvt, dbeta)
+}
+
 impl PairSample {
-    // dVT and dbeta/beta of a against b from d ln ID = -g dVT + dbeta/beta at
-    // the weak and the strong bias, with g the pair's mean gm/ID there.
     pub fn difference(&self) -> (f64, f64) {
-        let ratio = |low: usize, high: usize| {
-            let a = (self.a[high] / self.a[low]).ln();
-            let b = (self.b[high] / self.b[low]).ln();
-            (a + b) / (4.0 * self.step)
-        };
-        let log_ratio =
-            |low: usize, high: usize| ((self.a[low] / self.b[low]).ln() + (self.a[high] / self.b[high]).ln()) / 2.0;
-        let weak_g = ratio(WEAK_LOW, WEAK_HIGH);
-        let strong_g = ratio(STRONG_LOW, STRONG_HIGH);
-        let weak = log_ratio(WEAK_LOW, WEAK_HIGH);
-        let strong = log_ratio(STRONG_LOW, STRONG_HIGH);
-        let dvt = (strong - weak) / (weak_g - strong_g);
-        let dbeta = weak + weak_g * dvt;
-        (dvt, dbeta)
+        pair_difference(self.step, &self.a, &self.b)
     }
 }
 
@@ -490,12 +529,24 @@ pub fn write_pairs(samples: &[PairSample]) -> String {
             s.step
         )
         .unwrap();
-        for current in s.a.iter().chain(&s.b) {
-            write!(text, ",{current:.8e}").unwrap();
-        }
-        text.push('\n');
+        write_currents(&mut text, &s.a, &s.b);
     }
     text
+}
+
+fn write_currents(text: &mut String, a: &[f64; 4], b: &[f64; 4]) {
+    for current in a.iter().chain(b) {
+        write!(text, ",{current:.8e}").unwrap();
+    }
+    text.push('\n');
+}
+
+fn read_currents(table: &Table, line: usize, fields: &[String], first: usize) -> Result<([f64; 4], [f64; 4])> {
+    let mut currents = [0.0; 8];
+    for (k, current) in currents.iter_mut().enumerate() {
+        *current = table.positive(line, fields, first + k)?;
+    }
+    Ok((currents[..4].try_into().unwrap(), currents[4..].try_into().unwrap()))
 }
 
 pub fn read_pairs(path: &Path) -> Result<Vec<PairSample>> {
@@ -506,16 +557,8 @@ pub fn read_pairs(path: &Path) -> Result<Vec<PairSample>> {
     let mut samples = Vec::new();
     for (line, fields) in &table.rows {
         let device = table.device(*line, fields)?;
-        let sample = fields[2].parse::<usize>().map_err(|_| {
-            Error::new(format!(
-                "{} line {line}: sample is not a count: '{}'",
-                table.origin, fields[2]
-            ))
-        })?;
-        let mut currents = [0.0; 8];
-        for (k, current) in currents.iter_mut().enumerate() {
-            *current = table.positive(*line, fields, 6 + k)?;
-        }
+        let sample = table.count(*line, fields, 2)?;
+        let (a, b) = read_currents(&table, *line, fields, 6)?;
         let step = table.positive(*line, fields, 5)?;
         samples.push(PairSample {
             device,
@@ -524,11 +567,224 @@ pub fn read_pairs(path: &Path) -> Result<Vec<PairSample>> {
             weak_vg: table.number(*line, fields, 3)?,
             strong_vg: table.number(*line, fields, 4)?,
             step,
-            a: currents[..4].try_into().unwrap(),
-            b: currents[4..].try_into().unwrap(),
+            a,
+            b,
         });
     }
     Ok(samples)
+}
+
+// STACK MISMATCH DATA
+
+// A pair of stacks of `series` units of `length_um` at `width_um`, with its
+// currents as in a PairSample.
+#[derive(Clone, Debug, PartialEq)]
+pub struct StackPair {
+    pub device: MosKind,
+    pub width_um: f64,
+    pub length_um: f64,
+    pub series: usize,
+    pub sample: usize,
+    pub weak_vg: f64,
+    pub strong_vg: f64,
+    pub step: f64,
+    pub a: [f64; 4],
+    pub b: [f64; 4],
+}
+
+impl StackPair {
+    pub fn area_um2(&self) -> f64 {
+        self.width_um * self.length_um * self.series as f64
+    }
+
+    pub fn difference(&self) -> (f64, f64) {
+        pair_difference(self.step, &self.a, &self.b)
+    }
+}
+
+const STACK_KEYS: [&str; 8] = [
+    "device",
+    "width_um",
+    "length_um",
+    "series",
+    "sample",
+    "weak_vg_v",
+    "strong_vg_v",
+    "step_v",
+];
+
+pub fn write_stack_pairs(samples: &[StackPair]) -> String {
+    let mut text = STACK_KEYS
+        .iter()
+        .chain(&MISMATCH_KEYS[6..])
+        .cloned()
+        .collect::<Vec<_>>()
+        .join(",");
+    text.push('\n');
+    for s in samples {
+        write!(
+            text,
+            "{},{},{},{},{},{},{},{}",
+            s.device.key(),
+            s.width_um,
+            s.length_um,
+            s.series,
+            s.sample,
+            s.weak_vg,
+            s.strong_vg,
+            s.step
+        )
+        .unwrap();
+        write_currents(&mut text, &s.a, &s.b);
+    }
+    text
+}
+
+pub fn read_stack_pairs(path: &Path) -> Result<Vec<StackPair>> {
+    let table = Table::read(path)?;
+    let expected: Vec<&str> = STACK_KEYS.iter().chain(&MISMATCH_KEYS[6..]).cloned().collect();
+    if table.header != expected {
+        bail!("{}: the header is not {}", table.origin, expected.join(","));
+    }
+    let mut samples = Vec::new();
+    for (line, fields) in &table.rows {
+        let series = table.count(*line, fields, 3)?;
+        if series < 2 {
+            bail!("{} line {line}: series {series} is not a stack", table.origin);
+        }
+        let (a, b) = read_currents(&table, *line, fields, STACK_KEYS.len())?;
+        samples.push(StackPair {
+            device: table.device(*line, fields)?,
+            width_um: table.positive(*line, fields, 1)?,
+            length_um: table.positive(*line, fields, 2)?,
+            series,
+            sample: table.count(*line, fields, 4)?,
+            weak_vg: table.number(*line, fields, 5)?,
+            strong_vg: table.number(*line, fields, 6)?,
+            step: table.positive(*line, fields, 7)?,
+            a,
+            b,
+        });
+    }
+    Ok(samples)
+}
+
+// GATE CAPACITANCE DATA
+
+// Gate capacitance of one device at |VGS| = vgs_v with drain, source and bulk
+// together.
+#[derive(Clone, Debug, PartialEq)]
+pub struct GateCapacitance {
+    pub device: MosKind,
+    pub corner: String,
+    pub temp: f64,
+    pub vgs_v: f64,
+    pub frequency_hz: f64,
+    pub width_um: f64,
+    pub length_um: f64,
+    pub capacitance_f: f64,
+}
+
+// C from the imaginary part of the AC current into a gate driven by 1 V.
+pub fn capacitance(imaginary_a: f64, frequency_hz: f64) -> f64 {
+    imaginary_a / (2.0 * std::f64::consts::PI * frequency_hz)
+}
+
+// Cox in fF/um2 from two lengths at one width, so that the overlap and the
+// fringe, which do not grow with L, drop out.
+pub fn oxide_capacitance(short: &GateCapacitance, long: &GateCapacitance) -> Result<f64> {
+    if short.width_um != long.width_um || !(long.length_um > short.length_um) {
+        bail!(
+            "{}: Cox needs two lengths at one width, not W = {} L = {} and W = {} L = {}",
+            short.device.key(),
+            short.width_um,
+            short.length_um,
+            long.width_um,
+            long.length_um
+        );
+    }
+    let cox = (long.capacitance_f - short.capacitance_f) / (short.width_um * (long.length_um - short.length_um)) * 1e15;
+    if !(cox > 0.0 && cox.is_finite()) {
+        bail!(
+            "{}: the gate capacitance falls from {} F at L = {} um to {} F at L = {} um",
+            short.device.key(),
+            short.capacitance_f,
+            short.length_um,
+            long.capacitance_f,
+            long.length_um
+        );
+    }
+    Ok(cox)
+}
+
+const COX_KEYS: [&str; 8] = [
+    "device",
+    "corner",
+    "temp_c",
+    "vgs_v",
+    "frequency_hz",
+    "width_um",
+    "length_um",
+    "capacitance_f",
+];
+
+pub fn write_capacitances(rows: &[GateCapacitance]) -> String {
+    let mut text = COX_KEYS.join(",");
+    text.push('\n');
+    for c in rows {
+        writeln!(
+            text,
+            "{},{},{},{},{},{},{},{:.8e}",
+            c.device.key(),
+            c.corner,
+            c.temp,
+            c.vgs_v,
+            c.frequency_hz,
+            c.width_um,
+            c.length_um,
+            c.capacitance_f
+        )
+        .unwrap();
+    }
+    text
+}
+
+pub fn read_capacitances(path: &Path) -> Result<Vec<GateCapacitance>> {
+    let table = Table::read(path)?;
+    if table.header != COX_KEYS {
+        bail!("{}: the header is not {}", table.origin, COX_KEYS.join(","));
+    }
+    let mut rows = Vec::new();
+    for (line, fields) in &table.rows {
+        if fields[1].is_empty() {
+            bail!("{} line {line}: no corner", table.origin);
+        }
+        rows.push(GateCapacitance {
+            device: table.device(*line, fields)?,
+            corner: fields[1].clone(),
+            temp: table.number(*line, fields, 2)?,
+            vgs_v: table.positive(*line, fields, 3)?,
+            frequency_hz: table.positive(*line, fields, 4)?,
+            width_um: table.positive(*line, fields, 5)?,
+            length_um: table.positive(*line, fields, 6)?,
+            capacitance_f: table.positive(*line, fields, 7)?,
+        });
+    }
+    Ok(rows)
+}
+
+// Cox of one device from its two rows.
+pub fn device_cox(rows: &[GateCapacitance], kind: MosKind) -> Result<f64> {
+    let mut own: Vec<&GateCapacitance> = rows.iter().filter(|c| c.device == kind).collect();
+    if own.len() != 2 {
+        bail!(
+            "{}: Cox needs two gate capacitances, the data hold {}",
+            kind.key(),
+            own.len()
+        );
+    }
+    own.sort_by(|a, b| a.length_um.total_cmp(&b.length_um));
+    oxide_capacitance(own[0], own[1])
 }
 
 // MISMATCH REGRESSION
@@ -600,6 +856,46 @@ pub fn pelgrom(samples: &[&PairSample]) -> Result<Pelgrom> {
     })
 }
 
+// Pair sigmas of each stack beside the fitted constants' figure at its area.
+pub fn stack_spreads(samples: &[&StackPair], avt_mv_um: f64, abeta_pct_um: f64) -> Result<Vec<StackMismatch>> {
+    let mut groups: BTreeMap<(usize, u64, u64), Vec<&StackPair>> = BTreeMap::new();
+    for sample in samples {
+        let key = (sample.series, sample.length_um.to_bits(), sample.width_um.to_bits());
+        groups.entry(key).or_default().push(sample);
+    }
+    if groups.is_empty() {
+        bail!("no stack pair to check the constants on");
+    }
+    let mut spreads = Vec::new();
+    for group in groups.values() {
+        let first = group[0];
+        let what = format!(
+            "stack mismatch at W = {} um L = {} x {} um",
+            first.width_um, first.series, first.length_um
+        );
+        if group.len() < 10 {
+            bail!("{what} has {} samples, fewer than 10", group.len());
+        }
+        let (dvt, dbeta): (Vec<f64>, Vec<f64>) = group.iter().map(|s| s.difference()).unzip();
+        if dvt.iter().chain(&dbeta).any(|v| !v.is_finite()) {
+            bail!("{what} gives a difference that is not a number");
+        }
+        let area = first.area_um2();
+        spreads.push(StackMismatch {
+            length_um: first.length_um,
+            series: first.series,
+            width_um: first.width_um,
+            area_um2: area,
+            samples: group.len(),
+            sigma_vt_mv: standard_deviation(&dvt) * 1e3,
+            sigma_beta_pct: standard_deviation(&dbeta) * 1e2,
+            predicted_vt_mv: pair_sigma(avt_mv_um, area),
+            predicted_beta_pct: pair_sigma(abeta_pct_um, area),
+        });
+    }
+    Ok(spreads)
+}
+
 // FITTED FILE
 
 pub fn round_significant(value: f64, digits: usize) -> f64 {
@@ -620,23 +916,35 @@ fn rounded_fit(fit: AcmFit) -> AcmFit {
     }
 }
 
-// The regressions on the two CSV files, unrounded.
-pub fn regress(kit: &Kit, sweeps: &[Sweep], samples: &[PairSample]) -> Result<Fitted> {
+// Everything that the fit measures, as its CSV files hold it.
+pub struct Data {
+    pub sweeps: Vec<Sweep>,
+    pub pairs: Vec<PairSample>,
+    pub stack_pairs: Vec<StackPair>,
+    pub capacitances: Vec<GateCapacitance>,
+}
+
+// The regressions on the CSV files, unrounded.
+pub fn regress(kit: &Kit, data: &Data) -> Result<Fitted> {
     let mut devices = Vec::new();
     for kind in KINDS {
         let mut acm = Vec::new();
-        for sweep in sweeps.iter().filter(|s| s.device == kind) {
+        for sweep in data.sweeps.iter().filter(|s| s.device == kind) {
             acm.extend(sweep.fits()?);
         }
         if acm.is_empty() {
             bail!("the sweeps hold no {} curve", kind.key());
         }
-        let own: Vec<&PairSample> = samples.iter().filter(|s| s.device == kind).collect();
+        let own: Vec<&PairSample> = data.pairs.iter().filter(|s| s.device == kind).collect();
         let spread = pelgrom(&own).map_err(|e| Error::new(format!("{}: {e}", kind.key())))?;
         let counts: Vec<usize> = spread.areas.iter().map(|a| a.samples).collect();
         if counts.iter().any(|c| *c != counts[0]) {
             bail!("{}: the gate areas hold unequal sample counts {counts:?}", kind.key());
         }
+        let stacks: Vec<&StackPair> = data.stack_pairs.iter().filter(|s| s.device == kind).collect();
+        let stack_mismatch = stack_spreads(&stacks, spread.avt_mv_um, spread.abeta_pct_um)
+            .map_err(|e| Error::new(format!("{}: {e}", kind.key())))?;
+        let cox_ff_um2 = device_cox(&data.capacitances, kind)?;
         devices.push(DeviceFit {
             model: kit.device(kind).model.clone(),
             vds_v: VDS_V,
@@ -644,7 +952,9 @@ pub fn regress(kit: &Kit, sweeps: &[Sweep], samples: &[PairSample]) -> Result<Fi
             abeta_pct_um: spread.abeta_pct_um,
             mismatch_areas_um2: spread.areas.iter().map(|a| a.area_um2).collect(),
             mismatch_samples: counts[0],
+            cox_ff_um2,
             acm,
+            stack_mismatch,
         });
     }
     let pmos = devices.pop().unwrap();
@@ -653,10 +963,24 @@ pub fn regress(kit: &Kit, sweeps: &[Sweep], samples: &[PairSample]) -> Result<Fi
 }
 
 pub fn rounded(fitted: &Fitted) -> Fitted {
+    let round = |v| round_significant(v, SIGNIFICANT_DIGITS);
     let device = |d: &DeviceFit| DeviceFit {
-        avt_mv_um: round_significant(d.avt_mv_um, SIGNIFICANT_DIGITS),
-        abeta_pct_um: round_significant(d.abeta_pct_um, SIGNIFICANT_DIGITS),
+        avt_mv_um: round(d.avt_mv_um),
+        abeta_pct_um: round(d.abeta_pct_um),
+        cox_ff_um2: round(d.cox_ff_um2),
         acm: d.acm.iter().cloned().map(rounded_fit).collect(),
+        stack_mismatch: d
+            .stack_mismatch
+            .iter()
+            .map(|m| StackMismatch {
+                area_um2: round(m.area_um2),
+                sigma_vt_mv: round(m.sigma_vt_mv),
+                sigma_beta_pct: round(m.sigma_beta_pct),
+                predicted_vt_mv: round(m.predicted_vt_mv),
+                predicted_beta_pct: round(m.predicted_beta_pct),
+                ..m.clone()
+            })
+            .collect(),
         ..d.clone()
     };
     Fitted {
@@ -665,13 +989,12 @@ pub fn rounded(fitted: &Fitted) -> Fitted {
     }
 }
 
-pub fn fitted_text(kit: &str, fitted: &Fitted, sweep_csv: &Path, mismatch_csv: &Path) -> Result<String> {
+pub fn fitted_text(kit: &str, fitted: &Fitted, paths: &Paths) -> Result<String> {
     let body = toml::to_string(&rounded(fitted))
         .map_err(|e| Error::new(format!("cannot write the fitted constants ({e})")))?;
     Ok(format!(
-        "# Written by pistil-gen fit --kit {kit} from {} and {}.\n{body}",
-        sweep_csv.display(),
-        mismatch_csv.display()
+        "# Written by pistil-gen fit --kit {kit} from {}.\n{body}",
+        paths.sources()
     ))
 }
 
@@ -696,6 +1019,7 @@ pub fn first_difference(computed: &Fitted, written: &Fitted) -> Option<String> {
             ("vds_v", c.vds_v, w.vds_v),
             ("avt_mv_um", c.avt_mv_um, w.avt_mv_um),
             ("abeta_pct_um", c.abeta_pct_um, w.abeta_pct_um),
+            ("cox_ff_um2", c.cox_ff_um2, w.cox_ff_um2),
         ] {
             if !close(a, b) {
                 return Some(format!("{key}.{name} is {b}, the regression gives {a:.6}"));
@@ -745,6 +1069,38 @@ pub fn first_difference(computed: &Fitted, written: &Fitted) -> Option<String> {
                 }
             }
         }
+        if c.stack_mismatch.len() != w.stack_mismatch.len() {
+            return Some(format!(
+                "{key}.stack_mismatch has {} entries, the data give {}",
+                w.stack_mismatch.len(),
+                c.stack_mismatch.len()
+            ));
+        }
+        for (index, (a, b)) in c.stack_mismatch.iter().zip(&w.stack_mismatch).enumerate() {
+            let place = format!(
+                "{key}.stack_mismatch[{index}] (W = {} um L = {} x {} um)",
+                a.width_um, a.series, a.length_um
+            );
+            if a.series != b.series {
+                return Some(format!("{place} series is {}", b.series));
+            }
+            if a.samples != b.samples {
+                return Some(format!("{place} samples is {}, the data hold {}", b.samples, a.samples));
+            }
+            for (name, x, y) in [
+                ("length_um", a.length_um, b.length_um),
+                ("width_um", a.width_um, b.width_um),
+                ("area_um2", a.area_um2, b.area_um2),
+                ("sigma_vt_mv", a.sigma_vt_mv, b.sigma_vt_mv),
+                ("sigma_beta_pct", a.sigma_beta_pct, b.sigma_beta_pct),
+                ("predicted_vt_mv", a.predicted_vt_mv, b.predicted_vt_mv),
+                ("predicted_beta_pct", a.predicted_beta_pct, b.predicted_beta_pct),
+            ] {
+                if !close(x, y) {
+                    return Some(format!("{place} {name} is {y}, the regression gives {x:.6}"));
+                }
+            }
+        }
     }
     None
 }
@@ -752,6 +1108,8 @@ pub fn first_difference(computed: &Fitted, written: &Fitted) -> Option<String> {
 pub struct Paths {
     pub sweep_csv: PathBuf,
     pub mismatch_csv: PathBuf,
+    pub stack_mismatch_csv: PathBuf,
+    pub cox_csv: PathBuf,
     pub fitted: PathBuf,
 }
 
@@ -760,15 +1118,34 @@ impl Paths {
         Paths {
             sweep_csv: data.join(format!("{kit}_sweep.csv")),
             mismatch_csv: data.join(format!("{kit}_mismatch.csv")),
+            stack_mismatch_csv: data.join(format!("{kit}_stack_mismatch.csv")),
+            cox_csv: data.join(format!("{kit}_cox.csv")),
             fitted: kits_root.join(kit).join("fitted.toml"),
         }
     }
+
+    pub fn sources(&self) -> String {
+        format!(
+            "{}, {}, {} and {}",
+            self.sweep_csv.display(),
+            self.mismatch_csv.display(),
+            self.stack_mismatch_csv.display(),
+            self.cox_csv.display()
+        )
+    }
+}
+
+pub fn read_data(paths: &Paths) -> Result<Data> {
+    Ok(Data {
+        sweeps: read_sweeps(&paths.sweep_csv)?,
+        pairs: read_pairs(&paths.mismatch_csv)?,
+        stack_pairs: read_stack_pairs(&paths.stack_mismatch_csv)?,
+        capacitances: read_capacitances(&paths.cox_csv)?,
+    })
 }
 
 pub fn regress_files(kit: &Kit, paths: &Paths) -> Result<Fitted> {
-    let sweeps = read_sweeps(&paths.sweep_csv)?;
-    let samples = read_pairs(&paths.mismatch_csv)?;
-    regress(kit, &sweeps, &samples)
+    regress(kit, &read_data(paths)?)
 }
 
 pub fn check(kits_root: &Path, data: &Path, kit_name: &str) -> Result<Paths> {
@@ -801,6 +1178,38 @@ fn instance(spec: &DeviceSpec, name: &str, nodes: [&str; 4], width_um: f64, leng
         size(spec, width_um),
         size(spec, length_um)
     )
+}
+
+// Units of `length_um` in series from `drain` to `source`, named
+// m{name}_{unit}, with the inner nodes s{name}_{unit}.
+fn chain(
+    spec: &DeviceSpec,
+    name: &str,
+    [drain, gate, source, bulk]: [&str; 4],
+    width_um: f64,
+    (length_um, series): (f64, usize),
+) -> Vec<String> {
+    (0..series)
+        .map(|unit| {
+            let upper = if unit == 0 {
+                drain.to_string()
+            } else {
+                format!("s{name}_{unit}")
+            };
+            let lower = if unit + 1 == series {
+                source.to_string()
+            } else {
+                format!("s{name}_{}", unit + 1)
+            };
+            instance(
+                spec,
+                &format!("m{name}_{unit}"),
+                [&upper, gate, &lower, bulk],
+                width_um,
+                length_um,
+            )
+        })
+        .collect()
 }
 
 // Source and bulk sit at 0 for NMOS and at VDD for PMOS. Sense sources are
@@ -856,25 +1265,13 @@ pub fn sweep_deck(kit: &Kit, simulation: &Simulation, kind: MosKind, corner: &Co
                 SWEEP_WIDTH_UM,
                 *length,
             ));
-            continue;
-        }
-        for unit in 0..*series {
-            let upper = if unit == 0 {
-                drain.clone()
-            } else {
-                format!("s{index}_{unit}")
-            };
-            let lower = if unit + 1 == *series {
-                source.to_string()
-            } else {
-                format!("s{index}_{}", unit + 1)
-            };
-            lines.push(instance(
+        } else {
+            lines.extend(chain(
                 spec,
-                &format!("m{index}_{unit}"),
-                [&upper, "g", &lower, source],
+                &index.to_string(),
+                [&drain, "g", source, source],
                 SWEEP_WIDTH_UM,
-                *length,
+                (*length, *series),
             ));
         }
     }
@@ -923,21 +1320,55 @@ pub struct Bias {
     pub strong_vg: f64,
 }
 
-// Biases at WEAK_INVERSION and STRONG_INVERSION from the fit at the same
-// length, rounded to the millivolt.
+// Gate voltages at WEAK_INVERSION and STRONG_INVERSION from the
+// MISMATCH_CORNER fit of a stack, rounded to the millivolt.
+fn bias_voltages(fits: &[AcmFit], (length_um, series): (f64, usize)) -> Result<(f64, f64)> {
+    let fit = fits
+        .iter()
+        .find(|f| f.corner == MISMATCH_CORNER && f.series == series && (f.length_um - length_um).abs() < 1e-9)
+        .ok_or_else(|| Error::new(format!("no {MISMATCH_CORNER} fit at L = {series} x {length_um} um")))?;
+    let round = |v: f64| (v * 1e3).round() / 1e3;
+    Ok((
+        round(fit.gate_voltage(WEAK_INVERSION)),
+        round(fit.gate_voltage(STRONG_INVERSION)),
+    ))
+}
+
+// Biases of the square devices from the fit at the same length.
 pub fn biases(fits: &[AcmFit]) -> Result<Vec<Bias>> {
     MISMATCH_SIDES_UM
         .iter()
         .map(|&side| {
-            let fit = fits
-                .iter()
-                .find(|f| f.corner == MISMATCH_CORNER && f.series == 1 && (f.length_um - side).abs() < 1e-9)
-                .ok_or_else(|| Error::new(format!("no {MISMATCH_CORNER} fit at L = {side} um")))?;
-            let round = |v: f64| (v * 1e3).round() / 1e3;
+            let (weak_vg, strong_vg) = bias_voltages(fits, (side, 1))?;
             Ok(Bias {
                 side_um: side,
-                weak_vg: round(fit.gate_voltage(WEAK_INVERSION)),
-                strong_vg: round(fit.gate_voltage(STRONG_INVERSION)),
+                weak_vg,
+                strong_vg,
+            })
+        })
+        .collect()
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct StackBias {
+    pub length_um: f64,
+    pub series: usize,
+    pub weak_vg: f64,
+    pub strong_vg: f64,
+}
+
+// Biases of the checked stacks from the fit of the same stack at
+// SWEEP_WIDTH_UM, as IS scales with W.
+pub fn stack_biases(fits: &[AcmFit]) -> Result<Vec<StackBias>> {
+    STACK_MISMATCH_GEOMETRIES
+        .iter()
+        .map(|&(length_um, series)| {
+            let (weak_vg, strong_vg) = bias_voltages(fits, (length_um, series))?;
+            Ok(StackBias {
+                length_um,
+                series,
+                weak_vg,
+                strong_vg,
             })
         })
         .collect()
@@ -950,32 +1381,71 @@ pub fn mismatch_seed(kind: MosKind) -> u32 {
     }
 }
 
-pub fn mismatch_deck(kit: &Kit, simulation: &Simulation, kind: MosKind, corner: &Corner, biases: &[Bias]) -> String {
-    let spec = kit.device(kind);
-    let (supply, source) = supplies(kind, corner.vdd);
+pub fn stack_mismatch_seed(kind: MosKind) -> u32 {
+    match kind {
+        MosKind::Nmos => 1503,
+        MosKind::Pmos => 1504,
+    }
+}
+
+fn mismatch_head(
+    kit: &Kit,
+    simulation: &Simulation,
+    kind: MosKind,
+    corner: &Corner,
+    title: &str,
+    seed: u32,
+) -> Vec<String> {
+    let (supply, _) = supplies(kind, corner.vdd);
     let mut lines = vec![
-        format!("fit mismatch {} {} {}", kit.name, kind.key(), corner.name),
+        format!("{title} {} {} {}", kit.name, kind.key(), corner.name),
         format!(
             ".lib {} {}",
             simulation.library.display(),
             simulation.mismatch_section(&corner.process)
         ),
-        format!(".option seed={}", mismatch_seed(kind)),
+        format!(".option seed={seed}"),
         format!(".temp {}", corner.temp),
     ];
     lines.extend(supply);
     lines.push("Vstep step 0 0".into());
     lines.push("Vsel sel 0 0".into());
+    lines
+}
+
+// A gate at the weak bias for sel = 0 and the strong one for sel = 1, moved
+// by step.
+fn bias_gate(kind: MosKind, node: &str, weak_vg: f64, strong_vg: f64, vdd: f64) -> String {
+    let expression = format!(
+        "{weak_vg} + v(sel) * {} + v(step)",
+        round_significant(strong_vg - weak_vg, 9)
+    );
+    gate(kind, node, node, &expression, vdd)
+}
+
+fn mismatch_tail(lines: &mut Vec<String>, raw_name: &str) {
+    lines.push(".control".into());
+    lines.push("set filetype=ascii".into());
+    lines.push(format!(
+        "dc vstep {} {} {} vsel 0 1 1",
+        -MISMATCH_STEP_V,
+        MISMATCH_STEP_V,
+        2.0 * MISMATCH_STEP_V
+    ));
+    lines.push(format!("write {raw_name}"));
+    lines.push(".endc".into());
+    lines.push(".end".into());
+}
+
+pub fn mismatch_deck(kit: &Kit, simulation: &Simulation, kind: MosKind, corner: &Corner, biases: &[Bias]) -> String {
+    let spec = kit.device(kind);
+    let (_, source) = supplies(kind, corner.vdd);
+    let mut lines = mismatch_head(kit, simulation, kind, corner, "fit mismatch", mismatch_seed(kind));
     for (group, bias) in biases.iter().enumerate() {
         lines.push(String::new());
         lines.push(format!("* W = L = {} um", bias.side_um));
-        let expression = format!(
-            "{} + v(sel) * {} + v(step)",
-            bias.weak_vg,
-            round_significant(bias.strong_vg - bias.weak_vg, 9)
-        );
         let node = format!("g{group}");
-        lines.push(gate(kind, &node, &node, &expression, corner.vdd));
+        lines.push(bias_gate(kind, &node, bias.weak_vg, bias.strong_vg, corner.vdd));
         for sample in 0..MISMATCH_PAIRS {
             for side in ["a", "b"] {
                 let name = format!("{side}{group}_{sample}");
@@ -991,21 +1461,50 @@ pub fn mismatch_deck(kit: &Kit, simulation: &Simulation, kind: MosKind, corner: 
             }
         }
     }
-    lines.push(".control".into());
-    lines.push("set filetype=ascii".into());
-    lines.push(format!(
-        "dc vstep {} {} {} vsel 0 1 1",
-        -MISMATCH_STEP_V,
-        MISMATCH_STEP_V,
-        2.0 * MISMATCH_STEP_V
-    ));
-    lines.push("write mismatch.raw".into());
-    lines.push(".endc".into());
-    lines.push(".end".into());
+    mismatch_tail(&mut lines, "mismatch.raw");
     lines.join("\n") + "\n"
 }
 
-pub fn pairs_from_raw(raw: &Raw, kind: MosKind, biases: &[Bias]) -> Result<Vec<PairSample>> {
+pub fn stack_mismatch_deck(
+    kit: &Kit,
+    simulation: &Simulation,
+    kind: MosKind,
+    corner: &Corner,
+    biases: &[StackBias],
+) -> String {
+    let spec = kit.device(kind);
+    let (_, source) = supplies(kind, corner.vdd);
+    let title = "fit stack mismatch";
+    let mut lines = mismatch_head(kit, simulation, kind, corner, title, stack_mismatch_seed(kind));
+    for (group, bias) in biases.iter().enumerate() {
+        lines.push(String::new());
+        lines.push(format!(
+            "* W = {STACK_MISMATCH_WIDTH_UM} um, L = {} x {} um",
+            bias.series, bias.length_um
+        ));
+        let node = format!("g{group}");
+        lines.push(bias_gate(kind, &node, bias.weak_vg, bias.strong_vg, corner.vdd));
+        for sample in 0..MISMATCH_PAIRS {
+            for side in ["a", "b"] {
+                let name = format!("{side}{group}_{sample}");
+                let drain = format!("d{name}");
+                lines.push(sense(kind, &name, &drain));
+                lines.extend(chain(
+                    spec,
+                    &name,
+                    [&drain, &node, source, source],
+                    STACK_MISMATCH_WIDTH_UM,
+                    (bias.length_um, bias.series),
+                ));
+            }
+        }
+    }
+    mismatch_tail(&mut lines, "stack_mismatch.raw");
+    lines.join("\n") + "\n"
+}
+
+// The raw file's point of each bias slot.
+fn bias_order(raw: &Raw) -> Result<[usize; 4]> {
     let step = raw.vector("v(step)")?;
     let select = raw.vector("v(sel)")?;
     if raw.points() != 4 {
@@ -1033,21 +1532,32 @@ pub fn pairs_from_raw(raw: &Raw, kind: MosKind, biases: &[Bias]) -> Result<Vec<P
     if order.contains(&usize::MAX) {
         bail!("the mismatch run misses a bias point");
     }
+    Ok(order)
+}
+
+// Currents of sides a and b of one pair in slot order.
+fn pair_currents(raw: &Raw, order: &[usize; 4], group: usize, sample: usize) -> Result<[[f64; 4]; 2]> {
+    let mut currents = [[0.0; 4]; 2];
+    for (which, side) in ["a", "b"].iter().enumerate() {
+        let name = format!("i(v{side}{group}_{sample})");
+        let vector = raw.vector(&name)?;
+        for slot in 0..4 {
+            let current = vector[order[slot]];
+            if !(current > 0.0) {
+                bail!("{name} reads {current} A");
+            }
+            currents[which][slot] = current;
+        }
+    }
+    Ok(currents)
+}
+
+pub fn pairs_from_raw(raw: &Raw, kind: MosKind, biases: &[Bias]) -> Result<Vec<PairSample>> {
+    let order = bias_order(raw)?;
     let mut samples = Vec::new();
     for (group, bias) in biases.iter().enumerate() {
         for sample in 0..MISMATCH_PAIRS {
-            let mut currents = [[0.0; 4]; 2];
-            for (which, side) in ["a", "b"].iter().enumerate() {
-                let name = format!("i(v{side}{group}_{sample})");
-                let vector = raw.vector(&name)?;
-                for slot in 0..4 {
-                    let current = vector[order[slot]];
-                    if !(current > 0.0) {
-                        bail!("{name} reads {current} A");
-                    }
-                    currents[which][slot] = current;
-                }
-            }
+            let currents = pair_currents(raw, &order, group, sample)?;
             samples.push(PairSample {
                 device: kind,
                 side_um: bias.side_um,
@@ -1061,6 +1571,102 @@ pub fn pairs_from_raw(raw: &Raw, kind: MosKind, biases: &[Bias]) -> Result<Vec<P
         }
     }
     Ok(samples)
+}
+
+pub fn stack_pairs_from_raw(raw: &Raw, kind: MosKind, biases: &[StackBias]) -> Result<Vec<StackPair>> {
+    let order = bias_order(raw)?;
+    let mut samples = Vec::new();
+    for (group, bias) in biases.iter().enumerate() {
+        for sample in 0..MISMATCH_PAIRS {
+            let currents = pair_currents(raw, &order, group, sample)?;
+            samples.push(StackPair {
+                device: kind,
+                width_um: STACK_MISMATCH_WIDTH_UM,
+                length_um: bias.length_um,
+                series: bias.series,
+                sample,
+                weak_vg: bias.weak_vg,
+                strong_vg: bias.strong_vg,
+                step: MISMATCH_STEP_V,
+                a: currents[0],
+                b: currents[1],
+            });
+        }
+    }
+    Ok(samples)
+}
+
+// One device of each COX_LENGTHS_UM with drain, source and bulk on the
+// source rail, and its gate |COX_GATE_V| away with 1 V of AC on it. The sense
+// sources read the current into the gates.
+pub fn cox_deck(kit: &Kit, simulation: &Simulation, kind: MosKind, corner: &Corner) -> String {
+    let spec = kit.device(kind);
+    let mut lines = vec![
+        format!("fit gate capacitance {} {} {}", kit.name, kind.key(), corner.name),
+        format!(
+            ".lib {} {}",
+            simulation.library.display(),
+            simulation.section(&corner.process)
+        ),
+        format!(".temp {}", corner.temp),
+    ];
+    let (rail, gate_v) = match kind {
+        MosKind::Nmos => ("0", COX_GATE_V),
+        MosKind::Pmos => {
+            lines.push(format!("Vdd vdd 0 {}", corner.vdd));
+            ("vdd", corner.vdd - COX_GATE_V)
+        }
+    };
+    lines.push(format!("Vg gsup 0 dc {} ac 1", round_significant(gate_v, 9)));
+    for (index, length) in COX_LENGTHS_UM.iter().enumerate() {
+        let node = format!("g{index}");
+        lines.push(format!("Vc{index} gsup {node} 0"));
+        lines.push(instance(
+            spec,
+            &format!("m{index}"),
+            [rail, &node, rail, rail],
+            SWEEP_WIDTH_UM,
+            *length,
+        ));
+    }
+    lines.push(".control".into());
+    lines.push("set filetype=ascii".into());
+    lines.push(format!("ac lin 1 {COX_FREQUENCY_HZ} {COX_FREQUENCY_HZ}"));
+    lines.push("write cox.raw".into());
+    lines.push(".endc".into());
+    lines.push(".end".into());
+    lines.join("\n") + "\n"
+}
+
+pub fn capacitances_from_raw(raw: &Raw, kind: MosKind, corner: &Corner) -> Result<Vec<GateCapacitance>> {
+    if raw.points() != 1 {
+        bail!("the AC run holds {} points, not 1", raw.points());
+    }
+    let frequency = raw.vector("frequency")?[0];
+    if (frequency / COX_FREQUENCY_HZ - 1.0).abs() > 1e-9 {
+        bail!("the AC run is at {frequency} Hz, not {COX_FREQUENCY_HZ} Hz");
+    }
+    COX_LENGTHS_UM
+        .iter()
+        .enumerate()
+        .map(|(index, length)| {
+            let name = format!("i(vc{index})");
+            let value = capacitance(raw.imaginary(&name)?[0], frequency);
+            if !(value > 0.0) {
+                bail!("{name} gives a gate capacitance of {value} F");
+            }
+            Ok(GateCapacitance {
+                device: kind,
+                corner: corner.name.clone(),
+                temp: corner.temp,
+                vgs_v: COX_GATE_V,
+                frequency_hz: COX_FREQUENCY_HZ,
+                width_um: SWEEP_WIDTH_UM,
+                length_um: *length,
+                capacitance_f: value,
+            })
+        })
+        .collect()
 }
 
 // RUN
@@ -1106,6 +1712,20 @@ pub struct Report {
     pub seconds: f64,
 }
 
+enum Job<'a> {
+    Sweep(MosKind, &'a Corner),
+    Cox(MosKind),
+    Mismatch(MosKind, Vec<Bias>),
+    Stacks(MosKind, Vec<StackBias>),
+}
+
+enum Outcome {
+    Sweep(Sweep),
+    Capacitances(Vec<GateCapacitance>),
+    Pairs(Vec<PairSample>),
+    StackPairs(Vec<StackPair>),
+}
+
 pub fn fit(kits_root: &Path, data: &Path, signoff: &Path, runs: &Path, kit_name: &str) -> Result<Report> {
     let started = Instant::now();
     let kit = Kit::load(kits_root, kit_name)?;
@@ -1114,24 +1734,61 @@ pub fn fit(kits_root: &Path, data: &Path, signoff: &Path, runs: &Path, kit_name:
     let Some(typical) = corners.iter().find(|c| c.name == MISMATCH_CORNER) else {
         bail!("the limits of {kit_name} have no corner {MISMATCH_CORNER}");
     };
+    let Some(nominal) = corners.iter().find(|c| c.name == COX_CORNER) else {
+        bail!("the limits of {kit_name} have no corner {COX_CORNER}");
+    };
     let runs = runs.join(kit_name);
 
-    let jobs: Vec<(MosKind, &Corner)> = KINDS
-        .iter()
-        .flat_map(|kind| corners.iter().map(move |corner| (*kind, corner)))
-        .collect();
-    let sweeps = run_jobs(&jobs, |(kind, corner)| {
-        let folder = runs.join(format!("sweep_{}_{}", kind.key(), corner.name));
-        let raw = run_ngspice(
-            &simulation,
-            &folder,
-            &sweep_deck(&kit, &simulation, *kind, corner),
-            "sweep.raw",
-        )?;
-        sweep_from_raw(&raw, *kind, corner).map_err(|e| Error::new(format!("{}: {e}", folder.display())))
-    })?;
+    let run = |job: &Job| -> Result<Outcome> {
+        let (folder, deck, raw_name) = match job {
+            Job::Sweep(kind, corner) => (
+                format!("sweep_{}_{}", kind.key(), corner.name),
+                sweep_deck(&kit, &simulation, *kind, corner),
+                "sweep.raw",
+            ),
+            Job::Cox(kind) => (
+                format!("cox_{}", kind.key()),
+                cox_deck(&kit, &simulation, *kind, nominal),
+                "cox.raw",
+            ),
+            Job::Mismatch(kind, biases) => (
+                format!("mismatch_{}", kind.key()),
+                mismatch_deck(&kit, &simulation, *kind, typical, biases),
+                "mismatch.raw",
+            ),
+            Job::Stacks(kind, biases) => (
+                format!("stack_mismatch_{}", kind.key()),
+                stack_mismatch_deck(&kit, &simulation, *kind, typical, biases),
+                "stack_mismatch.raw",
+            ),
+        };
+        let folder = runs.join(folder);
+        let raw = run_ngspice(&simulation, &folder, &deck, raw_name)?;
+        let outcome = match job {
+            Job::Sweep(kind, corner) => sweep_from_raw(&raw, *kind, corner).map(Outcome::Sweep),
+            Job::Cox(kind) => capacitances_from_raw(&raw, *kind, nominal).map(Outcome::Capacitances),
+            Job::Mismatch(kind, biases) => pairs_from_raw(&raw, *kind, biases).map(Outcome::Pairs),
+            Job::Stacks(kind, biases) => stack_pairs_from_raw(&raw, *kind, biases).map(Outcome::StackPairs),
+        };
+        outcome.map_err(|e| Error::new(format!("{}: {e}", folder.display())))
+    };
 
-    let mut plans = Vec::new();
+    let mut jobs: Vec<Job> = KINDS
+        .iter()
+        .flat_map(|kind| corners.iter().map(move |corner| Job::Sweep(*kind, corner)))
+        .collect();
+    jobs.extend(KINDS.map(Job::Cox));
+    let mut sweeps = Vec::new();
+    let mut capacitances = Vec::new();
+    for outcome in run_jobs(&jobs, run)? {
+        match outcome {
+            Outcome::Sweep(sweep) => sweeps.push(sweep),
+            Outcome::Capacitances(rows) => capacitances.extend(rows),
+            _ => unreachable!(),
+        }
+    }
+
+    let mut jobs = Vec::new();
     for kind in KINDS {
         let mut fits = Vec::new();
         for sweep in sweeps
@@ -1140,27 +1797,34 @@ pub fn fit(kits_root: &Path, data: &Path, signoff: &Path, runs: &Path, kit_name:
         {
             fits.extend(sweep.fits()?);
         }
-        plans.push((kind, biases(&fits)?));
+        jobs.push(Job::Mismatch(kind, biases(&fits)?));
+        jobs.push(Job::Stacks(kind, stack_biases(&fits)?));
     }
-    let pairs = run_jobs(&plans, |(kind, biases)| {
-        let folder = runs.join(format!("mismatch_{}", kind.key()));
-        let deck = mismatch_deck(&kit, &simulation, *kind, typical, biases);
-        let raw = run_ngspice(&simulation, &folder, &deck, "mismatch.raw")?;
-        pairs_from_raw(&raw, *kind, biases).map_err(|e| Error::new(format!("{}: {e}", folder.display())))
-    })?;
+    let mut pairs = Vec::new();
+    let mut stack_pairs = Vec::new();
+    for outcome in run_jobs(&jobs, run)? {
+        match outcome {
+            Outcome::Pairs(samples) => pairs.extend(samples),
+            Outcome::StackPairs(samples) => stack_pairs.extend(samples),
+            _ => unreachable!(),
+        }
+    }
 
     let paths = Paths::new(kits_root, data, kit_name);
     std::fs::create_dir_all(data).map_err(|e| Error::new(format!("cannot make {} ({e})", data.display())))?;
     let write = |path: &Path, text: &str| {
         std::fs::write(path, text).map_err(|e| Error::new(format!("cannot write {} ({e})", path.display())))
     };
-    write(&paths.sweep_csv, &write_sweeps(&sweeps)?)?;
-    write(&paths.mismatch_csv, &write_pairs(&pairs.concat()))?;
-    let fitted = regress_files(&kit, &paths)?;
+    let generated = format!("# Written by pistil-gen fit --kit {kit_name}.\n");
+    write(&paths.sweep_csv, &(generated.clone() + &write_sweeps(&sweeps)?))?;
+    write(&paths.mismatch_csv, &(generated.clone() + &write_pairs(&pairs)))?;
     write(
-        &paths.fitted,
-        &fitted_text(kit_name, &fitted, &paths.sweep_csv, &paths.mismatch_csv)?,
+        &paths.stack_mismatch_csv,
+        &(generated.clone() + &write_stack_pairs(&stack_pairs)),
     )?;
+    write(&paths.cox_csv, &(generated + &write_capacitances(&capacitances)))?;
+    let fitted = regress_files(&kit, &paths)?;
+    write(&paths.fitted, &fitted_text(kit_name, &fitted, &paths)?)?;
     Ok(Report {
         paths,
         fitted,

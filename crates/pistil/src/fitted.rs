@@ -72,7 +72,32 @@ pub struct DeviceFit {
     pub abeta_pct_um: f64,
     pub mismatch_areas_um2: Vec<f64>,
     pub mismatch_samples: usize,
+    pub cox_ff_um2: f64,
     pub acm: Vec<AcmFit>,
+    #[serde(default)]
+    pub stack_mismatch: Vec<StackMismatch>,
+}
+
+// Pair figures of a stack of `series` units of `length_um`, at `width_um`,
+// beside what the fitted AVT and Abeta give at the same gate area. They check
+// the constants on stacks and do not enter the regression.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StackMismatch {
+    pub length_um: f64,
+    pub series: usize,
+    pub width_um: f64,
+    pub area_um2: f64,
+    pub samples: usize,
+    pub sigma_vt_mv: f64,
+    pub sigma_beta_pct: f64,
+    pub predicted_vt_mv: f64,
+    pub predicted_beta_pct: f64,
+}
+
+// Pair sigmas, in mV and %, that per-device constants give at a gate area.
+pub fn pair_sigma(constant: f64, area_um2: f64) -> f64 {
+    2f64.sqrt() * constant / area_um2.sqrt()
 }
 
 impl DeviceFit {
@@ -135,15 +160,23 @@ impl Fitted {
 
     pub fn parse(text: &str, origin: &str) -> Result<Fitted> {
         let fitted: Fitted = toml::from_str(text).map_err(|e| {
-            let first = e.to_string().lines().next().unwrap_or("").to_string();
-            Error::new(format!("{origin} does not parse: {first}"))
+            let place = e.span().map(|span| {
+                let line = text[..span.start].matches('\n').count();
+                let shown = text.lines().nth(line).unwrap_or("").trim();
+                format!(" at line {} ({shown})", line + 1)
+            });
+            Error::new(format!(
+                "{origin} does not parse{}: {}",
+                place.unwrap_or_default(),
+                e.message()
+            ))
         })?;
         for kind in [MosKind::Nmos, MosKind::Pmos] {
             let device = fitted.device(kind);
             if device.acm.is_empty() {
                 bail!("{origin}: {} has no ACM fit", kind.key());
             }
-            let positive = [device.vds_v, device.avt_mv_um].into_iter().chain(
+            let positive = [device.vds_v, device.avt_mv_um, device.cox_ff_um2].into_iter().chain(
                 device
                     .acm
                     .iter()
@@ -157,6 +190,36 @@ impl Fitted {
             }
             if !(device.abeta_pct_um >= 0.0) {
                 bail!("{origin}: {} has a negative or missing abeta_pct_um", kind.key());
+            }
+            for (index, entry) in device.stack_mismatch.iter().enumerate() {
+                let place = format!("{origin}: {}.stack_mismatch[{index}]", kind.key());
+                let positive = [
+                    entry.length_um,
+                    entry.width_um,
+                    entry.area_um2,
+                    entry.sigma_vt_mv,
+                    entry.sigma_beta_pct,
+                    entry.predicted_vt_mv,
+                ];
+                if positive.into_iter().any(|value| !(value > 0.0 && value.is_finite()))
+                    || !(entry.predicted_beta_pct >= 0.0 && entry.predicted_beta_pct.is_finite())
+                {
+                    bail!("{place} holds a value that is zero, negative or not a number");
+                }
+                if entry.series < 2 {
+                    bail!("{place} has {} units in series, not a stack", entry.series);
+                }
+                if entry.samples < 10 {
+                    bail!("{place} has {} samples, fewer than 10", entry.samples);
+                }
+                let area = entry.width_um * entry.length_um * entry.series as f64;
+                if (entry.area_um2 / area - 1.0).abs() > 1e-3 {
+                    bail!(
+                        "{place} gives area_um2 = {}, and W x {} x L is {area}",
+                        entry.area_um2,
+                        entry.series
+                    );
+                }
             }
         }
         Ok(fitted)

@@ -205,10 +205,12 @@ pub fn run_ngspice(simulation: &Simulation, folder: &Path, deck: &str, raw_name:
 }
 
 // An ASCII raw file of one plot, as `write` leaves it with filetype=ascii.
+// A complex plot, such as an AC analysis, keeps its imaginary parts apart.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Raw {
     pub names: Vec<String>,
     pub columns: Vec<Vec<f64>>,
+    pub imaginary: Option<Vec<Vec<f64>>>,
 }
 
 impl Raw {
@@ -216,6 +218,7 @@ impl Raw {
         let mut lines = text.lines().enumerate();
         let mut variables = None;
         let mut points = None;
+        let mut complex = false;
         for (index, line) in lines.by_ref() {
             if line.trim() == "Variables:" {
                 break;
@@ -232,9 +235,14 @@ impl Raw {
             match key.trim() {
                 "No. Variables" => variables = Some(count()?),
                 "No. Points" => points = Some(count()?),
-                "Flags" if value.trim() != "real" => {
-                    bail!("{origin} line {}: flags {} are not real", index + 1, value.trim())
-                }
+                "Flags" => match value.trim() {
+                    "real" => complex = false,
+                    "complex" => complex = true,
+                    other => bail!(
+                        "{origin} line {}: flags {other} are neither real nor complex",
+                        index + 1
+                    ),
+                },
                 _ => {}
             }
         }
@@ -258,6 +266,7 @@ impl Raw {
             None => bail!("{origin} has no values"),
         }
         let mut columns = vec![Vec::with_capacity(points); variables];
+        let mut imaginary = vec![Vec::with_capacity(points); if complex { variables } else { 0 }];
         let mut point = 0;
         let mut column = 0;
         for (index, line) in lines {
@@ -270,16 +279,28 @@ impl Raw {
                 (c, 1) if c > 0 => words[0],
                 _ => bail!("{origin} line {}: unexpected {line}", index + 1),
             };
-            let value: f64 = value_word
-                .parse()
-                .map_err(|_| Error::new(format!("{origin} line {}: not a number: {line}", index + 1)))?;
-            if !value.is_finite() {
-                bail!("{origin} line {}: not a finite number: {line}", index + 1);
-            }
+            let number = |word: &str| -> Result<f64> {
+                let value: f64 = word
+                    .parse()
+                    .map_err(|_| Error::new(format!("{origin} line {}: not a number: {line}", index + 1)))?;
+                if !value.is_finite() {
+                    bail!("{origin} line {}: not a finite number: {line}", index + 1);
+                }
+                Ok(value)
+            };
+            let (real, imag) = match (complex, value_word.split_once(',')) {
+                (false, None) => (number(value_word)?, None),
+                (true, Some((real, imag))) => (number(real)?, Some(number(imag)?)),
+                (false, Some(_)) => bail!("{origin} line {}: a complex value in a real plot: {line}", index + 1),
+                (true, None) => bail!("{origin} line {}: a real value in a complex plot: {line}", index + 1),
+            };
             if point >= points {
                 bail!("{origin} line {}: more than {points} points", index + 1);
             }
-            columns[column].push(value);
+            columns[column].push(real);
+            if let Some(imag) = imag {
+                imaginary[column].push(imag);
+            }
             column += 1;
             if column == variables {
                 column = 0;
@@ -289,16 +310,31 @@ impl Raw {
         if point != points || column != 0 {
             bail!("{origin} holds {point} of {points} points");
         }
-        Ok(Raw { names, columns })
+        Ok(Raw {
+            names,
+            columns,
+            imaginary: complex.then_some(imaginary),
+        })
     }
 
-    pub fn vector(&self, name: &str) -> Result<&[f64]> {
+    fn position(&self, name: &str) -> Result<usize> {
         let key = name.to_ascii_lowercase();
         self.names
             .iter()
             .position(|n| *n == key)
-            .map(|i| self.columns[i].as_slice())
             .ok_or_else(|| Error::new(format!("the raw file has no vector {name}")))
+    }
+
+    // The real part, in a complex plot.
+    pub fn vector(&self, name: &str) -> Result<&[f64]> {
+        Ok(self.columns[self.position(name)?].as_slice())
+    }
+
+    pub fn imaginary(&self, name: &str) -> Result<&[f64]> {
+        let Some(imaginary) = &self.imaginary else {
+            bail!("the raw file is real and has no imaginary part of {name}");
+        };
+        Ok(imaginary[self.position(name)?].as_slice())
     }
 
     pub fn points(&self) -> usize {

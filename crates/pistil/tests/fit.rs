@@ -1,8 +1,9 @@
 use pistil::fit::{
-    self, fit_window, pelgrom, read_pairs, read_sweeps, write_pairs, write_sweeps, PairSample, Paths, Sweep,
-    FLOOR_MARGIN, HIGH_SIDE,
+    self, capacitance, device_cox, fit_window, oxide_capacitance, pelgrom, read_capacitances, read_pairs,
+    read_stack_pairs, read_sweeps, stack_spreads, write_capacitances, write_pairs, write_stack_pairs, write_sweeps,
+    GateCapacitance, PairSample, Paths, StackPair, Sweep, FLOOR_MARGIN, HIGH_SIDE,
 };
-use pistil::fitted::{pinch_off, thermal_voltage, Fitted};
+use pistil::fitted::{pair_sigma, pinch_off, thermal_voltage, Fitted};
 use pistil::kit::{Kit, MosKind};
 use pistil::simulation::Raw;
 use std::fs;
@@ -205,6 +206,233 @@ fn mismatch_regression_needs_three_areas() {
     assert!(error.0.contains("three or more gate areas"), "{error}");
 }
 
+// STACK MISMATCH
+
+// Pairs of stacks drawn as single devices of the stack's area, so that the
+// constants carry over exactly.
+fn synthetic_stack_pairs(avt_mv_um: f64, abeta_pct_um: f64, seed: u64, count: usize) -> Vec<StackPair> {
+    let mut normal = Normal::new(seed);
+    let ut = thermal_voltage(27.0);
+    let weak = VT0 + SLOPE * ut * pinch_off(0.1);
+    let strong = VT0 + SLOPE * ut * pinch_off(30.0);
+    let step = 0.005;
+    let mut samples = Vec::new();
+    for series in [4, 8] {
+        let area = 20.0 * series as f64;
+        let specific = ISQ_NA * 1e-9 / (20.0 * series as f64);
+        let sigma_vt = avt_mv_um * 1e-3 / area.sqrt();
+        let sigma_beta = abeta_pct_um * 1e-2 / area.sqrt();
+        for sample in 0..count {
+            let mut device = || {
+                let vt = VT0 + sigma_vt * normal.next();
+                let beta = 1.0 + sigma_beta * normal.next();
+                [weak - step, weak + step, strong - step, strong + step]
+                    .map(|vg| acm_current(vg, specific * beta, SLOPE, vt, ut))
+            };
+            let a = device();
+            let b = device();
+            samples.push(StackPair {
+                device: MosKind::Nmos,
+                width_um: 1.0,
+                length_um: 20.0,
+                series,
+                sample,
+                weak_vg: (weak * 1e3).round() / 1e3,
+                strong_vg: (strong * 1e3).round() / 1e3,
+                step,
+                a,
+                b,
+            });
+        }
+    }
+    samples
+}
+
+#[test]
+fn stack_spreads_land_on_the_prediction() {
+    let samples = synthetic_stack_pairs(AVT_MV_UM, ABETA_PCT_UM, 21, 200);
+    let refs: Vec<&StackPair> = samples.iter().collect();
+    let spreads = stack_spreads(&refs, AVT_MV_UM, ABETA_PCT_UM).unwrap();
+    assert_eq!(spreads.len(), 2);
+    for (spread, series) in spreads.iter().zip([4, 8]) {
+        assert_eq!(spread.series, series);
+        assert_eq!(spread.samples, 200);
+        assert_eq!(spread.area_um2, 20.0 * series as f64);
+        assert!((spread.predicted_vt_mv - pair_sigma(AVT_MV_UM, spread.area_um2)).abs() < 1e-12);
+        assert!(
+            (spread.sigma_vt_mv / spread.predicted_vt_mv - 1.0).abs() < 0.12,
+            "{spread:?}"
+        );
+        assert!(
+            (spread.sigma_beta_pct / spread.predicted_beta_pct - 1.0).abs() < 0.15,
+            "{spread:?}"
+        );
+    }
+
+    let reversed: Vec<&StackPair> = samples.iter().rev().collect();
+    let again = stack_spreads(&reversed, AVT_MV_UM, ABETA_PCT_UM).unwrap();
+    for (a, b) in again.iter().zip(&spreads) {
+        assert_eq!((a.series, a.samples), (b.series, b.samples));
+        assert!((a.sigma_vt_mv / b.sigma_vt_mv - 1.0).abs() < 1e-12, "{a:?}");
+        assert!((a.sigma_beta_pct / b.sigma_beta_pct - 1.0).abs() < 1e-12, "{a:?}");
+    }
+}
+
+#[test]
+fn pair_sigma_is_root_two_over_the_device_figure() {
+    assert!((pair_sigma(8.0, 64.0) - 2f64.sqrt()).abs() < 1e-12);
+    assert!((pair_sigma(0.5, 100.0) - 0.05 * 2f64.sqrt()).abs() < 1e-12);
+}
+
+#[test]
+fn a_stack_with_few_samples_is_refused() {
+    let samples = synthetic_stack_pairs(AVT_MV_UM, ABETA_PCT_UM, 22, 9);
+    let refs: Vec<&StackPair> = samples.iter().collect();
+    let error = stack_spreads(&refs, AVT_MV_UM, ABETA_PCT_UM).unwrap_err();
+    assert!(error.0.contains("9 samples, fewer than 10"), "{error}");
+    let error = stack_spreads(&[], AVT_MV_UM, ABETA_PCT_UM).unwrap_err();
+    assert!(error.0.contains("no stack pair"), "{error}");
+}
+
+#[test]
+fn stack_csv_reads_back_and_refuses_garbled_rows() {
+    let dir = scratch("stacks");
+    let samples = synthetic_stack_pairs(AVT_MV_UM, ABETA_PCT_UM, 23, 12);
+    let text = write_stack_pairs(&samples);
+    fs::write(dir.join("stacks.csv"), &text).unwrap();
+    let back = read_stack_pairs(&dir.join("stacks.csv")).unwrap();
+    assert_eq!(back.len(), samples.len());
+    for (a, b) in back.iter().zip(&samples) {
+        assert_eq!(
+            (a.series, a.length_um, a.width_um, a.sample),
+            (b.series, b.length_um, b.width_um, b.sample)
+        );
+        for (x, y) in a.a.iter().chain(&a.b).zip(b.a.iter().chain(&b.b)) {
+            assert!((x / y - 1.0).abs() < 1e-8);
+        }
+    }
+
+    let single = text.replacen("\nnmos,1,20,4,3,", "\nnmos,1,20,1,3,", 1);
+    fs::write(dir.join("single.csv"), single).unwrap();
+    let error = read_stack_pairs(&dir.join("single.csv")).unwrap_err();
+    assert!(error.0.contains("line 5: series 1 is not a stack"), "{error}");
+
+    let half = text.replacen("\nnmos,1,20,4,3,", "\nnmos,1,20,4.5,3,", 1);
+    fs::write(dir.join("half.csv"), half).unwrap();
+    let error = read_stack_pairs(&dir.join("half.csv")).unwrap_err();
+    assert!(error.0.contains("line 5: series is not a count: '4.5'"), "{error}");
+
+    let mismatch_header = write_pairs(&synthetic_pairs(AVT_MV_UM, ABETA_PCT_UM, 24));
+    fs::write(dir.join("header.csv"), mismatch_header).unwrap();
+    let error = read_stack_pairs(&dir.join("header.csv")).unwrap_err();
+    assert!(error.0.contains("the header is not device,width_um"), "{error}");
+
+    let error = read_stack_pairs(&dir.join("nothing.csv")).unwrap_err();
+    assert!(error.0.starts_with("cannot read"), "{error}");
+}
+
+// GATE CAPACITANCE
+
+fn gate(device: MosKind, length_um: f64, capacitance_f: f64) -> GateCapacitance {
+    GateCapacitance {
+        device,
+        corner: "tt".into(),
+        temp: 27.0,
+        vgs_v: 2.5,
+        frequency_hz: 1e3,
+        width_um: 10.0,
+        length_um,
+        capacitance_f,
+    }
+}
+
+#[test]
+fn capacitance_comes_from_the_imaginary_current() {
+    // 1 pF at 1 kHz draws 2 pi 1e-9 A.
+    let value = capacitance(2.0 * std::f64::consts::PI * 1e-9, 1e3);
+    assert!((value - 1e-12).abs() < 1e-24, "{value}");
+    let value = capacitance(6.283_185e-8, 1e4);
+    assert!((value / 1e-12 - 1.0).abs() < 1e-6, "{value}");
+
+    // 0.3 pF and 0.6 pF at W = 10 um and L = 10 and 20 um leave 0.3 pF on
+    // 100 um2.
+    let short = gate(MosKind::Nmos, 10.0, 0.3e-12);
+    let long = gate(MosKind::Nmos, 20.0, 0.6e-12);
+    let cox = oxide_capacitance(&short, &long).unwrap();
+    assert!((cox - 3.0).abs() < 1e-9, "{cox}");
+    let error = oxide_capacitance(&long, &short).unwrap_err();
+    assert!(error.0.contains("two lengths at one width"), "{error}");
+    let wide = GateCapacitance {
+        width_um: 20.0,
+        ..long.clone()
+    };
+    let error = oxide_capacitance(&short, &wide).unwrap_err();
+    assert!(error.0.contains("two lengths at one width"), "{error}");
+    let falling = gate(MosKind::Nmos, 20.0, 0.2e-12);
+    let error = oxide_capacitance(&short, &falling).unwrap_err();
+    assert!(error.0.contains("falls"), "{error}");
+}
+
+#[test]
+fn device_cox_takes_its_own_rows_in_either_order() {
+    let rows = vec![
+        gate(MosKind::Nmos, 10.0, 0.29e-12),
+        gate(MosKind::Pmos, 20.0, 0.56e-12),
+        gate(MosKind::Nmos, 20.0, 0.58e-12),
+        gate(MosKind::Pmos, 10.0, 0.28e-12),
+    ];
+    let nmos = device_cox(&rows, MosKind::Nmos).unwrap();
+    let pmos = device_cox(&rows, MosKind::Pmos).unwrap();
+    assert!((nmos - 2.9).abs() < 1e-9 && (pmos - 2.8).abs() < 1e-9, "{nmos} {pmos}");
+    let reversed: Vec<GateCapacitance> = rows.iter().rev().cloned().collect();
+    assert_eq!(device_cox(&reversed, MosKind::Nmos).unwrap(), nmos);
+    assert_eq!(device_cox(&reversed, MosKind::Pmos).unwrap(), pmos);
+
+    let error = device_cox(&rows[..3], MosKind::Pmos).unwrap_err();
+    assert!(
+        error
+            .0
+            .contains("pmos: Cox needs two gate capacitances, the data hold 1"),
+        "{error}"
+    );
+    let mut three = rows.clone();
+    three.push(gate(MosKind::Nmos, 5.0, 0.15e-12));
+    let error = device_cox(&three, MosKind::Nmos).unwrap_err();
+    assert!(error.0.contains("the data hold 3"), "{error}");
+}
+
+#[test]
+fn capacitance_csv_reads_back_and_refuses_garbled_rows() {
+    let dir = scratch("cox");
+    let rows = vec![
+        gate(MosKind::Nmos, 10.0, 2.9036553e-13),
+        gate(MosKind::Nmos, 20.0, 5.7812475e-13),
+    ];
+    let text = write_capacitances(&rows);
+    fs::write(dir.join("cox.csv"), &text).unwrap();
+    let back = read_capacitances(&dir.join("cox.csv")).unwrap();
+    assert_eq!(back.len(), 2);
+    for (a, b) in back.iter().zip(&rows) {
+        assert_eq!((a.device, a.length_um, a.width_um), (b.device, b.length_um, b.width_um));
+        assert!((a.capacitance_f / b.capacitance_f - 1.0).abs() < 1e-8);
+    }
+
+    fs::write(dir.join("garbled.csv"), text.replacen("e-13", "x-13", 1)).unwrap();
+    let error = read_capacitances(&dir.join("garbled.csv")).unwrap_err();
+    assert!(error.0.contains("line 2: capacitance_f is not a number"), "{error}");
+
+    fs::write(dir.join("negative.csv"), text.replacen(",5.78", ",-5.78", 1)).unwrap();
+    let error = read_capacitances(&dir.join("negative.csv")).unwrap_err();
+    assert!(error.0.contains("line 3: capacitance_f is not positive"), "{error}");
+
+    fs::write(dir.join("short.csv"), text.replacen(",tt,27,", ",tt,", 1)).unwrap();
+    let error = read_capacitances(&dir.join("short.csv")).unwrap_err();
+    assert!(error.0.contains("line 2: 7 fields"), "{error}");
+
+    let error = read_capacitances(&dir.join("nothing.csv")).unwrap_err();
+    assert!(error.0.starts_with("cannot read"), "{error}");
+}
+
 // CSV FILES
 
 #[test]
@@ -227,6 +455,31 @@ fn csv_files_read_back_what_was_written() {
     assert_eq!(back[0].lengths_um, sweep.lengths_um);
     assert_eq!(back[0].series, sweep.series);
     assert_eq!(back[0].vg.len(), sweep.vg.len());
+}
+
+#[test]
+fn leading_comment_lines_are_skipped_and_counted() {
+    let dir = scratch("comment");
+    let rows = vec![gate(MosKind::Nmos, 10.0, 0.29e-12), gate(MosKind::Nmos, 20.0, 0.58e-12)];
+    let text = format!(
+        "# Written by pistil-gen fit --kit nokit.\n{}",
+        write_capacitances(&rows)
+    );
+    fs::write(dir.join("cox.csv"), &text).unwrap();
+    assert_eq!(read_capacitances(&dir.join("cox.csv")).unwrap().len(), 2);
+
+    fs::write(dir.join("garbled.csv"), text.replacen(",20,", ",2O,", 1)).unwrap();
+    let error = read_capacitances(&dir.join("garbled.csv")).unwrap_err();
+    assert!(error.0.contains("line 4: length_um is not a number"), "{error}");
+
+    let late = format!("{}# a late comment\n", write_capacitances(&rows));
+    fs::write(dir.join("late.csv"), late).unwrap();
+    let error = read_capacitances(&dir.join("late.csv")).unwrap_err();
+    assert!(error.0.contains("line 4: 1 fields"), "{error}");
+
+    fs::write(dir.join("only.csv"), "# Written by pistil-gen fit --kit nokit.\n").unwrap();
+    let error = read_capacitances(&dir.join("only.csv")).unwrap_err();
+    assert!(error.0.ends_with("is empty"), "{error}");
 }
 
 #[test]
@@ -298,12 +551,26 @@ fn committed_fits_match_their_csv_files() {
         let computed = fit::regress_files(&loaded, &paths).unwrap();
         let written = Fitted::load(&root().join("kits"), kit).unwrap();
         assert_eq!(fit::first_difference(&computed, &written), None, "{kit}");
+        for csv in [
+            &paths.sweep_csv,
+            &paths.mismatch_csv,
+            &paths.stack_mismatch_csv,
+            &paths.cox_csv,
+        ] {
+            let text = fs::read_to_string(csv).unwrap();
+            assert_eq!(
+                text.lines().next().unwrap(),
+                format!("# Written by pistil-gen fit --kit {kit}."),
+                "{}",
+                csv.display()
+            );
+        }
         let first = fs::read_to_string(&paths.fitted).unwrap();
         let first = first.lines().next().unwrap();
         assert_eq!(
             first,
             format!(
-                "# Written by pistil-gen fit --kit {kit} from tests/cases/fit/{kit}_sweep.csv and tests/cases/fit/{kit}_mismatch.csv."
+                "# Written by pistil-gen fit --kit {kit} from tests/cases/fit/{kit}_sweep.csv, tests/cases/fit/{kit}_mismatch.csv, tests/cases/fit/{kit}_stack_mismatch.csv and tests/cases/fit/{kit}_cox.csv."
             )
         );
     }
@@ -332,6 +599,56 @@ fn a_value_just_past_its_rounding_is_named() {
     outside.nmos.avt_mv_um = computed.nmos.avt_mv_um - 0.55 * unit(computed.nmos.avt_mv_um);
     let message = fit::first_difference(&computed, &outside).unwrap();
     assert!(message.starts_with("nmos.avt_mv_um"), "{message}");
+
+    let mut inside = rounded.clone();
+    inside.pmos.cox_ff_um2 = computed.pmos.cox_ff_um2 - 0.45 * unit(computed.pmos.cox_ff_um2);
+    assert_eq!(fit::first_difference(&computed, &inside), None);
+    let mut outside = rounded.clone();
+    outside.pmos.cox_ff_um2 = computed.pmos.cox_ff_um2 + 0.55 * unit(computed.pmos.cox_ff_um2);
+    let message = fit::first_difference(&computed, &outside).unwrap();
+    assert!(message.starts_with("pmos.cox_ff_um2"), "{message}");
+
+    let sigma = computed.nmos.stack_mismatch[1].sigma_vt_mv;
+    let mut inside = rounded.clone();
+    inside.nmos.stack_mismatch[1].sigma_vt_mv = sigma + 0.45 * unit(sigma);
+    assert_eq!(fit::first_difference(&computed, &inside), None);
+    let mut outside = rounded.clone();
+    outside.nmos.stack_mismatch[1].sigma_vt_mv = sigma - 0.55 * unit(sigma);
+    let message = fit::first_difference(&computed, &outside).unwrap();
+    assert!(
+        message.starts_with("nmos.stack_mismatch[1] (W = 1 um L = 8 x 20 um) sigma_vt_mv"),
+        "{message}"
+    );
+
+    let mut fewer = rounded.clone();
+    fewer.pmos.stack_mismatch.pop();
+    let message = fit::first_difference(&computed, &fewer).unwrap();
+    assert!(
+        message.starts_with("pmos.stack_mismatch has 1 entries, the data give 2"),
+        "{message}"
+    );
+}
+
+#[test]
+fn committed_stacks_and_cox_are_in_place() {
+    for kit in ["sky130", "sg13g2"] {
+        let fitted = Fitted::load(&root().join("kits"), kit).unwrap();
+        for device in [&fitted.nmos, &fitted.pmos] {
+            for series in [1, 2, 4, 8] {
+                for corner in ["tt", "ss_cold", "ff_hot"] {
+                    let fit = device.stack(corner, 20.0, series).unwrap();
+                    assert_eq!((fit.series, fit.width_um), (series, 10.0), "{kit}");
+                }
+            }
+            let stacks: Vec<(usize, f64, f64, usize)> = device
+                .stack_mismatch
+                .iter()
+                .map(|m| (m.series, m.width_um, m.area_um2, m.samples))
+                .collect();
+            assert_eq!(stacks, [(4, 1.0, 80.0, 200), (8, 1.0, 160.0, 200)], "{kit}");
+            assert!(device.cox_ff_um2 > 1.0 && device.cox_ff_um2 < 10.0, "{kit}");
+        }
+    }
 }
 
 #[test]
@@ -348,6 +665,93 @@ fn fitted_avt_lands_near_the_kit_figures() {
 // RAW FILES
 
 const RAW: &str = "Title: t\nPlotname: DC transfer characteristic\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tv(sw)\tvoltage\n\t1\ti(vd0)\tcurrent\nValues:\n 0\t0.0\n\t1.5e-12\n 1\t0.1\n\t2.5e-11\n";
+
+const COMPLEX_RAW: &str = "Title: t\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n\t1\ti(vc0)\tcurrent\nValues:\n 0\t1.000000000000000e+03,0.000000000000000e+00\n\t9.858545e-18,1.824420e-09\n";
+
+#[test]
+fn complex_raw_file_keeps_both_parts() {
+    let raw = Raw::parse(COMPLEX_RAW, "ac.raw").unwrap();
+    assert_eq!(raw.vector("frequency").unwrap(), &[1e3]);
+    assert_eq!(raw.vector("i(vc0)").unwrap(), &[9.858545e-18]);
+    assert_eq!(raw.imaginary("i(vc0)").unwrap(), &[1.824420e-09]);
+    let value = capacitance(raw.imaginary("i(vc0)").unwrap()[0], 1e3);
+    assert!((value / 290.3655e-15 - 1.0).abs() < 1e-6, "{value}");
+
+    let error = Raw::parse(RAW, "test.raw").unwrap().imaginary("i(vd0)").unwrap_err();
+    assert!(error.0.contains("is real"), "{error}");
+    let error = Raw::parse(&COMPLEX_RAW.replace(",1.824420e-09", ""), "ac.raw").unwrap_err();
+    assert!(error.0.contains("a real value in a complex plot"), "{error}");
+    let error = Raw::parse(&RAW.replace("2.5e-11", "2.5e-11,0.0"), "test.raw").unwrap_err();
+    assert!(error.0.contains("a complex value in a real plot"), "{error}");
+    let error = Raw::parse(&COMPLEX_RAW.replace("1.824420e-09", "1.82x"), "ac.raw").unwrap_err();
+    assert!(
+        error.0.contains("line 11") && error.0.contains("not a number"),
+        "{error}"
+    );
+    let error = Raw::parse(&COMPLEX_RAW.replace("Flags: complex", "Flags: odd"), "ac.raw").unwrap_err();
+    assert!(error.0.contains("neither real nor complex"), "{error}");
+}
+
+// FITTED FILE
+
+fn committed_text(kit: &str) -> String {
+    fs::read_to_string(root().join("kits").join(kit).join("fitted.toml")).unwrap()
+}
+
+#[test]
+fn a_missing_cox_fails_with_one_clear_line() {
+    let text = committed_text("sg13g2");
+    let start = text.find("[pmos]").unwrap();
+    let line = start + text[start..].find("cox_ff_um2 = ").unwrap();
+    let end = line + text[line..].find('\n').unwrap() + 1;
+    let missing = format!("{}{}", &text[..line], &text[end..]);
+    let error = Fitted::parse(&missing, "fitted.toml").unwrap_err();
+    assert_eq!(error.0.lines().count(), 1, "{error}");
+    assert!(
+        error.0.contains("([pmos])") && error.0.ends_with("missing field `cox_ff_um2`"),
+        "{error}"
+    );
+
+    let zero = text.replacen("cox_ff_um2 = ", "cox_ff_um2 = 0.0 #", 1);
+    let error = Fitted::parse(&zero, "fitted.toml").unwrap_err();
+    assert!(error.0.contains("nmos holds a value that is zero"), "{error}");
+}
+
+#[test]
+fn a_garbled_stack_mismatch_entry_fails() {
+    let text = committed_text("sky130");
+    Fitted::parse(&text, "fitted.toml").unwrap();
+    let first = text.find("[[pmos.stack_mismatch]]").unwrap();
+    let with = |old: &str, new: &str| {
+        let at = first + text[first..].find(old).unwrap();
+        format!("{}{new}{}", &text[..at], &text[at + old.len()..])
+    };
+    for (old, new, expect) in [
+        (
+            "area_um2 = 80.0",
+            "area_um2 = 8.0",
+            "pmos.stack_mismatch[0] gives area_um2 = 8",
+        ),
+        (
+            "series = 4",
+            "series = 1",
+            "pmos.stack_mismatch[0] has 1 units in series",
+        ),
+        ("samples = 200", "samples = 3", "pmos.stack_mismatch[0] has 3 samples"),
+        (
+            "sigma_vt_mv = ",
+            "sigma_vt_mv = -",
+            "pmos.stack_mismatch[0] holds a value that is zero",
+        ),
+        ("sigma_vt_mv = ", "sigma_vt_mv = \"", "does not parse at line"),
+        ("series = 4", "series = 4\nseed = 1504", "unknown field `seed`"),
+        ("samples = 200\n", "", "missing field `samples`"),
+    ] {
+        let error = Fitted::parse(&with(old, new), "fitted.toml").unwrap_err();
+        assert_eq!(error.0.lines().count(), 1, "{error}");
+        assert!(error.0.contains(expect), "{old} -> {new}: {error}");
+    }
+}
 
 #[test]
 fn raw_file_reads_its_vectors() {

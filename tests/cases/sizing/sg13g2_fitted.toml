@@ -8,6 +8,7 @@ avt_mv_um = 7.0
 abeta_pct_um = 0.5
 mismatch_areas_um2 = [4.0, 16.0, 64.0]
 mismatch_samples = 200
+cox_ff_um2 = 4.34
 
 [[nmos.acm]]
 corner = "tt"
@@ -166,6 +167,7 @@ avt_mv_um = 4.5
 abeta_pct_um = 0.4
 mismatch_areas_um2 = [4.0, 16.0, 64.0]
 mismatch_samples = 200
+cox_ff_um2 = 4.448
 
 [[pmos.acm]]
 corner = "tt"

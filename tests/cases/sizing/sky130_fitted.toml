@@ -8,6 +8,7 @@ avt_mv_um = 8.2
 abeta_pct_um = 0.0
 mismatch_areas_um2 = [4.0, 16.0, 64.0]
 mismatch_samples = 200
+cox_ff_um2 = 2.878
 
 [[nmos.acm]]
 corner = "tt"
@@ -166,6 +167,7 @@ avt_mv_um = 12.0
 abeta_pct_um = 0.0
 mismatch_areas_um2 = [4.0, 16.0, 64.0]
 mismatch_samples = 200
+cox_ff_um2 = 2.808
 
 [[pmos.acm]]
 corner = "tt"

@@ -22,7 +22,7 @@ UT is kT/q at the corner's temperature. PMOS figures are magnitudes. A stack of 
 
 ### Sweeps
 
-For each device and each corner of `signoff/potentiostat_K.limits.toml`, one ngspice run holds devices at W = 10 um and L = 1, 2, 5, 10 and 20 um, and a stack of two 20 um units. |VDS| is 1.65 V and |VG| goes from 0 to 2.5 V in 25 mV steps. The stack stands in for a 40 um device, which no SKY130 model card holds.
+For each device and each corner of `signoff/potentiostat_K.limits.toml`, one ngspice run holds devices at W = 10 um and L = 1, 2, 5, 10 and 20 um, and stacks of two, four and eight 20 um units. |VDS| is 1.65 V and |VG| goes from 0 to 2.5 V in 25 mV steps. The stacks stand in for devices of 40, 80 and 160 um, which no SKY130 model card holds, and each is fitted as one device of its equivalent length.
 
 For each curve, the fit takes a window from the weak-inversion plateau of gm/ID up to a quarter of its peak, which is near if = 50. Points within three decades of the curve's lowest current are left out, since leakage and ngspice's gmin bend gm/ID there. IS is found by a search on log IS, and at each IS a straight line VG = VT0 + n VP gives n and VT0. The file keeps ISQ = IS L/W, n, VT0 and the rms residual in VG.
 
@@ -49,21 +49,60 @@ The 0.6 um process of the reference (Table 3 of the same paper) gives AVT of 12.
 
 The SKY130 models have no beta term. The fitted Abeta there comes from the model itself, as a shift of VTH0 alone also moves the strong-inversion current by more than gm/ID times the shift. Its dbeta correlates fully with dVT. The sizing treats the two as independent, and the term is small next to AVT.
 
+### Stack mismatch
+
+A second run per device checks how the constants carry over to stacks. It holds 200 pairs of each of the stacks of four and eight 20 um units at W = 1 um, the width of a least-area mirror, with the same section, the same two-point method and seeds of its own (1503 for NMOS, 1504 for PMOS). The biases come from the tt fit of the same stack at W = 10 um. These pairs stay out of the regression. For each stack, `fitted.toml` keeps the pair sigmas of dVT and dbeta/beta beside the pair figures that the fitted AVT and Abeta give at the stack's gate area, W times the equivalent length. The samples are in `tests/cases/fit/K_stack_mismatch.csv`.
+
+From `pistil-gen fit --kit sky130` and `pistil-gen fit --kit sg13g2`, which print these lines. Each entry is the measured pair sigma against the predicted one.
+
+| Kit | Device | Stack | Area, um2 | Sigma dVT, mV | Sigma dbeta/beta, % |
+|---|---|---|---|---|---|
+| SKY130 | NMOS | 1/(4 x 20) | 80 | 1.314 against 1.230 | 0.412 against 0.021 |
+| SKY130 | NMOS | 1/(8 x 20) | 160 | 0.919 against 0.869 | 0.322 against 0.015 |
+| SKY130 | PMOS | 1/(4 x 20) | 80 | 1.833 against 1.974 | 0.503 against 0.077 |
+| SKY130 | PMOS | 1/(8 x 20) | 160 | 1.358 against 1.396 | 0.421 against 0.054 |
+| SG13G2 | NMOS | 1/(4 x 20) | 80 | 1.142 against 1.127 | 0.575 against 0.107 |
+| SG13G2 | NMOS | 1/(8 x 20) | 160 | 0.876 against 0.797 | 0.458 against 0.076 |
+| SG13G2 | PMOS | 1/(4 x 20) | 80 | 0.738 against 0.746 | 0.344 against 0.089 |
+| SG13G2 | PMOS | 1/(8 x 20) | 160 | 0.506 against 0.528 | 0.320 against 0.063 |
+
+- **VT carries over.** The dVT figures lie within 10 % of the prediction on both kits. A sigma from 200 pairs has a standard error of 5 %.
+- **Beta does not.** The dbeta/beta figures are 4 to 21 times the prediction, and they fall by less than sqrt(2) from four units to eight. The SKY130 models draw no beta term at all, yet their stacks show 0.3 to 0.5 %. In weak inversion every unit of a stack weighs the same in the current, so the method's dVT is the mean of the units' shifts. In strong inversion the units do not weigh the same, and the part of the current mismatch that this leaves over is read as dbeta. We have not yet tested this reading with a run of its own. On SG13G2 the drawn dW adds to it, as dW/W at W = 1 um does not fall with the length of the stack.
+- **A stacked mirror in moderate or strong inversion therefore mismatches more than AVT and Abeta predict.** The sizing should take a stack's own figures for its beta term rather than Abeta over the area.
+
+### Gate-oxide capacitance
+
+For each device, one AC run at tt with the nominal section holds W = 10 um at L = 10 and 20 um, with drain, source and bulk together and |VGS| = 2.5 V, so that both are in strong inversion. A 1 V AC source drives the gates at 1 kHz, and C = imag(I) / (2 pi f) for each. Cox is (C20 - C10) / (W x 10 um), in which the overlap and fringe cancel. The four capacitances are in `tests/cases/fit/K_cox.csv`, and `fitted.toml` keeps `cox_ff_um2` per device.
+
+`crates/pistil/tests/fitted_against_kit.rs` holds Cox within 20 % of 3.9 eps0 over the oxide thickness in the kit's model file (`toxe` on the binned cards of `models_fet.spice` on SKY130, and `toxo` of the PSP card in `sg13g2_moshv_parm.lib` times its tt factor on SG13G2).
+
+The capacitances and Cox are from `pistil-gen fit --kit sky130` and `pistil-gen fit --kit sg13g2`, and the oxide figures are computed as in the test.
+
+| Kit | Device | C at L = 10 um, fF | C at L = 20 um, fF | Cox fitted, fF/um2 | Oxide in the kit, nm | 3.9 eps0 / tox, fF/um2 | Difference |
+|---|---|---|---|---|---|---|---|
+| SKY130 | nfet_g5v0d10v5 | 290.4 | 578.1 | 2.878 | 11.6 | 2.977 | -3.3 % |
+| SKY130 | pfet_g5v0d10v5 | 282.6 | 563.3 | 2.808 | 11.75 | 2.939 | -4.5 % |
+| SG13G2 | sg13_hv_nmos | 440.5 | 874.5 | 4.340 | 7.426 | 4.650 | -6.7 % |
+| SG13G2 | sg13_hv_pmos | 447.0 | 891.8 | 4.448 | 6.945 | 4.972 | -10.5 % |
+
+The fitted figures lie below the oxide's, as inversion-layer and poly depletion make the effective oxide thicker.
+
 ### ACM constants at tt
 
 From `pistil-gen fit --kit K`, at W = 10 um. Each entry is ISQ in nA, n and VT0 in V. The ss_cold and ff_hot entries are in `kits/K/fitted.toml`.
 
-| Kit | Device | L = 1 | L = 5 | L = 20 | L = 2 x 20 |
-|---|---|---|---|---|---|
-| SKY130 | NMOS | 290, 2.02, 0.902 | 222, 2.02, 0.884 | 171, 1.91, 0.861 | 171, 1.98, 0.868 |
-| SKY130 | PMOS | 92.6, 1.82, 1.092 | 69.8, 1.87, 1.104 | 59.4, 1.82, 1.096 | 57.0, 1.87, 1.096 |
-| SG13G2 | NMOS | 70.1, 1.33, 0.632 | 59.9, 1.37, 0.585 | 58.5, 1.38, 0.575 | 60.5, 1.38, 0.576 |
-| SG13G2 | PMOS | 28.6, 1.52, 0.666 | 26.0, 1.53, 0.682 | 24.9, 1.52, 0.683 | 25.0, 1.52, 0.682 |
+| Kit | Device | L = 1 | L = 5 | L = 20 | L = 2 x 20 | L = 8 x 20 |
+|---|---|---|---|---|---|---|
+| SKY130 | NMOS | 290, 2.02, 0.902 | 222, 2.02, 0.884 | 171, 1.91, 0.861 | 171, 1.98, 0.868 | 155, 1.99, 0.864 |
+| SKY130 | PMOS | 92.6, 1.82, 1.092 | 69.8, 1.87, 1.104 | 59.4, 1.82, 1.096 | 57.0, 1.87, 1.096 | 45.7, 1.82, 1.081 |
+| SG13G2 | NMOS | 70.1, 1.33, 0.632 | 59.9, 1.37, 0.585 | 58.5, 1.38, 0.575 | 60.5, 1.38, 0.576 | 62.3, 1.39, 0.578 |
+| SG13G2 | PMOS | 28.6, 1.52, 0.666 | 26.0, 1.53, 0.682 | 24.9, 1.52, 0.683 | 25.0, 1.52, 0.682 | 25.0, 1.52, 0.682 |
 
-The rms residual in VG is 0.2 to 1.0 mV on SG13G2 at every corner, 1.0 to 3.4 mV for the SKY130 PMOS and 2.2 to 5.8 mV for the SKY130 NMOS.
+The rms residual in VG is 0.2 to 1.0 mV on SG13G2 at every corner, 0.7 to 3.4 mV for the SKY130 PMOS and 1.1 to 5.8 mV for the SKY130 NMOS. The stacks have the lowest residuals on SKY130.
 
 - The SKY130 NMOS gm/ID does not follow one slope factor. At L = 10 um and tt the committed sweep gives 17.6 to 18.0 per volt from 8 nA to 120 nA, while the fitted n of 1.98 gives 19.6 per volt in weak inversion, about 9 % above.
-- The stack of two 20 um units fits the same ISQ as a single 20 um device to within 4 % on both kits at tt, as the series composition of the ACM model says.
+- On SG13G2 the stacks of two, four and eight 20 um units fit the same ISQ as a single 20 um device to within 7 % at tt, as the series composition of the ACM model says. On SKY130 the stacks of two and four do so within 8 %, but the stack of eight fits 9 % less for the NMOS and 23 % less for the PMOS.
+- The floor of the SKY130 curves is gmin times VDS, 1.65 pA, and the three-decade cut leaves out every point below 1.65 nA. The stacks of eight have an IS of 9.7 nA (NMOS) and 2.9 nA (PMOS) at tt, so their windows start at if of about 0.2 and 0.8. On SG13G2 at ff_hot the PMOS stack of eight starts near if = 1.8. These fits are extrapolated in weak inversion.
 - On SG13G2 at ff_hot, the lowest current of the sweep is still channel current, so the three-decade cut starts the window at if of 0.025 to 0.25. Below that the fit is extrapolated.
 
 ## Sizing the core
