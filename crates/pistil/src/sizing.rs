@@ -91,7 +91,7 @@ pub const DUMMIES: usize = 1;
 
 // The search takes stacks of the longest fitted length in these counts, and
 // every single length that the fit holds.
-pub const SEARCH_SERIES: [usize; 1] = [2];
+pub const SEARCH_SERIES: [usize; 3] = [2, 4, 8];
 
 const PAIR_FINGERS_MAX: usize = 64;
 const LOAD_FINGERS_MAX: usize = 8;
@@ -477,6 +477,7 @@ pub struct SizedDevice {
     pub gm_s: f64,
     pub vgs_v: f64,
     pub vdsat_v: f64,
+    pub abeta_pct_um: f64,
     pub corners: Vec<Operating>,
 }
 
@@ -517,6 +518,7 @@ impl SizedDevice {
             gm_s: nominal.gm_s,
             vgs_v: nominal.vgs_v,
             vdsat_v: nominal.vdsat_v,
+            abeta_pct_um: beta_constant(device, (length_um, series))?,
             corners: points,
         })
     }
@@ -549,7 +551,7 @@ impl SizedDevice {
             current_a: self.current_a,
             area_um2: self.area_um2(),
             avt_mv_um: device.avt_mv_um,
-            abeta_pct_um: device.abeta_pct_um,
+            abeta_pct_um: self.abeta_pct_um,
         }
     }
 
@@ -674,6 +676,8 @@ pub struct SizedMirror {
     pub headroom: Vec<Margin>,
     // why the next narrower unit of the same stack and count fails
     pub binding: String,
+    // the least area on each stack at the same unit count, or why none
+    pub alternatives: Vec<String>,
 }
 
 impl SizedMirror {
@@ -878,6 +882,30 @@ fn single_lengths(device: &DeviceFit) -> Result<Vec<f64>> {
     Ok(lengths)
 }
 
+// The fit's stack pairs show a beta term several times what Abeta gives at
+// their area, as the units of a stack share the current unequally away
+// from weak inversion. A stack therefore takes the larger of the two, read
+// from the shortest measured stack of at least its series count.
+pub fn beta_constant(device: &DeviceFit, (length_um, series): Stack) -> Result<f64> {
+    if series == 1 {
+        return Ok(device.abeta_pct_um);
+    }
+    let Some(entry) = device
+        .stack_mismatch
+        .iter()
+        .filter(|entry| entry.series >= series && (entry.length_um - length_um).abs() < 1e-3)
+        .min_by_key(|entry| entry.series)
+    else {
+        bail!(
+            "{} has no stack mismatch of {series} or more units of {length_um} um, which the sizing reads for a stack of {}; run pistil-gen fit again",
+            device.model,
+            stack_label(length_um, series)
+        );
+    };
+    let measured = entry.sigma_beta_pct / 2f64.sqrt() * entry.area_um2.sqrt();
+    Ok(device.abeta_pct_um.max(measured))
+}
+
 // Every single length of the fit and stacks of SEARCH_SERIES units of the
 // longest. A stack that the fit lacks at any corner stops the sizing.
 pub fn search_stacks(device: &DeviceFit, corners: &[Corner]) -> Result<Vec<Stack>> {
@@ -914,7 +942,7 @@ struct Shape {
     variance: Vec<f64>,
 }
 
-fn shape(device: &DeviceFit, fits: &[&AcmFit], stack: Stack, width_um: f64, fingers: usize) -> Shape {
+fn shape(device: &DeviceFit, fits: &[&AcmFit], stack: Stack, width_um: f64, fingers: usize, abeta_pct_um: f64) -> Shape {
     let total = width_um * fingers as f64;
     let area_um2 = total * equivalent_length(stack);
     let points: Vec<Operating> = fits
@@ -929,7 +957,7 @@ fn shape(device: &DeviceFit, fits: &[&AcmFit], stack: Stack, width_um: f64, fing
                 current_a: OTA_BRANCH_A,
                 area_um2,
                 avt_mv_um: device.avt_mv_um,
-                abeta_pct_um: device.abeta_pct_um,
+                abeta_pct_um,
             })
         })
         .collect();
@@ -976,9 +1004,10 @@ fn ota_mirror_shapes(
     let mut shapes = Vec::new();
     for stack in search_stacks(device, corners)? {
         let fits = fits_at(device, corners, stack)?;
+        let beta = beta_constant(device, stack)?;
         for fingers in 1..=LOAD_FINGERS_MAX {
             for width in finger_widths(kit, fingers, 1) {
-                let candidate = shape(device, &fits, stack, width, fingers);
+                let candidate = shape(device, &fits, stack, width, fingers, beta);
                 let good = candidate.points.iter().all(|point| {
                     point.inversion <= MIRROR_INVERSION_MAX
                         && mirror_pole_hz(point) >= POLE_MIN_HZ
@@ -1008,7 +1037,7 @@ fn pair_groups(kit: &Kit, device: &DeviceFit, corners: &[Corner]) -> Result<Vec<
             let group: Vec<PairShape> = finger_widths(kit, fingers, 4)
                 .into_iter()
                 .map(|width| {
-                    let shape = shape(device, &fits, stack, width, fingers);
+                    let shape = shape(device, &fits, stack, width, fingers, device.abeta_pct_um);
                     let weak = shape.points.iter().all(|p| p.inversion <= WEAK_INVERSION_DESIGN);
                     PairShape { shape, weak }
                 })
@@ -1356,7 +1385,7 @@ fn mirror_at(
         .corners
         .iter()
         .map(|point| {
-            let sigma = unit_sigma(point.gm_over_id, device.avt_mv_um, device.abeta_pct_um, unit.area_um2());
+            let sigma = unit_sigma(point.gm_over_id, device.avt_mv_um, unit.abeta_pct_um, unit.area_um2());
             (point.corner.clone(), ratio_sigma(sigma, input_units, output_units))
         })
         .collect();
@@ -1415,6 +1444,7 @@ fn mirror_at(
         largest_inversion,
         headroom,
         binding: String::new(),
+        alternatives: Vec::new(),
     })
 }
 
@@ -1428,10 +1458,12 @@ fn search_mirror(
     build: impl Fn(Stack, f64, (usize, usize)) -> Result<SizedMirror>,
 ) -> Result<SizedMirror> {
     let mut found: Vec<(Candidate, SizedMirror)> = Vec::new();
+    let mut tried: Vec<(usize, String)> = Vec::new();
     let mut last = String::new();
     for &(input, output) in counts {
         for stack in search_stacks(device, corners)? {
             let mut binding = format!("the kit's least width of {} um", um(kit.rules.gate_width_min));
+            let mut met = false;
             for width in widths(kit) {
                 let mirror = build(stack, width, (input, output))?;
                 match mirror.check() {
@@ -1446,11 +1478,27 @@ fn search_mirror(
                             count: input + output,
                             area_um2: mirror.area_um2(),
                         };
+                        tried.push((
+                            input,
+                            format!(
+                                "L {}: {:.0} um2 at W {} um",
+                                stack_label(stack.0, stack.1),
+                                candidate.area_um2,
+                                width
+                            ),
+                        ));
                         found.push((candidate, mirror));
+                        met = true;
                         break;
                     }
                     Err(error) => binding = error.to_string(),
                 }
+            }
+            if !met {
+                tried.push((
+                    input,
+                    format!("L {}: none, the widest fails on {binding}", stack_label(stack.0, stack.1)),
+                ));
             }
             last = binding;
         }
@@ -1463,7 +1511,12 @@ fn search_mirror(
         .into_iter()
         .find(|(candidate, _)| *candidate == best)
         .expect("the pick is one of the candidates");
-    Ok(mirror)
+    let alternatives = tried
+        .into_iter()
+        .filter(|(input, _)| *input == mirror.input_units)
+        .map(|(_, line)| line)
+        .collect();
+    Ok(SizedMirror { alternatives, ..mirror })
 }
 
 // A and 1 units, or a multiple of both. Sigma is held at the smallest cell
@@ -1703,7 +1756,7 @@ impl CoreSizing {
         .unwrap();
         writeln!(
             out,
-            "Devices at {nominal}. W is one finger, an L of 4 x 20.0 is four units in series, and a mirror unit is {MIRROR_UNIT_FINGERS} fingers at the unit current with a cascode of {MIRROR_UNIT_FINGERS} fingers over it."
+            "Devices at {nominal}. W is one finger, an L of 4 x 20.0 is four units in series, and a mirror unit is {MIRROR_UNIT_FINGERS} fingers at the unit current with a cascode of {MIRROR_UNIT_FINGERS} fingers over it. Abeta in % um is the fit's, or for a stack the larger of it and the stack pairs' figure."
         )
         .unwrap();
         writeln!(
@@ -1718,15 +1771,15 @@ impl CoreSizing {
         writeln!(out).unwrap();
         writeln!(
             out,
-            "{:<28}{:>6}{:>8}{:>10}{:>8}{:>9}{:>9}{:>8}{:>8}{:>8}{:>10}",
-            "device", "kind", "W um", "L um", "units", "ID nA", "if", "gm/ID", "VGS V", "VDSAT", "area um2"
+            "{:<28}{:>6}{:>8}{:>10}{:>8}{:>9}{:>9}{:>8}{:>8}{:>8}{:>8}{:>10}",
+            "device", "kind", "W um", "L um", "units", "ID nA", "if", "gm/ID", "VGS V", "VDSAT", "Abeta", "area um2"
         )
         .unwrap();
         for device in self.devices() {
             let (units, area) = self.units_of(device);
             writeln!(
                 out,
-                "{:<28}{:>6}{:>8.2}{:>10}{:>8}{:>9.1}{:>9.3}{:>8.2}{:>8.3}{:>8.3}{:>10.1}",
+                "{:<28}{:>6}{:>8.2}{:>10}{:>8}{:>9.1}{:>9.3}{:>8.2}{:>8.3}{:>8.3}{:>8.3}{:>10.1}",
                 device.role.label(),
                 device.kind.key(),
                 device.width_um,
@@ -1737,6 +1790,7 @@ impl CoreSizing {
                 device.gm_over_id,
                 device.vgs_v,
                 device.vdsat_v,
+                device.abeta_pct_um,
                 area
             )
             .unwrap();
@@ -2674,6 +2728,23 @@ mod tests {
             assert_eq!(gates, mirror.unit.series * fingers);
             let cascodes = cell.netlist.devices.iter().filter(|d| d.gate == "VCAS").count();
             assert_eq!(cascodes, fingers);
+        }
+    }
+}
+#[cfg(test)]
+mod scan {
+    use super::*;
+    #[test]
+    fn scan_offset() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../kits");
+        let kit = Kit::load(&root, "sky130").unwrap();
+        let fitted = Fitted::load(&root, "sky130").unwrap();
+        let limits = Limits::load(&root, "sky130").unwrap();
+        for target in [1.22e-3, 1.23e-3, 1.24e-3, 1.26e-3, 1.27e-3, 1.28e-3, 1.29e-3, 1.32e-3] {
+            match size_ota(&kit, &fitted.nmos, &fitted.pmos, &limits.corners, target) {
+                Ok(ota) => eprintln!("{target}: pair {}x{}/{} loads {}/{} mirror {}/{} area {:.0}", ota.pair.fingers, ota.pair.width_um, ota.pair.length_label(), ota.loads.width_um, ota.loads.length_label(), ota.mirror.width_um, ota.mirror.length_label(), 2.0*(ota.pair.area_um2()+2.0*ota.loads.area_um2()+ota.mirror.area_um2())),
+                Err(e) => eprintln!("{target}: {e}"),
+            }
         }
     }
 }
