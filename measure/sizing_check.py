@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import math
 import shutil
 import statistics
 import sys
@@ -10,17 +11,21 @@ import association_study as study
 from association_study import StudyError
 
 ROOT = Path(__file__).resolve().parent.parent
-SEED = 4017
 SAMPLES = 40
 # The samples are split over decks of their own seeds, run two at a time.
 # ngspice expands subckts in a time that grows about as the square of the
-# device count, and one deck of 40 SKY130 cascode mirrors took over 3 minutes.
-DECKS = 4
+# device count, while each deck also spends about 3.6 s reading the SKY130
+# library. Decks of about a thousand devices cost the least per sample.
+DECK_DEVICES = 1000
 WORKERS = 2
 STEP_V = 1e-3
 CASCODE_BIAS_V = 0.3
+POLE_DECADES = 3
+POLE_POINTS = 20
 OPERATING_LIMIT = 0.10
 SIGMA_LIMIT = 0.30
+POLE_LIMIT = 0.30
+HEADROOM_LIMIT = 0.30
 KINDS = ["nmos", "pmos"]
 
 TOP_KEYS = {"kit": str, "corner": str, "temp": float, "vdd": float}
@@ -43,13 +48,62 @@ MIRROR_KEYS = {
     "output_units": int,
     "width_um": float,
     "length_um": float,
+    "series": int,
     "cascode": bool,
     "input_current_a": float,
     "sigma_ratio_pct": float,
 }
-PAIR_PORTS = ["D", "G", "S", "B"]
+CASCODE_KEYS = {"cascode_width_um": float, "cascode_length_um": float}
+LOAD_POLE_KEYS = {
+    "cell": str,
+    "kind": str,
+    "width_um": float,
+    "length_um": float,
+    "series": int,
+    "fingers": int,
+    "corner": str,
+    "temp": float,
+    "vdd": float,
+    "current_a": float,
+    "devices": int,
+    "gm_s": float,
+    "gate_capacitance_f": float,
+    "pole_hz": float,
+}
+HEADROOM_KEYS = {
+    "figure": str,
+    "corner": str,
+    "temp": float,
+    "vdd": float,
+    "pair_cell": str,
+    "load_cell": str,
+    "vref_v": float,
+    "current_a": float,
+    "pair_vsg_v": float,
+    "load_vgs_v": float,
+    "vsd_v": float,
+}
+HEADROOM_FIGURE = "pair_vsd_v"
+DEVICE_PORTS = ["D", "G", "S", "B"]
 SIGNED = {"temp"}
 TYPE_NAMES = {str: "a string", float: "a number", int: "a whole number", bool: "true or false"}
+
+
+@dataclass
+class MirrorCase:
+    section: str
+    title: str
+    stem: str
+    seed: int
+    comparison: str
+
+
+# Each deck takes the next seed from its mirror's first. A mirror runs at most
+# one deck for each of its 40 samples, so the two ranges never meet.
+MIRRORS = [
+    MirrorCase("output_mirror", "output mirror", "mirror", 4017, "mirror_sigma"),
+    MirrorCase("discharge_mirror", "discharge mirror", "discharge", 4117, "discharge_sigma"),
+]
 
 
 @dataclass
@@ -69,8 +123,26 @@ class Sizing:
     temp: float
     vdd: float
     pair: dict
-    mirror: dict
+    mirrors: dict
+    load_pole: dict
+    headroom: dict
     folder: Path
+
+
+@dataclass
+class Headroom:
+    vsd: float
+    vsg: float
+    vgs: float
+
+
+@dataclass
+class Simulated:
+    current: float
+    gm: float
+    currents: dict
+    pole_hz: float
+    headroom: Headroom
 
 
 # SIZING
@@ -97,7 +169,9 @@ def read_table(table, keys, where, path):
             raise StudyError(f"{path}: {name} is not {TYPE_NAMES[kind]}")
         if kind is float:
             value = float(value)
-        if kind in (int, float) and key not in SIGNED and value <= 0:
+            if not math.isfinite(value):
+                raise StudyError(f"{path}: {name} is {value:g}, not a finite number")
+        if kind in (int, float) and key not in SIGNED and not value > 0:
             raise StudyError(f"{path}: {name} is {value:g}, not above zero")
         values[key] = value
     if "kind" in keys and values["kind"] not in KINDS:
@@ -105,14 +179,44 @@ def read_table(table, keys, where, path):
     return values
 
 
+def section(sizing, name, keys, path):
+    return read_table(study.entry(sizing, [name], path), keys, name, path)
+
+
+def read_mirror(sizing, name, path):
+    mirror = section(sizing, name, MIRROR_KEYS, path)
+    if mirror["cascode"]:
+        mirror.update(read_table(sizing[name], CASCODE_KEYS, name, path))
+    return mirror
+
+
 def read_sizing(folder):
     folder = Path(folder)
     path = folder / "sizing.toml"
     sizing = study.read_toml(path)
     top = read_table(sizing, TOP_KEYS, "", path)
-    pair = read_table(study.entry(sizing, ["pair_device"], path), PAIR_KEYS, "pair_device", path)
-    mirror = read_table(study.entry(sizing, ["output_mirror"], path), MIRROR_KEYS, "output_mirror", path)
-    return Sizing(**top, pair=pair, mirror=mirror, folder=folder)
+    pair = section(sizing, "pair_device", PAIR_KEYS, path)
+    mirrors = {case.section: read_mirror(sizing, case.section, path) for case in MIRRORS}
+    load_pole = section(sizing, "load_pole", LOAD_POLE_KEYS, path)
+    headroom = section(sizing, "headroom", HEADROOM_KEYS, path)
+    if headroom["figure"] != HEADROOM_FIGURE:
+        raise StudyError(f"{path}: headroom.figure is {headroom['figure']}, not {HEADROOM_FIGURE}")
+    return Sizing(**top, pair=pair, mirrors=mirrors, load_pole=load_pole, headroom=headroom, folder=folder)
+
+
+# The headroom deck puts the cells of [pair_device] and [load_pole] in the
+# OTA's branch, a PMOS pair over NMOS loads, and takes their kinds from there.
+def check_headroom_cells(sizing):
+    path = sizing.folder / "sizing.toml"
+    headroom = sizing.headroom
+    for key, table, name in [("pair_cell", sizing.pair, "pair_device"), ("load_cell", sizing.load_pole, "load_pole")]:
+        if headroom[key] != table["cell"]:
+            raise StudyError(f"{path}: headroom.{key} is {headroom[key]}, not the {name}.cell {table['cell']}")
+    if (sizing.pair["kind"], sizing.load_pole["kind"]) != ("pmos", "nmos"):
+        raise StudyError(
+            f"{path}: the headroom point is drawn for a PMOS pair over NMOS loads, "
+            f"not a {sizing.pair['kind']} pair over {sizing.load_pole['kind']} loads"
+        )
 
 
 def mirror_ports(mirror):
@@ -135,17 +239,53 @@ def find_subckt(folder, cell, ports):
     raise StudyError(f"{path} has no subckt {cell}")
 
 
-def find_corner(sizing, signoff):
+def subckt_devices(path, cell):
+    inside = False
+    devices = 0
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt" and len(words) >= 2 and words[1].lower() == cell.lower():
+            inside = True
+        elif first.startswith(".ends"):
+            if inside:
+                break
+        elif inside and first[0] in "xm":
+            devices += 1
+    if devices == 0:
+        raise StudyError(f"{path}: subckt {cell} has no devices")
+    return devices
+
+
+def split_samples(devices):
+    per_deck = max(1, min(SAMPLES, DECK_DEVICES // devices))
+    return [range(start, min(start + per_deck, SAMPLES)) for start in range(0, SAMPLES, per_deck)]
+
+
+# The headroom point sets its own rail, so only its temperature is held to the
+# limits there, and `vdd` is None.
+def find_corner(sizing, signoff, where="", name=None, temp=None, vdd=None):
+    if not where:
+        name, temp, vdd = sizing.corner, sizing.temp, sizing.vdd
+    sizing_path = sizing.folder / "sizing.toml"
     path = Path(signoff) / f"potentiostat_{sizing.kit}.limits.toml"
     for corner in study.read_corners(path):
-        if corner.name == sizing.corner:
-            if abs(corner.temp - sizing.temp) > 1e-9 or abs(corner.vdd - sizing.vdd) > 1e-9:
-                raise StudyError(
-                    f"{sizing.folder / 'sizing.toml'} gives {sizing.temp:g} C and {sizing.vdd:g} V at {sizing.corner}, "
-                    f"where {path} gives {corner.temp:g} C and {corner.vdd:g} V"
-                )
-            return corner
-    raise StudyError(f"corner {sizing.corner} of {sizing.folder / 'sizing.toml'} is not a [[corner]] of {path}")
+        if corner.name != name:
+            continue
+        at = f"{where} {name}" if where else name
+        if vdd is None:
+            if abs(corner.temp - temp) > 1e-9:
+                raise StudyError(f"{sizing_path} gives {temp:g} C at {at}, where {path} gives {corner.temp:g} C")
+        elif abs(corner.temp - temp) > 1e-9 or abs(corner.vdd - vdd) > 1e-9:
+            raise StudyError(
+                f"{sizing_path} gives {temp:g} C and {vdd:g} V at {at}, "
+                f"where {path} gives {corner.temp:g} C and {corner.vdd:g} V"
+            )
+        return corner
+    label = f"{where}.corner" if where else "corner"
+    raise StudyError(f"{label} {name} of {sizing_path} is not a [[corner]] of {path}")
 
 
 def read_pending(path):
@@ -201,18 +341,15 @@ def write_pair_deck(sizing, models, section, subckt):
     return "\n".join(lines) + "\n"
 
 
-def deck_samples(deck_index):
-    per_deck = SAMPLES // DECKS
-    return range(deck_index * per_deck, (deck_index + 1) * per_deck)
-
-
-def write_mirror_deck(sizing, models, section, subckt, deck_index=0):
-    mirror = sizing.mirror
+def write_mirror_deck(sizing, case, models, section, subckt, deck_index, samples):
+    mirror = sizing.mirrors[case.section]
     kind = mirror["kind"]
     supply = rail(kind)
-    samples = deck_samples(deck_index)
-    lines = header(f"sizing_check output mirror {sizing.kit} {sizing.corner}", models, section, sizing.temp, sizing.vdd)
-    lines += [f".option seed={SEED + deck_index}", f".include {subckt}"]
+    lines = header(f"sizing_check {case.title} {sizing.kit} {sizing.corner}", models, section, sizing.temp, sizing.vdd)
+    # The first Newton iteration fails on an SG13G2 mirror of long stacks, and
+    # spends most of the deck's time before ngspice falls back to gmin
+    # stepping, so the deck starts there.
+    lines += [f".option seed={case.seed + deck_index}", ".option noopiter", f".include {subckt}"]
     for index in samples:
         cascode = f"cas{index} " if mirror["cascode"] else ""
         lines.append("")
@@ -231,8 +368,75 @@ def write_mirror_deck(sizing, models, section, subckt, deck_index=0):
             lines.append(f"Vsense{index} force{index} out{index} 0")
     lines += ["", ".control", "op"]
     for number, index in enumerate(samples):
-        lines += [f"let out{index} = i(vsense{index})", f'echo "mirror_{deck_index} {number} $&out{index}"']
+        lines += [f"let out{index} = i(vsense{index})", f'echo "{case.stem}_{deck_index} {number} $&out{index}"']
     lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pole_sweep(load):
+    return load["pole_hz"] / 10**POLE_DECADES, load["pole_hz"] * 10**POLE_DECADES
+
+
+# The diode and its copies share the node. A copy's drain sits at half the
+# rail, an AC ground, so the node sees its gate and not its drain.
+def write_pole_deck(sizing, models, section, subckt):
+    load = sizing.load_pole
+    cell = load["cell"]
+    supply = rail(load["kind"])
+    lines = header(f"sizing_check load pole {sizing.kit} {load['corner']}", models, section, load["temp"], load["vdd"])
+    lines += [f".include {subckt}", f"Vhalf half 0 {load['vdd'] / 2:g}"]
+    if load["kind"] == "pmos":
+        lines.append(f"Iload node 0 dc {load['current_a']:g} ac 1")
+    else:
+        lines.append(f"Iload vdd node dc {load['current_a']:g} ac 1")
+    lines.append(f"Xdiode node node {supply} {supply} {cell}")
+    for index in range(1, load["devices"]):
+        lines.append(f"Xcopy{index} half node {supply} {supply} {cell}")
+    start, stop = pole_sweep(load)
+    lines += [
+        "",
+        ".control",
+        f"ac dec {POLE_POINTS} {start:.9g} {stop:.9g}",
+        "let magnitude = abs(v(node))",
+        "let hertz = real(frequency)",
+        "let points = length(magnitude)",
+        'echo "points 0 $&points"',
+        "let k = 0",
+        "while k < points",
+        "let f = hertz[k]",
+        "let m = magnitude[k]",
+        'echo "pole $&k $&f $&m"',
+        "let k = k + 1",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_headroom_deck(sizing, models, section, pair_subckt, load_subckt):
+    headroom = sizing.headroom
+    lines = header(
+        f"sizing_check headroom {sizing.kit} {headroom['corner']}", models, section, headroom["temp"], headroom["vdd"]
+    )
+    lines += [f".include {pair_subckt}"]
+    if load_subckt != pair_subckt:
+        lines.append(f".include {load_subckt}")
+    lines += [
+        f"Vref g 0 {headroom['vref_v']:g}",
+        f"Itail vdd s {headroom['current_a']:g}",
+        f"Xpair d g s s {headroom['pair_cell']}",
+        f"Xload d d 0 0 {headroom['load_cell']}",
+        "",
+        ".control",
+        "op",
+        "let vsd = v(s) - v(d)",
+        "let vsg = v(s) - v(g)",
+        "let vgs = v(d)",
+        'echo "headroom 0 $&vsd $&vsg $&vgs"',
+        ".endc",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -253,19 +457,63 @@ def mirror_sigma_pct(currents, mirror):
     return 100 * statistics.stdev(ratios)
 
 
-def compare(sizing, current, gm, currents):
-    return [
-        Comparison("pair_id", sizing.pair["id_a"], current, OPERATING_LIMIT, "A"),
-        Comparison("pair_gm", sizing.pair["gm_s"], gm, OPERATING_LIMIT, "S"),
+# The half-power point, found between the first two sweep points that straddle
+# it, linear in dB against log frequency. The first point is the low-frequency
+# value, so a sweep must begin well under the pole.
+def pole_frequency(frequencies, magnitudes):
+    if len(frequencies) < 2 or len(frequencies) != len(magnitudes):
+        raise StudyError(f"an AC sweep of {len(frequencies)} frequencies and {len(magnitudes)} magnitudes")
+    for frequency, magnitude in zip(frequencies, magnitudes):
+        if not (frequency > 0 and magnitude > 0):
+            raise StudyError(f"the AC sweep gives {magnitude:g} at {frequency:g} Hz")
+    if any(high <= low for low, high in zip(frequencies, frequencies[1:])):
+        raise StudyError("the AC sweep's frequencies do not rise")
+    target = 20 * math.log10(magnitudes[0]) - 10 * math.log10(2)
+    levels = [20 * math.log10(magnitude) for magnitude in magnitudes]
+    for index in range(1, len(levels)):
+        if levels[index] <= target:
+            low, high = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+            share = (levels[index - 1] - target) / (levels[index - 1] - levels[index])
+            return 10 ** (low + share * (high - low))
+    raise StudyError(
+        f"the AC sweep never falls 3 dB under {magnitudes[0]:.3g} up to {frequencies[-1]:.3g} Hz "
+        f"(least {min(magnitudes):.3g})"
+    )
+
+
+def compare(sizing, simulated):
+    comparisons = [
+        Comparison("pair_id", sizing.pair["id_a"], simulated.current, OPERATING_LIMIT, "A"),
+        Comparison("pair_gm", sizing.pair["gm_s"], simulated.gm, OPERATING_LIMIT, "S"),
+    ]
+    for case in MIRRORS:
+        mirror = sizing.mirrors[case.section]
+        currents = simulated.currents[case.section]
+        comparisons.append(
+            Comparison(
+                case.comparison,
+                mirror["sigma_ratio_pct"],
+                mirror_sigma_pct(currents, mirror),
+                SIGMA_LIMIT,
+                "%",
+                f" over {len(currents)} samples",
+            )
+        )
+    headroom = sizing.headroom
+    point = simulated.headroom
+    comparisons += [
+        Comparison("load_pole", sizing.load_pole["pole_hz"], simulated.pole_hz, POLE_LIMIT, "Hz"),
         Comparison(
-            "mirror_sigma",
-            sizing.mirror["sigma_ratio_pct"],
-            mirror_sigma_pct(currents, sizing.mirror),
-            SIGMA_LIMIT,
-            "%",
-            f" over {len(currents)} samples",
+            "pair_vsd",
+            headroom["vsd_v"],
+            point.vsd,
+            HEADROOM_LIMIT,
+            "V",
+            f" with pair VSG {point.vsg:.3f} V (predicted {headroom['pair_vsg_v']:.3f} V)"
+            f" and load VGS {point.vgs:.3f} V (predicted {headroom['load_vgs_v']:.3f} V)",
         ),
     ]
+    return comparisons
 
 
 def row(kit, name):
@@ -284,7 +532,11 @@ def verdict(kit, comparison, pending, pending_path):
 
 
 def quantity(value, unit):
-    return f"{value:.2f} %" if unit == "%" else f"{value:.2e} {unit}"
+    if unit == "%":
+        return f"{value:.2f} %"
+    if unit == "V":
+        return f"{value:.3f} V"
+    return f"{value:.2e} {unit}"
 
 
 def report_line(kit, comparison, text):
@@ -309,11 +561,18 @@ def judge(kit, comparisons, pending, pending_path):
 # RUN
 
 
+# A sweep deck reports its own count of points, and gives None for `count`.
 def simulate(folder, stem, deck, models, count, width):
     folder.mkdir()
     (folder / ".spiceinit").write_text(study.write_spiceinit(models.osdi))
     output, log = study.run_ngspice(folder, stem, deck)
-    return study.parse_results(output, count, f"{stem} ({log})", name=stem, width=width)
+    where = f"{stem} ({log})"
+    if count is None:
+        [(points,)] = study.parse_results(output, 1, where, name="points", width=1)
+        if points != int(points) or points < 2:
+            raise StudyError(f"{where}: the sweep gives {points:g} points")
+        count = int(points)
+    return study.parse_results(output, count, where, name=stem, width=width)
 
 
 def check(args):
@@ -323,44 +582,88 @@ def check(args):
     sizing = read_sizing(args.sizing)
     if sizing.kit != args.kit:
         raise StudyError(f"{sizing.folder / 'sizing.toml'} is for kit {sizing.kit}, not {args.kit}")
+    check_headroom_cells(sizing)
     simulation_path = kits / args.kit / "simulation.toml"
     models = study.read_models(simulation_path)
     if models.mismatch_section is None:
         raise StudyError(f"{simulation_path} has no models.mismatch_section")
     corner = find_corner(sizing, args.signoff)
-    pair_subckt = find_subckt(sizing.folder, sizing.pair["cell"], PAIR_PORTS)
-    mirror_subckt = find_subckt(sizing.folder, sizing.mirror["cell"], mirror_ports(sizing.mirror))
+    load = sizing.load_pole
+    headroom = sizing.headroom
+    pole_corner = find_corner(sizing, args.signoff, "load_pole", load["corner"], load["temp"], load["vdd"])
+    headroom_corner = find_corner(sizing, args.signoff, "headroom", headroom["corner"], headroom["temp"])
+    pair_subckt = find_subckt(sizing.folder, sizing.pair["cell"], DEVICE_PORTS).resolve()
+    load_subckt = find_subckt(sizing.folder, load["cell"], DEVICE_PORTS).resolve()
+    mirror_subckts = {}
+    splits = {}
+    for case in MIRRORS:
+        mirror = sizing.mirrors[case.section]
+        path = find_subckt(sizing.folder, mirror["cell"], mirror_ports(mirror)).resolve()
+        mirror_subckts[case.section] = path
+        splits[case.section] = split_samples(subckt_devices(path, mirror["cell"]))
     pending = read_pending(args.pending)
     if shutil.which("ngspice") is None:
         raise StudyError("ngspice is not on PATH")
 
     run = study.prepare_folder(args.run)
-    section = models.section.format(process=corner.process)
-    deck = write_pair_deck(sizing, models, section, pair_subckt.resolve())
-    [(current, gm)] = simulate(run / "pair", "pair", deck, models, 1, 2)
+    nominal = models.section.format(process=corner.process)
+    mismatch = models.mismatch_section.format(process=corner.process)
 
-    section = models.mismatch_section.format(process=corner.process)
+    def pair_run():
+        return simulate(run / "pair", "pair", write_pair_deck(sizing, models, nominal, pair_subckt), models, 1, 2)[0]
 
-    def mirror_run(deck_index):
-        deck = write_mirror_deck(sizing, models, section, mirror_subckt.resolve(), deck_index)
-        stem = f"mirror_{deck_index}"
-        return [value for (value,) in simulate(run / stem, stem, deck, models, SAMPLES // DECKS, 1)]
+    def pole_run():
+        section = models.section.format(process=pole_corner.process)
+        deck = write_pole_deck(sizing, models, section, load_subckt)
+        return simulate(run / "pole", "pole", deck, models, None, 2)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(mirror_run, range(DECKS)))
-    currents = [value for result in results for value in result]
-    for index, value in enumerate(currents):
-        if value <= 0:
-            raise StudyError(f"mirror sample {index} gives {value:g} A at OUT, not a mirrored current")
+    def headroom_run():
+        section = models.section.format(process=headroom_corner.process)
+        deck = write_headroom_deck(sizing, models, section, pair_subckt, load_subckt)
+        return simulate(run / "headroom", "headroom", deck, models, 1, 3)[0]
 
-    comparisons = compare(sizing, current, gm, currents)
-    return judge(args.kit, comparisons, pending, args.pending)
+    def mirror_run(case, deck_index):
+        samples = splits[case.section][deck_index]
+        deck = write_mirror_deck(sizing, case, models, mismatch, mirror_subckts[case.section], deck_index, samples)
+        stem = f"{case.stem}_{deck_index}"
+        return [value for (value,) in simulate(run / stem, stem, deck, models, len(samples), 1)]
+
+    # The long mirror decks go first, so that the short ones fill in at the
+    # end. A failed run leaves the runs not yet started unrun.
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        decks = {
+            case.section: [pool.submit(mirror_run, case, index) for index in range(len(splits[case.section]))]
+            for case in MIRRORS
+        }
+        pair = pool.submit(pair_run)
+        pole = pool.submit(pole_run)
+        point = pool.submit(headroom_run)
+        current, gm = pair.result()
+        sweep = pole.result()
+        vsd, vsg, vgs = point.result()
+        currents = {name: [value for deck in runs for value in deck.result()] for name, runs in decks.items()}
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+    for case in MIRRORS:
+        for index, value in enumerate(currents[case.section]):
+            if value <= 0:
+                raise StudyError(f"{case.title} sample {index} gives {value:g} A at OUT, not a mirrored current")
+    try:
+        pole_hz = pole_frequency([frequency for frequency, _ in sweep], [magnitude for _, magnitude in sweep])
+    except StudyError as error:
+        raise StudyError(f"pole ({run / 'pole' / 'pole.log'}): {error}")
+
+    simulated = Simulated(current, gm, currents, pole_hz, Headroom(vsd, vsg, vgs))
+    return judge(args.kit, compare(sizing, simulated), pending, args.pending)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="The sized pair device and output mirror against ngspice: ID and gm at the operating point, "
-        "and the sigma of the mirror ratio over a fixed-seed mismatch sample."
+        description="The sizing's predictions against ngspice: the pair device's ID and gm at its operating point, "
+        "the sigma of both mirrors' ratios over fixed-seed mismatch samples, the pole of an OTA load node "
+        "and the pair's VSD above its load at the low rail."
     )
     parser.add_argument("--kit", required=True)
     parser.add_argument("--sizing", required=True, help="the folder written by pistil-gen size --out")

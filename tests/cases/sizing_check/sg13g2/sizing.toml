@@ -5,23 +5,67 @@ vdd = 3.3
 
 [pair_device]
 cell = "size_pair_unit"
-kind = "nmos"
-width_um = 2.0
-length_um = 1.0
-fingers = 8
+kind = "pmos"
+width_um = 9.9
+length_um = 5.0
+fingers = 4
 vds_v = 1.65
-id_a = 6.3e-7
-vgs_v = 0.55
-gm_s = 1.55e-5
-inversion = 0.3
+id_a = 7.5e-8
+vgs_v = 0.579
+gm_s = 1.75e-6
+inversion = 0.36
 
 [output_mirror]
 cell = "size_output_mirror"
 kind = "nmos"
 input_units = 1
 output_units = 4
-width_um = 2.0
-length_um = 2.0
+width_um = 10.0
+length_um = 20.0
+series = 2
 cascode = false
 input_current_a = 1.0e-6
-sigma_ratio_pct = 4.0
+sigma_ratio_pct = 0.232
+
+[discharge_mirror]
+cell = "size_discharge_mirror"
+kind = "nmos"
+input_units = 2
+output_units = 2
+width_um = 2.0
+length_um = 20.0
+series = 2
+cascode = true
+cascode_width_um = 2.0
+cascode_length_um = 5.0
+input_current_a = 1.0e-7
+sigma_ratio_pct = 0.781
+
+[load_pole]
+cell = "size_load"
+kind = "nmos"
+width_um = 4.15
+length_um = 20.0
+series = 2
+fingers = 1
+corner = "ff_hot"
+temp = 85.0
+vdd = 3.6
+current_a = 7.5e-8
+devices = 2
+gm_s = 8.38e-7
+gate_capacitance_f = 9.11e-13
+pole_hz = 1.46e+5
+
+[headroom]
+figure = "pair_vsd_v"
+corner = "ff_hot"
+temp = 85.0
+vdd = 2.6
+pair_cell = "size_pair_unit"
+load_cell = "size_load"
+vref_v = 0.7
+current_a = 7.5e-8
+pair_vsg_v = 0.435
+load_vgs_v = 0.569
+vsd_v = 0.566

@@ -20,8 +20,54 @@ cell = "size_output_mirror"
 kind = "pmos"
 input_units = 1
 output_units = 2
-width_um = 3.0
-length_um = 2.0
+width_um = 10.0
+length_um = 20.0
+series = 2
 cascode = true
+cascode_width_um = 10.0
+cascode_length_um = 1.0
 input_current_a = 1.0e-6
-sigma_ratio_pct = 4.8
+sigma_ratio_pct = 0.319
+
+[discharge_mirror]
+cell = "size_discharge_mirror"
+kind = "nmos"
+input_units = 2
+output_units = 2
+width_um = 2.0
+length_um = 20.0
+series = 2
+cascode = true
+cascode_width_um = 2.0
+cascode_length_um = 5.0
+input_current_a = 1.0e-7
+sigma_ratio_pct = 0.808
+
+[load_pole]
+cell = "size_load"
+kind = "nmos"
+width_um = 1.45
+length_um = 20.0
+series = 2
+fingers = 1
+corner = "ff_hot"
+temp = 85.0
+vdd = 3.6
+current_a = 7.5e-8
+devices = 2
+gm_s = 5.51e-7
+gate_capacitance_f = 2.34e-13
+pole_hz = 3.76e+5
+
+[headroom]
+figure = "pair_vsd_v"
+corner = "ff_hot"
+temp = 85.0
+vdd = 2.6
+pair_cell = "size_pair_unit"
+load_cell = "size_load"
+vref_v = 0.7
+current_a = 7.5e-8
+pair_vsg_v = 0.69
+load_vgs_v = 0.932
+vsd_v = 0.458

@@ -137,6 +137,8 @@ The SKY130 pair meets the offset target at 1,380 um2 a side, above the 600 um2 o
 
 A factor of 2 either way fails all three, which the tests in `measure/test_sizing_check.py` show.
 
+The check now holds three more figures. The discharge mirror runs forty mismatch instances in the same way as the output mirror, with its input current fed from VDD and seeds of its own from 4117. The load pole is one AC run of an OTA load node at the corner of `[load_pole]`, with the diode and its copy on the node, the copy's drain at half the rail and the branch current fed in with a unit AC current. The frequency at which the node falls 3 dB under its low-frequency level, interpolated in dB against log frequency, must lie within 30 % of gm / (2 pi C). The headroom point puts one side of the pair over the load diode on a 2.6 V rail, at the process and temperature of the hottest corner, with the gate at VREF and the branch current fed into the source. Its VSD must lie within 30 % of VREF + VSG - VGS, and the line also prints the simulated VSG and VGS. The mismatch samples of both mirrors are split into decks of about a thousand devices, the cheapest size for the SKY130 library, so the number of decks follows the size of the mirror. A factor of 2 either way fails each of the six figures.
+
 | Kit | Figure | Predicted | ngspice | Difference | Limit |
 |---|---|---|---|---|---|
 | SKY130 | pair ID | 75.0 nA | 72.3 nA | -3.7 % | 10 % |
