@@ -84,6 +84,15 @@ HEADROOM_KEYS = {
     "vsd_v": float,
 }
 HEADROOM_FIGURE = "pair_vsd_v"
+OFFSET_KEYS = {
+    "target_mv": float,
+    "sized_for_mv": float,
+    "worst_mv": float,
+    "worst_corner": str,
+    "predicted_mv": float,
+    "target_met": bool,
+}
+OFFSET_TARGET = "offset_target"
 DEVICE_PORTS = ["D", "G", "S", "B"]
 SIGNED = {"temp"}
 TYPE_NAMES = {str: "a string", float: "a number", int: "a whole number", bool: "true or false"}
@@ -126,6 +135,7 @@ class Sizing:
     mirrors: dict
     load_pole: dict
     headroom: dict
+    offset: dict
     folder: Path
 
 
@@ -201,7 +211,24 @@ def read_sizing(folder):
     headroom = section(sizing, "headroom", HEADROOM_KEYS, path)
     if headroom["figure"] != HEADROOM_FIGURE:
         raise StudyError(f"{path}: headroom.figure is {headroom['figure']}, not {HEADROOM_FIGURE}")
-    return Sizing(**top, pair=pair, mirrors=mirrors, load_pole=load_pole, headroom=headroom, folder=folder)
+    offset = read_offset(sizing, path)
+    return Sizing(
+        **top, pair=pair, mirrors=mirrors, load_pole=load_pole, headroom=headroom, offset=offset, folder=folder
+    )
+
+
+# The sizing meets its offset target, or says that it missed it and sized for
+# a fallback at least as high, and the worst corner agrees with either.
+def read_offset(sizing, path):
+    offset = section(sizing, "offset", OFFSET_KEYS, path)
+    bound = offset["target_mv"] if offset["target_met"] else offset["sized_for_mv"]
+    if offset["sized_for_mv"] < offset["target_mv"] or offset["worst_mv"] > bound * (1 + 1e-6):
+        raise StudyError(
+            f"{path}: offset gives worst {offset['worst_mv']:g} mV, target {offset['target_mv']:g} mV, "
+            f"sized for {offset['sized_for_mv']:g} mV and target_met = {str(offset['target_met']).lower()}, "
+            "which do not agree"
+        )
+    return offset
 
 
 # The headroom deck puts the cells of [pair_device] and [load_pole] in the
@@ -548,12 +575,33 @@ def report_line(kit, comparison, text):
     )
 
 
-def judge(kit, comparisons, pending, pending_path):
+def offset_verdict(kit, offset, pending, pending_path):
+    name = row(kit, OFFSET_TARGET)
+    listed = name in pending
+    line = (
+        f"sizing_check {kit} {OFFSET_TARGET}: predicted worst {offset['worst_mv']:.3f} mV at {offset['worst_corner']} "
+        f"against the {offset['target_mv']:.2f} mV target"
+    )
+    if offset["target_met"]:
+        if listed:
+            return f"{line}, met, but {pending_path} still lists {name}, remove the row", False
+        return f"{line}, met", True
+    line = f"{line}, missed and sized for {offset['sized_for_mv']:.2f} mV"
+    if listed:
+        return f"{line}, listed in {pending_path}", True
+    return line, False
+
+
+def judge(kit, comparisons, pending, pending_path, offset=None):
     lines = []
     passed = True
     for comparison in comparisons:
         text, good = verdict(kit, comparison, pending, pending_path)
         lines.append(report_line(kit, comparison, text))
+        passed = passed and good
+    if offset is not None:
+        text, good = offset_verdict(kit, offset, pending, pending_path)
+        lines.append(text)
         passed = passed and good
     return lines, passed
 
@@ -656,7 +704,7 @@ def check(args):
         raise StudyError(f"pole ({run / 'pole' / 'pole.log'}): {error}")
 
     simulated = Simulated(current, gm, currents, pole_hz, Headroom(vsd, vsg, vgs))
-    return judge(args.kit, compare(sizing, simulated), pending, args.pending)
+    return judge(args.kit, compare(sizing, simulated), pending, args.pending, sizing.offset)
 
 
 def main(argv=None):

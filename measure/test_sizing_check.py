@@ -5,6 +5,7 @@ import pytest
 
 import association_study as study
 import sizing_check as check
+from association_study import StudyError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sizing_check"
@@ -688,8 +689,10 @@ def test_sg13g2_fixture_off_by_a_factor_of_two(capsys, tmp_path, factor):
         scale_prediction(folder, name, factor)
     status, lines = run(capsys, tmp_path, "sg13g2", folder)
     assert status == 1
-    assert [line.split(":")[0] for line in lines] == [f"sizing_check sg13g2 {name}" for name in NAMES]
-    assert all(line.endswith(" missed") for line in lines)
+    expected = [f"sizing_check sg13g2 {name}" for name in NAMES + ["offset_target"]]
+    assert [line.split(":")[0] for line in lines] == expected
+    assert all(line.endswith(" missed") for line in lines[:-1])
+    assert lines[-1].endswith(" met")
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
@@ -718,6 +721,7 @@ FIXTURE_LINES = {
         "sizing_check sky130 load_pole: predicted 3.76e+05 Hz, ngspice 4.01e+05 Hz, +6.6 % (limit 30 %) met",
         "sizing_check sky130 pair_vsd: predicted 0.458 V, ngspice 0.438 V with pair VSG "
         "0.679 V (predicted 0.690 V) and load VGS 0.941 V (predicted 0.932 V), -4.4 % (limit 30 %) met",
+        "sizing_check sky130 offset_target: predicted worst 1.150 mV at ff_hot against the 1.20 mV target, met",
     ],
     "sg13g2": [
         "sizing_check sg13g2 pair_id: predicted 7.50e-08 A, ngspice 7.45e-08 A, -0.6 % (limit 10 %) met",
@@ -728,6 +732,7 @@ FIXTURE_LINES = {
         "sizing_check sg13g2 load_pole: predicted 1.46e+05 Hz, ngspice 1.64e+05 Hz, +12.6 % (limit 30 %) met",
         "sizing_check sg13g2 pair_vsd: predicted 0.566 V, ngspice 0.563 V with pair VSG "
         "0.435 V (predicted 0.435 V) and load VGS 0.573 V (predicted 0.569 V), -0.6 % (limit 30 %) met",
+        "sizing_check sg13g2 offset_target: predicted worst 1.150 mV at ff_hot against the 1.20 mV target, met",
     ],
 }
 # The SKY130 discharge mirror of the hand fixture reads 31 % over its prediction, a miss that stays in.
@@ -753,3 +758,68 @@ def test_fixture(capsys, tmp_path, kit):
     assert len(osdi) == (2 if kit == "sg13g2" else 0)
     for stem in runs:
         assert (out / stem / ".spiceinit").read_text() == study.write_spiceinit(osdi)
+
+
+# OFFSET TARGET
+
+
+def offset(**values):
+    table = {
+        "target_mv": 1.2,
+        "sized_for_mv": 1.2,
+        "worst_mv": 1.19,
+        "worst_corner": "ff_hot",
+        "predicted_mv": 1.1,
+        "target_met": True,
+    }
+    table.update(values)
+    return table
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return str(value).lower()
+    if isinstance(value, str):
+        return f'"{value}"'
+    return repr(value)
+
+
+def test_offset_target_met_and_missed_with_and_without_its_row():
+    missed = offset(sized_for_mv=1.35, worst_mv=1.35, target_met=False)
+    row = {"miss:sizing_sky130_offset_target"}
+    assert check.offset_verdict("sky130", offset(), set(), "pending")[1]
+    text, good = check.offset_verdict("sky130", offset(), row, "pending")
+    assert not good and "remove the row" in text
+    text, good = check.offset_verdict("sky130", missed, set(), "pending")
+    assert not good and "missed and sized for 1.35 mV" in text
+    text, good = check.offset_verdict("sky130", missed, row, "pending")
+    assert good and "listed in pending" in text
+
+
+@pytest.mark.parametrize(
+    "values",
+    [
+        {"worst_mv": 1.21},
+        {"sized_for_mv": 1.1},
+        {"target_met": False, "sized_for_mv": 1.35, "worst_mv": 1.36},
+    ],
+)
+def test_offset_figures_that_disagree_fail(tmp_path, values):
+    folder = copy_case(tmp_path, "sky130")
+    text = (folder / "sizing.toml").read_text()
+    start = text.index("[offset]")
+    end = text.index("[output_mirror]")
+    lines = ["[offset]"] + [f"{key} = {toml_value(value)}" for key, value in offset(**values).items()]
+    (folder / "sizing.toml").write_text(text[:start] + "\n".join(lines) + "\n\n" + text[end:])
+    with pytest.raises(StudyError, match="do not agree"):
+        check.read_sizing(folder)
+
+
+def test_a_sizing_without_its_offset_section_fails(tmp_path):
+    folder = copy_case(tmp_path, "sky130")
+    text = (folder / "sizing.toml").read_text()
+    start = text.index("[offset]")
+    end = text.index("[output_mirror]")
+    (folder / "sizing.toml").write_text(text[:start] + text[end:])
+    with pytest.raises(StudyError, match="offset"):
+        check.read_sizing(folder)

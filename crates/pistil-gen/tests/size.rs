@@ -114,7 +114,11 @@ fn unreachable_offset_target_stops() {
     let kits = kits_with(&dir, "sky130", Some(&kit_fit("sky130")));
     let limits = dir.join("signoff/potentiostat_sky130.limits.toml");
     let text = fs::read_to_string(&limits).unwrap();
-    let tenth = text.replacen("name = \"offset_sigma\"\nfigure = \"offset.vos_mv\"\nmax = 3\n", "name = \"offset_sigma\"\nfigure = \"offset.vos_mv\"\nmax = 0.3\n", 1);
+    let tenth = text.replacen(
+        "name = \"offset_sigma\"\nfigure = \"offset.vos_mv\"\nmax = 3\n",
+        "name = \"offset_sigma\"\nfigure = \"offset.vos_mv\"\nmax = 0.3\n",
+        1,
+    );
     assert_ne!(text, tenth, "the offset row moved in the limits");
     fs::write(&limits, tenth).unwrap();
     let out = dir.join("out");
@@ -193,6 +197,7 @@ fn kit_fit_writes_sizing_and_subcircuits() {
             "headroom",
             "kit",
             "load_pole",
+            "offset",
             "output_mirror",
             "pair_device",
             "temp",
@@ -273,6 +278,19 @@ fn kit_fit_writes_sizing_and_subcircuits() {
         ]
     );
     assert_eq!(headroom["vdd"].as_float(), Some(2.6));
+    let offset = sizing["offset"].as_table().unwrap();
+    assert_eq!(
+        keys(offset),
+        [
+            "predicted_mv",
+            "sized_for_mv",
+            "target_met",
+            "target_mv",
+            "worst_corner",
+            "worst_mv"
+        ]
+    );
+    assert_eq!(offset["target_met"].as_bool(), Some(true));
     assert_eq!(headroom["corner"].as_str(), Some("ff_hot"));
     assert_eq!(sizing["vdd"].as_float(), Some(3.3));
     assert_eq!(pair["id_a"].as_float(), Some(7.5e-8));
@@ -287,7 +305,10 @@ fn kit_fit_writes_sizing_and_subcircuits() {
     assert_eq!(pair_spice.lines().filter(|l| l.starts_with('X')).count(), fingers);
     for cell in ["size_output_mirror", "size_discharge_mirror"] {
         let spice = fs::read_to_string(out.join(format!("spice/{cell}.spice"))).unwrap();
-        assert!(spice.starts_with(&format!(".subckt {cell} IN OUT VCAS S B\n")), "{spice}");
+        assert!(
+            spice.starts_with(&format!(".subckt {cell} IN OUT VCAS S B\n")),
+            "{spice}"
+        );
     }
     let load = fs::read_to_string(out.join("spice/size_load.spice")).unwrap();
     assert!(load.starts_with(".subckt size_load D G S B\n"), "{load}");
@@ -298,7 +319,10 @@ fn kit_fit_sizes_the_sky130_core() {
     let out = scratch("sky130").join("out");
     let (ok, stdout, stderr) = run(&["size", "--kit", "sky130", "--out", out.to_str().unwrap()]);
     assert!(ok, "{stderr}");
-    assert!(stdout.lines().any(|l| l.starts_with("discharge mirror with cascodes")), "{stdout}");
+    assert!(
+        stdout.lines().any(|l| l.starts_with("discharge mirror with cascodes")),
+        "{stdout}"
+    );
     let sizing: toml::Table = fs::read_to_string(out.join("sizing.toml")).unwrap().parse().unwrap();
     assert_eq!(sizing["pair_device"]["kind"].as_str(), Some("pmos"));
     assert!(sizing["pair_device"]["inversion"].as_float().unwrap() < 0.5);

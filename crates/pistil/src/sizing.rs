@@ -36,6 +36,11 @@ pub const DISCHARGE_MIRROR_SIGMA_MAX: f64 = 0.003;
 // 30 % low and a 40-sample sigma reads up to a third high, and
 // 0.4 x 3 mV x 1.3 x 1.33 is about 2.1 mV, still under the limit.
 pub const OFFSET_TARGET_SHARE: f64 = 0.4;
+
+// Where no OTA meets the target within its poles and headroom, it is sized
+// for this share instead and the report says so. 0.45 x 1.3 x 1.33 is still
+// only 0.78 of the limit.
+pub const OFFSET_FALLBACK_SHARE: f64 = 0.45;
 pub const OFFSET_ROW: &str = "offset_sigma";
 pub const NOMINAL_CORNER: &str = "tt";
 
@@ -194,6 +199,10 @@ impl Limits {
 
     pub fn offset_target_v(&self) -> f64 {
         OFFSET_TARGET_SHARE * self.offset_limit_v
+    }
+
+    pub fn offset_fallback_v(&self) -> f64 {
+        OFFSET_FALLBACK_SHARE * self.offset_limit_v
     }
 }
 
@@ -762,6 +771,11 @@ pub struct OffsetTerm {
 #[derive(Clone, Debug, PartialEq)]
 pub struct OffsetBudget {
     pub target_v: f64,
+    // the target that the OTA was sized for, above target_v only where no
+    // OTA meets target_v
+    pub sized_for_v: f64,
+    // why no OTA meets target_v, where that is so
+    pub missed: Option<String>,
     pub limit_v: f64,
     pub terms: Vec<OffsetTerm>,
     pub total_v: Vec<(String, f64)>,
@@ -942,7 +956,14 @@ struct Shape {
     variance: Vec<f64>,
 }
 
-fn shape(device: &DeviceFit, fits: &[&AcmFit], stack: Stack, width_um: f64, fingers: usize, abeta_pct_um: f64) -> Shape {
+fn shape(
+    device: &DeviceFit,
+    fits: &[&AcmFit],
+    stack: Stack,
+    width_um: f64,
+    fingers: usize,
+    abeta_pct_um: f64,
+) -> Shape {
     let total = width_um * fingers as f64;
     let area_um2 = total * equivalent_length(stack);
     let points: Vec<Operating> = fits
@@ -1223,6 +1244,8 @@ fn offset_budget(pair: &SizedDevice, pmos: &DeviceFit, context: &OffsetContext, 
         .collect();
     OffsetBudget {
         target_v: context.target_v,
+        sized_for_v: context.target_v,
+        missed: None,
         limit_v,
         terms,
         total_v,
@@ -1497,7 +1520,10 @@ fn search_mirror(
             if !met {
                 tried.push((
                     input,
-                    format!("L {}: none, the widest fails on {binding}", stack_label(stack.0, stack.1)),
+                    format!(
+                        "L {}: none, the widest fails on {binding}",
+                        stack_label(stack.0, stack.1)
+                    ),
                 ));
             }
             last = binding;
@@ -1591,13 +1617,26 @@ pub fn size(kit: &Kit, fitted: &Fitted, limits: &Limits) -> Result<CoreSizing> {
     let nmos = fitted.device(MosKind::Nmos);
     let pmos = fitted.device(MosKind::Pmos);
 
-    let ota = size_ota(kit, nmos, pmos, corners, limits.offset_target_v())?;
+    let (ota, missed) = match size_ota(kit, nmos, pmos, corners, limits.offset_target_v()) {
+        Ok(ota) => (ota, None),
+        Err(error) => match size_ota(kit, nmos, pmos, corners, limits.offset_fallback_v()) {
+            Ok(ota) => (ota, Some(error.to_string())),
+            Err(_) => bail!(
+                "{error}, nor the fallback of {:.2} mV ({OFFSET_FALLBACK_SHARE} of the limit)",
+                limits.offset_fallback_v() * 1e3
+            ),
+        },
+    };
     let context = OffsetContext {
         target_v: limits.offset_target_v(),
         corners,
         others: vec![(&ota.copies, nmos), (&ota.mirror, pmos), (&ota.loads, nmos)],
     };
-    let offset = offset_budget(&ota.pair, pmos, &context, limits.offset_limit_v);
+    let mut offset = offset_budget(&ota.pair, pmos, &context, limits.offset_limit_v);
+    if missed.is_some() {
+        offset.sized_for_v = limits.offset_fallback_v();
+        offset.missed = missed;
+    }
 
     let output_mirror = size_output_mirror(kit, pmos, corners)?;
     let discharge_mirror = size_discharge_mirror(kit, nmos, corners)?;
@@ -1891,6 +1930,14 @@ impl CoreSizing {
             self.offset.limit_v * 1e3
         )
         .unwrap();
+        if let Some(missed) = &self.offset.missed {
+            writeln!(
+                out,
+                "target missed: {missed}; sized for the fallback of {:.2} mV ({OFFSET_FALLBACK_SHARE} of the limit)",
+                self.offset.sized_for_v * 1e3
+            )
+            .unwrap();
+        }
         writeln!(out).unwrap();
 
         writeln!(out, "Mirror ratio sigma in %").unwrap();
@@ -1920,6 +1967,17 @@ impl CoreSizing {
                 mirror.binding
             )
             .unwrap();
+            writeln!(
+                out,
+                "{}: the least area on each stack at {}:{} units",
+                mirror.label(),
+                mirror.input_units,
+                mirror.output_units
+            )
+            .unwrap();
+            for line in &mirror.alternatives {
+                writeln!(out, "  {line}").unwrap();
+            }
         }
         out
     }
@@ -2031,6 +2089,26 @@ impl CoreSizing {
         writeln!(out, "vgs_v = {}", significant(pair.vgs_v)).unwrap();
         writeln!(out, "gm_s = {}", significant(pair.gm_s)).unwrap();
         writeln!(out, "inversion = {}", significant(pair.inversion)).unwrap();
+        writeln!(out).unwrap();
+        let (worst_corner, worst_v) = self.offset.worst();
+        writeln!(out, "[offset]").unwrap();
+        writeln!(out, "target_mv = {}", significant(self.offset.target_v * 1e3)).unwrap();
+        writeln!(out, "sized_for_mv = {}", significant(self.offset.sized_for_v * 1e3)).unwrap();
+        writeln!(out, "worst_mv = {}", significant(worst_v * 1e3)).unwrap();
+        writeln!(out, "worst_corner = \"{worst_corner}\"").unwrap();
+        writeln!(
+            out,
+            "predicted_mv = {}",
+            significant(
+                self.offset
+                    .total_v
+                    .iter()
+                    .find(|(corner, _)| corner == NOMINAL_CORNER)
+                    .map_or(f64::NAN, |(_, total)| total * 1e3)
+            )
+        )
+        .unwrap();
+        writeln!(out, "target_met = {}", self.offset.missed.is_none()).unwrap();
         writeln!(out).unwrap();
         Self::mirror_toml(&mut out, "output_mirror", OUTPUT_MIRROR_CELL, &self.output_mirror);
         Self::mirror_toml(
@@ -2634,7 +2712,8 @@ mod tests {
     fn kit_fits_size_within_every_bound() {
         for name in ["sky130", "sg13g2"] {
             let (kit, fitted, sizing) = kit_sizing(name);
-            assert!(sizing.offset.worst().1 <= sizing.offset.target_v, "{name}");
+            assert!(sizing.offset.worst().1 <= sizing.offset.sized_for_v, "{name}");
+            assert_eq!(sizing.offset.missed.is_none(), sizing.offset.sized_for_v == sizing.offset.target_v);
             for mirror in sizing.mirrors() {
                 mirror.check().unwrap();
                 assert!(mirror.cascode.is_some());
@@ -2665,6 +2744,30 @@ mod tests {
             assert_eq!(terms, [Role::Copies, Role::Mirror, Role::Pair, Role::Loads]);
             assert_eq!(sizing.areas(&kit).unwrap().len(), 3);
         }
+    }
+
+    // The SKY130 loads and M9 M10 take about 1.1 mV of the budget at their
+    // pole bound, so the OTA is sized for the fallback and says so.
+    #[test]
+    fn an_offset_target_out_of_reach_falls_back_and_says_so() {
+        let (_, _, sizing) = kit_sizing("sky130");
+        let offset = &sizing.offset;
+        assert!(offset.missed.as_deref().unwrap().contains("no OTA pair meets the offset target of 1.20 mV"));
+        assert!(close(offset.sized_for_v, 1.35e-3, 1e-9));
+        assert!(offset.worst().1 > offset.target_v && offset.worst().1 <= offset.sized_for_v);
+        let report = sizing.report(Path::new("fitted.toml"));
+        assert!(report.contains("sized for the fallback of 1.35 mV"), "{report}");
+        assert!(sizing.sizing_toml(Path::new("fitted.toml")).contains("target_met = false"));
+
+        let (_, _, sizing) = kit_sizing("sg13g2");
+        assert!(sizing.offset.missed.is_none());
+
+        let tight = Limits {
+            corners: corners(),
+            offset_limit_v: 0.3e-3,
+        };
+        let error = size(&kit("sg13g2"), &kit_fitted("sg13g2"), &tight).unwrap_err().to_string();
+        assert!(error.contains("0.12 mV") && error.contains("nor the fallback of 0.14 mV"), "{error}");
     }
 
     #[test]
@@ -2728,23 +2831,6 @@ mod tests {
             assert_eq!(gates, mirror.unit.series * fingers);
             let cascodes = cell.netlist.devices.iter().filter(|d| d.gate == "VCAS").count();
             assert_eq!(cascodes, fingers);
-        }
-    }
-}
-#[cfg(test)]
-mod scan {
-    use super::*;
-    #[test]
-    fn scan_offset() {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../kits");
-        let kit = Kit::load(&root, "sky130").unwrap();
-        let fitted = Fitted::load(&root, "sky130").unwrap();
-        let limits = Limits::load(&root, "sky130").unwrap();
-        for target in [1.22e-3, 1.23e-3, 1.24e-3, 1.26e-3, 1.27e-3, 1.28e-3, 1.29e-3, 1.32e-3] {
-            match size_ota(&kit, &fitted.nmos, &fitted.pmos, &limits.corners, target) {
-                Ok(ota) => eprintln!("{target}: pair {}x{}/{} loads {}/{} mirror {}/{} area {:.0}", ota.pair.fingers, ota.pair.width_um, ota.pair.length_label(), ota.loads.width_um, ota.loads.length_label(), ota.mirror.width_um, ota.mirror.length_label(), 2.0*(ota.pair.area_um2()+2.0*ota.loads.area_um2()+ota.mirror.area_um2())),
-                Err(e) => eprintln!("{target}: {e}"),
-            }
         }
     }
 }

@@ -608,15 +608,15 @@ fn a_value_just_past_its_rounding_is_named() {
     let message = fit::first_difference(&computed, &outside).unwrap();
     assert!(message.starts_with("pmos.cox_ff_um2"), "{message}");
 
-    let sigma = computed.nmos.stack_mismatch[1].sigma_vt_mv;
+    let sigma = computed.nmos.stack_mismatch[2].sigma_vt_mv;
     let mut inside = rounded.clone();
-    inside.nmos.stack_mismatch[1].sigma_vt_mv = sigma + 0.45 * unit(sigma);
+    inside.nmos.stack_mismatch[2].sigma_vt_mv = sigma + 0.45 * unit(sigma);
     assert_eq!(fit::first_difference(&computed, &inside), None);
     let mut outside = rounded.clone();
-    outside.nmos.stack_mismatch[1].sigma_vt_mv = sigma - 0.55 * unit(sigma);
+    outside.nmos.stack_mismatch[2].sigma_vt_mv = sigma - 0.55 * unit(sigma);
     let message = fit::first_difference(&computed, &outside).unwrap();
     assert!(
-        message.starts_with("nmos.stack_mismatch[1] (W = 1 um L = 8 x 20 um) sigma_vt_mv"),
+        message.starts_with("nmos.stack_mismatch[2] (W = 1 um L = 8 x 20 um) sigma_vt_mv"),
         "{message}"
     );
 
@@ -624,7 +624,7 @@ fn a_value_just_past_its_rounding_is_named() {
     fewer.pmos.stack_mismatch.pop();
     let message = fit::first_difference(&computed, &fewer).unwrap();
     assert!(
-        message.starts_with("pmos.stack_mismatch has 1 entries, the data give 2"),
+        message.starts_with("pmos.stack_mismatch has 2 entries, the data give 3"),
         "{message}"
     );
 }
@@ -645,7 +645,7 @@ fn committed_stacks_and_cox_are_in_place() {
                 .iter()
                 .map(|m| (m.series, m.width_um, m.area_um2, m.samples))
                 .collect();
-            assert_eq!(stacks, [(4, 1.0, 80.0, 200), (8, 1.0, 160.0, 200)], "{kit}");
+            assert_eq!(stacks, [(2, 1.0, 40.0, 200), (4, 1.0, 80.0, 200), (8, 1.0, 160.0, 200)], "{kit}");
             assert!(device.cox_ff_um2 > 1.0 && device.cox_ff_um2 < 10.0, "{kit}");
         }
     }
@@ -728,12 +728,12 @@ fn a_garbled_stack_mismatch_entry_fails() {
     };
     for (old, new, expect) in [
         (
-            "area_um2 = 80.0",
-            "area_um2 = 8.0",
-            "pmos.stack_mismatch[0] gives area_um2 = 8",
+            "area_um2 = 40.0",
+            "area_um2 = 4.0",
+            "pmos.stack_mismatch[0] gives area_um2 = 4",
         ),
         (
-            "series = 4",
+            "series = 2",
             "series = 1",
             "pmos.stack_mismatch[0] has 1 units in series",
         ),
@@ -744,7 +744,7 @@ fn a_garbled_stack_mismatch_entry_fails() {
             "pmos.stack_mismatch[0] holds a value that is zero",
         ),
         ("sigma_vt_mv = ", "sigma_vt_mv = \"", "does not parse at line"),
-        ("series = 4", "series = 4\nseed = 1504", "unknown field `seed`"),
+        ("series = 2", "series = 2\nseed = 1504", "unknown field `seed`"),
         ("samples = 200\n", "", "missing field `samples`"),
     ] {
         let error = Fitted::parse(&with(old, new), "fitted.toml").unwrap_err();

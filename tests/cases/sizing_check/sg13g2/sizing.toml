@@ -15,6 +15,14 @@ vgs_v = 0.579
 gm_s = 1.75e-6
 inversion = 0.36
 
+[offset]
+target_mv = 1.2
+sized_for_mv = 1.2
+worst_mv = 1.15
+worst_corner = "ff_hot"
+predicted_mv = 1.1
+target_met = true
+
 [output_mirror]
 cell = "size_output_mirror"
 kind = "nmos"

@@ -15,6 +15,14 @@ vgs_v = 0.9
 gm_s = 4.15e-6
 inversion = 0.5
 
+[offset]
+target_mv = 1.2
+sized_for_mv = 1.2
+worst_mv = 1.15
+worst_corner = "ff_hot"
+predicted_mv = 1.1
+target_met = true
+
 [output_mirror]
 cell = "size_output_mirror"
 kind = "pmos"
