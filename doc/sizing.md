@@ -6,7 +6,7 @@ Every size of the core comes from the kits' own simulations. `pistil-gen fit` fi
 |---|---|---|
 | `pistil-gen fit --kit K` | runs the sweeps and the Monte Carlo, writes `kits/K/fitted.toml` and the raw results in `tests/cases/fit/` | outside CI, when a kit or the method changes |
 | `pistil-gen fit --kit K --check` | repeats the regressions on the committed CSV files and compares them with `kits/K/fitted.toml` | CI (`make sizing`) |
-| `pistil-gen size --kit K [--out DIR]` | prints the sizing report, and with `--out` writes `sizing.toml` and two subcircuits for the comparison | CI (`make sizing`) |
+| `pistil-gen size --kit K [--out DIR]` | prints the sizing report and the area table, and with `--out` writes `sizing.toml` and four subcircuits for the comparison | CI (`make sizing`) |
 | `python3 measure/sizing_check.py --kit K --sizing DIR --run RUN` | holds the sizing's predictions against ngspice | CI (`make sizing`) |
 
 ## The ACM model
@@ -51,24 +51,28 @@ The SKY130 models have no beta term. The fitted Abeta there comes from the model
 
 ### Stack mismatch
 
-A second run per device checks how the constants carry over to stacks. It holds 200 pairs of each of the stacks of four and eight 20 um units at W = 1 um, the width of a least-area mirror, with the same section, the same two-point method and seeds of its own (1503 for NMOS, 1504 for PMOS). The biases come from the tt fit of the same stack at W = 10 um. These pairs stay out of the regression. For each stack, `fitted.toml` keeps the pair sigmas of dVT and dbeta/beta beside the pair figures that the fitted AVT and Abeta give at the stack's gate area, W times the equivalent length. The samples are in `tests/cases/fit/K_stack_mismatch.csv`.
+A second run per device checks how the constants carry over to stacks. It holds 200 pairs of each of the stacks of two, four and eight 20 um units at W = 1 um, the width of a least-area mirror, with the same section, the same two-point method and seeds of its own (1503 for NMOS, 1504 for PMOS). The biases come from the tt fit of the same stack at W = 10 um. These pairs stay out of the regression. For each stack, `fitted.toml` keeps the pair sigmas of dVT and dbeta/beta beside the pair figures that the fitted AVT and Abeta give at the stack's gate area, W times the equivalent length. The samples are in `tests/cases/fit/K_stack_mismatch.csv`.
 
 From `pistil-gen fit --kit sky130` and `pistil-gen fit --kit sg13g2`, which print these lines. Each entry is the measured pair sigma against the predicted one.
 
 | Kit | Device | Stack | Area, um2 | Sigma dVT, mV | Sigma dbeta/beta, % |
 |---|---|---|---|---|---|
-| SKY130 | NMOS | 1/(4 x 20) | 80 | 1.314 against 1.230 | 0.412 against 0.021 |
-| SKY130 | NMOS | 1/(8 x 20) | 160 | 0.919 against 0.869 | 0.322 against 0.015 |
-| SKY130 | PMOS | 1/(4 x 20) | 80 | 1.833 against 1.974 | 0.503 against 0.077 |
-| SKY130 | PMOS | 1/(8 x 20) | 160 | 1.358 against 1.396 | 0.421 against 0.054 |
-| SG13G2 | NMOS | 1/(4 x 20) | 80 | 1.142 against 1.127 | 0.575 against 0.107 |
-| SG13G2 | NMOS | 1/(8 x 20) | 160 | 0.876 against 0.797 | 0.458 against 0.076 |
-| SG13G2 | PMOS | 1/(4 x 20) | 80 | 0.738 against 0.746 | 0.344 against 0.089 |
-| SG13G2 | PMOS | 1/(8 x 20) | 160 | 0.506 against 0.528 | 0.320 against 0.063 |
+| SKY130 | NMOS | 1/(2 x 20) | 40 | 1.903 against 1.739 | 0.476 against 0.030 |
+| SKY130 | NMOS | 1/(4 x 20) | 80 | 1.325 against 1.230 | 0.415 against 0.021 |
+| SKY130 | NMOS | 1/(8 x 20) | 160 | 0.923 against 0.869 | 0.320 against 0.015 |
+| SKY130 | PMOS | 1/(2 x 20) | 40 | 2.802 against 2.791 | 0.489 against 0.109 |
+| SKY130 | PMOS | 1/(4 x 20) | 80 | 1.801 against 1.974 | 0.527 against 0.077 |
+| SKY130 | PMOS | 1/(8 x 20) | 160 | 1.371 against 1.396 | 0.456 against 0.054 |
+| SG13G2 | NMOS | 1/(2 x 20) | 40 | 1.704 against 1.594 | 0.647 against 0.151 |
+| SG13G2 | NMOS | 1/(4 x 20) | 80 | 1.110 against 1.127 | 0.561 against 0.107 |
+| SG13G2 | NMOS | 1/(8 x 20) | 160 | 0.899 against 0.797 | 0.435 against 0.076 |
+| SG13G2 | PMOS | 1/(2 x 20) | 40 | 0.994 against 1.056 | 0.441 against 0.126 |
+| SG13G2 | PMOS | 1/(4 x 20) | 80 | 0.774 against 0.746 | 0.385 against 0.089 |
+| SG13G2 | PMOS | 1/(8 x 20) | 160 | 0.488 against 0.528 | 0.288 against 0.063 |
 
-- **VT carries over.** The dVT figures lie within 10 % of the prediction on both kits. A sigma from 200 pairs has a standard error of 5 %.
-- **Beta does not.** The dbeta/beta figures are 4 to 21 times the prediction, and they fall by less than sqrt(2) from four units to eight. The SKY130 models draw no beta term at all, yet their stacks show 0.3 to 0.5 %. In weak inversion every unit of a stack weighs the same in the current, so the method's dVT is the mean of the units' shifts. In strong inversion the units do not weigh the same, and the part of the current mismatch that this leaves over is read as dbeta. We have not yet tested this reading with a run of its own. On SG13G2 the drawn dW adds to it, as dW/W at W = 1 um does not fall with the length of the stack.
-- **A stacked mirror in moderate or strong inversion therefore mismatches more than AVT and Abeta predict.** The sizing should take a stack's own figures for its beta term rather than Abeta over the area.
+- **VT carries over.** The dVT figures lie within 13 % of the prediction on both kits, and ten of the twelve within 10 %. A sigma from 200 pairs has a standard error of 5 %.
+- **Beta does not.** The dbeta/beta figures are 3.5 to 21 times the prediction, and they fall by less than sqrt(2) from two units to four and from four to eight. The SKY130 models draw no beta term at all, yet their stacks show 0.3 to 0.5 %. In weak inversion every unit of a stack weighs the same in the current, so the method's dVT is the mean of the units' shifts. In strong inversion the units do not weigh the same, and the part of the current mismatch that this leaves over is read as dbeta. We have not yet tested this reading with a run of its own. On SG13G2 the drawn dW adds to it, as dW/W at W = 1 um does not fall with the length of the stack.
+- **A stacked device in moderate or strong inversion therefore mismatches more than AVT and Abeta predict.** The sizing takes for a stack the larger of the fitted Abeta and the stack's own figure, sigma(dbeta/beta) / sqrt(2) x sqrt(area), from the shortest measured stack of at least its series count. The discharge mirror's Monte Carlo below agrees with the prediction made this way within 8 % on both kits.
 
 ### Gate-oxide capacitance
 
@@ -116,80 +120,134 @@ The inputs are constants of the sizing module, named after the lines of the arch
 | IREF | 100 nA | ports |
 | OTA tail | 150 nA, 75 nA a side | first sizing |
 | Output mirror ratio A | 20 | first sizing |
-| Cell current | 1 to 20 uA, the top being the CE limit | operation |
+| Cell current | 1 to 10 uA read, 20 uA at the CE limit | operation |
 | Comparators | 100 nA tail and 50 nA second stage each | supply budget, 300 nA for two |
-| Output mirror ratio sigma | at most 1.2 % | read-out error budget |
-| Discharge mirror ratio sigma | at most 0.5 % | read-out error budget |
-| OTA offset target | 1.2 mV, 0.4 of the 3 mV `offset_sigma` limit | see below |
+| Output mirror ratio sigma | at most 1.2 % at 1 uA | read-out error budget |
+| Discharge mirror ratio sigma | at most 0.3 % | read-out error budget, as designed |
+| OTA offset target | 1.2 mV, 0.4 of the 3 mV `offset_sigma` limit, with a fallback of 0.45 | see below |
+| Rail for headroom | 2.6 V at every fitted corner, with 0.1 V of margin | design review R3.1 |
+| Pole of an OTA mirror node | at least 250 kHz at every corner | design review R3.3 |
 
-The limit is read from `signoff/potentiostat_K.limits.toml`. The target is set at 0.4 of it because the prediction may read 30 % low, and a 40-sample sigma reads up to a third high, so 1.2 mV x 1.3 x 1.33 is still only about 2.1 mV.
+The limit is read from `signoff/potentiostat_K.limits.toml`. The target is set at 0.4 of it because the prediction may read 30 % low, and a 40-sample sigma reads up to a third high, so 1.2 mV x 1.3 x 1.33 is still only about 2.1 mV. Where no OTA meets the target, it is sized for 0.45 of the limit, which still gives 2.3 mV, and the sizing report, `sizing.toml` and `make sizing` all say so.
+
+The headroom tests take allowances for the parts that later blocks size. Each is a constant of the module and is printed under the headroom table.
+
+| Allowance | Value | Source |
+|---|---|---|
+| Comparator delay td1 and td2 | 1 us, on CT of 10 pF | to be measured by the phase bench |
+| Steering switch | 0.05 V at 100 nA | to be measured by the phase bench |
+| VDS of M5 | 0.15 V | plan's headroom table |
+| Saturation of the OTA tail | 0.2 V | plan's headroom table |
+| OTA output at 10 uA | 2.0 V | plan's headroom table, CE plus VGS of M5 |
+| CE | VREF + 10 kOhm x ICE, so 0.8 V at 10 uA and 0.9 V at 20 uA | cell model |
 
 ### Rules
 
-- Lengths are those of the fit only, so no constant is interpolated.
-- The OTA pair is PMOS in weak inversion. It is designed for if of at most 0.5 at its worst corner, and a pair with if of 1 or more at any corner is refused.
-- The OTA follows the reference's current-mirror OTA. The NMOS loads M3 and M4, the NMOS copies M7 and M8 and the PMOS mirror M9 and M10 all carry 75 nA and sit at if between 10 and 100 at tt, designed at 12, on the longest fitted device, which is the stack of two 20 um units. The window is held at tt only. At ff_hot these devices fall to if of 9.6 (SKY130 M9 M10) and 8.2 (SG13G2 loads and copies), still in moderate inversion.
-- The offset budget sums, for each matched pair of devices, 2 (gm^2 sigma_VT^2 + ID^2 sigma_beta^2) over gm of the pair squared, as in equations 11 to 17 of the reference. It is computed at every corner, and the worst is held against the target. The pair is then the smallest that meets the target at the design inversion level.
-- The output mirror is PMOS with a cascode, 20 units on the diode side and one at the output. Its ratio sigma at a cell current of 1 uA must be at most 1.2 % at every corner, and its unit at most at if = 100 at the 20 uA design value of the CE limit. A Mirror unit is two fingers. The `ce_current_limit` row allows up to 30 uA, where the SG13G2 unit would reach about if = 118 at ss_cold.
-- The discharge mirror is NMOS with a cascode, 1:1 in units that allow a common centroid, for at most 0.5 %.
-- The comparator input pairs are in weak inversion, NMOS for the high threshold and PMOS for the low one. Their offset moves the thresholds and cancels in the read-out, so they are not sized for it.
+- **Lengths.** The search takes every single length of the fit and the stacks of two, four and eight units of the longest card, 20 um. A fitted file without one of these stacks stops the sizing with one line.
+- **Fit's reach.** Mirrors and loads stay at if of at most 100 at their largest current at every corner, one factor of two past the end of the fit's window.
+- **Least area.** Each mirror and the OTA are the least gate area, cascodes included, that meets every bound below. Equal areas go to fewer units, then to the longer stack.
+- **Matching.** A mirror ratio sigma is sigma_unit^2 (1/input units + 1/output units), with sigma_unit^2 = (gm/ID)^2 AVT^2/area + Abeta^2/area for one unit at the unit current, at every corner. A stack takes its own beta term (see Stack mismatch).
+- **Offset.** The budget sums, for each matched pair of devices, 2 (gm^2 sigma_VT^2 + ID^2 sigma_beta^2) over gm of the pair squared, as in equations 11 to 17 of *A low-power integrated potentiostat for Chagas disease detection*, section 2.1. It is held at every corner. The pair, the NMOS loads and copies (one size) and the PMOS mirror M9 M10 are chosen together. The loads and mirrors come from the sizes that no smaller size beats at every corner, and for each of them the narrowest pair that meets the target is found for every length and finger count. The pair is PMOS in weak inversion, designed for if of at most 0.5 at every corner.
+- **Headroom.** Each test below must leave 0.1 V at every corner with the rail at 2.6 V. The saturation voltage is UT (sqrt(1 + if) + 3).
 
-A mirror ratio sigma is sigma_unit^2 (1/input units + 1/output units), with sigma_unit^2 = (gm/ID)^2 AVT^2/area + Abeta^2/area for one unit at the unit current.
+| Test | Holds |
+|---|---|
+| Imes output at 10 uA | VDD/4 less the overshoot Imes td1/CT, over the output unit and its cascode |
+| Diode side at 10 and 20 uA | VDD less VSG of the unit, VDS of M5 and CE |
+| Output cascode at 20 uA | VSG of the unit over its own VDSAT and the input cascode's, as the Mirror is wide-swing |
+| Discharge output | VDD/4 less the undershoot IREF td2/CT and the switch, over the cascode and the unit |
+| Discharge cascode | as the output cascode, at 100 nA |
+| Pair over its loads | VREF + VSG of the pair less VGS of the load, over the pair's VDSAT |
+| Pair under its tail | VDD less VREF and VSG of the pair, over the tail |
+| M10 under the M5 gate | VDD less the OTA output, over M10's VDSAT |
+| M7 under M9 | VDD less VSG of M9, over M7's VDSAT |
+
+- **Poles.** A node of the loads or of M9 M10 carries the gates of the diode and its copy. Its pole is gm / (2 pi C) with C the sum of both gate capacitances in saturation, from the ACM charges: Cgs = 2/3 Cox WL qs (qs + 3)/(qs + 2)^2 with qs = sqrt(1 + if) - 1, and Cgb = (n - 1)/n (Cox WL - Cgs). Cox is the fitted one.
+- **Cascodes.** A cascode carries no matching. Over each unit sit two cascode fingers, single devices of the least area that keep if at most 1 at the unit's design current at every corner. Their VDSAT enters the headroom tests.
+- **Comparators.** The comparator input pairs are in weak inversion, NMOS for the high threshold and PMOS for the low one. Their offset moves the thresholds and cancels in the read-out, so they are not sized for it.
 
 ### Results
 
-From `pistil-gen size --kit sky130` and `pistil-gen size --kit sg13g2`. W is one finger. The area is the gate area of one side of a pair, or of a whole mirror with its cascodes, since the Mirror primitive draws a cascode of the unit's size over each finger.
+From `pistil-gen size --kit sky130` and `pistil-gen size --kit sg13g2`. W is one finger, and the area is the gate area of one side of a pair, one OTA device, or a whole mirror without its cascodes.
 
-| Device | SKY130 W/L, units | if | gm/ID | Area, um2 | SG13G2 W/L, units | if | gm/ID | Area, um2 |
-|---|---|---|---|---|---|---|---|---|
-| Pair M1 M2 | 17.25/20, 4 | 0.37 | 19.6 | 1,380 | 9.9/5, 4 | 0.36 | 23.4 | 198 |
-| Loads M3 M4 | 1.45/(2 x 20), 1 | 12.1 | 8.5 | 58 | 4.15/(2 x 20), 1 | 12.0 | 12.2 | 166 |
-| Copies M7 M8 | 1.45/(2 x 20), 1 | 12.1 | 8.5 | 58 | 4.15/(2 x 20), 1 | 12.0 | 12.2 | 166 |
-| Mirror M9 M10 | 4.4/(2 x 20), 1 | 12.0 | 9.0 | 176 | 10/(2 x 20), 1 | 12.0 | 11.1 | 400 |
-| Output mirror | 14.45/20, 20:1 | 0.58 | 18.8 | 24,276 | 3.45/10, 20:1 | 2.86 | 17.1 | 2,898 |
-| Discharge mirror | 19.4/20, 4:4 | 0.075 | 19.9 | 12,416 | 15.35/20, 8:8 | 0.14 | 27.1 | 19,648 |
-| High comparator pair | 0.42/1, 4 | 0.10 | 18.7 | 1.7 | 0.6/1, 4 | 0.30 | 27.2 | 2.4 |
-| Low comparator pair | 0.42/1, 4 | 0.32 | 19.7 | 1.7 | 1.25/1, 4 | 0.35 | 23.5 | 5.0 |
+| Device | SKY130 W/L, units | if | Area, um2 | SG13G2 W/L, units | if | Area, um2 |
+|---|---|---|---|---|---|---|
+| Pair M1 M2 | 17.95/2, 20 | 0.007 | 718 | 19.3/1, 4 | 0.034 | 77 |
+| Loads M3 M4 | 0.8/(2 x 20), 1 | 21.9 | 32 | 0.85/(2 x 20), 1 | 58.3 | 34 |
+| Copies M7 M8 | 0.8/(2 x 20), 1 | 21.9 | 32 | 0.85/(2 x 20), 1 | 58.3 | 34 |
+| Mirror M9 M10 | 1.55/(2 x 20), 1 | 34.0 | 62 | 0.85/20, 1 | 70.8 | 17 |
+| Output mirror | 14.45/20, 20:1 | 0.58 | 12,138 | 3.45/10, 20:1 | 2.86 | 1,449 |
+| Output cascode | 3.55/1 | 0.76 | 149 | 12.25/1 | 0.71 | 515 |
+| Discharge mirror | 3.6/(8 x 20), 2:2 | 7.2 | 4,608 | 1.65/(8 x 20), 2:2 | 38.9 | 2,112 |
+| Discharge cascode | 0.42/1 | 0.21 | 3 | 0.6/1 | 0.59 | 5 |
+| High comparator pair | 0.42/1, 4 | 0.10 | 1.7 | 0.6/1, 4 | 0.30 | 2.4 |
+| Low comparator pair | 0.42/1, 4 | 0.32 | 1.7 | 1.25/1, 4 | 0.35 | 5.0 |
 
 | Figure | SKY130 tt / ss_cold / ff_hot | SG13G2 tt / ss_cold / ff_hot |
 |---|---|---|
-| Predicted OTA offset sigma, mV | 1.173 / 1.179 / 1.200 | 0.764 / 0.698 / 0.803 |
-| Pair term of the offset, mV | 0.475 | 0.475 |
+| Predicted OTA offset sigma, mV | 1.318 / 1.316 / 1.350 | 1.118 / 1.009 / 1.199 |
+| Pair term of the offset, mV | 0.659 | 0.761 |
+| Load node pole, kHz | 583 / 715 / 510 | 376 / 385 / 357 |
+| M9 M10 node pole, kHz | 271 / 301 / 251 | 584 / 655 / 532 |
 | Output mirror ratio sigma at 1 uA, % | 1.002 / 1.198 / 0.864 | 0.999 / 1.196 / 0.874 |
-| Discharge mirror ratio sigma, % | 0.393 / 0.500 / 0.333 | 0.390 / 0.500 / 0.318 |
+| Discharge mirror ratio sigma, % | 0.246 / 0.299 / 0.216 | 0.290 / 0.300 / 0.279 |
+| Least headroom margin, V | 0.132, pair over its loads at ff_hot | 0.120, pair over its loads at ff_hot |
 
-The SKY130 pair meets the offset target at 1,380 um2 a side, above the 600 um2 of design review DR6, and its total sits on the target at ff_hot. The pair term of the two kits agrees by chance.
+The report also prints VGS, VDSAT and if of every device at every corner, every headroom margin, and for each mirror the least area on each stack or the bound that rules the stack out.
+
+### Area
+
+From the same runs. The gate area is that of the devices and their cascodes. The drawn area is that of each device's own primitive, with its dummies and ring, before any block places and routes them, so the OTA's line counts four rings where the block will have one. M5 is not sized yet and is left out of the output mirror's line.
+
+| Part | Plan, um2 | SKY130 gate | SKY130 drawn | SG13G2 gate | SG13G2 drawn |
+|---|---|---|---|---|---|
+| OTA pair, loads, copies and M9 M10 | 6,000 | 1,688 | 5,369 | 324 | 2,903 |
+| Output mirror with cascodes (M5 to come) | 16,000 | 12,287 | 23,013 | 1,964 | 11,152 |
+| Discharge mirror with cascodes | 2,000 | 4,611 | 14,639 | 2,117 | 12,929 |
+| These parts | 24,000 of 66,500 | 18,586 | 43,021 | 4,405 | 26,984 |
 
 ### Findings
 
-- **Stacks for the SKY130 loads.** With single devices, the loads, copies and mirror M9 M10 reach at most L = 20 um, the longest SKY130 card. At if of 10 an NMOS load then has only about 15 um2, each of these three terms is about 1.2 mV, and no pair meets the target. A device in strong inversion adds offset in proportion to 1/L whatever its width, so the remedy is a longer device. The loads are therefore stacks of two 20 um units. The Association primitive draws them, and it now lets a series chain through when its equivalent length lies past the last card (doc/primitives.md).
-- **The mirrors are larger than their area lines.** At 100 nA a mirror for 0.5 % is bound by area. The discharge mirror's devices need 6,208 um2 on SKY130 and 9,824 um2 on SG13G2, and with cascodes of the same size 12,416 and 19,648 um2, against 2,000 um2 in the area budget. The SKY130 output mirror comes to 24,276 um2 with its cascodes, against 16,000 um2 for the mirror, its cascodes and M5.
-- **Two ways to shrink them are open.** The cascodes need not match, so shorter cascodes would take most of their half away. And stacks of two 20 um units would take 5,104 and 6,912 um2 for the discharge mirror devices, and 7,224 um2 for the SKY130 output mirror devices. The Mirror primitive has neither option yet, and both change grid cells.
-- **The output mirror unit matches the plan.** On SKY130 it is 578 um2 a unit, against about 600 um2 in the first sizing.
+- **The SKY130 OTA misses its offset target.** At the 250 kHz pole bound the NMOS loads and the PMOS M9 M10 can be no longer than two 20 um units, and each of the three terms of copies, loads and M9 M10 is then about 0.65 mV with the stacks' measured beta term. That leaves too little of 1.2 mV for the pair, and a larger pair in weak inversion has so low a VSG that it leaves saturation above its loads at ff_hot. The least offset that a scan of the target reached was about 1.24 mV, with a pair of over 15,000 um2 a side. The OTA is therefore sized for the fallback of 1.35 mV, which `miss:sizing_sky130_offset_target` lists. SG13G2 meets 1.2 mV.
+- **The SKY130 output mirror stays in weak inversion.** Its stacks of four and eight units would need too high a VSG at the 20 uA limit, where the diode side leaves under 0.1 V at ss_cold. The single 20 um unit at if = 0.58 is bound by its 1.2 % sigma, and its gate area of 12,287 um2 is within the 16,000 um2 line, but its drawn area of 23,013 um2 is not (`miss:sizing_sky130_output_drawn`).
+- **The discharge mirrors exceed 2,000 um2.** At 0.3 % both kits take 2:2 units on the stack of eight, 4,611 um2 of gate on SKY130 and 2,117 um2 on SG13G2, and the stack of four misses 0.3 % at ss_cold even on its widest unit. Without the stacks' measured beta term, SKY130 would have come to about 3,500 um2, but the Monte Carlo below reads within 8 % of the prediction that includes it. Both stay in `signoff/pending`.
+- **Stacked mirrors draw long rows.** The Mirror primitive puts every unit in one row, so a 2:2 mirror of eight 20 um gates a finger is 64 gates long, about 1.4 mm, and its drawn area is three to six times its gate area. Folding the row into two or more rows is a layout change that the discharge mirror's drawn area needs.
+- **The poles are predicted low.** The ACM gate capacitance counts Cgb with the fitted slope factor, which is high on SKY130. A scratch AC deck of the SKY130 M9 M10 node at ff_hot, run by hand outside CI, read 321 kHz against 251 kHz predicted, with 28 % less capacitance than predicted. The `make sizing` comparison of the load node reads +14 % on SKY130 and +2 % on SG13G2. The pole bound is therefore met with some margin, and it costs some offset on SKY130.
+- **The cascodes are small.** Sized for their VDSAT alone, the cascodes take 149 and 3 um2 on SKY130, against half of the first sizing's mirror area.
 
 ## Second simulation
 
-`make sizing` holds three of the sizing's figures against ngspice on each kit, through `measure/sizing_check.py`.
+`make sizing` holds seven of the sizing's figures against ngspice on each kit, through `measure/sizing_check.py`.
 
 - **Pair device.** One side of the OTA pair, as the netlist writer writes it, is biased at the predicted VGS and |VDS| = 1.65 V at tt with the nominal models. ID comes from the operating point, and gm from two more copies at VGS plus and minus 1 mV. Both must lie within 10 % of the prediction.
-- **Output mirror.** Forty instances of the Mirror primitive's schematic of the output mirror run with the tt mismatch section, in four decks of ten with seeds 4017 to 4020. Each takes 1 uA at IN, with OUT held at the voltage of IN and the cascode gate 0.3 V below it. The sigma of the ratio must lie within 30 % of the prediction.
+- **Mirrors.** Forty instances of each mirror's schematic, from the Mirror primitive, run with the tt mismatch section. The output mirror takes 1 uA at IN and the discharge mirror 100 nA, with OUT held at the voltage of IN and the cascode gate 0.3 V from it. The samples are split into decks of about a thousand devices, the cheapest size for the SKY130 library, with seeds from 4017 for the output mirror and from 4117 for the discharge mirror. The sigma of each ratio must lie within 30 % of the prediction.
+- **Load pole.** One AC run of an OTA load node at the corner of its lowest predicted pole, with the diode and its copy on the node, the copy's drain at half the rail and the branch current fed in with a unit AC current. The frequency at which the node falls 3 dB under its low-frequency level, interpolated in dB against log frequency, must lie within 30 % of the prediction.
+- **Headroom point.** One side of the pair over the load diode on a 2.6 V rail, at the process and temperature of the hottest corner, with the gate at VREF and the branch current fed into the source. Its VSD must lie within 30 % of VREF + VSG - VGS. The line also prints the simulated VSG and VGS.
+- **Offset target.** The sizing's verdict on its own offset target. A miss needs its `miss:sizing_K_offset_target` row, and a met target with a row left in fails.
 
-A factor of 2 either way fails all three, which the tests in `measure/test_sizing_check.py` show.
+A factor of 2 either way fails each comparison, which the tests in `measure/test_sizing_check.py` show. A `miss:sizing_K_NAME` row lets a missed comparison through, and a row left after it is met fails.
 
-The check now holds three more figures. The discharge mirror runs forty mismatch instances in the same way as the output mirror, with its input current fed from VDD and seeds of its own from 4117. The load pole is one AC run of an OTA load node at the corner of `[load_pole]`, with the diode and its copy on the node, the copy's drain at half the rail and the branch current fed in with a unit AC current. The frequency at which the node falls 3 dB under its low-frequency level, interpolated in dB against log frequency, must lie within 30 % of gm / (2 pi C). The headroom point puts one side of the pair over the load diode on a 2.6 V rail, at the process and temperature of the hottest corner, with the gate at VREF and the branch current fed into the source. Its VSD must lie within 30 % of VREF + VSG - VGS, and the line also prints the simulated VSG and VGS. The mismatch samples of both mirrors are split into decks of about a thousand devices, the cheapest size for the SKY130 library, so the number of decks follows the size of the mirror. A factor of 2 either way fails each of the six figures.
+From `make sizing`:
 
 | Kit | Figure | Predicted | ngspice | Difference | Limit |
 |---|---|---|---|---|---|
-| SKY130 | pair ID | 75.0 nA | 72.3 nA | -3.7 % | 10 % |
-| SKY130 | pair gm | 1.47 uS | 1.35 uS | -8.4 % | 10 % |
-| SKY130 | output mirror sigma | 1.00 % | 0.76 % | -23.7 % | 30 % |
-| SG13G2 | pair ID | 75.0 nA | 74.3 nA | -0.9 % | 10 % |
-| SG13G2 | pair gm | 1.75 uS | 1.75 uS | +0.0 % | 10 % |
-| SG13G2 | output mirror sigma | 1.00 % | 0.91 % | -9.3 % | 30 % |
+| SKY130 | pair ID | 75.0 nA | 69.1 nA | -7.9 % | 10 % |
+| SKY130 | pair gm | 1.61 uS | 1.61 uS | +0.0 % | 10 % |
+| SKY130 | output mirror sigma | 1.00 % | 0.78 % | -22.2 % | 30 % |
+| SKY130 | discharge mirror sigma | 0.25 % | 0.23 % | -7.5 % | 30 % |
+| SKY130 | load pole at ff_hot | 510 kHz | 579 kHz | +13.6 % | 30 % |
+| SKY130 | pair VSD at ff_hot, 2.6 V | 0.256 V | 0.261 V | +1.8 % | 30 % |
+| SG13G2 | pair ID | 75.0 nA | 73.3 nA | -2.3 % | 10 % |
+| SG13G2 | pair gm | 1.89 uS | 1.84 uS | -2.3 % | 10 % |
+| SG13G2 | output mirror sigma | 1.00 % | 0.92 % | -7.4 % | 30 % |
+| SG13G2 | discharge mirror sigma | 0.29 % | 0.29 % | -1.6 % | 30 % |
+| SG13G2 | load pole at ff_hot | 357 kHz | 364 kHz | +1.9 % | 30 % |
+| SG13G2 | pair VSD at ff_hot, 2.6 V | 0.244 V | 0.217 V | -10.9 % | 30 % |
 
-All six are met. The SKY130 predictions are high, in the way that the fit leads one to expect.
+All twelve are met, and the SKY130 offset target is listed as missed.
 
-- The pair's gm reads 8.4 % below the prediction. It is measured at the predicted VGS, so it carries the 3.7 % of ID as well, and gm/ID alone reads 4.9 % low. A single slope factor overstates the SKY130 gm/ID in weak inversion, as noted under the ACM constants.
-- The mirror unit of 578 um2 lies well above the largest area of the mismatch fit (100 um2), so its AVT is an extrapolation of the regression.
+- The SKY130 pair now sits at L = 2 um and if = 0.007, below the fit's window, and its ID reads 7.9 % low, near the 10 % bound. Its gm/ID reads 8.5 % high against the prediction.
+- The SKY130 output mirror sigma reads low, as before. Its unit of 578 um2 lies well above the largest area of the mismatch fit (100 um2).
+- A 40-sample sigma has a standard error of about 11 %, so the 30 % band can reject a correct prediction now and then.
 
-The predicted OTA offset is not compared here. It is held against the Monte Carlo of the offset bench once the OTA exists, and `sizing:offset_budget` stays in `signoff/pending` until then.
+The predicted OTA offset is not compared with a Monte Carlo here. That waits for the offset bench of the OTA, and `sizing:offset_budget` stays in `signoff/pending` until then.
