@@ -1545,37 +1545,70 @@ fn search_mirror(
     Ok(SizedMirror { alternatives, ..mirror })
 }
 
+struct MirrorSpec {
+    role: Role,
+    cascode_role: Role,
+    kind: MosKind,
+    // the input current at which each cascode is sized
+    cascode_current_a: f64,
+    // input current of the sigma target, largest input current, and target
+    currents: (f64, f64, f64),
+}
+
+fn size_mirror(
+    kit: &Kit,
+    device: &DeviceFit,
+    corners: &[Corner],
+    spec: &MirrorSpec,
+    counts: &[(usize, usize)],
+) -> Result<SizedMirror> {
+    let mut cascodes = Vec::new();
+    for &(input, _) in counts {
+        let current = spec.cascode_current_a / input as f64;
+        cascodes.push((
+            input,
+            size_cascode(kit, spec.cascode_role, spec.kind, device, corners, current)?,
+        ));
+    }
+    search_mirror(kit, device, corners, counts, |stack, width, units| {
+        let (_, cascode) = cascodes
+            .iter()
+            .find(|(input, _)| *input == units.0)
+            .expect("sized above");
+        mirror_at(
+            spec.role,
+            spec.kind,
+            device,
+            corners,
+            cascode,
+            (stack, width),
+            units,
+            spec.currents,
+        )
+    })
+    .map_err(|e| {
+        Error::new(format!(
+            "{} ({}): {e}",
+            spec.role.label().trim_end_matches(" unit"),
+            spec.kind.key()
+        ))
+    })
+}
+
 // A and 1 units, or a multiple of both. Sigma is held at the smallest cell
 // current, the fit's reach and the cascode's input at the current limit.
 pub fn size_output_mirror(kit: &Kit, device: &DeviceFit, corners: &[Corner]) -> Result<SizedMirror> {
     let counts: Vec<(usize, usize)> = (1..=OUTPUT_MIRROR_MULTIPLE_MAX)
         .map(|multiple| (MIRROR_RATIO * multiple, multiple))
         .collect();
-    let mut cascodes = Vec::new();
-    for &(input, _) in &counts {
-        let current = CELL_CURRENT_MAX_A / input as f64;
-        cascodes.push((
-            input,
-            size_cascode(kit, Role::OutputCascode, MosKind::Pmos, device, corners, current)?,
-        ));
-    }
-    search_mirror(kit, device, corners, &counts, |stack, width, units| {
-        let (_, cascode) = cascodes
-            .iter()
-            .find(|(input, _)| *input == units.0)
-            .expect("sized above");
-        mirror_at(
-            Role::OutputMirror,
-            MosKind::Pmos,
-            device,
-            corners,
-            cascode,
-            (stack, width),
-            units,
-            (CELL_CURRENT_MIN_A, CELL_CURRENT_LIMIT_A, OUTPUT_MIRROR_SIGMA_MAX),
-        )
-    })
-    .map_err(|e| Error::new(format!("output mirror ({}): {e}", MosKind::Pmos.key())))
+    let spec = MirrorSpec {
+        role: Role::OutputMirror,
+        cascode_role: Role::OutputCascode,
+        kind: MosKind::Pmos,
+        cascode_current_a: CELL_CURRENT_MAX_A,
+        currents: (CELL_CURRENT_MIN_A, CELL_CURRENT_LIMIT_A, OUTPUT_MIRROR_SIGMA_MAX),
+    };
+    size_mirror(kit, device, corners, &spec, &counts)
 }
 
 // 1:1 in an even number of units a side, so that the row has a common
@@ -1585,31 +1618,14 @@ pub fn size_discharge_mirror(kit: &Kit, device: &DeviceFit, corners: &[Corner]) 
         .step_by(2)
         .map(|units| (units, units))
         .collect();
-    let mut cascodes = Vec::new();
-    for &(input, _) in &counts {
-        let current = DISCHARGE_CURRENT_A / input as f64;
-        cascodes.push((
-            input,
-            size_cascode(kit, Role::DischargeCascode, MosKind::Nmos, device, corners, current)?,
-        ));
-    }
-    search_mirror(kit, device, corners, &counts, |stack, width, units| {
-        let (_, cascode) = cascodes
-            .iter()
-            .find(|(input, _)| *input == units.0)
-            .expect("sized above");
-        mirror_at(
-            Role::DischargeMirror,
-            MosKind::Nmos,
-            device,
-            corners,
-            cascode,
-            (stack, width),
-            units,
-            (DISCHARGE_CURRENT_A, DISCHARGE_CURRENT_A, DISCHARGE_MIRROR_SIGMA_MAX),
-        )
-    })
-    .map_err(|e| Error::new(format!("discharge mirror ({}): {e}", MosKind::Nmos.key())))
+    let spec = MirrorSpec {
+        role: Role::DischargeMirror,
+        cascode_role: Role::DischargeCascode,
+        kind: MosKind::Nmos,
+        cascode_current_a: DISCHARGE_CURRENT_A,
+        currents: (DISCHARGE_CURRENT_A, DISCHARGE_CURRENT_A, DISCHARGE_MIRROR_SIGMA_MAX),
+    };
+    size_mirror(kit, device, corners, &spec, &counts)
 }
 
 pub fn size(kit: &Kit, fitted: &Fitted, limits: &Limits) -> Result<CoreSizing> {
@@ -2713,7 +2729,10 @@ mod tests {
         for name in ["sky130", "sg13g2"] {
             let (kit, fitted, sizing) = kit_sizing(name);
             assert!(sizing.offset.worst().1 <= sizing.offset.sized_for_v, "{name}");
-            assert_eq!(sizing.offset.missed.is_none(), sizing.offset.sized_for_v == sizing.offset.target_v);
+            assert_eq!(
+                sizing.offset.missed.is_none(),
+                sizing.offset.sized_for_v == sizing.offset.target_v
+            );
             for mirror in sizing.mirrors() {
                 mirror.check().unwrap();
                 assert!(mirror.cascode.is_some());
@@ -2752,12 +2771,18 @@ mod tests {
     fn an_offset_target_out_of_reach_falls_back_and_says_so() {
         let (_, _, sizing) = kit_sizing("sky130");
         let offset = &sizing.offset;
-        assert!(offset.missed.as_deref().unwrap().contains("no OTA pair meets the offset target of 1.20 mV"));
+        assert!(offset
+            .missed
+            .as_deref()
+            .unwrap()
+            .contains("no OTA pair meets the offset target of 1.20 mV"));
         assert!(close(offset.sized_for_v, 1.35e-3, 1e-9));
         assert!(offset.worst().1 > offset.target_v && offset.worst().1 <= offset.sized_for_v);
         let report = sizing.report(Path::new("fitted.toml"));
         assert!(report.contains("sized for the fallback of 1.35 mV"), "{report}");
-        assert!(sizing.sizing_toml(Path::new("fitted.toml")).contains("target_met = false"));
+        assert!(sizing
+            .sizing_toml(Path::new("fitted.toml"))
+            .contains("target_met = false"));
 
         let (_, _, sizing) = kit_sizing("sg13g2");
         assert!(sizing.offset.missed.is_none());
@@ -2766,8 +2791,13 @@ mod tests {
             corners: corners(),
             offset_limit_v: 0.3e-3,
         };
-        let error = size(&kit("sg13g2"), &kit_fitted("sg13g2"), &tight).unwrap_err().to_string();
-        assert!(error.contains("0.12 mV") && error.contains("nor the fallback of 0.14 mV"), "{error}");
+        let error = size(&kit("sg13g2"), &kit_fitted("sg13g2"), &tight)
+            .unwrap_err()
+            .to_string();
+        assert!(
+            error.contains("0.12 mV") && error.contains("nor the fallback of 0.14 mV"),
+            "{error}"
+        );
     }
 
     #[test]

@@ -645,7 +645,11 @@ fn committed_stacks_and_cox_are_in_place() {
                 .iter()
                 .map(|m| (m.series, m.width_um, m.area_um2, m.samples))
                 .collect();
-            assert_eq!(stacks, [(2, 1.0, 40.0, 200), (4, 1.0, 80.0, 200), (8, 1.0, 160.0, 200)], "{kit}");
+            assert_eq!(
+                stacks,
+                [(2, 1.0, 40.0, 200), (4, 1.0, 80.0, 200), (8, 1.0, 160.0, 200)],
+                "{kit}"
+            );
             assert!(device.cox_ff_um2 > 1.0 && device.cox_ff_um2 < 10.0, "{kit}");
         }
     }

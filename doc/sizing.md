@@ -212,7 +212,7 @@ From the same runs. The gate area is that of the devices and their cascodes. The
 - **The SKY130 output mirror stays in weak inversion.** Its stacks of four and eight units would need too high a VSG at the 20 uA limit, where the diode side leaves under 0.1 V at ss_cold. The single 20 um unit at if = 0.58 is bound by its 1.2 % sigma, and its gate area of 12,287 um2 is within the 16,000 um2 line, but its drawn area of 23,013 um2 is not (`miss:sizing_sky130_output_drawn`).
 - **The discharge mirrors exceed 2,000 um2.** At 0.3 % both kits take 2:2 units on the stack of eight, 4,611 um2 of gate on SKY130 and 2,117 um2 on SG13G2, and the stack of four misses 0.3 % at ss_cold even on its widest unit. Without the stacks' measured beta term, SKY130 would have come to about 3,500 um2, but the Monte Carlo below reads within 8 % of the prediction that includes it. Both stay in `signoff/pending`.
 - **Stacked mirrors draw long rows.** The Mirror primitive puts every unit in one row, so a 2:2 mirror of eight 20 um gates a finger is 64 gates long, about 1.4 mm, and its drawn area is three to six times its gate area. Folding the row into two or more rows is a layout change that the discharge mirror's drawn area needs.
-- **The poles are predicted low.** The ACM gate capacitance counts Cgb with the fitted slope factor, which is high on SKY130. A scratch AC deck of the SKY130 M9 M10 node at ff_hot, run by hand outside CI, read 321 kHz against 251 kHz predicted, with 28 % less capacitance than predicted. The `make sizing` comparison of the load node reads +14 % on SKY130 and +2 % on SG13G2. The pole bound is therefore met with some margin, and it costs some offset on SKY130.
+- **The poles are predicted low.** The ACM gate capacitance counts Cgb with the fitted slope factor, which is high on SKY130. A scratch AC deck of the SKY130 M9 M10 node at ff_hot, run outside CI, read 321 kHz against 251 kHz predicted, with 28 % less capacitance than predicted. The `make sizing` comparison of the load node reads +14 % on SKY130 and +2 % on SG13G2. The pole bound is therefore met with some margin, and it costs some offset on SKY130.
 - **The cascodes are small.** Sized for their VDSAT alone, the cascodes take 149 and 3 um2 on SKY130, against half of the first sizing's mirror area.
 
 ## Second simulation
