@@ -93,6 +93,8 @@ OFFSET_KEYS = {
     "target_met": bool,
 }
 OFFSET_TARGET = "offset_target"
+AREA_KEYS = {"gate_um2": float, "drawn_um2": float, "plan_um2": float}
+AREA_PARTS = ["ota", "output_mirror", "discharge_mirror"]
 DEVICE_PORTS = ["D", "G", "S", "B"]
 SIGNED = {"temp"}
 TYPE_NAMES = {str: "a string", float: "a number", int: "a whole number", bool: "true or false"}
@@ -136,6 +138,7 @@ class Sizing:
     load_pole: dict
     headroom: dict
     offset: dict
+    areas: dict
     folder: Path
 
 
@@ -212,8 +215,16 @@ def read_sizing(folder):
     if headroom["figure"] != HEADROOM_FIGURE:
         raise StudyError(f"{path}: headroom.figure is {headroom['figure']}, not {HEADROOM_FIGURE}")
     offset = read_offset(sizing, path)
+    areas = {part: read_table(study.entry(sizing, ["area", part], path), AREA_KEYS, f"area.{part}", path) for part in AREA_PARTS}
     return Sizing(
-        **top, pair=pair, mirrors=mirrors, load_pole=load_pole, headroom=headroom, offset=offset, folder=folder
+        **top,
+        pair=pair,
+        mirrors=mirrors,
+        load_pole=load_pole,
+        headroom=headroom,
+        offset=offset,
+        areas=areas,
+        folder=folder,
     )
 
 
@@ -592,7 +603,24 @@ def offset_verdict(kit, offset, pending, pending_path):
     return line, False
 
 
-def judge(kit, comparisons, pending, pending_path, offset=None):
+# A part meets its line of the area plan with both its gate and its drawn area.
+def area_verdict(kit, part, area, pending, pending_path):
+    name = row(kit, f"{part}_area")
+    listed = name in pending
+    line = (
+        f"sizing_check {kit} {part}_area: gate {area['gate_um2']:.0f} um2 and drawn {area['drawn_um2']:.0f} um2 "
+        f"against the {area['plan_um2']:.0f} um2 line"
+    )
+    if area["gate_um2"] <= area["plan_um2"] and area["drawn_um2"] <= area["plan_um2"]:
+        if listed:
+            return f"{line}, met, but {pending_path} still lists {name}, remove the row", False
+        return f"{line}, met", True
+    if listed:
+        return f"{line}, missed, listed in {pending_path}", True
+    return f"{line}, missed", False
+
+
+def judge(kit, comparisons, pending, pending_path, offset=None, areas=None):
     lines = []
     passed = True
     for comparison in comparisons:
@@ -601,6 +629,10 @@ def judge(kit, comparisons, pending, pending_path, offset=None):
         passed = passed and good
     if offset is not None:
         text, good = offset_verdict(kit, offset, pending, pending_path)
+        lines.append(text)
+        passed = passed and good
+    for part, area in (areas or {}).items():
+        text, good = area_verdict(kit, part, area, pending, pending_path)
         lines.append(text)
         passed = passed and good
     return lines, passed
@@ -704,7 +736,7 @@ def check(args):
         raise StudyError(f"pole ({run / 'pole' / 'pole.log'}): {error}")
 
     simulated = Simulated(current, gm, currents, pole_hz, Headroom(vsd, vsg, vgs))
-    return judge(args.kit, compare(sizing, simulated), pending, args.pending, sizing.offset)
+    return judge(args.kit, compare(sizing, simulated), pending, args.pending, sizing.offset, sizing.areas)
 
 
 def main(argv=None):

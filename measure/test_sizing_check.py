@@ -689,10 +689,11 @@ def test_sg13g2_fixture_off_by_a_factor_of_two(capsys, tmp_path, factor):
         scale_prediction(folder, name, factor)
     status, lines = run(capsys, tmp_path, "sg13g2", folder)
     assert status == 1
-    expected = [f"sizing_check sg13g2 {name}" for name in NAMES + ["offset_target"]]
+    verdicts = ["offset_target", "ota_area", "output_mirror_area", "discharge_mirror_area"]
+    expected = [f"sizing_check sg13g2 {name}" for name in NAMES + verdicts]
     assert [line.split(":")[0] for line in lines] == expected
-    assert all(line.endswith(" missed") for line in lines[:-1])
-    assert lines[-1].endswith(" met")
+    assert all(line.endswith(" missed") for line in lines[: len(NAMES)])
+    assert all(line.endswith(" met") for line in lines[len(NAMES) :])
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
@@ -722,6 +723,9 @@ FIXTURE_LINES = {
         "sizing_check sky130 pair_vsd: predicted 0.458 V, ngspice 0.438 V with pair VSG "
         "0.679 V (predicted 0.690 V) and load VGS 0.941 V (predicted 0.932 V), -4.4 % (limit 30 %) met",
         "sizing_check sky130 offset_target: predicted worst 1.150 mV at ff_hot against the 1.20 mV target, met",
+        "sizing_check sky130 ota_area: gate 400 um2 and drawn 3000 um2 against the 6000 um2 line, met",
+        "sizing_check sky130 output_mirror_area: gate 2000 um2 and drawn 11000 um2 against the 16000 um2 line, met",
+        "sizing_check sky130 discharge_mirror_area: gate 1500 um2 and drawn 1900 um2 against the 2000 um2 line, met",
     ],
     "sg13g2": [
         "sizing_check sg13g2 pair_id: predicted 7.50e-08 A, ngspice 7.45e-08 A, -0.6 % (limit 10 %) met",
@@ -733,6 +737,9 @@ FIXTURE_LINES = {
         "sizing_check sg13g2 pair_vsd: predicted 0.566 V, ngspice 0.563 V with pair VSG "
         "0.435 V (predicted 0.435 V) and load VGS 0.573 V (predicted 0.569 V), -0.6 % (limit 30 %) met",
         "sizing_check sg13g2 offset_target: predicted worst 1.150 mV at ff_hot against the 1.20 mV target, met",
+        "sizing_check sg13g2 ota_area: gate 400 um2 and drawn 3000 um2 against the 6000 um2 line, met",
+        "sizing_check sg13g2 output_mirror_area: gate 2000 um2 and drawn 11000 um2 against the 16000 um2 line, met",
+        "sizing_check sg13g2 discharge_mirror_area: gate 1500 um2 and drawn 1900 um2 against the 2000 um2 line, met",
     ],
 }
 # The SKY130 discharge mirror of the hand fixture reads 31 % over its prediction, a miss that stays in.
@@ -822,4 +829,34 @@ def test_a_sizing_without_its_offset_section_fails(tmp_path):
     end = text.index("[output_mirror]")
     (folder / "sizing.toml").write_text(text[:start] + text[end:])
     with pytest.raises(StudyError, match="offset"):
+        check.read_sizing(folder)
+
+
+# AREA
+
+
+@pytest.mark.parametrize(
+    "area, met",
+    [
+        ({"gate_um2": 2000.0, "drawn_um2": 2000.0, "plan_um2": 2000.0}, True),
+        ({"gate_um2": 2000.1, "drawn_um2": 1000.0, "plan_um2": 2000.0}, False),
+        ({"gate_um2": 1000.0, "drawn_um2": 2000.1, "plan_um2": 2000.0}, False),
+    ],
+)
+def test_an_area_just_past_its_line_is_missed_and_needs_its_row(area, met):
+    row = {"miss:sizing_sky130_discharge_mirror_area"}
+    text, good = check.area_verdict("sky130", "discharge_mirror", area, set(), "pending")
+    assert good == met and text.endswith(" met" if met else " missed")
+    text, good = check.area_verdict("sky130", "discharge_mirror", area, row, "pending")
+    assert good != met
+    assert ("remove the row" in text) == met
+
+
+def test_a_sizing_without_an_area_part_fails(tmp_path):
+    folder = copy_case(tmp_path, "sky130")
+    text = (folder / "sizing.toml").read_text()
+    start = text.index("[area.output_mirror]")
+    end = text.index("[area.discharge_mirror]")
+    (folder / "sizing.toml").write_text(text[:start] + text[end:])
+    with pytest.raises(StudyError, match="area.output_mirror"):
         check.read_sizing(folder)

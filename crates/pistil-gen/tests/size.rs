@@ -192,6 +192,7 @@ fn kit_fit_writes_sizing_and_subcircuits() {
     assert_eq!(
         keys(&sizing),
         [
+            "area",
             "corner",
             "discharge_mirror",
             "headroom",
@@ -291,6 +292,11 @@ fn kit_fit_writes_sizing_and_subcircuits() {
         ]
     );
     assert_eq!(offset["target_met"].as_bool(), Some(true));
+    let area = sizing["area"].as_table().unwrap();
+    assert_eq!(keys(area), ["discharge_mirror", "ota", "output_mirror"]);
+    for part in area.values() {
+        assert_eq!(keys(part.as_table().unwrap()), ["drawn_um2", "gate_um2", "plan_um2"]);
+    }
     assert_eq!(headroom["corner"].as_str(), Some("ff_hot"));
     assert_eq!(sizing["vdd"].as_float(), Some(3.3));
     assert_eq!(pair["id_a"].as_float(), Some(7.5e-8));

@@ -1006,6 +1006,14 @@ fn close(computed: f64, written: f64) -> bool {
     (computed - written).abs() <= 0.5 * unit * (1.0 + 1e-9) + 1e-12 * computed.abs()
 }
 
+// The first of (name, computed, written) off by more than its rounding.
+fn first_off(place: &str, values: &[(&str, f64, f64)]) -> Option<String> {
+    values
+        .iter()
+        .find(|(_, computed, written)| !close(*computed, *written))
+        .map(|(name, computed, written)| format!("{place}{name} is {written}, the regression gives {computed:.6}"))
+}
+
 // The first value of `written` that differs from the unrounded regression by
 // more than its rounding, named by its place in the file.
 pub fn first_difference(computed: &Fitted, written: &Fitted) -> Option<String> {
@@ -1015,15 +1023,14 @@ pub fn first_difference(computed: &Fitted, written: &Fitted) -> Option<String> {
         if c.model != w.model {
             return Some(format!("{key}.model is {}, the kit names {}", w.model, c.model));
         }
-        for (name, a, b) in [
+        let values = [
             ("vds_v", c.vds_v, w.vds_v),
             ("avt_mv_um", c.avt_mv_um, w.avt_mv_um),
             ("abeta_pct_um", c.abeta_pct_um, w.abeta_pct_um),
             ("cox_ff_um2", c.cox_ff_um2, w.cox_ff_um2),
-        ] {
-            if !close(a, b) {
-                return Some(format!("{key}.{name} is {b}, the regression gives {a:.6}"));
-            }
+        ];
+        if let Some(message) = first_off(&format!("{key}."), &values) {
+            return Some(message);
         }
         if c.mismatch_areas_um2 != w.mismatch_areas_um2 {
             return Some(format!(
@@ -1055,7 +1062,7 @@ pub fn first_difference(computed: &Fitted, written: &Fitted) -> Option<String> {
             if a.series != b.series {
                 return Some(format!("{place} series is {}", b.series));
             }
-            for (name, x, y) in [
+            let values = [
                 ("temp", a.temp, b.temp),
                 ("width_um", a.width_um, b.width_um),
                 ("length_um", a.length_um, b.length_um),
@@ -1063,10 +1070,9 @@ pub fn first_difference(computed: &Fitted, written: &Fitted) -> Option<String> {
                 ("slope", a.slope, b.slope),
                 ("vt0_v", a.vt0_v, b.vt0_v),
                 ("residual_mv", a.residual_mv, b.residual_mv),
-            ] {
-                if !close(x, y) {
-                    return Some(format!("{place} {name} is {y}, the regression gives {x:.6}"));
-                }
+            ];
+            if let Some(message) = first_off(&format!("{place} "), &values) {
+                return Some(message);
             }
         }
         if c.stack_mismatch.len() != w.stack_mismatch.len() {
@@ -1087,7 +1093,7 @@ pub fn first_difference(computed: &Fitted, written: &Fitted) -> Option<String> {
             if a.samples != b.samples {
                 return Some(format!("{place} samples is {}, the data hold {}", b.samples, a.samples));
             }
-            for (name, x, y) in [
+            let values = [
                 ("length_um", a.length_um, b.length_um),
                 ("width_um", a.width_um, b.width_um),
                 ("area_um2", a.area_um2, b.area_um2),
@@ -1095,10 +1101,9 @@ pub fn first_difference(computed: &Fitted, written: &Fitted) -> Option<String> {
                 ("sigma_beta_pct", a.sigma_beta_pct, b.sigma_beta_pct),
                 ("predicted_vt_mv", a.predicted_vt_mv, b.predicted_vt_mv),
                 ("predicted_beta_pct", a.predicted_beta_pct, b.predicted_beta_pct),
-            ] {
-                if !close(x, y) {
-                    return Some(format!("{place} {name} is {y}, the regression gives {x:.6}"));
-                }
+            ];
+            if let Some(message) = first_off(&format!("{place} "), &values) {
+                return Some(message);
             }
         }
     }

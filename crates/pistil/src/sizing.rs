@@ -1687,6 +1687,7 @@ fn significant(value: f64) -> String {
 // plan's area budget.
 #[derive(Clone, Debug, PartialEq)]
 pub struct AreaLine {
+    pub key: &'static str,
     pub part: &'static str,
     pub gate_um2: f64,
     pub drawn_um2: f64,
@@ -1741,18 +1742,21 @@ impl CoreSizing {
         let discharge = drawn_um2(&self.discharge_mirror.primitive()?.cell(kit, "area_discharge")?)?;
         Ok(vec![
             AreaLine {
+                key: "ota",
                 part: "OTA pair, loads, copies and M9 M10",
                 gate_um2: self.ota_gate_area_um2(),
                 drawn_um2: ota,
                 plan_um2: OTA_AREA_PLAN_UM2,
             },
             AreaLine {
+                key: "output_mirror",
                 part: "output mirror with cascodes",
                 gate_um2: self.output_mirror.area_um2(),
                 drawn_um2: output,
                 plan_um2: OUTPUT_MIRROR_AREA_PLAN_UM2,
             },
             AreaLine {
+                key: "discharge_mirror",
                 part: "discharge mirror with cascodes",
                 gate_um2: self.discharge_mirror.area_um2(),
                 drawn_um2: discharge,
@@ -2182,8 +2186,22 @@ impl CoreSizing {
 
     // sizing.toml and the subcircuits under `out`, built in full before
     // anything is written.
+    // Gate and drawn area of each part against its line, one table each.
+    pub fn area_toml(&self, kit: &Kit) -> Result<String> {
+        let mut out = String::new();
+        for line in self.areas(kit)? {
+            writeln!(out).unwrap();
+            writeln!(out, "[area.{}]", line.key).unwrap();
+            writeln!(out, "gate_um2 = {}", significant(line.gate_um2)).unwrap();
+            writeln!(out, "drawn_um2 = {}", significant(line.drawn_um2)).unwrap();
+            writeln!(out, "plan_um2 = {}", significant(line.plan_um2)).unwrap();
+        }
+        Ok(out)
+    }
+
     pub fn write(&self, kit: &Kit, fitted_path: &Path, out: &Path) -> Result<usize> {
-        let mut files = vec![(out.join("sizing.toml"), self.sizing_toml(fitted_path))];
+        let toml = self.sizing_toml(fitted_path) + &self.area_toml(kit)?;
+        let mut files = vec![(out.join("sizing.toml"), toml)];
         let spice = out.join("spice");
         let cells = [
             (PAIR_CELL, self.pair.cell(kit, PAIR_CELL)?),

@@ -77,3 +77,18 @@ current_a = 7.5e-8
 pair_vsg_v = 0.435
 load_vgs_v = 0.569
 vsd_v = 0.566
+
+[area.ota]
+gate_um2 = 400.0
+drawn_um2 = 3000.0
+plan_um2 = 6000.0
+
+[area.output_mirror]
+gate_um2 = 2000.0
+drawn_um2 = 11000.0
+plan_um2 = 16000.0
+
+[area.discharge_mirror]
+gate_um2 = 1500.0
+drawn_um2 = 1900.0
+plan_um2 = 2000.0

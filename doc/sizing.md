@@ -209,21 +209,22 @@ From the same runs. The gate area is that of the devices and their cascodes. The
 ### Findings
 
 - **The SKY130 OTA misses its offset target.** At the 250 kHz pole bound the NMOS loads and the PMOS M9 M10 can be no longer than two 20 um units, and each of the three terms of copies, loads and M9 M10 is then about 0.65 mV with the stacks' measured beta term. That leaves too little of 1.2 mV for the pair, and a larger pair in weak inversion has so low a VSG that it leaves saturation above its loads at ff_hot. The least offset that a scan of the target reached was about 1.24 mV, with a pair of over 15,000 um2 a side. The OTA is therefore sized for the fallback of 1.35 mV, which `miss:sizing_sky130_offset_target` lists. SG13G2 meets 1.2 mV.
-- **The SKY130 output mirror stays in weak inversion.** Its stacks of four and eight units would need too high a VSG at the 20 uA limit, where the diode side leaves under 0.1 V at ss_cold. The single 20 um unit at if = 0.58 is bound by its 1.2 % sigma, and its gate area of 12,287 um2 is within the 16,000 um2 line, but its drawn area of 23,013 um2 is not (`miss:sizing_sky130_output_drawn`).
-- **The discharge mirrors exceed 2,000 um2.** At 0.3 % both kits take 2:2 units on the stack of eight, 4,611 um2 of gate on SKY130 and 2,117 um2 on SG13G2, and the stack of four misses 0.3 % at ss_cold even on its widest unit. Without the stacks' measured beta term, SKY130 would have come to about 3,500 um2, but the Monte Carlo below reads within 8 % of the prediction that includes it. Both stay in `signoff/pending`.
+- **The SKY130 output mirror stays in weak inversion.** Its stacks of four and eight units would need too high a VSG at the 20 uA limit, where the diode side leaves under 0.1 V at ss_cold. The single 20 um unit at if = 0.58 is bound by its 1.2 % sigma, and its gate area of 12,287 um2 is within the 16,000 um2 line, but its drawn area of 23,013 um2 is not (`miss:sizing_sky130_output_mirror_area`).
+- **The discharge mirrors exceed 2,000 um2.** At 0.3 % both kits take 2:2 units on the stack of eight, 4,611 um2 of gate on SKY130 and 2,117 um2 on SG13G2, and the stack of four misses 0.3 % at ss_cold even on its widest unit. Without the stacks' measured beta term, SKY130 would have come to about 3,500 um2, but the Monte Carlo below reads within 8 % of the prediction that includes it. Both stay in `signoff/pending` as `miss:sizing_K_discharge_mirror_area`.
 - **Stacked mirrors draw long rows.** The Mirror primitive puts every unit in one row, so a 2:2 mirror of eight 20 um gates a finger is 64 gates long, about 1.4 mm, and its drawn area is three to six times its gate area. Folding the row into two or more rows is a layout change that the discharge mirror's drawn area needs.
 - **The poles are predicted low.** The ACM gate capacitance counts Cgb with the fitted slope factor, which is high on SKY130. A scratch AC deck of the SKY130 M9 M10 node at ff_hot, run outside CI, read 321 kHz against 251 kHz predicted, with 28 % less capacitance than predicted. The `make sizing` comparison of the load node reads +14 % on SKY130 and +2 % on SG13G2. The pole bound is therefore met with some margin, and it costs some offset on SKY130.
 - **The cascodes are small.** Sized for their VDSAT alone, the cascodes take 149 and 3 um2 on SKY130, against half of the first sizing's mirror area.
 
 ## Second simulation
 
-`make sizing` holds seven of the sizing's figures against ngspice on each kit, through `measure/sizing_check.py`.
+`make sizing` holds seven of the sizing's figures against ngspice on each kit, and the offset target and the area lines against their rows in `signoff/pending`, through `measure/sizing_check.py`.
 
 - **Pair device.** One side of the OTA pair, as the netlist writer writes it, is biased at the predicted VGS and |VDS| = 1.65 V at tt with the nominal models. ID comes from the operating point, and gm from two more copies at VGS plus and minus 1 mV. Both must lie within 10 % of the prediction.
 - **Mirrors.** Forty instances of each mirror's schematic, from the Mirror primitive, run with the tt mismatch section. The output mirror takes 1 uA at IN and the discharge mirror 100 nA, with OUT held at the voltage of IN and the cascode gate 0.3 V from it. The samples are split into decks of about a thousand devices, the cheapest size for the SKY130 library, with seeds from 4017 for the output mirror and from 4117 for the discharge mirror. The sigma of each ratio must lie within 30 % of the prediction.
 - **Load pole.** One AC run of an OTA load node at the corner of its lowest predicted pole, with the diode and its copy on the node, the copy's drain at half the rail and the branch current fed in with a unit AC current. The frequency at which the node falls 3 dB under its low-frequency level, interpolated in dB against log frequency, must lie within 30 % of the prediction.
 - **Headroom point.** One side of the pair over the load diode on a 2.6 V rail, at the process and temperature of the hottest corner, with the gate at VREF and the branch current fed into the source. Its VSD must lie within 30 % of VREF + VSG - VGS. The line also prints the simulated VSG and VGS.
 - **Offset target.** The sizing's verdict on its own offset target. A miss needs its `miss:sizing_K_offset_target` row, and a met target with a row left in fails.
+- **Area lines.** Each part of the area table meets its line of the plan when both its gate and its drawn area are within it. A miss needs its `miss:sizing_K_PART_area` row, and a met line with a row left in fails.
 
 A factor of 2 either way fails each comparison, which the tests in `measure/test_sizing_check.py` show. A `miss:sizing_K_NAME` row lets a missed comparison through, and a row left after it is met fails.
 
@@ -244,7 +245,7 @@ From `make sizing`:
 | SG13G2 | load pole at ff_hot | 357 kHz | 364 kHz | +1.9 % | 30 % |
 | SG13G2 | pair VSD at ff_hot, 2.6 V | 0.244 V | 0.217 V | -10.9 % | 30 % |
 
-All twelve are met, and the SKY130 offset target is listed as missed.
+All twelve are met. The SKY130 offset target, both kits' discharge mirror areas and the SKY130 output mirror's drawn area are listed as missed.
 
 - The SKY130 pair now sits at L = 2 um and if = 0.007, below the fit's window, and its ID reads 7.9 % low, near the 10 % bound. Its gm/ID reads 8.5 % high against the prediction.
 - The SKY130 output mirror sigma reads low, as before. Its unit of 578 um2 lies well above the largest area of the mismatch fit (100 um2).
