@@ -9,6 +9,7 @@ pub mod kit;
 pub mod lef;
 pub mod netlist;
 pub mod primitives;
+pub mod ring;
 pub mod row;
 pub mod simulation;
 pub mod sizing;

@@ -1,111 +1,11 @@
 use crate::cell::{ports, Cell};
-use crate::geometry::{Layer, Layout, Nm, Rect};
 use crate::kit::Kit;
 use crate::netlist::Netlist;
-use crate::row::spread;
-use crate::{bail, Result};
+use crate::Result;
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum RingKind {
-    Substrate,
-    Well,
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct GuardRing {
-    pub kind: RingKind,
-    pub inner: Rect,
-    pub net: String,
-}
-
-pub fn ring_width(kit: &Kit) -> Nm {
-    let r = &kit.rules;
-    let width = r
-        .tap_width
-        .max(r.licon_size + 2 * r.licon_tap_enclosure_end)
-        .max(r.licon_size + 2 * r.li_licon_enclosure_end)
-        .max(r.mcon_size + 2 * r.li_mcon_enclosure_end)
-        .max(r.mcon_size + 2 * r.met1_mcon_enclosure_end);
-    kit.snap_up(width / 2) * 2
-}
-
-fn band(outer: Rect, inner: Rect) -> [Rect; 4] {
-    [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect::new(outer.x0, outer.y0, inner.x0, outer.y1),
-        Rect::new(inner.x1, outer.y0, outer.x1, outer.y1),
-    ]
-}
+pub use crate::ring::{ring_width, GuardRing, RingKind};
 
 impl GuardRing {
-    pub fn layout(&self, kit: &Kit) -> Result<Layout> {
-        let r = &kit.rules;
-        let width = ring_width(kit);
-        let inner = self.inner;
-        if inner.width() < r.tap_width || inner.height() < r.tap_width {
-            bail!("guard ring box {} is too small", inner);
-        }
-        let outer = inner.grow(width);
-        let net = self.net.as_str();
-        let mut layout = Layout::new();
-
-        for rect in band(outer, inner) {
-            layout.add_net(Layer::Tap, rect, net);
-            layout.add_net(Layer::Li, rect, net);
-            layout.add_net(Layer::Met1, rect, net);
-        }
-        let implant = match self.kind {
-            RingKind::Substrate => Layer::Psdm,
-            RingKind::Well => Layer::Nsdm,
-        };
-        for rect in band(
-            outer.grow(r.implant_diff_enclosure),
-            inner.grow(-r.implant_diff_enclosure),
-        ) {
-            layout.add(implant, rect);
-        }
-
-        // contacts along each side, clear of the corners
-        let lc = r.licon_size;
-        let mc = r.mcon_size;
-        let licon_end = r.licon_tap_enclosure_end.max(r.li_licon_enclosure_end);
-        let mcon_end = r.met1_mcon_enclosure_end.max(r.li_mcon_enclosure_end);
-        let horizontal = [(outer.y0 + inner.y0) / 2, (outer.y1 + inner.y1) / 2];
-        let vertical = [(outer.x0 + inner.x0) / 2, (outer.x1 + inner.x1) / 2];
-        for &cy in &horizontal {
-            let cy = kit.snap_down(cy);
-            for x in spread(kit, outer.x0 + licon_end, outer.x1 - licon_end, lc, r.licon_space) {
-                layout.add_net(Layer::Licon, Rect::new(x, cy - lc / 2, x + lc, cy - lc / 2 + lc), net);
-            }
-            for x in spread(kit, outer.x0 + mcon_end, outer.x1 - mcon_end, mc, r.mcon_space) {
-                layout.add_net(Layer::Mcon, Rect::new(x, cy - mc / 2, x + mc, cy - mc / 2 + mc), net);
-            }
-        }
-        for &cx in &vertical {
-            let cx = kit.snap_down(cx);
-            let from = inner.y0 + r.licon_space.max(r.mcon_space);
-            let to = inner.y1 - r.licon_space.max(r.mcon_space);
-            for y in spread(kit, from, to, lc, r.licon_space) {
-                layout.add_net(Layer::Licon, Rect::new(cx - lc / 2, y, cx - lc / 2 + lc, y + lc), net);
-            }
-            for y in spread(kit, from, to, mc, r.mcon_space) {
-                layout.add_net(Layer::Mcon, Rect::new(cx - mc / 2, y, cx - mc / 2 + mc, y + mc), net);
-            }
-        }
-
-        let mut marker = outer.grow(r.hvi_diff_enclosure);
-        if self.kind == RingKind::Well {
-            let well = outer.grow(r.nwell_ntap_enclosure);
-            layout.add(Layer::Nwell, well);
-            marker = marker.union(&well);
-        }
-        layout.add(Layer::Hvi, marker);
-
-        layout.pin(Layer::Met1, Rect::new(outer.x0, outer.y0, outer.x1, inner.y0), net);
-        Ok(layout)
-    }
-
     pub fn cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
         let mut cell = Cell {
             name: name.to_string(),
