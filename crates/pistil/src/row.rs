@@ -207,120 +207,204 @@ fn strap_contacts(kit: &Kit, layout: &mut Layout, net: &str, x0: Nm, x1: Nm, lic
 }
 
 pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
+    check_dimensions(kit, spec)?;
+    let levels = Levels::new(kit, spec)?;
+    let mut builder = Builder::new(kit, spec, levels);
+    builder.place_fingers()?;
+    builder.route_drains_and_sources();
+    builder.strap_gates()?;
+    builder.strap_local_gates()?;
+    Ok(builder.finish())
+}
+
+fn check_dimensions(kit: &Kit, spec: &RowSpec) -> Result<()> {
     let r = &kit.rules;
-    let w = spec.width;
-    let l = spec.length;
     if spec.islands.is_empty() {
         bail!("a device row needs at least one island");
     }
-    at_least(kit, "W", w, r.gate_width_min, "gate_width_min")?;
-    at_least(kit, "L", l, r.gate_length_min, "gate_length_min")?;
-    if w % r.grid != 0 || l % r.grid != 0 {
+    at_least(kit, "W", spec.width, r.gate_width_min, "gate_width_min")?;
+    at_least(kit, "L", spec.length, r.gate_length_min, "gate_length_min")?;
+    if spec.width % r.grid != 0 || spec.length % r.grid != 0 {
         bail!("W and L must lie on the kit's {} nm grid", r.grid);
     }
+    Ok(())
+}
 
-    let lc = r.licon_size;
-    let lgs = spacing(kit).gate;
-    let enclosure = r.licon_diff_enclosure_end.max(r.licon_diff_enclosure);
-    let outer = terminal_margin(kit);
-    let pitch = terminal_pitch(kit, l);
-    let li_end = r.li_licon_enclosure_end;
-    let poly_licon_space = match spec.kind {
-        MosKind::Nmos => r.poly_licon_diff_space,
-        MosKind::Pmos => r.poly_licon_diff_space.max(r.poly_licon_pdiff_space),
-    };
+// Heights shared by every island of a row.
+struct Levels {
+    licon_ys: Vec<Nm>,
+    mcon_ys: Vec<Nm>,
+    li_y0: Nm,
+    li_y1: Nm,
+    met1_y0: Nm,
+    met1_y1: Nm,
+    strap_licon_y0: Nm,
+    strap_poly_y0: Nm,
+    strap_poly_y1: Nm,
+    pad_licon_y0: Nm,
+    pad_licon_y1: Nm,
+    pad_poly_y0: Nm,
+    pad_li_y0: Nm,
+    pad_li_y1: Nm,
+}
 
-    // contact column heights
-    let licon_ys = spread(kit, enclosure, w - enclosure, lc, r.licon_space);
-    if licon_ys.is_empty() {
-        bail!("W {} um is too narrow for one diffusion contact", um(w));
-    }
-    let licon_bottom = licon_ys[0];
-    let licon_top = *licon_ys.last().unwrap() + lc;
-    let mut li_y0 = licon_bottom - li_end;
-    let mut li_y1 = licon_top + li_end;
-    let li_width = li_column_width(kit);
-    let li_min_length = kit.snap_up((r.li_area + li_width - 1) / li_width + r.grid);
-    if li_y1 - li_y0 < li_min_length {
-        let grow = kit.snap_up((li_min_length - (li_y1 - li_y0) + 1) / 2);
-        li_y0 -= grow;
-        li_y1 += grow;
-    }
-    let mcon_ys = spread(
-        kit,
-        li_y0 + r.li_mcon_enclosure_end,
-        li_y1 - r.li_mcon_enclosure_end,
-        r.mcon_size,
-        r.mcon_space,
-    );
-    if mcon_ys.is_empty() {
-        bail!("W {} um is too narrow for one metal contact", um(w));
-    }
-    let met1_y0 = mcon_ys[0] - r.met1_mcon_enclosure_end;
-    let met1_y1 = *mcon_ys.last().unwrap() + r.mcon_size + r.met1_mcon_enclosure_end;
+impl Levels {
+    fn new(kit: &Kit, spec: &RowSpec) -> Result<Levels> {
+        let r = &kit.rules;
+        let w = spec.width;
+        let lc = r.licon_size;
+        let enclosure = r.licon_diff_enclosure_end.max(r.licon_diff_enclosure);
+        let li_end = r.li_licon_enclosure_end;
+        let poly_licon_space = match spec.kind {
+            MosKind::Nmos => r.poly_licon_diff_space,
+            MosKind::Pmos => r.poly_licon_diff_space.max(r.poly_licon_pdiff_space),
+        };
 
-    // gate strap heights
-    let has_local = spec
-        .islands
-        .iter()
-        .any(|island| island.gates.iter().any(|g| matches!(g, Gate::Local(_))));
-    let has_strap = spec
-        .islands
-        .iter()
-        .any(|island| island.gates.iter().any(|g| *g == Gate::Strap));
-    if has_local && has_strap {
-        bail!("a row takes either one gate strap or local straps, not both");
-    }
-    let mut strap_licon_y0 = kit.snap_up((li_y1 + r.li_space + li_end).max(w + poly_licon_space));
-    if has_local {
-        let pad_floor = met1_y1 + r.met1_space + r.met1_mcon_enclosure_end - (lc - r.mcon_size) / 2;
-        strap_licon_y0 = strap_licon_y0.max(kit.snap_up(pad_floor));
-    }
-    let strap_licon_y1 = strap_licon_y0 + lc;
-    let strap_poly_y0 = strap_licon_y0 - r.licon_poly_enclosure_end;
-    let strap_poly_y1 = strap_licon_y1 + r.licon_poly_enclosure_end;
-    if strap_poly_y0 - w < r.poly_diff_space {
-        bail!("gate strap too close to diffusion");
-    }
-
-    // dummy pad heights
-    let pad_licon_y1 = kit.snap_down((-poly_licon_space).min(li_y0 - r.li_space - li_end));
-    let pad_licon_y0 = pad_licon_y1 - lc;
-    let pad_poly_y0 = pad_licon_y0 - r.licon_poly_enclosure_end;
-    let pad_li_y0 = pad_licon_y0 - li_end;
-    let pad_li_y1 = pad_licon_y1 + li_end;
-
-    let mut layout = Layout::new();
-    let mut netlist = Netlist::new();
-    let mut columns = Vec::new();
-    let mut strap_gates: Vec<(Nm, Nm)> = Vec::new();
-    let mut x = 0;
-    let mut device_index = 0;
-    let mut y_min = -r.poly_endcap;
-    let mut y_max = w + r.poly_endcap;
-    let mut extended: BTreeMap<usize, Nm> = BTreeMap::new();
-    let mut x_max = 0;
-    let mut x_min: Option<Nm> = None;
-    let mut local_runs: Vec<(String, Nm, Nm)> = Vec::new();
-
-    for (island_index, island) in spec.islands.iter().enumerate() {
-        if island.terminals.len() != island.gates.len() + 1 || island.gates.is_empty() {
-            bail!("island {island_index} needs one more terminal than gates, and one gate at least");
+        // contact column heights
+        let licon_ys = spread(kit, enclosure, w - enclosure, lc, r.licon_space);
+        if licon_ys.is_empty() {
+            bail!("W {} um is too narrow for one diffusion contact", um(w));
         }
-        if island_index > 0 {
-            x += r.diff_space;
+        let licon_bottom = licon_ys[0];
+        let licon_top = *licon_ys.last().unwrap() + lc;
+        let mut li_y0 = licon_bottom - li_end;
+        let mut li_y1 = licon_top + li_end;
+        let li_width = li_column_width(kit);
+        let li_min_length = kit.snap_up((r.li_area + li_width - 1) / li_width + r.grid);
+        if li_y1 - li_y0 < li_min_length {
+            let grow = kit.snap_up((li_min_length - (li_y1 - li_y0) + 1) / 2);
+            li_y0 -= grow;
+            li_y1 += grow;
         }
-        if let Some(at) = island.x {
-            if at < x || at % r.grid != 0 {
-                bail!(
-                    "island {island_index} at x {} um is off the grid or within the diffusion spacing of the island before it",
-                    um(at)
-                );
+        let mcon_ys = spread(
+            kit,
+            li_y0 + r.li_mcon_enclosure_end,
+            li_y1 - r.li_mcon_enclosure_end,
+            r.mcon_size,
+            r.mcon_space,
+        );
+        if mcon_ys.is_empty() {
+            bail!("W {} um is too narrow for one metal contact", um(w));
+        }
+        let met1_y0 = mcon_ys[0] - r.met1_mcon_enclosure_end;
+        let met1_y1 = *mcon_ys.last().unwrap() + r.mcon_size + r.met1_mcon_enclosure_end;
+
+        // gate strap heights
+        let has_local = spec
+            .islands
+            .iter()
+            .any(|island| island.gates.iter().any(|g| matches!(g, Gate::Local(_))));
+        let has_strap = spec
+            .islands
+            .iter()
+            .any(|island| island.gates.iter().any(|g| *g == Gate::Strap));
+        if has_local && has_strap {
+            bail!("a row takes either one gate strap or local straps, not both");
+        }
+        let mut strap_licon_y0 = kit.snap_up((li_y1 + r.li_space + li_end).max(w + poly_licon_space));
+        if has_local {
+            let pad_floor = met1_y1 + r.met1_space + r.met1_mcon_enclosure_end - (lc - r.mcon_size) / 2;
+            strap_licon_y0 = strap_licon_y0.max(kit.snap_up(pad_floor));
+        }
+        let strap_licon_y1 = strap_licon_y0 + lc;
+        let strap_poly_y0 = strap_licon_y0 - r.licon_poly_enclosure_end;
+        let strap_poly_y1 = strap_licon_y1 + r.licon_poly_enclosure_end;
+        if strap_poly_y0 - w < r.poly_diff_space {
+            bail!("gate strap too close to diffusion");
+        }
+
+        // dummy pad heights
+        let pad_licon_y1 = kit.snap_down((-poly_licon_space).min(li_y0 - r.li_space - li_end));
+        let pad_licon_y0 = pad_licon_y1 - lc;
+
+        Ok(Levels {
+            licon_ys,
+            mcon_ys,
+            li_y0,
+            li_y1,
+            met1_y0,
+            met1_y1,
+            strap_licon_y0,
+            strap_poly_y0,
+            strap_poly_y1,
+            pad_licon_y0,
+            pad_licon_y1,
+            pad_poly_y0: pad_licon_y0 - r.licon_poly_enclosure_end,
+            pad_li_y0: pad_licon_y0 - li_end,
+            pad_li_y1: pad_licon_y1 + li_end,
+        })
+    }
+}
+
+struct Builder<'a> {
+    kit: &'a Kit,
+    spec: &'a RowSpec,
+    levels: Levels,
+    layout: Layout,
+    netlist: Netlist,
+    columns: Vec<Column>,
+    strapped: Vec<(Nm, Nm)>,
+    local_runs: Vec<(String, Nm, Nm)>,
+    extended: BTreeMap<usize, Nm>,
+    strap: Option<Strap>,
+    device_index: usize,
+    y_min: Nm,
+    y_max: Nm,
+    x_min: Option<Nm>,
+    x_max: Nm,
+}
+
+impl<'a> Builder<'a> {
+    fn new(kit: &'a Kit, spec: &'a RowSpec, levels: Levels) -> Self {
+        let r = &kit.rules;
+        Builder {
+            kit,
+            spec,
+            levels,
+            layout: Layout::new(),
+            netlist: Netlist::new(),
+            columns: Vec::new(),
+            strapped: Vec::new(),
+            local_runs: Vec::new(),
+            extended: BTreeMap::new(),
+            strap: None,
+            device_index: 0,
+            y_min: -r.poly_endcap,
+            y_max: spec.width + r.poly_endcap,
+            x_min: None,
+            x_max: 0,
+        }
+    }
+
+    fn place_fingers(&mut self) -> Result<()> {
+        let r = &self.kit.rules;
+        let mut x = 0;
+        for (island_index, island) in self.spec.islands.iter().enumerate() {
+            if island.terminals.len() != island.gates.len() + 1 || island.gates.is_empty() {
+                bail!("island {island_index} needs one more terminal than gates, and one gate at least");
             }
-            x = at;
+            if island_index > 0 {
+                x += r.diff_space;
+            }
+            if let Some(at) = island.x {
+                if at < x || at % r.grid != 0 {
+                    bail!(
+                        "island {island_index} at x {} um is off the grid or within the diffusion spacing of the island before it",
+                        um(at)
+                    );
+                }
+                x = at;
+            }
+            x = self.place_island(island, x)?;
         }
-        let diff_x0 = x;
-        x_min.get_or_insert(diff_x0);
+        Ok(())
+    }
+
+    // Draws an island from its left diffusion edge and returns its right one.
+    fn place_island(&mut self, island: &Island, diff_x0: Nm) -> Result<Nm> {
+        let outer = terminal_margin(self.kit);
+        let pitch = terminal_pitch(self.kit, self.spec.length);
+        self.x_min.get_or_insert(diff_x0);
         let mut centers = Vec::new();
         let mut cursor = diff_x0 + outer;
         for _ in &island.terminals {
@@ -328,21 +412,30 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
             cursor += pitch;
         }
         let diff_x1 = *centers.last().unwrap() + outer;
-        layout.add(Layer::Diff, Rect::new(diff_x0, 0, diff_x1, w));
+        self.layout
+            .add(Layer::Diff, Rect::new(diff_x0, 0, diff_x1, self.spec.width));
 
-        // contact columns
-        let first_column = columns.len();
-        for (i, terminal) in island.terminals.iter().enumerate() {
-            let cx = centers[i];
-            for &y in &licon_ys {
-                layout.add_net(
+        let first_column = self.columns.len();
+        self.place_contacts(island, &centers);
+        self.place_gates(island, &centers, first_column)?;
+        self.x_max = self.x_max.max(diff_x1);
+        Ok(diff_x1)
+    }
+
+    fn place_contacts(&mut self, island: &Island, centers: &[Nm]) {
+        let r = &self.kit.rules;
+        let lc = r.licon_size;
+        let levels = &self.levels;
+        for (terminal, &cx) in island.terminals.iter().zip(centers) {
+            for &y in &levels.licon_ys {
+                self.layout.add_net(
                     Layer::Licon,
                     Rect::new(cx - lc / 2, y, cx - lc / 2 + lc, y + lc),
                     &terminal.net,
                 );
             }
-            for &y in &mcon_ys {
-                layout.add_net(
+            for &y in &levels.mcon_ys {
+                self.layout.add_net(
                     Layer::Mcon,
                     Rect::new(
                         cx - r.mcon_size / 2,
@@ -353,19 +446,24 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
                     &terminal.net,
                 );
             }
-            columns.push(Column {
+            self.columns.push(Column {
                 x: cx,
                 net: terminal.net.clone(),
                 route: terminal.route,
-                met1_y0,
-                met1_y1,
+                met1_y0: levels.met1_y0,
+                met1_y1: levels.met1_y1,
             });
         }
+    }
 
-        // gates
+    fn place_gates(&mut self, island: &Island, centers: &[Nm], first_column: usize) -> Result<()> {
+        let spec = self.spec;
+        let r = &self.kit.rules;
+        let l = spec.length;
+        let gate_space = spacing(self.kit).gate;
         let mut previous_local: Option<String> = None;
         for (i, gate) in island.gates.iter().enumerate() {
-            let gate_x0 = centers[i] + lc / 2 + lgs;
+            let gate_x0 = centers[i] + r.licon_size / 2 + gate_space;
             let gate_x1 = gate_x0 + l;
             let (left, right) = (&island.terminals[i], &island.terminals[i + 1]);
             let continues = matches!((gate, &previous_local), (Gate::Local(net), Some(last)) if net == last);
@@ -375,25 +473,25 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
             };
             let gate_net = match gate {
                 Gate::Local(net) => {
-                    layout.add_net(
+                    self.layout.add_net(
                         Layer::Poly,
-                        Rect::new(gate_x0, -r.poly_endcap, gate_x1, strap_poly_y1),
+                        Rect::new(gate_x0, -r.poly_endcap, gate_x1, self.levels.strap_poly_y1),
                         net,
                     );
                     if continues {
-                        local_runs.last_mut().expect("a run in progress").2 = gate_x1;
+                        self.local_runs.last_mut().expect("a run in progress").2 = gate_x1;
                     } else {
-                        local_runs.push((net.clone(), gate_x0, gate_x1));
+                        self.local_runs.push((net.clone(), gate_x0, gate_x1));
                     }
                     net.clone()
                 }
                 Gate::Strap => {
-                    layout.add_net(
+                    self.layout.add_net(
                         Layer::Poly,
-                        Rect::new(gate_x0, -r.poly_endcap, gate_x1, strap_poly_y1),
+                        Rect::new(gate_x0, -r.poly_endcap, gate_x1, self.levels.strap_poly_y1),
                         &spec.strap_net,
                     );
-                    strap_gates.push((gate_x0, gate_x1));
+                    self.strapped.push((gate_x0, gate_x1));
                     spec.strap_net.clone()
                 }
                 Gate::Dummy(side) => {
@@ -402,150 +500,195 @@ pub fn build_row(kit: &Kit, spec: &RowSpec) -> Result<Row> {
                         Side::Left => (i, i + 1),
                         Side::Right => (i + 1, i),
                     };
-                    let neighbour = &island.terminals[near];
-                    let gx = kit.snap_down((gate_x0 + gate_x1) / 2);
-                    let pad_width = l.max(lc + 2 * r.licon_poly_enclosure);
-                    layout.add_net(
-                        Layer::Poly,
-                        Rect::new(gate_x0, pad_poly_y0, gate_x1, w + r.poly_endcap),
-                        &neighbour.net,
-                    );
-                    if pad_width > l {
-                        layout.add_net(
-                            Layer::Poly,
-                            Rect::new(
-                                gx - pad_width / 2,
-                                pad_poly_y0,
-                                gx - pad_width / 2 + pad_width,
-                                pad_licon_y1 + r.licon_poly_enclosure_end,
-                            ),
-                            &neighbour.net,
-                        );
-                    }
-                    let licon = Rect::new(gx - lc / 2, pad_licon_y0, gx - lc / 2 + lc, pad_licon_y1);
-                    layout.add_net(Layer::Licon, licon, &neighbour.net);
-                    layout.add(Layer::Npc, licon.grow(r.npc_licon_enclosure));
-                    let column_x = centers[near];
-                    let other_x = centers[far];
-                    if (gx - other_x).abs() - li_width < r.li_space {
-                        bail!("L {} um leaves no room for a dummy gate contact", um(l));
-                    }
-                    layout.add_net(
-                        Layer::Li,
-                        Rect::new(gx - li_width / 2, pad_li_y0, gx - li_width / 2 + li_width, pad_li_y1),
-                        &neighbour.net,
-                    );
-                    layout.add_net(
-                        Layer::Li,
-                        Rect::new(gx.min(column_x), pad_li_y0, gx.max(column_x), pad_li_y0 + li_width),
-                        &neighbour.net,
-                    );
-                    extended.insert(first_column + near, pad_li_y0);
-                    y_min = y_min
-                        .min(pad_poly_y0)
-                        .min(pad_li_y0)
-                        .min(licon.y0 - r.npc_licon_enclosure);
-                    neighbour.net.clone()
+                    let neighbour = &island.terminals[near].net;
+                    let (column_x, other_x) = (centers[near], centers[far]);
+                    self.end_in_dummy(neighbour, (gate_x0, gate_x1), column_x, other_x)?;
+                    self.extended.insert(first_column + near, self.levels.pad_li_y0);
+                    neighbour.clone()
                 }
             };
             let (source, drain) = if i % 2 == 0 { (left, right) } else { (right, left) };
-            netlist.add(Device {
-                name: format!("{}{}", spec.device_prefix, device_index),
+            self.netlist.add(Device {
+                name: format!("{}{}", spec.device_prefix, self.device_index),
                 kind: spec.kind,
                 drain: drain.net.clone(),
                 gate: gate_net,
                 source: source.net.clone(),
                 body: spec.body_net.clone(),
-                width: w,
+                width: spec.width,
                 length: l,
             });
-            device_index += 1;
+            self.device_index += 1;
         }
-        x = diff_x1;
-        x_max = x_max.max(diff_x1);
+        Ok(())
     }
 
-    // column li, extended down where a dummy gate ties to it
-    for (index, column) in columns.iter().enumerate() {
-        let y0 = extended.get(&index).copied().unwrap_or(li_y0);
-        layout.add_net(
-            Layer::Li,
-            Rect::new(column.x - li_width / 2, y0, column.x - li_width / 2 + li_width, li_y1),
-            &column.net,
-        );
-    }
-
-    // gate strap
-    let mut strap = None;
-    if !strap_gates.is_empty() {
-        let x0 = strap_gates.iter().map(|g| g.0).min().unwrap();
-        let x1 = strap_gates.iter().map(|g| g.1).max().unwrap();
-        layout.add_net(
+    // A dummy gate runs down past the diffusion to a contact pad, and li joins the pad to
+    // the contact column at `column_x`, clear of the one at `other_x`.
+    fn end_in_dummy(&mut self, net: &str, (gate_x0, gate_x1): (Nm, Nm), column_x: Nm, other_x: Nm) -> Result<()> {
+        let kit = self.kit;
+        let r = &kit.rules;
+        let levels = &self.levels;
+        let l = self.spec.length;
+        let lc = r.licon_size;
+        let li_width = li_column_width(kit);
+        let gx = kit.snap_down((gate_x0 + gate_x1) / 2);
+        let pad_width = l.max(lc + 2 * r.licon_poly_enclosure);
+        self.layout.add_net(
             Layer::Poly,
-            Rect::new(x0, strap_poly_y0, x1, strap_poly_y1),
-            &spec.strap_net,
+            Rect::new(gate_x0, levels.pad_poly_y0, gate_x1, self.spec.width + r.poly_endcap),
+            net,
         );
-        let contacts = strap_contacts(kit, &mut layout, &spec.strap_net, x0, x1, strap_licon_y0)?;
-        let npc = contacts.grow(r.npc_licon_enclosure);
-        layout.add(Layer::Npc, npc);
-        let li = contacts.grow(li_end);
-        y_max = y_max.max(strap_poly_y1).max(npc.y1).max(li.y1);
-        strap = Some(Strap {
-            net: spec.strap_net.clone(),
-            li,
-        });
-    }
-
-    // local straps, each brought up in metal 1 from its middle
-    let mut npc_span: Option<Rect> = None;
-    for (net, x0, x1) in &local_runs {
-        layout.add_net(Layer::Poly, Rect::new(*x0, strap_poly_y0, *x1, strap_poly_y1), net);
-        let contacts = strap_contacts(kit, &mut layout, net, *x0, *x1, strap_licon_y0)?;
-        let npc = contacts.grow(r.npc_licon_enclosure);
-        npc_span = Some(npc_span.map_or(npc, |span| span.union(&npc)));
-        let li = contacts.grow(li_end);
-        layout.add_net(Layer::Li, li, net);
-        let cx = kit.snap_down((x0 + x1) / 2);
-        let mcon_y0 = strap_licon_y0 + (lc - r.mcon_size) / 2;
-        layout.add_net(
-            Layer::Mcon,
+        if pad_width > l {
+            self.layout.add_net(
+                Layer::Poly,
+                Rect::new(
+                    gx - pad_width / 2,
+                    levels.pad_poly_y0,
+                    gx - pad_width / 2 + pad_width,
+                    levels.pad_licon_y1 + r.licon_poly_enclosure_end,
+                ),
+                net,
+            );
+        }
+        let licon = Rect::new(gx - lc / 2, levels.pad_licon_y0, gx - lc / 2 + lc, levels.pad_licon_y1);
+        self.layout.add_net(Layer::Licon, licon, net);
+        self.layout.add(Layer::Npc, licon.grow(r.npc_licon_enclosure));
+        if (gx - other_x).abs() - li_width < r.li_space {
+            bail!("L {} um leaves no room for a dummy gate contact", um(l));
+        }
+        self.layout.add_net(
+            Layer::Li,
             Rect::new(
-                cx - r.mcon_size / 2,
-                mcon_y0,
-                cx - r.mcon_size / 2 + r.mcon_size,
-                mcon_y0 + r.mcon_size,
+                gx - li_width / 2,
+                levels.pad_li_y0,
+                gx - li_width / 2 + li_width,
+                levels.pad_li_y1,
             ),
             net,
         );
-        let half = stripe_width(kit) / 2;
-        if let Some(column) = columns
-            .iter()
-            .find(|c| c.route == Route::Up && (c.x - cx).abs() < 2 * half + r.met1_space)
-        {
-            bail!("local gate strap of net {net} rises where net {} rises", column.net);
-        }
-        columns.push(Column {
-            x: cx,
-            net: net.clone(),
-            route: Route::Up,
-            met1_y0: mcon_y0 - r.met1_mcon_enclosure_end,
-            met1_y1: mcon_y0 + r.mcon_size + r.met1_mcon_enclosure_end,
-        });
-        y_max = y_max.max(strap_poly_y1).max(li.y1).max(npc.y1);
-    }
-    if let Some(npc) = npc_span {
-        layout.add(Layer::Npc, npc);
+        self.layout.add_net(
+            Layer::Li,
+            Rect::new(
+                gx.min(column_x),
+                levels.pad_li_y0,
+                gx.max(column_x),
+                levels.pad_li_y0 + li_width,
+            ),
+            net,
+        );
+        self.y_min = self
+            .y_min
+            .min(levels.pad_poly_y0)
+            .min(levels.pad_li_y0)
+            .min(licon.y0 - r.npc_licon_enclosure);
+        Ok(())
     }
 
-    let diff = Rect::new(x_min.unwrap_or(0), 0, x_max, w);
-    Ok(Row {
-        layout,
-        netlist,
-        columns,
-        strap,
-        diff,
-        y_min,
-        y_max,
-        x_max,
-    })
+    // column li, extended down where a dummy gate ties to it
+    fn route_drains_and_sources(&mut self) {
+        let li_width = li_column_width(self.kit);
+        for (index, column) in self.columns.iter().enumerate() {
+            let y0 = self.extended.get(&index).copied().unwrap_or(self.levels.li_y0);
+            self.layout.add_net(
+                Layer::Li,
+                Rect::new(
+                    column.x - li_width / 2,
+                    y0,
+                    column.x - li_width / 2 + li_width,
+                    self.levels.li_y1,
+                ),
+                &column.net,
+            );
+        }
+    }
+
+    fn strap_gates(&mut self) -> Result<()> {
+        if self.strapped.is_empty() {
+            return Ok(());
+        }
+        let r = &self.kit.rules;
+        let net = &self.spec.strap_net;
+        let levels = &self.levels;
+        let x0 = self.strapped.iter().map(|g| g.0).min().unwrap();
+        let x1 = self.strapped.iter().map(|g| g.1).max().unwrap();
+        self.layout.add_net(
+            Layer::Poly,
+            Rect::new(x0, levels.strap_poly_y0, x1, levels.strap_poly_y1),
+            net,
+        );
+        let contacts = strap_contacts(self.kit, &mut self.layout, net, x0, x1, levels.strap_licon_y0)?;
+        let npc = contacts.grow(r.npc_licon_enclosure);
+        self.layout.add(Layer::Npc, npc);
+        let li = contacts.grow(r.li_licon_enclosure_end);
+        self.y_max = self.y_max.max(levels.strap_poly_y1).max(npc.y1).max(li.y1);
+        self.strap = Some(Strap { net: net.clone(), li });
+        Ok(())
+    }
+
+    // local straps, each brought up in metal 1 from its middle
+    fn strap_local_gates(&mut self) -> Result<()> {
+        let kit = self.kit;
+        let r = &kit.rules;
+        let levels = &self.levels;
+        let lc = r.licon_size;
+        let mut npc_span: Option<Rect> = None;
+        for (net, x0, x1) in &self.local_runs {
+            self.layout.add_net(
+                Layer::Poly,
+                Rect::new(*x0, levels.strap_poly_y0, *x1, levels.strap_poly_y1),
+                net,
+            );
+            let contacts = strap_contacts(kit, &mut self.layout, net, *x0, *x1, levels.strap_licon_y0)?;
+            let npc = contacts.grow(r.npc_licon_enclosure);
+            npc_span = Some(npc_span.map_or(npc, |span| span.union(&npc)));
+            let li = contacts.grow(r.li_licon_enclosure_end);
+            self.layout.add_net(Layer::Li, li, net);
+            let cx = kit.snap_down((x0 + x1) / 2);
+            let mcon_y0 = levels.strap_licon_y0 + (lc - r.mcon_size) / 2;
+            self.layout.add_net(
+                Layer::Mcon,
+                Rect::new(
+                    cx - r.mcon_size / 2,
+                    mcon_y0,
+                    cx - r.mcon_size / 2 + r.mcon_size,
+                    mcon_y0 + r.mcon_size,
+                ),
+                net,
+            );
+            let half = stripe_width(kit) / 2;
+            if let Some(column) = self
+                .columns
+                .iter()
+                .find(|c| c.route == Route::Up && (c.x - cx).abs() < 2 * half + r.met1_space)
+            {
+                bail!("local gate strap of net {net} rises where net {} rises", column.net);
+            }
+            self.columns.push(Column {
+                x: cx,
+                net: net.clone(),
+                route: Route::Up,
+                met1_y0: mcon_y0 - r.met1_mcon_enclosure_end,
+                met1_y1: mcon_y0 + r.mcon_size + r.met1_mcon_enclosure_end,
+            });
+            self.y_max = self.y_max.max(levels.strap_poly_y1).max(li.y1).max(npc.y1);
+        }
+        if let Some(npc) = npc_span {
+            self.layout.add(Layer::Npc, npc);
+        }
+        Ok(())
+    }
+
+    fn finish(self) -> Row {
+        Row {
+            layout: self.layout,
+            netlist: self.netlist,
+            columns: self.columns,
+            strap: self.strap,
+            diff: Rect::new(self.x_min.unwrap_or(0), 0, self.x_max, self.spec.width),
+            y_min: self.y_min,
+            y_max: self.y_max,
+            x_max: self.x_max,
+        }
+    }
 }
