@@ -1,6 +1,6 @@
 # Primitives
 
-Every primitive is a Rust type in `crates/pistil/src/primitives/` whose fields are its parameters. One description gives the `.subckt`, the GDS cell and the LEF macro, so the netlist and the drawing cannot drift apart. Every size and spacing comes from `kits/KIT/rules.toml`, and a W or L under the kit's minimum is refused with the rule's name.
+Every primitive is a Rust type in `crates/pistil/src/primitives/` whose fields are its parameters. The guard ring is the exception, defined in `crates/pistil/src/ring.rs` below the primitives, because every cell encloses its stacks with it. One description gives the `.subckt`, the GDS cell and the LEF macro, so the netlist and the drawing cannot drift apart. Every size and spacing comes from `kits/KIT/rules.toml`, and a W or L under the kit's minimum is refused with the rule's name.
 
 | Device | SKY130 | SG13G2 |
 |---|---|---|
