@@ -118,7 +118,7 @@ Only DR4 has its whole cover so far, and DR1 and DR6 have part of theirs. Every 
      - serious
      - Least-area OTA loads of 0.42/(8 x 20) at 75 nA leave the pair with 0.19 V of VSD at -40 C, 0.01 V at 27 C and -0.14 V at 85 C, and the same stack as a discharge mirror holds 1% only down to 0.71 V at 85 C.
      - Every headroom and input-range test runs at all three fitted corners with the rail at 2.6 V and 0.1 V of margin, including the Imes output against CT at 3VDD/4 plus its overshoot and the discharge output against VDD/4 less its undershoot.
-     - The sizing's headroom tests (``crates/pistil/src/sizing.rs``, section HEADROOM), which every size of the search must pass, with unit cases at the edge of a test at one corner only, cold for the output mirror's diode side and hot for the discharge output. ``make sizing`` holds the pair's VSD above its loads at ff_hot and 2.6 V against one ngspice operating point within 30 %. The phase bench at 2.6 V is not built yet (step 6, relaxation oscillator).
+     - The sizing's headroom tests (``crates/pistil/src/sizing/headroom.rs``), which every size of the search must pass, with unit cases in ``sizing/mirror.rs`` at the edge of a test at one corner only, cold for the output mirror's diode side and hot for the discharge output. ``make sizing`` holds the pair's VSD above its loads at ff_hot and 2.6 V against one ngspice operating point within 30 %. The phase bench at 2.6 V is not built yet (step 6, relaxation oscillator).
    * - R3.2
      - serious
      - Each mirror's output node follows CT only in its own phase, so Tdis/Tch gains (CT + C_D)/(CT + C_M), +0.33% at 10 pF with the first sizing's cascodes, and about 0.1% per 100 um of route between ``driver`` and ``oscillator``.

@@ -1,6 +1,6 @@
 # Sizing
 
-Every size of the core comes from the kits' own simulations. `pistil-gen fit` fits the ACM parameters and the mismatch constants of the thick-oxide NMOS and PMOS from ngspice runs, and `pistil-gen size` sizes the core's matched devices from the fitted file. The blocks take their sizes from the sizing module in Rust (`crates/pistil/src/sizing.rs`), never from numbers copied out of a report.
+Every size of the core comes from the kits' own simulations. `pistil-gen fit` fits the ACM parameters and the mismatch constants of the thick-oxide NMOS and PMOS from ngspice runs, and `pistil-gen size` sizes the core's matched devices from the fitted file. The blocks take their sizes from the sizing module in Rust (`crates/pistil/src/sizing/`), never from numbers copied out of a report.
 
 | Command | What it does | Where it runs |
 |---|---|---|
