@@ -61,6 +61,8 @@ sizing: build
 	echo "== sizing took $$(( $$(date +%s) - start )) s"
 	exit $$status
 
+# The assoc bench's moderate-inversion figures are read by no spec row, so
+# moderate_match.py holds them against their miss rows from each whole run.
 signoff: build
 	@status=0
 	for config in $(CONFIGS); do
@@ -68,4 +70,9 @@ signoff: build
 		signoff run $$config || status=1
 		echo "== $$config took $$(( $$(date +%s) - start )) s"
 	done
+	start=$$(date +%s)
+	for kit in $(KITS); do
+		python3 measure/moderate_match.py --kit $$kit || status=1
+	done
+	echo "== moderate match took $$(( $$(date +%s) - start )) s"
 	exit $$status

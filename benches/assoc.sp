@@ -6,8 +6,12 @@ series-parallel associations against their single equivalent devices
 * Association Technique for Chemical Sensing (sections 3 and 4) measured its
 * associations within 5% of the single device. At tt the same voltages stand
 * 0.8 to 1.0 V above threshold on SG13G2. Every pair is in saturation at every
-* corner. In moderate inversion the match is poorer, and doc/primitives.md
-* gives the figures.
+* corner, and match_pct is read by the row association_match.
+*
+* A second operating point takes the gates to moderate inversion (NMOS 0.9 V,
+* PMOS 1.1 V below VDD), nearer the bias of the block's mirrors. The match is
+* poorer there, so its figures are printed as match_moderate_*, which no row
+* reads. signoff/pending lists their misses and doc/primitives.md gives them.
 
 Vdd vdd 0 {vdd}
 Ehalf half 0 vdd 0 0.5
@@ -60,5 +64,17 @@ echo "match_pct = $&n12"
 echo "match_pct = $&p12"
 echo "match_pct = $&n22"
 echo "match_pct = $&p22"
+
+alter vgn dc = 0.9
+alter vgp dc = 1.1
+op
+let mn12 = 100 * abs(i(vn12) / i(vn12e) - 1)
+let mp12 = 100 * abs(i(vp12) / i(vp12e) - 1)
+let mn22 = 100 * abs(i(vn22) / i(vn22e) - 1)
+let mp22 = 100 * abs(i(vp22) / i(vp22e) - 1)
+echo "match_moderate_n_1x2_pct = $&mn12"
+echo "match_moderate_p_1x2_pct = $&mp12"
+echo "match_moderate_n_2x2_pct = $&mn22"
+echo "match_moderate_p_2x2_pct = $&mp22"
 .endc
 .end

@@ -342,7 +342,7 @@ Their sizes suit 0.1 to 1 uA, so at 10 uA both are well into strong inversion an
 
 ## Association bench
 
-`benches/assoc.sp` holds each association and its equivalent device at one gate voltage, with both drains at VDD/2, and prints `match_pct`, 100 |I(association) / I(equivalent) - 1|, for each pair. The gates stand about 0.65 V above threshold at tt, the NMOS gates at 1.45 V and the PMOS gates 1.65 V below VDD. That is the overdrive at which *Deep Submicron EGFET Based on Transistor Association Technique for Chemical Sensing* (sections 3 and 4) measured its associations within 5 % of the single device. The thresholds at VDS = VDD/2 are 0.80 V (NMOS) and 1.00 V (PMOS) at tt, 0.91 and 1.17 V at ss_cold, and 0.71 and 0.85 V at ff_hot, so the overdrive falls to about 0.5 V at ss_cold.
+`benches/assoc.sp` holds each association and its equivalent device at one gate voltage, with both drains at VDD/2, and prints `match_pct`, 100 |I(association) / I(equivalent) - 1|, for each pair. A second operating point repeats the pairs in moderate inversion under names of their own (see Moderate inversion below). The gates stand about 0.65 V above threshold at tt, the NMOS gates at 1.45 V and the PMOS gates 1.65 V below VDD. That is the overdrive at which *Deep Submicron EGFET Based on Transistor Association Technique for Chemical Sensing* (sections 3 and 4) measured its associations within 5 % of the single device. The thresholds at VDS = VDD/2 are 0.80 V (NMOS) and 1.00 V (PMOS) at tt, 0.91 and 1.17 V at ss_cold, and 0.71 and 0.85 V at ff_hot, so the overdrive falls to about 0.5 V at ss_cold.
 
 These figures, in %, are from the whole run named under the SKY130 grid, on the extracted netlists.
 
@@ -381,13 +381,59 @@ The bin rule and the bias come from a study of plain ngspice runs of the same ki
 | PMOS 4x4, W 5, L 2, across bins | strong | +3.1 | +1.0 | +6.3 |
 | NMOS 1x2, W 0.42, L 0.5, across bins | strong | +27.4 | +22.6 | +32.3 |
 
-Moderate inversion is the NMOS gate at 0.9 V and the PMOS gate 1.1 V below VDD, and strong inversion is the bench's bias.
+Moderate inversion is the NMOS gate at 0.9 V and the PMOS gate 1.1 V below VDD, and strong inversion is the bench's bias. The first four rows are the SKY130 grid's own pairs, which the bench now also runs at the moderate bias. Its figures agree with these in magnitude to the first decimal, and they are listed as misses in `signoff/pending` under `miss:assoc_moderate_sky130` and `miss:assoc_moderate_sg13g2` (see Moderate inversion below).
 
 - Across the bins the error reaches tens of percent, and for PMOS units in parallel up to 230 % in moderate inversion. Neighbouring bins differ in threshold by millivolts to tens of millivolts, which a current at gm/ID near 13 per volt magnifies.
 - Within one bin, in strong inversion, every pair tried held 5 %.
 - Within one bin, in moderate inversion, an association still carries up to 9 % less than its equivalent. A block that biases an association in moderate inversion should therefore mirror it against an association of the same build, not against a single device of the equivalent size.
 
 The first version of this bench ran in moderate inversion, with units that crossed the bins (NMOS 1x2 at L 3, NMOS 4x4 at W 5 and L 2, PMOS 1x2 at L 2). It missed the row by up to 24.8 % (NMOS 4x4 at ss_cold) in its `signoff run signoff/primitives_sky130.toml --only spec`, which led to the bin rule and to the reference's bias.
+
+### Moderate inversion
+
+After the figures that association_match reads, the bench alters the two gate sources to the moderate bias, the NMOS gate at 0.9 V and the PMOS gate 1.1 V below VDD, and runs a second operating point. It prints the match of each pair by the same formula under names of its own. The voltages are the same on both kits, so on SG13G2, whose thresholds are lower, the gates stand further above threshold than on SKY130.
+
+| Figure | Pair |
+|---|---|
+| `match_moderate_n_1x2_pct` | assoc_n_1x2 |
+| `match_moderate_p_1x2_pct` | assoc_p_1x2 |
+| `match_moderate_n_2x2_pct` | assoc_n_2x2 |
+| `match_moderate_p_2x2_pct` | assoc_p_2x2 |
+
+No spec row reads these names. association_match reads `assoc.match_pct`, which still has its four values at each corner, and its figures in the tables above are unchanged.
+
+These figures, in %, are from the whole `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/primitives_sg13g2.toml` of the step that added them, on the extracted netlists. Both runs ended in SIGNOFF PASS. `signoff sim signoff/primitives_KIT.toml assoc --corner C` at each corner of each kit gave the same figures.
+
+| Kit | Pair | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| SKY130 | assoc_n_1x2 | 7.67 | 6.39 | 6.82 |
+| SKY130 | assoc_p_1x2 | 6.43 | 3.43 | 6.78 |
+| SKY130 | assoc_n_2x2 | 9.06 | 8.88 | 7.32 |
+| SKY130 | assoc_p_2x2 | 2.57 | 5.80 | 7.78 |
+| SG13G2 | assoc_n_1x2 | 15.76 | 34.39 | 5.48 |
+| SG13G2 | assoc_p_1x2 | 4.64 | 4.24 | 4.89 |
+| SG13G2 | assoc_n_2x2 | 0.06 | 0.12 | 0.13 |
+| SG13G2 | assoc_p_2x2 | 2.28 | 2.58 | 2.14 |
+
+- On SKY130, 10 of the 12 figures miss 5 %, the worst being 9.06 % for assoc_n_2x2 at tt. This is the row `miss:assoc_moderate_sky130`.
+- On SG13G2, only assoc_n_1x2 misses, at every corner, by up to 34.39 % at ss_cold. This is the row `miss:assoc_moderate_sg13g2`. Its units are W 0.3, L 0.6, the kit's `association_length_min`, which the study below found at the strong bias only. The other three pairs hold 5 % at every corner.
+
+association_match is written for the reference's overdrive, and the bench keeps that bias for it. The block's mirrors and loads are sized at if of at most 100, and the SKY130 output mirror near weak inversion at if = 0.58 (doc/sizing.md), so they sit nearer the moderate bias than the reference's overdrive. The misses therefore stay listed, and an association biased there should be mirrored against one of the same build.
+
+`measure/moderate_match.py` keeps each row true to the figures. report.json and `spec/values.csv` keep only the values that a row reads, so it reads `build/signoff/primitives_KIT/spec/assoc/CORNER/run.log`, the ngspice log that a whole run leaves for each corner of `signoff/primitives_KIT.limits.toml`. It takes the worst of the four figures over the corners, against the max of the row on `assoc.match_pct`, and judges the kit's row.
+
+| Worst figure | Row `miss:assoc_moderate_KIT` | Result |
+|---|---|---|
+| above 5 % | stands and says `V % on CELL at CORNER` | pass |
+| above 5 % | missing, or says another figure, pair or corner | fail |
+| at most 5 % | missing | pass |
+| at most 5 % | stands | fail, the row is stale |
+
+A missing limits file, run folder, corner log or pending file fails, as does a log that lacks one of the four names, gives one twice, or holds a line under an unknown or garbled name. `make signoff`, and so `make test`, runs it for both kits after the whole runs.
+
+    python3 measure/moderate_match.py --kit sky130
+
+It prints one line, for example `moderate_match sky130: worst 9.06 % on assoc_n_2x2 at tt, against the 5 % of association_match, missed, listed in signoff/pending as miss:assoc_moderate_sky130`. Its cases are in `measure/test_moderate_match.py`, with inputs in `tests/cases/moderate_match/`.
 
 ## Rings check
 
