@@ -6,7 +6,15 @@ KITS := sky130 sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATOR := target/release/pistil-gen
 
-.PHONY: build test rings unit python sizing signoff
+# The measure scripts and checks run in an environment of their own under
+# build/, because a system python3 may refuse pip ("externally-managed-environment").
+VENV := build/venv
+PYTHON_PACKAGES := numpy scipy pytest klayout
+BASE_PYTHON := $(shell command -v python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: build test venv rings unit python sizing signoff
 
 build:
 	@start=$$(date +%s)
@@ -17,11 +25,18 @@ build:
 	done
 	echo "== build took $$(( $$(date +%s) - start )) s"
 
-test: build rings unit python sizing signoff
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	@$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --no-cache-dir $(PYTHON_PACKAGES)
+	touch $@
+
+test: venv build rings unit python sizing signoff
 	@echo "== signoff/pending"
 	cat signoff/pending
 
-rings:
+rings: venv
 	@start=$$(date +%s)
 	status=0
 	for kit in $(KITS); do
@@ -36,7 +51,7 @@ unit:
 	echo "== unit took $$(( $$(date +%s) - start )) s"
 
 # pytest exits 5 when it collects nothing, which is no failure while the tree has no Python tests
-python:
+python: venv
 	@if compgen -G "tests/test_*.py" >/dev/null || compgen -G "checks/test_*.py" >/dev/null || compgen -G "measure/test_*.py" >/dev/null; then
 		python3 -m pytest -q
 	else
@@ -46,7 +61,7 @@ python:
 # The fit itself runs outside CI (pistil-gen fit --kit KIT). CI repeats its
 # regressions on the committed samples, sizes the core from the fitted file and
 # holds the sizes against ngspice.
-sizing: build
+sizing: venv build
 	@start=$$(date +%s)
 	status=0
 	for kit in $(KITS); do

@@ -12,9 +12,11 @@ The core keeps the architecture of *A low-power integrated potentiostat for Chag
 | ngspice 45 | the benches |
 | Magic and netgen | extraction and LVS, run by signoff |
 | KLayout, with its Python module | the kits' DRC decks and our own layout checks |
-| Python 3.11 with numpy, scipy and pytest | the measure scripts and their tests |
+| Python 3.11 or later, with its venv module | the measure scripts, our layout checks and their tests, run in `build/venv` |
 | SKY130 and IHP SG13G2 under `$PDK_ROOT` | models, rules and device names |
 | `signoff` | the sign-off command |
+
+The Makefile puts `build/venv/bin` first on PATH for every step, so the Python packages never go into the system's python3, which Debian keeps closed to pip ("externally-managed-environment"). The first `make test` creates the environment and needs PyPI. Later runs reuse it.
 
 `signoff` judges what the build wrote and builds nothing itself. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` exits 0, but it means only that all that failed is listed in `signoff/pending`.
 
@@ -23,7 +25,8 @@ The core keeps the architecture of *A low-power integrated potentiostat for Chag
 | Command | What it does |
 |---|---|
 | `make build` | builds the generator and writes the views of each kit that the Makefile lists into `build/KIT` |
-| `make test` | runs the rings check on every built GDS, `cargo test --locked`, the pytest cases, `make sizing` and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make venv` | creates `build/venv` with the python3 that PATH finds first and installs numpy, scipy, pytest and klayout into it |
+| `make test` | makes `build/venv` if it is missing, runs the rings check on every built GDS, `cargo test --locked`, the pytest cases, `make sizing` and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make sizing` | repeats the device fit's regressions on the committed samples, sizes the core for each kit and holds the sizes against ngspice |
 
 The Makefile lists SKY130 and SG13G2, so `make build` writes `build/sky130` and `build/sg13g2` from the same source, and `make test` signs off both primitive grids. CI runs `.ci/run`, which installs what CI needs and calls `make test`.
