@@ -78,7 +78,7 @@ sizing: venv build
 
 # The assoc bench's moderate-inversion figures are read by no spec row, so
 # moderate_match.py holds them against their miss rows from each whole run.
-signoff: build
+signoff: venv build
 	@status=0
 	for config in $(CONFIGS); do
 		start=$$(date +%s)
