@@ -7,21 +7,21 @@ use std::sync::Mutex;
 use std::time::Instant;
 
 mod acm;
-mod check;
 mod cox;
 mod csv;
 mod deck;
+mod difference;
 mod mismatch;
 mod regression;
 mod sweep;
 
 pub use acm::{fit_acm, fit_window, measured_gm_over_id, Acm};
-pub use check::first_difference;
 pub use cox::{capacitance, capacitances_from_raw, cox_deck, device_cox, oxide_capacitance, GateCapacitance};
 pub use csv::{
     read_capacitances, read_pairs, read_stack_pairs, read_sweeps, write_capacitances, write_pairs, write_stack_pairs,
     write_sweeps,
 };
+pub use difference::first_difference;
 pub use mismatch::{
     biases, mismatch_deck, mismatch_seed, pair_difference, pairs_from_raw, pelgrom, stack_biases, stack_mismatch_deck,
     stack_mismatch_seed, stack_pairs_from_raw, stack_spreads, standard_deviation, through_origin, AreaSpread, Bias,
