@@ -34,7 +34,17 @@ fn run(args: &[String]) -> Result<()> {
             let kit_name = kit_name.ok_or_else(|| Error::new(format!("build needs --kit; {USAGE}")))?;
             let out = out.ok_or_else(|| Error::new(format!("build needs --out; {USAGE}")))?;
             let kit = Kit::load(&kits, &kit_name)?;
-            let cells = grid::elaborate(&kit)?;
+            let mut cells = grid::elaborate(&kit)?;
+            let fitted = pistil::fitted::Fitted::load(&kits, &kit_name)?;
+            let limits = pistil::sizing::Limits::load(&kits, &kit_name)?;
+            let sizing = pistil::sizing::size(&kit, &fitted, &limits)?;
+            match pistil::blocks::elaborate(&kit, &sizing) {
+                Ok(blocks) => cells.extend(blocks),
+                Err(error) if !kit.draws(pistil::geometry::Layer::Via2) => {
+                    println!("pistil-gen: no blocks for {}: {error}", kit.name)
+                }
+                Err(error) => return Err(error),
+            }
             grid::write(&kit, &cells, &out)?;
             println!(
                 "pistil-gen: {} cells for {} in {}",

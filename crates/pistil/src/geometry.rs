@@ -21,6 +21,7 @@ pub enum Layer {
     Hvntm,
     Urpm,
     PolyRes,
+    Via2,
     Met3,
     Capm,
     Via3,
@@ -31,7 +32,7 @@ pub enum Layer {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 24] = [
+    pub const ALL: [Layer; 25] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -49,6 +50,7 @@ impl Layer {
         Layer::Hvntm,
         Layer::Urpm,
         Layer::PolyRes,
+        Layer::Via2,
         Layer::Met3,
         Layer::Capm,
         Layer::Via3,
@@ -77,6 +79,7 @@ impl Layer {
             Layer::Hvntm => "hvntm",
             Layer::Urpm => "urpm",
             Layer::PolyRes => "polyres",
+            Layer::Via2 => "via2",
             Layer::Met3 => "met3",
             Layer::Capm => "capm",
             Layer::Via3 => "via3",

@@ -1,3 +1,4 @@
+pub mod blocks;
 pub mod cell;
 pub mod error;
 pub mod fit;

@@ -1,0 +1,130 @@
+use crate::blocks::ota::{bias, switch};
+use crate::blocks::{Block, Side};
+use crate::cell::Cell;
+use crate::geometry::nm;
+use crate::kit::{Kit, MosKind};
+use crate::primitives::association::Association;
+use crate::primitives::mos::Mos;
+use crate::sizing::CoreSizing;
+use crate::Result;
+
+pub const PORTS: [&str; 7] = ["VDD", "VSS", "EN", "GATE", "CE", "IMES", "NBIAS"];
+
+// M5 carries up to the CE limit in moderate inversion.
+pub const FOLLOWER_WIDTH_UM: f64 = 5.0;
+pub const FOLLOWER_LENGTH_UM: f64 = 1.0;
+pub const FOLLOWER_FINGERS: usize = 4;
+
+// The cascode gate sits one long diode's VSG below VDD, which leaves the
+// output units about 0.2 V of VSD at 10 uA. Its current is 50 nA from NBIAS.
+pub const CASCODE_DIODE_LENGTH_UM: f64 = 20.0;
+pub const CASCODE_COPY_FINGERS: usize = 5;
+
+// The limit compares a copy of the cell current, about 1/390 of it from a
+// stack of two 3 um by 20 um gates on the mirror's gate, with 60 nA from
+// NBIAS. The excess flows into a diode whose twentyfold copy pulls the M5
+// gate down, so the loop holds the CE current near 20 uA.
+pub const SENSE_WIDTH_UM: f64 = 3.0;
+pub const SENSE_SERIES: usize = 2;
+pub const SINK_FINGERS: usize = 6;
+pub const CLAMP_FINGERS: usize = 20;
+
+pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
+    use MosKind::{Nmos, Pmos};
+    use Side::{Left, Right};
+    let mut block = Block::new(kit, "driver", &PORTS);
+    block.rails(&["VDD", "VSS"]);
+    let mos = |mos: Mos, name: &str| mos.cell(kit, name);
+    let switch_length = nm(1.0);
+    let unit_length = sizing.output_mirror.unit.length_um;
+
+    // OUTPUT MIRROR
+    block.place(
+        "mirror",
+        sizing.output_mirror.primitive()?.cell(kit, "mirror")?,
+        Left,
+        &[("IN", "D"), ("OUT", "IMES"), ("VCAS", "VB"), ("S", "VDD"), ("B", "VDD")],
+    )?;
+
+    // FOLLOWER
+    let follower = Mos {
+        kind: Nmos,
+        width: nm(FOLLOWER_WIDTH_UM),
+        length: nm(FOLLOWER_LENGTH_UM),
+        fingers: FOLLOWER_FINGERS,
+    };
+    block.place(
+        "m5",
+        mos(follower, "m5")?,
+        Right,
+        &[("D", "D"), ("G", "GATE"), ("S", "CE"), ("B", "VSS")],
+    )?;
+
+    // CASCODE BIAS
+    let cascode_diode = Mos {
+        kind: Pmos,
+        width: kit.rules.gate_width_min,
+        length: nm(CASCODE_DIODE_LENGTH_UM),
+        fingers: 1,
+    };
+    block.place(
+        "cascode_diode",
+        mos(cascode_diode, "cascode_diode")?,
+        Right,
+        &[("D", "VB"), ("G", "VB"), ("S", "VDD"), ("B", "VDD")],
+    )?;
+    block.place(
+        "cascode_copy",
+        mos(bias(Nmos, CASCODE_COPY_FINGERS), "cascode_copy")?,
+        Right,
+        &[("D", "VB"), ("G", "NBIAS"), ("S", "VSS"), ("B", "VSS")],
+    )?;
+
+    // CURRENT LIMIT
+    let sense = Association {
+        kind: Pmos,
+        parallel: 1,
+        series: SENSE_SERIES,
+        width: nm(SENSE_WIDTH_UM),
+        length: nm(unit_length),
+        dummies: 1,
+    };
+    block.place(
+        "sense",
+        sense.cell(kit, "sense")?,
+        Right,
+        &[("D", "SN"), ("G", "D"), ("S", "VDD"), ("B", "VDD")],
+    )?;
+    let limit_devices = [
+        ("sink", bias(Nmos, SINK_FINGERS), "SN", "NBIAS"),
+        ("excess", bias(Nmos, 1), "SN", "SN"),
+        ("clamp", bias(Nmos, CLAMP_FINGERS), "GATE", "SN"),
+    ];
+    for (name, device, drain, gate) in limit_devices {
+        block.place(
+            name,
+            mos(device, name)?,
+            Right,
+            &[("D", drain), ("G", gate), ("S", "VSS"), ("B", "VSS")],
+        )?;
+    }
+
+    // ENABLE
+    let enable_devices = [
+        ("enable_n", switch(kit, Nmos, 0), "ENB", "EN", "VSS"),
+        ("enable_p", switch(kit, Pmos, 0), "ENB", "EN", "VDD"),
+        ("off_gate", switch(kit, Nmos, switch_length), "GATE", "ENB", "VSS"),
+        ("off_mirror", switch(kit, Pmos, switch_length), "D", "EN", "VDD"),
+        ("off_cascode", switch(kit, Pmos, switch_length), "VB", "EN", "VDD"),
+    ];
+    for (name, device, drain, gate, rail) in enable_devices {
+        block.place(
+            name,
+            mos(device, name)?,
+            Right,
+            &[("D", drain), ("G", gate), ("S", rail), ("B", rail)],
+        )?;
+    }
+
+    block.cell()
+}

@@ -1,0 +1,150 @@
+use crate::blocks::{cell_gap, Block, Side};
+use crate::cell::Cell;
+use crate::geometry::{nm, um, Nm};
+use crate::kit::{Kit, MosKind};
+use crate::primitives::diff_pair::DiffPair;
+use crate::primitives::mim_array::MimArray;
+use crate::primitives::mos::Mos;
+use crate::sizing::CoreSizing;
+use crate::{bail, Result};
+
+pub const PORTS: [&str; 7] = ["VDD", "VSS", "EN", "VREF", "INN", "OUT", "IREF"];
+
+// The bias devices carry no matching, so they are fixed here rather than
+// sized. IREF flows into ten fingers and each copy takes its share by its
+// finger count: 50 nA into the PMOS diode and three times that in the tail.
+pub const BIAS_WIDTH_UM: f64 = 1.0;
+pub const BIAS_LENGTH_UM: f64 = 4.0;
+pub const REFERENCE_FINGERS: usize = 10;
+pub const TAIL_DIODE_FINGERS: usize = 2;
+pub const TAIL_FINGERS: usize = 6;
+pub const TAIL_COPY_FINGERS: usize = 5;
+
+// About 5 pF of MIM at the output, in a 6 by 6 core of two halves.
+pub const COMPENSATION_UNIT_UM: f64 = 8.2;
+pub const COMPENSATION_SIDE: usize = 6;
+
+pub fn bias(kind: MosKind, fingers: usize) -> Mos {
+    Mos {
+        kind,
+        width: nm(BIAS_WIDTH_UM),
+        length: nm(BIAS_LENGTH_UM),
+        fingers,
+    }
+}
+
+// Switches and the enable inverter, at the kit's least width.
+pub fn switch(kit: &Kit, kind: MosKind, length: Nm) -> Mos {
+    Mos {
+        kind,
+        width: kit.rules.gate_width_min,
+        length: length.max(kit.rules.gate_length_min),
+        fingers: 1,
+    }
+}
+
+// Each row of the pair faces the ring across one channel, so its fingers are
+// halved until the far edge of the diffusion lies within the kit's latch-up
+// distance of the ring's tap. The total width is kept.
+pub fn folded(kit: &Kit, mut pair: DiffPair) -> Result<DiffPair> {
+    let distance = kit.rule("tap_distance_max")?;
+    while pair.width + cell_gap(kit) > distance {
+        if pair.width % (2 * kit.rules.grid) != 0 {
+            bail!(
+                "a pair finger of {} um is too wide for the latch-up distance and cannot be halved on the grid",
+                um(pair.width)
+            );
+        }
+        pair.width /= 2;
+        pair.units *= 2;
+    }
+    Ok(pair)
+}
+
+pub fn compensation() -> MimArray {
+    let core = COMPENSATION_SIDE * COMPENSATION_SIDE;
+    MimArray {
+        width: nm(COMPENSATION_UNIT_UM),
+        length: nm(COMPENSATION_UNIT_UM),
+        rows: COMPENSATION_SIDE,
+        columns: COMPENSATION_SIDE,
+        pattern: vec![core / 2, core - core / 2],
+    }
+}
+
+pub fn ota(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
+    use MosKind::{Nmos, Pmos};
+    use Side::{Left, Right};
+    let mut block = Block::new(kit, "ota", &PORTS);
+    block.rails(&["VDD", "VSS"]);
+    let device = |sized: &crate::sizing::SizedDevice, name: &str| sized.association().cell(kit, name);
+    let mos = |mos: Mos, name: &str| mos.cell(kit, name);
+    let switch_length = nm(1.0);
+
+    // SIGNAL PATH
+    block.place(
+        "pair",
+        folded(kit, sizing.pair.diff_pair()?)?.cell(kit, "pair")?,
+        Left,
+        &[("G1", "INN"), ("G2", "VREF"), ("D1", "NA"), ("D2", "NB"), ("S", "TAIL")],
+    )?;
+    for (name, drain, gate) in [("m3", "NA", "NA"), ("m7", "NC", "NA"), ("m4", "NB", "NB"), ("m8", "OUT", "NB")] {
+        block.place(
+            name,
+            device(&sizing.loads, name)?,
+            Left,
+            &[("D", drain), ("G", gate), ("S", "VSS"), ("B", "VSS")],
+        )?;
+    }
+    for (name, drain) in [("m9", "NC"), ("m10", "OUT")] {
+        block.place(
+            name,
+            device(&sizing.mirror, name)?,
+            Left,
+            &[("D", drain), ("G", "NC"), ("S", "VDD"), ("B", "VDD")],
+        )?;
+    }
+
+    // BIAS FROM IREF
+    let bias_devices = [
+        ("reference", bias(Nmos, REFERENCE_FINGERS), "IREF", "IREF", "VSS"),
+        ("tail_copy", bias(Nmos, TAIL_COPY_FINGERS), "PBIAS", "IREF", "VSS"),
+        ("tail_diode", bias(Pmos, TAIL_DIODE_FINGERS), "PBIAS", "PBIAS", "VDD"),
+        ("tail", bias(Pmos, TAIL_FINGERS), "TAIL", "PBIAS", "VDD"),
+    ];
+    for (name, device, drain, gate, rail) in bias_devices {
+        block.place(
+            name,
+            mos(device, name)?,
+            Right,
+            &[("D", drain), ("G", gate), ("S", rail), ("B", rail)],
+        )?;
+    }
+
+    // ENABLE
+    let enable_devices = [
+        ("enable_n", switch(kit, Nmos, 0), "ENB", "EN", "VSS"),
+        ("enable_p", switch(kit, Pmos, 0), "ENB", "EN", "VDD"),
+        ("off_reference", switch(kit, Nmos, switch_length), "IREF", "ENB", "VSS"),
+        ("off_tail", switch(kit, Pmos, switch_length), "PBIAS", "EN", "VDD"),
+        ("off_output", switch(kit, Nmos, switch_length), "OUT", "ENB", "VSS"),
+    ];
+    for (name, device, drain, gate, rail) in enable_devices {
+        block.place(
+            name,
+            mos(device, name)?,
+            Right,
+            &[("D", drain), ("G", gate), ("S", rail), ("B", rail)],
+        )?;
+    }
+
+    // COMPENSATION
+    block.place(
+        "compensation",
+        compensation().cell(kit, "compensation")?,
+        Right,
+        &[("C1", "OUT"), ("C2", "OUT"), ("BOT", "VSS"), ("B", "VSS")],
+    )?;
+
+    block.cell()
+}
