@@ -14,7 +14,7 @@ class CheckError(Exception):
 @dataclass
 class Kit:
     drawn: dict
-    labels: dict
+    labels: list
     ring_conductors: list
     ring_contacts: list
     poly: str
@@ -86,7 +86,7 @@ def load_kit(kits, name):
 
     kit = Kit(
         drawn={},
-        labels={},
+        labels=[],
         ring_conductors=list(role("ring", "conductors")),
         ring_contacts=list(role("ring", "contacts")),
         poly=role("gate", "poly"),
@@ -112,9 +112,10 @@ def load_kit(kits, name):
     for key, why in named:
         kit.drawn[key] = drawn(key, why)
     for key in kit.net_conductors:
-        label = layers[key].get("label")
-        if label is not None:
-            kit.labels[key] = tuple(label)
+        for purpose in ("label", "text"):
+            number = layers[key].get(purpose)
+            if number is not None and (key, tuple(number)) not in kit.labels:
+                kit.labels.append((key, tuple(number)))
     return kit
 
 
@@ -395,8 +396,8 @@ class Cell:
             l2n.connect(layers[key])
         for lower, upper in kit.joins:
             l2n.connect(layers[lower], layers[upper])
-        for key, number in kit.labels.items():
-            text = l2n.make_text_layer(self.layout.layer(*number), f"{key}_label")
+        for index, (key, number) in enumerate(kit.labels):
+            text = l2n.make_text_layer(self.layout.layer(*number), f"{key}_label_{index}")
             l2n.connect(layers[key], text)
         l2n.include_floating_subcircuits = True
         l2n.extract_netlist()

@@ -24,11 +24,12 @@ def layer_numbers(kit):
     layers = load(KITS / kit / "layers.toml")
     drawn = {key: tuple(entry["gds"]) for key, entry in layers.items() if "gds" in entry}
     labels = {key: tuple(entry["label"]) for key, entry in layers.items() if "label" in entry}
-    return layers, drawn, labels
+    names = {key: tuple(entry.get("text", entry["label"])) for key, entry in layers.items() if "label" in entry}
+    return layers, drawn, labels, names
 
 
 def write_case(case, gds, kit):
-    roles, drawn, label_layers = layer_numbers(kit)
+    roles, drawn, label_layers, name_layers = layer_numbers(kit)
     shapes = {}
     labels = []
     sources = [load(CASES / "parts" / f"{part}.toml") for part in case.get("parts", [])] + [case]
@@ -57,7 +58,8 @@ def write_case(case, gds, kit):
             cell.shapes(layout.layer(*drawn[key])).insert(region)
     for label in labels:
         text = db.DText(label["text"], db.DTrans(db.DVector(*label["at"])))
-        cell.shapes(layout.layer(*label_layers[label["layer"]])).insert(text)
+        purposes = name_layers if label["text"] in case.get("names", []) else label_layers
+        cell.shapes(layout.layer(*purposes[label["layer"]])).insert(text)
     layout.write(str(gds))
 
 
@@ -208,7 +210,7 @@ def test_guarded_layer_shape(tmp_path, kit, guarded, where, passes):
     gds = tmp_path / "guarded.gds"
     write_case(load(CASES / "clean.toml"), gds, kit)
 
-    _, drawn, _ = layer_numbers(kit)
+    _, drawn, _, _ = layer_numbers(kit)
     layout = db.Layout()
     layout.read(str(gds))
     layout.top_cell().shapes(layout.layer(*drawn[guarded])).insert(db.DBox(x, y, x + 0.5, y + 0.5))

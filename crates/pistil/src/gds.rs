@@ -56,6 +56,26 @@ pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
             }));
         }
     }
+    // A name goes on the text purpose where the kit has one, since there the
+    // label purpose is the pin purpose and would make the net a port.
+    for name in &cell.layout.names {
+        let spec = kit.layer(name.layer);
+        let Some(text_layer) = spec.text.or(spec.label) else {
+            return Err(Error::new(format!(
+                "kit {}: layer {} has no label purpose",
+                kit.name,
+                name.layer.key()
+            )));
+        };
+        let (cx, cy) = name.rect.center();
+        structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: name.net.clone(),
+            layer: text_layer.0,
+            texttype: text_layer.1,
+            xy: GdsPoint::new(cx as i32, cy as i32),
+            ..Default::default()
+        }));
+    }
     let mut library = GdsLibrary::new(cell.name.clone());
     library.structs.push(structure);
     Ok(library)

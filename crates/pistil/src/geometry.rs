@@ -203,6 +203,8 @@ pub struct Pin {
 pub struct Layout {
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    // Inner nets named in the GDS without becoming ports.
+    pub names: Vec<Pin>,
 }
 
 impl Layout {
@@ -230,16 +232,25 @@ impl Layout {
         });
     }
 
+    pub fn name(&mut self, layer: Layer, rect: Rect, net: &str) {
+        self.names.push(Pin {
+            layer,
+            rect,
+            net: net.to_string(),
+        });
+    }
+
     pub fn append(&mut self, other: Layout) {
         self.shapes.extend(other.shapes);
         self.pins.extend(other.pins);
+        self.names.extend(other.names);
     }
 
     pub fn shift(&mut self, dx: Nm, dy: Nm) {
         for shape in &mut self.shapes {
             shape.rect = shape.rect.shift(dx, dy);
         }
-        for pin in &mut self.pins {
+        for pin in self.pins.iter_mut().chain(self.names.iter_mut()) {
             pin.rect = pin.rect.shift(dx, dy);
         }
     }

@@ -333,8 +333,12 @@ impl<'a> Block<'a> {
                 bus = bus.grow_xy(0, kit.snap_up((least - bus.height()) / 2));
             }
             layout.add_net(Layer::Met1, bus, net);
-            if self.ports.contains(net) && pinned.insert(net.clone()) {
-                layout.pin(Layer::Met1, bus, net);
+            if self.ports.contains(net) {
+                if pinned.insert(net.clone()) {
+                    layout.pin(Layer::Met1, bus, net);
+                }
+            } else {
+                layout.name(Layer::Met1, bus, net);
             }
         }
         if height <= 0 {
