@@ -78,6 +78,8 @@ sizing: venv build
 
 # The assoc bench's moderate-inversion figures are read by no spec row, so
 # moderate_match.py holds them against their miss rows from each whole run.
+# offset_budget.py holds the predicted OTA offset against the offset_sigma row,
+# from build/sizing/sky130, which make sizing writes and make test runs first.
 signoff: venv build
 	@status=0
 	for config in $(CONFIGS); do
@@ -90,4 +92,7 @@ signoff: venv build
 		python3 measure/moderate_match.py --kit $$kit || status=1
 	done
 	echo "== moderate match took $$(( $$(date +%s) - start )) s"
+	start=$$(date +%s)
+	python3 measure/offset_budget.py --kit sky130 || status=1
+	echo "== offset budget took $$(( $$(date +%s) - start )) s"
 	exit $$status
