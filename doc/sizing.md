@@ -8,6 +8,7 @@ Every size of the core comes from the kits' own simulations. `pistil-gen fit` fi
 | `pistil-gen fit --kit K --check` | repeats the regressions on the committed CSV files and compares them with `kits/K/fitted.toml` | CI (`make sizing`) |
 | `pistil-gen size --kit K [--out DIR]` | prints the sizing report and the area table, and with `--out` writes `sizing.toml` and four subcircuits for the comparison | CI (`make sizing`) |
 | `python3 measure/sizing_check.py --kit K --sizing DIR --run RUN` | holds the sizing's predictions against ngspice | CI (`make sizing`) |
+| `python3 measure/offset_budget.py --kit K` | holds the predicted OTA offset sigma at tt against the Monte Carlo sigma of the `offset_sigma` row | CI (`make signoff`), SKY130 only |
 
 ## The ACM model
 
@@ -251,4 +252,39 @@ All twelve are met. The SKY130 offset target, both kits' discharge mirror areas 
 - The SKY130 output mirror sigma reads low, as before. Its unit of 578 um2 lies well above the largest area of the mismatch fit (100 um2).
 - A 40-sample sigma has a standard error of about 11 %, so the 30 % band can reject a correct prediction now and then.
 
-The predicted OTA offset is not compared with a Monte Carlo here. That waits for the offset bench of the OTA, and `sizing:offset_budget` stays in `signoff/pending` until then.
+## Offset budget against Monte Carlo
+
+The sizing predicts the OTA offset sigma at tt, which `sizing.toml` keeps as `predicted_mv` in its `[offset]` table. The potentiostat's configuration measures the same figure in its row `offset_sigma`, the sigma of `offset.vos_mv` over 40 mismatch samples with fixed seeds at tt. After the whole runs of `make signoff`, `measure/offset_budget.py` holds the prediction within 30 % of the Monte Carlo sigma, in either direction.
+
+    python3 measure/offset_budget.py --kit sky130 --sizing build/sizing/sky130 --report build/signoff/potentiostat_sky130/report.json
+
+The two paths shown are the defaults. The sizing folder is the one that `make sizing` writes, so `make signoff` run on its own needs a `make sizing` before it. Only SKY130 has a potentiostat configuration so far, and the target calls the check for SKY130 alone.
+
+The check reads these keys of the signoff report.
+
+| Key | Read for |
+|---|---|
+| `name` | the configuration, `potentiostat_K` or one of its variants |
+| `checks.spec.items`, the item named `offset_sigma` | its `text`, such as `1.250042 mV (at most 3) at tt, sigma of 40 samples`, which gives the unit, the corner, the statistic and the sample count |
+| `figures`, the key `spec.offset_sigma` | the Monte Carlo sigma, which must agree with the text to the text's seven digits |
+
+While a cell has no layout, signoff judges the row on the schematic only. The row's own item then says so, and the figure stands under the item `offset_sigma/schematic` and the key `spec.offset_sigma.schematic`. The check takes these only where the row's own item holds no figure, and its line then says `schematic` in place of `layout`.
+
+The check prints one line with both sigmas, their difference as a share of the Monte Carlo sigma and the verdict. It fails, with one line naming the reason, in these cases.
+
+- The prediction lies more than 30 % above or below the Monte Carlo sigma.
+- `sizing.toml` or `report.json` is missing or is not valid TOML or JSON, or the sizing is of another kit.
+- `sizing.toml` has no `[offset]` table or no `predicted_mv`.
+- The report has no spec check, no `offset_sigma` row or no figure for it, or the row's text holds no figure (a bench that did not run, for instance).
+- The row is not the sigma of 40 samples at tt in mV, or its text lacks the statistic, the sample count or the corner.
+- Either sigma is not a finite number above zero.
+
+The band is the one of the mirror comparisons above. A 40-sample sigma has a standard error of about 11 %, so 30 % is nearly three standard errors of the Monte Carlo alone, and the prediction's own error adds to that. `measure/test_offset_budget.py` holds the check to the cases in `tests/cases/offset_budget/`: agreement, just past and just inside 30 % in both directions, a factor of 2 either way and each broken input above.
+
+No run of the potentiostat configuration has measured the offset yet. The configuration names `benches/offset.sp`, which is not written, so the row reports no figure and `make signoff` fails on this check. The Monte Carlo figures below are placeholders to be filled from `make signoff`, and `sizing:offset_budget` stays in `signoff/pending` until they are.
+
+| Kit | Predicted at tt | Monte Carlo at tt | Difference | Limit |
+|---|---|---|---|---|
+| SKY130 | 1.318 mV | from `make signoff` | from `make signoff` | 30 % |
+
+The prediction is from `pistil-gen size --kit sky130`.
