@@ -1,9 +1,9 @@
 Design review
 =============
 
-We keep one row here for each finding of the design review of the first plan (DR1 to DR15), one for each case of the second review (R2.1 to R2.5) and one for each case of the third review (R3.1 to R3.5). Each row gives the failing case, the fix that the plan carries or the reason for none, and the bench row, test or run that is to cover it. The DR fixes are already in the plan. The R2 rules are not, and each is to be built by the step that its row names.
+We keep one row here for each finding of the design review of the first plan (DR1 to DR15), one for each case of the second review (R2.1 to R2.9) and one for each case of the third review (R3.1 to R3.5). Each row gives the failing case, the fix that the plan carries or the reason for none, and the bench row, test or run that is to cover it. The DR fixes are already in the plan. The R2 rules are not, and each is to be built by the step that its row names.
 
-Only DR4 has its whole cover so far, and DR1 and DR6 have part of theirs. Every other row says "not built yet" and names the step of the order of work in the architecture that builds its cover.
+Only DR4 has its whole cover so far. DR1, DR6, DR7, R2.1, R2.8, R3.1 and R3.3 have part of theirs, the last four from the SKY130 cells ``ota`` and ``driver`` and their benches. Every other row says "not built yet" and names the step of the order of work in the architecture that builds its cover.
 
 .. list-table::
    :header-rows: 1
@@ -43,12 +43,12 @@ Only DR4 has its whole cover so far, and DR1 and DR6 have part of theirs. Every 
      - moderate
      - With the kit's AVT and realistic gm/ID, a 200 um2 pair with 20 um2 loads gives 2.2 to 2.5 mV, so a new 40-sample draw would read over 3 mV about 4% of the time.
      - On SKY130 the pair is at least 600 um2 a side and the loads and mirrors at least 60 um2, for about 1.4 mV. The budget follows *A low-power integrated potentiostat for Chagas disease detection*, section 2.1, with fitted constants only.
-     - The sizing module sizes the OTA from fitted constants only (doc/sizing.md). The ``offset_sigma`` row, and the predicted offset within 30% of its Monte Carlo sigma, are not built yet (step 5, OTA and output stage with the offset bench).
+     - The sizing module sizes the OTA from fitted constants only (doc/sizing.md). On SKY130 the ``offset_sigma`` row runs ``benches/offset.sp`` on the extracted ``ota`` and ``driver``, and ``measure/offset_budget.py`` holds the predicted sigma within 30 % of that Monte Carlo sigma after each whole run. SG13G2 waits for its core (step 7).
    * - DR7
      - moderate
      - A strip's 100 nF double layer across R2 adds a pole near 160 Hz, below the crossover, and leaves 6.5 to 7.9 degrees of margin.
      - A small capacitor from CE to the OTA's inverting input, with a large element from RE to that input, sized by the stability study. The Randles row stays stretch until that study.
-     - ``loop.pm_randles_deg`` at 70 and 700 kOhm, not built yet (step 5, OTA and output stage with the loop bench, and step 8, stability study against the Randles strip).
+     - ``loop.pm_randles_deg`` at 70 and 700 kOhm, printed on SKY130 by ``benches/loop.sp`` as a stretch row and missed, as the finding says. The inner path and its study are step 8 (stability study against the Randles strip).
    * - DR8
      - moderate
      - Comparing only Tdis/Tch, with a tolerance of a factor of 4, passes a doubled A or IREF and cannot see a doubled CT or threshold span.
@@ -93,7 +93,7 @@ Only DR4 has its whole cover so far, and DR1 and DR6 have part of theirs. Every 
      - serious
      - A probe at CE breaks only the slow path through RE, so the capacitor loop of the DR7 fix, with its crossover near 50 kHz, is never measured and ``pm_deg`` can pass on a core that rings.
      - Place the Tian probe between the OTA output, with its compensation capacitor, and the gate of M5, which both feedback paths cross, for both phase-margin rows.
-     - The ``phase_margin`` and ``phase_margin_randles`` rows with the probe at the gate of M5, not built yet (step 5, OTA and output stage with the loop bench, and step 8, stability study against the Randles strip).
+     - The ``phase_margin`` and ``phase_margin_randles`` rows on SKY130, from ``benches/loop.sp`` with Tian's probe on the net from the ``ota`` output to the gate of M5 in ``driver``. A scratch copy of the deck with 5 pF from CE to the inverting input showed the probe sees an inner path (issue 9 closing note). The inner path itself is step 8 (stability study against the Randles strip), and SG13G2 is step 7.
    * - R2.2
      - serious
      - At field-on into an 8 V peak field, or on a 4 to 8 V step, the unpowered reference and limiter must start while the rail charges through 3.0 to 3.6 V in about 55 us with 100 nF or under 1 us with 1 nF, and only a settled rail is judged.
@@ -128,7 +128,7 @@ Only DR4 has its whole cover so far, and DR1 and DR6 have part of theirs. Every 
      - serious
      - With the inner path of DR7 the loop crosses near 47 kHz, where an NMOS load of 0.42/(8 x 20) at 75 nA (pole 108 kHz) lags 29 degrees and M9 M10 of 1/(4 x 20) lag 26 degrees.
      - Each mirror in the OTA's signal path keeps its pole, gm over the gate capacitance of its node, at 250 kHz or more at every corner.
-     - The sizing's pole bound on the loads and on M9 M10 at every corner, with a unit case just under the bound and a hand calculation of the capacitance and the pole. ``make sizing`` holds the load pole against one ngspice AC run within 30 %. ``loop.pm_deg`` is not built yet (step 5, OTA and output stage with the loop bench).
+     - The sizing's pole bound on the loads and on M9 M10 at every corner, with a unit case just under the bound and a hand calculation of the capacitance and the pole. ``make sizing`` holds the load pole against one ngspice AC run within 30 %. ``loop.pm_deg`` holds the ``phase_margin`` row on the extracted SKY130 cells without the inner path, which step 8 adds.
    * - R3.4
      - moderate
      - At 10 uA on 2.6 V a minimum inverter into 20 pF rises in 0.33 to 0.38 us and falls in 0.24 to 0.30 us, and the 85 ns difference reads as 0.4% of error.
@@ -139,9 +139,31 @@ Only DR4 has its whole cover so far, and DR1 and DR6 have part of theirs. Every 
      - A minimum reset NMOS of 0.42/0.5 passes 30 to 53 pA at 85 C over the ramp, 0.14% at 1 uA against the 0.1% leakage line.
      - The reset device is drawn 0.42/10, which leaks 0.02 pA at 85 C and still clears 10 pF in 7.5 us at -40 C.
      - The phase bench's ``ratio_err_pct`` at 50 nA and ff_hot, not built yet (step 6, relaxation oscillator).
+   * - R2.6
+     - serious
+     - At 1 uA a period grows to 495 us with CT = 10 pF, and with two periods a run, 40 mismatch samples, the fault rerun and six Randles start-ups the core simulates about 90 ms a kit. The 70 kOhm strip settles in 4.9 ms at 20 uA and 12.5 ms at 12 uA.
+     - The readout bench presets CT just above VDD/4 at the end of a discharge and measures the first full period, the Randles start-up runs at 70 kOhm alone, and the first extracted readout run is timed on two cores before CT is touched.
+     - The wall time of ``.ci/run`` on two cores in each closing note. The readout bench with its preset is not built yet (step 6, relaxation oscillator and readout bench).
+   * - R2.7
+     - serious
+     - An 8 V peak field on a discharged rail of about 1.2 nF passes 3.6 V about 3 us after field-on, before a 0.5 uA reference and comparator are valid, and a 4 to 8 V step needs 1.1 mA of shunt within 0.1 us.
+     - A clamp that needs no reference, triggered by the rail's rate of rise and held past the reference's start-up, with the limiter comparator driving the shunt through an adaptive output stage of at least 1 uA.
+     - The ``rail_stress`` row with the field-on and step runs, not built yet (step 9, rectifier, limiter, reference and rail-good detector).
+   * - R2.8
+     - serious
+     - If the startup deck defaults to 100 nF or prints settle_us for both strips in one run, the binding ``startup_time`` row reads 3.6 to 4.9 ms against 2,000 us.
+     - The startup deck has no double layer unless ``cdl`` is above zero and prints one settle_us a run. The loop deck keeps its own 100 nF for ``pm_randles_deg``.
+     - ``benches/loop.sp`` holds its 100 nF inside the deck and takes no ``cdl`` parameter. The ``startup_time`` row is not built yet (step 7, whole core).
+   * - R2.9
+     - moderate
+     - A release of at most 3.0 V, a hold of at least 2.6 V and 200 mV of hysteresis hold together only while every threshold moves by 3.45 % or less in common, and a 6 mV comparator offset at a 1.2 V node puts the hold at 2.598 V with a 3 % reference.
+     - The reference gets 2.5 % over the corners and the divider and comparator 0.9 %, and both thresholds are simulated on the schematic at ss_cold and ff_hot before layout.
+     - The ``railgood_rise``, ``railgood_fall`` and ``railgood_hysteresis`` rows, not built yet (step 9, rectifier, limiter, reference and rail-good detector).
 
 The second review gave no severities. We assigned the R2 severities by reading each case against the plan, and marked a case serious where the shipped part would break a locked limit. R2.4 is moderate, since the locked read-out limit is judged only from 3.0 V, but the wrong reading below it is still a defect of the part.
 
-Nothing has been simulated for the R2 cases. Each was entered after reading it against the plan, with the rule that the later step must build, and the figures in its row are those of the second review.
+R2.6 to R2.9 are the cases that the second review's last reader found, with their severities as that review gives them.
+
+The second review simulated none of its cases. Each was entered after reading it against the plan, with the rule that the later step must build, and the figures in its row are those of the second review.
 
 The R3 severities are the third review's own. R3.1 and R3.3 are covered by the least-area sizing and its comparisons, and the other three wait for the oscillator.

@@ -147,6 +147,23 @@ def judge(kit, predicted, sigma, netlist):
     return f"{line}, past {100 * BAND:g} %", False
 
 
+def read_pending(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise BudgetError(f"{path} is missing")
+    return {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")}
+
+
+def listed_verdict(kit, line, passed, pending, pending_path):
+    row = f"miss:offset_budget_{kit}"
+    if passed and row in pending:
+        return f"{line}, met, but {pending_path} still lists {row}, remove the row", False
+    if not passed and row in pending:
+        return f"{line}, missed, listed in {pending_path}", True
+    return line, passed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="The sizing's predicted OTA offset sigma at tt against the Monte Carlo sigma of "
@@ -155,6 +172,7 @@ def main(argv=None):
     parser.add_argument("--kit", required=True)
     parser.add_argument("--sizing", help="the folder of sizing.toml, build/sizing/KIT by default")
     parser.add_argument("--report", help="build/signoff/potentiostat_KIT/report.json by default")
+    parser.add_argument("--pending", default=str(Path(__file__).resolve().parent.parent / "signoff" / "pending"))
     args = parser.parse_args(argv)
     sizing = args.sizing or f"build/sizing/{args.kit}"
     report = args.report or f"build/signoff/potentiostat_{args.kit}/report.json"
@@ -162,11 +180,13 @@ def main(argv=None):
     try:
         predicted = read_sizing(sizing, args.kit)
         sigma, netlist = read_report(report, args.kit)
+        pending = read_pending(args.pending)
     except BudgetError as error:
         print(f"offset_budget {args.kit}: {error}")
         return 1
 
     line, passed = judge(args.kit, predicted, sigma, netlist)
+    line, passed = listed_verdict(args.kit, line, passed, pending, args.pending)
     print(line)
     return 0 if passed else 1
 

@@ -45,8 +45,9 @@ def with_predicted(tmp_path, value):
     return write_sizing(tmp_path, new=f"predicted_mv = {value!r}\n")
 
 
-def run(capsys, sizing=CASES, report=CASES / "report.json"):
-    status = check.main(["--kit", "sky130", "--sizing", str(sizing), "--report", str(report)])
+def run(capsys, sizing=CASES, report=CASES / "report.json", pending=CASES / "pending_empty"):
+    arguments = ["--kit", "sky130", "--sizing", str(sizing), "--report", str(report), "--pending", str(pending)]
+    status = check.main(arguments)
     return status, capsys.readouterr().out.strip().splitlines()
 
 
@@ -304,3 +305,30 @@ def test_kit_limits_hold_the_row(kit):
     assert rows[0]["figure"] == "offset.vos_mv"
     assert (rows[0]["samples"], rows[0]["statistic"], rows[0]["unit"]) == (check.SAMPLES, check.STATISTIC, check.UNIT)
     assert {corner["name"]: corner["process"] for corner in limits["corner"]}[check.TYPICAL] == "tt"
+
+
+# LISTED MISS
+
+
+def test_miss_listed_in_pending_passes(tmp_path, capsys):
+    status, lines = run(capsys, sizing=with_predicted(tmp_path, 1.8), pending=CASES / "pending_miss")
+    assert status == 0
+    assert lines[-1].endswith(f"missed, listed in {CASES / 'pending_miss'}")
+
+
+def test_met_comparison_with_row_left_fails(capsys):
+    status, lines = run(capsys, pending=CASES / "pending_miss")
+    assert status == 1
+    assert "still lists miss:offset_budget_sky130, remove the row" in lines[-1]
+
+
+def test_miss_of_another_kit_does_not_excuse(tmp_path, capsys):
+    status, lines = run(capsys, sizing=with_predicted(tmp_path, 1.8), pending=CASES / "pending_other_kit")
+    assert status == 1
+    assert lines[-1].endswith("past 30 %")
+
+
+def test_missing_pending_fails(tmp_path, capsys):
+    status, lines = run(capsys, pending=tmp_path / "pending")
+    assert status == 1
+    assert lines == [f"offset_budget sky130: {tmp_path / 'pending'} is missing"]
