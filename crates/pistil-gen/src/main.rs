@@ -38,13 +38,7 @@ fn run(args: &[String]) -> Result<()> {
             let fitted = pistil::fitted::Fitted::load(&kits, &kit_name)?;
             let limits = pistil::sizing::Limits::load(&kits, &kit_name)?;
             let sizing = pistil::sizing::size(&kit, &fitted, &limits)?;
-            match pistil::blocks::elaborate(&kit, &sizing) {
-                Ok(blocks) => cells.extend(blocks),
-                Err(error) if !kit.draws(pistil::geometry::Layer::Via2) => {
-                    println!("pistil-gen: no blocks for {}: {error}", kit.name)
-                }
-                Err(error) => return Err(error),
-            }
+            cells.extend(pistil::blocks::elaborate(&kit, &sizing)?);
             grid::write(&kit, &cells, &out)?;
             println!(
                 "pistil-gen: {} cells for {} in {}",

@@ -233,20 +233,52 @@ fn cover_with_an_unknown_layer_or_rule_stops() {
     }
 }
 
+// The build sizes the blocks from the kit's fitted.toml and from the limits
+// in the signoff folder beside the kits, so a kit that builds in full takes
+// both along.
+fn copy_sized_kit(to: &Path, name: &str) -> PathBuf {
+    let kits = to.join("kits");
+    copy_kit_named(&kits, name);
+    fs::copy(
+        root().join("kits").join(name).join("fitted.toml"),
+        kits.join(name).join("fitted.toml"),
+    )
+    .unwrap();
+    let limits = format!("signoff/potentiostat_{name}.limits.toml");
+    fs::create_dir_all(to.join("signoff")).unwrap();
+    fs::copy(root().join(&limits), to.join(&limits)).unwrap();
+    kits
+}
+
 #[test]
 fn copied_second_kit_builds_unchanged() {
     let dir = scratch("copied_sg13g2");
-    copy_kit_named(&dir, "sg13g2");
+    let kits = copy_sized_kit(&dir, "sg13g2");
     let out = dir.join("out");
     let (ok, stderr) = run(&[
         "build",
         "--kit",
         "sg13g2",
         "--kits",
-        dir.to_str().unwrap(),
+        kits.to_str().unwrap(),
         "--out",
         out.to_str().unwrap(),
     ]);
     assert!(ok, "{stderr}");
-    assert!(out.join("gds/mim_5x5_4by4.gds").exists());
+    for cell in ["mim_5x5_4by4", "ota", "driver"] {
+        assert!(out.join(format!("gds/{cell}.gds")).exists(), "{cell}");
+    }
+}
+
+#[test]
+fn a_block_that_fails_stops_the_build() {
+    let dir = scratch("block_fails");
+    let kits = copy_sized_kit(&dir, "sg13g2");
+    let rules = kits.join("sg13g2/rules.toml");
+    let text = fs::read_to_string(&rules).unwrap();
+    let from = "[mid_via_size]\nvalue = 0.19\nrule = \"V4.a\"\n";
+    assert_eq!(text.matches(from).count(), 1);
+    fs::write(&rules, text.replace(from, "")).unwrap();
+    let out = dir.join("out");
+    assert_copied_kit_fails_on("sg13g2", &kits, &out, "rules.toml has no rule mid_via_size");
 }

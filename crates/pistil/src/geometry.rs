@@ -22,6 +22,8 @@ pub enum Layer {
     Urpm,
     PolyRes,
     Via2,
+    MidMetal,
+    MidVia,
     Met3,
     Capm,
     Via3,
@@ -32,7 +34,7 @@ pub enum Layer {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 25] = [
+    pub const ALL: [Layer; 27] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -51,6 +53,8 @@ impl Layer {
         Layer::Urpm,
         Layer::PolyRes,
         Layer::Via2,
+        Layer::MidMetal,
+        Layer::MidVia,
         Layer::Met3,
         Layer::Capm,
         Layer::Via3,
@@ -80,6 +84,8 @@ impl Layer {
             Layer::Urpm => "urpm",
             Layer::PolyRes => "polyres",
             Layer::Via2 => "via2",
+            Layer::MidMetal => "mid_metal",
+            Layer::MidVia => "mid_via",
             Layer::Met3 => "met3",
             Layer::Capm => "capm",
             Layer::Via3 => "via3",

@@ -39,14 +39,9 @@ pub fn library(kit: &Kit, cell: &Cell) -> Result<LefLibrary> {
     let mut port_shapes: BTreeMap<String, BTreeMap<String, Vec<Rect>>> = BTreeMap::new();
     let mut obstruction: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
     for shape in &cell.layout.shapes {
-        if !shape.layer.is_routing() {
+        let Some(lef_layer) = kit.layer(shape.layer).lef.clone() else {
             continue;
-        }
-        let lef_layer = kit
-            .layer(shape.layer)
-            .lef
-            .clone()
-            .expect("kit checks lef names of routing layers");
+        };
         match &shape.net {
             Some(net) if cell.ports.contains(net) => {
                 port_shapes

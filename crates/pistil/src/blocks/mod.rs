@@ -99,7 +99,10 @@ impl<'a> Block<'a> {
         }
         for port in &cell.ports {
             if !joins.contains_key(port.as_str()) {
-                return Err(context(Error::new(format!("port {port} of cell {} is not joined", cell.name))));
+                return Err(context(Error::new(format!(
+                    "port {port} of cell {} is not joined",
+                    cell.name
+                ))));
             }
         }
         let rename = |net: &str| match joins.get(net) {
@@ -110,7 +113,12 @@ impl<'a> Block<'a> {
         for device in &cell.netlist.devices {
             let mut device = device.clone();
             device.name = format!("{instance}_{}", device.name);
-            for net in [&mut device.drain, &mut device.gate, &mut device.source, &mut device.body] {
+            for net in [
+                &mut device.drain,
+                &mut device.gate,
+                &mut device.source,
+                &mut device.body,
+            ] {
                 *net = rename(net);
             }
             self.netlist.add(device);
@@ -316,7 +324,11 @@ impl<'a> Block<'a> {
             let y = kit.snap_down(below - track / 2);
             below -= wire_pitch(kit);
             let (x0, x1) = (bus_x[&(net.clone(), 0)], bus_x[&(net.clone(), 1)]);
-            layout.add_net(Layer::Met2, Rect::new(x0 - reach, y - track / 2, x1 + reach, y + track / 2), net);
+            layout.add_net(
+                Layer::Met2,
+                Rect::new(x0 - reach, y - track / 2, x1 + reach, y + track / 2),
+                net,
+            );
             for (x, column) in [(x0, 0), (x1, 1)] {
                 via1(kit, &mut layout, x, y, net);
                 extend((net.clone(), column), y);
@@ -360,37 +372,47 @@ fn via1(kit: &Kit, layout: &mut Layout, x: Nm, y: Nm, net: &str) {
 // The square landing that a cut of the stack needs on each metal above met2.
 fn stack_pad(kit: &Kit, layer: Layer) -> Result<Nm> {
     let r = &kit.rules;
-    let pad = match layer {
+    let (cuts, width, area) = match layer {
+        Layer::MidMetal => (
+            vec![
+                kit.rule("via2_size")? + 2 * kit.rule("mid_metal_via2_enclosure_end")?,
+                kit.rule("mid_via_size")? + 2 * kit.rule("mid_metal_mid_via_enclosure_end")?,
+            ],
+            kit.rule("mid_metal_width")?,
+            kit.rule("mid_metal_area")?,
+        ),
         Layer::Met3 => {
-            let via2 = kit.rule("via2_size")? + 2 * kit.rule("met3_via2_enclosure")?;
-            let via3 = r.via3_size + 2 * r.met3_via3_enclosure_end;
-            let width = kit.rule("met3_width")?;
-            let area = kit.rule("met3_area")?;
-            let mut side = via2.max(via3).max(width);
-            while side * side < area {
-                side += r.grid;
-            }
-            side
+            let below = if kit.draws(Layer::MidVia) {
+                kit.rule("mid_via_size")? + 2 * kit.rule("met3_mid_via_enclosure_end")?
+            } else {
+                kit.rule("via2_size")? + 2 * kit.rule("met3_via2_enclosure")?
+            };
+            (
+                vec![below, r.via3_size + 2 * r.met3_via3_enclosure_end],
+                kit.rule("met3_width")?,
+                kit.rule("met3_area")?,
+            )
         }
-        Layer::Met4 => {
-            let via3 = r.via3_size + 2 * r.met4_via3_enclosure;
-            let area = r.met4_area;
-            let mut side = via3.max(r.met4_width);
-            while side * side < area {
-                side += r.grid;
-            }
-            side
-        }
+        Layer::Met4 => (vec![r.via3_size + 2 * r.met4_via3_enclosure], r.met4_width, r.met4_area),
         other => bail!("no stack pad on {}", other.key()),
     };
-    Ok(kit.snap_up(pad / 2) * 2)
+    let mut side = cuts.into_iter().fold(width, Nm::max);
+    while side * side < area {
+        side += r.grid;
+    }
+    Ok(kit.snap_up(side / 2) * 2)
 }
 
-// Cuts and landings from met4 or met3 down to a met2 wire at (x, y).
+// Cuts and landings from met4 or met3 down to a met2 wire at (x, y). Where the
+// kit has a metal between the met2 and met3 roles, via2 lands on it and the
+// mid via joins it to met3.
 fn via_stack(kit: &Kit, layout: &mut Layout, x: Nm, y: Nm, top: Layer, net: &str) -> Result<()> {
     let r = &kit.rules;
     if !kit.draws(Layer::Via2) {
-        bail!("kit {} has no layer in the via2 role, which joins met3 to met2", kit.name);
+        bail!("kit {} has no layer in the via2 role, which lands on met2", kit.name);
+    }
+    if kit.draws(Layer::MidVia) != kit.draws(Layer::MidMetal) {
+        bail!("kit {} draws only one of the mid_metal and mid_via roles", kit.name);
     }
     if top == Layer::Met4 {
         layout.add_net(Layer::Via3, Rect::centered(x, y, r.via3_size, r.via3_size), net);
@@ -399,14 +421,145 @@ fn via_stack(kit: &Kit, layout: &mut Layout, x: Nm, y: Nm, top: Layer, net: &str
     }
     let pad = stack_pad(kit, Layer::Met3)?;
     layout.add_net(Layer::Met3, Rect::centered(x, y, pad, pad), net);
+    if kit.draws(Layer::MidVia) {
+        let cut = kit.rule("mid_via_size")?;
+        layout.add_net(Layer::MidVia, Rect::centered(x, y, cut, cut), net);
+        let pad = stack_pad(kit, Layer::MidMetal)?;
+        layout.add_net(Layer::MidMetal, Rect::centered(x, y, pad, pad), net);
+    }
     let via2 = kit.rule("via2_size")?;
     layout.add_net(Layer::Via2, Rect::centered(x, y, via2, via2), net);
-    let along = via2 + 2 * kit.rule("met2_via2_enclosure_end")?;
-    let across = (via2 + 2 * kit.rule("met2_via2_enclosure")?).max(track_height(kit));
-    layout.add_net(Layer::Met2, Rect::centered(x, y, kit.snap_up(along), kit.snap_up(across)), net);
+    let mut along = kit.snap_up(via2 + 2 * kit.rule("met2_via2_enclosure_end")?);
+    let across = kit.snap_up((via2 + 2 * kit.rule("met2_via2_enclosure")?).max(track_height(kit)));
+    while along * across < r.met2_area {
+        along += 2 * r.grid;
+    }
+    layout.add_net(Layer::Met2, Rect::centered(x, y, along, across), net);
     Ok(())
 }
 
 pub fn elaborate(kit: &Kit, sizing: &CoreSizing) -> Result<Vec<Cell>> {
     Ok(vec![ota::ota(kit, sizing)?, driver::driver(kit, sizing)?])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::fitted::Fitted;
+    use crate::sizing::{size, Limits};
+    use std::path::Path;
+
+    fn kit_and_sizing(name: &str) -> (Kit, CoreSizing) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../kits");
+        let kit = Kit::load(&root, name).unwrap();
+        let fitted = Fitted::load(&root, name).unwrap();
+        let limits = Limits::load(&root, name).unwrap();
+        let sizing = size(&kit, &fitted, &limits).unwrap();
+        (kit, sizing)
+    }
+
+    fn count(cell: &Cell, layer: Layer) -> usize {
+        cell.layout.on(layer).count()
+    }
+
+    fn landings(cell: &Cell, layer: Layer) -> Vec<Rect> {
+        let cuts: Vec<Rect> = cell.layout.on(Layer::Via2).map(|s| s.rect).collect();
+        cell.layout
+            .on(layer)
+            .map(|s| s.rect)
+            .filter(|r| cuts.iter().any(|cut| r.center() == cut.center()))
+            .collect()
+    }
+
+    #[test]
+    fn both_kits_elaborate_both_blocks() {
+        for (name, mid) in [("sky130", false), ("sg13g2", true)] {
+            let (kit, sizing) = kit_and_sizing(name);
+            let cells = elaborate(&kit, &sizing).unwrap();
+            let names: Vec<&str> = cells.iter().map(|c| c.name.as_str()).collect();
+            assert_eq!(names, ["ota", "driver"], "{name}");
+            assert_eq!(cells[0].ports, ota::PORTS, "{name}");
+            assert_eq!(cells[1].ports, driver::PORTS, "{name}");
+
+            let ota = &cells[0];
+            let stacks = count(ota, Layer::Via2);
+            assert!(stacks > 0, "{name}: the compensation joins no bus");
+            let expected = if mid { stacks } else { 0 };
+            assert_eq!(count(ota, Layer::MidVia), expected, "{name}");
+            assert_eq!(count(ota, Layer::MidMetal), expected, "{name}");
+        }
+    }
+
+    // SG13G2's Metal3 and Metal4 landings are set by the metal's least area,
+    // so each is the shortest on the grid that meets it.
+    #[test]
+    fn stack_landings_meet_the_least_areas() {
+        let (kit, sizing) = kit_and_sizing("sg13g2");
+        let ota = ota::ota(&kit, &sizing).unwrap();
+        let grid = kit.rules.grid;
+        let mid_area = kit.rule("mid_metal_area").unwrap();
+        let pads = landings(&ota, Layer::MidMetal);
+        assert_eq!(pads.len(), count(&ota, Layer::Via2));
+        for pad in pads {
+            assert_eq!(pad.width(), pad.height());
+            assert!(pad.area() >= mid_area, "{pad:?}");
+            assert!((pad.width() - 2 * grid).pow(2) < mid_area, "{pad:?}");
+        }
+        let met2 = landings(&ota, Layer::Met2);
+        assert!(!met2.is_empty());
+        for pad in met2 {
+            assert!(pad.area() >= kit.rules.met2_area, "{pad:?}");
+            assert!((pad.width() - 2 * grid) * pad.height() < kit.rules.met2_area, "{pad:?}");
+        }
+
+        let library = crate::lef::library(&kit, &ota).unwrap();
+        let lef_layers: Vec<&str> = library.macros[0]
+            .pins
+            .iter()
+            .flat_map(|pin| pin.ports.iter().flat_map(|port| port.layers.iter()))
+            .chain(library.macros[0].obs.iter())
+            .map(|layer| layer.layer_name.as_str())
+            .collect();
+        assert!(lef_layers.contains(&"Metal4"), "{lef_layers:?}");
+
+        let (kit, sizing) = kit_and_sizing("sky130");
+        let ota = ota::ota(&kit, &sizing).unwrap();
+        for pad in landings(&ota, Layer::Met2) {
+            assert!(pad.area() >= kit.rules.met2_area, "{pad:?}");
+        }
+    }
+
+    #[test]
+    fn a_kit_with_half_the_mid_roles_is_refused() {
+        let (kit, sizing) = kit_and_sizing("sg13g2");
+        for role in ["mid_metal", "mid_via"] {
+            let mut half = kit.clone();
+            half.layers.get_mut(role).unwrap().gds = None;
+            let error = ota::ota(&half, &sizing).unwrap_err().to_string();
+            assert!(
+                error.contains("draws only one of the mid_metal and mid_via roles"),
+                "{error}"
+            );
+        }
+    }
+
+    #[test]
+    fn a_missing_stack_rule_is_named() {
+        let (kit, sizing) = kit_and_sizing("sg13g2");
+        for rule in [
+            "mid_via_size",
+            "mid_metal_area",
+            "met3_mid_via_enclosure_end",
+            "via2_size",
+        ] {
+            let mut lacking = kit.clone();
+            lacking.rule_values.remove(rule);
+            let error = ota::ota(&lacking, &sizing).unwrap_err().to_string();
+            assert!(error.contains(&format!("rules.toml has no rule {rule}")), "{error}");
+        }
+        let mut undrawn = kit.clone();
+        undrawn.layers.get_mut("via2").unwrap().gds = None;
+        let error = ota::ota(&undrawn, &sizing).unwrap_err().to_string();
+        assert!(error.contains("no layer in the via2 role"), "{error}");
+    }
 }

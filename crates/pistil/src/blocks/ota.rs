@@ -88,7 +88,12 @@ pub fn ota(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
         Left,
         &[("G1", "INN"), ("G2", "VREF"), ("D1", "NA"), ("D2", "NB"), ("S", "TAIL")],
     )?;
-    for (name, drain, gate) in [("m3", "NA", "NA"), ("m7", "NC", "NA"), ("m4", "NB", "NB"), ("m8", "OUT", "NB")] {
+    for (name, drain, gate) in [
+        ("m3", "NA", "NA"),
+        ("m7", "NC", "NA"),
+        ("m4", "NB", "NB"),
+        ("m8", "OUT", "NB"),
+    ] {
         block.place(
             name,
             device(&sizing.loads, name)?,

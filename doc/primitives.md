@@ -23,6 +23,8 @@ The generators draw layer roles, not layers, and no generator tests the kit's na
 | met1 | met1 | Metal2 |
 | via | via | Via2 |
 | met2 | met2 | Metal3 |
+| via2 | via2 | Via3 |
+| mid_metal, mid_via | none | Metal4, Via4 |
 | met3, capm, via3, met4 | met3, capm, via3, met4 | Metal5, MIM, TopVia1, TopMetal1 |
 | psdm | psdm | pSD |
 | nsdm | nsdm | none, as n+ is the default |
@@ -34,6 +36,7 @@ The generators draw layer roles, not layers, and no generator tests the kit's na
 A role with no `gds` entry has no layer on that kit. Its shapes are still placed, so the spacings around them hold, but they are not written to the GDS. The rest of what differs between the kits is also data.
 
 - A rule that only one kit has is 0 on the other, with the reason in its `rule` text, as `met4_capm_space` (MIM.e on SG13G2) and `resistor_contact_gap` (Rhi.d) are.
+- The blocks reach the MIM's plates from a met2 wire through a stack of cuts. On SKY130 via2 lands on met3. On SG13G2 the stack has two more levels, as via2 (Via3) lands on Metal4 in the mid_metal role, and Via4 in the mid_via role joins that to Metal5. The rules of the stack are read by name, and each kit leaves out those it does not use. Metal4 goes into the LEF as an obstruction or a pin shape, though no pin is labelled on it.
 - Each kit lists the layers drawn over a resistor as `[[resistor.cover]]` in `devices.toml`. On SKY130 they are URPM, NPC and the p+ implant that fills the ring, and on SG13G2 pSD, nSD and EXTBlock as one rectangle with the salicide block over the bodies.
 - SG13G2's models take sizes in metres, so its devices carry `length_suffix = "u"`. SKY130's library sets `.option scale=1u` and takes bare numbers.
 - SG13G2's PSP models are not binned. The shortest association unit is `association_length_min` in its `devices.toml` instead.
