@@ -29,7 +29,7 @@ The Makefile puts `build/venv/bin` first on PATH for every step, so the Python p
 | `make test` | makes `build/venv` if it is missing, runs the rings check on every built GDS, `cargo test --locked`, the pytest cases, `make sizing` and `signoff run` on every configuration in `signoff/`, holds the assoc bench's moderate-inversion misses to their rows in `signoff/pending` and the SKY130 offset budget to the Monte Carlo sigma of `offset_sigma`, then prints `signoff/pending` |
 | `make sizing` | repeats the device fit's regressions on the committed samples, sizes the core for each kit and holds the sizes against ngspice |
 
-The Makefile lists SKY130 and SG13G2, so `make build` writes `build/sky130` and `build/sg13g2` from the same source, and `make test` signs off both primitive grids. CI runs `.ci/run`, which installs what CI needs and calls `make test`.
+The Makefile lists SKY130 and SG13G2, so `make build` writes `build/sky130` and `build/sg13g2` from the same source, with the primitive grid and the blocks `ota` and `driver` of the core. `make test` signs off both primitive grids and the SKY130 core configuration, which holds `ota` and `driver` so far. The blocks are described in `doc/ota_driver.md`. CI runs `.ci/run`, which installs what CI needs and calls `make test`.
 
 The generator can be run for one kit on its own. It writes `spice/`, `gds/` and `lef/` under the output folder.
 
