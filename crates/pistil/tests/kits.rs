@@ -557,3 +557,43 @@ fn failure_on_one_kit_names_that_kit() {
         assert!(error.0.starts_with(&format!("narrow on {refused}")), "{error}");
     }
 }
+
+#[test]
+fn inner_net_names_go_on_the_text_purpose_or_else_the_label_purpose() {
+    for kit in both() {
+        let mut layout = Layout::new();
+        let rect = Rect::new(0, 0, 1000, 1000);
+        layout.add_net(Layer::Met1, rect, "TAIL");
+        layout.name(Layer::Met1, rect, "TAIL");
+        let cell = Cell {
+            name: "named".into(),
+            ports: Vec::new(),
+            netlist: Netlist::new(),
+            layout,
+        };
+        let library: GdsLibrary = gds::library(&kit, &cell).unwrap();
+        let spec = kit.layer(Layer::Met1);
+        let expected = spec.text.or(spec.label).unwrap();
+        let texts: Vec<(i16, i16)> = library.structs[0]
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                GdsElement::GdsTextElem(t) if t.string == "TAIL" => Some((t.layer, t.texttype)),
+                _ => None,
+            })
+            .collect();
+        assert_eq!(texts, [expected], "{}", kit.name);
+        assert_ne!(
+            Some(expected),
+            spec.pin,
+            "{}: a name on the pin purpose would be a port",
+            kit.name
+        );
+        let boundaries = library.structs[0]
+            .elems
+            .iter()
+            .filter(|e| matches!(e, GdsElement::GdsBoundary(b) if Some((b.layer, b.datatype)) == spec.pin))
+            .count();
+        assert_eq!(boundaries, 0, "{}", kit.name);
+    }
+}

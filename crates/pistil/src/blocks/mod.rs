@@ -566,4 +566,75 @@ mod tests {
         let error = ota::ota(&undrawn, &sizing).unwrap_err().to_string();
         assert!(error.contains("no layer in the via2 role"), "{error}");
     }
+
+    fn switch_cell(kit: &Kit) -> Cell {
+        ota::switch(kit, crate::kit::MosKind::Nmos, 0)
+            .cell(kit, "switch")
+            .unwrap()
+    }
+
+    #[test]
+    fn a_port_of_a_placed_cell_must_be_joined() {
+        let (kit, _) = kit_and_sizing("sky130");
+        let mut block = Block::new(&kit, "test", &["A"]);
+        let error = block
+            .place(
+                "m",
+                switch_cell(&kit),
+                Side::Left,
+                &[("D", "A"), ("G", "A"), ("S", "A")],
+            )
+            .unwrap_err();
+        assert!(
+            error.to_string().contains("port B of cell switch is not joined"),
+            "{error}"
+        );
+    }
+
+    #[test]
+    fn a_join_must_name_a_port_of_the_cell() {
+        let (kit, _) = kit_and_sizing("sky130");
+        let mut block = Block::new(&kit, "test", &["A"]);
+        let joins = [("D", "A"), ("G", "A"), ("S", "A"), ("B", "A"), ("X", "A")];
+        let error = block.place("m", switch_cell(&kit), Side::Left, &joins).unwrap_err();
+        assert!(error.to_string().contains("cell switch has no port X"), "{error}");
+    }
+
+    #[test]
+    fn instance_names_are_unique() {
+        let (kit, _) = kit_and_sizing("sky130");
+        let mut block = Block::new(&kit, "test", &["A"]);
+        let joins = [("D", "A"), ("G", "A"), ("S", "A"), ("B", "A")];
+        block.place("m", switch_cell(&kit), Side::Left, &joins).unwrap();
+        let error = block.place("m", switch_cell(&kit), Side::Right, &joins).unwrap_err();
+        assert!(error.to_string().contains("the name is taken"), "{error}");
+    }
+
+    #[test]
+    fn a_port_that_joins_no_instance_is_refused() {
+        let (kit, _) = kit_and_sizing("sky130");
+        let mut block = Block::new(&kit, "test", &["A", "LOOSE"]);
+        let joins = [("D", "A"), ("G", "A"), ("S", "A"), ("B", "A")];
+        block.place("m", switch_cell(&kit), Side::Left, &joins).unwrap();
+        let error = block.cell().unwrap_err();
+        assert!(error.to_string().contains("port LOOSE joins no instance"), "{error}");
+    }
+
+    #[test]
+    fn inner_nets_take_the_instance_name_and_ports_keep_theirs() {
+        let (kit, sizing) = kit_and_sizing("sky130");
+        let ota = ota::ota(&kit, &sizing).unwrap();
+        let nets: BTreeSet<&str> = ota
+            .netlist
+            .devices
+            .iter()
+            .flat_map(|d| [d.drain.as_str(), d.gate.as_str(), d.source.as_str(), d.body.as_str()])
+            .collect();
+        for port in ota::PORTS {
+            assert!(nets.contains(port), "{port}");
+        }
+        assert!(nets.contains("m3_X0_1"), "{nets:?}");
+        assert!(ota.layout.names.iter().any(|name| name.net == "TAIL"));
+        assert!(ota.layout.pins.iter().all(|pin| ota::PORTS.contains(&pin.net.as_str())));
+    }
 }
