@@ -21,6 +21,9 @@ pub enum Layer {
     Hvntm,
     Urpm,
     PolyRes,
+    Via2,
+    MidMetal,
+    MidVia,
     Met3,
     Capm,
     Via3,
@@ -31,7 +34,7 @@ pub enum Layer {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 24] = [
+    pub const ALL: [Layer; 27] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -49,6 +52,9 @@ impl Layer {
         Layer::Hvntm,
         Layer::Urpm,
         Layer::PolyRes,
+        Layer::Via2,
+        Layer::MidMetal,
+        Layer::MidVia,
         Layer::Met3,
         Layer::Capm,
         Layer::Via3,
@@ -77,6 +83,9 @@ impl Layer {
             Layer::Hvntm => "hvntm",
             Layer::Urpm => "urpm",
             Layer::PolyRes => "polyres",
+            Layer::Via2 => "via2",
+            Layer::MidMetal => "mid_metal",
+            Layer::MidVia => "mid_via",
             Layer::Met3 => "met3",
             Layer::Capm => "capm",
             Layer::Via3 => "via3",
@@ -200,6 +209,8 @@ pub struct Pin {
 pub struct Layout {
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    // Inner nets named in the GDS without becoming ports.
+    pub names: Vec<Pin>,
 }
 
 impl Layout {
@@ -227,16 +238,25 @@ impl Layout {
         });
     }
 
+    pub fn name(&mut self, layer: Layer, rect: Rect, net: &str) {
+        self.names.push(Pin {
+            layer,
+            rect,
+            net: net.to_string(),
+        });
+    }
+
     pub fn append(&mut self, other: Layout) {
         self.shapes.extend(other.shapes);
         self.pins.extend(other.pins);
+        self.names.extend(other.names);
     }
 
     pub fn shift(&mut self, dx: Nm, dy: Nm) {
         for shape in &mut self.shapes {
             shape.rect = shape.rect.shift(dx, dy);
         }
-        for pin in &mut self.pins {
+        for pin in self.pins.iter_mut().chain(self.names.iter_mut()) {
             pin.rect = pin.rect.shift(dx, dy);
         }
     }
