@@ -58,7 +58,7 @@ While EN is low, every bias is off and CE is open.
 - In `ota`, an inverter gives ENB. IREF is pulled to VSS, which turns off every NMOS copy, the tail's PMOS diode is pulled to VDD and OUT is pulled to VSS.
 - In `driver`, a second inverter pulls GATE to VSS, and the mirror's gate and VB are pulled to VDD, so M5 and the mirror are off.
 
-No bench drives EN low yet. The startup bench of the whole core will (step 7).
+No bench of the configuration drives EN low yet, and the startup bench of the whole core will (step 7). A scratch deck outside the project, run with `signoff sim` on the extracted cells at each corner with EN low and 0.5 V forced on CE, read 0.09 to 0.59 nA from VDD, 2.0 to 3.8 pA into CE, 3.0 to 3.8 pA out of IMES and GATE within 0.2 uV of VSS.
 
 ## Layout
 
@@ -115,7 +115,9 @@ So the probe on the net from OUT to GATE sees a path that closes inside the core
 | ota | 26,744 | 33,904 | 6,000 and 3,500 for the compensation capacitor |
 | driver | 91,235 | 54,727 | 16,000 |
 
-The SKY130 figures are signoff's `CELL.area_um2`. The SG13G2 figures are from a scratch `signoff run --only drc,lvs` of the SG13G2 cells, which passed both, and SG13G2 has no sign-off configuration for the core yet. Both cells miss their lines, and `signoff/pending` lists the SKY130 misses. Each device stands in a ring of its own, the OTA's loads are 85 um long stacks of 40 um gates, and the output mirror is one row. Folding the mirror into several rows and sharing rings are the layout changes that the lines need.
+The SKY130 figures are signoff's `CELL.area_um2`. The SG13G2 figures are from a scratch `signoff run --only drc,lvs` of the SG13G2 cells, which passed both, and SG13G2 has no sign-off configuration for the core yet. Both cells miss their lines, and `signoff/pending` lists the SKY130 misses. Each device stands in a ring of its own, the OTA's loads are 85 um long stacks of 40 um gates, and the output mirror is one row.
+
+We tried a folded output mirror in a scratch build, not kept: three rows of seven units, each under its cascode row, with the output unit in the middle of the middle row. The driver came to 39,305 um2 on SKY130 and passed LVS, but Magic reported 111 LU.3 errors, because the middle row's diffusion lies more than 15 um from the ring's tap. A folded mirror therefore needs well taps between its rows, which the stack does not draw yet. Only the top and bottom rows of a stack face the ring.
 
 ### Second calculation of the probe
 
