@@ -1,5 +1,5 @@
 use crate::blocks::ota::{bias, switch};
-use crate::blocks::{Block, Side};
+use crate::blocks::{enable_inverter, Block, Side};
 use crate::cell::Cell;
 use crate::geometry::nm;
 use crate::kit::{Kit, MosKind};
@@ -67,17 +67,12 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
         length: nm(CASCODE_DIODE_LENGTH_UM),
         fingers: 1,
     };
-    block.place(
-        "cascode_diode",
-        mos(cascode_diode, "cascode_diode")?,
+    block.place_devices(
         Right,
-        &[("D", "VB"), ("G", "VB"), ("S", "VDD"), ("B", "VDD")],
-    )?;
-    block.place(
-        "cascode_copy",
-        mos(bias(Nmos, CASCODE_COPY_FINGERS), "cascode_copy")?,
-        Right,
-        &[("D", "VB"), ("G", "NBIAS"), ("S", "VSS"), ("B", "VSS")],
+        &[
+            ("cascode_diode", cascode_diode, "VB", "VB", "VDD"),
+            ("cascode_copy", bias(Nmos, CASCODE_COPY_FINGERS), "VB", "NBIAS", "VSS"),
+        ],
     )?;
 
     // CURRENT LIMIT
@@ -95,36 +90,25 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
         Right,
         &[("D", "SN"), ("G", "D"), ("S", "VDD"), ("B", "VDD")],
     )?;
-    let limit_devices = [
-        ("sink", bias(Nmos, SINK_FINGERS), "SN", "NBIAS"),
-        ("excess", bias(Nmos, 1), "SN", "SN"),
-        ("clamp", bias(Nmos, CLAMP_FINGERS), "GATE", "SN"),
-    ];
-    for (name, device, drain, gate) in limit_devices {
-        block.place(
-            name,
-            mos(device, name)?,
-            Right,
-            &[("D", drain), ("G", gate), ("S", "VSS"), ("B", "VSS")],
-        )?;
-    }
+    block.place_devices(
+        Right,
+        &[
+            ("sink", bias(Nmos, SINK_FINGERS), "SN", "NBIAS", "VSS"),
+            ("excess", bias(Nmos, 1), "SN", "SN", "VSS"),
+            ("clamp", bias(Nmos, CLAMP_FINGERS), "GATE", "SN", "VSS"),
+        ],
+    )?;
 
     // ENABLE
-    let enable_devices = [
-        ("enable_n", switch(kit, Nmos, 0), "ENB", "EN", "VSS"),
-        ("enable_p", switch(kit, Pmos, 0), "ENB", "EN", "VDD"),
-        ("off_gate", switch(kit, Nmos, switch_length), "GATE", "ENB", "VSS"),
-        ("off_mirror", switch(kit, Pmos, switch_length), "D", "EN", "VDD"),
-        ("off_cascode", switch(kit, Pmos, switch_length), "VB", "EN", "VDD"),
-    ];
-    for (name, device, drain, gate, rail) in enable_devices {
-        block.place(
-            name,
-            mos(device, name)?,
-            Right,
-            &[("D", drain), ("G", gate), ("S", rail), ("B", rail)],
-        )?;
-    }
+    block.place_devices(Right, &enable_inverter(kit))?;
+    block.place_devices(
+        Right,
+        &[
+            ("off_gate", switch(kit, Nmos, switch_length), "GATE", "ENB", "VSS"),
+            ("off_mirror", switch(kit, Pmos, switch_length), "D", "EN", "VDD"),
+            ("off_cascode", switch(kit, Pmos, switch_length), "VB", "EN", "VDD"),
+        ],
+    )?;
 
     block.cell()
 }

@@ -2,6 +2,7 @@ use crate::cell::Cell;
 use crate::geometry::{Layer, Layout, Nm, Pin, Rect};
 use crate::kit::Kit;
 use crate::netlist::Netlist;
+use crate::primitives::mos::Mos;
 use crate::row::{stripe_width, track_height};
 use crate::sizing::CoreSizing;
 use crate::{bail, Error, Result};
@@ -169,6 +170,16 @@ impl<'a> Block<'a> {
             x: 0,
             y: 0,
         });
+        Ok(())
+    }
+
+    // Single devices whose source and body sit on a rail, each given as its
+    // name, device, drain, gate and rail.
+    pub fn place_devices(&mut self, side: Side, devices: &[(&str, Mos, &str, &str, &str)]) -> Result<()> {
+        for (name, device, drain, gate, rail) in devices {
+            let cell = device.cell(self.kit, name)?;
+            self.place(name, cell, side, &[("D", drain), ("G", gate), ("S", rail), ("B", rail)])?;
+        }
         Ok(())
     }
 
@@ -440,6 +451,15 @@ fn via_stack(kit: &Kit, layout: &mut Layout, x: Nm, y: Nm, top: Layer, net: &str
     }
     layout.add_net(Layer::Met2, Rect::centered(x, y, along, across), net);
     Ok(())
+}
+
+// The inverter that gives ENB, which every block's switches share.
+pub fn enable_inverter(kit: &Kit) -> [(&'static str, Mos, &'static str, &'static str, &'static str); 2] {
+    use crate::kit::MosKind::{Nmos, Pmos};
+    [
+        ("enable_n", ota::switch(kit, Nmos, 0), "ENB", "EN", "VSS"),
+        ("enable_p", ota::switch(kit, Pmos, 0), "ENB", "EN", "VDD"),
+    ]
 }
 
 pub fn elaborate(kit: &Kit, sizing: &CoreSizing) -> Result<Vec<Cell>> {

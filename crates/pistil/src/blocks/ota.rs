@@ -1,4 +1,4 @@
-use crate::blocks::{cell_gap, Block, Side};
+use crate::blocks::{cell_gap, enable_inverter, Block, Side};
 use crate::cell::Cell;
 use crate::geometry::{nm, um, Nm};
 use crate::kit::{Kit, MosKind};
@@ -78,7 +78,6 @@ pub fn ota(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
     let mut block = Block::new(kit, "ota", &PORTS);
     block.rails(&["VDD", "VSS"]);
     let device = |sized: &crate::sizing::SizedDevice, name: &str| sized.association().cell(kit, name);
-    let mos = |mos: Mos, name: &str| mos.cell(kit, name);
     let switch_length = nm(1.0);
 
     // SIGNAL PATH
@@ -111,37 +110,26 @@ pub fn ota(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
     }
 
     // BIAS FROM IREF
-    let bias_devices = [
-        ("reference", bias(Nmos, REFERENCE_FINGERS), "IREF", "IREF", "VSS"),
-        ("tail_copy", bias(Nmos, TAIL_COPY_FINGERS), "PBIAS", "IREF", "VSS"),
-        ("tail_diode", bias(Pmos, TAIL_DIODE_FINGERS), "PBIAS", "PBIAS", "VDD"),
-        ("tail", bias(Pmos, TAIL_FINGERS), "TAIL", "PBIAS", "VDD"),
-    ];
-    for (name, device, drain, gate, rail) in bias_devices {
-        block.place(
-            name,
-            mos(device, name)?,
-            Right,
-            &[("D", drain), ("G", gate), ("S", rail), ("B", rail)],
-        )?;
-    }
+    block.place_devices(
+        Right,
+        &[
+            ("reference", bias(Nmos, REFERENCE_FINGERS), "IREF", "IREF", "VSS"),
+            ("tail_copy", bias(Nmos, TAIL_COPY_FINGERS), "PBIAS", "IREF", "VSS"),
+            ("tail_diode", bias(Pmos, TAIL_DIODE_FINGERS), "PBIAS", "PBIAS", "VDD"),
+            ("tail", bias(Pmos, TAIL_FINGERS), "TAIL", "PBIAS", "VDD"),
+        ],
+    )?;
 
     // ENABLE
-    let enable_devices = [
-        ("enable_n", switch(kit, Nmos, 0), "ENB", "EN", "VSS"),
-        ("enable_p", switch(kit, Pmos, 0), "ENB", "EN", "VDD"),
-        ("off_reference", switch(kit, Nmos, switch_length), "IREF", "ENB", "VSS"),
-        ("off_tail", switch(kit, Pmos, switch_length), "PBIAS", "EN", "VDD"),
-        ("off_output", switch(kit, Nmos, switch_length), "OUT", "ENB", "VSS"),
-    ];
-    for (name, device, drain, gate, rail) in enable_devices {
-        block.place(
-            name,
-            mos(device, name)?,
-            Right,
-            &[("D", drain), ("G", gate), ("S", rail), ("B", rail)],
-        )?;
-    }
+    block.place_devices(Right, &enable_inverter(kit))?;
+    block.place_devices(
+        Right,
+        &[
+            ("off_reference", switch(kit, Nmos, switch_length), "IREF", "ENB", "VSS"),
+            ("off_tail", switch(kit, Pmos, switch_length), "PBIAS", "EN", "VDD"),
+            ("off_output", switch(kit, Nmos, switch_length), "OUT", "ENB", "VSS"),
+        ],
+    )?;
 
     // COMPENSATION
     block.place(
