@@ -24,6 +24,17 @@ fn boundary(layer: (i16, i16), rect: &Rect) -> Result<GdsElement> {
     }))
 }
 
+fn text(layer: (i16, i16), rect: &Rect, net: &str) -> GdsElement {
+    let (cx, cy) = rect.center();
+    GdsElement::GdsTextElem(GdsTextElem {
+        string: net.to_string(),
+        layer: layer.0,
+        texttype: layer.1,
+        xy: GdsPoint::new(cx as i32, cy as i32),
+        ..Default::default()
+    })
+}
+
 pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
     let mut structure = GdsStruct::new(cell.name.clone());
     for shape in &cell.layout.shapes {
@@ -45,15 +56,8 @@ pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
             )));
         };
         structure.elems.push(boundary(pin_layer, &pin.rect)?);
-        let (cx, cy) = pin.rect.center();
         for text_layer in std::iter::once(label_layer).chain(spec.text) {
-            structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-                string: pin.net.clone(),
-                layer: text_layer.0,
-                texttype: text_layer.1,
-                xy: GdsPoint::new(cx as i32, cy as i32),
-                ..Default::default()
-            }));
+            structure.elems.push(text(text_layer, &pin.rect, &pin.net));
         }
     }
     // A name goes on the text purpose where the kit has one, since there the
@@ -67,14 +71,7 @@ pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
                 name.layer.key()
             )));
         };
-        let (cx, cy) = name.rect.center();
-        structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: name.net.clone(),
-            layer: text_layer.0,
-            texttype: text_layer.1,
-            xy: GdsPoint::new(cx as i32, cy as i32),
-            ..Default::default()
-        }));
+        structure.elems.push(text(text_layer, &name.rect, &name.net));
     }
     let mut library = GdsLibrary::new(cell.name.clone());
     library.structs.push(structure);
