@@ -111,7 +111,7 @@ pub fn ota(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
 
     // BIAS FROM IREF
     block.place_devices(
-        Right,
+        Left,
         &[
             ("reference", bias(Nmos, REFERENCE_FINGERS), "IREF", "IREF", "VSS"),
             ("tail_copy", bias(Nmos, TAIL_COPY_FINGERS), "PBIAS", "IREF", "VSS"),
