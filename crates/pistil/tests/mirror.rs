@@ -305,3 +305,81 @@ fn no_gate_in_series_or_a_cascode_under_the_minimum_is_refused() {
     let narrow = cascode(r.gate_width_min - r.grid, r.gate_length_min).unwrap_err();
     assert!(narrow.0.contains("W 0.415 um is under the kit's minimum"), "{narrow}");
 }
+
+// FOLDED ROWS
+
+#[test]
+fn folds_keep_the_minority_units_in_the_middle_rows() {
+    use Unit::{Input as I, Output as O};
+    let spec = mirror(MosKind::Pmos, (20, 1), 1);
+    assert_eq!(
+        spec.folded_pattern(3).unwrap(),
+        vec![vec![I; 7], vec![I, I, I, O, I, I, I], vec![I; 7]]
+    );
+    let spec = mirror(MosKind::Nmos, (2, 2), 1);
+    assert_eq!(
+        spec.folded_pattern(4).unwrap(),
+        vec![vec![O], vec![I], vec![I], vec![O]]
+    );
+    let spec = mirror(MosKind::Nmos, (4, 2), 1);
+    assert_eq!(spec.folded_pattern(2).unwrap(), vec![vec![I, O, I]; 2]);
+}
+
+#[test]
+fn folds_that_break_the_centroid_or_the_row_count_are_refused() {
+    let spec = mirror(MosKind::Pmos, (20, 1), 1);
+    let error = spec.folded_pattern(2).unwrap_err().to_string();
+    assert!(error.contains("21 mirror units do not split into 2 rows"), "{error}");
+    let error = spec.folded_pattern(0).unwrap_err().to_string();
+    assert!(error.contains("do not split into 0 rows"), "{error}");
+    let spec = mirror(MosKind::Pmos, (3, 1), 1);
+    let error = spec.folded_pattern(2).unwrap_err().to_string();
+    assert!(
+        error.contains("1 units cannot stand symmetrically about the middle of 2 rows"),
+        "{error}"
+    );
+}
+
+#[test]
+fn fold_cells_hold_every_unit_once_and_out_only_where_it_is() {
+    for kit in both() {
+        let spec = with_cascode(mirror(MosKind::Pmos, (20, 1), 1), 2.0, 1.0);
+        let cells = spec.fold_cells(&kit, "folded", 3).unwrap();
+        let names: Vec<&str> = cells.iter().map(|c| c.name.as_str()).collect();
+        assert_eq!(names, ["folded_0", "folded_1", "folded_2"], "{}", kit.name);
+        let has_out: Vec<bool> = cells.iter().map(|c| c.ports.iter().any(|p| p == "OUT")).collect();
+        assert_eq!(has_out, [false, true, false], "{}", kit.name);
+
+        let units: usize = cells.iter().map(|c| mirror_gates(c).len()).sum();
+        let cascode_gates: usize = cells
+            .iter()
+            .map(|c| {
+                cascodes(c)
+                    .iter()
+                    .filter(|d| !(d.drain == "S" && d.source == "S"))
+                    .count()
+            })
+            .sum();
+        assert_eq!(units, 2 * 21, "{}", kit.name);
+        assert_eq!(cascode_gates, 2 * 21, "{}", kit.name);
+        let out_fingers: usize = cells
+            .iter()
+            .map(|c| {
+                cascodes(c)
+                    .iter()
+                    .filter(|d| d.drain == "OUT" || d.source == "OUT")
+                    .count()
+            })
+            .sum();
+        assert_eq!(out_fingers, 2, "{}", kit.name);
+    }
+}
+
+#[test]
+fn a_mirror_without_a_cascode_is_not_folded() {
+    let kit = load("sky130");
+    let error = mirror(MosKind::Nmos, (2, 2), 1)
+        .fold_cells(&kit, "folded", 2)
+        .unwrap_err();
+    assert!(error.to_string().contains("only a mirror with a cascode"), "{error}");
+}

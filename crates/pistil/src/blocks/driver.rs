@@ -10,6 +10,10 @@ use crate::Result;
 
 pub const PORTS: [&str; 7] = ["VDD", "VSS", "EN", "GATE", "CE", "IMES", "NBIAS"];
 
+// Three rows of seven units put the single output unit in the middle of the
+// middle row, and each row stands in a ring of its own.
+pub const OUTPUT_MIRROR_FOLDS: usize = 3;
+
 // M5 carries up to the CE limit in moderate inversion.
 pub const FOLLOWER_WIDTH_UM: f64 = 5.0;
 pub const FOLLOWER_LENGTH_UM: f64 = 1.0;
@@ -39,12 +43,18 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
     let unit_length = sizing.output_mirror.unit.length_um;
 
     // OUTPUT MIRROR
-    block.place(
-        "mirror",
-        sizing.output_mirror.primitive()?.cell(kit, "mirror")?,
-        Left,
-        &[("IN", "D"), ("OUT", "IMES"), ("VCAS", "VB"), ("S", "VDD"), ("B", "VDD")],
-    )?;
+    let mirror = sizing.output_mirror.primitive()?;
+    for (fold, cell) in mirror
+        .fold_cells(kit, "mirror", OUTPUT_MIRROR_FOLDS)?
+        .into_iter()
+        .enumerate()
+    {
+        let mut joins = vec![("IN", "D"), ("VCAS", "VB"), ("S", "VDD"), ("B", "VDD")];
+        if cell.ports.iter().any(|port| port == "OUT") {
+            joins.push(("OUT", "IMES"));
+        }
+        block.place(&format!("mirror{fold}"), cell, Left, &joins)?;
+    }
 
     // FOLLOWER
     let follower = Mos {

@@ -242,13 +242,75 @@ impl Mirror {
         }
         let upper = islands.pop().expect("two rows");
         let lower = islands.pop().expect("two rows");
+        let drains = [Unit::Input, Unit::Output]
+            .into_iter()
+            .filter(|unit| pattern.contains(unit))
+            .map(|unit| Self::drain(unit).to_string())
+            .collect();
         StackSpec {
             rows: vec![
                 self.row(self.width, self.length, lower, "IN", "M"),
                 self.row(cascode.width, cascode.length, upper, "VCAS", "MC"),
             ],
-            channels: vec![vec!["S".into()], vec!["S".into()], vec!["IN".into(), "OUT".into()]],
+            channels: vec![vec!["S".into()], vec!["S".into()], drains],
         }
+    }
+
+    // The units split into `folds` rows of equal count. The device with fewer
+    // units takes the middle rows, spread evenly about the middle one, so
+    // that both devices keep one centroid in y as well as in x.
+    pub fn folded_pattern(&self, folds: usize) -> Result<Vec<Vec<Unit>>> {
+        self.check()?;
+        let total = self.input_units + self.output_units;
+        if folds == 0 || total % folds != 0 {
+            bail!("{total} mirror units do not split into {folds} rows of equal count");
+        }
+        let (minority, count) = if self.input_units <= self.output_units {
+            (Unit::Input, self.input_units)
+        } else {
+            (Unit::Output, self.output_units)
+        };
+        let rest = count % folds;
+        if rest != 0 && rest % 2 != folds % 2 {
+            bail!("{count} units cannot stand symmetrically about the middle of {folds} rows");
+        }
+        let per_row = total / folds;
+        let middle = (folds - rest) / 2..(folds + rest) / 2;
+        Ok((0..folds)
+            .map(|fold| {
+                let share = count / folds + usize::from(middle.contains(&fold));
+                match minority {
+                    Unit::Input => interdigitate(share, per_row - share),
+                    Unit::Output => interdigitate(per_row - share, share),
+                }
+            })
+            .collect())
+    }
+
+    // One cell per row of a folded mirror, each in a ring of its own, since
+    // only the outer rows of a stack face its ring's tap within the latch-up
+    // distance. A row's cell has OUT only where it holds output units.
+    pub fn fold_cells(&self, kit: &Kit, name: &str, folds: usize) -> Result<Vec<Cell>> {
+        let Some(cascode) = self.cascode else {
+            bail!("only a mirror with a cascode is drawn in folded rows");
+        };
+        if self.series > 1 {
+            check_bins(kit, self.kind, self.width, self.length, 1, self.series)
+                .map_err(|e| Error::new(format!("a mirror finger of {} gates in series: {e}", self.series)))?;
+        }
+        self.folded_pattern(folds)?
+            .iter()
+            .enumerate()
+            .map(|(fold, pattern)| {
+                let ports = self
+                    .ports()
+                    .into_iter()
+                    .filter(|port| port != "OUT" || pattern.contains(&Unit::Output))
+                    .collect();
+                let stack = self.slotted_stack(kit, pattern, cascode);
+                stack_cell(kit, &format!("{name}_{fold}"), ports, &stack, self.kind)
+            })
+            .collect()
     }
 
     pub fn cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
