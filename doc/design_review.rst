@@ -93,7 +93,7 @@ Only DR4 has its whole cover so far. DR1, DR6, DR7, R2.1, R2.8, R3.1 and R3.3 ha
      - serious
      - A probe at CE breaks only the slow path through RE, so the capacitor loop of the DR7 fix, with its crossover near 50 kHz, is never measured and ``pm_deg`` can pass on a core that rings.
      - Place the Tian probe between the OTA output, with its compensation capacitor, and the gate of M5, which both feedback paths cross, for both phase-margin rows.
-     - The ``phase_margin`` and ``phase_margin_randles`` rows on SKY130, from ``benches/loop.sp`` with Tian's probe on the net from the ``ota`` output to the gate of M5 in ``driver``. A scratch copy of the deck with 5 pF from CE to the inverting input showed the probe sees an inner path (issue 9 closing note). The inner path itself is step 8 (stability study against the Randles strip), and SG13G2 is step 7.
+     - The ``phase_margin`` and ``phase_margin_randles`` rows on SKY130, from ``benches/loop.sp`` with Tian's probe on the net from the ``ota`` output to the gate of M5 in ``driver``. A scratch copy of the deck with 5 pF from CE to the inverting input and 10 MOhm from RE to it moved the margins, so the probe sees an inner path (doc/ota_driver.md). The inner path itself is step 8 (stability study against the Randles strip), and SG13G2 is step 7.
    * - R2.2
      - serious
      - At field-on into an 8 V peak field, or on a 4 to 8 V step, the unpowered reference and limiter must start while the rail charges through 3.0 to 3.6 V in about 55 us with 100 nF or under 1 us with 1 nF, and only a settled rail is judged.

@@ -35,7 +35,7 @@ The bias devices carry no matching, so the block fixes them instead of the sizin
 ## Driver
 
 - M5 is an NMOS follower of 4 fingers of 5/1. Its drain is the diode side IN of the output mirror and its source is CE.
-- The output mirror is the Mirror primitive of `pistil-gen size`: 20 input units and 1 output unit of two fingers of 14.45/20, with a wide-swing cascode of 3.55/1 over each unit. Its output is IMES.
+- The output mirror is the Mirror primitive of `pistil-gen size`: 20 input units and 1 output unit of two fingers of 14.45/20, with a wide-swing cascode of 3.55/1 over each unit. Its output is IMES. It is drawn in three rows of seven units, and the output unit sits in the middle of the middle row.
 - The cascode gate VB is one PMOS diode of 0.42/20 at 50 nA from NBIAS. That leaves the mirror units 0.18 to 0.27 V of VSD at 10 uA over the corners, in a scratch ngspice run of the same devices outside the project.
 - The CE current limit compares a copy of the cell current with a share of IREF. A PMOS stack of two 3/20 gates on the mirror's gate carries about 1/390 of the cell current, and an NMOS copy of 6 fingers sinks 60 nA. Above that, the excess flows into a one-finger NMOS diode, and its copy of 20 fingers pulls the gate of M5 down. The loop settles where the clamp takes the 150 nA that the saturated OTA sources, near 20 uA.
 
@@ -66,7 +66,7 @@ A block stacks its primitive cells in two columns, each cell in its own guard ri
 
 - The pair's fingers are halved until the far edge of its diffusion lies within the kit's latch-up distance of the ring's tap (LU.3, 15 um on SKY130), which makes 40 fingers of 8.975 um a side.
 - The MIM's plates reach the buses through a via stack. On SKY130 that is via3 and via2. On SG13G2 the tracks are on Metal3 and the plates on Metal5, so the stack adds Via3, Metal4 and Via4.
-- The output mirror is one row of 42 units with a cascode row, 910 um long on SKY130, as the Mirror primitive draws it. The small devices of `driver` stand in the other column.
+- The output mirror is folded into three rows of seven units, each under its cascode row and in a ring of its own (`Mirror::fold_cells`). Only the outer rows of one stack would face its ring's tap within the latch-up distance, so each row is a cell. The small devices of `driver` stand in the other column.
 
 ## Results on SKY130
 
@@ -74,10 +74,10 @@ From `signoff run signoff/potentiostat_sky130.toml`, run whole on the extracted 
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
-| Offset sigma, mV | 0.955 | | | at most 3 |
-| Phase margin, deg, 70 / 700 kOhm | 70.9 / 60.0 | 72.1 / 62.4 | 69.0 / 56.3 | at least 50 |
-| Crossover, kHz, 70 / 700 kOhm | 34.3 / 37.4 | 37.2 / 40.9 | 35.3 / 38.2 | none |
-| Phase margin with the Randles strip, deg, 70 / 700 kOhm | 3.16 / 2.50 | 3.17 / 2.42 | 3.07 / 2.60 | at least 45, stretch |
+| Offset sigma, mV | 1.259 | | | at most 3 |
+| Phase margin, deg, 70 / 700 kOhm | 71.0 / 60.1 | 72.2 / 62.5 | 69.1 / 56.4 | at least 50 |
+| Crossover, kHz, 70 / 700 kOhm | 34.2 / 37.4 | 37.1 / 40.9 | 35.2 / 38.1 | none |
+| Phase margin with the Randles strip, deg, 70 / 700 kOhm | 3.17 / 2.50 | 3.18 / 2.42 | 3.08 / 2.60 | at least 45, stretch |
 | CE current with RE on WE, uA | 22.2 | 20.5 | 23.0 | 12 to 30 |
 | Noise at RE, 0.1 Hz to 1 kHz, uVrms | 7.93 | 6.80 | 8.71 | none, stretch |
 
@@ -91,33 +91,35 @@ From `signoff sim signoff/potentiostat_sky130.toml BENCH --corner ss_cold --at v
 
 | Figure | ss_cold, 2.6 V |
 |---|---|
-| Offset sigma, mV, 40 samples | 0.929 |
-| Phase margin, deg, 70 / 700 kOhm | 72.4 / 62.9 |
+| Offset sigma, mV, 40 samples | 1.221 |
+| Phase margin, deg, 70 / 700 kOhm | 72.5 / 63.0 |
 | CE current with RE on WE, uA | 20.5 |
 
 ### The probe and an inner path
 
 Two scratch copies of `benches/loop.sp`, outside the project, were run with `signoff sim` on the extracted cells at every corner.
 
-- With 5 pF from CE to INN alone, INN is still RE, so the capacitor only bridges R1 and adds a zero near 3 MHz. The margins moved by less than 0.1 degrees.
-- With 5 pF from CE to INN and 10 MOhm from RE to INN, the inner path of review case DR7 is in place. The margin moved from 70.9 to 72.3 degrees at tt and 70 kOhm, and from 56.3 to 60.8 degrees at ff_hot and 700 kOhm. With the Randles strip it rose from about 3 degrees to 32 to 93 degrees.
+- With 5 pF from CE to INN alone, INN is still RE, so the capacitor only bridges R1 and adds a zero near 3 MHz. The margins moved by 0.1 degrees or less.
+- With 5 pF from CE to INN and 10 MOhm from RE to INN, the inner path of review case DR7 is in place. The margin moved from 71.0 to 72.3 degrees at tt and 70 kOhm, and from 56.4 to 60.8 degrees at ff_hot and 700 kOhm. With the Randles strip it rose from about 3 degrees to 32 to 94 degrees.
 
 So the probe on the net from OUT to GATE sees a path that closes inside the core (R2.1). Sizing that path is the stability study's (step 8).
 
 ### Offset against the budget
 
-`pistil-gen size --kit sky130` predicts 1.318 mV at tt. `measure/offset_budget.py` holds it against the 40-sample sigma of the `offset_sigma` row, and the 0.955 mV of the whole run puts the prediction 38 % high, past the 30 % band. It stands in `signoff/pending` as `miss:offset_budget_sky130`. A 300-sample run of the same bench (`signoff sim signoff/potentiostat_sky130.toml offset --samples 300`) read 1.099 mV, 20 % under the prediction. The schematic's 40 samples read 1.161 mV. A 40-sample sigma spreads about 11 %, so this draw lies low, and the budget also reads high by the stacks' measured beta term, which `doc/sizing.md` takes for the loads and mirrors.
+`pistil-gen size --kit sky130` predicts 1.318 mV at tt. `measure/offset_budget.py` holds it against the 40-sample sigma of the `offset_sigma` row, 1.259 mV in the whole run, which puts the prediction 4.6 % high, within the 30 % band. A 300-sample run of the same bench (`signoff sim signoff/potentiostat_sky130.toml offset --samples 300`) read 1.223 mV, 7.8 % under the prediction.
+
+The 40-sample figure moves with the layout. With the output mirror in one row, the same bench and seeds read 0.955 mV, and 1.099 mV over 300 samples, as the extracted netlist's device order sets which draw each device takes. The prediction then lay 38 % above the row. A 40-sample sigma spreads about 11 %, so the band can reject a sound prediction now and then.
 
 ### Area
 
 | Cell | SKY130, um2 | SG13G2, um2 | Plan line, um2 |
 |---|---|---|---|
-| ota | 26,744 | 33,904 | 6,000 and 3,500 for the compensation capacitor |
-| driver | 91,235 | 54,727 | 16,000 |
+| ota | 21,442 | 27,634 | 6,000 and 3,500 for the compensation capacitor |
+| driver | 39,305 | 26,580 | 16,000 |
 
-The SKY130 figures are signoff's `CELL.area_um2`. The SG13G2 figures are from a scratch `signoff run --only drc,lvs` of the SG13G2 cells, which passed both, and SG13G2 has no sign-off configuration for the core yet. Both cells miss their lines, and `signoff/pending` lists the SKY130 misses. Each device stands in a ring of its own, the OTA's loads are 85 um long stacks of 40 um gates, and the output mirror is one row.
+The SKY130 figures are signoff's `CELL.area_um2`. The SG13G2 figures are from a scratch `signoff run --only drc,lvs,lef` of the SG13G2 cells outside the project, which passed all three, as SG13G2 has no sign-off configuration for the core yet. Both cells miss their lines, and `signoff/pending` lists the SKY130 misses. Each device stands in a ring of its own, and the OTA's loads are 85 um long stacks of 40 um gates.
 
-We tried a folded output mirror in a scratch build, not kept: three rows of seven units, each under its cascode row, with the output unit in the middle of the middle row. The driver came to 39,305 um2 on SKY130 and passed LVS, but Magic reported 111 LU.3 errors, because the middle row's diffusion lies more than 15 um from the ring's tap. A folded mirror therefore needs well taps between its rows, which the stack does not draw yet. Only the top and bottom rows of a stack face the ring.
+The output mirror first stood in one row 910 um long, which made `driver` 91,235 um2. We then folded it into three rows under one ring, which passed LVS, but Magic reported 111 LU.3 errors because the middle row's diffusion lay more than 15 um from the ring's tap. A ring for each row is what `driver` now draws. Well taps between the rows of one stack would save the two inner rings.
 
 ### Second calculation of the probe
 

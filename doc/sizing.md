@@ -288,8 +288,8 @@ From `make signoff`, with the Monte Carlo of `offset_sigma` on the extracted `ot
 
 | Kit | Predicted at tt | Monte Carlo at tt | Difference | Limit |
 |---|---|---|---|---|
-| SKY130 | 1.318 mV | 0.955 mV, 40 samples | +38 % | 30 % |
+| SKY130 | 1.318 mV | 1.259 mV, 40 samples | +4.6 % | 30 % |
 
-The comparison is missed and listed as `miss:offset_budget_sky130`. A 300-sample run of the same bench (`signoff sim signoff/potentiostat_sky130.toml offset --samples 300`) read 1.099 mV, which puts the prediction 20 % high, so the 40-sample draw of the row lies low and the budget reads high as well. `doc/ota_driver.md` gives the other offset figures.
+The comparison is met. A 300-sample run of the same bench (`signoff sim signoff/potentiostat_sky130.toml offset --samples 300`) read 1.223 mV, 7.8 % under the prediction. An earlier layout of `driver` gave 0.955 mV for the same 40 seeds, 38 % under the prediction, since the device order of the extracted netlist sets each device's draw, so the 40-sample figure can leave the band on a sound prediction. `doc/ota_driver.md` gives the other offset figures.
 
 The prediction is from `pistil-gen size --kit sky130`.
