@@ -1,5 +1,5 @@
 use crate::blocks::ota::{bias, switch};
-use crate::blocks::{Block, Side};
+use crate::blocks::{enable_inverter, Block, Side};
 use crate::cell::Cell;
 use crate::geometry::nm;
 use crate::kit::{Kit, MosKind};
@@ -9,6 +9,10 @@ use crate::sizing::CoreSizing;
 use crate::Result;
 
 pub const PORTS: [&str; 7] = ["VDD", "VSS", "EN", "GATE", "CE", "IMES", "NBIAS"];
+
+// Three rows of seven units put the single output unit in the middle of the
+// middle row, and each row stands in a ring of its own.
+pub const OUTPUT_MIRROR_FOLDS: usize = 3;
 
 // M5 carries up to the CE limit in moderate inversion.
 pub const FOLLOWER_WIDTH_UM: f64 = 5.0;
@@ -39,12 +43,18 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
     let unit_length = sizing.output_mirror.unit.length_um;
 
     // OUTPUT MIRROR
-    block.place(
-        "mirror",
-        sizing.output_mirror.primitive()?.cell(kit, "mirror")?,
-        Left,
-        &[("IN", "D"), ("OUT", "IMES"), ("VCAS", "VB"), ("S", "VDD"), ("B", "VDD")],
-    )?;
+    let mirror = sizing.output_mirror.primitive()?;
+    for (fold, cell) in mirror
+        .fold_cells(kit, "mirror", OUTPUT_MIRROR_FOLDS)?
+        .into_iter()
+        .enumerate()
+    {
+        let mut joins = vec![("IN", "D"), ("VCAS", "VB"), ("S", "VDD"), ("B", "VDD")];
+        if cell.ports.iter().any(|port| port == "OUT") {
+            joins.push(("OUT", "IMES"));
+        }
+        block.place(&format!("mirror{fold}"), cell, Left, &joins)?;
+    }
 
     // FOLLOWER
     let follower = Mos {
@@ -67,17 +77,12 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
         length: nm(CASCODE_DIODE_LENGTH_UM),
         fingers: 1,
     };
-    block.place(
-        "cascode_diode",
-        mos(cascode_diode, "cascode_diode")?,
+    block.place_devices(
         Right,
-        &[("D", "VB"), ("G", "VB"), ("S", "VDD"), ("B", "VDD")],
-    )?;
-    block.place(
-        "cascode_copy",
-        mos(bias(Nmos, CASCODE_COPY_FINGERS), "cascode_copy")?,
-        Right,
-        &[("D", "VB"), ("G", "NBIAS"), ("S", "VSS"), ("B", "VSS")],
+        &[
+            ("cascode_diode", cascode_diode, "VB", "VB", "VDD"),
+            ("cascode_copy", bias(Nmos, CASCODE_COPY_FINGERS), "VB", "NBIAS", "VSS"),
+        ],
     )?;
 
     // CURRENT LIMIT
@@ -95,36 +100,25 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
         Right,
         &[("D", "SN"), ("G", "D"), ("S", "VDD"), ("B", "VDD")],
     )?;
-    let limit_devices = [
-        ("sink", bias(Nmos, SINK_FINGERS), "SN", "NBIAS"),
-        ("excess", bias(Nmos, 1), "SN", "SN"),
-        ("clamp", bias(Nmos, CLAMP_FINGERS), "GATE", "SN"),
-    ];
-    for (name, device, drain, gate) in limit_devices {
-        block.place(
-            name,
-            mos(device, name)?,
-            Right,
-            &[("D", drain), ("G", gate), ("S", "VSS"), ("B", "VSS")],
-        )?;
-    }
+    block.place_devices(
+        Right,
+        &[
+            ("sink", bias(Nmos, SINK_FINGERS), "SN", "NBIAS", "VSS"),
+            ("excess", bias(Nmos, 1), "SN", "SN", "VSS"),
+            ("clamp", bias(Nmos, CLAMP_FINGERS), "GATE", "SN", "VSS"),
+        ],
+    )?;
 
     // ENABLE
-    let enable_devices = [
-        ("enable_n", switch(kit, Nmos, 0), "ENB", "EN", "VSS"),
-        ("enable_p", switch(kit, Pmos, 0), "ENB", "EN", "VDD"),
-        ("off_gate", switch(kit, Nmos, switch_length), "GATE", "ENB", "VSS"),
-        ("off_mirror", switch(kit, Pmos, switch_length), "D", "EN", "VDD"),
-        ("off_cascode", switch(kit, Pmos, switch_length), "VB", "EN", "VDD"),
-    ];
-    for (name, device, drain, gate, rail) in enable_devices {
-        block.place(
-            name,
-            mos(device, name)?,
-            Right,
-            &[("D", drain), ("G", gate), ("S", rail), ("B", rail)],
-        )?;
-    }
+    block.place_devices(Right, &enable_inverter(kit))?;
+    block.place_devices(
+        Right,
+        &[
+            ("off_gate", switch(kit, Nmos, switch_length), "GATE", "ENB", "VSS"),
+            ("off_mirror", switch(kit, Pmos, switch_length), "D", "EN", "VDD"),
+            ("off_cascode", switch(kit, Pmos, switch_length), "VB", "EN", "VDD"),
+        ],
+    )?;
 
     block.cell()
 }
