@@ -121,6 +121,12 @@ The SKY130 figures are signoff's `CELL.area_um2`. The SG13G2 figures are from a 
 
 The output mirror first stood in one row 910 um long, which made `driver` 91,235 um2. We then folded it into three rows under one ring, which passed LVS, but Magic reported 111 LU.3 errors because the middle row's diffusion lay more than 15 um from the ring's tap. A ring for each row is what `driver` now draws. Well taps between the rows of one stack would save the two inner rings.
 
+### Noise against a hand estimate
+
+A scratch copy of `benches/noise.sp`, outside the project, printed the noise density at RE at tt on the extracted cells: 684 nV/rtHz at 10 Hz, 279 at 100 Hz and 165 at 1 kHz. A white floor and a 1/f part fitted to the last two give a floor of 147 nV/rtHz.
+
+By hand, each side of the pair carries 75 nA in weak inversion with gm = 1.61 uS, so its shot noise 2qI referred through gm is 96 nV/rtHz, and the pair gives 136 nV/rtHz. The four NMOS loads and copies at 0.51 uS and the PMOS mirror at 0.45 uS, with thermal noise of 4kT n (2/3) gm each, add enough to make 207 nV/rtHz at most. The simulated floor lies between the two, and over 1 kHz it alone gives about 4.6 uVrms of the 7.93 uVrms that the row reads.
+
 ### Second calculation of the probe
 
 `measure/test_loop_probe.py` runs the `.control` block of `benches/loop.sp` on a two-pole loop whose gain is known in closed form (`tests/cases/loop/probe_circuit.sp`). The probe's crossover lies within 1 % and its margins within 0.5 degrees of the closed form, with and without the added 100 nF. A Ti of the wrong sign fails the test.
