@@ -121,6 +121,18 @@ The SKY130 figures are signoff's `CELL.area_um2`. The SG13G2 figures are from a 
 
 The output mirror first stood in one row 910 um long, which made `driver` 91,235 um2. We then folded it into three rows under one ring, which passed LVS, but Magic reported 111 LU.3 errors because the middle row's diffusion lay more than 15 um from the ring's tap. A ring for each row is what `driver` now draws. Well taps between the rows of one stack would save the two inner rings.
 
+### Supply and the output ratio
+
+A scratch deck outside the project, run with `signoff sim` on the extracted cells, read the VDD current of both cells less the cell current and IMES at each r2.
+
+| Corner | VDD current, nA, 70 / 700 kOhm | Plan line, nA | IMES at 10 uA, nA |
+|---|---|---|---|
+| tt | 457 / 428 | 400 | 500.1 |
+| ss_cold | 449 / 418 | | 499.9 |
+| ff_hot | 485 / 457 | 440 | 500.4 |
+
+The plan's lines for the OTA's branches and for the OTA and cascode bias come to 400 nA at tt and 440 nA at ff_hot, and both cells miss them by 17 to 57 nA. The limit's sense copy adds about Icell / 390, which is 26 nA at 10 uA, and the copies of IREF carry somewhat more than their finger ratios. `signoff/pending` lists the miss. IMES holds Icell / 20 within 0.1 % at every corner, with the mirror's own mismatch left out.
+
 ### Noise against a hand estimate
 
 A scratch copy of `benches/noise.sp`, outside the project, printed the noise density at RE at tt on the extracted cells: 684 nV/rtHz at 10 Hz, 279 at 100 Hz and 165 at 1 kHz. A white floor and a 1/f part fitted to the last two give a floor of 147 nV/rtHz.
