@@ -35,7 +35,7 @@ The bias devices carry no matching, so the block fixes them instead of the sizin
 ## Driver
 
 - M5 is an NMOS follower of 4 fingers of 5/1. Its drain is the diode side IN of the output mirror and its source is CE.
-- The output mirror is the Mirror primitive of `pistil-gen size`: 20 input units and 1 output unit of two fingers of 14.45/20, with a wide-swing cascode of 3.55/1 over each unit. Its output is IMES. It is drawn in three rows of seven units, and the output unit sits in the middle of the middle row.
+- The output mirror is the Mirror primitive as `pistil-gen size` sizes it, with 20 input units and 1 output unit of two fingers of 14.45/20 and a wide-swing cascode of 3.55/1 over each unit. Its output is IMES. It is drawn in three rows of seven units, and the output unit sits in the middle of the middle row.
 - The cascode gate VB is one PMOS diode of 0.42/20 at 50 nA from NBIAS. That leaves the mirror units 0.18 to 0.27 V of VSD at 10 uA over the corners, in a scratch ngspice run of the same devices outside the project.
 - The CE current limit compares a copy of the cell current with a share of IREF. A PMOS stack of two 3/20 gates on the mirror's gate carries about 1/390 of the cell current, and an NMOS copy of 6 fingers sinks 60 nA. Above that, the excess flows into a one-finger NMOS diode, and its copy of 20 fingers pulls the gate of M5 down. The loop settles where the clamp takes the 150 nA that the saturated OTA sources, near 20 uA.
 
