@@ -133,11 +133,11 @@ A scratch deck outside the project, run with `signoff sim` on the extracted cell
 
 The plan's lines for the OTA's branches and for the OTA and cascode bias come to 400 nA at tt and 440 nA at ff_hot, and both cells miss them by 17 to 57 nA. The limit's sense copy adds about Icell / 390, which is 26 nA at 10 uA, and the copies of IREF carry somewhat more than their finger ratios. `signoff/pending` lists the miss. IMES holds Icell / 20 within 0.1 % at every corner, with the mirror's own mismatch left out.
 
-### Noise against a hand estimate
+### Noise against the sizing's operating point
 
 A scratch copy of `benches/noise.sp`, outside the project, printed the noise density at RE at tt on the extracted cells: 684 nV/rtHz at 10 Hz, 279 at 100 Hz and 165 at 1 kHz. A white floor and a 1/f part fitted to the last two give a floor of 147 nV/rtHz.
 
-By hand, each side of the pair carries 75 nA in weak inversion with gm = 1.61 uS, so its shot noise 2qI referred through gm is 96 nV/rtHz, and the pair gives 136 nV/rtHz. The four NMOS loads and copies at 0.51 uS and the PMOS mirror at 0.45 uS, with thermal noise of 4kT n (2/3) gm each, add enough to make 207 nV/rtHz at most. The simulated floor lies between the two, and over 1 kHz it alone gives about 4.6 uVrms of the 7.93 uVrms that the row reads.
+From the sizing's operating point, each side of the pair carries 75 nA in weak inversion with gm = 1.61 uS, so its shot noise 2qI referred through gm is 96 nV/rtHz, and the pair gives 136 nV/rtHz. The four NMOS loads and copies at 0.51 uS and the PMOS mirror at 0.45 uS, with thermal noise of 4kT n (2/3) gm each, add enough to make 207 nV/rtHz at most. The simulated floor lies between the two, and over 1 kHz it alone gives about 4.6 uVrms of the 7.93 uVrms that the row reads.
 
 ### Second calculation of the probe
 
