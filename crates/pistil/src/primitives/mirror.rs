@@ -262,7 +262,7 @@ impl Mirror {
     pub fn folded_pattern(&self, folds: usize) -> Result<Vec<Vec<Unit>>> {
         self.check()?;
         let total = self.input_units + self.output_units;
-        if folds == 0 || total % folds != 0 {
+        if folds == 0 || !total.is_multiple_of(folds) {
             bail!("{total} mirror units do not split into {folds} rows of equal count");
         }
         let (minority, count) = if self.input_units <= self.output_units {
