@@ -1,9 +1,9 @@
 use crate::geometry::Layout;
 use crate::kit::{Kit, MosKind};
 use crate::netlist::Netlist;
-use crate::ring::enclose_stack;
+use crate::ring::{dress_stack, enclose_stack};
 use crate::stack::{build_stack, StackSpec};
-use crate::Result;
+use crate::{bail, Result};
 
 #[derive(Clone, Debug)]
 pub struct Cell {
@@ -53,3 +53,23 @@ pub fn stack_cell_on(
     cell.normalize();
     Ok(cell)
 }
+
+// A stack drawn for an island, without a ring of its own. Its body is the
+// island's, so B is no port of the cell and stays in the netlist as B.
+pub fn island_stack_cell(kit: &Kit, name: &str, ports: Vec<String>, spec: &StackSpec, kind: MosKind) -> Result<Cell> {
+    let ports: Vec<String> = ports.into_iter().filter(|port| port != BODY).collect();
+    let stack = build_stack(kit, spec, &ports)?;
+    if stack.tracks.iter().any(|(net, _)| net == BODY) {
+        bail!("cell {name} routes its body on a track, which only a ring of its own can take");
+    }
+    let mut cell = Cell {
+        name: name.to_string(),
+        ports,
+        netlist: stack.netlist.clone(),
+        layout: dress_stack(kit, &stack, kind),
+    };
+    cell.normalize();
+    Ok(cell)
+}
+
+pub const BODY: &str = "B";

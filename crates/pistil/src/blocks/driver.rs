@@ -33,44 +33,73 @@ pub const SENSE_SERIES: usize = 2;
 pub const SINK_FINGERS: usize = 6;
 pub const CLAMP_FINGERS: usize = 20;
 
+// The small NMOS devices share one row of their island. The output mirror's
+// three rows stand in the PMOS island, with the sense, the cascode bias and
+// the PMOS switches in a fourth row.
 pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
     use MosKind::{Nmos, Pmos};
     use Side::{Left, Right};
     let mut block = Block::new(kit, "driver", &PORTS);
     block.rails(&["VDD", "VSS"]);
-    let mos = |mos: Mos, name: &str| mos.cell(kit, name);
     let switch_length = nm(1.0);
     let unit_length = sizing.output_mirror.unit.length_um;
 
-    // OUTPUT MIRROR
-    let mirror = sizing.output_mirror.primitive()?;
-    for (fold, cell) in mirror
-        .fold_cells(kit, "mirror", OUTPUT_MIRROR_FOLDS)?
-        .into_iter()
-        .enumerate()
-    {
-        let mut joins = vec![("IN", "D"), ("VCAS", "VB"), ("S", "VDD"), ("B", "VDD")];
-        if cell.ports.iter().any(|port| port == "OUT") {
-            joins.push(("OUT", "IMES"));
-        }
-        block.place(&format!("mirror{fold}"), cell, Left, &joins)?;
-    }
-
-    // FOLLOWER
+    // LIMIT, CASCODE COPY AND FOLLOWER
+    block.island(Nmos, "VSS");
+    block.place_devices(
+        Left,
+        &[
+            ("clamp", bias(Nmos, CLAMP_FINGERS), "GATE", "SN", "VSS"),
+            ("sink", bias(Nmos, SINK_FINGERS), "SN", "NBIAS", "VSS"),
+            ("excess", bias(Nmos, 1), "SN", "SN", "VSS"),
+            ("cascode_copy", bias(Nmos, CASCODE_COPY_FINGERS), "VB", "NBIAS", "VSS"),
+        ],
+    )?;
     let follower = Mos {
         kind: Nmos,
         width: nm(FOLLOWER_WIDTH_UM),
         length: nm(FOLLOWER_LENGTH_UM),
         fingers: FOLLOWER_FINGERS,
     };
-    block.place(
-        "m5",
-        mos(follower, "m5")?,
+    block.place_devices(Right, &[("m5", follower, "D", "GATE", "CE")])?;
+    let [enable_n, enable_p] = enable_inverter(kit);
+    block.place_devices(
         Right,
-        &[("D", "D"), ("G", "GATE"), ("S", "CE"), ("B", "VSS")],
+        &[
+            ("off_gate", switch(kit, Nmos, switch_length), "GATE", "ENB", "VSS"),
+            enable_n,
+        ],
     )?;
 
-    // CASCODE BIAS
+    // OUTPUT MIRROR
+    block.island(Pmos, "VDD");
+    let mirror = sizing.output_mirror.primitive()?;
+    for (fold, cell) in mirror
+        .fold_island_cells(kit, "mirror", OUTPUT_MIRROR_FOLDS)?
+        .into_iter()
+        .enumerate()
+    {
+        if fold > 0 {
+            block.row()?;
+        }
+        let mut joins = vec![("IN", "D"), ("VCAS", "VB"), ("S", "VDD")];
+        if cell.ports.iter().any(|port| port == "OUT") {
+            joins.push(("OUT", "IMES"));
+        }
+        block.place(&format!("mirror{fold}"), cell, Left, &joins)?;
+    }
+
+    // SENSE, CASCODE BIAS AND SWITCHES
+    block.row()?;
+    let sense = Association {
+        kind: Pmos,
+        parallel: 1,
+        series: SENSE_SERIES,
+        width: nm(SENSE_WIDTH_UM),
+        length: nm(unit_length),
+        dummies: 1,
+    };
+    block.place("sense", sense.island_cell(kit, "sense")?, Left, &[("D", "SN"), ("G", "D"), ("S", "VDD")])?;
     let cascode_diode = Mos {
         kind: Pmos,
         width: kit.rules.gate_width_min,
@@ -81,40 +110,7 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
         Right,
         &[
             ("cascode_diode", cascode_diode, "VB", "VB", "VDD"),
-            ("cascode_copy", bias(Nmos, CASCODE_COPY_FINGERS), "VB", "NBIAS", "VSS"),
-        ],
-    )?;
-
-    // CURRENT LIMIT
-    let sense = Association {
-        kind: Pmos,
-        parallel: 1,
-        series: SENSE_SERIES,
-        width: nm(SENSE_WIDTH_UM),
-        length: nm(unit_length),
-        dummies: 1,
-    };
-    block.place(
-        "sense",
-        sense.cell(kit, "sense")?,
-        Right,
-        &[("D", "SN"), ("G", "D"), ("S", "VDD"), ("B", "VDD")],
-    )?;
-    block.place_devices(
-        Right,
-        &[
-            ("sink", bias(Nmos, SINK_FINGERS), "SN", "NBIAS", "VSS"),
-            ("excess", bias(Nmos, 1), "SN", "SN", "VSS"),
-            ("clamp", bias(Nmos, CLAMP_FINGERS), "GATE", "SN", "VSS"),
-        ],
-    )?;
-
-    // ENABLE
-    block.place_devices(Right, &enable_inverter(kit))?;
-    block.place_devices(
-        Right,
-        &[
-            ("off_gate", switch(kit, Nmos, switch_length), "GATE", "ENB", "VSS"),
+            enable_p,
             ("off_mirror", switch(kit, Pmos, switch_length), "D", "EN", "VDD"),
             ("off_cascode", switch(kit, Pmos, switch_length), "VB", "EN", "VDD"),
         ],

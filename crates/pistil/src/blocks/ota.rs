@@ -72,71 +72,72 @@ pub fn compensation() -> MimArray {
     }
 }
 
+// The pair keeps its own ring, since its well is its source. The NMOS
+// island holds the loads and the bias copies from IREF, the PMOS island the
+// output mirror and the tail, and the compensation stands over all three.
 pub fn ota(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
     use MosKind::{Nmos, Pmos};
     use Side::{Left, Right};
     let mut block = Block::new(kit, "ota", &PORTS);
     block.rails(&["VDD", "VSS"]);
-    let device = |sized: &crate::sizing::SizedDevice, name: &str| sized.association().cell(kit, name);
+    let device = |sized: &crate::sizing::SizedDevice, name: &str| sized.association().island_cell(kit, name);
     let switch_length = nm(1.0);
 
-    // SIGNAL PATH
-    block.place(
+    // INPUT PAIR
+    block.place_ringed(
         "pair",
         folded(kit, sizing.pair.diff_pair()?)?.cell(kit, "pair")?,
         Left,
         &[("G1", "INN"), ("G2", "VREF"), ("D1", "NA"), ("D2", "NB"), ("S", "TAIL")],
     )?;
-    for (name, drain, gate) in [
-        ("m3", "NA", "NA"),
-        ("m7", "NC", "NA"),
-        ("m4", "NB", "NB"),
-        ("m8", "OUT", "NB"),
-    ] {
-        block.place(
-            name,
-            device(&sizing.loads, name)?,
-            Left,
-            &[("D", drain), ("G", gate), ("S", "VSS"), ("B", "VSS")],
-        )?;
-    }
-    for (name, drain) in [("m9", "NC"), ("m10", "OUT")] {
-        block.place(
-            name,
-            device(&sizing.mirror, name)?,
-            Left,
-            &[("D", drain), ("G", "NC"), ("S", "VDD"), ("B", "VDD")],
-        )?;
+
+    // LOADS, WITH THE SWITCHES BESIDE THEM
+    block.island(Nmos, "VSS");
+    let [enable_n, enable_p] = enable_inverter(kit);
+    let switches = [
+        enable_n,
+        ("off_reference", switch(kit, Nmos, switch_length), "IREF", "ENB", "VSS"),
+        ("off_output", switch(kit, Nmos, switch_length), "OUT", "ENB", "VSS"),
+    ];
+    let loads = [("m3", "NA", "NA"), ("m7", "NC", "NA"), ("m4", "NB", "NB"), ("m8", "OUT", "NB")];
+    for (index, (name, drain, gate)) in loads.into_iter().enumerate() {
+        if index > 0 {
+            block.row()?;
+        }
+        block.place(name, device(&sizing.loads, name)?, Left, &[("D", drain), ("G", gate), ("S", "VSS")])?;
+        if let Some(switch) = switches.get(index) {
+            block.place_devices(Right, std::slice::from_ref(switch))?;
+        }
     }
 
     // BIAS FROM IREF
-    block.place_devices(
-        Left,
-        &[
-            ("reference", bias(Nmos, REFERENCE_FINGERS), "IREF", "IREF", "VSS"),
-            ("tail_copy", bias(Nmos, TAIL_COPY_FINGERS), "PBIAS", "IREF", "VSS"),
-            ("tail_diode", bias(Pmos, TAIL_DIODE_FINGERS), "PBIAS", "PBIAS", "VDD"),
-            ("tail", bias(Pmos, TAIL_FINGERS), "TAIL", "PBIAS", "VDD"),
-        ],
-    )?;
+    block.row()?;
+    block.place_devices(Left, &[("reference", bias(Nmos, REFERENCE_FINGERS), "IREF", "IREF", "VSS")])?;
+    block.place_devices(Right, &[("tail_copy", bias(Nmos, TAIL_COPY_FINGERS), "PBIAS", "IREF", "VSS")])?;
 
-    // ENABLE
-    block.place_devices(Right, &enable_inverter(kit))?;
-    block.place_devices(
-        Right,
-        &[
-            ("off_reference", switch(kit, Nmos, switch_length), "IREF", "ENB", "VSS"),
-            ("off_tail", switch(kit, Pmos, switch_length), "PBIAS", "EN", "VDD"),
-            ("off_output", switch(kit, Nmos, switch_length), "OUT", "ENB", "VSS"),
-        ],
-    )?;
+    // OUTPUT MIRROR AND TAIL
+    block.island(Pmos, "VDD");
+    let switches = [
+        enable_p,
+        ("off_tail", switch(kit, Pmos, switch_length), "PBIAS", "EN", "VDD"),
+    ];
+    for (index, (name, drain)) in [("m9", "NC"), ("m10", "OUT")].into_iter().enumerate() {
+        if index > 0 {
+            block.row()?;
+        }
+        block.place(name, device(&sizing.mirror, name)?, Left, &[("D", drain), ("G", "NC"), ("S", "VDD")])?;
+        block.place_devices(Right, std::slice::from_ref(&switches[index]))?;
+    }
+    block.row()?;
+    block.place_devices(Left, &[("tail_diode", bias(Pmos, TAIL_DIODE_FINGERS), "PBIAS", "PBIAS", "VDD")])?;
+    block.place_devices(Right, &[("tail", bias(Pmos, TAIL_FINGERS), "TAIL", "PBIAS", "VDD")])?;
 
     // COMPENSATION
-    block.place(
+    block.place_over(
         "compensation",
-        compensation().cell(kit, "compensation")?,
+        compensation().island_cell(kit, "compensation")?,
         Right,
-        &[("C1", "OUT"), ("C2", "OUT"), ("BOT", "VSS"), ("B", "VSS")],
+        &[("C1", "OUT"), ("C2", "OUT"), ("BOT", "VSS")],
     )?;
 
     block.cell()

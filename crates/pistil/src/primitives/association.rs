@@ -1,4 +1,4 @@
-use crate::cell::{ports, stack_cell, Cell};
+use crate::cell::{island_stack_cell, ports, stack_cell, Cell};
 use crate::geometry::{nm, um, Nm};
 use crate::kit::{bin_of, Kit, MosKind};
 use crate::row::{Gate, Island, Route, RowSpec, Side};
@@ -153,6 +153,12 @@ impl Association {
 
     pub fn cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
         let cell = stack_cell(kit, name, ports(&Self::PORTS), &self.stack()?, self.kind)?;
+        check_bins(kit, self.kind, self.width, self.length, self.parallel, self.series)?;
+        Ok(cell)
+    }
+
+    pub fn island_cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
+        let cell = island_stack_cell(kit, name, ports(&Self::PORTS), &self.stack()?, self.kind)?;
         check_bins(kit, self.kind, self.width, self.length, self.parallel, self.series)?;
         Ok(cell)
     }

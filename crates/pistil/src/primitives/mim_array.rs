@@ -202,6 +202,20 @@ impl MimArray {
     }
 
     pub fn layout(&self, kit: &Kit) -> Result<Layout> {
+        let mut layout = self.plates(kit)?;
+        let content = layout.bbox().expect("array has shapes");
+        let ring = GuardRing {
+            kind: RingKind::Substrate,
+            inner: content,
+            net: "B".into(),
+        };
+        layout.append(ring.layout(kit)?);
+        Ok(layout)
+    }
+
+    // The array without its ring, for a place over an island, whose ring and
+    // the array's own bottom plate shield the devices beneath.
+    pub fn plates(&self, kit: &Kit) -> Result<Layout> {
         self.check_size(kit)?;
         let units = self.assignment()?;
         if self.pattern.len() > 2 {
@@ -352,15 +366,6 @@ impl MimArray {
         layout.pin(Layer::Met4, top_bar, &capacitor_port(0));
         layout.pin(Layer::Met4, bottom_bar, &capacitor_port(1));
         layout.pin(Layer::Met3, Rect::new(sheet.x0, sheet.y0, array.x0, array.y0), BOTTOM);
-
-        // RING
-        let content = layout.bbox().expect("array has shapes");
-        let ring = GuardRing {
-            kind: RingKind::Substrate,
-            inner: content,
-            net: "B".into(),
-        };
-        layout.append(ring.layout(kit)?);
         Ok(layout)
     }
 
@@ -371,6 +376,17 @@ impl MimArray {
             ports: self.ports(),
             netlist: self.netlist()?,
             layout,
+        };
+        cell.normalize();
+        Ok(cell)
+    }
+
+    pub fn island_cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
+        let mut cell = Cell {
+            name: name.to_string(),
+            ports: self.ports().into_iter().filter(|port| port != "B").collect(),
+            netlist: self.netlist()?,
+            layout: self.plates(kit)?,
         };
         cell.normalize();
         Ok(cell)

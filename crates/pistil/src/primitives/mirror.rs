@@ -1,4 +1,4 @@
-use crate::cell::{ports, stack_cell, Cell};
+use crate::cell::{island_stack_cell, ports, stack_cell, Cell};
 use crate::geometry::Nm;
 use crate::kit::{Kit, MosKind};
 use crate::primitives::association::check_bins;
@@ -291,6 +291,15 @@ impl Mirror {
     // only the outer rows of a stack face its ring's tap within the latch-up
     // distance. A row's cell has OUT only where it holds output units.
     pub fn fold_cells(&self, kit: &Kit, name: &str, folds: usize) -> Result<Vec<Cell>> {
+        self.folds(kit, name, folds, false)
+    }
+
+    // The same rows drawn for one island, which runs a tap strip between them.
+    pub fn fold_island_cells(&self, kit: &Kit, name: &str, folds: usize) -> Result<Vec<Cell>> {
+        self.folds(kit, name, folds, true)
+    }
+
+    fn folds(&self, kit: &Kit, name: &str, folds: usize, island: bool) -> Result<Vec<Cell>> {
         let Some(cascode) = self.cascode else {
             bail!("only a mirror with a cascode is drawn in folded rows");
         };
@@ -308,9 +317,22 @@ impl Mirror {
                     .filter(|port| port != "OUT" || pattern.contains(&Unit::Output))
                     .collect();
                 let stack = self.slotted_stack(kit, pattern, cascode);
-                stack_cell(kit, &format!("{name}_{fold}"), ports, &stack, self.kind)
+                let name = format!("{name}_{fold}");
+                if island {
+                    island_stack_cell(kit, &name, ports, &stack, self.kind)
+                } else {
+                    stack_cell(kit, &name, ports, &stack, self.kind)
+                }
             })
             .collect()
+    }
+
+    pub fn island_cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
+        if self.series > 1 {
+            check_bins(kit, self.kind, self.width, self.length, 1, self.series)
+                .map_err(|e| Error::new(format!("a mirror finger of {} gates in series: {e}", self.series)))?;
+        }
+        island_stack_cell(kit, name, self.ports(), &self.stack(kit)?, self.kind)
     }
 
     pub fn cell(&self, kit: &Kit, name: &str) -> Result<Cell> {

@@ -1,4 +1,4 @@
-use crate::cell::{ports, stack_cell, Cell};
+use crate::cell::{island_stack_cell, ports, stack_cell, Cell};
 use crate::geometry::Nm;
 use crate::kit::{Kit, MosKind};
 use crate::row::{Gate, Island, Route, RowSpec};
@@ -46,5 +46,9 @@ impl Mos {
 
     pub fn cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
         stack_cell(kit, name, ports(&Self::PORTS), &self.stack()?, self.kind)
+    }
+
+    pub fn island_cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
+        island_stack_cell(kit, name, ports(&Self::PORTS), &self.stack()?, self.kind)
     }
 }
