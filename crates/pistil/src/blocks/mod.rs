@@ -1144,6 +1144,23 @@ mod tests {
     }
 
     #[test]
+    fn the_ota_keeps_the_core_shape_of_the_smallest_box() {
+        for name in ["sky130", "sg13g2"] {
+            let (kit, sizing) = kit_and_sizing(name);
+            let kept = ota::box_area(&ota::ota(&kit, &sizing).unwrap());
+            let areas: Vec<Nm> = ota::COMPENSATION_SHAPES
+                .iter()
+                .map(|&(rows, columns)| {
+                    let cell = ota::ota_drawn_with(&kit, &sizing, ota::compensation(rows, columns)).unwrap();
+                    ota::box_area(&cell)
+                })
+                .collect();
+            assert_eq!(kept, *areas.iter().min().unwrap(), "{name}: {areas:?}");
+            assert!(areas.iter().any(|&a| a > kept), "{name}: {areas:?}");
+        }
+    }
+
+    #[test]
     fn inner_nets_take_the_instance_name_and_ports_keep_theirs() {
         let (kit, sizing) = kit_and_sizing("sky130");
         let ota = ota::ota(&kit, &sizing).unwrap();

@@ -20,9 +20,10 @@ pub const TAIL_DIODE_FINGERS: usize = 2;
 pub const TAIL_FINGERS: usize = 6;
 pub const TAIL_COPY_FINGERS: usize = 5;
 
-// About 5 pF of MIM at the output, in a 6 by 6 core of two halves.
+// About 5 pF of MIM at the output, in a core of 36 units in two halves.
+// The block is drawn with each core shape and keeps the smallest box.
 pub const COMPENSATION_UNIT_UM: f64 = 8.2;
-pub const COMPENSATION_SIDE: usize = 6;
+pub const COMPENSATION_SHAPES: [(usize, usize); 3] = [(6, 6), (4, 9), (9, 4)];
 
 pub fn bias(kind: MosKind, fingers: usize) -> Mos {
     Mos {
@@ -61,13 +62,13 @@ pub fn folded(kit: &Kit, mut pair: DiffPair) -> Result<DiffPair> {
     Ok(pair)
 }
 
-pub fn compensation() -> MimArray {
-    let core = COMPENSATION_SIDE * COMPENSATION_SIDE;
+pub fn compensation(rows: usize, columns: usize) -> MimArray {
+    let core = rows * columns;
     MimArray {
         width: nm(COMPENSATION_UNIT_UM),
         length: nm(COMPENSATION_UNIT_UM),
-        rows: COMPENSATION_SIDE,
-        columns: COMPENSATION_SIDE,
+        rows,
+        columns,
         pattern: vec![core / 2, core - core / 2],
     }
 }
@@ -76,6 +77,21 @@ pub fn compensation() -> MimArray {
 // island holds the loads and the bias copies from IREF, the PMOS island the
 // output mirror and the tail, and the compensation stands over all three.
 pub fn ota(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
+    let mut best: Option<Cell> = None;
+    for (rows, columns) in COMPENSATION_SHAPES {
+        let cell = ota_drawn_with(kit, sizing, compensation(rows, columns))?;
+        if best.as_ref().is_none_or(|kept| box_area(&cell) < box_area(kept)) {
+            best = Some(cell);
+        }
+    }
+    Ok(best.expect("at least one core shape"))
+}
+
+pub fn box_area(cell: &Cell) -> Nm {
+    cell.layout.bbox().map_or(0, |b| b.area())
+}
+
+pub fn ota_drawn_with(kit: &Kit, sizing: &CoreSizing, compensation: MimArray) -> Result<Cell> {
     use MosKind::{Nmos, Pmos};
     use Side::{Left, Right};
     let mut block = Block::new(kit, "ota", &PORTS);
@@ -135,7 +151,7 @@ pub fn ota(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
     // COMPENSATION
     block.place_over(
         "compensation",
-        compensation().island_cell(kit, "compensation")?,
+        compensation.island_cell(kit, "compensation")?,
         Right,
         &[("C1", "OUT"), ("C2", "OUT"), ("BOT", "VSS")],
     )?;
