@@ -23,6 +23,10 @@ class Kit:
     net_conductors: list
     joins: list
     guarded: list
+    capacitor: str
+    plate: str
+    ground: str
+    member_space: float
 
 
 @dataclass
@@ -30,8 +34,21 @@ class Ring:
     net: str
     outer: db.Box
     inner: db.Box
+    holes: list
     closed: bool
     guarded: db.Region = field(default_factory=db.Region)
+
+    def strips(self):
+        return [
+            db.Box(self.inner.left, lower.top, self.inner.right, upper.bottom)
+            for lower, upper in zip(self.holes, self.holes[1:])
+        ]
+
+    def hole_region(self):
+        region = db.Region()
+        for hole in self.holes:
+            region.insert(hole)
+        return region
 
 
 @dataclass
@@ -60,12 +77,23 @@ def read_toml(path):
         raise CheckError(f"{path} is not valid TOML ({error})")
 
 
+def rule(rules, path, key):
+    try:
+        value = rules[key]["value"]
+    except (KeyError, TypeError):
+        raise CheckError(f"{path} has no {key}.value")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise CheckError(f"{path}: {key}.value is {value!r}, not a positive length in um")
+    return float(value)
+
+
 def load_kit(kits, name):
     folder = Path(kits) / name
     if not folder.is_dir():
         raise CheckError(f"no kit {name} in {kits}")
     layers = read_toml(folder / "layers.toml")
     roles = read_toml(folder / "checks.toml")
+    rules = read_toml(folder / "rules.toml")
 
     def role(section, key):
         try:
@@ -95,6 +123,10 @@ def load_kit(kits, name):
         net_conductors=list(role("nets", "conductors")),
         joins=[tuple(pair) for pair in role("nets", "joins")],
         guarded=list(role("guarded", "layers")),
+        capacitor=role("capacitor", "layer"),
+        plate=role("capacitor", "plate"),
+        ground=role("capacitor", "ground"),
+        member_space=rule(rules, folder / "rules.toml", "member_space"),
     )
     if not kit.ring_conductors:
         raise CheckError(f"{folder / 'checks.toml'}: ring.conductors is empty")
@@ -102,6 +134,11 @@ def load_kit(kits, name):
         raise CheckError(f"{folder / 'checks.toml'}: ring.contacts needs one layer between each pair of conductors")
     if any(len(pair) != 2 for pair in kit.joins):
         raise CheckError(f"{folder / 'checks.toml'}: every entry of nets.joins is a pair of layers")
+    if kit.plate not in kit.net_conductors:
+        raise CheckError(
+            f"{folder / 'checks.toml'}: capacitor.plate {kit.plate} is not one of nets.conductors, so its net is not"
+            " extracted"
+        )
 
     named = [(key, "ring conductor") for key in kit.ring_conductors]
     named += [(key, "ring contact") for key in kit.ring_contacts]
@@ -109,6 +146,7 @@ def load_kit(kits, name):
     named += [(key, "net conductor") for key in kit.net_conductors]
     named += [(key, "net join") for pair in kit.joins for key in pair]
     named += [(key, "guarded layer") for key in kit.guarded]
+    named += [(kit.capacitor, "capacitor"), (kit.plate, "capacitor plate")]
     for key, why in named:
         kit.drawn[key] = drawn(key, why)
     for key in kit.net_conductors:
@@ -152,6 +190,10 @@ def frame(outer, inner):
     return db.Region(outer) - db.Region(inner)
 
 
+def edge(box):
+    return frame(box.enlarged(1, 1), box)
+
+
 def hole_region(polygon):
     region = db.Region()
     for index in range(polygon.holes()):
@@ -159,12 +201,8 @@ def hole_region(polygon):
     return region
 
 
-def is_rectangular_loop(polygon):
-    if polygon.holes() != 1 or polygon.num_points_hull() != 4 or polygon.num_points_hole(0) != 4:
-        return False
-    hull = db.Polygon(list(polygon.each_point_hull()))
-    hole = db.Polygon(list(polygon.each_point_hole(0)))
-    return hull.is_box() and hole.is_box()
+def hull_is_box(polygon):
+    return polygon.num_points_hull() == 4 and db.Polygon(list(polygon.each_point_hull())).is_box()
 
 
 def holds(polygon, shapes):
@@ -172,13 +210,50 @@ def holds(polygon, shapes):
 
 
 def crossing_gaps(missing, outer, inner):
-    inner_edge = frame(inner.enlarged(1, 1), inner)
+    inner_edge = edge(inner)
     outer_edge = frame(outer, outer.enlarged(-1, -1))
     return [
         piece.bbox()
         for piece in missing.each_merged()
         if db.Region(piece).overlapping(inner_edge).count() and db.Region(piece).overlapping(outer_edge).count()
     ]
+
+
+def joining_gaps(missing, below, above):
+    return [
+        piece.bbox()
+        for piece in missing.each_merged()
+        if db.Region(piece).overlapping(edge(below)).count() and db.Region(piece).overlapping(edge(above)).count()
+    ]
+
+
+def band_widths(outer, rows):
+    lowest = min(rows, key=lambda box: box.bottom)
+    highest = max(rows, key=lambda box: box.top)
+    widths = {
+        "bottom": lowest.bottom - outer.bottom,
+        "top": outer.top - highest.top,
+        "left": min((box.left - outer.left for box in rows if box.left > outer.left), default=0),
+        "right": min((outer.right - box.right for box in rows if box.right < outer.right), default=0),
+    }
+    known = [width for width in widths.values() if width > 0]
+    if not known:
+        return None
+    opposite = {"bottom": "top", "top": "bottom", "left": "right", "right": "left"}
+    for side, width in list(widths.items()):
+        if width <= 0:
+            other = widths[opposite[side]]
+            widths[side] = other if other > 0 else min(known)
+    return widths
+
+
+def split_groups(row, space):
+    groups = [[row[0]]]
+    for gate in row[1:]:
+        if gate.box.left - groups[-1][-1].box.right >= space:
+            groups.append([])
+        groups[-1].append(gate)
+    return groups
 
 
 # CELL
@@ -220,9 +295,12 @@ class Cell:
         if self.region(tap).is_empty():
             raise CheckError(f"{self.path}: cell {self.name} has no shapes on the ring layer {tap} ({number})")
 
-        # A tap shape that holds a gate is transistor diffusion drawn on the same layer.
+        # Where tap and diffusion share a layer, a tap shape that holds a gate is transistor diffusion.
         self.gate_region = self.region(self.kit.poly) & self.region(self.kit.diffusion)
-        self.ring_tap = self.region(tap).not_overlapping(self.gate_region)
+        self.shared = self.kit.drawn[tap] == self.kit.drawn[self.kit.diffusion]
+        self.ring_tap = self.region(tap)
+        if self.shared:
+            self.ring_tap = self.ring_tap.not_overlapping(self.gate_region)
         looped = any(polygon.holes() for polygon in self.region(tap).each_merged())
         if self.ring_tap.is_empty() and not looped:
             raise CheckError(
@@ -231,15 +309,21 @@ class Cell:
             )
 
         gates = self.extract()
-        guarded = self.gate_region.dup()
+
+        # A capacitor over the devices would merge with their gates and hide them, so it is kept apart.
+        devices = self.gate_region.dup()
+        capacitors = db.Region()
         for key in self.kit.guarded:
-            guarded += self.region(key)
-        rings = self.find_rings(guarded)
+            if key == self.kit.capacitor:
+                capacitors += self.region(key)
+            else:
+                devices += self.region(key)
+        rings = self.find_rings(devices, capacitors)
         for ring in rings:
             self.check_stack(ring)
-        rows = self.check_rows(gates, rings)
+        groups = self.check_rows(gates, rings)
         closed = sum(1 for ring in rings if ring.closed)
-        return closed, rows
+        return closed, groups
 
     # RINGS
 
@@ -250,122 +334,210 @@ class Cell:
             return "(no label)"
         return net.name
 
-    def find_rings(self, guarded):
+    def ring_name(self, net, outer):
+        return f"ring {net} {place(outer, self.dbu)}"
+
+    def find_rings(self, devices, capacitors):
         layer = self.kit.ring_conductors[0]
-        tap = self.ring_tap
         rings = []
-        loose = guarded.dup()
+        loose = devices.dup()
         for polygon in self.region(layer).each_merged():
             if polygon.holes() == 0:
                 continue
             outer = polygon.bbox()
             net = self.ring_net(polygon)
             held = self.gate_region.overlapping(db.Region(polygon))
-            if not held.is_empty():
+            if self.shared and not held.is_empty():
                 gate = next(iter(held.each_merged())).bbox()
                 self.fault(
-                    f"ring {net} {place(outer, self.dbu)}: {layer} loop holds the gate at"
+                    f"{self.ring_name(net, outer)}: {layer} loop holds the gate at"
                     f" {place(gate, self.dbu)}, so the ring cannot be told from transistor diffusion"
                 )
                 loose = loose.outside(db.Region(db.Polygon(list(polygon.each_point_hull()))))
                 continue
-            if not is_rectangular_loop(polygon):
-                self.fault(
-                    f"ring {net} {place(outer, self.dbu)}: {layer} is not one rectangular loop"
-                    f" ({polygon.holes()} holes, {polygon.num_points()} corners), and the check knows only"
-                    " rectangular rings"
-                )
+
+            # a loop cut open on its outside is left to the open rings below
+            if not hull_is_box(polygon):
+                continue
+            inner = hole_region(polygon).bbox()
+            holes = self.island(polygon, net, inner)
+            if holes is None:
                 loose -= hole_region(polygon)
                 continue
-            inner = db.Polygon(list(polygon.each_point_hole(0))).bbox()
-            rings.append(Ring(net, outer, inner, True))
+            ring = Ring(net, outer, inner, holes, False)
+            ring.closed = ((db.Region(outer) - ring.hole_region()) - db.Region(polygon)).is_empty()
+            rings.append(ring)
         rings.sort(key=lambda ring: ring.inner.area())
 
         # innermost ring guards what it holds
         for ring in rings:
-            ring.guarded = loose.inside(db.Region(ring.inner))
-            loose -= ring.guarded
+            loose, capacitors = self.take(ring, loose, capacitors)
 
+        self.candidates = [
+            polygon for polygon in self.ring_tap.each_merged() if polygon.holes() == 0 or not hull_is_box(polygon)
+        ]
         while not loose.is_empty():
             shape = next(iter(loose.each_merged())).bbox()
-            ring = self.open_ring(tap, shape)
-            if ring is None:
+            found = self.open_ring(shape, loose)
+            if found is None:
                 self.fault(f"device at {place(shape, self.dbu)} lies in no guard ring")
                 loose -= db.Region(shape)
                 continue
-            ring.guarded = loose.inside(db.Region(ring.inner)) + loose.interacting(db.Region(shape))
-            loose -= ring.guarded
+            polygon, ring = found
+            self.candidates.remove(polygon)
+
+            # an inside that is no island has been reported
+            if ring is None:
+                loose -= loose.inside(db.Region(polygon.bbox())) + loose.interacting(db.Region(shape))
+                continue
+            reached = loose.interacting(db.Region(shape))
+            loose, capacitors = self.take(ring, loose - reached, capacitors)
+            ring.guarded += reached
             rings.append(ring)
+
+        for capacitor in capacitors.each_merged():
+            if any(not db.Region(capacitor).overlapping(db.Region(ring.outer)).is_empty() for ring in rings):
+                self.check_plate(capacitor)
+            else:
+                self.fault(f"device at {place(capacitor.bbox(), self.dbu)} lies in no guard ring")
         return rings
 
-    def open_ring(self, tap, shape):
-        around = [
-            polygon
-            for polygon in tap.each_merged()
-            if polygon.holes() == 0 and encloses(polygon.bbox(), shape)
-        ]
+    def take(self, ring, loose, capacitors):
+        inside = ring.hole_region()
+        ring.guarded = loose.inside(inside) + capacitors.inside(inside)
+        loose -= ring.guarded
+        capacitors -= ring.guarded
+        for number, strip in enumerate(ring.strips(), start=1):
+            across = loose.overlapping(db.Region(strip))
+            for shape in across.each_merged():
+                self.fault(
+                    f"device at {place(shape.bbox(), self.dbu)} lies across the strip between holes {number} and"
+                    f" {number + 1} of {self.ring_name(ring.net, ring.outer)}"
+                )
+            loose -= across
+        return loose, capacitors
+
+    def island(self, polygon, net, inner):
+        name = self.ring_name(net, polygon.bbox())
+        layer = self.kit.ring_conductors[0]
+        strips = db.Region()
+        for stub in (db.Region(polygon) & db.Region(inner)).each_merged():
+            box = stub.bbox()
+            if box.bottom <= inner.bottom and box.top >= inner.top:
+                self.fault(
+                    f"{name}: {layer} at {place(box, self.dbu)} crosses the ring's inside from bottom to top, so its"
+                    " holes stand side by side, and the check knows only holes stacked between full-width strips"
+                )
+                return None
+            attached = box.left == inner.left or box.right == inner.right
+            if not (stub.is_box() and attached and box.bottom > inner.bottom and box.top < inner.top):
+                self.fault(
+                    f"{name}: {layer} at {place(box, self.dbu)} inside the ring is neither a side nor a strip,"
+                    " and the check knows only holes stacked between full-width strips"
+                )
+                return None
+            strips.insert(db.Box(inner.left, box.bottom, inner.right, box.top))
+        holes = (db.Region(inner) - strips).merged()
+        return sorted((hole.bbox() for hole in holes.each_merged()), key=lambda box: box.bottom)
+
+    def open_ring(self, shape, loose):
+        around = [polygon for polygon in self.candidates if encloses(polygon.bbox(), shape)]
         if not around:
             return None
         polygon = min(around, key=lambda p: p.bbox().area())
         outer = polygon.bbox()
-        void = (db.Region(outer) - tap).merged().interacting(db.Region(shape))
-        if void.is_empty():
+        void = (db.Region(outer) - db.Region(polygon)).merged()
+        if void.interacting(db.Region(shape)).is_empty():
             return None
-        reach = void.bbox()
-        widths = {
-            "bottom": reach.bottom - outer.bottom,
-            "top": outer.top - reach.top,
-            "left": reach.left - outer.left,
-            "right": outer.right - reach.right,
-        }
-        known = [width for width in widths.values() if width > 0]
-        if not known:
+
+        # The holes left closed are rows, and so is each opening that holds a device.
+        border = frame(outer, outer.enlarged(-1, -1))
+        rows = void.not_interacting(border) + void.interacting(border).interacting(loose)
+        widths = band_widths(outer, [piece.bbox() for piece in rows.each_merged()])
+        if widths is None:
             return None
-        opposite = {"bottom": "top", "top": "bottom", "left": "right", "right": "left"}
-        for side, width in list(widths.items()):
-            if width <= 0:
-                other = widths[opposite[side]]
-                widths[side] = other if other > 0 else min(known)
         inner = db.Box(
             outer.left + widths["left"],
             outer.bottom + widths["bottom"],
             outer.right - widths["right"],
             outer.top - widths["top"],
         )
-        return Ring(self.ring_net(polygon), outer, inner, False)
+        net = self.ring_net(polygon)
+        holes = self.island(polygon, net, inner)
+        if holes is None:
+            return polygon, None
+        return polygon, Ring(net, outer, inner, holes, False)
 
     def check_stack(self, ring):
-        name = f"ring {ring.net} {place(ring.outer, self.dbu)}"
+        name = self.ring_name(ring.net, ring.outer)
         band = frame(ring.outer, ring.inner)
-        held = ring.guarded
-        if held.is_empty():
-            centre = ring.inner.center()
-            held = db.Region(db.Box(centre, centre).enlarged(1, 1))
+        strips = ring.strips()
+
+        # an empty hole is held by a point at its centre
+        held = ring.guarded.dup()
+        for hole in ring.holes:
+            if ring.guarded.overlapping(db.Region(hole)).is_empty():
+                centre = hole.center()
+                held.insert(db.Box(centre, centre).enlarged(1, 1))
 
         conductors = {}
         for index, key in enumerate(self.kit.ring_conductors):
             region = self.ring_tap if index == 0 else self.region(key)
             conductors[key] = region
-            if index == 0 and ring.closed:
-                continue
-            if any(holds(polygon, held) for polygon in region.each_merged() if polygon.holes()):
-                continue
-            gaps = crossing_gaps(band - region, ring.outer, ring.inner)
-            for gap in gaps:
-                self.fault(f"{name}: gap in {key} at {place(gap, self.dbu)}")
-            if not gaps:
-                self.fault(f"{name}: gap in {key}, no {key} loop holds the devices inside the ring")
-
-        for index, key in enumerate(self.kit.ring_contacts):
-            below = conductors[self.kit.ring_conductors[index]]
-            above = conductors[self.kit.ring_conductors[index + 1]]
-            joined = self.region(key).inside(below).inside(above)
-            for side, box in side_boxes(ring.outer, ring.inner).items():
-                if joined.inside(db.Region(box)).is_empty():
+            if not (index == 0 and ring.closed):
+                self.check_band(name, ring, key, region, band, held)
+            for number, strip in enumerate(strips, start=1):
+                below, above = ring.holes[number - 1], ring.holes[number]
+                for gap in joining_gaps(db.Region(strip) - region, below, above):
                     self.fault(
-                        f"{name}: no {key} joins {self.kit.ring_conductors[index]} to"
-                        f" {self.kit.ring_conductors[index + 1]} on the {side} side {place(box, self.dbu)}"
+                        f"{name}: gap in {key} at {place(gap, self.dbu)} in the strip between holes {number}"
+                        f" and {number + 1}"
                     )
+
+        places = [(f"the {side} side", box) for side, box in side_boxes(ring.outer, ring.inner).items()]
+        places += [
+            (f"the strip between holes {number} and {number + 1}", strip)
+            for number, strip in enumerate(strips, start=1)
+        ]
+        for index, key in enumerate(self.kit.ring_contacts):
+            lower = self.kit.ring_conductors[index]
+            upper = self.kit.ring_conductors[index + 1]
+            joined = self.region(key).inside(conductors[lower]).inside(conductors[upper])
+            for where, box in places:
+                if joined.inside(db.Region(box)).is_empty():
+                    self.fault(f"{name}: no {key} joins {lower} to {upper} on {where} {place(box, self.dbu)}")
+
+    def check_band(self, name, ring, key, region, band, held):
+        if any(holds(polygon, held) for polygon in region.each_merged() if polygon.holes()):
+            return
+        gaps = crossing_gaps(band - region, ring.outer, ring.inner)
+        for gap in gaps:
+            self.fault(f"{name}: gap in {key} at {place(gap, self.dbu)}")
+        if not gaps:
+            self.fault(f"{name}: gap in {key}, no {key} loop holds the devices inside the ring")
+
+    # CAPACITORS
+
+    def check_plate(self, capacitor):
+        plate = self.kit.plate
+        ground = self.kit.ground
+        where = f"capacitor at {place(capacitor.bbox(), self.dbu)} over an island"
+        under = self.region(plate) & db.Region(capacitor)
+        if under.is_empty():
+            self.fault(f"{where} has no {plate} under it for a lower plate")
+            return
+        nets = []
+        for piece in under.each_merged():
+            centre = piece.decompose_convex()[0].bbox().center()
+            net = self.l2n.probe_net(self.layers[plate], centre)
+            name = net.name if net is not None and net.name else None
+            if name != ground and name not in nets:
+                nets.append(name)
+        for name in nets:
+            if name is None:
+                self.fault(f"{where} has its lower plate on no labelled net, not {ground}")
+            else:
+                self.fault(f"{where} has its lower plate on {name}, not {ground}")
 
     # DEVICES
 
@@ -435,37 +607,53 @@ class Cell:
 
     # ROWS
 
+    def owner(self, gate, rings):
+        for index, ring in enumerate(rings):
+            for number, hole in enumerate(ring.holes):
+                if encloses(hole, gate.box):
+                    return index, number
+        return None
+
     def check_rows(self, gates, rings):
         rows = {}
         for gate in gates:
-            inside = [index for index, ring in enumerate(rings) if encloses(ring.inner, gate.box)]
-            owner = inside[0] if inside else None
-            rows.setdefault((owner, gate.box.bottom, gate.box.top), []).append(gate)
+            rows.setdefault((self.owner(gate, rings), gate.box.bottom, gate.box.top), []).append(gate)
 
+        space = round(self.kit.member_space / self.dbu)
         matched = 0
         for (_, bottom, top), row in sorted(rows.items(), key=lambda item: (item[0][1:], str(item[0][0]))):
             row.sort(key=lambda gate: gate.box.left)
-            devices = {(g.kind, g.gate, frozenset((g.source, g.drain))) for g in row if not g.is_dummy()}
-            if len(devices) < 2:
-                continue
-            matched += 1
-            name = f"row at y {um(bottom * self.dbu)} to {um(top * self.dbu)}"
-            for end, gate in (("left", row[0]), ("right", row[-1])):
-                centre = gate.box.center()
-                where = f"{name}: {end} end gate at {point(centre.x, centre.y, self.dbu)}"
-                if not gate.is_dummy():
-                    self.fault(
-                        f"{where} is not a dummy (gate {gate.gate}, source {gate.source}, drain {gate.drain})"
-                    )
-                elif not gate.labelled:
-                    self.fault(f"{where} is a dummy tied to {gate.gate}, which carries no port label")
+            groups = split_groups(row, space)
+            for group in groups:
+                devices = {(g.kind, g.gate, frozenset((g.source, g.drain))) for g in group if not g.is_dummy()}
+                if len(devices) < 2:
+                    continue
+                matched += 1
+                name = f"row at y {um(bottom * self.dbu)} to {um(top * self.dbu)}"
+                if len(groups) > 1:
+                    left = group[0].box.left * self.dbu
+                    right = group[-1].box.right * self.dbu
+                    name += f", group at x {um(left)} to {um(right)}"
+                self.check_ends(name, group)
         return matched
+
+    def check_ends(self, name, group):
+        for end, gate in (("left", group[0]), ("right", group[-1])):
+            centre = gate.box.center()
+            where = f"{name}: {end} end gate at {point(centre.x, centre.y, self.dbu)}"
+            if not gate.is_dummy():
+                self.fault(f"{where} is not a dummy (gate {gate.gate}, source {gate.source}, drain {gate.drain})")
+            elif not gate.labelled:
+                self.fault(f"{where} is a dummy tied to {gate.gate}, which carries no port label")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Guard rings and dummy ends of every matched row.")
+    parser = argparse.ArgumentParser(
+        description="Guard rings and islands, the capacitors over them, and the dummy ends of every matched group."
+    )
     parser.add_argument("--kit", required=True)
     parser.add_argument("--kits", default=str(Path(__file__).resolve().parent.parent / "kits"))
+    parser.add_argument("--ground", help="net of a capacitor's lower plate over an island (the kit's capacitor.ground)")
     parser.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
 
@@ -474,6 +662,8 @@ def main(argv=None):
     except CheckError as error:
         print(f"rings: {error}")
         return 2
+    if args.ground:
+        kit.ground = args.ground
 
     failed = False
     for path in args.gds:

@@ -28,17 +28,28 @@ def layer_numbers(kit):
     return layers, drawn, labels, names
 
 
+def sources(case):
+    for part in case.get("parts", []):
+        if isinstance(part, str):
+            yield load(CASES / "parts" / f"{part}.toml"), db.DVector()
+        else:
+            yield load(CASES / "parts" / f"{part['part']}.toml"), db.DVector(*part["at"])
+    yield case, db.DVector()
+
+
 def write_case(case, gds, kit):
     roles, drawn, label_layers, name_layers = layer_numbers(kit)
     shapes = {}
     labels = []
-    sources = [load(CASES / "parts" / f"{part}.toml") for part in case.get("parts", [])] + [case]
-    for source in sources:
+    for source, shift in sources(case):
         for shape in source.get("shape", []):
             for key in shape["layers"]:
                 for box in shape["boxes"]:
-                    shapes.setdefault(key, db.Region()).insert(db.DBox(*box).to_itype(0.001))
-        labels += source.get("label", [])
+                    moved = db.DBox(*box).moved(shift)
+                    shapes.setdefault(key, db.Region()).insert(moved.to_itype(0.001))
+        for label in source.get("label", []):
+            x, y = label["at"]
+            labels.append({**label, "at": [x + shift.x, y + shift.y]})
     for cut in case.get("cut", []):
         for key in cut["layers"]:
             shapes[key] = shapes.get(key, db.Region()) - db.Region(db.DBox(*cut["box"]).to_itype(0.001))
@@ -89,6 +100,9 @@ def test_every_case_is_collected():
     required = {"clean", "ring_segment", "contact_row", "right_dummy", "no_ring", "unlabelled_dummy", "li_gap", "met1_gap"}
     required |= {"diffusion_apart", "diffusion_abutting", "diffusion_beside", "diffusion_beside_gap"}
     required |= {"diffusion_in_gap"}
+    required |= {"island", "island_gap", "island_strip_short", "island_strip_licon", "island_strip_met1"}
+    required |= {"island_across_strip", "island_groups", "island_groups_left", "island_groups_right"}
+    required |= {"island_singles", "island_capacitor", "island_capacitor_net", "capacitor_outside"}
     assert required <= names
 
 
@@ -223,3 +237,81 @@ def test_guarded_layer_shape(tmp_path, kit, guarded, where, passes):
         assert code == 1
         box = f"({x:.3f}, {y:.3f}) to ({x + 0.5:.3f}, {y + 0.5:.3f})"
         assert lines == [f"rings: rings_clean: device at {box} lies in no guard ring"]
+
+
+def kit_edit(tmp_path, kit, name, old, new):
+    kits = tmp_path / "kits"
+    shutil.copytree(KITS / kit, kits / kit)
+    path = kits / kit / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return kits
+
+
+def member_space_table(kit):
+    text = (KITS / kit / "rules.toml").read_text()
+    return re.search(r"(?ms)^\[member_space\]\n.*?(?=^\[|\Z)", text).group(0)
+
+
+@pytest.mark.parametrize("kit", KIT_NAMES)
+def test_member_space_missing_from_the_kit(kit, tmp_path):
+    kits = kit_edit(tmp_path, kit, "rules.toml", member_space_table(kit), "")
+    gds = tmp_path / "clean.gds"
+    write_case(load(CASES / "clean.toml"), gds, kit)
+    code, lines = run("--kit", kit, "--kits", kits, gds)
+    assert code != 0
+    assert lines == [f"rings: {kits / kit / 'rules.toml'} has no member_space.value"]
+
+
+@pytest.mark.parametrize("value", ['"wide"', "0.0", "-2.0"])
+@pytest.mark.parametrize("kit", KIT_NAMES)
+def test_member_space_garbled(kit, value, tmp_path):
+    kits = kit_edit(tmp_path, kit, "rules.toml", "[member_space]\nvalue = 2.0", f"[member_space]\nvalue = {value}")
+    gds = tmp_path / "clean.gds"
+    write_case(load(CASES / "clean.toml"), gds, kit)
+    code, lines = run("--kit", kit, "--kits", kits, gds)
+    assert code != 0
+    shown = repr(tomllib.loads(f"value = {value}")["value"])
+    assert lines == [f"rings: {kits / kit / 'rules.toml'}: member_space.value is {shown}, not a positive length in um"]
+
+
+CAPACITOR_LINES = [("layer", 'layer = "capm"\n'), ("plate", 'plate = "met3"\n'), ("ground", 'ground = "VSS"\n')]
+
+
+@pytest.mark.parametrize("key, line", CAPACITOR_LINES)
+@pytest.mark.parametrize("kit", KIT_NAMES)
+def test_capacitor_entry_missing_from_the_kit(kit, key, line, tmp_path):
+    kits = kit_edit(tmp_path, kit, "checks.toml", line, "")
+    gds = tmp_path / "clean.gds"
+    write_case(load(CASES / "clean.toml"), gds, kit)
+    code, lines = run("--kit", kit, "--kits", kits, gds)
+    assert code != 0
+    assert lines == [f"rings: {kits / kit / 'checks.toml'} has no capacitor.{key}"]
+
+
+@pytest.mark.parametrize("kit", KIT_NAMES)
+def test_plate_outside_the_nets(kit, tmp_path):
+    kits = kit_edit(tmp_path, kit, "checks.toml", 'plate = "met3"', 'plate = "met4"')
+    gds = tmp_path / "clean.gds"
+    write_case(load(CASES / "clean.toml"), gds, kit)
+    code, lines = run("--kit", kit, "--kits", kits, gds)
+    assert code != 0
+    checks = kits / kit / "checks.toml"
+    reason = "is not one of nets.conductors, so its net is not extracted"
+    assert lines == [f"rings: {checks}: capacitor.plate met4 {reason}"]
+
+
+@pytest.mark.parametrize("kit", KIT_NAMES)
+def test_ground_given_on_the_command_line(kit, tmp_path):
+    plate_on_out = tmp_path / "net.gds"
+    plate_on_vss = tmp_path / "vss.gds"
+    write_case(load(CASES / "island_capacitor_net.toml"), plate_on_out, kit)
+    write_case(load(CASES / "island_capacitor.toml"), plate_on_vss, kit)
+    code, lines = run("--kit", kit, "--ground", "OUT", plate_on_out, plate_on_vss)
+    assert code == 1
+    assert lines == [
+        "rings: rings_island_capacitor_net: ok (1 rings, 1 matched rows)",
+        "rings: rings_island_capacitor: capacitor at (3.000, 3.000) to (21.000, 20.000) over an island"
+        " has its lower plate on VSS, not OUT",
+    ]

@@ -1,0 +1,14 @@
+# The same gap beside the second hole, which holds no devices.
+cell = "rings_island_empty_gap"
+parts = ["island", "matched_row", { part = "matched_row", at = [0, 15] }]
+exit = 1
+expect = [
+    "rings: rings_island_empty_gap: ring B (0.000, 0.000) to (24.000, 23.000): gap in tap at (0.000, 8.000) to (0.500, 15.000)",
+    "rings: rings_island_empty_gap: ring B (0.000, 0.000) to (24.000, 23.000): gap in li at (0.000, 8.000) to (0.500, 15.000)",
+    "rings: rings_island_empty_gap: ring B (0.000, 0.000) to (24.000, 23.000): gap in met1 at (0.000, 8.000) to (0.500, 15.000)",
+]
+absent = ["joins", "lies in no guard ring", "strip"]
+
+[[cut]]
+layers = ["tap", "li", "met1"]
+box = [0, 8, 0.5, 15]
