@@ -87,7 +87,11 @@ fn draw_ring(kit: &Kit, kind: RingKind, inner: Rect, strips: &[Nm], net: &str) -
     let mut below = inner.y0;
     for bar in &bars {
         if bar.y0 - below < r.tap_width || bar.y1 > inner.y1 - r.tap_width {
-            bail!("tap strip at {} leaves a window under the kit's tap width in ring {}", bar, inner);
+            bail!(
+                "tap strip at {} leaves a window under the kit's tap width in ring {}",
+                bar,
+                inner
+            );
         }
         below = bar.y1;
     }

@@ -99,7 +99,12 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
         length: nm(unit_length),
         dummies: 1,
     };
-    block.place("sense", sense.island_cell(kit, "sense")?, Left, &[("D", "SN"), ("G", "D"), ("S", "VDD")])?;
+    block.place(
+        "sense",
+        sense.island_cell(kit, "sense")?,
+        Left,
+        &[("D", "SN"), ("G", "D"), ("S", "VDD")],
+    )?;
     let cascode_diode = Mos {
         kind: Pmos,
         width: kit.rules.gate_width_min,

@@ -31,6 +31,7 @@ struct Member {
     height: Nm,
     x: Nm,
     y: Nm,
+    ringed: bool,
 }
 
 impl Member {
@@ -64,18 +65,14 @@ struct Island {
     rows: Vec<Vec<usize>>,
 }
 
-enum Level {
-    Island(Island),
-    Ringed(usize),
-}
-
 pub struct Block<'a> {
     kit: &'a Kit,
     name: String,
     ports: Vec<String>,
     members: Vec<Member>,
-    levels: Vec<Level>,
+    levels: Vec<Island>,
     over: Vec<usize>,
+    stretch: Nm,
     netlist: Netlist,
     names: BTreeSet<String>,
     rails: Vec<String>,
@@ -123,6 +120,7 @@ impl<'a> Block<'a> {
             members: Vec::new(),
             levels: Vec::new(),
             over: Vec::new(),
+            stretch: 0,
             netlist: Netlist::new(),
             names: BTreeSet::new(),
             rails: Vec::new(),
@@ -140,21 +138,21 @@ impl<'a> Block<'a> {
     // Opens an island of one device kind whose ring and bodies take `body`,
     // with its first row.
     pub fn island(&mut self, kind: MosKind, body: &str) {
-        self.levels.push(Level::Island(Island {
+        self.levels.push(Island {
             kind,
             body: body.to_string(),
             rows: vec![Vec::new()],
-        }));
+        });
     }
 
     // Opens the next row of the current island, above the last one.
     pub fn row(&mut self) -> Result<()> {
         match self.levels.last_mut() {
-            Some(Level::Island(island)) => {
+            Some(island) => {
                 island.rows.push(Vec::new());
                 Ok(())
             }
-            _ => bail!("block {}: a row opens only in an island", self.name),
+            None => bail!("block {}: a row opens only in an island", self.name),
         }
     }
 
@@ -163,37 +161,70 @@ impl<'a> Block<'a> {
     // island's, and its inner nets take the instance's name.
     pub fn place(&mut self, instance: &str, cell: Cell, side: Side, joins: &[(&str, &str)]) -> Result<()> {
         let body = match self.levels.last() {
-            Some(Level::Island(island)) => island.body.clone(),
-            _ => return Err(self.context(instance, Error::new("no island is open"))),
+            Some(island) => island.body.clone(),
+            None => return Err(self.context(instance, Error::new("no island is open"))),
         };
         if cell.ports.iter().any(|port| port == BODY) {
             return Err(self.context(
                 instance,
-                Error::new(format!("cell {} has a ring of its own and stands in no island", cell.name)),
+                Error::new(format!(
+                    "cell {} has a ring of its own and stands in no island",
+                    cell.name
+                )),
             ));
         }
         let index = self.add(instance, cell, side, joins, Some(&body))?;
-        if let Some(Level::Island(island)) = self.levels.last_mut() {
-            island.rows.last_mut().expect("an island opens with a row").push(index);
-        }
+        self.join_row(index);
         Ok(())
     }
 
     // A cell with a ring of its own, such as a pair whose well is its source,
-    // stands between the islands.
+    // stands in a row of the current island. The space around it keeps its
+    // well clear of the island's n diffusion and its well tap clear of the
+    // island's p tap, where the kit rules that.
     pub fn place_ringed(&mut self, instance: &str, cell: Cell, side: Side, joins: &[(&str, &str)]) -> Result<()> {
+        if self.levels.is_empty() {
+            return Err(self.context(instance, Error::new("no island is open")));
+        }
         let index = self.add(instance, cell, side, joins, None)?;
-        self.levels.push(Level::Ringed(index));
+        let kit = self.kit;
+        let well_tap = kit.rule_values.get("nwell_diff_ptap_space").copied().unwrap_or(0);
+        let pad = kit.snap_up(kit.rules.nwell_ndiff_space.max(well_tap) + kit.rules.grid);
+        let member = &mut self.members[index];
+        member.layout.shift(pad, pad);
+        for pin in &mut member.pins {
+            pin.rect = pin.rect.shift(pad, pad);
+        }
+        member.width += 2 * pad;
+        member.height += 2 * pad;
+        member.ringed = true;
+        self.join_row(index);
         Ok(())
+    }
+
+    fn join_row(&mut self, index: usize) {
+        if let Some(island) = self.levels.last_mut() {
+            island.rows.last_mut().expect("an island opens with a row").push(index);
+        }
     }
 
     // A capacitor over the islands, joined to the channel on `side`. Its
     // pins must lie on the metals above met2, which no island uses.
     pub fn place_over(&mut self, instance: &str, cell: Cell, side: Side, joins: &[(&str, &str)]) -> Result<()> {
-        if let Some(pin) = cell.layout.pins.iter().find(|p| !matches!(p.layer, Layer::Met3 | Layer::Met4)) {
+        if let Some(pin) = cell
+            .layout
+            .pins
+            .iter()
+            .find(|p| !matches!(p.layer, Layer::Met3 | Layer::Met4))
+        {
             return Err(self.context(
                 instance,
-                Error::new(format!("pin {} of cell {} lies on {}, under the plates", pin.net, cell.name, pin.layer.key())),
+                Error::new(format!(
+                    "pin {} of cell {} lies on {}, under the plates",
+                    pin.net,
+                    cell.name,
+                    pin.layer.key()
+                )),
             ));
         }
         let index = self.add(instance, cell, side, joins, None)?;
@@ -211,7 +242,14 @@ impl<'a> Block<'a> {
         Ok(())
     }
 
-    fn add(&mut self, instance: &str, cell: Cell, side: Side, joins: &[(&str, &str)], body: Option<&str>) -> Result<usize> {
+    fn add(
+        &mut self,
+        instance: &str,
+        cell: Cell,
+        side: Side,
+        joins: &[(&str, &str)],
+        body: Option<&str>,
+    ) -> Result<usize> {
         if !self.names.insert(instance.to_string()) {
             return Err(self.context(instance, Error::new("the name is taken")));
         }
@@ -272,7 +310,12 @@ impl<'a> Block<'a> {
                 .iter()
                 .filter(|pin| &pin.net == port)
                 .min_by_key(|pin| pin.layer != Layer::Met2)
-                .ok_or_else(|| self.context(instance, Error::new(format!("port {port} of cell {} has no pin", cell.name))))?;
+                .ok_or_else(|| {
+                    self.context(
+                        instance,
+                        Error::new(format!("port {port} of cell {} has no pin", cell.name)),
+                    )
+                })?;
             pins.push(Pin {
                 layer: pin.layer,
                 rect: pin.rect,
@@ -294,6 +337,7 @@ impl<'a> Block<'a> {
             height: bbox.y1,
             x: 0,
             y: 0,
+            ringed: false,
         });
         Ok(self.members.len() - 1)
     }
@@ -372,7 +416,11 @@ impl<'a> Block<'a> {
         let mut frames: Vec<Rect> = row.iter().map(|&m| self.members[m].frame()).collect();
         frames.sort_by_key(|f| f.x0);
         if frames.windows(2).any(|pair| pair[1].x0 - pair[0].x1 < gap) {
-            bail!("block {}: the members of a row at y {} overlap", self.name, crate::geometry::um(y));
+            bail!(
+                "block {}: the members of a row at y {} overlap",
+                self.name,
+                crate::geometry::um(y)
+            );
         }
         Ok(height)
     }
@@ -381,7 +429,7 @@ impl<'a> Block<'a> {
     // below or above it.
     fn check_latch_up(&self, row: &[usize], below: Nm, above: Nm) -> Result<()> {
         let distance = self.kit.rule("tap_distance_max")?;
-        for &m in row {
+        for &m in row.iter().filter(|&&m| !self.members[m].ringed) {
             let member = &self.members[m];
             for diff in member.layout.on(Layer::Diff) {
                 let (y0, y1) = (diff.rect.y0 + member.y, diff.rect.y1 + member.y);
@@ -406,26 +454,55 @@ impl<'a> Block<'a> {
         Ok(())
     }
 
-    // Draws the levels from the bottom up and returns their layout with the
-    // rings' body pins, and the top of the devices.
-    fn arrange(&mut self) -> Result<(Layout, Vec<Pin>, Nm)> {
+    // Draws the islands from the bottom up and returns their layout, the
+    // rings' body pins and the outer boxes of the rings. A capacitor taller
+    // than the islands stretches the top row of the last one, so that every
+    // plate stands over a ring.
+    fn arrange(&mut self) -> Result<(Layout, Vec<Pin>, Vec<Rect>)> {
+        let mut drawn = self.arrange_once()?;
+        let tallest = self.over.iter().map(|&m| self.members[m].height).max().unwrap_or(0);
+        if tallest > drawn.3 {
+            self.stretch = tallest - drawn.3;
+            drawn = self.arrange_once()?;
+        }
+        let (layout, pins, outers, _) = drawn;
+        for &m in &self.over {
+            let member = &self.members[m];
+            for plate in member.layout.on(Layer::Capm) {
+                let plate = plate.rect.shift(member.x, member.y);
+                if !outers.iter().any(|outer| outer.overlaps(&plate)) {
+                    bail!(
+                        "block {}: a plate of {} at {} stands over no island",
+                        self.name,
+                        member.instance,
+                        plate
+                    );
+                }
+            }
+        }
+        Ok((layout, pins, outers))
+    }
+
+    fn arrange_once(&mut self) -> Result<(Layout, Vec<Pin>, Vec<Rect>, Nm)> {
         let kit = self.kit;
         let gap = cell_gap(kit);
         let width = ring_width(kit);
         let margin = ring_margin(kit);
+        if self.levels.is_empty() {
+            bail!("block {} places no cell", self.name);
+        }
 
         let mut inside = 0;
-        for level in &self.levels {
-            match level {
-                Level::Island(island) => {
-                    for (index, row) in island.rows.iter().enumerate() {
-                        if row.is_empty() {
-                            bail!("block {}: row {index} of the {} island is empty", self.name, island.body);
-                        }
-                        inside = inside.max(self.row_width(row)? + 2 * width);
-                    }
+        for island in &self.levels {
+            for (index, row) in island.rows.iter().enumerate() {
+                if row.is_empty() {
+                    bail!(
+                        "block {}: row {index} of the {} island is empty",
+                        self.name,
+                        island.body
+                    );
                 }
-                Level::Ringed(m) => inside = inside.max(self.members[*m].width),
+                inside = inside.max(self.row_width(row)? + 2 * width);
             }
         }
         for &m in &self.over {
@@ -435,56 +512,47 @@ impl<'a> Block<'a> {
 
         let mut layout = Layout::new();
         let mut ring_pins = Vec::new();
+        let mut outers = Vec::new();
         let mut top: Option<Nm> = None;
         let levels = std::mem::take(&mut self.levels);
-        for level in &levels {
+        for (level, island) in levels.iter().enumerate() {
             let mut part = Layout::new();
             let mut placed = Vec::new();
-            let mut level_pins = Vec::new();
-            match level {
-                Level::Ringed(m) => {
-                    let member = &mut self.members[*m];
-                    member.x = match member.side {
-                        Side::Left => 0,
-                        Side::Right => inside - member.width,
-                    };
-                    member.y = 0;
-                    placed.push(*m);
+            let inner_x = Rect::new(width, 0, inside - width, 0);
+            let mut y = width + margin;
+            let mut strips = Vec::new();
+            let mut taps = vec![width];
+            for (index, row) in island.rows.iter().enumerate() {
+                let mut height = self.place_row(row, inner_x, y)?;
+                let last = index + 1 == island.rows.len();
+                if last && level + 1 == levels.len() {
+                    height += self.stretch;
                 }
-                Level::Island(island) => {
-                    let inner_x = Rect::new(width, 0, inside - width, 0);
-                    let mut y = width + margin;
-                    let mut strips = Vec::new();
-                    let mut taps = vec![width];
-                    for (index, row) in island.rows.iter().enumerate() {
-                        let height = self.place_row(row, inner_x, y)?;
-                        y += height + margin;
-                        if index + 1 < island.rows.len() {
-                            strips.push(y);
-                            taps.push(y);
-                            taps.push(y + width);
-                            y += width + margin;
-                        }
-                        placed.extend(row.iter().copied());
-                    }
+                y += height + margin;
+                if !last {
+                    strips.push(y);
                     taps.push(y);
-                    for (index, row) in island.rows.iter().enumerate() {
-                        self.check_latch_up(row, taps[2 * index], taps[2 * index + 1])?;
-                    }
-                    let ring = IslandRing {
-                        kind: match island.kind {
-                            MosKind::Nmos => RingKind::Substrate,
-                            MosKind::Pmos => RingKind::Well,
-                        },
-                        inner: Rect::new(width, width, inside - width, y),
-                        strips,
-                        net: island.body.clone(),
-                    };
-                    let mut drawn = ring.layout(kit)?;
-                    level_pins = std::mem::take(&mut drawn.pins);
-                    part.append(drawn);
+                    taps.push(y + width);
+                    y += width + margin;
                 }
+                placed.extend(row.iter().copied());
             }
+            taps.push(y);
+            for (index, row) in island.rows.iter().enumerate() {
+                self.check_latch_up(row, taps[2 * index], taps[2 * index + 1])?;
+            }
+            let ring = IslandRing {
+                kind: match island.kind {
+                    MosKind::Nmos => RingKind::Substrate,
+                    MosKind::Pmos => RingKind::Well,
+                },
+                inner: Rect::new(width, width, inside - width, y),
+                strips,
+                net: island.body.clone(),
+            };
+            let mut drawn = ring.layout(kit)?;
+            let level_pins = std::mem::take(&mut drawn.pins);
+            part.append(drawn);
             for &m in &placed {
                 let member = &self.members[m];
                 let mut shifted = member.layout.clone();
@@ -492,8 +560,8 @@ impl<'a> Block<'a> {
                 part.append(shifted);
             }
 
-            // stack the level on the one below at the gap
-            let bbox = part.bbox().expect("a level has shapes");
+            // stack the island on the one below at the gap
+            let bbox = part.bbox().expect("an island has shapes");
             let dy = match top {
                 Some(t) => t + gap - bbox.y0,
                 None => -bbox.y0,
@@ -506,13 +574,12 @@ impl<'a> Block<'a> {
                 pin.rect = pin.rect.shift(0, dy);
                 ring_pins.push(pin);
             }
+            outers.push(ring.inner.grow(width).shift(0, dy));
             top = Some(bbox.y1 + dy);
             layout.append(part);
         }
         self.levels = levels;
-        let Some(top) = top else {
-            bail!("block {} places no cell", self.name);
-        };
+        let top = top.expect("at least one island");
 
         // capacitors over the middle of the islands, towards their channel
         for &m in &self.over {
@@ -526,7 +593,7 @@ impl<'a> Block<'a> {
             shifted.shift(member.x, member.y);
             layout.append(shifted);
         }
-        Ok((layout, ring_pins, top))
+        Ok((layout, ring_pins, outers, top))
     }
 
     pub fn cell(mut self) -> Result<Cell> {
@@ -545,7 +612,15 @@ impl<'a> Block<'a> {
             for pin in &member.pins {
                 let rect = pin.rect.shift(member.x, member.y);
                 let over = self.over.contains(&index).then_some(index);
-                pins.push((member.side, Pin { layer: pin.layer, rect, net: pin.net.clone() }, over));
+                pins.push((
+                    member.side,
+                    Pin {
+                        layer: pin.layer,
+                        rect,
+                        net: pin.net.clone(),
+                    },
+                    over,
+                ));
             }
         }
         for pin in ring_pins {
@@ -572,7 +647,11 @@ impl<'a> Block<'a> {
         for (net, columns) in order {
             for &column in columns {
                 let offset = gap + half + count[column] * bus_pitch(kit);
-                let x = if column == 0 { extent.x0 - offset } else { extent.x1 + offset };
+                let x = if column == 0 {
+                    extent.x0 - offset
+                } else {
+                    extent.x1 + offset
+                };
                 bus_x.insert((net.clone(), column), kit.snap_down(x));
                 count[column] += 1;
             }
@@ -640,9 +719,18 @@ impl<'a> Block<'a> {
             let net = pin.net.as_str();
             let x = bus_x[&(pin.net.clone(), column)];
             let free = |y: Nm| {
-                let band = Rect::new(x - landing / 2 - clearance, y - landing / 2 - clearance, x + landing / 2 + clearance, y + landing / 2 + clearance);
-                wires.iter().all(|(c, w, n)| *c != column || n == net || !w.overlaps(&band))
-                    && stacks.iter().all(|(c, sy)| *c != column || (sy - y).abs() >= landing + clearance)
+                let band = Rect::new(
+                    x - landing / 2 - clearance,
+                    y - landing / 2 - clearance,
+                    x + landing / 2 + clearance,
+                    y + landing / 2 + clearance,
+                );
+                wires
+                    .iter()
+                    .all(|(c, w, n)| *c != column || n == net || !w.overlaps(&band))
+                    && stacks
+                        .iter()
+                        .all(|(c, sy)| *c != column || (sy - y).abs() >= landing + clearance)
             };
             let mut sheet = pin.rect;
             let (low, high, start) = match pin.layer {
@@ -650,7 +738,9 @@ impl<'a> Block<'a> {
                     sheet = member
                         .layout
                         .on(Layer::Met3)
-                        .filter(|s| s.net.as_deref() == Some(net) && s.rect.overlaps(&pin.rect.shift(-member.x, -member.y)))
+                        .filter(|s| {
+                            s.net.as_deref() == Some(net) && s.rect.overlaps(&pin.rect.shift(-member.x, -member.y))
+                        })
                         .map(|s| s.rect.shift(member.x, member.y))
                         .max_by_key(|r| r.area())
                         .unwrap_or(pin.rect);
@@ -661,7 +751,11 @@ impl<'a> Block<'a> {
                     let (_, cy) = pin.rect.center();
                     (member.y, member.y + member.height, kit.snap_down(cy))
                 }
-                other => bail!("block {}: pin {net} is on {}, which no bus reaches", self.name, other.key()),
+                other => bail!(
+                    "block {}: pin {net} is on {}, which no bus reaches",
+                    self.name,
+                    other.key()
+                ),
             };
             let mut found = None;
             let mut step = 0;
@@ -674,7 +768,11 @@ impl<'a> Block<'a> {
                 step += r.grid;
             }
             let Some(y) = found else {
-                bail!("block {}: no height beside {} leaves its {net} landing clear of other wires", self.name, member.instance);
+                bail!(
+                    "block {}: no height beside {} leaves its {net} landing clear of other wires",
+                    self.name,
+                    member.instance
+                );
             };
             stacks.push((column, y));
             let rect = pin.rect;
@@ -1022,7 +1120,14 @@ mod tests {
     fn a_body_takes_the_island_net() {
         let (kit, _) = kit_and_sizing("sky130");
         let mut block = island_block(&kit, &["A", "VSS"]);
-        block.place("m", switch_cell(&kit), Side::Left, &[("D", "A"), ("G", "A"), ("S", "A")]).unwrap();
+        block
+            .place(
+                "m",
+                switch_cell(&kit),
+                Side::Left,
+                &[("D", "A"), ("G", "A"), ("S", "A")],
+            )
+            .unwrap();
         let cell = block.cell().unwrap();
         assert_eq!(cell.netlist.devices.len(), 1);
         assert_eq!(cell.netlist.devices[0].body, "VSS");
@@ -1052,10 +1157,20 @@ mod tests {
     fn an_empty_row_is_refused() {
         let (kit, _) = kit_and_sizing("sky130");
         let mut block = island_block(&kit, &["A"]);
-        block.place("m", switch_cell(&kit), Side::Left, &[("D", "A"), ("G", "A"), ("S", "A")]).unwrap();
+        block
+            .place(
+                "m",
+                switch_cell(&kit),
+                Side::Left,
+                &[("D", "A"), ("G", "A"), ("S", "A")],
+            )
+            .unwrap();
         block.row().unwrap();
         let error = block.cell().unwrap_err();
-        assert!(error.to_string().contains("row 1 of the VSS island is empty"), "{error}");
+        assert!(
+            error.to_string().contains("row 1 of the VSS island is empty"),
+            "{error}"
+        );
     }
 
     #[test]
@@ -1063,7 +1178,9 @@ mod tests {
         let (kit, _) = kit_and_sizing("sky130");
         let mut block = island_block(&kit, &["A"]);
         let joins = [("D", "A"), ("G", "A"), ("S", "A")];
-        let error = block.place_over("m", switch_cell(&kit), Side::Right, &joins).unwrap_err();
+        let error = block
+            .place_over("m", switch_cell(&kit), Side::Right, &joins)
+            .unwrap_err();
         assert!(error.to_string().contains("under the plates"), "{error}");
     }
 
@@ -1078,9 +1195,16 @@ mod tests {
             length: crate::geometry::nm(1.0),
             fingers: 1,
         };
-        block.place_devices(Side::Left, &[("tall", tall, "A", "A", "A")]).unwrap();
+        block
+            .place_devices(Side::Left, &[("tall", tall, "A", "A", "A")])
+            .unwrap();
         let error = block.cell().unwrap_err();
-        assert!(error.to_string().contains("from the nearest tap, over the kit's 15 um (LU.3)"), "{error}");
+        assert!(
+            error
+                .to_string()
+                .contains("from the nearest tap, over the kit's 15 um (LU.3)"),
+            "{error}"
+        );
     }
 
     // Three devices on one side share a row, and the wires of each inner one
@@ -1091,7 +1215,9 @@ mod tests {
         let mut block = island_block(&kit, &["A", "B1", "B2", "C1", "C2", "VSS"]);
         let nets = [("first", "A", "B1"), ("second", "C1", "B2"), ("third", "C2", "A")];
         for (name, drain, gate) in nets {
-            block.place_devices(Side::Left, &[(name, switch(&kit), drain, gate, "VSS")]).unwrap();
+            block
+                .place_devices(Side::Left, &[(name, switch(&kit), drain, gate, "VSS")])
+                .unwrap();
         }
         block.arrange().unwrap();
         let members = &block.members;
@@ -1132,7 +1258,10 @@ mod tests {
             .collect();
         assert_eq!(strips.len(), 2, "{strips:?}");
         for strip in strips {
-            let contacts = layout.on(Layer::Mcon).filter(|s| s.rect.y0 >= strip.y0 && s.rect.y1 <= strip.y1).count();
+            let contacts = layout
+                .on(Layer::Mcon)
+                .filter(|s| s.rect.y0 >= strip.y0 && s.rect.y1 <= strip.y1)
+                .count();
             assert!(contacts > 10, "{strip:?}");
         }
 
@@ -1140,7 +1269,11 @@ mod tests {
             strips: vec![100],
             ..ring
         };
-        assert!(crowded.layout(&kit).unwrap_err().to_string().contains("under the kit's tap width"));
+        assert!(crowded
+            .layout(&kit)
+            .unwrap_err()
+            .to_string()
+            .contains("under the kit's tap width"));
     }
 
     #[test]

@@ -73,9 +73,10 @@ pub fn compensation(rows: usize, columns: usize) -> MimArray {
     }
 }
 
-// The pair keeps its own ring, since its well is its source. The NMOS
-// island holds the loads and the bias copies from IREF, the PMOS island the
-// output mirror and the tail, and the compensation stands over all three.
+// The pair keeps its own ring, since its well is its source, and stands in
+// the first row of the NMOS island, whose other rows hold the loads and the
+// bias copies from IREF. The PMOS island holds the output mirror and the
+// tail, and the compensation stands over both islands.
 pub fn ota(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
     let mut best: Option<Cell> = None;
     for (rows, columns) in COMPENSATION_SHAPES {
@@ -100,6 +101,7 @@ pub fn ota_drawn_with(kit: &Kit, sizing: &CoreSizing, compensation: MimArray) ->
     let switch_length = nm(1.0);
 
     // INPUT PAIR
+    block.island(Nmos, "VSS");
     block.place_ringed(
         "pair",
         folded(kit, sizing.pair.diff_pair()?)?.cell(kit, "pair")?,
@@ -108,19 +110,26 @@ pub fn ota_drawn_with(kit: &Kit, sizing: &CoreSizing, compensation: MimArray) ->
     )?;
 
     // LOADS, WITH THE SWITCHES BESIDE THEM
-    block.island(Nmos, "VSS");
     let [enable_n, enable_p] = enable_inverter(kit);
     let switches = [
         enable_n,
         ("off_reference", switch(kit, Nmos, switch_length), "IREF", "ENB", "VSS"),
         ("off_output", switch(kit, Nmos, switch_length), "OUT", "ENB", "VSS"),
     ];
-    let loads = [("m3", "NA", "NA"), ("m7", "NC", "NA"), ("m4", "NB", "NB"), ("m8", "OUT", "NB")];
+    let loads = [
+        ("m3", "NA", "NA"),
+        ("m7", "NC", "NA"),
+        ("m4", "NB", "NB"),
+        ("m8", "OUT", "NB"),
+    ];
     for (index, (name, drain, gate)) in loads.into_iter().enumerate() {
-        if index > 0 {
-            block.row()?;
-        }
-        block.place(name, device(&sizing.loads, name)?, Left, &[("D", drain), ("G", gate), ("S", "VSS")])?;
+        block.row()?;
+        block.place(
+            name,
+            device(&sizing.loads, name)?,
+            Left,
+            &[("D", drain), ("G", gate), ("S", "VSS")],
+        )?;
         if let Some(switch) = switches.get(index) {
             block.place_devices(Right, std::slice::from_ref(switch))?;
         }
@@ -128,8 +137,14 @@ pub fn ota_drawn_with(kit: &Kit, sizing: &CoreSizing, compensation: MimArray) ->
 
     // BIAS FROM IREF
     block.row()?;
-    block.place_devices(Left, &[("reference", bias(Nmos, REFERENCE_FINGERS), "IREF", "IREF", "VSS")])?;
-    block.place_devices(Right, &[("tail_copy", bias(Nmos, TAIL_COPY_FINGERS), "PBIAS", "IREF", "VSS")])?;
+    block.place_devices(
+        Left,
+        &[("reference", bias(Nmos, REFERENCE_FINGERS), "IREF", "IREF", "VSS")],
+    )?;
+    block.place_devices(
+        Right,
+        &[("tail_copy", bias(Nmos, TAIL_COPY_FINGERS), "PBIAS", "IREF", "VSS")],
+    )?;
 
     // OUTPUT MIRROR AND TAIL
     block.island(Pmos, "VDD");
@@ -141,11 +156,19 @@ pub fn ota_drawn_with(kit: &Kit, sizing: &CoreSizing, compensation: MimArray) ->
         if index > 0 {
             block.row()?;
         }
-        block.place(name, device(&sizing.mirror, name)?, Left, &[("D", drain), ("G", "NC"), ("S", "VDD")])?;
+        block.place(
+            name,
+            device(&sizing.mirror, name)?,
+            Left,
+            &[("D", drain), ("G", "NC"), ("S", "VDD")],
+        )?;
         block.place_devices(Right, std::slice::from_ref(&switches[index]))?;
     }
     block.row()?;
-    block.place_devices(Left, &[("tail_diode", bias(Pmos, TAIL_DIODE_FINGERS), "PBIAS", "PBIAS", "VDD")])?;
+    block.place_devices(
+        Left,
+        &[("tail_diode", bias(Pmos, TAIL_DIODE_FINGERS), "PBIAS", "PBIAS", "VDD")],
+    )?;
     block.place_devices(Right, &[("tail", bias(Pmos, TAIL_FINGERS), "TAIL", "PBIAS", "VDD")])?;
 
     // COMPENSATION
