@@ -1,9 +1,9 @@
 Design review
 =============
 
-We keep one row here for each finding of the design review of the first plan (DR1 to DR15), one for each case of the second review (R2.1 to R2.9) and one for each case of the third review (R3.1 to R3.5). Each row gives the failing case, the fix that the plan carries or the reason for none, and the bench row, test or run that is to cover it. The DR fixes are already in the plan. The R2 rules are not, and each is to be built by the step that its row names.
+We keep one row here for each finding of the design review of the first plan (DR1 to DR15), one for each case of the second review (R2.1 to R2.9), one for each case of the third review (R3.1 to R3.5) and one for each case of the fourth review (R4.1 to R4.3). Each row gives the failing case, the fix that the plan carries or the reason for none, and the bench row, test or run that is to cover it. The DR fixes are already in the plan. The R2 rules are not, and each is to be built by the step that its row names.
 
-Only DR4 has its whole cover so far. DR1, DR6, DR7, R2.1, R2.8, R3.1 and R3.3 have part of theirs, the last four from the SKY130 cells ``ota`` and ``driver`` and their benches. Every other row says "not built yet" and names the step of the order of work in the architecture that builds its cover.
+Only DR4 has its whole cover so far. DR1, DR6, DR7, R2.1, R2.8, R3.1 and R3.3 have part of theirs, the last four from the SKY130 cells ``ota`` and ``driver`` and their benches. R4.3 has its whole cover in the rings check. Every other row says "not built yet" and names the step of the order of work in the architecture that builds its cover.
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +159,21 @@ Only DR4 has its whole cover so far. DR1, DR6, DR7, R2.1, R2.8, R3.1 and R3.3 ha
      - A release of at most 3.0 V, a hold of at least 2.6 V and 200 mV of hysteresis hold together only while every threshold moves by 3.45 % or less in common, and a 6 mV comparator offset at a 1.2 V node puts the hold at 2.598 V with a 3 % reference.
      - The reference gets 2.5 % over the corners and the divider and comparator 0.9 %, and both thresholds are simulated on the schematic at ss_cold and ff_hot before layout.
      - The ``railgood_rise``, ``railgood_fall`` and ``railgood_hysteresis`` rows, not built yet (step 9, rectifier, limiter, reference and rail-good detector).
+   * - R4.1
+     - serious
+     - With the output mirror's limit tests at the corners' rails, the search picks a 2 x 20 um unit of about 4.3 um, and the fixed sense of two 3/20 gates becomes 1/57 of the diode side, so the CE limit trips at 3.3 to 3.5 uA.
+     - The sense takes the unit's length and series count with 1/390 of the diode side's width, and the sizing predicts the trip current at every corner and holds it to 12 to 30 uA, and to at least 12 uA on 2.6 V.
+     - The ``ce_current_limit`` row holds today's sense at 20.5 to 23.0 uA on the cells drawn in islands. The sense that follows the unit, the sizing's trip test and the limit bench at 2.6 V are not built yet (issue 22, the output mirror's re-sizing).
+   * - R4.2
+     - moderate
+     - Ranked by gate area, the admitted 2 x 20 um stack draws 26,632 um2 against 23,013 um2 today, and with VB from a fixed 0.42/20 diode the ratio error over the ramp of CT grows to -1.04 to +0.76 %.
+     - The mirror search ranks candidates by the footprint of their island fold, VB follows the chosen unit's VDSAT at 20 uA with 0.1 V of margin, and a ratio bench holds the ratio within 0.3 % at every corner and on 2.6 V.
+     - The ``output_mirror_systematic`` and ``output_mirror_systematic_low_rail`` rows, which are in the lock and listed in ``signoff/pending``, not built yet (issue 22, the output mirror's re-sizing).
+   * - R4.3
+     - moderate
+     - The rings check took only a tap polygon with one rectangular hole and a capm shape inside one ring, so an island ring with two holes and the compensation array over the OTA's islands would fail it.
+     - The check learns the island, treats a capacitor whose lower plate is VSS over an island as shielded, and the MimArray over an island is drawn without its own ring. The ring_gap fault removes a segment between two strip joints.
+     - ``checks/rings.py`` with its island cases in ``tests/cases/rings/`` (``island*`` and ``capacitor_outside``), run on both kits by ``checks/test_rings.py``, and ``make rings`` on the built ``ota`` and ``driver`` of both kits. The ``ring_gap`` fault of ``signoff/primitives_sky130.toml`` removes the left side of each ring beside its second window and is caught with ``gap`` in the whole run.
 
 The second review gave no severities. We assigned the R2 severities by reading each case against the plan, and marked a case serious where the shipped part would break a locked limit. R2.4 is moderate, since the locked read-out limit is judged only from 3.0 V, but the wrong reading below it is still a defect of the part.
 
@@ -167,3 +182,5 @@ R2.6 to R2.9 are the cases that the second review's last reader found, with thei
 The second review simulated none of its cases. Each was entered after reading it against the plan, with the rule that the later step must build, and the figures in its row are those of the second review.
 
 The R3 severities are the third review's own. R3.1 and R3.3 are covered by the least-area sizing and its comparisons, and the other three wait for the oscillator.
+
+The R4 severities are the fourth review's own. R4.3 came with the blocks drawn in islands, and R4.1 and R4.2 wait for the output mirror's re-sizing.

@@ -62,32 +62,59 @@ No bench of the configuration drives EN low yet, and the startup bench of the wh
 
 ## Layout
 
-A block stacks its primitive cells in two columns, each cell in its own guard ring, and joins their pins to vertical met1 buses in a channel on the outer side of each column. Every pin reaches its bus on one straight met2 wire, which crosses only the met1 buses of other nets. A net used in both columns has a met2 bridge under the cells. The rails stand nearest the cells. Inner nets carry a text label on their bus, on the text purpose where the kit has one, so that the rings check sees the pair's dummies tied to a named net.
+A block draws its devices in islands, stacked from the bottom up, with a bus channel on each outer side (`crates/pistil/src/blocks/mod.rs`). An island is one guard ring around several rows of devices of one kind whose bodies share one potential, NMOS rows on the substrate at VSS and PMOS rows in one n-well at VDD. A tap strip joined to both sides of the ring runs between neighbouring rows, so every diffusion lies within the kit's latch-up distance of a tap (`tap_distance_max`, LU.3 15 um on SKY130, LU.b 20 um on SG13G2). The block refuses a row whose diffusion lies farther away.
 
-- The pair's fingers are halved until the far edge of its diffusion lies within the kit's latch-up distance of the ring's tap (LU.3, 15 um on SKY130), which makes 40 fingers of 8.975 um a side.
-- The MIM's plates reach the buses through a via stack. On SKY130 that is via3 and via2. On SG13G2 the tracks are on Metal3 and the plates on Metal5, so the stack adds Via3, Metal4 and Via4.
-- The output mirror is folded into three rows of seven units, each under its cascode row and in a ring of its own (`Mirror::fold_cells`). Only the outer rows of one stack would face its ring's tap within the latch-up distance, so each row is a cell. The small devices of `driver` stand in the other column.
+- Each member of a row stands against the left or the right side of the island and joins the bus channel on that side. Members on one side keep `member_space` (2 um) between them.
+- Every pin reaches its bus on one straight met2 wire, which crosses the ring and the members between it and its side. A member is stepped up in its row until none of its wires passes within the met2 spacing of another net's met2 in those members. The `driver`'s small NMOS devices share one row this way.
+- A matched group keeps its own unit order and a dummy at each end, as its primitive draws it.
+- The rails stand nearest the islands in each channel. A net used on both sides has a met2 bridge under the islands. Inner nets carry a text label on their bus.
+- The pair keeps a ring of its own, since its well is its common source. It stands in the first row of the NMOS island, with 0.765 um more around it on SKY130 (0.625 um on SG13G2), so that its well tap keeps the kit's spacing to the island's p tap and its well keeps the spacing to the island's n diffusion.
+- The pair's fingers are halved until its diffusion lies within the latch-up distance of its own ring, which makes 40 fingers of 8.975 um a side on SKY130.
+- The output mirror's three rows of seven units stand in one PMOS island (`Mirror::fold_island_cells`), with a tap strip between each pair of rows.
+
+| Cell | Island | Rows from the bottom |
+|---|---|---|
+| ota | NMOS, VSS | pair in its own ring; m3 with enable_n; m7 with off_reference; m4 with off_output; m8; reference with tail_copy |
+| ota | PMOS, VDD | m9 with enable_p; m10 with off_tail; tail_diode with tail |
+| driver | NMOS, VSS | clamp, sink, excess and cascode_copy on the left, m5, off_gate and enable_n on the right |
+| driver | PMOS, VDD | mirror0; mirror1; mirror2; sense on the left, cascode_diode, enable_p, off_mirror and off_cascode on the right |
+
+### The compensation capacitor over the islands
+
+The compensation array stands over both islands of `ota`, drawn without a ring of its own (`MimArray::island_cell`).
+
+| Plate | SKY130 | SG13G2 | Net |
+|---|---|---|---|
+| Lower plate, nearest the devices | met3 sheet | Metal5 sheet | VSS |
+| Upper plates, C1 and C2 | capm, contacted on met4 | cap_cmim, contacted on TopMetal1 | OUT |
+
+The lower plate is the shared sheet of the array and lies between the devices and the upper plates. We put it on VSS so that it shields the wiring beneath. OUT then couples to VSS alone, and not to INN, NA, NB or the bias nets that run under the array, where a few fF would add a feed-forward path around the pair or load the high-impedance nodes. Under the array the islands use only li, met1 and met2 on SKY130 and Metal1 to Metal3 on SG13G2, all below the lower plate. The plates reach their buses through via stacks in the right channel, each at a height where no other net's met2 crosses that bus. The block refuses a plate that stands over no island ring, and the top row of the last island grows where the array is taller than the islands, as on SG13G2.
+
+The array's core of 36 units is drawn as 6 by 6, 4 by 9 and 9 by 4 units, and `ota` keeps the shape that gives the smallest box. That is 4 by 9 on SKY130 and 6 by 6 on SG13G2.
 
 ## Results on SKY130
 
-From `signoff run signoff/potentiostat_sky130.toml`, run whole on the extracted cells at each corner. The offset row takes 40 fixed-seed mismatch samples at tt.
+From `signoff run signoff/potentiostat_sky130.toml`, run whole on the extracted cells at each corner, once on the cells of one ring per device (before) and once on the cells drawn in islands (after). The offset row takes 40 fixed-seed mismatch samples at tt.
 
-| Figure | tt | ss_cold | ff_hot | Row |
+| Figure | tt, before / after | ss_cold, before / after | ff_hot, before / after | Row |
 |---|---|---|---|---|
-| Offset sigma, mV | 1.259 | | | at most 3 |
-| Phase margin, deg, 70 / 700 kOhm | 71.0 / 60.1 | 72.2 / 62.5 | 69.1 / 56.4 | at least 50 |
-| Crossover, kHz, 70 / 700 kOhm | 34.2 / 37.4 | 37.1 / 40.9 | 35.2 / 38.1 | none |
-| Phase margin with the Randles strip, deg, 70 / 700 kOhm | 3.17 / 2.50 | 3.18 / 2.42 | 3.08 / 2.60 | at least 45, stretch |
-| CE current with RE on WE, uA | 22.2 | 20.5 | 23.0 | 12 to 30 |
-| Noise at RE, 0.1 Hz to 1 kHz, uVrms | 7.93 | 6.80 | 8.71 | none, stretch |
+| Offset sigma, mV | 1.259 / 1.156 | | | at most 3 |
+| Phase margin, deg, 70 kOhm | 71.0 / 70.2 | 72.2 / 71.4 | 69.1 / 68.3 | at least 50 |
+| Phase margin, deg, 700 kOhm | 60.1 / 59.3 | 62.5 / 61.7 | 56.4 / 55.7 | at least 50 |
+| Crossover, kHz, 70 / 700 kOhm, after | 33.6 / 36.7 | 36.6 / 40.2 | 34.5 / 37.3 | none |
+| Phase margin with the Randles strip, deg, 70 / 700 kOhm, after | 3.12 / 2.46 | 3.13 / 2.39 | 3.03 / 2.56 | at least 45, stretch |
+| CE current with RE on WE, uA | 22.2 / 22.2 | 20.5 / 20.5 | 23.0 / 23.0 | 12 to 30 |
+| Noise at RE, 0.1 Hz to 1 kHz, uVrms | 7.93 / 7.93 | 6.80 / 6.80 | 8.71 / 8.71 | none, stretch |
+
+The margins fell by 0.7 to 0.8 degrees, which the capacitance of the wiring under the array and the longer buses account for. The offset sample moved with the device order of the extracted netlist, as it did when the output mirror was first folded (see Offset against the budget).
 
 - The lowest margin is at 700 kOhm (1 uA), where M5's transconductance is least and the pole at CE lowest.
-- The Randles margin of about 3 degrees is what review case DR7 expects without the inner path from CE to INN, which the stability study adds (step 8).
+- The Randles margin of 2.4 to 3.1 degrees is what review case DR7 expects without the inner path from CE to INN, which the stability study adds (step 8).
 - The noise sits on the cell potential. `benches/noise.sp` reads `onoise_total` at RE, which in this band is the noise referred to VREF, as RE follows VREF with unity gain. The enable inverter's NMOS is the only fully-on nfet_g5v0d10v5, and it only drives gates of switches that are off.
 
 ### Low rail
 
-From `signoff sim signoff/potentiostat_sky130.toml BENCH --corner ss_cold --at vdd=2.6` on the extracted cells:
+On the cells of one ring per device, from `signoff sim signoff/potentiostat_sky130.toml BENCH --corner ss_cold --at vdd=2.6` on the extracted cells:
 
 | Figure | ss_cold, 2.6 V |
 |---|---|
@@ -106,24 +133,55 @@ So the probe on the net from OUT to GATE sees a path that closes inside the core
 
 ### Offset against the budget
 
-`pistil-gen size --kit sky130` predicts 1.318 mV at tt. `measure/offset_budget.py` holds it against the 40-sample sigma of the `offset_sigma` row, 1.259 mV in the whole run, which puts the prediction 4.6 % high, within the 30 % band. A 300-sample run of the same bench (`signoff sim signoff/potentiostat_sky130.toml offset --samples 300`) read 1.223 mV, 7.8 % under the prediction.
+`pistil-gen size --kit sky130` predicts 1.318 mV at tt. `measure/offset_budget.py` holds it against the 40-sample sigma of the `offset_sigma` row. On the cells drawn in islands the row reads 1.156 mV, which puts the prediction 14.0 % high, within the 30 % band. On the cells of one ring per device it read 1.259 mV, 4.6 % under the prediction, and a 300-sample run of that bench (`signoff sim signoff/potentiostat_sky130.toml offset --samples 300`) read 1.223 mV.
 
 The 40-sample figure moves with the layout. With the output mirror in one row, the same bench and seeds read 0.955 mV, and 1.099 mV over 300 samples, as the extracted netlist's device order sets which draw each device takes. The prediction then lay 38 % above the row. A 40-sample sigma spreads about 11 %, so the band can reject a sound prediction now and then.
 
 ### Area
 
-| Cell | SKY130, um2 | SG13G2, um2 | Plan line, um2 |
-|---|---|---|---|
-| ota | 21,442 | 27,634 | 6,000 and 3,500 for the compensation capacitor |
-| driver | 39,305 | 26,580 | 16,000 |
+`measure/block_areas.py` reads each cell's GDS. The gate area is poly over diffusion with the dummies, the tap is every tap shape that holds no gate, which is the rings and strips, and the capacitor columns give the MIM plates and the box around them. Before is a build of commit `a09dfd4`, with a ring for each device in two columns, and after is this tree.
 
-The SKY130 figures are signoff's `CELL.area_um2`. The SG13G2 figures are from a scratch `signoff run --only drc,lvs,lef` of the SG13G2 cells outside the project, which passed all three, as SG13G2 has no sign-off configuration for the core yet. Both cells miss their lines, and `signoff/pending` lists the SKY130 misses. Each device stands in a ring of its own, and the OTA's loads are 85 um long stacks of 40 um gates.
+| Cell | Kit | Box, um | Box, um2 | Gate, um2 | Ring and tap, um2 | MIM plates, um2 | Capacitor box, um2 | Line, um2 |
+|---|---|---|---|---|---|---|---|---|
+| ota, before | SKY130 | 191.25 x 112.12 | 21,442 | 2,105 | 795 | 4,303 | 5,139 | 9,500 |
+| ota, after | SKY130 | 119.68 x 76.26 | 9,127 | 2,105 | 626 | 4,438 | 5,297 | 9,500 |
+| driver, before | SKY130 | 436.05 x 90.14 | 39,305 | 14,440 | 1,148 | 0 | 0 | 16,000 |
+| driver, after | SKY130 | 346.56 x 101.72 | 35,252 | 14,440 | 1,030 | 0 | 0 | 16,000 |
+| ota, before | SG13G2 | 215.99 x 127.94 | 27,634 | 660 | 546 | 4,303 | 8,450 | SKY130's figure |
+| ota, after | SG13G2 | 128.46 x 92.64 | 11,901 | 660 | 442 | 4,303 | 8,450 | SKY130's figure |
+| driver, before | SG13G2 | 281.22 x 94.52 | 26,580 | 2,519 | 533 | 0 | 0 | SKY130's figure |
+| driver, after | SG13G2 | 189.50 x 98.23 | 18,614 | 2,519 | 418 | 0 | 0 | SKY130's figure |
 
-The output mirror first stood in one row 910 um long, which made `driver` 91,235 um2. We then folded it into three rows under one ring, which passed LVS, but Magic reported 111 LU.3 errors because the middle row's diffusion lay more than 15 um from the ring's tap. A ring for each row is what `driver` now draws. Well taps between the rows of one stack would save the two inner rings.
+The SKY130 boxes agree with signoff's `CELL.area_um2` of the whole run (9,126.8 and 35,252 um2). As a second count of the gate column, the W times L of the MOS devices in the SKY130 `ota` netlist sum to 1,781.5 um2 for the active devices and 323.8 um2 for the dummies, 2,105.3 um2 in all. On SKY130 the 4 by 9 core has 66 plates with its dummy ring against 64 for 6 by 6. The SG13G2 cells passed a scratch `signoff run --only drc,lvs,lef` of both cells outside CI, as SG13G2 has no sign-off configuration for the core yet.
+
+- `ota` on SKY130 meets its line.
+- `driver` on SG13G2 lies under the SKY130 figure.
+- `driver` on SKY130 misses its line. The three rows of the output mirror are 331.7 by 23 um each, and the mirror alone draws about 23,000 um2 with today's 14.45/20 um units, so no arrangement meets 16,000 um2 before the mirror is re-sized (issue 22).
+- `ota` on SG13G2 misses the SKY130 figure. SG13G2's TopMetal1 tracks keep 0.6 um from plates that they do not cross and 1.64 um from each other, so its units stand at a pitch of about 14 um and the array with its dummy ring is 110 by 86 um. That box alone exceeds 9,127 um2.
+
+We recorded these attempts on the missed targets. Each figure is the box of a `pistil-gen build`.
+
+| Attempt on `driver`, SKY130 | Box, um2 |
+|---|---|
+| The mirror in three rows, the small NMOS devices in one row (drawn now) | 35,252 |
+| The mirror in seven rows of three units, the small NMOS devices in one row | 35,788 |
+| The mirror in seven rows, the small NMOS devices in two rows | 36,479 |
+| The mirror in three rows, the small NMOS devices in two rows | 36,569 |
+
+| Attempt on `ota`, SG13G2 | Box, um2 |
+|---|---|
+| Array of 6 by 6 units over the islands (drawn now) | 11,901 |
+| Array of 4 by 9 units | 13,371 |
+| Array of 9 by 4 units | 13,211 |
+| Array of 3 by 12 units, with the pair in a level of its own | 16,590 |
+
+`signoff/pending` keeps both misses with the best figure.
+
+The output mirror first stood in one row 910 um long, which made `driver` 91,235 um2. Three rows under one ring without strips passed LVS, but Magic reported 111 LU.3 errors, as the middle row's diffusion lay more than 15 um from the ring's tap. The tap strips of the island now stand between the rows.
 
 ### Supply and the output ratio
 
-A scratch deck outside the project, run with `signoff sim` on the extracted cells, read the VDD current of both cells less the cell current and IMES at each r2.
+On the cells of one ring per device, a scratch deck outside the project, run with `signoff sim` on the extracted cells, read the VDD current of both cells less the cell current and IMES at each r2.
 
 | Corner | VDD current, nA, 70 / 700 kOhm | Plan line, nA | IMES at 10 uA, nA |
 |---|---|---|---|

@@ -256,6 +256,12 @@ At tt and 27 C the model gives each 0.35 um segment a body of 2000 ohm per squar
 
 The ring is one closed loop of tap, local interconnect and metal 1, with a contact row along each side. The thick-oxide marker covers the ring and everything inside it. On SG13G2 the loop is Activ, Metal1 and Metal2, a well ring is Activ without pSD in an n-well, and the n-well reaches 0.62 um past the tap (NW.e1).
 
+An island ring (`IslandRing`) is the same loop with a tap strip between each pair of neighbouring rows, given by the lower edge of each strip in `strips`. A strip is as wide as a ring side, joins both vertical sides, and carries its own contact rows. `IslandRing::holes` gives the windows from the bottom.
+
+### Cells for an island
+
+Mos, Association and Mirror give `island_cell`, and Mirror `fold_island_cells` for its folded rows. Such a cell is the primitive's stack with its implants and the thick-oxide n marker, but with no ring, so its body B is no port and takes the island's net when a block places it. A stack that routes B on a track is refused there. `MimArray::island_cell` is the array without its ring and without B, for a place over an island. The primitives of the grids keep their rings, and a build of this tree gave GDS and SPICE identical to those of the tree before the islands for all 25 grid cells of each kit (KLayout's `LayoutDiff`, SPICE byte for byte).
+
 ## SKY130 grid
 
 `pistil-gen build --kit sky130` writes these cells, and `signoff/primitives_sky130.toml` judges each of them. The areas are those of the whole `signoff run signoff/primitives_sky130.toml` made for the step that added DiffPair, Association, MimArray and Resistor. That run ended in SIGNOFF PASS, with every cell through drc, lvs, pex and lef and both faults caught.
@@ -442,12 +448,14 @@ It prints one line, for example `moderate_match sky130: worst 9.06 % on assoc_n_
 
 `checks/rings.py` reads the GDS of each cell and proves two things about it.
 
-- Every guarded shape lies inside a guard ring, and each ring is one closed rectangular loop on every conductor of the ring stack. On SKY130 that stack is tap, li and met1, joined by licon and mcon. Each of the four sides carries at least one contact of each kind that is enclosed by both conductors it joins.
-- Every matched row ends in a dummy at each end, and each dummy's gate, source and drain are one net that carries a port label.
+- Every guarded shape lies inside a guard ring, or is a capacitor shielded by its own lower plate. Each ring is one rectangular tap polygon with one hole for each row of its island, the holes stacked between tap strips that span the ring's whole width. On SKY130 the ring stack is tap, li and met1, joined by licon and mcon. Each of the four sides and each strip carries at least one contact of each kind that is enclosed by both conductors it joins, and li and met1 cover the band and every strip without a gap.
+- Every matched group ends in a dummy at each end, and each dummy's gate, source and drain are one net that carries a port label.
 
 The guarded shapes are the MOS gates, poly over diffusion, and any shape on the layers that `kits/KIT/checks.toml` lists under `guarded`. That file gives the role of each layer, so another kit is described there without a change to the check. Each name in it must be a layer of `layers.toml`.
 
-A ring is found as a tap polygon with a hole, and it guards what lies inside its hole. Li and met1 count as closed when one of their polygons has a hole that holds the same shapes. The devices and nets are extracted with KLayout's LayoutToNetlist, and a gate inside the thick-oxide marker is kept apart from one outside it. A row is the set of gates inside one ring that share one y span. A device is one gate net with one pair of source and drain nets, so a Mos of many fingers is one device and needs no dummies. A row whose active gates form two or more devices is matched, as in a mirror, a differential pair or a series-parallel association.
+A ring is found as a tap polygon with holes, and each hole guards what lies inside it. A device that lies across a strip fails. Li and met1 count as closed when one of their polygons has holes that hold the same shapes. The devices and nets are extracted with KLayout's LayoutToNetlist, and a gate inside the thick-oxide marker is kept apart from one outside it. A row is the set of gates inside one hole that share one y span. It splits into groups wherever two neighbouring gates stand `member_space` (kits/KIT/rules.toml) or more apart, which is the space that a block keeps between the members of one row. A device is one gate net with one pair of source and drain nets, so a Mos of many fingers is one device and needs no dummies. A group whose active gates form two or more devices is matched, as in a mirror, a differential pair or a series-parallel association.
+
+A MIM plate over an island needs no ring of its own when its lower plate, the layer named in `[capacitor]` of checks.toml, is on the ground net (VSS, or `--ground`). The check extracts that plate's net through the via stack down to the labelled met1 bus, so the nets of checks.toml reach up to met3 on SKY130 and to Metal5 on SG13G2.
 
 ### Running it
 
@@ -461,23 +469,27 @@ A cell that passes prints one line, and a cell that fails prints one line for ea
 
 | Line | Meaning |
 |---|---|
-| `rings: CELL: ok (N rings, M matched rows)` | the cell passed |
+| `rings: CELL: ok (N rings, M matched rows)` | the cell passed, with M matched groups |
 | `rings: CELL: ring NET BOX: gap in LAYER at BOX` | the loop is cut on that layer across the whole band |
 | `rings: CELL: ring NET BOX: gap in LAYER, no LAYER loop holds the devices inside the ring` | the layer has no loop around the devices, and no single cut was found |
 | `rings: CELL: ring NET BOX: no CONTACT joins LOWER to UPPER on the SIDE side BOX` | a side lacks that contact row |
-| `rings: CELL: ring NET BOX: tap is not one rectangular loop ...` | the check knows only rectangular rings |
-| `rings: CELL: ring NET BOX: tap loop holds the gate at BOX, so the ring cannot be told from transistor diffusion` | the tap loop overlaps a gate, which happens only where tap and diffusion share a layer |
+| `rings: CELL: ring NET BOX: gap in LAYER at BOX in the strip between holes K and K+1` | a strip is cut on that layer |
+| `rings: CELL: ring NET BOX: no CONTACT joins LOWER to UPPER on the strip between holes K and K+1 BOX` | a strip lacks that contact row |
+| `rings: CELL: ring NET BOX: tap at BOX crosses the ring's inside from bottom to top ...` | the holes stand side by side, which the check does not take |
+| `rings: CELL: device at BOX lies across the strip between holes K and K+1 of ring NET BOX` | a device straddles a strip |
+| `rings: CELL: capacitor at BOX over an island has its lower plate on NET, not VSS` | the plate nearest the devices is not the ground |
+| `rings: CELL: ring NET BOX: tap loop holds the gate at BOX, so the ring cannot be told from transistor diffusion` | the tap loop overlaps a gate where tap and diffusion share a layer |
 | `rings: CELL: device at BOX lies in no guard ring` | a gate or guarded shape is outside every ring |
-| `rings: CELL: row at y Y0 to Y1: left end gate at POINT is not a dummy ...` | a matched row has an active gate at its end |
+| `rings: CELL: row at y Y0 to Y1: left end gate at POINT is not a dummy ...` | a matched group has an active gate at its end, and the group is named by its x span where the row holds several |
 | `rings: CELL: row at y Y0 to Y1: right end gate at POINT is a dummy tied to NET, which carries no port label` | the dummy's net is no rail |
 
 Boxes and points are in um. A ring is named by the label of its net and by its outer box. The run exits 0 only when every cell passed. A missing or unreadable GDS, a cell with no shape on the first ring layer (or none apart from transistor diffusion), an unknown kit and a layer that `layers.toml` lacks each print one line and give a non-zero exit.
 
-When the tap loop is open, the ring's inner box is taken from the tap that remains. A side that is missing altogether is assumed as wide as the opposite side, which holds for today's rings.
+When the tap loop is open, the ring's inner box is taken from the tap that remains, also where the ring keeps other holes. A side that is missing altogether is assumed as wide as the opposite side, which holds for today's rings.
 
-On SG13G2 the tap and diffusion roles are both Activ, so the layer alone cannot tell a ring from a transistor. The check takes a tap polygon that overlaps a gate for diffusion and looks for rings among the others. It also cuts the gates out of the tap before extraction, since the tap would otherwise join each source to its drain through the channel. A tap loop that overlaps a gate, as when a diffusion abuts the ring or fills a gap in it, fails, because the check cannot say which part is ring. On SKY130 a tap never overlaps a gate, so its results are unchanged.
+On SG13G2 the tap and diffusion roles are both Activ, so the layer alone cannot tell a ring from a transistor. The check takes a tap polygon that overlaps a gate for diffusion and looks for rings among the others. It also cuts the gates out of the tap before extraction, since the tap would otherwise join each source to its drain through the channel. A tap loop that overlaps a gate, as when a diffusion abuts the ring or fills a gap in it, fails, because the check cannot say which part is ring. On SKY130 a gate over a tap is reported as lying across a strip or in no guard ring.
 
-In the `make rings` run on the grid of this tree, all 23 cells passed. The plain mirrors and the associations have one matched row each, and the cascode mirror and the pairs have two.
+In the `make rings` run on the grid of this tree, all 23 cells passed. The plain mirrors and the associations have one matched row each, and the cascode mirror and the pairs have two. `ota` and `driver` passed on both kits.
 
 ## Association lengths on SG13G2
 
