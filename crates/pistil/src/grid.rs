@@ -96,14 +96,19 @@ fn pair(kind: MosKind, width: f64, length: f64, units: usize) -> Primitive {
 }
 
 fn association(kind: MosKind, parallel: usize, series: usize, width: f64, length: f64) -> Primitive {
-    Primitive::Association(Association {
+    Primitive::Association(association_unit(kind, parallel, series, width, length))
+}
+
+fn association_unit(kind: MosKind, parallel: usize, series: usize, width: f64, length: f64) -> Association {
+    Association {
         kind,
         parallel,
         series,
         width: nm(width),
         length: nm(length),
         dummies: 1,
-    })
+        folds: 1,
+    }
 }
 
 fn resistor(segments: usize, width: f64, length: f64) -> Primitive {
@@ -193,6 +198,13 @@ pub fn points(kit: &Kit) -> Vec<GridPoint> {
         20.0,
         8.0,
     ));
+    points.push(GridPoint {
+        name: "fold_n_2x4_l8",
+        primitive: Primitive::Association(Association {
+            folds: 2,
+            ..association_unit(Nmos, 2, 4, 1.0, 8.0)
+        }),
+    });
     points
 }
 

@@ -30,6 +30,7 @@ fn association(kind: MosKind, parallel: usize, series: usize) -> Association {
         width: nm(1.0),
         length: nm(1.0),
         dummies: 2,
+        folds: 1,
     }
 }
 
@@ -175,6 +176,10 @@ fn every_association_point_has_its_equivalent_device() {
         let grid::Primitive::Association(association) = &point.primitive else {
             continue;
         };
+        // a folded point judges the drawing only, and benches/assoc.sp reads none
+        if association.folds > 1 {
+            continue;
+        }
         associations += 1;
         let name = format!("{}_equivalent", point.name);
         let Some(partner) = points.iter().find(|p| p.name == name) else {
@@ -224,6 +229,7 @@ fn series_chain_past_the_last_length_bin_takes_the_units_card() {
         width: nm(10.0),
         length: nm(length),
         dummies: 1,
+        folds: 1,
         ..association(kind, 1, series)
     };
 
@@ -268,4 +274,67 @@ fn shortest_unit_follows_the_length_bins() {
         Association::shortest_unit(&plain, MosKind::Nmos, 4),
         Some(plain.rules.gate_length_min)
     );
+}
+
+fn folded(parallel: usize, series: usize, folds: usize) -> Association {
+    Association {
+        folds,
+        ..association(MosKind::Nmos, parallel, series)
+    }
+}
+
+fn signature(cell: &Cell) -> Vec<(String, [String; 2])> {
+    let mut devices: Vec<(String, [String; 2])> = units(cell)
+        .iter()
+        .map(|d| {
+            let mut ends = [d.source.clone(), d.drain.clone()];
+            ends.sort();
+            (d.gate.clone(), ends)
+        })
+        .collect();
+    devices.sort();
+    devices
+}
+
+#[test]
+fn a_folded_chain_keeps_the_netlist_of_the_straight_one() {
+    let kit = unbinned();
+    for (parallel, series, folds) in [(1, 2, 2), (2, 4, 2), (3, 6, 3), (2, 4, 4)] {
+        let straight = folded(parallel, series, 1).cell(&kit, "a").unwrap();
+        let cell = folded(parallel, series, folds).cell(&kit, "a").unwrap();
+        assert_eq!(
+            signature(&cell),
+            signature(&straight),
+            "{parallel} by {series} in {folds}"
+        );
+        assert_eq!(chains(&cell).len(), parallel);
+        assert_eq!(
+            dummies(&cell).len(),
+            2 * 2 * folds,
+            "two dummies at each end of each row"
+        );
+        let names: BTreeSet<&str> = cell.netlist.devices.iter().map(|d| d.name.as_str()).collect();
+        assert_eq!(names.len(), cell.netlist.devices.len(), "device names repeat");
+    }
+}
+
+#[test]
+fn a_fold_shortens_the_row() {
+    let kit = unbinned();
+    let width = |folds| {
+        let cell = folded(2, 8, folds).cell(&kit, "a").unwrap();
+        cell.layout.bbox().unwrap().width()
+    };
+    let (straight, twice) = (width(1), width(2));
+    assert!(twice * 4 < straight * 3, "{twice} against {straight}");
+    assert!(twice * 10 > straight * 4, "{twice} against {straight}");
+}
+
+#[test]
+fn a_chain_folds_only_into_rows_of_equal_length() {
+    let kit = unbinned();
+    for (series, folds) in [(4, 3), (3, 2), (2, 0)] {
+        let error = folded(1, series, folds).cell(&kit, "a").unwrap_err();
+        assert!(error.0.contains("does not fold into"), "{error}");
+    }
 }

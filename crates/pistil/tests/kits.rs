@@ -168,6 +168,7 @@ fn primitives() -> Vec<(&'static str, Primitive)> {
                 width: nm(20.0),
                 length: nm(8.0),
                 dummies: 1,
+                folds: 1,
             }),
         ),
         (
@@ -430,6 +431,7 @@ fn association(kind: MosKind, series: usize, length: f64) -> Association {
         width: nm(1.0),
         length: nm(length),
         dummies: 1,
+        folds: 1,
     }
 }
 

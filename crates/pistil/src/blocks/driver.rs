@@ -98,6 +98,7 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
         width: nm(SENSE_WIDTH_UM),
         length: nm(unit_length),
         dummies: 1,
+        folds: 1,
     };
     block.place(
         "sense",

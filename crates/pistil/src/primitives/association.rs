@@ -1,7 +1,7 @@
 use crate::cell::{island_stack_cell, ports, stack_cell, Cell};
 use crate::geometry::{nm, um, Nm};
 use crate::kit::{bin_of, Kit, MosKind};
-use crate::row::{Gate, Island, Route, RowSpec, Side};
+use crate::row::{terminal_margin, terminal_pitch, Gate, Island, Route, RowSpec, Side};
 use crate::stack::StackSpec;
 use crate::{bail, Result};
 
@@ -56,6 +56,7 @@ pub struct Association {
     pub width: Nm,
     pub length: Nm,
     pub dummies: usize,
+    pub folds: usize,
 }
 
 impl Association {
@@ -71,6 +72,13 @@ impl Association {
         }
         if self.dummies == 0 {
             bail!("an association row needs at least one dummy at each end");
+        }
+        if self.folds == 0 || !self.series.is_multiple_of(self.folds) {
+            bail!(
+                "a chain of {} units does not fold into {} rows of equal length",
+                self.series,
+                self.folds
+            );
         }
         Ok(())
     }
@@ -110,8 +118,11 @@ impl Association {
     // terminal between them. An odd column count ends the chain on D, and
     // then both groups of dummies stand on islands of their own so that every
     // dummy lies between two S terminals.
-    pub fn stack(&self) -> Result<StackSpec> {
+    pub fn stack(&self, kit: &Kit) -> Result<StackSpec> {
         self.check()?;
+        if self.folds > 1 {
+            return Ok(self.folded_stack(kit));
+        }
         let end = |net: &str| if net == "S" { Route::Down } else { Route::Up };
         let separate = self.parallel % 2 == 1;
 
@@ -151,14 +162,76 @@ impl Association {
         })
     }
 
+    // Each column stands in every row on a diffusion of its own, at one x,
+    // with `series / folds` units a row, and the inner nets keep the names of
+    // the straight chain. Even rows run left to right and odd
+    // rows back, so the node where a chain leaves one row lies under the
+    // node where it enters the next and joins it straight up in metal 1.
+    // Every row keeps its dummies, which go down to an S track below it.
+    fn folded_stack(&self, kit: &Kit) -> StackSpec {
+        let step = self.series / self.folds;
+        let margin = terminal_margin(kit);
+        let pitch = terminal_pitch(kit, self.length);
+        let space = kit.rules.diff_space;
+        let dummy = 2 * margin + self.dummies as Nm * pitch;
+        let column = 2 * margin + step as Nm * pitch;
+        let first = dummy + space;
+
+        let mut rows = Vec::new();
+        for fold in 0..self.folds {
+            let node = |column: usize, place: usize| match place {
+                0 => "S".to_string(),
+                p if p == self.series => "D".to_string(),
+                p if column % 2 == 1 => Self::inner_net(column, self.series - p),
+                p => Self::inner_net(column, p),
+            };
+            let route = |place: usize, start: bool| match place {
+                0 => Route::Down,
+                p if p == self.series => Route::Up,
+                _ if start => Route::Join,
+                _ => Route::Stay,
+            };
+            let mut islands = vec![self.dummy_island(Side::Left).at(0)];
+            for c in 0..self.parallel {
+                let from = fold * step;
+                let mut terminals: Vec<(String, Route)> = (from..=from + step)
+                    .map(|place| (node(c, place), route(place, place == from)))
+                    .collect();
+                if fold % 2 == 1 {
+                    terminals.reverse();
+                }
+                let (net, route) = &terminals[0];
+                let mut island = Island::start(net, *route);
+                for (net, route) in &terminals[1..] {
+                    island.then(Gate::Strap, net, *route);
+                }
+                islands.push(island.at(first + c as Nm * (column + space)));
+            }
+            let last = first + self.parallel as Nm * (column + space);
+            islands.push(self.dummy_island(Side::Right).at(last));
+            rows.push(RowSpec {
+                kind: self.kind,
+                width: self.width,
+                length: self.length,
+                islands,
+                strap_net: "G".into(),
+                body_net: "B".into(),
+                device_prefix: format!("M{fold}_"),
+            });
+        }
+        let mut channels = vec![vec!["S".to_string()]; self.folds];
+        channels.push(vec!["D".to_string()]);
+        StackSpec { rows, channels }
+    }
+
     pub fn cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
-        let cell = stack_cell(kit, name, ports(&Self::PORTS), &self.stack()?, self.kind)?;
+        let cell = stack_cell(kit, name, ports(&Self::PORTS), &self.stack(kit)?, self.kind)?;
         check_bins(kit, self.kind, self.width, self.length, self.parallel, self.series)?;
         Ok(cell)
     }
 
     pub fn island_cell(&self, kit: &Kit, name: &str) -> Result<Cell> {
-        let cell = island_stack_cell(kit, name, ports(&Self::PORTS), &self.stack()?, self.kind)?;
+        let cell = island_stack_cell(kit, name, ports(&Self::PORTS), &self.stack(kit)?, self.kind)?;
         check_bins(kit, self.kind, self.width, self.length, self.parallel, self.series)?;
         Ok(cell)
     }

@@ -176,6 +176,7 @@ impl SizedDevice {
             width: nm(self.width_um),
             length: nm(self.length_um),
             dummies: DUMMIES,
+            folds: 1,
         }
     }
 

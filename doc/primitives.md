@@ -143,6 +143,8 @@ One case is let through. A series chain of units in the last length bin whose eq
 
 The edges are those of the cards in `libs.tech/combined/continuous/models_fet.spice`, the library that signoff simulates, and no card there holds an L over 20.2 um. Until this step they were read from the older `tt.pm3.spice` cards, whose edges differ in W (0.7, 1.5, 10 and 100 um) and end in L at 100 um. The grid's points lie in the same cards either way, so no cell changed.
 
+A long chain folds over `folds` rows, as an island's rows take it (see the block layout in `doc/ota_driver.md`). Each row then holds `series / folds` units of every column, and each column stands on a diffusion of its own at one x in every row. Even rows run from left to right and odd rows back, so the node where a chain leaves one row lies under the node where it enters the next, and a metal 1 stripe joins the two straight up. The inner nets keep the names of the straight chain, so a folded association has the same netlist apart from its dummies. Every row keeps its dummies, which go down to an S track below the row, and S runs on a spine through every channel. Folding two rows takes 72 % of the straight row's length at 2 by 8 units of W 1 and L 1, as each column's diffusion ends on its own.
+
 SG13G2's PSP models are not binned, but short units still do not add up in series. There a series unit shorter than `association_length_min` in `kits/sg13g2/devices.toml` is refused, 0.6 um for NMOS and 3 um for PMOS. These are the shortest units of the minimum width, 0.3 um, whose series pair matched its equivalent within 5 % at every corner in the study under the association bench.
 
 | Parameter | Meaning |
@@ -151,11 +153,12 @@ SG13G2's PSP models are not binned, but short units still do not add up in serie
 | `parallel` | number of columns, at least one |
 | `series` | units in each column, at least one |
 | `width`, `length` | W and L of one unit |
-| `dummies` | dummy gates at each end of the row, at least one |
+| `dummies` | dummy gates at each end of each row, at least one |
+| `folds` | rows that each chain folds over, a divisor of `series`; 1 draws one row |
 
 | Port | Function |
 |---|---|
-| D | drain of every column, on the track above the row |
+| D | drain of every column, on the track above the top row |
 | G | every unit gate, on the spine |
 | S | source of every column and the dummies' rail, on the track below the row |
 | B | body, on the guard ring |
@@ -293,6 +296,9 @@ Mos, Association and Mirror give `island_cell`, and Mirror `fold_island_cells` f
 | assoc_n_2x2_equivalent | Mos | NMOS, W 40, L 16 | 851.3 |
 | assoc_p_2x2 | Association | PMOS, 2 by 2 units, W 20, L 8 | 1,308.6 |
 | assoc_p_2x2_equivalent | Mos | PMOS, W 40, L 16 | 868.6 |
+| fold_n_2x4_l8 | Association | NMOS, 2 by 4 units folded over two rows, W 1, L 8 | 472.6 |
+
+The folded association fold_n_2x4_l8 came with the blocks drawn in islands. Its area is from that step's whole `signoff run signoff/primitives_sky130.toml`, which ended in SIGNOFF PASS with the cell through drc, lvs, pex and lef.
 
 The port to SG13G2 left every SKY130 cell as it was. The shapes of all 23 cells of a build from this tree, compared layer by layer with KLayout against a build of the tree before the port (commit aa90232), were identical. Only the two larger resistor cells were renamed. The whole `signoff run signoff/primitives_sky130.toml` of this step also ended in SIGNOFF PASS.
 
@@ -331,6 +337,9 @@ GuardRing has no cell of its own. A ring alone holds no device, and signoff's lv
 | assoc_n_2x2_equivalent | Mos | NMOS, W 40, L 16 | 894.7 |
 | assoc_p_2x2 | Association | PMOS, 2 by 2 units, W 20, L 8 | 1,367.4 |
 | assoc_p_2x2_equivalent | Mos | PMOS, W 40, L 16 | 923.3 |
+| fold_n_2x4_l8 | Association | NMOS, 2 by 4 units folded over two rows, W 1, L 8 | 505.3 |
+
+The area of fold_n_2x4_l8 is from the whole `signoff run signoff/primitives_sg13g2.toml` of the step that added it, which ended in SIGNOFF PASS.
 
 The areas of the two series mirrors are from the whole `signoff run signoff/primitives_sg13g2.toml` of the step that added them, which also ended in SIGNOFF PASS.
 
