@@ -263,7 +263,7 @@ An island ring (`IslandRing`) is the same loop with a tap strip between each pai
 
 ### Cells for an island
 
-Mos, Association and Mirror give `island_cell`, and Mirror `fold_island_cells` for its folded rows. Such a cell is the primitive's stack with its implants and the thick-oxide n marker, but with no ring, so its body B is no port and takes the island's net when a block places it. A stack that routes B on a track is refused there. `MimArray::island_cell` is the array without its ring and without B, for a place over an island. The primitives of the grids keep their rings, and a build of this tree gave GDS and SPICE identical to those of the tree before the islands for all 25 grid cells of each kit (KLayout's `LayoutDiff`, SPICE byte for byte).
+Mos, Association and Mirror give `island_cell`, and Mirror `fold_island_cells` for its folded rows. Such a cell is the primitive's stack with its implants and the thick-oxide n marker, but with no ring, so its body B is no port and takes the island's net when a block places it. A stack that routes B on a track is refused there. `MimArray::island_cell` is the array without its ring and without B, for a place over an island. The primitives of the grids keep their rings, and a build of this tree gave GDS and SPICE identical to those of the tree before the islands for the 25 grid cells that the tree before the islands had on each kit (KLayout's `LayoutDiff`, SPICE byte for byte).
 
 ## SKY130 grid
 
