@@ -106,6 +106,18 @@ impl Association {
         format!("X{column}_{step}")
     }
 
+    fn row(&self, islands: Vec<Island>, prefix: &str) -> RowSpec {
+        RowSpec {
+            kind: self.kind,
+            width: self.width,
+            length: self.length,
+            islands,
+            strap_net: "G".into(),
+            body_net: "B".into(),
+            device_prefix: prefix.into(),
+        }
+    }
+
     fn dummy_island(&self, side: Side) -> Island {
         let mut island = Island::start("S", Route::Down);
         for _ in 0..self.dummies {
@@ -147,17 +159,8 @@ impl Association {
             vec![island]
         };
 
-        let row = RowSpec {
-            kind: self.kind,
-            width: self.width,
-            length: self.length,
-            islands,
-            strap_net: "G".into(),
-            body_net: "B".into(),
-            device_prefix: "M".into(),
-        };
         Ok(StackSpec {
-            rows: vec![row],
+            rows: vec![self.row(islands, "M")],
             channels: vec![vec!["S".into()], vec!["D".into()]],
         })
     }
@@ -209,15 +212,7 @@ impl Association {
             }
             let last = first + self.parallel as Nm * (column + space);
             islands.push(self.dummy_island(Side::Right).at(last));
-            rows.push(RowSpec {
-                kind: self.kind,
-                width: self.width,
-                length: self.length,
-                islands,
-                strap_net: "G".into(),
-                body_net: "B".into(),
-                device_prefix: format!("M{fold}_"),
-            });
+            rows.push(self.row(islands, &format!("M{fold}_")));
         }
         let mut channels = vec![vec!["S".to_string()]; self.folds];
         channels.push(vec!["D".to_string()]);
