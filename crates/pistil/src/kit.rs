@@ -75,6 +75,10 @@ pub struct DeviceSpec {
     // equivalent device. Kits whose bins already set it leave it out.
     #[serde(default)]
     pub association_length_min: Option<f64>,
+    // Rise of |VGS| for each volt of source-to-body voltage near 1 uA, which
+    // sets where a cascode's source sits over its well.
+    #[serde(default)]
+    pub body_factor: Option<f64>,
 }
 
 // The bin [edge i, edge i+1) that holds a size, or None outside every bin.

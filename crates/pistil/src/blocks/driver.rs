@@ -1,48 +1,64 @@
-use crate::blocks::ota::{bias, switch};
+use crate::blocks::ota::{bias, box_area, switch};
 use crate::blocks::{enable_inverter, Block, Side};
 use crate::cell::Cell;
 use crate::geometry::nm;
 use crate::kit::{Kit, MosKind};
 use crate::primitives::association::Association;
 use crate::primitives::mos::Mos;
-use crate::sizing::CoreSizing;
-use crate::Result;
+use crate::sizing::{CoreSizing, Follow};
+use crate::{bail, Error, Result};
 
 pub const PORTS: [&str; 7] = ["VDD", "VSS", "EN", "GATE", "CE", "IMES", "NBIAS"];
-
-// Three rows of seven units put the single output unit in the middle of the
-// middle row, and each row stands in a ring of its own.
-pub const OUTPUT_MIRROR_FOLDS: usize = 3;
 
 // M5 carries up to the CE limit in moderate inversion.
 pub const FOLLOWER_WIDTH_UM: f64 = 5.0;
 pub const FOLLOWER_LENGTH_UM: f64 = 1.0;
 pub const FOLLOWER_FINGERS: usize = 4;
 
-// The cascode gate sits one long diode's VSG below VDD, which leaves the
-// output units about 0.2 V of VSD at 10 uA. Its current is 50 nA from NBIAS.
-pub const CASCODE_DIODE_LENGTH_UM: f64 = 20.0;
-pub const CASCODE_COPY_FINGERS: usize = 5;
-
-// The limit compares a copy of the cell current, about 1/390 of it from a
-// stack of two 3 um by 20 um gates on the mirror's gate, with 60 nA from
-// NBIAS. The excess flows into a diode whose twentyfold copy pulls the M5
-// gate down, so the loop holds the CE current near 20 uA.
-pub const SENSE_WIDTH_UM: f64 = 3.0;
-pub const SENSE_SERIES: usize = 2;
+// NBIAS gives 10 nA a finger. The limit's sink takes LIMIT_SINK_A and the
+// cascode bias diode CASCODE_BIAS_A, and the excess diode's copy on the M5
+// gate is twenty times its size, so the loop holds the CE current near the
+// sense ratio times the sink.
 pub const SINK_FINGERS: usize = 6;
+pub const CASCODE_COPY_FINGERS: usize = 5;
 pub const CLAMP_FINGERS: usize = 20;
 
-// The small NMOS devices share one row of their island. The output mirror's
-// three rows stand in the PMOS island, with the sense, the cascode bias and
-// the PMOS switches in a fourth row.
+// The output mirror is drawn folded into each row count that its units
+// allow, and the smallest box is kept.
 pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
+    let mirror = &sizing.output_mirror;
+    let primitive = mirror.primitive()?;
+    let total = mirror.units();
+    let mut best: Option<Cell> = None;
+    let mut refused = Vec::new();
+    for folds in (1..=total).filter(|folds| total.is_multiple_of(*folds)) {
+        if primitive.folded_pattern(folds).is_err() {
+            continue;
+        }
+        match driver_drawn_with(kit, sizing, folds) {
+            Ok(cell) => {
+                if best.as_ref().is_none_or(|kept| box_area(&cell) < box_area(kept)) {
+                    best = Some(cell);
+                }
+            }
+            Err(error) => refused.push(format!("{folds} rows: {error}")),
+        }
+    }
+    best.ok_or_else(|| Error::new(format!("driver: no fold of the output mirror is drawn ({})", refused.join("; "))))
+}
+
+// The small NMOS devices share one row of their island. The output mirror's
+// rows stand in the PMOS island, with the sense, the cascode bias and the
+// PMOS switches in a row above them.
+pub fn driver_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize) -> Result<Cell> {
     use MosKind::{Nmos, Pmos};
     use Side::{Left, Right};
+    let Some(follow) = &sizing.output_mirror.follow else {
+        bail!("driver: the sizing gives no sense and cascode bias for the output mirror");
+    };
     let mut block = Block::new(kit, "driver", &PORTS);
     block.rails(&["VDD", "VSS"]);
     let switch_length = nm(1.0);
-    let unit_length = sizing.output_mirror.unit.length_um;
 
     // LIMIT, CASCODE COPY AND FOLLOWER
     block.island(Nmos, "VSS");
@@ -74,11 +90,7 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
     // OUTPUT MIRROR
     block.island(Pmos, "VDD");
     let mirror = sizing.output_mirror.primitive()?;
-    for (fold, cell) in mirror
-        .fold_island_cells(kit, "mirror", OUTPUT_MIRROR_FOLDS)?
-        .into_iter()
-        .enumerate()
-    {
+    for (fold, cell) in mirror.fold_island_cells(kit, "mirror", folds)?.into_iter().enumerate() {
         if fold > 0 {
             block.row()?;
         }
@@ -91,31 +103,26 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
 
     // SENSE, CASCODE BIAS AND SWITCHES
     block.row()?;
-    let sense = Association {
-        kind: Pmos,
-        parallel: 1,
-        series: SENSE_SERIES,
-        width: nm(SENSE_WIDTH_UM),
-        length: nm(unit_length),
-        dummies: 1,
-        folds: 1,
-    };
     block.place(
         "sense",
-        sense.island_cell(kit, "sense")?,
+        sense(follow).island_cell(kit, "sense")?,
         Left,
         &[("D", "SN"), ("G", "D"), ("S", "VDD")],
     )?;
-    let cascode_diode = Mos {
-        kind: Pmos,
-        width: kit.rules.gate_width_min,
-        length: nm(CASCODE_DIODE_LENGTH_UM),
-        fingers: 1,
-    };
+    let diode = &follow.bias;
+    if diode.series == 1 {
+        block.place_devices(Right, &[("cascode_diode", diode.mos()?, "VB", "VB", "VDD")])?;
+    } else {
+        block.place(
+            "cascode_diode",
+            diode.association().island_cell(kit, "cascode_diode")?,
+            Right,
+            &[("D", "VB"), ("G", "VB"), ("S", "VDD")],
+        )?;
+    }
     block.place_devices(
         Right,
         &[
-            ("cascode_diode", cascode_diode, "VB", "VB", "VDD"),
             enable_p,
             ("off_mirror", switch(kit, Pmos, switch_length), "D", "EN", "VDD"),
             ("off_cascode", switch(kit, Pmos, switch_length), "VB", "EN", "VDD"),
@@ -123,4 +130,73 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
     )?;
 
     block.cell()
+}
+
+pub fn sense(follow: &Follow) -> Association {
+    let sense = &follow.sense;
+    Association {
+        kind: MosKind::Pmos,
+        parallel: 1,
+        series: sense.series,
+        width: nm(sense.width_um),
+        length: nm(sense.length_um),
+        dummies: 1,
+        folds: 1,
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::blocks::ota::{BIAS_LENGTH_UM, REFERENCE_FINGERS};
+    use crate::fitted::Fitted;
+    use crate::sizing::{size, Limits, CASCODE_BIAS_A, IREF_A, LIMIT_SINK_A, SENSE_RATIO};
+    use std::path::Path;
+
+    fn kit_and_sizing(name: &str) -> (Kit, CoreSizing) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../kits");
+        let kit = Kit::load(&root, name).unwrap();
+        let fitted = Fitted::load(&root, name).unwrap();
+        let limits = Limits::load(&root, name).unwrap();
+        let sizing = size(&kit, &fitted, &limits).unwrap();
+        (kit, sizing)
+    }
+
+    #[test]
+    fn nbias_fingers_give_the_sizing_currents() {
+        let finger = IREF_A / REFERENCE_FINGERS as f64;
+        assert!((SINK_FINGERS as f64 * finger - LIMIT_SINK_A).abs() < 1e-15);
+        assert!((CASCODE_COPY_FINGERS as f64 * finger - CASCODE_BIAS_A).abs() < 1e-15);
+        assert!(BIAS_LENGTH_UM > 0.0);
+    }
+
+    // The drawn sense is one finger of the unit's length and series count,
+    // 1/390 of the diode side's width, for the units of both kits, which
+    // differ in width, length and count.
+    #[test]
+    fn the_drawn_sense_follows_the_unit() {
+        let mut units = Vec::new();
+        for name in ["sky130", "sg13g2"] {
+            let (kit, sizing) = kit_and_sizing(name);
+            let mirror = &sizing.output_mirror;
+            let cell = driver(&kit, &sizing).unwrap();
+            let unit = &mirror.unit;
+            let gates: Vec<_> = cell
+                .netlist
+                .devices
+                .iter()
+                .filter(|device| device.name.starts_with("sense") || device.name.contains("sense_"))
+                .filter(|device| device.gate == "D")
+                .collect();
+            assert_eq!(gates.len(), unit.series, "{name}: {gates:?}");
+            let diode_side = mirror.input_units as f64 * unit.fingers as f64 * unit.width_um;
+            for gate in &gates {
+                assert_eq!(gate.length, nm(unit.length_um), "{name}");
+                let ratio = diode_side / crate::geometry::um(gate.width);
+                assert!((ratio / SENSE_RATIO - 1.0).abs() < 0.01, "{name}: {ratio}");
+            }
+            units.push((unit.width_um, unit.length_um, unit.series));
+        }
+        assert_ne!(units[0], units[1]);
+    }
 }

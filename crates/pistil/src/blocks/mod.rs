@@ -935,6 +935,30 @@ pub fn enable_inverter(kit: &Kit) -> [(&'static str, Mos, &'static str, &'static
     ]
 }
 
+// The outer box of the ring of an island that holds `cells`, one to a row,
+// as a block arranges it. The sizing ranks mirror folds by it.
+pub fn island_box(kit: &Kit, kind: MosKind, cells: Vec<Cell>) -> Result<Rect> {
+    let body = match kind {
+        MosKind::Nmos => "VSS",
+        MosKind::Pmos => "VDD",
+    };
+    let mut block = Block::new(kit, "island", &[]);
+    block.island(kind, body);
+    for (index, cell) in cells.into_iter().enumerate() {
+        if index > 0 {
+            block.row()?;
+        }
+        let ports = cell.ports.clone();
+        let joins: Vec<(&str, &str)> = ports.iter().map(|port| (port.as_str(), port.as_str())).collect();
+        block.place(&format!("row{index}"), cell, Side::Left, &joins)?;
+    }
+    let (_, _, outers) = block.arrange()?;
+    outers
+        .into_iter()
+        .reduce(|a, b| a.union(&b))
+        .ok_or_else(|| Error::new("an island box needs one cell or more".to_string()))
+}
+
 pub fn elaborate(kit: &Kit, sizing: &CoreSizing) -> Result<Vec<Cell>> {
     Ok(vec![ota::ota(kit, sizing)?, driver::driver(kit, sizing)?])
 }

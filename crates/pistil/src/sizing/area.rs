@@ -34,7 +34,8 @@ impl CoreSizing {
     }
 
     // Each device drawn as a primitive of its own, before any block places
-    // and routes them. M5 is not sized yet and is left out of the output
+    // and routes them, and the output mirror as the island fold that its
+    // search ranked it by. M5 is not sized yet and is left out of the output
     // mirror's line.
     pub fn areas(&self, kit: &Kit) -> Result<Vec<AreaLine>> {
         let pair = drawn_um2(&self.pair.diff_pair()?.cell(kit, "area_pair")?)?;
@@ -42,7 +43,10 @@ impl CoreSizing {
         for device in [&self.loads, &self.copies, &self.mirror] {
             ota += 2.0 * drawn_um2(&device.cell(kit, "area_device")?)?;
         }
-        let output = drawn_um2(&self.output_mirror.primitive()?.cell(kit, "area_output")?)?;
+        let output = match self.output_mirror.footprint_um2 {
+            Some(footprint) => footprint,
+            None => drawn_um2(&self.output_mirror.primitive()?.cell(kit, "area_output")?)?,
+        };
         let discharge = drawn_um2(&self.discharge_mirror.primitive()?.cell(kit, "area_discharge")?)?;
         Ok(vec![
             AreaLine {
@@ -75,7 +79,7 @@ impl CoreSizing {
         writeln!(out).unwrap();
         writeln!(
             out,
-            "Area in um2, each device drawn as a primitive of its own with its dummies and ring"
+            "Area in um2, each device drawn as a primitive of its own with its dummies and ring, and the output mirror in its island fold"
         )
         .unwrap();
         writeln!(out, "{:<40}{:>10}{:>10}{:>10}", "part", "gate", "drawn", "plan").unwrap();

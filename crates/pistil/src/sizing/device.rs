@@ -12,6 +12,11 @@ use crate::primitives::diff_pair::DiffPair;
 use crate::primitives::mos::Mos;
 use crate::{bail, Error, Result};
 
+// W and L of one finger, as in 0.76/2 x 20.0.
+pub fn device_size(device: &SizedDevice) -> String {
+    format!("{}/{}", device.width_um, stack_label(device.length_um, device.series))
+}
+
 // One device at its current, with the nominal corner's figures at the top
 // level and every corner's in `corners`. A device of `series` units of
 // `length_um` is an Association of `fingers` columns.

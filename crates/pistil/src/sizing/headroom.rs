@@ -11,6 +11,7 @@ pub enum Test {
     DiodeSide,
     DiodeSideAtLimit,
     OutputCascode,
+    CascodeBias,
     DischargeOutput,
     DischargeCascode,
     PairOverLoads,
@@ -26,6 +27,7 @@ impl Test {
             Test::DiodeSide => "diode side at 10 uA",
             Test::DiodeSideAtLimit => "diode side at 20 uA",
             Test::OutputCascode => "output cascode at 20 uA",
+            Test::CascodeBias => "cascode bias at 20 uA",
             Test::DischargeOutput => "discharge output",
             Test::DischargeCascode => "discharge cascode",
             Test::PairOverLoads => "pair over its loads",
@@ -36,20 +38,22 @@ impl Test {
     }
 }
 
-// The voltage left over once a test's stack is in saturation at one corner,
-// with the rail at LOW_RAIL_V. A test passes with HEADROOM_MARGIN_V or more.
+// The voltage left over once a test's stack is in saturation at one corner
+// on the rail of the test. A test passes with HEADROOM_MARGIN_V or more.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Margin {
     pub test: Test,
     pub corner: String,
+    pub rail_v: f64,
     pub margin_v: f64,
 }
 
 impl Margin {
-    pub(super) fn new(test: Test, point: &Operating, margin_v: f64) -> Margin {
+    pub(super) fn new(test: Test, point: &Operating, rail_v: f64, margin_v: f64) -> Margin {
         Margin {
             test,
             corner: point.corner.clone(),
+            rail_v,
             margin_v,
         }
     }
@@ -64,20 +68,31 @@ pub fn strip_ce_v(cell_current_a: f64) -> f64 {
     VREF_V + cell_current_a * STRIP_R1_OHM
 }
 
+// A unit under a cascode whose gate is held `bias_vsg_v` below the rail.
+// The cascode's source sits the unit's VSD below its well, so its VSG grows
+// by the body factor times that VSD.
+pub fn unit_vsd_v(bias_vsg_v: f64, cascode: &Operating, body_factor: f64) -> f64 {
+    (bias_vsg_v - cascode.vgs_v) / (1.0 + body_factor)
+}
+
 // Output unit and cascode above CT at 3VDD/4 and its overshoot.
-pub fn imes_output_v(unit: &Operating, cascode: &Operating, imes_a: f64) -> f64 {
-    LOW_RAIL_V / 4.0 - threshold_excess_v(imes_a) - unit.vdsat_v - cascode.vdsat_v
+pub fn imes_output_v(unit_vsd_v: f64, cascode: &Operating, imes_a: f64, rail_v: f64) -> f64 {
+    rail_v / 4.0 - threshold_excess_v(imes_a) - unit_vsd_v - cascode.vdsat_v
 }
 
 // The diode side sits at VDD - VSG in a wide-swing mirror, above M5 and CE.
-pub fn diode_side_v(unit: &Operating, cell_current_a: f64) -> f64 {
-    LOW_RAIL_V - unit.vgs_v - FOLLOWER_VDS_V - strip_ce_v(cell_current_a)
+pub fn diode_side_v(unit: &Operating, cell_current_a: f64, rail_v: f64) -> f64 {
+    rail_v - unit.vgs_v - FOLLOWER_VDS_V - strip_ce_v(cell_current_a)
 }
 
-// The input cascode of a wide-swing mirror holds VSG - VDSAT of the unit
-// across itself.
-pub fn cascode_input_v(unit: &Operating, cascode: &Operating) -> f64 {
-    unit.vgs_v - unit.vdsat_v - cascode.vdsat_v
+// The input cascode of a wide-swing mirror holds VSG of the unit less the
+// unit's VSD across itself.
+pub fn cascode_input_v(unit: &Operating, unit_vsd_v: f64, cascode: &Operating) -> f64 {
+    unit.vgs_v - unit_vsd_v - cascode.vdsat_v
+}
+
+pub fn cascode_bias_v(unit: &Operating, unit_vsd_v: f64) -> f64 {
+    unit_vsd_v - unit.vdsat_v
 }
 
 // Switch, cascode and unit under CT at VDD/4 less its undershoot.
@@ -106,10 +121,11 @@ pub fn check_margins(what: &str, margins: &[Margin]) -> Result<()> {
     for margin in margins {
         if !(margin.margin_v >= HEADROOM_MARGIN_V) {
             bail!(
-                "{what}: {} leaves {:.3} V at {} on a {LOW_RAIL_V} V rail, under the {HEADROOM_MARGIN_V} V margin",
+                "{what}: {} leaves {:.3} V at {} on a {} V rail, under the {HEADROOM_MARGIN_V} V margin",
                 margin.test.label(),
                 margin.margin_v,
-                margin.corner
+                margin.corner,
+                margin.rail_v
             );
         }
     }
@@ -154,11 +170,21 @@ mod tests {
         let unit = point("tt", 1.2, 0.2);
         let cascode = point("tt", 1.0, 0.12);
         // 0.65 - 0.5 uA x 1 us / 10 pF - 0.2 - 0.12 = 0.28
-        assert!(close(imes_output_v(&unit, &cascode, 0.5e-6), 0.28, 1e-9));
+        assert!(close(imes_output_v(0.2, &cascode, 0.5e-6, LOW_RAIL_V), 0.28, 1e-9));
+        // 3.0 / 4 - 0.05 - 0.2 - 0.12 = 0.38 on the ss_cold rail
+        assert!(close(imes_output_v(0.2, &cascode, 0.5e-6, 3.0), 0.38, 1e-9));
         // 2.6 - 1.2 - 0.15 - (0.7 + 10 uA x 10 kOhm) = 0.45
-        assert!(close(diode_side_v(&unit, 10e-6), 0.45, 1e-9));
+        assert!(close(diode_side_v(&unit, 10e-6, LOW_RAIL_V), 0.45, 1e-9));
+        // 3.6 - 1.2 - 0.15 - (0.7 + 20 uA x 10 kOhm) = 1.35
+        assert!(close(diode_side_v(&unit, 20e-6, 3.6), 1.35, 1e-9));
         // 1.2 - 0.2 - 0.12 = 0.88
-        assert!(close(cascode_input_v(&unit, &cascode), 0.88, 1e-9));
+        assert!(close(cascode_input_v(&unit, unit.vdsat_v, &cascode), 0.88, 1e-9));
+        // VB 1.39 V below the rail over a cascode of VSG 1.0 V at VSB 0 and a
+        // body factor of 0.3 leaves (1.39 - 1.0) / 1.3 = 0.3 V on the unit
+        assert!(close(unit_vsd_v(1.39, &cascode, 0.3), 0.3, 1e-9));
+        // 0.3 - 0.2 = 0.1, and 1.2 - 0.3 - 0.12 = 0.78
+        assert!(close(cascode_bias_v(&unit, 0.3), 0.1, 1e-9));
+        assert!(close(cascode_input_v(&unit, 0.3, &cascode), 0.78, 1e-9));
         // 0.65 - 100 nA x 1 us / 10 pF - 0.05 - 0.2 - 0.12 = 0.27
         assert!(close(discharge_output_v(&unit, &cascode), 0.27, 1e-9));
         // 0.7 + 1.0 - 1.2 - 0.12 = 0.38
@@ -175,13 +201,14 @@ mod tests {
     fn a_margin_just_under_the_bound_is_refused_at_its_corner() {
         let margins = |cold: f64, hot: f64| {
             vec![
-                Margin::new(Test::PairOverLoads, &point("ss_cold", 1.0, 0.1), cold),
-                Margin::new(Test::PairOverLoads, &point("ff_hot", 1.0, 0.1), hot),
+                Margin::new(Test::PairOverLoads, &point("ss_cold", 1.0, 0.1), LOW_RAIL_V, cold),
+                Margin::new(Test::PairOverLoads, &point("ff_hot", 1.0, 0.1), LOW_RAIL_V, hot),
             ]
         };
         assert!(check_margins("OTA", &margins(0.1, 0.1)).is_ok());
         let hot = check_margins("OTA", &margins(0.2, 0.0999)).unwrap_err().to_string();
         assert!(hot.contains("pair over its loads") && hot.contains("ff_hot"), "{hot}");
+        assert!(hot.contains("on a 2.6 V rail"), "{hot}");
         let cold = check_margins("OTA", &margins(0.0999, 0.2)).unwrap_err().to_string();
         assert!(cold.contains("ss_cold"), "{cold}");
     }

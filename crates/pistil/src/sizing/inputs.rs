@@ -11,6 +11,14 @@ pub const CELL_CURRENT_MAX_A: f64 = 10e-6;
 pub const CELL_CURRENT_LIMIT_A: f64 = 20e-6;
 pub const DISCHARGE_CURRENT_A: f64 = IREF_A;
 
+// The limit compares a copy of the diode side's current, 1/SENSE_RATIO of
+// it, with LIMIT_SINK_A from NBIAS, so that it trips near 23 uA. VB comes
+// from a PMOS diode fed CASCODE_BIAS_A from NBIAS.
+pub const SENSE_RATIO: f64 = 390.0;
+pub const LIMIT_SINK_A: f64 = 60e-9;
+pub const CASCODE_BIAS_A: f64 = 50e-9;
+pub const LIMIT_ROW: &str = "ce_current_limit";
+
 // Two comparators with their second stages take 300 nA of the supply budget
 // at tt, so each has a 100 nA tail and a 50 nA second stage.
 pub const COMPARATOR_TAIL_A: f64 = 100e-9;
@@ -34,7 +42,9 @@ pub const NOMINAL_CORNER: &str = "tt";
 // HEADROOM
 
 // Every headroom test runs at each fitted corner with the rail at its lowest
-// and must leave this margin (design review R3.1).
+// and must leave this margin (design review R3.1). The output mirror's tests
+// at the CE limit take each corner's own rail instead, as the limit row is
+// specified at the corners only.
 pub const LOW_RAIL_V: f64 = 2.6;
 pub const HEADROOM_MARGIN_V: f64 = 0.1;
 pub const VREF_V: f64 = 0.7;
@@ -69,6 +79,11 @@ pub const WEAK_INVERSION_DESIGN: f64 = 0.5;
 // factor of two of it at their largest current, where the fitted VGS and
 // gm/ID still hold.
 pub const MIRROR_INVERSION_MAX: f64 = 100.0;
+
+// The cascode bias diode carries no matching and sets one voltage, so it
+// may run two factors of two past the mirrors' bound. Its VSG there is
+// extrapolated, and make sizing holds the VSD that it gives against ngspice.
+pub const BIAS_INVERSION_MAX: f64 = 400.0;
 
 // A cascode carries no matching. It is the smallest single device that stays
 // in weak inversion at its design current, for the least saturation voltage.

@@ -1,4 +1,4 @@
-use super::inputs::{NOMINAL_CORNER, OFFSET_FALLBACK_SHARE, OFFSET_ROW, OFFSET_TARGET_SHARE};
+use super::inputs::{LIMIT_ROW, NOMINAL_CORNER, OFFSET_FALLBACK_SHARE, OFFSET_ROW, OFFSET_TARGET_SHARE};
 use crate::{bail, Error, Result};
 use std::path::{Path, PathBuf};
 
@@ -13,6 +13,8 @@ pub struct Corner {
 pub struct Limits {
     pub corners: Vec<Corner>,
     pub offset_limit_v: f64,
+    // least and greatest CE current limit
+    pub limit_current_a: (f64, f64),
 }
 
 fn number(table: &toml::Table, key: &str, origin: &str, what: &str) -> Result<f64> {
@@ -68,21 +70,34 @@ impl Limits {
         if !corners.iter().any(|corner| corner.name == NOMINAL_CORNER) {
             bail!("{origin} has no corner {NOMINAL_CORNER}");
         }
-        let Some(row) = tables(&root, "spec", origin)?
-            .into_iter()
-            .find(|row| row.get("name").and_then(|v| v.as_str()) == Some(OFFSET_ROW))
-        else {
-            bail!("{origin} has no {OFFSET_ROW} row");
+        let rows = tables(&root, "spec", origin)?;
+        let row = |name: &str| {
+            rows.iter()
+                .copied()
+                .find(|row| row.get("name").and_then(|v| v.as_str()) == Some(name))
+                .ok_or_else(|| Error::new(format!("{origin} has no {name} row")))
         };
+
+        let offset = row(OFFSET_ROW)?;
         let what = format!("row {OFFSET_ROW}");
-        let limit = number(row, "max", origin, &what)?;
-        let unit = text(row, "unit", origin, &what)?;
+        let limit = number(offset, "max", origin, &what)?;
+        let unit = text(offset, "unit", origin, &what)?;
         if unit != "mV" || !(limit > 0.0) {
             bail!("{origin}: row {OFFSET_ROW} should give a positive max in mV (got {limit} {unit})");
+        }
+
+        let current = row(LIMIT_ROW)?;
+        let what = format!("row {LIMIT_ROW}");
+        let least = number(current, "min", origin, &what)?;
+        let greatest = number(current, "max", origin, &what)?;
+        let unit = text(current, "unit", origin, &what)?;
+        if unit != "uA" || !(0.0 < least && least < greatest) {
+            bail!("{origin}: row {LIMIT_ROW} should give 0 < min < max in uA (got {least} to {greatest} {unit})");
         }
         Ok(Limits {
             corners,
             offset_limit_v: limit * 1e-3,
+            limit_current_a: (least * 1e-6, greatest * 1e-6),
         })
     }
 
@@ -114,6 +129,7 @@ mod tests {
         let names: Vec<&str> = limits.corners.iter().map(|c| c.name.as_str()).collect();
         assert_eq!(names, ["tt", "ss_cold", "ff_hot"]);
         assert!(close(limits.offset_target_v(), 1.2e-3, 1e-9));
+        assert_eq!(limits.limit_current_a, (12e-6, 30e-6));
         let garbled = Limits::parse("[[corner]]\nname = \"tt\"\n", "limits").unwrap_err();
         assert!(garbled.to_string().contains("no number vdd"), "{garbled}");
         let no_row = Limits::parse(
@@ -122,5 +138,11 @@ mod tests {
         )
         .unwrap_err();
         assert!(no_row.to_string().contains("no offset_sigma row"), "{no_row}");
+        let offset = "[[corner]]\nname = \"tt\"\nvdd = 3.3\ntemp = 27\n[[spec]]\nname = \"offset_sigma\"\nmax = 3\nunit = \"mV\"\n";
+        let no_limit = Limits::parse(offset, "limits").unwrap_err();
+        assert!(no_limit.to_string().contains("no ce_current_limit row"), "{no_limit}");
+        let swapped = format!("{offset}[[spec]]\nname = \"ce_current_limit\"\nmin = 30\nmax = 12\nunit = \"uA\"\n");
+        let swapped = Limits::parse(&swapped, "limits").unwrap_err();
+        assert!(swapped.to_string().contains("0 < min < max"), "{swapped}");
     }
 }

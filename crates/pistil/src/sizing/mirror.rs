@@ -1,9 +1,13 @@
 use super::device::SizedDevice;
-use super::headroom::{cascode_input_v, check_margins, diode_side_v, discharge_output_v, imes_output_v, Margin, Test};
+use super::follow::{size_cascode_bias, size_sense, Follow};
+use super::headroom::{
+    cascode_bias_v, cascode_input_v, check_margins, diode_side_v, discharge_output_v, imes_output_v, unit_vsd_v, Margin,
+    Test,
+};
 use super::inputs::{
     CASCODE_INVERSION_MAX, CELL_CURRENT_LIMIT_A, CELL_CURRENT_MAX_A, CELL_CURRENT_MIN_A, DISCHARGE_CURRENT_A,
-    DISCHARGE_MIRROR_SIGMA_MAX, DISCHARGE_UNITS_MAX, DUMMIES, FINGER_WIDTH_MAX_UM, MIRROR_INVERSION_MAX, MIRROR_RATIO,
-    MIRROR_UNIT_FINGERS, OUTPUT_MIRROR_MULTIPLE_MAX, OUTPUT_MIRROR_SIGMA_MAX,
+    DISCHARGE_MIRROR_SIGMA_MAX, DISCHARGE_UNITS_MAX, DUMMIES, FINGER_WIDTH_MAX_UM, HEADROOM_MARGIN_V, LOW_RAIL_V,
+    MIRROR_INVERSION_MAX, MIRROR_RATIO, MIRROR_UNIT_FINGERS, OUTPUT_MIRROR_MULTIPLE_MAX, OUTPUT_MIRROR_SIGMA_MAX,
 };
 use super::limits::Corner;
 use super::model::{operate, ratio_sigma, unit_sigma, worst, Operating};
@@ -13,6 +17,7 @@ use crate::fitted::{AcmFit, DeviceFit};
 use crate::geometry::{nm, um};
 use crate::kit::{Kit, MosKind};
 use crate::primitives::mirror::{Cascode, Mirror};
+use crate::blocks::island_box;
 use crate::{bail, Error, Result};
 
 // A mirror of equal units. `unit` is one unit of two fingers at the input
@@ -35,6 +40,10 @@ pub struct SizedMirror {
     pub binding: String,
     // the least area on each stack at the same unit count, or why none
     pub alternatives: Vec<String>,
+    // rows of the island fold that the search ranked it by, and its box
+    pub folds: usize,
+    pub footprint_um2: Option<f64>,
+    pub follow: Option<Follow>,
 }
 
 impl SizedMirror {
@@ -90,7 +99,11 @@ impl SizedMirror {
                 );
             }
         }
-        check_margins(self.label(), &self.headroom)
+        check_margins(self.label(), &self.headroom)?;
+        match &self.follow {
+            Some(follow) => follow.check(self.label()),
+            None => Ok(()),
+        }
     }
 
     pub fn primitive(&self) -> Result<Mirror> {
@@ -176,8 +189,32 @@ impl MirrorPoint<'_> {
     }
 }
 
+// What the output mirror's tests need besides its devices: the body
+// factor of its cascode and the CE limit row's bounds.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct OutputContext {
+    pub body_factor: f64,
+    pub limit_current_a: (f64, f64),
+}
+
+impl OutputContext {
+    pub fn new(kit: &Kit, limit_current_a: (f64, f64)) -> Result<OutputContext> {
+        let Some(body_factor) = kit.device(MosKind::Pmos).body_factor else {
+            bail!(
+                "kit {}: the pmos device has no body_factor, which the output cascode's headroom needs",
+                kit.name
+            );
+        };
+        Ok(OutputContext {
+            body_factor,
+            limit_current_a,
+        })
+    }
+}
+
 #[allow(clippy::too_many_arguments)]
 fn mirror_at(
+    kit: &Kit,
     role: Role,
     kind: MosKind,
     device: &DeviceFit,
@@ -186,6 +223,7 @@ fn mirror_at(
     (stack, width_um): (Stack, f64),
     (input_units, output_units): (usize, usize),
     (input_current_a, largest_current_a, sigma_max): (f64, f64, f64),
+    output: Option<&OutputContext>,
 ) -> Result<SizedMirror> {
     let unit = SizedDevice::new(
         role,
@@ -219,39 +257,96 @@ fn mirror_at(
         .collect();
 
     let mut headroom = Vec::new();
-    for point in &points {
-        match role {
-            Role::OutputMirror => {
-                let normal = CELL_CURRENT_MAX_A / input_units as f64;
+    let mut follow = None;
+    match role {
+        Role::OutputMirror => {
+            let Some(context) = output else {
+                bail!("the output mirror is sized with its cascode's body factor and the limit row");
+            };
+            let per_unit = |current: f64| current / input_units as f64;
+            let targets: Vec<(String, f64)> = points
+                .iter()
+                .map(|point| {
+                    let at_limit = point.unit(device, &unit, largest);
+                    let above = point.cascode(device, cascode, largest);
+                    let least_vsd = at_limit.vdsat_v + HEADROOM_MARGIN_V;
+                    (
+                        point.fit.corner.clone(),
+                        above.vgs_v + (1.0 + context.body_factor) * least_vsd,
+                    )
+                })
+                .collect();
+            let bias = size_cascode_bias(kit, device, corners, &targets)?;
+            let mut vsd_at_limit = Vec::new();
+            for ((point, corner), bias_point) in points.iter().zip(corners).zip(&bias.corners) {
+                let vsd = |current: f64| {
+                    let above = point.cascode(device, cascode, current);
+                    unit_vsd_v(bias_point.vgs_v, &above, context.body_factor)
+                };
+                let normal = per_unit(CELL_CURRENT_MAX_A);
                 let at_normal = point.unit(device, &unit, normal);
                 let at_limit = point.unit(device, &unit, largest);
                 let imes = CELL_CURRENT_MAX_A / MIRROR_RATIO as f64;
+                vsd_at_limit.push((corner.name.clone(), vsd(largest)));
                 headroom.push(Margin::new(
                     Test::ImesOutput,
                     &at_normal,
-                    imes_output_v(&at_normal, &point.cascode(device, cascode, normal), imes),
+                    LOW_RAIL_V,
+                    imes_output_v(vsd(normal), &point.cascode(device, cascode, normal), imes, LOW_RAIL_V),
                 ));
                 headroom.push(Margin::new(
                     Test::DiodeSide,
                     &at_normal,
-                    diode_side_v(&at_normal, CELL_CURRENT_MAX_A),
+                    LOW_RAIL_V,
+                    diode_side_v(&at_normal, CELL_CURRENT_MAX_A, LOW_RAIL_V),
                 ));
                 headroom.push(Margin::new(
                     Test::DiodeSideAtLimit,
                     &at_limit,
-                    diode_side_v(&at_limit, CELL_CURRENT_LIMIT_A),
+                    corner.vdd,
+                    diode_side_v(&at_limit, CELL_CURRENT_LIMIT_A, corner.vdd),
                 ));
                 headroom.push(Margin::new(
                     Test::OutputCascode,
                     &at_limit,
-                    cascode_input_v(&at_limit, &point.cascode(device, cascode, largest)),
+                    corner.vdd,
+                    cascode_input_v(&at_limit, vsd(largest), &point.cascode(device, cascode, largest)),
+                ));
+                headroom.push(Margin::new(
+                    Test::CascodeBias,
+                    &at_limit,
+                    corner.vdd,
+                    cascode_bias_v(&at_limit, vsd(largest)),
                 ));
             }
-            _ => {
+            let sense = size_sense(kit, &unit, input_units, corners, |index, current| {
+                points[index].unit(device, &unit, current).vgs_v
+            });
+            follow = Some(Follow {
+                bias,
+                bias_target_v: targets,
+                sense,
+                limit_current_a: context.limit_current_a,
+                body_factor: context.body_factor,
+                unit_vsd_v: vsd_at_limit,
+            });
+        }
+        _ => {
+            for point in &points {
                 let at = point.unit(device, &unit, largest);
                 let above = point.cascode(device, cascode, largest);
-                headroom.push(Margin::new(Test::DischargeOutput, &at, discharge_output_v(&at, &above)));
-                headroom.push(Margin::new(Test::DischargeCascode, &at, cascode_input_v(&at, &above)));
+                headroom.push(Margin::new(
+                    Test::DischargeOutput,
+                    &at,
+                    LOW_RAIL_V,
+                    discharge_output_v(&at, &above),
+                ));
+                headroom.push(Margin::new(
+                    Test::DischargeCascode,
+                    &at,
+                    LOW_RAIL_V,
+                    cascode_input_v(&at, at.vdsat_v, &above),
+                ));
             }
         }
     }
@@ -268,16 +363,57 @@ fn mirror_at(
         headroom,
         binding: String::new(),
         alternatives: Vec::new(),
+        folds: 1,
+        footprint_um2: None,
+        follow,
     })
 }
 
+// The island fold of least area among the row counts that the Mirror can
+// fold its units into, as a block draws it, with its count of rows.
+pub fn island_fold(kit: &Kit, mirror: &SizedMirror) -> Result<(usize, f64)> {
+    let primitive = mirror.primitive()?;
+    let total = mirror.units();
+    let mut best: Option<(usize, f64)> = None;
+    let mut refused = String::new();
+    for folds in (1..=total).filter(|folds| total.is_multiple_of(*folds)) {
+        if primitive.folded_pattern(folds).is_err() {
+            continue;
+        }
+        let cells = primitive.fold_island_cells(kit, "footprint", folds)?;
+        match island_box(kit, primitive.kind, cells) {
+            Ok(outer) => {
+                let area = outer.area() as f64 * 1e-6;
+                if best.is_none_or(|(_, least)| area < least) {
+                    best = Some((folds, area));
+                }
+            }
+            Err(error) => refused = error.to_string(),
+        }
+    }
+    best.ok_or_else(|| {
+        Error::new(format!(
+            "{}: no fold of {total} units stands in an island ({refused})",
+            mirror.label()
+        ))
+    })
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Rank {
+    GateArea,
+    Footprint,
+}
+
 // For each stack and unit count the narrowest unit that meets every bound,
-// and of these the least gate area with cascodes.
+// and of these the least gate area with cascodes, or the least island
+// footprint.
 fn search_mirror(
     kit: &Kit,
     device: &DeviceFit,
     corners: &[Corner],
     counts: &[(usize, usize)],
+    rank: Rank,
     build: impl Fn(Stack, f64, (usize, usize)) -> Result<SizedMirror>,
 ) -> Result<SizedMirror> {
     let mut found: Vec<(Candidate, SizedMirror)> = Vec::new();
@@ -291,25 +427,28 @@ fn search_mirror(
                 let mirror = build(stack, width, (input, output))?;
                 match mirror.check() {
                     Ok(()) => {
-                        let mirror = SizedMirror {
+                        let mut mirror = SizedMirror {
                             binding: binding.clone(),
                             ..mirror
                         };
+                        let gate = mirror.area_um2();
+                        let mut line = format!(
+                            "L {}: {gate:.0} um2 of gate at W {width} um",
+                            stack_label(stack.0, stack.1)
+                        );
+                        if rank == Rank::Footprint {
+                            let (folds, footprint) = island_fold(kit, &mirror)?;
+                            mirror.folds = folds;
+                            mirror.footprint_um2 = Some(footprint);
+                            line += &format!(", {footprint:.0} um2 drawn in {folds} rows");
+                        }
                         let candidate = Candidate {
                             stack,
                             width_um: width,
                             count: input + output,
-                            area_um2: mirror.area_um2(),
+                            area_um2: mirror.footprint_um2.unwrap_or(gate),
                         };
-                        tried.push((
-                            input,
-                            format!(
-                                "L {}: {:.0} um2 at W {} um",
-                                stack_label(stack.0, stack.1),
-                                candidate.area_um2,
-                                width
-                            ),
-                        ));
+                        tried.push((input, line));
                         found.push((candidate, mirror));
                         met = true;
                         break;
@@ -353,6 +492,8 @@ struct MirrorSpec {
     cascode_current_a: f64,
     // input current of the sigma target, largest input current, and target
     currents: (f64, f64, f64),
+    rank: Rank,
+    output: Option<OutputContext>,
 }
 
 fn size_mirror(
@@ -370,12 +511,13 @@ fn size_mirror(
             size_cascode(kit, spec.cascode_role, spec.kind, device, corners, current)?,
         ));
     }
-    search_mirror(kit, device, corners, counts, |stack, width, units| {
+    search_mirror(kit, device, corners, counts, spec.rank, |stack, width, units| {
         let (_, cascode) = cascodes
             .iter()
             .find(|(input, _)| *input == units.0)
             .expect("sized above");
         mirror_at(
+            kit,
             spec.role,
             spec.kind,
             device,
@@ -384,6 +526,7 @@ fn size_mirror(
             (stack, width),
             units,
             spec.currents,
+            spec.output.as_ref(),
         )
     })
     .map_err(|e| {
@@ -396,8 +539,14 @@ fn size_mirror(
 }
 
 // A and 1 units, or a multiple of both. Sigma is held at the smallest cell
-// current, the fit's reach and the cascode's input at the current limit.
-pub fn size_output_mirror(kit: &Kit, device: &DeviceFit, corners: &[Corner]) -> Result<SizedMirror> {
+// current, the fit's reach and the cascode's input at the current limit, and
+// the candidates are ranked by the footprint of their island fold.
+pub fn size_output_mirror(
+    kit: &Kit,
+    device: &DeviceFit,
+    corners: &[Corner],
+    limit_current_a: (f64, f64),
+) -> Result<SizedMirror> {
     let counts: Vec<(usize, usize)> = (1..=OUTPUT_MIRROR_MULTIPLE_MAX)
         .map(|multiple| (MIRROR_RATIO * multiple, multiple))
         .collect();
@@ -407,12 +556,15 @@ pub fn size_output_mirror(kit: &Kit, device: &DeviceFit, corners: &[Corner]) -> 
         kind: MosKind::Pmos,
         cascode_current_a: CELL_CURRENT_MAX_A,
         currents: (CELL_CURRENT_MIN_A, CELL_CURRENT_LIMIT_A, OUTPUT_MIRROR_SIGMA_MAX),
+        rank: Rank::Footprint,
+        output: Some(OutputContext::new(kit, limit_current_a)?),
     };
     size_mirror(kit, device, corners, &spec, &counts)
 }
 
 // 1:1 in an even number of units a side, so that the row has a common
-// centroid.
+// centroid. The oscillator that draws it comes later, so its candidates are
+// still ranked by gate area.
 pub fn size_discharge_mirror(kit: &Kit, device: &DeviceFit, corners: &[Corner]) -> Result<SizedMirror> {
     let counts: Vec<(usize, usize)> = (2..=DISCHARGE_UNITS_MAX)
         .step_by(2)
@@ -424,6 +576,8 @@ pub fn size_discharge_mirror(kit: &Kit, device: &DeviceFit, corners: &[Corner]) 
         kind: MosKind::Nmos,
         cascode_current_a: DISCHARGE_CURRENT_A,
         currents: (DISCHARGE_CURRENT_A, DISCHARGE_CURRENT_A, DISCHARGE_MIRROR_SIGMA_MAX),
+        rank: Rank::GateArea,
+        output: None,
     };
     size_mirror(kit, device, corners, &spec, &counts)
 }
@@ -453,32 +607,47 @@ mod tests {
         (mirrors[index].unit.width_um, fails(&mirrors[index - 1]))
     }
 
+    fn output_scan(kit: &Kit, pmos: &DeviceFit, corners: &[Corner], stack: Stack) -> Vec<SizedMirror> {
+        let cascode = size_cascode(kit, Role::OutputCascode, MosKind::Pmos, pmos, corners, 0.5e-6).unwrap();
+        let context = OutputContext::new(kit, (12e-6, 30e-6)).unwrap();
+        widths(kit)
+            .into_iter()
+            .map(|width| {
+                mirror_at(
+                    kit,
+                    Role::OutputMirror,
+                    MosKind::Pmos,
+                    pmos,
+                    corners,
+                    &cascode,
+                    (stack, width),
+                    (20, 1),
+                    (CELL_CURRENT_MIN_A, CELL_CURRENT_LIMIT_A, OUTPUT_MIRROR_SIGMA_MAX),
+                    Some(&context),
+                )
+                .unwrap()
+            })
+            .collect()
+    }
+
+    fn margin(mirror: &SizedMirror, test: Test, corner: &str) -> Margin {
+        mirror
+            .headroom
+            .iter()
+            .find(|margin| margin.test == test && margin.corner == corner)
+            .cloned()
+            .unwrap()
+    }
+
     // The output mirror's diode side runs out of room cold, where VSG is
-    // highest, and the discharge output hot, where VDSAT is. At the edge of
-    // each test only that corner fails.
+    // highest and the rail lowest, and the discharge output hot, where VDSAT
+    // is. At the edge of each test only that corner fails.
     #[test]
     fn headroom_just_past_the_bound_fails_at_one_corner_only() {
         let kit = kit("sky130");
         let fitted = kit_fitted("sky130");
         let corners = corners();
-        let pmos = &fitted.pmos;
-        let cascode = size_cascode(&kit, Role::OutputCascode, MosKind::Pmos, pmos, &corners, 0.5e-6).unwrap();
-        let output: Vec<SizedMirror> = widths(&kit)
-            .into_iter()
-            .map(|width| {
-                mirror_at(
-                    Role::OutputMirror,
-                    MosKind::Pmos,
-                    pmos,
-                    &corners,
-                    &cascode,
-                    ((20.0, 1), width),
-                    (20, 1),
-                    (CELL_CURRENT_MIN_A, CELL_CURRENT_LIMIT_A, OUTPUT_MIRROR_SIGMA_MAX),
-                )
-                .unwrap()
-            })
-            .collect();
+        let output = output_scan(&kit, &fitted.pmos, &corners, (20.0, 1));
         let (_, failing) = boundary(&output, Test::DiodeSideAtLimit);
         assert_eq!(failing, ["ss_cold"]);
 
@@ -488,6 +657,7 @@ mod tests {
             .into_iter()
             .map(|width| {
                 mirror_at(
+                    &kit,
                     Role::DischargeMirror,
                     MosKind::Nmos,
                     nmos,
@@ -496,12 +666,81 @@ mod tests {
                     ((20.0, 8), width),
                     (1, 1),
                     (DISCHARGE_CURRENT_A, DISCHARGE_CURRENT_A, DISCHARGE_MIRROR_SIGMA_MAX),
+                    None,
                 )
                 .unwrap()
             })
             .collect();
         let (_, failing) = boundary(&discharge, Test::DischargeOutput);
         assert_eq!(failing, ["ff_hot"]);
+    }
+
+    // The tests at the CE limit take each corner's own rail. A margin just
+    // under the bound on that rail is refused and names the rail.
+    #[test]
+    fn a_limit_margin_just_under_the_bound_on_a_corner_rail_is_refused() {
+        let kit = kit("sky130");
+        let fitted = kit_fitted("sky130");
+        let corners = corners();
+        let mirror = &output_scan(&kit, &fitted.pmos, &corners, (20.0, 1))[200];
+        for corner in &corners {
+            for test in [Test::DiodeSideAtLimit, Test::OutputCascode, Test::CascodeBias] {
+                let found = margin(mirror, test, &corner.name);
+                assert_eq!(found.rail_v, corner.vdd, "{test:?}");
+                let mut short = mirror.clone();
+                for entry in short.headroom.iter_mut() {
+                    if entry.test == test && entry.corner == corner.name {
+                        entry.margin_v = HEADROOM_MARGIN_V - 1e-4;
+                    }
+                }
+                let error = short.check().unwrap_err().to_string();
+                assert!(
+                    error.contains(test.label()) && error.contains(&format!("{} on a {} V rail", corner.name, corner.vdd)),
+                    "{error}"
+                );
+            }
+        }
+        // the margin is the one the corner's rail gives, not 2.6 V's
+        for corner in &corners {
+            let fit = fitted.pmos.stack(&corner.name, 20.0, 1).unwrap();
+            let width = mirror.unit.width_um * MIRROR_UNIT_FINGERS as f64;
+            let at_limit = crate::sizing::operate(fit, fitted.pmos.cox_ff_um2, 1e-6, width, 20.0);
+            let expected = diode_side_v(&at_limit, CELL_CURRENT_LIMIT_A, corner.vdd);
+            let found = margin(mirror, Test::DiodeSideAtLimit, &corner.name).margin_v;
+            assert!((found - expected).abs() < 1e-12, "{found} against {expected}");
+        }
+    }
+
+    // A narrow unit whose diode side passes at 20 uA on the corners' rails
+    // but would not on 2.6 V passes the limit tests, and the 10 uA test on
+    // 2.6 V still refuses it.
+    #[test]
+    fn a_unit_that_fits_the_corner_rails_only_fails_the_low_rail_tests() {
+        let kit = kit("sky130");
+        let fitted = kit_fitted("sky130");
+        let corners = corners();
+        let scan = output_scan(&kit, &fitted.pmos, &corners, (20.0, 1));
+        let largest = CELL_CURRENT_LIMIT_A / 20.0;
+        let found = scan.iter().find(|mirror| {
+            let limit_passes = mirror
+                .headroom
+                .iter()
+                .filter(|m| m.test == Test::DiodeSideAtLimit)
+                .all(|m| m.margin_v >= HEADROOM_MARGIN_V);
+            let low_rail_fails = corners.iter().any(|corner| {
+                let fit = fitted.pmos.stack(&corner.name, 20.0, 1).unwrap();
+                let width = mirror.unit.width_um * MIRROR_UNIT_FINGERS as f64;
+                let at_limit = crate::sizing::operate(fit, fitted.pmos.cox_ff_um2, largest, width, 20.0);
+                diode_side_v(&at_limit, CELL_CURRENT_LIMIT_A, LOW_RAIL_V) < HEADROOM_MARGIN_V
+            });
+            limit_passes && low_rail_fails
+        });
+        let mirror = found.expect("a unit passes on the corners' rails and fails on 2.6 V");
+        let error = mirror.check().unwrap_err().to_string();
+        assert!(
+            error.contains("diode side at 10 uA") && error.contains("on a 2.6 V rail"),
+            "{error}"
+        );
     }
 
     #[test]

@@ -1,6 +1,7 @@
 mod area;
 mod comparator;
 mod device;
+mod follow;
 mod headroom;
 mod inputs;
 mod limits;
@@ -17,14 +18,16 @@ mod write;
 pub use area::{
     AreaLine, CORE_AREA_PLAN_UM2, DISCHARGE_MIRROR_AREA_PLAN_UM2, OTA_AREA_PLAN_UM2, OUTPUT_MIRROR_AREA_PLAN_UM2,
 };
-pub use device::SizedDevice;
+pub use device::{device_size, SizedDevice};
+pub use follow::{room_limited, size_cascode_bias, size_sense, Follow, LimitSense};
 pub use headroom::{
-    cascode_input_v, check_margins, check_poles, copy_under_mirror_v, diode_side_v, discharge_output_v, imes_output_v,
-    ota_output_v, pair_over_loads_v, pair_tail_v, strip_ce_v, threshold_excess_v, Margin, Test,
+    cascode_bias_v, cascode_input_v, check_margins, check_poles, copy_under_mirror_v, diode_side_v, discharge_output_v,
+    imes_output_v, ota_output_v, pair_over_loads_v, pair_tail_v, strip_ce_v, threshold_excess_v, unit_vsd_v, Margin,
+    Test,
 };
 pub use inputs::*;
 pub use limits::{Corner, Limits};
-pub use mirror::{size_cascode, size_discharge_mirror, size_output_mirror, SizedMirror};
+pub use mirror::{island_fold, size_cascode, size_discharge_mirror, size_output_mirror, OutputContext, SizedMirror};
 pub use model::{
     current_variance, gate_capacitance, mirror_pole_hz, offset_variances, operate, ratio_sigma, saturation_voltage,
     unit_sigma, worst, Matched, Operating,
@@ -50,6 +53,7 @@ pub enum Role {
     OutputCascode,
     DischargeMirror,
     DischargeCascode,
+    CascodeBias,
     ComparatorHigh,
     ComparatorLow,
 }
@@ -65,6 +69,7 @@ impl Role {
             Role::OutputCascode => "output cascode unit",
             Role::DischargeMirror => "discharge mirror unit",
             Role::DischargeCascode => "discharge cascode unit",
+            Role::CascodeBias => "cascode bias diode",
             Role::ComparatorHigh => "high comparator pair",
             Role::ComparatorLow => "low comparator pair",
         }
@@ -103,6 +108,9 @@ impl CoreSizing {
             if let Some(cascode) = &mirror.cascode {
                 devices.push(cascode);
             }
+            if let Some(follow) = &mirror.follow {
+                devices.push(&follow.bias);
+            }
         }
         devices.push(&self.comparator_high);
         devices.push(&self.comparator_low);
@@ -136,7 +144,7 @@ pub fn size(kit: &Kit, fitted: &Fitted, limits: &Limits) -> Result<CoreSizing> {
         offset.missed = missed;
     }
 
-    let output_mirror = size_output_mirror(kit, pmos, corners)?;
+    let output_mirror = size_output_mirror(kit, pmos, corners, limits.limit_current_a)?;
     let discharge_mirror = size_discharge_mirror(kit, nmos, corners)?;
     let comparator_high = size_comparator(kit, Role::ComparatorHigh, MosKind::Nmos, nmos, corners)?;
     let comparator_low = size_comparator(kit, Role::ComparatorLow, MosKind::Pmos, pmos, corners)?;
@@ -231,6 +239,7 @@ mod tests {
         let tight = Limits {
             corners: corners(),
             offset_limit_v: 0.3e-3,
+            limit_current_a: (12e-6, 30e-6),
         };
         let error = size(&kit("sg13g2"), &kit_fitted("sg13g2"), &tight)
             .unwrap_err()

@@ -3,7 +3,7 @@ use super::headroom::{
     check_margins, check_poles, copy_under_mirror_v, ota_output_v, pair_over_loads_v, pair_tail_v, Margin, Test,
 };
 use super::inputs::{
-    HEADROOM_MARGIN_V, LOAD_FINGERS_MAX, MIRROR_INVERSION_MAX, OTA_BRANCH_A, PAIR_FINGERS_MAX, POLE_MIN_HZ,
+    HEADROOM_MARGIN_V, LOAD_FINGERS_MAX, LOW_RAIL_V, MIRROR_INVERSION_MAX, OTA_BRANCH_A, PAIR_FINGERS_MAX, POLE_MIN_HZ,
     WEAK_INVERSION_DESIGN,
 };
 use super::limits::Corner;
@@ -150,12 +150,18 @@ pub struct Ota {
 fn ota_margins(pair: &[Operating], load: &[Operating], mirror: &[Operating]) -> Vec<Margin> {
     let mut margins = Vec::new();
     for ((pair, load), mirror) in pair.iter().zip(load).zip(mirror) {
-        margins.push(Margin::new(Test::PairOverLoads, pair, pair_over_loads_v(pair, load)));
-        margins.push(Margin::new(Test::PairTail, pair, pair_tail_v(pair)));
-        margins.push(Margin::new(Test::OtaOutput, mirror, ota_output_v(mirror)));
+        margins.push(Margin::new(
+            Test::PairOverLoads,
+            pair,
+            LOW_RAIL_V,
+            pair_over_loads_v(pair, load),
+        ));
+        margins.push(Margin::new(Test::PairTail, pair, LOW_RAIL_V, pair_tail_v(pair)));
+        margins.push(Margin::new(Test::OtaOutput, mirror, LOW_RAIL_V, ota_output_v(mirror)));
         margins.push(Margin::new(
             Test::CopyUnderMirror,
             mirror,
+            LOW_RAIL_V,
             copy_under_mirror_v(mirror, load),
         ));
     }

@@ -2,7 +2,7 @@ use super::device::SizedDevice;
 use super::headroom::{Margin, Test};
 use super::inputs::{
     COMPARATOR_DELAY_S, COMPARATOR_SECOND_STAGE_A, COMPARATOR_TAIL_A, FOLLOWER_VDS_V, GATES_PER_MIRROR_NODE,
-    HEADROOM_MARGIN_V, IREF_A, LOW_RAIL_V, MIRROR_UNIT_FINGERS, NOMINAL_CORNER, OFFSET_FALLBACK_SHARE, OFFSET_ROW,
+    HEADROOM_MARGIN_V, IREF_A, LIMIT_SINK_A, LOW_RAIL_V, MIRROR_UNIT_FINGERS, NOMINAL_CORNER, OFFSET_FALLBACK_SHARE, OFFSET_ROW,
     OFFSET_TARGET_SHARE, OTA_OUTPUT_V, OTA_TAIL_A, POLE_MIN_HZ, STEERING_SWITCH_V, STRIP_R1_OHM, TAIL_SATURATION_V,
     TIMING_CAPACITOR_F,
 };
@@ -124,7 +124,7 @@ impl CoreSizing {
 
         writeln!(
             out,
-            "Headroom on a {LOW_RAIL_V} V rail, in V left over with every device in saturation; each test needs {HEADROOM_MARGIN_V} V"
+            "Headroom in V left over with every device in saturation, on a {LOW_RAIL_V} V rail or, for the tests at 20 uA, on each corner's own rail; each test needs {HEADROOM_MARGIN_V} V"
         )
         .unwrap();
         self.corner_header(&mut out, "test");
@@ -246,6 +246,49 @@ impl CoreSizing {
                 writeln!(out, "  {line}").unwrap();
             }
         }
+        if let Some(follow) = &self.output_mirror.follow {
+            writeln!(out).unwrap();
+            let bias = &follow.bias;
+            writeln!(
+                out,
+                "Cascode bias: a PMOS diode of {} um at {:.0} nA sets VB; the body factor is {}",
+                crate::sizing::device_size(bias),
+                bias.current_a * 1e9,
+                follow.body_factor
+            )
+            .unwrap();
+            self.corner_header(&mut out, "figure");
+            self.corner_row(&mut out, "least diode VSG, V", &follow.bias_target_v, 1.0, 3);
+            let vsg: Vec<(String, f64)> = bias
+                .corners
+                .iter()
+                .map(|point| (point.corner.clone(), point.vgs_v))
+                .collect();
+            self.corner_row(&mut out, "diode VSG, V", &vsg, 1.0, 3);
+            self.corner_row(&mut out, "unit VSD at 20 uA, V", &follow.unit_vsd_v, 1.0, 3);
+            let sense = &follow.sense;
+            writeln!(
+                out,
+                "CE limit sense: {}/{} um, the diode side's width over {:.1}, against {:.0} nA",
+                sense.width_um,
+                crate::sizing::stack_label(sense.length_um, sense.series),
+                sense.ratio,
+                LIMIT_SINK_A * 1e9
+            )
+            .unwrap();
+            self.corner_header(&mut out, "predicted trip, uA");
+            self.corner_row(&mut out, "on the corner's rail", &sense.trip_a, 1e6, 2);
+            self.corner_row(&mut out, &format!("on a {LOW_RAIL_V} V rail"), &sense.trip_low_rail_a, 1e6, 2);
+            let (least, greatest) = follow.limit_current_a;
+            writeln!(
+                out,
+                "each within {:.0} to {:.0} uA on the corners' rails and at least {:.0} uA on {LOW_RAIL_V} V",
+                least * 1e6,
+                greatest * 1e6,
+                least * 1e6
+            )
+            .unwrap();
+        }
         out
     }
 }
@@ -265,6 +308,9 @@ mod tests {
             "discharge cascode unit",
             "Imes output at 10 uA",
             "diode side at 20 uA",
+            "cascode bias at 20 uA",
+            "CE limit sense",
+            "cascode bias diode",
             "discharge output",
             "pair over its loads",
             "Poles of the OTA",

@@ -34,6 +34,7 @@ pub(super) fn limits() -> Limits {
     Limits {
         corners: corners(),
         offset_limit_v: 3e-3,
+        limit_current_a: (12e-6, 30e-6),
     }
 }
 

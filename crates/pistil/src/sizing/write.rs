@@ -1,4 +1,6 @@
-use super::inputs::{GATES_PER_MIRROR_NODE, LOW_RAIL_V, NOMINAL_CORNER, OTA_BRANCH_A, VREF_V};
+use super::inputs::{
+    CELL_CURRENT_LIMIT_A, GATES_PER_MIRROR_NODE, LOW_RAIL_V, NOMINAL_CORNER, OTA_BRANCH_A, VREF_V,
+};
 use super::limits::Corner;
 use super::mirror::SizedMirror;
 use super::model::{mirror_pole_hz, Operating};
@@ -12,6 +14,7 @@ pub const PAIR_CELL: &str = "size_pair_unit";
 pub const LOAD_CELL: &str = "size_load";
 pub const OUTPUT_MIRROR_CELL: &str = "size_output_mirror";
 pub const DISCHARGE_MIRROR_CELL: &str = "size_discharge_mirror";
+pub const CASCODE_BIAS_CELL: &str = "size_cascode_bias";
 
 fn significant(value: f64) -> String {
     let rounded: f64 = format!("{value:.4e}").parse().expect("formatted number parses");
@@ -126,6 +129,46 @@ impl CoreSizing {
             &self.discharge_mirror,
         );
 
+        if let Some(follow) = &self.output_mirror.follow {
+            let bias = &follow.bias;
+            let vsd = follow
+                .unit_vsd_v
+                .iter()
+                .find(|(name, _)| *name == corner.name)
+                .map_or(f64::NAN, |(_, vsd)| *vsd);
+            writeln!(out, "[cascode_bias]").unwrap();
+            writeln!(out, "cell = \"{CASCODE_BIAS_CELL}\"").unwrap();
+            writeln!(out, "mirror_cell = \"{OUTPUT_MIRROR_CELL}\"").unwrap();
+            writeln!(out, "width_um = {}", significant(bias.width_um)).unwrap();
+            writeln!(out, "length_um = {}", significant(bias.length_um)).unwrap();
+            writeln!(out, "series = {}", bias.series).unwrap();
+            writeln!(out, "current_a = {}", significant(bias.current_a)).unwrap();
+            writeln!(out, "mirror_input_a = {}", significant(CELL_CURRENT_LIMIT_A)).unwrap();
+            writeln!(out, "body_factor = {}", significant(follow.body_factor)).unwrap();
+            writeln!(out, "diode_vsg_v = {}", significant(bias.at(&corner.name).vgs_v)).unwrap();
+            writeln!(out, "unit_vsd_v = {}", significant(vsd)).unwrap();
+            writeln!(out).unwrap();
+
+            let sense = &follow.sense;
+            let list = |values: &[(String, f64)], scale: f64| {
+                values
+                    .iter()
+                    .map(|(_, value)| significant(value * scale))
+                    .collect::<Vec<_>>()
+                    .join(", ")
+            };
+            let names: Vec<String> = sense.trip_a.iter().map(|(name, _)| format!("\"{name}\"")).collect();
+            writeln!(out, "[limit_sense]").unwrap();
+            writeln!(out, "width_um = {}", significant(sense.width_um)).unwrap();
+            writeln!(out, "length_um = {}", significant(sense.length_um)).unwrap();
+            writeln!(out, "series = {}", sense.series).unwrap();
+            writeln!(out, "ratio = {}", significant(sense.ratio)).unwrap();
+            writeln!(out, "corners = [{}]", names.join(", ")).unwrap();
+            writeln!(out, "trip_ua = [{}]", list(&sense.trip_a, 1e6)).unwrap();
+            writeln!(out, "trip_low_rail_ua = [{}]", list(&sense.trip_low_rail_a, 1e6)).unwrap();
+            writeln!(out).unwrap();
+        }
+
         let loads = &self.loads;
         let (pole_corner, point) = self.lowest_load_pole();
         writeln!(out, "[load_pole]").unwrap();
@@ -203,6 +246,10 @@ impl CoreSizing {
                 self.discharge_mirror.primitive()?.cell(kit, DISCHARGE_MIRROR_CELL)?,
             ),
         ];
+        let mut cells = cells.to_vec();
+        if let Some(follow) = &self.output_mirror.follow {
+            cells.push((CASCODE_BIAS_CELL, follow.bias.cell(kit, CASCODE_BIAS_CELL)?));
+        }
         for (name, cell) in &cells {
             files.push((spice.join(format!("{name}.spice")), cell.spice(kit)?));
         }
