@@ -175,13 +175,16 @@ fn kit_fit_writes_sizing_and_subcircuits() {
     for heading in [
         "pair M1 M2",
         "Inversion level",
-        "Headroom on a 2.6 V rail",
+        "Headroom in V left over",
+        "on each corner's own rail",
+        "Cascode bias: a PMOS diode",
+        "CE limit sense",
         "Poles of the OTA",
         "OTA offset budget",
         "total",
         "Mirror ratio sigma",
         "Area in um2",
-        "pistil-gen: sizing.toml and 4 subcircuits",
+        "pistil-gen: sizing.toml and 5 subcircuits",
     ] {
         assert!(stdout.contains(heading), "report lacks {heading}:\n{stdout}");
     }
@@ -193,10 +196,12 @@ fn kit_fit_writes_sizing_and_subcircuits() {
         keys(&sizing),
         [
             "area",
+            "cascode_bias",
             "corner",
             "discharge_mirror",
             "headroom",
             "kit",
+            "limit_sense",
             "load_pole",
             "offset",
             "output_mirror",

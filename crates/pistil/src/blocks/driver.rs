@@ -44,7 +44,12 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
             Err(error) => refused.push(format!("{folds} rows: {error}")),
         }
     }
-    best.ok_or_else(|| Error::new(format!("driver: no fold of the output mirror is drawn ({})", refused.join("; "))))
+    best.ok_or_else(|| {
+        Error::new(format!(
+            "driver: no fold of the output mirror is drawn ({})",
+            refused.join("; ")
+        ))
+    })
 }
 
 // The small NMOS devices share one row of their island. The output mirror's

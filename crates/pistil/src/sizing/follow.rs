@@ -263,3 +263,139 @@ pub fn room_limited(trip_a: f64, room: impl Fn(f64) -> f64) -> f64 {
     }
     low
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::sizing::testing::{close, corners, kit, kit_fitted, kit_sizing};
+    use crate::sizing::MIRROR_UNIT_FINGERS;
+
+    fn follow_with(trips: [f64; 3], low_rail: [f64; 3]) -> Follow {
+        let (_, _, sizing) = kit_sizing("sky130");
+        let mut follow = sizing.output_mirror.follow.clone().unwrap();
+        let names = ["tt", "ss_cold", "ff_hot"];
+        follow.sense.trip_a = names.iter().zip(trips).map(|(n, t)| (n.to_string(), t)).collect();
+        follow.sense.trip_low_rail_a = names.iter().zip(low_rail).map(|(n, t)| (n.to_string(), t)).collect();
+        follow
+    }
+
+    #[test]
+    fn a_trip_prediction_just_outside_each_bound_is_refused() {
+        let inside = follow_with([12.01e-6, 20e-6, 29.99e-6], [12.01e-6; 3]);
+        inside.check("output mirror").unwrap();
+        for (trips, low, words) in [
+            ([11.99e-6, 20e-6, 20e-6], [20e-6; 3], "11.99 uA at tt on its own rail"),
+            ([20e-6, 20e-6, 30.01e-6], [20e-6; 3], "30.01 uA at ff_hot"),
+            (
+                [20e-6; 3],
+                [20e-6, 11.99e-6, 20e-6],
+                "11.99 uA at ss_cold on a 2.6 V rail",
+            ),
+        ] {
+            let error = follow_with(trips, low).check("output mirror").unwrap_err().to_string();
+            assert!(error.contains(words), "{error}");
+        }
+    }
+
+    // The sense is 1/390 of the diode side for two units of other widths,
+    // counts and stacks, on the kit's grid.
+    #[test]
+    fn the_sense_is_a_fixed_share_of_the_diode_side_for_any_unit() {
+        let kit = kit("sky130");
+        let fitted = kit_fitted("sky130");
+        let corners = corners();
+        let mut widths = Vec::new();
+        for (width, stack, input_units) in [(14.45, (20.0, 1), 20), (4.3, (20.0, 2), 40)] {
+            let unit = SizedDevice::new(
+                Role::OutputMirror,
+                MosKind::Pmos,
+                &fitted.pmos,
+                &corners,
+                width,
+                stack,
+                MIRROR_UNIT_FINGERS,
+                50e-9,
+            )
+            .unwrap();
+            let sense = size_sense(&kit, &unit, input_units, &corners, |_, _| 1.2);
+            let diode_side = input_units as f64 * MIRROR_UNIT_FINGERS as f64 * width;
+            assert!(close(diode_side / sense.width_um, SENSE_RATIO, 0.005), "{sense:?}");
+            assert!(close(sense.ratio, diode_side / sense.width_um, 1e-12));
+            assert_eq!((sense.length_um, sense.series), stack);
+            assert!(close(sense.trip_a[0].1, LIMIT_SINK_A * sense.ratio, 1e-12));
+            widths.push(sense.width_um);
+        }
+        assert!(widths[0] != widths[1]);
+
+        // a diode side too narrow for 1/390 keeps the kit's least width, and
+        // the trip moves down with it
+        let unit = SizedDevice::new(
+            Role::OutputMirror,
+            MosKind::Pmos,
+            &fitted.pmos,
+            &corners,
+            1.0,
+            (20.0, 1),
+            2,
+            50e-9,
+        )
+        .unwrap();
+        let sense = size_sense(&kit, &unit, 20, &corners, |_, _| 1.2);
+        assert_eq!(nm(sense.width_um), kit.rules.gate_width_min);
+        assert!(sense.trip_a[0].1 < 12e-6, "{sense:?}");
+    }
+
+    // 2.6 - 1.2 - 0.15 - 10 kOhm x I is zero at 125 uA, and at 20 uA the
+    // trip stands.
+    #[test]
+    fn the_low_rail_trip_is_the_lesser_of_the_trip_and_the_room() {
+        let room = |current: f64| LOW_RAIL_V - 1.2 - FOLLOWER_VDS_V - STRIP_R1_OHM * current;
+        assert!(close(room_limited(20e-6, room), 20e-6, 1e-12));
+        assert!(close(room_limited(200e-6, room), 125e-6, 1e-9));
+        let steep = |current: f64| 1.0 - current * 1e5;
+        assert!(close(room_limited(30e-6, steep), 10e-6, 1e-9));
+    }
+
+    #[test]
+    fn the_bias_diode_meets_its_targets_with_the_least_worst_excess() {
+        let kit = kit("sky130");
+        let fitted = kit_fitted("sky130");
+        let corners = corners();
+        let targets: Vec<(String, f64)> = [("tt", 1.40), ("ss_cold", 1.52), ("ff_hot", 1.28)]
+            .into_iter()
+            .map(|(n, v)| (n.to_string(), v))
+            .collect();
+        let diode = size_cascode_bias(&kit, &fitted.pmos, &corners, &targets).unwrap();
+        for (point, (_, target)) in diode.corners.iter().zip(&targets) {
+            assert!(point.vgs_v >= *target, "{point:?}");
+            assert!(point.inversion <= BIAS_INVERSION_MAX);
+        }
+        assert_eq!((diode.current_a, diode.fingers), (CASCODE_BIAS_A, 1));
+
+        // out of reach: the nearest diode comes back short
+        let far: Vec<(String, f64)> = targets.iter().map(|(n, v)| (n.clone(), v + 5.0)).collect();
+        let short = size_cascode_bias(&kit, &fitted.pmos, &corners, &far).unwrap();
+        assert!(short.corners.iter().zip(&far).all(|(p, (_, t))| p.vgs_v < *t));
+    }
+
+    #[test]
+    fn a_bias_choice_that_reaches_beats_one_that_does_not_in_both_orders() {
+        let choice = |least: f64, greatest: f64, area_um2: f64| BiasChoice {
+            least,
+            greatest,
+            area_um2,
+            stack: (20.0, 1),
+            width_um: 1.0,
+        };
+        let pairs = [
+            (choice(0.0, 0.05, 50.0), choice(-0.01, 0.0, 1.0)),
+            (choice(0.0, 0.02, 50.0), choice(0.0, 0.03, 1.0)),
+            (choice(0.0, 0.02, 1.0), choice(0.0, 0.02, 50.0)),
+            (choice(-0.01, 0.0, 50.0), choice(-0.02, 0.0, 1.0)),
+        ];
+        for (better, worse) in pairs {
+            assert!(better.beats(&worse));
+            assert!(!worse.beats(&better));
+        }
+    }
+}

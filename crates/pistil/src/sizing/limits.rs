@@ -129,7 +129,8 @@ mod tests {
         let names: Vec<&str> = limits.corners.iter().map(|c| c.name.as_str()).collect();
         assert_eq!(names, ["tt", "ss_cold", "ff_hot"]);
         assert!(close(limits.offset_target_v(), 1.2e-3, 1e-9));
-        assert_eq!(limits.limit_current_a, (12e-6, 30e-6));
+        let (least, greatest) = limits.limit_current_a;
+        assert!(close(least, 12e-6, 1e-12) && close(greatest, 30e-6, 1e-12));
         let garbled = Limits::parse("[[corner]]\nname = \"tt\"\n", "limits").unwrap_err();
         assert!(garbled.to_string().contains("no number vdd"), "{garbled}");
         let no_row = Limits::parse(

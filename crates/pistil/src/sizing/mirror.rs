@@ -1,8 +1,8 @@
 use super::device::SizedDevice;
 use super::follow::{size_cascode_bias, size_sense, Follow};
 use super::headroom::{
-    cascode_bias_v, cascode_input_v, check_margins, diode_side_v, discharge_output_v, imes_output_v, unit_vsd_v, Margin,
-    Test,
+    cascode_bias_v, cascode_input_v, check_margins, diode_side_v, discharge_output_v, imes_output_v, unit_vsd_v,
+    Margin, Test,
 };
 use super::inputs::{
     CASCODE_INVERSION_MAX, CELL_CURRENT_LIMIT_A, CELL_CURRENT_MAX_A, CELL_CURRENT_MIN_A, DISCHARGE_CURRENT_A,
@@ -13,11 +13,11 @@ use super::limits::Corner;
 use super::model::{operate, ratio_sigma, unit_sigma, worst, Operating};
 use super::search::{fits_at, pick, search_stacks, single_lengths, stack_label, widths, Candidate};
 use super::{Role, Stack};
+use crate::blocks::island_box;
 use crate::fitted::{AcmFit, DeviceFit};
 use crate::geometry::{nm, um};
 use crate::kit::{Kit, MosKind};
 use crate::primitives::mirror::{Cascode, Mirror};
-use crate::blocks::island_box;
 use crate::{bail, Error, Result};
 
 // A mirror of equal units. `unit` is one unit of two fingers at the input
@@ -399,6 +399,11 @@ pub fn island_fold(kit: &Kit, mirror: &SizedMirror) -> Result<(usize, f64)> {
     })
 }
 
+enum Tried {
+    Found(usize),
+    None(String),
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Rank {
     GateArea,
@@ -417,7 +422,7 @@ fn search_mirror(
     build: impl Fn(Stack, f64, (usize, usize)) -> Result<SizedMirror>,
 ) -> Result<SizedMirror> {
     let mut found: Vec<(Candidate, SizedMirror)> = Vec::new();
-    let mut tried: Vec<(usize, String)> = Vec::new();
+    let mut tried: Vec<(usize, Tried)> = Vec::new();
     let mut last = String::new();
     for &(input, output) in counts {
         for stack in search_stacks(device, corners)? {
@@ -427,28 +432,17 @@ fn search_mirror(
                 let mirror = build(stack, width, (input, output))?;
                 match mirror.check() {
                     Ok(()) => {
-                        let mut mirror = SizedMirror {
+                        let mirror = SizedMirror {
                             binding: binding.clone(),
                             ..mirror
                         };
-                        let gate = mirror.area_um2();
-                        let mut line = format!(
-                            "L {}: {gate:.0} um2 of gate at W {width} um",
-                            stack_label(stack.0, stack.1)
-                        );
-                        if rank == Rank::Footprint {
-                            let (folds, footprint) = island_fold(kit, &mirror)?;
-                            mirror.folds = folds;
-                            mirror.footprint_um2 = Some(footprint);
-                            line += &format!(", {footprint:.0} um2 drawn in {folds} rows");
-                        }
                         let candidate = Candidate {
                             stack,
                             width_um: width,
                             count: input + output,
-                            area_um2: mirror.footprint_um2.unwrap_or(gate),
+                            area_um2: mirror.area_um2(),
                         };
-                        tried.push((input, line));
+                        tried.push((input, Tried::Found(found.len())));
                         found.push((candidate, mirror));
                         met = true;
                         break;
@@ -459,15 +453,57 @@ fn search_mirror(
             if !met {
                 tried.push((
                     input,
-                    format!(
+                    Tried::None(format!(
                         "L {}: none, the widest fails on {binding}",
                         stack_label(stack.0, stack.1)
-                    ),
+                    )),
                 ));
             }
             last = binding;
         }
     }
+    // A footprint is never under the gate area, so folds are drawn from the
+    // least gate area up, and only while that is under the least footprint.
+    if rank == Rank::Footprint {
+        let mut order: Vec<usize> = (0..found.len()).collect();
+        order.sort_by(|&a, &b| found[a].0.area_um2.total_cmp(&found[b].0.area_um2));
+        let mut least = f64::INFINITY;
+        for index in order {
+            let (candidate, mirror) = &mut found[index];
+            if candidate.area_um2 >= least {
+                continue;
+            }
+            let (folds, footprint) = island_fold(kit, mirror)?;
+            mirror.folds = folds;
+            mirror.footprint_um2 = Some(footprint);
+            least = least.min(footprint);
+        }
+        for (candidate, mirror) in found.iter_mut() {
+            candidate.area_um2 = mirror.footprint_um2.unwrap_or(f64::INFINITY);
+        }
+    }
+    let tried: Vec<(usize, String)> = tried
+        .into_iter()
+        .map(|(input, entry)| match entry {
+            Tried::None(line) => (input, line),
+            Tried::Found(index) => {
+                let (candidate, mirror) = &found[index];
+                let mut line = format!(
+                    "L {}: {:.0} um2 of gate at W {} um",
+                    stack_label(candidate.stack.0, candidate.stack.1),
+                    mirror.area_um2(),
+                    candidate.width_um
+                );
+                if rank == Rank::Footprint {
+                    match mirror.footprint_um2 {
+                        Some(footprint) => line += &format!(", {footprint:.0} um2 drawn in {} rows", mirror.folds),
+                        None => line += ", not drawn, as its gate area alone is over the least footprint",
+                    }
+                }
+                (input, line)
+            }
+        })
+        .collect();
     let candidates: Vec<Candidate> = found.iter().map(|(candidate, _)| *candidate).collect();
     let Some(best) = pick(&candidates) else {
         bail!("no unit of the fitted stacks up to {FINGER_WIDTH_MAX_UM} um a finger meets every bound; the widest of the last tried gives: {last}");
@@ -679,10 +715,10 @@ mod tests {
     // under the bound on that rail is refused and names the rail.
     #[test]
     fn a_limit_margin_just_under_the_bound_on_a_corner_rail_is_refused() {
-        let kit = kit("sky130");
-        let fitted = kit_fitted("sky130");
+        let (_, fitted, sizing) = kit_sizing("sky130");
         let corners = corners();
-        let mirror = &output_scan(&kit, &fitted.pmos, &corners, (20.0, 1))[200];
+        let mirror = &sizing.output_mirror;
+        mirror.check().unwrap();
         for corner in &corners {
             for test in [Test::DiodeSideAtLimit, Test::OutputCascode, Test::CascodeBias] {
                 let found = margin(mirror, test, &corner.name);
@@ -695,16 +731,18 @@ mod tests {
                 }
                 let error = short.check().unwrap_err().to_string();
                 assert!(
-                    error.contains(test.label()) && error.contains(&format!("{} on a {} V rail", corner.name, corner.vdd)),
+                    error.contains(test.label())
+                        && error.contains(&format!("{} on a {} V rail", corner.name, corner.vdd)),
                     "{error}"
                 );
             }
         }
         // the margin is the one the corner's rail gives, not 2.6 V's
         for corner in &corners {
-            let fit = fitted.pmos.stack(&corner.name, 20.0, 1).unwrap();
-            let width = mirror.unit.width_um * MIRROR_UNIT_FINGERS as f64;
-            let at_limit = crate::sizing::operate(fit, fitted.pmos.cox_ff_um2, 1e-6, width, 20.0);
+            let unit = &mirror.unit;
+            let fit = fitted.pmos.stack(&corner.name, unit.length_um, unit.series).unwrap();
+            let width = unit.width_um * MIRROR_UNIT_FINGERS as f64;
+            let at_limit = crate::sizing::operate(fit, fitted.pmos.cox_ff_um2, 1e-6, width, unit.length_um);
             let expected = diode_side_v(&at_limit, CELL_CURRENT_LIMIT_A, corner.vdd);
             let found = margin(mirror, Test::DiodeSideAtLimit, &corner.name).margin_v;
             assert!((found - expected).abs() < 1e-12, "{found} against {expected}");
@@ -736,11 +774,69 @@ mod tests {
             limit_passes && low_rail_fails
         });
         let mirror = found.expect("a unit passes on the corners' rails and fails on 2.6 V");
-        let error = mirror.check().unwrap_err().to_string();
+        let only = |tests: &[Test]| -> Vec<Margin> {
+            mirror
+                .headroom
+                .iter()
+                .filter(|margin| tests.contains(&margin.test))
+                .cloned()
+                .collect()
+        };
+        check_margins("limit", &only(&[Test::DiodeSideAtLimit, Test::OutputCascode])).unwrap();
+        let error = check_margins("read", &only(&[Test::DiodeSide]))
+            .unwrap_err()
+            .to_string();
         assert!(
             error.contains("diode side at 10 uA") && error.contains("on a 2.6 V rail"),
             "{error}"
         );
+    }
+
+    // A 2 x 20 um stack of narrow units has less gate area than the 20 um
+    // unit of today's sizing but a larger island fold. Ranked by gate area
+    // the stack wins, and ranked by footprint the single length does.
+    #[test]
+    fn the_search_ranks_by_footprint_not_gate_area() {
+        let (kit, fitted, sizing) = kit_sizing("sky130");
+        let corners = corners();
+        let pmos = &fitted.pmos;
+        let sized = &sizing.output_mirror;
+        let mut stacked = sized.clone();
+        stacked.unit.series = 2;
+        stacked.unit.width_um = 4.3;
+        stacked.follow = None;
+        assert!(stacked.area_um2() < sized.area_um2());
+        let pick_with = |rank: Rank, order: [Stack; 2]| {
+            search_mirror(&kit, pmos, &corners, &[(20, 1)], rank, |stack, width, _| {
+                let mut mirror = if stack == (20.0, 2) {
+                    stacked.clone()
+                } else {
+                    sized.clone()
+                };
+                mirror.follow = None;
+                let wanted = if stack == (20.0, 2) { 4.3 } else { sized.unit.width_um };
+                if !order.contains(&stack) || width < wanted {
+                    mirror.sigma_max = 0.0;
+                }
+                Ok(mirror)
+            })
+            .unwrap()
+        };
+        for order in [[(20.0, 1), (20.0, 2)], [(20.0, 2), (20.0, 1)]] {
+            assert_eq!(pick_with(Rank::GateArea, order).unit.series, 2);
+            let picked = pick_with(Rank::Footprint, order);
+            assert_eq!(picked.unit.series, 1);
+            let stacked_fold = island_fold(&kit, &stacked).unwrap().1;
+            assert!(picked.footprint_um2.unwrap() < stacked_fold);
+        }
+    }
+
+    #[test]
+    fn a_kit_without_a_body_factor_is_refused() {
+        let mut kit = kit("sky130");
+        kit.devices.get_mut("pmos").unwrap().body_factor = None;
+        let error = OutputContext::new(&kit, (12e-6, 30e-6)).unwrap_err().to_string();
+        assert!(error.contains("no body_factor"), "{error}");
     }
 
     #[test]

@@ -2,9 +2,9 @@ use super::device::SizedDevice;
 use super::headroom::{Margin, Test};
 use super::inputs::{
     COMPARATOR_DELAY_S, COMPARATOR_SECOND_STAGE_A, COMPARATOR_TAIL_A, FOLLOWER_VDS_V, GATES_PER_MIRROR_NODE,
-    HEADROOM_MARGIN_V, IREF_A, LIMIT_SINK_A, LOW_RAIL_V, MIRROR_UNIT_FINGERS, NOMINAL_CORNER, OFFSET_FALLBACK_SHARE, OFFSET_ROW,
-    OFFSET_TARGET_SHARE, OTA_OUTPUT_V, OTA_TAIL_A, POLE_MIN_HZ, STEERING_SWITCH_V, STRIP_R1_OHM, TAIL_SATURATION_V,
-    TIMING_CAPACITOR_F,
+    HEADROOM_MARGIN_V, IREF_A, LIMIT_SINK_A, LOW_RAIL_V, MIRROR_UNIT_FINGERS, NOMINAL_CORNER, OFFSET_FALLBACK_SHARE,
+    OFFSET_ROW, OFFSET_TARGET_SHARE, OTA_OUTPUT_V, OTA_TAIL_A, POLE_MIN_HZ, STEERING_SWITCH_V, STRIP_R1_OHM,
+    TAIL_SATURATION_V, TIMING_CAPACITOR_F,
 };
 use super::model::Operating;
 use super::CoreSizing;
@@ -278,7 +278,13 @@ impl CoreSizing {
             .unwrap();
             self.corner_header(&mut out, "predicted trip, uA");
             self.corner_row(&mut out, "on the corner's rail", &sense.trip_a, 1e6, 2);
-            self.corner_row(&mut out, &format!("on a {LOW_RAIL_V} V rail"), &sense.trip_low_rail_a, 1e6, 2);
+            self.corner_row(
+                &mut out,
+                &format!("on a {LOW_RAIL_V} V rail"),
+                &sense.trip_low_rail_a,
+                1e6,
+                2,
+            );
             let (least, greatest) = follow.limit_current_a;
             writeln!(
                 out,

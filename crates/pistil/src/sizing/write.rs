@@ -1,6 +1,4 @@
-use super::inputs::{
-    CELL_CURRENT_LIMIT_A, GATES_PER_MIRROR_NODE, LOW_RAIL_V, NOMINAL_CORNER, OTA_BRANCH_A, VREF_V,
-};
+use super::inputs::{CELL_CURRENT_LIMIT_A, GATES_PER_MIRROR_NODE, LOW_RAIL_V, NOMINAL_CORNER, OTA_BRANCH_A, VREF_V};
 use super::limits::Corner;
 use super::mirror::SizedMirror;
 use super::model::{mirror_pole_hz, Operating};
