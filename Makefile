@@ -80,6 +80,8 @@ sizing: venv build
 # moderate_match.py holds them against their miss rows from each whole run.
 # offset_budget.py holds the predicted OTA offset against the offset_sigma row,
 # from build/sizing/sky130, which make sizing writes and make test runs first.
+# ratio_check.py repeats the ratio bench's worst typical point with a deck of
+# its own and with a known current drawn from IMES.
 signoff: venv build
 	@status=0
 	for config in $(CONFIGS); do
@@ -95,4 +97,7 @@ signoff: venv build
 	start=$$(date +%s)
 	python3 measure/offset_budget.py --kit sky130 || status=1
 	echo "== offset budget took $$(( $$(date +%s) - start )) s"
+	start=$$(date +%s)
+	python3 measure/ratio_check.py --kit sky130 || status=1
+	echo "== ratio check took $$(( $$(date +%s) - start )) s"
 	exit $$status

@@ -1,0 +1,2 @@
+.subckt driver VDD VSS EN GATE CE IMES NBIAS
+.ends driver

@@ -1,0 +1,2 @@
+.subckt ota VDD VSS EN VREF INN OUT IREF
+.ends ota

@@ -191,6 +191,34 @@ On the cells of one ring per device, a scratch deck outside the project, run wit
 
 The plan's lines for the OTA's branches and for the OTA and cascode bias come to 400 nA at tt and 440 nA at ff_hot, and both cells miss them by 17 to 57 nA. The limit's sense copy adds about Icell / 390, which is 26 nA at 10 uA, and the copies of IREF carry somewhat more than their finger ratios. `signoff/pending` lists the miss. IMES holds Icell / 20 within 0.1 % at every corner, with the mirror's own mismatch left out.
 
+### Output mirror ratio
+
+`benches/ratio.sp` holds the core in the loop as `benches/offset.sp` does, with R1 of 10 kOhm from CE to RE and R2 = r2 from RE to ground, and holds IMES at frac times VDD with a voltage source. A 0 V source in series with CE reads I(CE), and the source on IMES reads I(IMES). Both read positive for current that leaves `driver`. The bench prints
+
+    ratio_err_pct = 100 (A I(IMES) / I(CE) - 1)
+
+with A written as its design value 20 (`MIRROR_RATIO`), so a positive figure means that IMES carries more than I(CE) / A. The loop also settles with M5 off and no current, and a Newton start from zero can land there, so the deck sets a nodeset of 0.7 V on RE. The rows `output_mirror_systematic` and `output_mirror_systematic_low_rail` read it at r2 of 70 and 700 kOhm (10 and 1 uA) and frac of 0.25 and 0.75, at each corner's rail and on 2.6 V, within 0.3 %.
+
+These figures are from `signoff run signoff/potentiostat_sky130.toml` on the cells of today's output mirror, 14.45/20 um units under a 3.55/1 cascode, which ended SIGNOFF OPEN with both rows met. Each figure is in %.
+
+| Corner | IMES at | 70 kOhm | 700 kOhm | 70 kOhm, 2.6 V | 700 kOhm, 2.6 V |
+|---|---|---|---|---|---|
+| tt | VDD/4 | +0.0605 | +0.0578 | +0.0416 | +0.0403 |
+| tt | 3VDD/4 | -0.0239 | -0.0092 | -0.0426 | -0.0218 |
+| ss_cold | VDD/4 | +0.0704 | +0.0468 | +0.0525 | +0.0354 |
+| ss_cold | 3VDD/4 | -0.0611 | -0.0237 | -0.0790 | -0.0314 |
+| ff_hot | VDD/4 | +0.0615 | +0.0727 | +0.0405 | +0.0482 |
+| ff_hot | 3VDD/4 | -0.0075 | +0.0050 | -0.0283 | -0.0140 |
+
+The error falls by 0.06 to 0.13 % as IMES rises from VDD/4 to 3VDD/4, which the output unit's finite output resistance under its cascode accounts for. The worst figure is -0.079 %, at ss_cold on 2.6 V, about a quarter of the line.
+
+`measure/ratio_check.py` checks the bench after each whole run (`make signoff`). It takes the typical point of largest |ratio_err_pct| from `spec/values.csv`, which is 70 kOhm with IMES at VDD/4 on 3.3 V today, and runs ngspice itself on the run's extracted netlists with the run's model setup and `.spiceinit`, on one thread and with ngspice's iteration limits.
+
+- An independent deck takes I(CE) from the drop across R1 and I(IMES) from an ammeter of its own in series with the source on IMES, and the error is computed in Python. It must agree with the run's figure within 0.001 %. It read 0.060532 % against the run's 0.060532 %, 3.4e-8 % apart, and over all 24 points of the run the two agreed within 5.5e-5 %.
+- The bench itself is run twice, once as it stands and once with 1 % of I(CE) / A drawn from IMES by a current source, 5 nA at this point. The figure must fall by 100 A Iinject / I(CE), 0.999995 % here, within the same 0.001 %. It fell by 0.999994 %.
+
+A swapped sign or a factor of 2 in the figure fails the comparison wherever the error exceeds 0.002 %, and the injection catches both even where the error is near zero. A scratch copy of the bench with the sign of the error swapped moved by +1.0 % under the injection, and one with 200 in place of 100 moved by -2.0 %, and the check failed on both.
+
 ### Noise against the sizing's operating point
 
 A scratch copy of `benches/noise.sp`, outside the project, printed the noise density at RE at tt on the extracted cells: 684 nV/rtHz at 10 Hz, 279 at 100 Hz and 165 at 1 kHz. A white floor and a 1/f part fitted to the last two give a floor of 147 nV/rtHz.
