@@ -53,8 +53,8 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
 }
 
 // The small NMOS devices share one row of their island. The output mirror's
-// rows stand in the PMOS island, with the sense, the cascode bias and the
-// PMOS switches in a row above them.
+// rows stand in the PMOS island, with the sense and its cascode, the cascode
+// bias and the PMOS switches in a row above them.
 pub fn driver_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize) -> Result<Cell> {
     use MosKind::{Nmos, Pmos};
     use Side::{Left, Right};
@@ -112,8 +112,15 @@ pub fn driver_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize) -> Result
         "sense",
         sense(follow).island_cell(kit, "sense")?,
         Left,
-        &[("D", "SN"), ("G", "D"), ("S", "VDD")],
+        &[("D", "SC"), ("G", "D"), ("S", "VDD")],
     )?;
+    let sense_cascode = Mos {
+        kind: Pmos,
+        width: nm(follow.sense.cascode_width_um),
+        length: nm(follow.sense.cascode_length_um),
+        fingers: 1,
+    };
+    block.place_devices(Left, &[("sense_cascode", sense_cascode, "SN", "VB", "SC")])?;
     let diode = &follow.bias;
     if diode.series == 1 {
         block.place_devices(Right, &[("cascode_diode", diode.mos()?, "VB", "VB", "VDD")])?;

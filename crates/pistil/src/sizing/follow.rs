@@ -34,6 +34,8 @@ pub struct LimitSense {
     pub series: usize,
     // the diode side's width over the sense's
     pub ratio: f64,
+    pub cascode_width_um: f64,
+    pub cascode_length_um: f64,
     pub trip_a: Vec<(String, f64)>,
     pub trip_low_rail_a: Vec<(String, f64)>,
 }
@@ -206,23 +208,28 @@ impl BiasChoice {
 // SENSE
 
 // A PMOS stack of the unit's length and series count on the mirror's gate,
-// one finger of 1/SENSE_RATIO of the diode side's width on the kit's grid.
-// At equal VSG and length the two carry currents in the ratio of their
-// widths, so the limit trips where the diode side carries LIMIT_SINK_A
-// times that ratio, unless the diode side runs out of room first. On the
-// low rail the limit bench's CE sits at R1 times the current, with RE
-// shorted to WE, over M5's allowance.
+// one finger of 1/SENSE_RATIO of the diode side's width on the kit's grid,
+// under a cascode on VB of the same share of the input cascodes' width. The
+// sense is then a replica of the diode side at the same VSD, and the two carry
+// currents in the ratio of their widths, so the limit trips where the diode
+// side carries LIMIT_SINK_A times that ratio, unless the diode side runs out
+// of room first. On the low rail the limit bench's CE sits at R1 times the
+// current, with RE shorted to WE, over M5's allowance.
 pub fn size_sense(
     kit: &Kit,
-    unit: &SizedDevice,
+    (unit, cascode): (&SizedDevice, &SizedDevice),
     input_units: usize,
     corners: &[Corner],
     unit_vsg_v: impl Fn(usize, f64) -> f64,
 ) -> LimitSense {
+    let share = |width: f64| {
+        let grid = kit.rules.grid;
+        let drawn = ((nm(width / SENSE_RATIO) + grid / 2) / grid * grid).max(kit.rules.gate_width_min);
+        um(drawn)
+    };
     let diode_width = input_units as f64 * unit.fingers as f64 * unit.width_um;
-    let grid = kit.rules.grid;
-    let drawn = ((nm(diode_width / SENSE_RATIO) + grid / 2) / grid * grid).max(kit.rules.gate_width_min);
-    let width_um = um(drawn);
+    let width_um = share(diode_width);
+    let cascode_width_um = share(input_units as f64 * cascode.fingers as f64 * cascode.width_um);
     let ratio = diode_width / width_um;
     let trip = LIMIT_SINK_A * ratio;
     let trip_a = corners.iter().map(|corner| (corner.name.clone(), trip)).collect();
@@ -241,6 +248,8 @@ pub fn size_sense(
         length_um: unit.length_um,
         series: unit.series,
         ratio,
+        cascode_width_um,
+        cascode_length_um: cascode.length_um,
         trip_a,
         trip_low_rail_a,
     }
@@ -304,6 +313,17 @@ mod tests {
         let kit = kit("sky130");
         let fitted = kit_fitted("sky130");
         let corners = corners();
+        let cascode = SizedDevice::new(
+            Role::OutputCascode,
+            MosKind::Pmos,
+            &fitted.pmos,
+            &corners,
+            3.55,
+            (1.0, 1),
+            MIRROR_UNIT_FINGERS,
+            0.5e-6,
+        )
+        .unwrap();
         let mut widths = Vec::new();
         for (width, stack, input_units) in [(14.45, (20.0, 1), 20), (4.3, (20.0, 2), 40)] {
             let unit = SizedDevice::new(
@@ -317,10 +337,16 @@ mod tests {
                 50e-9,
             )
             .unwrap();
-            let sense = size_sense(&kit, &unit, input_units, &corners, |_, _| 1.2);
+            let sense = size_sense(&kit, (&unit, &cascode), input_units, &corners, |_, _| 1.2);
             let diode_side = input_units as f64 * MIRROR_UNIT_FINGERS as f64 * width;
             assert!(close(diode_side / sense.width_um, SENSE_RATIO, 0.005), "{sense:?}");
             assert!(close(sense.ratio, diode_side / sense.width_um, 1e-12));
+            let cascodes = input_units as f64 * MIRROR_UNIT_FINGERS as f64 * 3.55;
+            let least = um(kit.rules.gate_width_min);
+            assert!(
+                close(sense.cascode_width_um, (cascodes / SENSE_RATIO).max(least), 0.01),
+                "{sense:?}"
+            );
             assert_eq!((sense.length_um, sense.series), stack);
             assert!(close(sense.trip_a[0].1, LIMIT_SINK_A * sense.ratio, 1e-12));
             widths.push(sense.width_um);
@@ -340,7 +366,7 @@ mod tests {
             50e-9,
         )
         .unwrap();
-        let sense = size_sense(&kit, &unit, 20, &corners, |_, _| 1.2);
+        let sense = size_sense(&kit, (&unit, &cascode), 20, &corners, |_, _| 1.2);
         assert_eq!(nm(sense.width_um), kit.rules.gate_width_min);
         assert!(sense.trip_a[0].1 < 12e-6, "{sense:?}");
     }

@@ -319,7 +319,7 @@ fn mirror_at(
                     cascode_bias_v(&at_limit, vsd(largest)),
                 ));
             }
-            let sense = size_sense(kit, &unit, input_units, corners, |index, current| {
+            let sense = size_sense(kit, (&unit, cascode), input_units, corners, |index, current| {
                 points[index].unit(device, &unit, current).vgs_v
             });
             follow = Some(Follow {

@@ -269,9 +269,11 @@ impl CoreSizing {
             let sense = &follow.sense;
             writeln!(
                 out,
-                "CE limit sense: {}/{} um, the diode side's width over {:.1}, against {:.0} nA",
+                "CE limit sense: {}/{} um under a {}/{} um cascode, the diode side's width over {:.1}, against {:.0} nA",
                 sense.width_um,
                 crate::sizing::stack_label(sense.length_um, sense.series),
+                sense.cascode_width_um,
+                sense.cascode_length_um,
                 sense.ratio,
                 LIMIT_SINK_A * 1e9
             )

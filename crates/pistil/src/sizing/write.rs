@@ -161,6 +161,8 @@ impl CoreSizing {
             writeln!(out, "length_um = {}", significant(sense.length_um)).unwrap();
             writeln!(out, "series = {}", sense.series).unwrap();
             writeln!(out, "ratio = {}", significant(sense.ratio)).unwrap();
+            writeln!(out, "cascode_width_um = {}", significant(sense.cascode_width_um)).unwrap();
+            writeln!(out, "cascode_length_um = {}", significant(sense.cascode_length_um)).unwrap();
             writeln!(out, "corners = [{}]", names.join(", ")).unwrap();
             writeln!(out, "trip_ua = [{}]", list(&sense.trip_a, 1e6)).unwrap();
             writeln!(out, "trip_low_rail_ua = [{}]", list(&sense.trip_low_rail_a, 1e6)).unwrap();
