@@ -163,12 +163,12 @@ Only DR4 has its whole cover so far. DR1, DR6, DR7, R2.1, R2.8, R3.1 and R3.3 ha
      - serious
      - With the output mirror's limit tests at the corners' rails, the search picks a 2 x 20 um unit of about 4.3 um, and the fixed sense of two 3/20 gates becomes 1/57 of the diode side, so the CE limit trips at 3.3 to 3.5 uA.
      - The sense takes the unit's length and series count with 1/390 of the diode side's width, and the sizing predicts the trip current at every corner and holds it to 12 to 30 uA, and to at least 12 uA on 2.6 V.
-     - The ``ce_current_limit`` row holds today's sense at 20.5 to 23.0 uA on the cells drawn in islands. The sense that follows the unit, the sizing's trip test and the limit bench at 2.6 V are not built yet (issue 22, the output mirror's re-sizing).
+     - The sizing's trip test (``Follow::check`` and its unit tests in ``crates/pistil/src/sizing/follow.rs``), the driver's test ``the_drawn_sense_follows_the_unit`` on both kits, the ``ce_current_limit`` row of the whole ``potentiostat_sky130`` run (17.5, 15.7 and 18.5 uA) and the limit bench at 2.6 V at each corner with ``signoff sim`` (17.4, 15.7 and 18.3 uA, doc/ota_driver.md). The re-sizing kept the 14.45/20 um unit, so the failing case of a 2 x 20 um unit did not arise. The prediction reads 25 to 33 % high, listed as ``miss:limit_trip_prediction_sky130``.
    * - R4.2
      - moderate
      - Ranked by gate area, the admitted 2 x 20 um stack draws 26,632 um2 against 23,013 um2 today, and with VB from a fixed 0.42/20 diode the ratio error over the ramp of CT grows to -1.04 to +0.76 %.
      - The mirror search ranks candidates by the footprint of their island fold, VB follows the chosen unit's VDSAT at 20 uA with 0.1 V of margin, and a ratio bench holds the ratio within 0.3 % at every corner and on 2.6 V.
-     - The ``output_mirror_systematic`` and ``output_mirror_systematic_low_rail`` rows, which are in the lock and listed in ``signoff/pending``, not built yet (issue 22, the output mirror's re-sizing).
+     - The ``output_mirror_systematic`` and ``output_mirror_systematic_low_rail`` rows, read from ``benches/ratio.sp`` in the whole ``potentiostat_sky130`` run (worst +0.072 % and -0.040 %) and held against a second simulation by ``measure/ratio_check.py``, the footprint ranking's unit test ``the_search_ranks_by_footprint_not_gate_area`` and the cascode bias test of the sizing at every corner. The search refuses the stacks on SKY130 by the Imes output test on 2.6 V once VB follows their VDSAT.
    * - R4.3
      - moderate
      - The rings check took only a tap polygon with one rectangular hole and a capm shape inside one ring, so an island ring with two holes and the compensation array over the OTA's islands would fail it.
@@ -183,4 +183,4 @@ The second review simulated none of its cases. Each was entered after reading it
 
 The R3 severities are the third review's own. R3.1 and R3.3 are covered by the least-area sizing and its comparisons, and the other three wait for the oscillator.
 
-The R4 severities are the fourth review's own. R4.3 came with the blocks drawn in islands, and R4.1 and R4.2 wait for the output mirror's re-sizing.
+The R4 severities are the fourth review's own. R4.3 came with the blocks drawn in islands, and R4.1 and R4.2 with the output mirror's re-sizing.

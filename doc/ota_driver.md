@@ -35,9 +35,20 @@ The bias devices carry no matching, so the block fixes them instead of the sizin
 ## Driver
 
 - M5 is an NMOS follower of 4 fingers of 5/1. Its drain is the diode side IN of the output mirror and its source is CE.
-- The output mirror is the Mirror primitive as `pistil-gen size` sizes it, with 20 input units and 1 output unit of two fingers of 14.45/20 and a wide-swing cascode of 3.55/1 over each unit. Its output is IMES. It is drawn in three rows of seven units, and the output unit sits in the middle of the middle row.
-- The cascode gate VB is one PMOS diode of 0.42/20 at 50 nA from NBIAS. That leaves the mirror units 0.18 to 0.27 V of VSD at 10 uA over the corners, in a scratch ngspice run of the same devices outside the project.
-- The CE current limit compares a copy of the cell current with a share of IREF. A PMOS stack of two 3/20 gates on the mirror's gate carries about 1/390 of the cell current, and an NMOS copy of 6 fingers sinks 60 nA. Above that, the excess flows into a one-finger NMOS diode, and its copy of 20 fingers pulls the gate of M5 down. The loop settles where the clamp takes the 150 nA that the saturated OTA sources, near 20 uA.
+- The output mirror is the Mirror primitive as `pistil-gen size` sizes it, with 20 input units and 1 output unit of two fingers and a wide-swing cascode over each unit. Its output is IMES. The block draws it folded into each row count that its units allow (1, 3, 7 and 21 rows) and keeps the smallest box, with the output unit in the middle of the middle row.
+- The cascode gate VB is one PMOS diode at 50 nA from NBIAS, which the sizing chooses so that the units keep their VDSAT at 20 uA and 0.1 V more at every corner (R4.2).
+- The CE current limit compares a copy of the cell current with a share of IREF. The sense is a PMOS stack of the unit's length and series count on the mirror's gate, 1/390 of the diode side's width, under a cascode on VB of 1/390 of the input cascodes' width, so that it is a replica of the diode side at about the same VSD (R4.1). An NMOS copy of 6 fingers sinks 60 nA. Above that, the excess flows into a one-finger NMOS diode, and its copy of 20 fingers pulls the gate of M5 down. The loop settles where the clamp takes what the saturated OTA sources.
+
+The parts that follow the unit on each kit, from `pistil-gen size --kit K`:
+
+| Part | SKY130 | SG13G2 |
+|---|---|---|
+| Output unit, two fingers | 14.45/20 | 14.55/5 |
+| Output cascode, two fingers | 3.55/1 | 12.25/1 |
+| Cascode bias diode | 0.76/(2 x 20) | 2.495/(4 x 20) |
+| Sense | 1.48/20 | 1.49/5 |
+| Sense cascode | 0.42/1 | 1.255/1 |
+| Mirror rows drawn | 3 | 1 |
 
 We chose the current comparison over a limit set by the cascode's saturation. A cascode of the sizing's 3.55/1 sits near if = 0.8 at 10 uA, and a limit within 30 uA would leave the mirror units in triode at the read currents.
 
@@ -70,14 +81,14 @@ A block draws its devices in islands, stacked from the bottom up, with a bus cha
 - The rails stand nearest the islands in each channel. A net used on both sides has a met2 bridge under the islands. Inner nets carry a text label on their bus.
 - The pair keeps a ring of its own, since its well is its common source. It stands in the first row of the NMOS island, with 0.765 um more around it on SKY130 (0.625 um on SG13G2), so that its well tap keeps the kit's spacing to the island's p tap and its well keeps the spacing to the island's n diffusion.
 - The pair's fingers are halved until its diffusion lies within the latch-up distance of its own ring, which makes 40 fingers of 8.975 um a side on SKY130.
-- The output mirror's three rows of seven units stand in one PMOS island (`Mirror::fold_island_cells`), with a tap strip between each pair of rows.
+- The output mirror's rows stand in one PMOS island (`Mirror::fold_island_cells`), with a tap strip between each pair of rows. That is three rows of seven units on SKY130 and one row of 21 on SG13G2, the smaller box of each kit's block.
 
 | Cell | Island | Rows from the bottom |
 |---|---|---|
 | ota | NMOS, VSS | pair in its own ring; m3 with enable_n; m7 with off_reference; m4 with off_output; m8; reference with tail_copy |
 | ota | PMOS, VDD | m9 with enable_p; m10 with off_tail; tail_diode with tail |
 | driver | NMOS, VSS | clamp, sink, excess and cascode_copy on the left, m5, off_gate and enable_n on the right |
-| driver | PMOS, VDD | mirror0; mirror1; mirror2; sense on the left, cascode_diode, enable_p, off_mirror and off_cascode on the right |
+| driver | PMOS, VDD | mirror0; mirror1; mirror2 (SKY130) or mirror0 (SG13G2); sense and sense_cascode on the left, cascode_diode, enable_p, off_mirror and off_cascode on the right |
 
 ### The compensation capacitor over the islands
 
@@ -94,33 +105,50 @@ The array's core of 36 units is drawn as 6 by 6, 4 by 9 and 9 by 4 units, and `o
 
 ## Results on SKY130
 
-From `signoff run signoff/potentiostat_sky130.toml`, run whole on the extracted cells at each corner, once on the cells of one ring per device (before) and once on the cells drawn in islands (after). The offset row takes 40 fixed-seed mismatch samples at tt.
+From `signoff run signoff/potentiostat_sky130.toml`, run whole on the extracted cells at each corner. The first figure of each entry is from the cells drawn in islands before the re-sizing of the output mirror's driver parts (commit `d17f40a`), and the second from this tree, with the sense, its cascode and VB following the unit. The offset row takes 40 fixed-seed mismatch samples at tt.
 
-| Figure | tt, before / after | ss_cold, before / after | ff_hot, before / after | Row |
+| Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
-| Offset sigma, mV | 1.259 / 1.156 | | | at most 3 |
-| Phase margin, deg, 70 kOhm | 71.0 / 70.2 | 72.2 / 71.4 | 69.1 / 68.3 | at least 50 |
-| Phase margin, deg, 700 kOhm | 60.1 / 59.3 | 62.5 / 61.7 | 56.4 / 55.7 | at least 50 |
-| Crossover, kHz, 70 / 700 kOhm, after | 33.6 / 36.7 | 36.6 / 40.2 | 34.5 / 37.3 | none |
-| Phase margin with the Randles strip, deg, 70 / 700 kOhm, after | 3.12 / 2.46 | 3.13 / 2.39 | 3.03 / 2.56 | at least 45, stretch |
-| CE current with RE on WE, uA | 22.2 / 22.2 | 20.5 / 20.5 | 23.0 / 23.0 | 12 to 30 |
+| Offset sigma, mV | 1.156 / 1.156 | | | at most 3 |
+| Phase margin, deg, 70 kOhm | 70.2 / 70.2 | 71.4 / 71.4 | 68.3 / 68.3 | at least 50 |
+| Phase margin, deg, 700 kOhm | 59.3 / 59.3 | 61.7 / 61.7 | 55.7 / 55.7 | at least 50 |
+| Crossover, kHz, 70 / 700 kOhm, before | 33.6 / 36.7 | 36.6 / 40.2 | 34.5 / 37.3 | none |
+| Phase margin with the Randles strip, deg, 70 / 700 kOhm, now | 3.12 / 2.46 | 3.13 / 2.39 | 3.08 / 2.57 | at least 45, stretch |
+| CE current with RE on WE, uA | 22.2 / 17.5 | 20.5 / 15.7 | 23.0 / 18.5 | 12 to 30 |
 | Noise at RE, 0.1 Hz to 1 kHz, uVrms | 7.93 / 7.93 | 6.80 / 6.80 | 8.71 / 8.71 | none, stretch |
+| Output mirror ratio error, worst, % | | | | -0.3 to 0.3 |
+| on the corner's rail, now | +0.057 | +0.045 | +0.072 | |
+| on 2.6 V, now | -0.025 | -0.040 | +0.048 | |
 
-The margins fell by 0.7 to 0.8 degrees, which the capacitance of the wiring under the array and the longer buses account for. The offset sample moved with the device order of the extracted netlist, as it did when the output mirror was first folded (see Offset against the budget).
+Every row of the configuration that has its bench is met. The margins, the offset and the noise did not move with the new sense and VB. The limit fell by 4.7 to 4.8 uA, as explained under Limit below.
+
+Before the cells were drawn in islands, on the cells of one ring per device, the offset read 1.259 mV and the margins at 70 and 700 kOhm 71.0 and 60.1 degrees at tt, 72.2 and 62.5 at ss_cold and 69.1 and 56.4 at ff_hot. The margins fell by 0.7 to 0.8 degrees with the islands, which the capacitance of the wiring under the array and the longer buses account for.
+
+The offset sample moved with the device order of the extracted netlist when the cells were first drawn in islands, as it did when the output mirror was first folded (see Offset against the budget).
 
 - The lowest margin is at 700 kOhm (1 uA), where M5's transconductance is least and the pole at CE lowest.
 - The Randles margin of 2.4 to 3.1 degrees is what review case DR7 expects without the inner path from CE to INN, which the stability study adds (step 8).
 - The noise sits on the cell potential. `benches/noise.sp` reads `onoise_total` at RE, which in this band is the noise referred to VREF, as RE follows VREF with unity gain. The enable inverter's NMOS is the only fully-on nfet_g5v0d10v5, and it only drives gates of switches that are off.
 
-### Low rail
+### Limit
 
-On the cells of one ring per device, from `signoff sim signoff/potentiostat_sky130.toml BENCH --corner ss_cold --at vdd=2.6` on the extracted cells:
+The sizing predicts where the limit trips from the sense's share of the diode side's width, 390.5 on SKY130, which gives 23.43 uA with the 60 nA sink at every corner on its own rail and on 2.6 V. The limit bench reads lower. The figures on 2.6 V are from `signoff sim signoff/potentiostat_sky130.toml limit --corner CORNER --at vdd=2.6` on the extracted cells of this tree.
 
-| Figure | ss_cold, 2.6 V |
-|---|---|
-| Offset sigma, mV, 40 samples | 1.221 |
-| Phase margin, deg, 70 / 700 kOhm | 72.5 / 63.0 |
-| CE current with RE on WE, uA | 20.5 |
+| Corner | Predicted, uA | Corner's rail, uA | 2.6 V, uA | Row |
+|---|---|---|---|---|
+| tt | 23.43 | 17.53 | 17.44 | 12 to 30 at the corners |
+| ss_cold | 23.43 | 15.74 | 15.68 | |
+| ff_hot | 23.43 | 18.47 | 18.30 | |
+
+Every figure holds the row, and the 2.6 V figures stay above the 12 uA on which the start-up with a Randles strip is planned. The prediction reads 25 to 33 % high. Scratch operating points of the limit deck on the schematic at each corner show why:
+
+- The sense carries 68 nA at tt, the sink's 60 nA and the excess.
+- At equal VSG, and a VSD of 0.32 V against the units' 0.26 V, the 1.48 um sense carries 1.51, 1.68 and 1.43 times its width share of a 14.45 um unit's current at tt, ss_cold and ff_hot.
+- The two widths fall in different width bins of the kit's PMOS cards, and the fit, made at W = 10 um, does not see the difference.
+
+The earlier sense of two 3/20 gates in series gave 22.2, 20.5 and 23.0 uA, nearer its share. We have not run a deck that separates why. A whole run of commit `d65c384`, with the new sense but no cascode under it, read 16.3, 14.6 and 17.2 uA, so the cascode raised the limit by about 1.2 uA. `signoff/pending` lists the prediction's error as `miss:limit_trip_prediction_sky130`.
+
+On the cells of one ring per device, from `signoff sim signoff/potentiostat_sky130.toml BENCH --corner ss_cold --at vdd=2.6`, the offset sigma read 1.221 mV over 40 samples and the margins 72.5 and 63.0 degrees at 70 and 700 kOhm. These were not run again on the cells drawn in islands.
 
 ### The probe and an inner path
 
@@ -139,7 +167,7 @@ The 40-sample figure moves with the layout. With the output mirror in one row, t
 
 ### Area
 
-`measure/block_areas.py` reads each cell's GDS. The gate area is poly over diffusion with the dummies, the tap is every tap shape that holds no gate, which is the rings and strips, and the capacitor columns give the MIM plates and the box around them. Before is a build of commit `a09dfd4`, with a ring for each device in two columns, and after is this tree.
+`measure/block_areas.py` reads each cell's GDS. The gate area is poly over diffusion with the dummies, the tap is every tap shape that holds no gate, which is the rings and strips, and the capacitor columns give the MIM plates and the box around them. Before is a build of commit `a09dfd4`, with a ring for each device in two columns, after is commit `d17f40a`, drawn in islands, and re-sized is this tree, with the sense, its cascode and VB following the unit and the mirror's fold chosen by the block.
 
 | Cell | Kit | Box, um | Box, um2 | Gate, um2 | Ring and tap, um2 | MIM plates, um2 | Capacitor box, um2 | Line, um2 |
 |---|---|---|---|---|---|---|---|---|
@@ -147,26 +175,33 @@ The 40-sample figure moves with the layout. With the output mirror in one row, t
 | ota, after | SKY130 | 119.68 x 76.26 | 9,127 | 2,105 | 626 | 4,438 | 5,297 | 9,500 |
 | driver, before | SKY130 | 436.05 x 90.14 | 39,305 | 14,440 | 1,148 | 0 | 0 | 16,000 |
 | driver, after | SKY130 | 346.56 x 101.72 | 35,252 | 14,440 | 1,030 | 0 | 0 | 16,000 |
+| driver, re-sized | SKY130 | 347.16 x 102.44 | 35,561 | 14,342 | 1,031 | 0 | 0 | 16,000 |
 | ota, before | SG13G2 | 215.99 x 127.94 | 27,634 | 660 | 546 | 4,303 | 8,450 | SKY130's figure |
 | ota, after | SG13G2 | 128.46 x 92.64 | 11,901 | 660 | 442 | 4,303 | 8,450 | SKY130's figure |
 | driver, before | SG13G2 | 281.22 x 94.52 | 26,580 | 2,519 | 533 | 0 | 0 | SKY130's figure |
 | driver, after | SG13G2 | 189.50 x 98.23 | 18,614 | 2,519 | 418 | 0 | 0 | SKY130's figure |
+| driver, re-sized | SG13G2 | 267.99 x 65.58 | 17,573 | 4,212 | 411 | 0 | 0 | SKY130's figure |
 
-The SKY130 boxes agree with signoff's `CELL.area_um2` of the whole run (9,126.8 and 35,252 um2). As a second count of the gate column, the W times L of the MOS devices in the SKY130 `ota` netlist sum to 1,781.5 um2 for the active devices and 323.8 um2 for the dummies, 2,105.3 um2 in all. On SKY130 the 4 by 9 core has 66 plates with its dummy ring against 64 for 6 by 6. The SG13G2 cells passed a scratch `signoff run --only drc,lvs,lef` of both cells outside CI, as SG13G2 has no sign-off configuration for the core yet.
+The SKY130 boxes agree with signoff's `CELL.area_um2` of the whole runs (9,126.8 and 35,252 um2 after, 35,561 um2 re-sized). The `ota` rows did not change with the re-sizing. As a second count of the gate column, the W times L of the MOS devices in the SKY130 `ota` netlist sum to 1,781.5 um2 for the active devices and 323.8 um2 for the dummies, 2,105.3 um2 in all. On SKY130 the 4 by 9 core has 66 plates with its dummy ring against 64 for 6 by 6. The SG13G2 cells passed a scratch `signoff run --only drc,lvs,lef` of both cells outside CI, as SG13G2 has no sign-off configuration for the core yet.
 
 - `ota` on SKY130 meets its line.
 - `driver` on SG13G2 lies under the SKY130 figure.
-- `driver` on SKY130 misses its line. The three rows of the output mirror are 331.7 by 23 um each, and the mirror alone draws about 23,000 um2 with today's 14.45/20 um units, so no arrangement meets 16,000 um2 before the mirror is re-sized (issue 22).
+- `driver` on SKY130 misses its line. The re-sizing keeps the 14.45/20 um unit (doc/sizing.md, Output mirror), whose least island fold alone is 22,397 um2, so no arrangement meets 16,000 um2.
+- `driver` on SG13G2 grew in gate area with its new 14.55/5 um unit, whose single-row fold has the least footprint, and its box shrank.
 - `ota` on SG13G2 misses the SKY130 figure. SG13G2's TopMetal1 tracks keep 0.6 um from plates that they do not cross and 1.64 um from each other, so its units stand at a pitch of about 14 um and the array with its dummy ring is 110 by 86 um. That box alone exceeds 9,127 um2.
 
 We recorded these attempts on the missed targets. Each figure is the box of a `pistil-gen build`.
 
-| Attempt on `driver`, SKY130 | Box, um2 |
-|---|---|
-| The mirror in three rows, the small NMOS devices in one row (drawn now) | 35,252 |
-| The mirror in seven rows of three units, the small NMOS devices in one row | 35,788 |
-| The mirror in seven rows, the small NMOS devices in two rows | 36,479 |
-| The mirror in three rows, the small NMOS devices in two rows | 36,569 |
+The block now draws the output mirror in each row count that its 21 units allow and keeps the smallest box. These boxes are from a scratch unit test, not kept in the tree, that called `driver_drawn_with` for each row count on both kits, with the small NMOS devices in one row.
+
+| Mirror rows | SKY130 box, um | SKY130, um2 | SG13G2 box, um | SG13G2, um2 |
+|---|---|---|---|---|
+| 1 | 923.26 x 54.95 | 50,738 | 267.99 x 65.58 | 17,573 (drawn) |
+| 3 | 347.16 x 102.44 | 35,561 (drawn) | 187.69 x 130.72 | 24,535 |
+| 7 | 182.56 x 197.40 | 36,036 | 187.69 x 261.00 | 48,987 |
+| 21 | 181.28 x 529.26 | 95,948 | 187.69 x 716.47 | 134,477 |
+
+Before the re-sizing we recorded these arrangements of the SKY130 driver, each the box of a `pistil-gen build`: the mirror in three rows with the small NMOS devices in one row (35,252 um2, drawn then) or in two (36,569), and in seven rows with them in one row (35,788) or in two (36,479).
 
 | Attempt on `ota`, SG13G2 | Box, um2 |
 |---|---|
@@ -199,23 +234,23 @@ The plan's lines for the OTA's branches and for the OTA and cascode bias come to
 
 with A written as its design value 20 (`MIRROR_RATIO`), so a positive figure means that IMES carries more than I(CE) / A. The loop also settles with M5 off and no current, and a Newton start from zero can land there, so the deck sets a nodeset of 0.7 V on RE. The rows `output_mirror_systematic` and `output_mirror_systematic_low_rail` read it at r2 of 70 and 700 kOhm (10 and 1 uA) and frac of 0.25 and 0.75, at each corner's rail and on 2.6 V, within 0.3 %.
 
-These figures are from `signoff run signoff/potentiostat_sky130.toml` on the cells of today's output mirror, 14.45/20 um units under a 3.55/1 cascode, which ended SIGNOFF OPEN with both rows met. Each figure is in %.
+These figures are from `signoff run signoff/potentiostat_sky130.toml` on the cells of this tree, 14.45/20 um units under a 3.55/1 cascode with VB from the 0.76/(2 x 20) diode, which ended SIGNOFF OPEN with both rows met. The first figure of each entry is from the same run with VB from the earlier 0.42/20 diode and the sense without a cascode (the branch of the ratio bench, on commit `d17f40a`). Each figure is in %.
 
 | Corner | IMES at | 70 kOhm | 700 kOhm | 70 kOhm, 2.6 V | 700 kOhm, 2.6 V |
 |---|---|---|---|---|---|
-| tt | VDD/4 | +0.0605 | +0.0578 | +0.0416 | +0.0403 |
-| tt | 3VDD/4 | -0.0239 | -0.0092 | -0.0426 | -0.0218 |
-| ss_cold | VDD/4 | +0.0704 | +0.0468 | +0.0525 | +0.0354 |
-| ss_cold | 3VDD/4 | -0.0611 | -0.0237 | -0.0790 | -0.0314 |
-| ff_hot | VDD/4 | +0.0615 | +0.0727 | +0.0405 | +0.0482 |
-| ff_hot | 3VDD/4 | -0.0075 | +0.0050 | -0.0283 | -0.0140 |
+| tt | VDD/4 | +0.0605 / +0.0363 | +0.0578 / +0.0566 | +0.0416 / +0.0246 | +0.0403 / +0.0395 |
+| tt | 3VDD/4 | -0.0239 / -0.0143 | -0.0092 / -0.0092 | -0.0426 / -0.0254 | -0.0218 / -0.0221 |
+| ss_cold | VDD/4 | +0.0704 / +0.0358 | +0.0468 / +0.0446 | +0.0525 / +0.0264 | +0.0354 / +0.0337 |
+| ss_cold | 3VDD/4 | -0.0611 / -0.0308 | -0.0237 / -0.0229 | -0.0790 / -0.0396 | -0.0314 / -0.0304 |
+| ff_hot | VDD/4 | +0.0615 / +0.0405 | +0.0727 / +0.0724 | +0.0405 / +0.0263 | +0.0482 / +0.0482 |
+| ff_hot | 3VDD/4 | -0.0075 / -0.0049 | +0.0050 / +0.0051 | -0.0283 / -0.0187 | -0.0140 / -0.0149 |
 
-The error falls by 0.06 to 0.13 % as IMES rises from VDD/4 to 3VDD/4, which the output unit's finite output resistance under its cascode accounts for. The worst figure is -0.079 %, at ss_cold on 2.6 V, about a quarter of the line.
+The error falls by 0.03 to 0.07 % as IMES rises from VDD/4 to 3VDD/4, which the output unit's finite output resistance under its cascode accounts for. The worst figure is now +0.072 %, at ff_hot and 700 kOhm on 3.6 V, about a quarter of the line. The new VB roughly halved the spread at 10 uA, where the units had sat nearest their VDSAT.
 
-`measure/ratio_check.py` checks the bench after each whole run (`make signoff`). It takes the typical point of largest |ratio_err_pct| from `spec/values.csv`, which is 70 kOhm with IMES at VDD/4 on 3.3 V today, and runs ngspice itself on the run's extracted netlists with the run's model setup and `.spiceinit`, on one thread and with ngspice's iteration limits.
+`measure/ratio_check.py` checks the bench after each whole run (`make signoff`). It takes the typical point of largest |ratio_err_pct| from `spec/values.csv`, and runs ngspice itself on the run's extracted netlists with the run's model setup and `.spiceinit`, on one thread and with ngspice's iteration limits.
 
-- An independent deck takes I(CE) from the drop across R1 and I(IMES) from an ammeter of its own in series with the source on IMES, and the error is computed in Python. It must agree with the run's figure within 0.001 %. It read 0.060532 % against the run's 0.060532 %, 3.4e-8 % apart, and over all 24 points of the run the two agreed within 5.5e-5 %.
-- The bench itself is run twice, once as it stands and once with 1 % of I(CE) / A drawn from IMES by a current source, 5 nA at this point. The figure must fall by 100 A Iinject / I(CE), 0.999995 % here, within the same 0.001 %. It fell by 0.999994 %.
+- An independent deck takes I(CE) from the drop across R1 and I(IMES) from an ammeter of its own in series with the source on IMES, and the error is computed in Python. It must agree with the run's figure within 0.001 %. On the run of this tree the point is 700 kOhm with IMES at VDD/4, and the deck read 0.056590 % against the run's 0.056590 %, 9.4e-8 % apart. On the earlier run, over all 24 points, the two agreed within 5.5e-5 %.
+- The bench itself is run twice, once as it stands and once with 1 % of I(CE) / A drawn from IMES by a current source, 5 nA at this point. The figure must fall by 100 A Iinject / I(CE), within the same 0.001 %. On this tree 0.5001 nA moved it by -1.000015 % against -1.000015 % predicted.
 
 A swapped sign or a factor of 2 in the figure fails the comparison wherever the error exceeds 0.002 %, and the injection catches both even where the error is near zero. A scratch copy of the bench with the sign of the error swapped moved by +1.0 % under the injection, and one with 200 in place of 100 moved by -2.0 %, and the check failed on both.
 

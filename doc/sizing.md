@@ -127,6 +127,11 @@ The inputs are constants of the sizing module, named after the lines of the arch
 | Discharge mirror ratio sigma | at most 0.3 % | read-out error budget, as designed |
 | OTA offset target | 1.2 mV, 0.4 of the 3 mV `offset_sigma` limit, with a fallback of 0.45 | see below |
 | Rail for headroom | 2.6 V at every fitted corner, with 0.1 V of margin | design review R3.1 |
+| Rail for the output mirror's tests at 20 uA | each corner's own, 3.3, 3.0 and 3.6 V, with 0.1 V of margin | the plan's CE limit, design review R4.2 |
+| CE limit | 12 to 30 uA, from the `ce_current_limit` row, predicted with a 60 nA sink | limits file, design review R4.1 |
+| Limit sense | 1/390 of the diode side's width | design review R4.1 |
+| Cascode bias | 50 nA into a PMOS diode, which sets VB | design review R4.2 |
+| Body factor of the PMOS | 0.30 on SKY130 and 0.45 on SG13G2, in `kits/K/devices.toml` | `tests/cases/body/K_pmos.sp` |
 | Pole of an OTA mirror node | at least 250 kHz at every corner | design review R3.3 |
 
 The limit is read from `signoff/potentiostat_K.limits.toml`. The target is set at 0.4 of it because the prediction may read 30 % low, and a 40-sample sigma reads up to a third high, so 1.2 mV x 1.3 x 1.33 is still only about 2.1 mV. Where no OTA meets the target, it is sized for 0.45 of the limit, which still gives 2.3 mV, and the sizing report, `sizing.toml` and `make sizing` all say so.
@@ -146,16 +151,17 @@ The headroom tests take allowances for the parts that later blocks size. Each is
 
 - **Lengths.** The search takes every single length of the fit and the stacks of two, four and eight units of the longest card, 20 um. A fitted file without one of these stacks stops the sizing with one line.
 - **Fit's reach.** Mirrors and loads stay at if of at most 100 at their largest current at every corner, one factor of two past the end of the fit's window.
-- **Least area.** Each mirror and the OTA are the least gate area, cascodes included, that meets every bound below. Equal areas go to fewer units, then to the longer stack.
+- **Least area.** The OTA and the discharge mirror are the least gate area, cascodes included, that meets every bound below. The output mirror is the least footprint of its island fold (see below). Equal areas go to fewer units, then to the longer stack.
 - **Matching.** A mirror ratio sigma is sigma_unit^2 (1/input units + 1/output units), with sigma_unit^2 = (gm/ID)^2 AVT^2/area + Abeta^2/area for one unit at the unit current, at every corner. A stack takes its own beta term (see Stack mismatch).
 - **Offset.** The budget sums, for each matched pair of devices, 2 (gm^2 sigma_VT^2 + ID^2 sigma_beta^2) over gm of the pair squared, as in equations 11 to 17 of *A low-power integrated potentiostat for Chagas disease detection*, section 2.1. It is held at every corner. The pair, the NMOS loads and copies (one size) and the PMOS mirror M9 M10 are chosen together. The loads and mirrors come from the sizes that no smaller size beats at every corner, and for each of them the narrowest pair that meets the target is found for every length and finger count. The pair is PMOS in weak inversion, designed for if of at most 0.5 at every corner.
-- **Headroom.** Each test below must leave 0.1 V at every corner with the rail at 2.6 V. The saturation voltage is UT (sqrt(1 + if) + 3).
+- **Headroom.** Each test below must leave 0.1 V at every corner with the rail at 2.6 V, except that the output mirror's tests at the 20 uA limit take each corner's own rail. The saturation voltage is UT (sqrt(1 + if) + 3). Under the output mirror's cascode, a unit's VSD is (VSG of the bias diode less VSG of the cascode) / (1 + k), where k is the body factor, since the cascode's source sits that VSD below its well.
 
 | Test | Holds |
 |---|---|
-| Imes output at 10 uA | VDD/4 less the overshoot Imes td1/CT, over the output unit and its cascode |
-| Diode side at 10 and 20 uA | VDD less VSG of the unit, VDS of M5 and CE |
-| Output cascode at 20 uA | VSG of the unit over its own VDSAT and the input cascode's, as the Mirror is wide-swing |
+| Imes output at 10 uA | VDD/4 less the overshoot Imes td1/CT, over the output unit's VSD under VB and the cascode's VDSAT |
+| Diode side at 10 uA, and at 20 uA on the corner's rail | VDD less VSG of the unit, VDS of M5 and CE |
+| Output cascode at 20 uA, on the corner's rail | VSG of the unit over its VSD under VB and the input cascode's VDSAT, as the Mirror is wide-swing |
+| Cascode bias at 20 uA, on the corner's rail | the unit's VSD under VB over its VDSAT |
 | Discharge output | VDD/4 less the undershoot IREF td2/CT and the switch, over the cascode and the unit |
 | Discharge cascode | as the output cascode, at 100 nA |
 | Pair over its loads | VREF + VSG of the pair less VGS of the load, over the pair's VDSAT |
@@ -164,6 +170,9 @@ The headroom tests take allowances for the parts that later blocks size. Each is
 | M7 under M9 | VDD less VSG of M9, over M7's VDSAT |
 
 - **Poles.** A node of the loads or of M9 M10 carries the gates of the diode and its copy. Its pole is gm / (2 pi C) with C the sum of both gate capacitances in saturation, from the ACM charges: Cgs = 2/3 Cox WL qs (qs + 3)/(qs + 2)^2 with qs = sqrt(1 + if) - 1, and Cgb = (n - 1)/n (Cox WL - Cgs). Cox is the fitted one.
+- **Output mirror's fold.** For each candidate of the output mirror, the Mirror primitive draws its units folded into each row count that they allow, and `crates/pistil/src/blocks` arranges each fold as one island, as `driver` would. The footprint is the least of those islands' ring boxes. A footprint is never under the gate area, so folds are drawn from the least gate area up, and only while that is under the least footprint found.
+- **Cascode bias.** VB comes from one PMOS finger at 50 nA, whose VSG must reach VSG of the cascode plus (1 + k) (VDSAT + 0.1 V) of the unit at 20 uA at every corner. Of the fitted stacks, each at the widest finger that reaches it, the one that exceeds it least at its worst corner is taken. It may run to if = 400, four times the mirrors' bound, as it carries no matching. The diode's VSG there is extrapolated, and `make sizing` holds the unit's VSD that it gives against ngspice.
+- **Limit sense.** The sense is one finger of the unit's length and series count, 1/390 of the diode side's width on the kit's grid and never under the kit's least width, under a cascode of 1/390 of the input cascodes' width. The trip is predicted as 60 nA times the diode side's width over the sense's at every corner. On 2.6 V it is the lesser of that and the current at which the diode side runs out of room in the limit bench, with CE at 10 kOhm times the current over M5's 0.15 V. It must lie within the `ce_current_limit` row on the corners' rails and reach its least value on 2.6 V.
 - **Cascodes.** A cascode carries no matching. Over each unit sit two cascode fingers, single devices of the least area that keep if at most 1 at the unit's design current at every corner. Their VDSAT enters the headroom tests.
 - **Comparators.** The comparator input pairs are in weak inversion, NMOS for the high threshold and PMOS for the low one. Their offset moves the thresholds and cancels in the read-out, so they are not sized for it.
 
@@ -177,8 +186,9 @@ From `pistil-gen size --kit sky130` and `pistil-gen size --kit sg13g2`. W is one
 | Loads M3 M4 | 0.8/(2 x 20), 1 | 21.9 | 32 | 0.85/(2 x 20), 1 | 58.3 | 34 |
 | Copies M7 M8 | 0.8/(2 x 20), 1 | 21.9 | 32 | 0.85/(2 x 20), 1 | 58.3 | 34 |
 | Mirror M9 M10 | 1.55/(2 x 20), 1 | 34.0 | 62 | 0.85/20, 1 | 70.8 | 17 |
-| Output mirror | 14.45/20, 20:1 | 0.58 | 12,138 | 3.45/10, 20:1 | 2.86 | 1,449 |
+| Output mirror | 14.45/20, 20:1 | 0.58 | 12,138 | 14.55/5, 20:1 | 0.33 | 3,056 |
 | Output cascode | 3.55/1 | 0.76 | 149 | 12.25/1 | 0.71 | 515 |
+| Cascode bias diode | 0.76/(2 x 20), 1 | 46.2 | 30 | 2.495/(4 x 20), 1 | 63.9 | 200 |
 | Discharge mirror | 3.6/(8 x 20), 2:2 | 7.2 | 4,608 | 1.65/(8 x 20), 2:2 | 38.9 | 2,112 |
 | Discharge cascode | 0.42/1 | 0.21 | 3 | 0.6/1 | 0.59 | 5 |
 | High comparator pair | 0.42/1, 4 | 0.10 | 1.7 | 0.6/1, 4 | 0.30 | 2.4 |
@@ -190,31 +200,64 @@ From `pistil-gen size --kit sky130` and `pistil-gen size --kit sg13g2`. W is one
 | Pair term of the offset, mV | 0.659 | 0.761 |
 | Load node pole, kHz | 583 / 715 / 510 | 376 / 385 / 357 |
 | M9 M10 node pole, kHz | 271 / 301 / 251 | 584 / 655 / 532 |
-| Output mirror ratio sigma at 1 uA, % | 1.002 / 1.198 / 0.864 | 0.999 / 1.196 / 0.874 |
+| Output mirror ratio sigma at 1 uA, % | 1.002 / 1.198 / 0.864 | 0.944 / 1.199 / 0.803 |
+| Unit VSD at 20 uA under VB, V | 0.285 / 0.238 / 0.325 | 0.256 / 0.224 / 0.285 |
+| Predicted CE limit, uA, each corner's rail and 2.6 V | 23.43 | 23.44 |
 | Discharge mirror ratio sigma, % | 0.246 / 0.299 / 0.216 | 0.290 / 0.300 / 0.279 |
-| Least headroom margin, V | 0.132, pair over its loads at ff_hot | 0.120, pair over its loads at ff_hot |
+| Least headroom margin, V | 0.100, cascode bias at ss_cold | 0.100, cascode bias at ss_cold |
 
 The report also prints VGS, VDSAT and if of every device at every corner, every headroom margin, and for each mirror the least area on each stack or the bound that rules the stack out.
 
 ### Area
 
-From the same runs. The gate area is that of the devices and their cascodes. The drawn area is that of each device's own primitive, with its dummies and ring, before any block places and routes them, so the OTA's line counts four rings where the block will have one. M5 is not sized yet and is left out of the output mirror's line.
+From the same runs. The gate area is that of the devices and their cascodes. The drawn area is that of each device's own primitive, with its dummies and ring, before any block places and routes them, so the OTA's line counts four rings where the block will have one. The output mirror's drawn area is the footprint of its least island fold. M5 is not sized yet and is left out of the output mirror's line.
 
 | Part | Plan, um2 | SKY130 gate | SKY130 drawn | SG13G2 gate | SG13G2 drawn |
 |---|---|---|---|---|---|
 | OTA pair, loads, copies and M9 M10 | 6,000 | 1,688 | 5,369 | 324 | 2,903 |
-| Output mirror with cascodes (M5 to come) | 16,000 | 12,287 | 23,013 | 1,964 | 11,152 |
+| Output mirror with cascodes (M5 to come) | 16,000 | 12,287 | 22,397 | 3,570 | 8,409 |
 | Discharge mirror with cascodes | 2,000 | 4,611 | 14,639 | 2,117 | 12,929 |
-| These parts | 24,000 of 66,500 | 18,586 | 43,021 | 4,405 | 26,984 |
+| These parts | 24,000 of 66,500 | 18,586 | 42,404 | 6,011 | 24,240 |
 
 ### Findings
 
 - **The SKY130 OTA misses its offset target.** At the 250 kHz pole bound the NMOS loads and the PMOS M9 M10 can be no longer than two 20 um units, and each of the three terms of copies, loads and M9 M10 is then about 0.65 mV with the stacks' measured beta term. That leaves too little of 1.2 mV for the pair, and a larger pair in weak inversion has so low a VSG that it leaves saturation above its loads at ff_hot. The least offset that a scan of the target reached was about 1.24 mV, with a pair of over 15,000 um2 a side. The OTA is therefore sized for the fallback of 1.35 mV, which `miss:sizing_sky130_offset_target` lists. SG13G2 meets 1.2 mV.
-- **The SKY130 output mirror stays in weak inversion.** Its stacks of four and eight units would need too high a VSG at the 20 uA limit, where the diode side leaves under 0.1 V at ss_cold. The single 20 um unit at if = 0.58 is bound by its 1.2 % sigma, and its gate area of 12,287 um2 is within the 16,000 um2 line, but its drawn area of 23,013 um2 is not (`miss:sizing_sky130_output_mirror_area`).
+- **The SKY130 output mirror keeps its unit.** With the limit tests on the corners' rails, the stacks of two, four and eight 20 um units pass the diode side at 20 uA, but with VB following their VDSAT they leave 0.086, 0.036 and 0.034 V of the Imes output test at 10 uA on 2.6 V, against 0.1 V. The single 20 um unit at if = 0.58 stays, bound by its 1.2 % sigma. Its gate area of 12,287 um2 is within the 16,000 um2 line, but its least island fold of 22,397 um2 is not (`miss:sizing_sky130_output_mirror_area`).
 - **The discharge mirrors exceed 2,000 um2.** At 0.3 % both kits take 2:2 units on the stack of eight, 4,611 um2 of gate on SKY130 and 2,117 um2 on SG13G2, and the stack of four misses 0.3 % at ss_cold even on its widest unit. Without the stacks' measured beta term, SKY130 would have come to about 3,500 um2, but the Monte Carlo below reads within 8 % of the prediction that includes it. Both stay in `signoff/pending` as `miss:sizing_K_discharge_mirror_area`.
 - **Stacked mirrors draw long rows.** The Mirror primitive puts every unit in one row, so a 2:2 mirror of eight 20 um gates a finger is 64 gates long, about 1.4 mm, and its drawn area is three to six times its gate area. Folding the row into two or more rows is a layout change that the discharge mirror's drawn area needs.
 - **The poles are predicted low.** The ACM gate capacitance counts Cgb with the fitted slope factor, which is high on SKY130. A scratch AC deck of the SKY130 M9 M10 node at ff_hot, run outside CI, read 321 kHz against 251 kHz predicted, with 28 % less capacitance than predicted. The `make sizing` comparison of the load node reads +14 % on SKY130 and +2 % on SG13G2. The pole bound is therefore met with some margin, and it costs some offset on SKY130.
 - **The cascodes are small.** Sized for their VDSAT alone, the cascodes take 149 and 3 um2 on SKY130, against half of the first sizing's mirror area.
+
+## Output mirror
+
+The plan's paragraph on the CE limit moved the output mirror's tests at 20 uA from the 2.6 V rail to each corner's own, and made three parts of the driver follow the unit (design review R4.1 and R4.2). The sizing before that change is that of commit `d17f40a`. Every figure of the new sizing is from `pistil-gen size --kit K` in this tree.
+
+| Figure | SKY130 before | SKY130 now | SG13G2 before | SG13G2 now |
+|---|---|---|---|---|
+| Unit, two fingers | 14.45/20 | 14.45/20 | 3.45/10 | 14.55/5 |
+| Cascode, two fingers | 3.55/1 | 3.55/1 | 12.25/1 | 12.25/1 |
+| Gate area with cascodes, um2 | 12,287 | 12,287 | 1,964 | 3,570 |
+| Footprint of the least island fold, um2 | not drawn | 22,397, one row | not drawn | 8,409, one row |
+| Drawn as a primitive of its own, um2 | 23,013 | 23,013 | 11,152 | not drawn |
+| Ratio sigma at 1 uA, tt / ss_cold / ff_hot, % | 1.002 / 1.198 / 0.864 | 1.002 / 1.198 / 0.864 | 0.999 / 1.196 / 0.874 | 0.944 / 1.199 / 0.803 |
+| Cascode bias diode | 0.42/20, fixed | 0.76/(2 x 20) | 0.42/20, fixed | 2.495/(4 x 20) |
+| Sense | 3/(2 x 20), fixed | 1.48/20 under 0.42/1 | 3/(2 x 20), fixed | 1.49/5 under 1.255/1 |
+
+- On SKY130 the stacks are refused by the Imes output test on 2.6 V once VB follows their VDSAT, and the unit stays (see Findings).
+- On SG13G2 the 3.45/10 unit no longer passes the cascode bias test at 20 uA, and the search ranks the 5, 10 and 20 um lengths by footprint. The 14.55/5 unit draws 8,409 um2 against 13,426 for the 9.6/10 unit. The 20 um unit's 16,852 um2 of gate alone is over that, so its fold is not drawn.
+- The ratio sigma stays within 1.2 % at every corner on both kits, with ss_cold binding.
+
+The trip that the sizing predicts and what the limit bench reads on the extracted SKY130 cells (doc/ota_driver.md, Limit) are:
+
+| Corner | Predicted, uA | Limit bench, corner's rail, uA | Limit bench, 2.6 V, uA |
+|---|---|---|---|
+| tt | 23.43 | 17.53 | 17.44 |
+| ss_cold | 23.43 | 15.74 | 15.68 |
+| ff_hot | 23.43 | 18.47 | 18.30 |
+
+The prediction reads 25 to 33 % high, as the narrow sense and the wide units fall in different width bins of the kit's PMOS cards, which the fit at W = 10 um does not see. `signoff/pending` lists it as `miss:limit_trip_prediction_sky130`.
+
+The body factors come from `tests/cases/body/K_pmos.sp`, a diode-connected device of the output cascode's size at 1 uA whose source steps 0.4 V below its well. Run with ngspice at tt, ss and ff with their temperatures, it reads 0.294 to 0.299 V of VSG per V on SKY130 and 0.445 to 0.463 on SG13G2. The fitted slope factor less one would give 0.82 and 0.52. It is not used for the body effect, as on SKY130 it is almost three times the measured figure.
 
 ## Second simulation
 
@@ -241,7 +284,7 @@ From `make sizing`:
 | SKY130 | pair VSD at ff_hot, 2.6 V | 0.256 V | 0.261 V | +1.8 % | 30 % |
 | SG13G2 | pair ID | 75.0 nA | 73.3 nA | -2.3 % | 10 % |
 | SG13G2 | pair gm | 1.89 uS | 1.84 uS | -2.3 % | 10 % |
-| SG13G2 | output mirror sigma | 1.00 % | 0.92 % | -7.4 % | 30 % |
+| SG13G2 | output mirror sigma | 0.94 % | 0.86 % | -8.8 % | 30 % |
 | SG13G2 | discharge mirror sigma | 0.29 % | 0.29 % | -1.6 % | 30 % |
 | SG13G2 | load pole at ff_hot | 357 kHz | 364 kHz | +1.9 % | 30 % |
 | SG13G2 | pair VSD at ff_hot, 2.6 V | 0.244 V | 0.217 V | -10.9 % | 30 % |
