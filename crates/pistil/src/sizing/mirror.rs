@@ -464,6 +464,7 @@ fn search_mirror(
     }
     // A footprint is never under the gate area, so folds are drawn from the
     // least gate area up, and only while that is under the least footprint.
+    // Those of the chosen unit count are drawn afterwards for the report.
     if rank == Rank::Footprint {
         let mut order: Vec<usize> = (0..found.len()).collect();
         order.sort_by(|&a, &b| found[a].0.area_um2.total_cmp(&found[b].0.area_um2));
@@ -482,6 +483,22 @@ fn search_mirror(
             candidate.area_um2 = mirror.footprint_um2.unwrap_or(f64::INFINITY);
         }
     }
+    let chosen = if rank == Rank::Footprint {
+        let candidates: Vec<Candidate> = found.iter().map(|(candidate, _)| *candidate).collect();
+        pick(&candidates).map(|best| best.count)
+    } else {
+        None
+    };
+
+    // the report gives both areas of every stack at the chosen unit count
+    for (candidate, mirror) in found.iter_mut() {
+        if Some(candidate.count) == chosen && mirror.footprint_um2.is_none() {
+            let (folds, footprint) = island_fold(kit, mirror)?;
+            mirror.folds = folds;
+            mirror.footprint_um2 = Some(footprint);
+            candidate.area_um2 = footprint;
+        }
+    }
     let tried: Vec<(usize, String)> = tried
         .into_iter()
         .map(|(input, entry)| match entry {
@@ -494,11 +511,8 @@ fn search_mirror(
                     mirror.area_um2(),
                     candidate.width_um
                 );
-                if rank == Rank::Footprint {
-                    match mirror.footprint_um2 {
-                        Some(footprint) => line += &format!(", {footprint:.0} um2 drawn in {} rows", mirror.folds),
-                        None => line += ", not drawn, as its gate area alone is over the least footprint",
-                    }
+                if let Some(footprint) = mirror.footprint_um2 {
+                    line += &format!(", {footprint:.0} um2 drawn in {} rows", mirror.folds);
                 }
                 (input, line)
             }

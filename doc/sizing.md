@@ -170,7 +170,7 @@ The headroom tests take allowances for the parts that later blocks size. Each is
 | M7 under M9 | VDD less VSG of M9, over M7's VDSAT |
 
 - **Poles.** A node of the loads or of M9 M10 carries the gates of the diode and its copy. Its pole is gm / (2 pi C) with C the sum of both gate capacitances in saturation, from the ACM charges: Cgs = 2/3 Cox WL qs (qs + 3)/(qs + 2)^2 with qs = sqrt(1 + if) - 1, and Cgb = (n - 1)/n (Cox WL - Cgs). Cox is the fitted one.
-- **Output mirror's fold.** For each candidate of the output mirror, the Mirror primitive draws its units folded into each row count that they allow, and `crates/pistil/src/blocks` arranges each fold as one island, as `driver` would. The footprint is the least of those islands' ring boxes. A footprint is never under the gate area, so folds are drawn from the least gate area up, and only while that is under the least footprint found.
+- **Output mirror's fold.** For each candidate of the output mirror, the Mirror primitive draws its units folded into each row count that they allow, and `crates/pistil/src/blocks` arranges each fold as one island, as `driver` would. The footprint is the least of those islands' ring boxes. A footprint is never under the gate area, so folds are drawn from the least gate area up, and only while that is under the least footprint found. The candidates of the chosen unit count are all drawn, so that the report gives both areas for each stack.
 - **Cascode bias.** VB comes from one PMOS finger at 50 nA, whose VSG must reach VSG of the cascode plus (1 + k) (VDSAT + 0.1 V) of the unit at 20 uA at every corner. Of the fitted stacks, each at the widest finger that reaches it, the one that exceeds it least at its worst corner is taken. It may run to if = 400, four times the mirrors' bound, as it carries no matching. The diode's VSG there is extrapolated, and `make sizing` holds the unit's VSD that it gives against ngspice.
 - **Limit sense.** The sense is one finger of the unit's length and series count, 1/390 of the diode side's width on the kit's grid and never under the kit's least width, under a cascode of 1/390 of the input cascodes' width. The trip is predicted as 60 nA times the diode side's width over the sense's at every corner. On 2.6 V it is the lesser of that and the current at which the diode side runs out of room in the limit bench, with CE at 10 kOhm times the current over M5's 0.15 V. It must lie within the `ce_current_limit` row on the corners' rails and reach its least value on 2.6 V.
 - **Cascodes.** A cascode carries no matching. Over each unit sit two cascode fingers, single devices of the least area that keep if at most 1 at the unit's design current at every corner. Their VDSAT enters the headroom tests.
@@ -244,7 +244,7 @@ The plan's paragraph on the CE limit moved the output mirror's tests at 20 uA fr
 | Sense | 3/(2 x 20), fixed | 1.48/20 under 0.42/1 | 3/(2 x 20), fixed | 1.49/5 under 1.255/1 |
 
 - On SKY130 the stacks are refused by the Imes output test on 2.6 V once VB follows their VDSAT, and the unit stays (see Findings).
-- On SG13G2 the 3.45/10 unit no longer passes the cascode bias test at 20 uA, and the search ranks the 5, 10 and 20 um lengths by footprint. The 14.55/5 unit draws 8,409 um2 against 13,426 for the 9.6/10 unit. The 20 um unit's 16,852 um2 of gate alone is over that, so its fold is not drawn.
+- On SG13G2 the 3.45/10 unit no longer passes the cascode bias test at 20 uA, and the search ranks the 5, 10 and 20 um lengths by footprint. The 14.55/5 unit draws 8,409 um2 against 13,426 for the 9.6/10 unit and 34,935 for the 19.45/20 unit, each in one row.
 - The ratio sigma stays within 1.2 % at every corner on both kits, with ss_cold binding.
 
 The trip that the sizing predicts and what the limit bench reads on the extracted SKY130 cells (doc/ota_driver.md, Limit) are:
