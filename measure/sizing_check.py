@@ -26,6 +26,8 @@ OPERATING_LIMIT = 0.10
 SIGMA_LIMIT = 0.30
 POLE_LIMIT = 0.30
 HEADROOM_LIMIT = 0.30
+DIODE_LIMIT = 0.10
+UNIT_VSD_LIMIT = 0.30
 KINDS = ["nmos", "pmos"]
 
 TOP_KEYS = {"kit": str, "corner": str, "temp": float, "vdd": float}
@@ -84,6 +86,19 @@ HEADROOM_KEYS = {
     "vsd_v": float,
 }
 HEADROOM_FIGURE = "pair_vsd_v"
+CASCODE_BIAS_KEYS = {
+    "cell": str,
+    "mirror_cell": str,
+    "width_um": float,
+    "length_um": float,
+    "series": int,
+    "current_a": float,
+    "mirror_input_a": float,
+    "body_factor": float,
+    "diode_vsg_v": float,
+    "unit_vsd_v": float,
+}
+CASCODE_BIAS_CELL = "size_cascode_bias"
 OFFSET_KEYS = {
     "target_mv": float,
     "sized_for_mv": float,
@@ -125,6 +140,8 @@ class Comparison:
     limit: float
     unit: str
     note: str = ""
+    label: str = ""
+    side: "Comparison | None" = None
 
 
 @dataclass
@@ -137,6 +154,7 @@ class Sizing:
     mirrors: dict
     load_pole: dict
     headroom: dict
+    cascode_bias: dict
     offset: dict
     areas: dict
     folder: Path
@@ -150,12 +168,19 @@ class Headroom:
 
 
 @dataclass
+class CascodeBias:
+    vsg: float
+    vsd: float
+
+
+@dataclass
 class Simulated:
     current: float
     gm: float
     currents: dict
     pole_hz: float
     headroom: Headroom
+    cascode_bias: CascodeBias
 
 
 # SIZING
@@ -214,6 +239,7 @@ def read_sizing(folder):
     headroom = section(sizing, "headroom", HEADROOM_KEYS, path)
     if headroom["figure"] != HEADROOM_FIGURE:
         raise StudyError(f"{path}: headroom.figure is {headroom['figure']}, not {HEADROOM_FIGURE}")
+    cascode_bias = section(sizing, "cascode_bias", CASCODE_BIAS_KEYS, path)
     offset = read_offset(sizing, path)
     areas = {part: read_table(study.entry(sizing, ["area", part], path), AREA_KEYS, f"area.{part}", path) for part in AREA_PARTS}
     return Sizing(
@@ -222,6 +248,7 @@ def read_sizing(folder):
         mirrors=mirrors,
         load_pole=load_pole,
         headroom=headroom,
+        cascode_bias=cascode_bias,
         offset=offset,
         areas=areas,
         folder=folder,
@@ -257,6 +284,34 @@ def check_headroom_cells(sizing):
         )
 
 
+# The diode sets VCAS of the output mirror, so that mirror must be a PMOS one
+# with cascodes. Its body factor is the kit's, which ngspice does not need but
+# the prediction does.
+def check_cascode_bias(sizing, devices_path):
+    path = sizing.folder / "sizing.toml"
+    bias = sizing.cascode_bias
+    mirror = sizing.mirrors["output_mirror"]
+    if bias["cell"] != CASCODE_BIAS_CELL:
+        raise StudyError(f"{path}: cascode_bias.cell is {bias['cell']}, not {CASCODE_BIAS_CELL}")
+    if bias["mirror_cell"] != mirror["cell"]:
+        raise StudyError(
+            f"{path}: cascode_bias.mirror_cell is {bias['mirror_cell']}, not the output_mirror.cell {mirror['cell']}"
+        )
+    if mirror["kind"] != "pmos" or not mirror["cascode"]:
+        raise StudyError(
+            f"{path}: the cascode bias is drawn for a PMOS output mirror with cascodes, where output_mirror.kind "
+            f"is {mirror['kind']} and output_mirror.cascode is {str(mirror['cascode']).lower()}"
+        )
+    body_factor = study.entry(study.read_toml(devices_path), ["pmos", "body_factor"], devices_path)
+    if isinstance(body_factor, bool) or not isinstance(body_factor, (int, float)):
+        raise StudyError(f"{devices_path}: pmos.body_factor is not a number")
+    if abs(bias["body_factor"] - body_factor) > 1e-9:
+        raise StudyError(
+            f"{path} gives cascode_bias.body_factor {bias['body_factor']:g}, "
+            f"where {devices_path} gives {body_factor:g}"
+        )
+
+
 def mirror_ports(mirror):
     return ["IN", "OUT", "VCAS", "S", "B"] if mirror["cascode"] else ["IN", "OUT", "S", "B"]
 
@@ -277,9 +332,9 @@ def find_subckt(folder, cell, ports):
     raise StudyError(f"{path} has no subckt {cell}")
 
 
-def subckt_devices(path, cell):
+def subckt_elements(path, cell):
     inside = False
-    devices = 0
+    elements = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
         if not words:
@@ -291,10 +346,34 @@ def subckt_devices(path, cell):
             if inside:
                 break
         elif inside and first[0] in "xm":
-            devices += 1
-    if devices == 0:
+            elements.append(words)
+    if not elements:
         raise StudyError(f"{path}: subckt {cell} has no devices")
-    return devices
+    return elements
+
+
+def subckt_devices(path, cell):
+    return len(subckt_elements(path, cell))
+
+
+# The drain of an input unit is the inner net between a device gated by IN
+# and a cascode gated by VCAS whose other side is IN. Source and drain are
+# read either way round, as the Mirror primitive writes a cascode's unit side
+# first.
+def input_unit_net(path, cell):
+    devices = []
+    for words in subckt_elements(path, cell):
+        if len(words) < 5:
+            raise StudyError(f"{path}: subckt {cell} has a device line '{' '.join(words)}' without its four nets")
+        drain, gate, source = (word.upper() for word in words[1:4])
+        devices.append((gate, {drain, source}))
+    units = set().union(*(sides for gate, sides in devices if gate == "IN"))
+    for gate, sides in devices:
+        if gate == "VCAS" and "IN" in sides and len(sides) == 2:
+            [net] = sides - {"IN"}
+            if net in units and net not in ("S", "B", "OUT"):
+                return net
+    raise StudyError(f"{path}: subckt {cell} has no input unit under a cascode to IN")
 
 
 def split_samples(devices):
@@ -478,6 +557,32 @@ def write_headroom_deck(sizing, models, section, pair_subckt, load_subckt):
     return "\n".join(lines) + "\n"
 
 
+# The diode sets VCAS while IN sinks the cell current at the CE limit and OUT
+# sits at half the rail.
+def write_cascode_bias_deck(sizing, models, section, bias_subckt, mirror_subckt, unit_net):
+    bias = sizing.cascode_bias
+    lines = header(f"sizing_check cascode bias {sizing.kit} {sizing.corner}", models, section, sizing.temp, sizing.vdd)
+    lines.append(f".include {bias_subckt}")
+    if mirror_subckt != bias_subckt:
+        lines.append(f".include {mirror_subckt}")
+    lines += [
+        f"Ibias vb 0 {bias['current_a']:g}",
+        f"Xdiode vb vb vdd vdd {bias['cell']}",
+        f"Iin in 0 {bias['mirror_input_a']:g}",
+        f"Vout out 0 {sizing.vdd / 2:g}",
+        f"Xmirror in out vb vdd vdd {bias['mirror_cell']}",
+        "",
+        ".control",
+        "op",
+        "let vsg = v(vdd) - v(vb)",
+        f"let vsd = v(vdd) - v(xmirror.{unit_net.lower()})",
+        'echo "cascode_bias 0 $&vsg $&vsd"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 # COMPARISON
 
 
@@ -487,6 +592,11 @@ def difference(predicted, simulated):
 
 def met(predicted, simulated, limit):
     return abs(difference(predicted, simulated)) <= limit + 1e-12
+
+
+def holds(comparison):
+    parts = [comparison] if comparison.side is None else [comparison, comparison.side]
+    return all(met(part.predicted, part.simulated, part.limit) for part in parts)
 
 
 def mirror_sigma_pct(currents, mirror):
@@ -551,6 +661,20 @@ def compare(sizing, simulated):
             f" and load VGS {point.vgs:.3f} V (predicted {headroom['load_vgs_v']:.3f} V)",
         ),
     ]
+    bias = sizing.cascode_bias
+    comparisons.append(
+        Comparison(
+            "cascode_bias",
+            bias["unit_vsd_v"],
+            simulated.cascode_bias.vsd,
+            UNIT_VSD_LIMIT,
+            "V",
+            label="unit VSD ",
+            side=Comparison(
+                "diode_vsg", bias["diode_vsg_v"], simulated.cascode_bias.vsg, DIODE_LIMIT, "V", label="diode VSG "
+            ),
+        )
+    )
     return comparisons
 
 
@@ -560,7 +684,7 @@ def row(kit, name):
 
 def verdict(kit, comparison, pending, pending_path):
     listed = row(kit, comparison.name) in pending
-    if met(comparison.predicted, comparison.simulated, comparison.limit):
+    if holds(comparison):
         if listed:
             return f"met, but {pending_path} still lists {row(kit, comparison.name)}, remove the row", False
         return "met", True
@@ -577,12 +701,25 @@ def quantity(value, unit):
     return f"{value:.2e} {unit}"
 
 
+def share(comparison):
+    return f"{100 * difference(comparison.predicted, comparison.simulated):+.1f} %"
+
+
+# A side figure, held to its own limit, is printed with the main one's
+# simulated value and judged with it.
 def report_line(kit, comparison, text):
+    note = comparison.note
+    side = comparison.side
+    if side is not None:
+        note += (
+            f" with {side.label}{quantity(side.simulated, side.unit)} "
+            f"(predicted {quantity(side.predicted, side.unit)}, {share(side)}, limit {100 * side.limit:g} %)"
+        )
+    predicted = quantity(comparison.predicted, comparison.unit)
     return (
-        f"sizing_check {kit} {comparison.name}: predicted {quantity(comparison.predicted, comparison.unit)}, "
-        f"ngspice {quantity(comparison.simulated, comparison.unit)}{comparison.note}, "
-        f"{100 * difference(comparison.predicted, comparison.simulated):+.1f} % "
-        f"(limit {100 * comparison.limit:g} %) {text}"
+        f"sizing_check {kit} {comparison.name}: predicted {comparison.label}{predicted}, "
+        f"ngspice {quantity(comparison.simulated, comparison.unit)}{note}, "
+        f"{share(comparison)} (limit {100 * comparison.limit:g} %) {text}"
     )
 
 
@@ -681,6 +818,10 @@ def check(args):
         path = find_subckt(sizing.folder, mirror["cell"], mirror_ports(mirror)).resolve()
         mirror_subckts[case.section] = path
         splits[case.section] = split_samples(subckt_devices(path, mirror["cell"]))
+    check_cascode_bias(sizing, kits / args.kit / "devices.toml")
+    bias = sizing.cascode_bias
+    bias_subckt = find_subckt(sizing.folder, bias["cell"], DEVICE_PORTS).resolve()
+    unit_net = input_unit_net(mirror_subckts["output_mirror"], bias["mirror_cell"])
     pending = read_pending(args.pending)
     if shutil.which("ngspice") is None:
         raise StudyError("ngspice is not on PATH")
@@ -702,6 +843,10 @@ def check(args):
         deck = write_headroom_deck(sizing, models, section, pair_subckt, load_subckt)
         return simulate(run / "headroom", "headroom", deck, models, 1, 3)[0]
 
+    def cascode_bias_run():
+        deck = write_cascode_bias_deck(sizing, models, nominal, bias_subckt, mirror_subckts["output_mirror"], unit_net)
+        return simulate(run / "cascode_bias", "cascode_bias", deck, models, 1, 2)[0]
+
     def mirror_run(case, deck_index):
         samples = splits[case.section][deck_index]
         deck = write_mirror_deck(sizing, case, models, mismatch, mirror_subckts[case.section], deck_index, samples)
@@ -719,9 +864,11 @@ def check(args):
         pair = pool.submit(pair_run)
         pole = pool.submit(pole_run)
         point = pool.submit(headroom_run)
+        cascode = pool.submit(cascode_bias_run)
         current, gm = pair.result()
         sweep = pole.result()
         vsd, vsg, vgs = point.result()
+        diode_vsg, unit_vsd = cascode.result()
         currents = {name: [value for deck in runs for value in deck.result()] for name, runs in decks.items()}
     finally:
         pool.shutdown(cancel_futures=True)
@@ -735,15 +882,16 @@ def check(args):
     except StudyError as error:
         raise StudyError(f"pole ({run / 'pole' / 'pole.log'}): {error}")
 
-    simulated = Simulated(current, gm, currents, pole_hz, Headroom(vsd, vsg, vgs))
+    simulated = Simulated(current, gm, currents, pole_hz, Headroom(vsd, vsg, vgs), CascodeBias(diode_vsg, unit_vsd))
     return judge(args.kit, compare(sizing, simulated), pending, args.pending, sizing.offset, sizing.areas)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="The sizing's predictions against ngspice: the pair device's ID and gm at its operating point, "
-        "the sigma of both mirrors' ratios over fixed-seed mismatch samples, the pole of an OTA load node "
-        "and the pair's VSD above its load at the low rail."
+        "the sigma of both mirrors' ratios over fixed-seed mismatch samples, the pole of an OTA load node, "
+        "the pair's VSD above its load at the low rail, and the cascode bias diode's VSG with the VSD it leaves "
+        "an output mirror unit at the CE limit."
     )
     parser.add_argument("--kit", required=True)
     parser.add_argument("--sizing", required=True, help="the folder written by pistil-gen size --out")

@@ -10,7 +10,7 @@ from association_study import StudyError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sizing_check"
 KITS = ROOT / "kits"
-NAMES = ["pair_id", "pair_gm", "mirror_sigma", "discharge_sigma", "load_pole", "pair_vsd"]
+NAMES = ["pair_id", "pair_gm", "mirror_sigma", "discharge_sigma", "load_pole", "pair_vsd", "cascode_bias"]
 SIGMAS = {"mirror_sigma": "output_mirror", "discharge_sigma": "discharge_mirror"}
 
 
@@ -55,6 +55,7 @@ def simulated(scale):
     sizing = fixture_sizing()
     pair = sizing.pair
     headroom = sizing.headroom
+    bias = sizing.cascode_bias
     currents = {
         section: mirror_currents(sizing.mirrors[section], scale.get(name, 1.0)) for name, section in SIGMAS.items()
     }
@@ -68,6 +69,10 @@ def simulated(scale):
             vsg=headroom["pair_vsg_v"],
             vgs=headroom["load_vgs_v"],
         ),
+        cascode_bias=check.CascodeBias(
+            vsg=bias["diode_vsg_v"] * scale.get("diode_vsg", 1.0),
+            vsd=bias["unit_vsd_v"] * scale.get("cascode_bias", 1.0),
+        ),
     )
     return check.compare(sizing, result)
 
@@ -78,14 +83,14 @@ def simulated(scale):
 def test_unscaled_values_meet_every_comparison():
     comparisons = simulated({})
     assert [comparison.name for comparison in comparisons] == NAMES
-    for comparison in comparisons:
+    for comparison in comparisons + [comparisons[NAMES.index("cascode_bias")].side]:
         assert comparison.simulated == pytest.approx(comparison.predicted, rel=1e-9)
     lines, passed = check.judge("sky130", comparisons, set(), "pending")
     assert passed
 
 
 def expect_only(comparisons, name, expected):
-    assert [check.met(c.predicted, c.simulated, c.limit) for c in comparisons] == [
+    assert [check.holds(c) for c in comparisons] == [
         expected if c.name == name else True for c in comparisons
     ]
     assert check.judge("sky130", comparisons, set(), "pending")[1] == expected
@@ -110,6 +115,24 @@ def test_mirror_sigma_limit(name, scale, expected):
 @pytest.mark.parametrize("scale, expected", [(1.2999, True), (0.7001, True), (1.3001, False), (0.6999, False)])
 def test_pole_and_headroom_limit(name, scale, expected):
     expect_only(simulated({name: scale}), name, expected)
+
+
+@pytest.mark.parametrize("scale, expected", [(1.2999, True), (0.7001, True), (1.3001, False), (0.6999, False)])
+def test_cascode_bias_unit_vsd_limit(scale, expected):
+    expect_only(simulated({"cascode_bias": scale}), "cascode_bias", expected)
+
+
+@pytest.mark.parametrize("scale, expected", [(1.0999, True), (0.9001, True), (1.1001, False), (0.8999, False)])
+def test_cascode_bias_diode_vsg_limit(scale, expected):
+    comparisons = simulated({"diode_vsg": scale})
+    bias = comparisons[NAMES.index("cascode_bias")]
+    assert check.met(bias.predicted, bias.simulated, bias.limit)
+    expect_only(comparisons, "cascode_bias", expected)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_diode_vsg_off_by_a_factor_of_two_misses(factor):
+    expect_only(simulated({"diode_vsg": factor}), "cascode_bias", False)
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
@@ -148,8 +171,21 @@ def test_report_line():
     )
 
 
+def test_cascode_bias_line_names_the_diode():
+    comparison = simulated({"cascode_bias": 1.1, "diode_vsg": 0.95})[NAMES.index("cascode_bias")]
+    [line] = check.judge("sky130", [comparison], set(), "pending")[0]
+    assert line == (
+        "sizing_check sky130 cascode_bias: predicted unit VSD 0.180 V, ngspice 0.198 V with diode VSG 1.347 V "
+        "(predicted 1.418 V, -5.0 %, limit 10 %), +10.0 % (limit 30 %) met"
+    )
+    comparison = simulated({"diode_vsg": 1.2})[NAMES.index("cascode_bias")]
+    [line] = check.judge("sky130", [comparison], set(), "pending")[0]
+    assert line.endswith("with diode VSG 1.701 V (predicted 1.418 V, +20.0 %, limit 10 %), +0.0 % (limit 30 %) missed")
+
+
 def test_headroom_line_names_both_sides():
-    [line] = check.judge("sky130", simulated({"pair_vsd": 1.1})[-1:], set(), "pending")[0]
+    comparison = simulated({"pair_vsd": 1.1})[NAMES.index("pair_vsd")]
+    [line] = check.judge("sky130", [comparison], set(), "pending")[0]
     assert line == (
         "sizing_check sky130 pair_vsd: predicted 0.458 V, ngspice 0.504 V with pair VSG 0.690 V (predicted 0.690 V) "
         "and load VGS 0.932 V (predicted 0.932 V), +10.0 % (limit 30 %) met"
@@ -380,6 +416,60 @@ def test_headroom_deck():
     assert 'let vsd = v(s) - v(d)\nlet vsg = v(s) - v(g)\nlet vgs = v(d)\necho "headroom 0 $&vsd $&vsg $&vgs"\n' in deck
 
 
+def test_cascode_bias_deck():
+    sizing = fixture_sizing()
+    models = study.read_models(KITS / "sky130" / "simulation.toml")
+    bias = Path("/cases/size_cascode_bias.spice")
+    mirror = Path("/cases/size_output_mirror.spice")
+    deck = check.write_cascode_bias_deck(sizing, models, "tt", bias, mirror, "X1")
+    assert deck.startswith(f"sizing_check cascode bias sky130 tt\n.lib {models.library} tt\n.temp 27\nVdd vdd 0 3.3\n")
+    assert (
+        ".include /cases/size_cascode_bias.spice\n.include /cases/size_output_mirror.spice\n"
+        "Ibias vb 0 5e-08\nXdiode vb vb vdd vdd size_cascode_bias\n"
+        "Iin in 0 2e-05\nVout out 0 1.65\nXmirror in out vb vdd vdd size_output_mirror\n\n"
+    ) in deck
+    assert 'let vsg = v(vdd) - v(vb)\nlet vsd = v(vdd) - v(xmirror.x1)\necho "cascode_bias 0 $&vsg $&vsd"\n' in deck
+
+
+# Both fixtures' cascodes, one written with IN first and one with the unit first.
+@pytest.mark.parametrize("kit, net", [("sky130", "X1"), ("sg13g2", "X2")])
+def test_input_unit_net_of_the_fixtures(kit, net):
+    path = CASES / kit / "spice" / "size_output_mirror.spice"
+    assert check.input_unit_net(path, "size_output_mirror") == net
+
+
+@pytest.mark.parametrize(
+    "body, net",
+    [
+        ("XM1 X0 IN S B p\nXM2 X1 IN S B p\nXMC1 OUT VCAS X0 B p\nXMC2 X1 VCAS IN B p\n", "X1"),
+        ("XM1 X0 IN S B p\nXM2 X1 IN S B p\nxmc1 x0 vcas in b p\nXMC2 X1 VCAS OUT B p\n", "X0"),
+        ("XM1 X0_1 IN S B p\nXM2 X0 IN X0_1 B p\nXMC1 IN VCAS X0 B p\n", "X0"),
+    ],
+)
+def test_input_unit_net(tmp_path, body, net):
+    path = tmp_path / "mirror.spice"
+    path.write_text(f".subckt mirror IN OUT VCAS S B\n{body}.ends mirror\n")
+    assert check.input_unit_net(path, "mirror") == net
+
+
+@pytest.mark.parametrize(
+    "body, message",
+    [
+        ("XM1 X0 IN S B p\nXMC1 X0 VCAS OUT B p\n", "has no input unit under a cascode to IN"),
+        ("XM1 X0 IN S B p\nXMC1 X1 VCAS IN B p\n", "has no input unit under a cascode to IN"),
+        ("XM1 X0 IN S B p\nXMC1 IN VCAS IN B p\n", "has no input unit under a cascode to IN"),
+        ("XM1 X0 IN S B p\nXMC1 X0 VCAS\n", "has a device line 'XMC1 X0 VCAS' without its four nets"),
+        ("", "has no devices"),
+    ],
+)
+def test_mirror_without_an_input_unit_fails(tmp_path, body, message):
+    path = tmp_path / "mirror.spice"
+    path.write_text(f".subckt mirror IN OUT VCAS S B\n{body}.ends mirror\n")
+    with pytest.raises(check.StudyError) as error:
+        check.input_unit_net(path, "mirror")
+    assert str(error.value) == f"{path}: subckt mirror {message}"
+
+
 # REFUSALS
 
 
@@ -395,9 +485,12 @@ def test_missing_sizing_fails(capsys, tmp_path):
     assert lines == [f"sizing_check: {tmp_path / 'sizing.toml'} is missing"]
 
 
-def test_garbled_sizing_fails(capsys, tmp_path):
+@pytest.mark.parametrize(
+    "old, new", [("id_a = 1.95e-7", "id_a = 1.95e-7 A"), ("diode_vsg_v = 1.4177", "diode_vsg_v = 1.4177 V")]
+)
+def test_garbled_sizing_fails(capsys, tmp_path, old, new):
     folder = copy_case(tmp_path, "sky130")
-    edit(folder, "id_a = 1.95e-7", "id_a = 1.95e-7 A")
+    edit(folder, old, new)
     status, lines = run(capsys, tmp_path, "sky130", folder)
     assert status == 1
     assert len(lines) == 1
@@ -446,6 +539,27 @@ def test_garbled_sizing_fails(capsys, tmp_path):
          ": headroom.pair_cell is size_pair_side, not the pair_device.cell size_pair_unit"),
         ('kind = "nmos"\nwidth_um = 1.45', 'kind = "pmos"\nwidth_um = 1.45',
          ": the headroom point is drawn for a PMOS pair over NMOS loads, not a pmos pair over pmos loads"),
+        ("unit_vsd_v = 0.18\n", "", "has no cascode_bias.unit_vsd_v"),
+        ("diode_vsg_v = 1.4177\n", "", "has no cascode_bias.diode_vsg_v"),
+        ("mirror_input_a = 2.0e-5\n", "", "has no cascode_bias.mirror_input_a"),
+        ("body_factor = 0.3\n", "", "has no cascode_bias.body_factor"),
+        ('mirror_cell = "size_output_mirror"\n', "", "has no cascode_bias.mirror_cell"),
+        ("[cascode_bias]", "[bias]", "has no cascode_bias"),
+        ("diode_vsg_v = 1.4177", 'diode_vsg_v = "1.4177"', ": cascode_bias.diode_vsg_v is not a number"),
+        ("series = 2\ncurrent_a = 5.0e-8", "series = 2.0\ncurrent_a = 5.0e-8",
+         ": cascode_bias.series is not a whole number"),
+        ('cell = "size_cascode_bias"', "cell = 1", ": cascode_bias.cell is not a string"),
+        ("unit_vsd_v = 0.18", "unit_vsd_v = -0.18", ": cascode_bias.unit_vsd_v is -0.18, not above zero"),
+        ("mirror_input_a = 2.0e-5", "mirror_input_a = nan",
+         ": cascode_bias.mirror_input_a is nan, not a finite number"),
+        ('cell = "size_cascode_bias"', 'cell = "size_load"', ": cascode_bias.cell is size_load, not size_cascode_bias"),
+        ('mirror_cell = "size_output_mirror"', 'mirror_cell = "size_discharge_mirror"',
+         ": cascode_bias.mirror_cell is size_discharge_mirror, not the output_mirror.cell size_output_mirror"),
+        ('kind = "pmos"\ninput_units = 1', 'kind = "nmos"\ninput_units = 1',
+         ": the cascode bias is drawn for a PMOS output mirror with cascodes, "
+         "where output_mirror.kind is nmos and output_mirror.cascode is true"),
+        ("body_factor = 0.3", "body_factor = 0.45",
+         f"gives cascode_bias.body_factor 0.45, where {KITS / 'sky130' / 'devices.toml'} gives 0.3"),
     ],
 )
 def test_bad_sizing_fails(capsys, tmp_path, old, new, message):
@@ -543,6 +657,36 @@ def load_with_mirror_ports(folder):
     return f"{path}: subckt size_load has ports IN OUT S B, not D G S B"
 
 
+def no_cascode_bias_file(folder):
+    path = folder / "spice" / "size_cascode_bias.spice"
+    path.unlink()
+    return f"{path} is missing"
+
+
+def cascode_bias_with_mirror_ports(folder):
+    path = folder / "spice" / "size_cascode_bias.spice"
+    path.write_text(path.read_text().replace("size_cascode_bias D G S B", "size_cascode_bias IN OUT S B"))
+    return f"{path}: subckt size_cascode_bias has ports IN OUT S B, not D G S B"
+
+
+def output_mirror_without_cascodes(folder):
+    edit(folder, "cascode = true\ncascode_width_um = 10.0\ncascode_length_um = 1.0\n", "cascode = false\n")
+    path = folder / "spice" / "size_output_mirror.spice"
+    path.write_text(path.read_text().replace("IN OUT VCAS S B", "IN OUT S B"))
+    return (
+        f"{folder / 'sizing.toml'}: the cascode bias is drawn for a PMOS output mirror with cascodes, "
+        "where output_mirror.kind is pmos and output_mirror.cascode is false"
+    )
+
+
+def output_mirror_without_an_input_unit(folder):
+    path = folder / "spice" / "size_output_mirror.spice"
+    text = path.read_text()
+    assert text.count("IN VCAS X1 B") == 2
+    path.write_text(text.replace("IN VCAS X1 B", "OUT VCAS X1 B"))
+    return f"{path.resolve()}: subckt size_output_mirror has no input unit under a cascode to IN"
+
+
 def empty_discharge_subckt(folder):
     path = folder / "spice" / "size_discharge_mirror.spice"
     lines = path.read_text().splitlines()
@@ -560,6 +704,10 @@ def empty_discharge_subckt(folder):
         discharge_without_cascode_ports,
         load_with_mirror_ports,
         empty_discharge_subckt,
+        no_cascode_bias_file,
+        cascode_bias_with_mirror_ports,
+        output_mirror_without_cascodes,
+        output_mirror_without_an_input_unit,
     ],
 )
 def test_spoiled_case_fails(capsys, tmp_path, spoil):
@@ -578,6 +726,18 @@ def test_missing_mismatch_section_fails(capsys, tmp_path):
     status, lines = run(capsys, tmp_path, "sky130", None, None, "--kits", str(kits))
     assert status == 1
     assert lines == [f"sizing_check: {path} has no models.mismatch_section"]
+
+
+def test_kit_without_a_body_factor_fails(capsys, tmp_path):
+    kits = tmp_path / "kits"
+    shutil.copytree(KITS / "sky130", kits / "sky130")
+    path = kits / "sky130" / "devices.toml"
+    text = path.read_text()
+    assert text.count("body_factor = 0.30\n") == 1
+    path.write_text(text.replace("body_factor = 0.30\n", ""))
+    status, lines = run(capsys, tmp_path, "sky130", None, None, "--kits", str(kits))
+    assert status == 1
+    assert lines == [f"sizing_check: {path} has no pmos.body_factor"]
 
 
 def test_missing_pending_fails(capsys, tmp_path):
@@ -614,6 +774,17 @@ def test_failed_simulation_fails(capsys, tmp_path):
     assert lines[0].startswith("sizing_check: pair: ngspice exited with")
 
 
+def test_failed_cascode_bias_run_fails(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(check, "SAMPLES", 2)
+    folder = copy_case(tmp_path, "sg13g2")
+    path = folder / "spice" / "size_cascode_bias.spice"
+    path.write_text(path.read_text().replace("sg13_hv_pmos", "sg13_nomodel"))
+    status, lines = run(capsys, tmp_path, "sg13g2", folder)
+    assert status == 1
+    assert len(lines) == 1
+    assert lines[0].startswith("sizing_check: cascode_bias: ngspice exited with")
+
+
 def garbled(monkeypatch, stem, old, new):
     real = study.run_ngspice
 
@@ -636,6 +807,9 @@ def garbled(monkeypatch, stem, old, new):
         ("pole", "points 0 ", "point 0 ", "no result line for index 0"),
         ("pole", "pole 7 ", "pole 8 ", "result 8 is given twice"),
         ("headroom", "headroom 0 ", "headroom 0 nan ", "unparsed result line 'headroom 0 nan"),
+        ("cascode_bias", "cascode_bias 0 ", "cascode_bias 0 nan ", "unparsed result line 'cascode_bias 0 nan"),
+        ("cascode_bias", "cascode_bias 0 ", "cascode_bias 1 ", "has an index beyond 0"),
+        ("cascode_bias", "cascode_bias 0 ", "cascode_bias_0 ", "no result line for index 0"),
     ],
 )
 def test_unparsed_result_fails(capsys, tmp_path, monkeypatch, stem, old, new, message):
@@ -670,10 +844,11 @@ def test_pole_that_never_falls_3_db_fails(capsys, tmp_path):
 PREDICTIONS = {
     "pair_id": "id_a = 7.5e-8",
     "pair_gm": "gm_s = 1.75e-6",
-    "mirror_sigma": "sigma_ratio_pct = 0.232",
+    "mirror_sigma": "sigma_ratio_pct = 0.112",
     "discharge_sigma": "sigma_ratio_pct = 0.781",
     "load_pole": "pole_hz = 1.46e+5",
     "pair_vsd": "vsd_v = 0.566",
+    "cascode_bias": "unit_vsd_v = 0.145",
 }
 
 
@@ -722,6 +897,8 @@ FIXTURE_LINES = {
         "sizing_check sky130 load_pole: predicted 3.76e+05 Hz, ngspice 4.01e+05 Hz, +6.6 % (limit 30 %) met",
         "sizing_check sky130 pair_vsd: predicted 0.458 V, ngspice 0.438 V with pair VSG "
         "0.679 V (predicted 0.690 V) and load VGS 0.941 V (predicted 0.932 V), -4.4 % (limit 30 %) met",
+        "sizing_check sky130 cascode_bias: predicted unit VSD 0.180 V, ngspice 0.172 V with diode VSG 1.355 V "
+        "(predicted 1.418 V, -4.4 %, limit 10 %), -4.5 % (limit 30 %) met",
         "sizing_check sky130 offset_target: predicted worst 1.150 mV at ff_hot against the 1.20 mV target, met",
         "sizing_check sky130 ota_area: gate 400 um2 and drawn 3000 um2 against the 6000 um2 line, met",
         "sizing_check sky130 output_mirror_area: gate 2000 um2 and drawn 11000 um2 against the 16000 um2 line, met",
@@ -730,12 +907,14 @@ FIXTURE_LINES = {
     "sg13g2": [
         "sizing_check sg13g2 pair_id: predicted 7.50e-08 A, ngspice 7.45e-08 A, -0.6 % (limit 10 %) met",
         "sizing_check sg13g2 pair_gm: predicted 1.75e-06 S, ngspice 1.76e-06 S, +0.4 % (limit 10 %) met",
-        "sizing_check sg13g2 mirror_sigma: predicted 0.23 %, ngspice 0.19 % over 40 samples, -18.2 % (limit 30 %) met",
+        "sizing_check sg13g2 mirror_sigma: predicted 0.11 %, ngspice 0.11 % over 40 samples, -5.3 % (limit 30 %) met",
         "sizing_check sg13g2 discharge_sigma: predicted 0.78 %, ngspice 0.72 % over 40 samples, "
         "-7.5 % (limit 30 %) met",
         "sizing_check sg13g2 load_pole: predicted 1.46e+05 Hz, ngspice 1.64e+05 Hz, +12.6 % (limit 30 %) met",
         "sizing_check sg13g2 pair_vsd: predicted 0.566 V, ngspice 0.563 V with pair VSG "
         "0.435 V (predicted 0.435 V) and load VGS 0.573 V (predicted 0.569 V), -0.6 % (limit 30 %) met",
+        "sizing_check sg13g2 cascode_bias: predicted unit VSD 0.145 V, ngspice 0.138 V with diode VSG 0.994 V "
+        "(predicted 0.997 V, -0.3 %, limit 10 %), -4.6 % (limit 30 %) met",
         "sizing_check sg13g2 offset_target: predicted worst 1.150 mV at ff_hot against the 1.20 mV target, met",
         "sizing_check sg13g2 ota_area: gate 400 um2 and drawn 3000 um2 against the 6000 um2 line, met",
         "sizing_check sg13g2 output_mirror_area: gate 2000 um2 and drawn 11000 um2 against the 16000 um2 line, met",
@@ -745,8 +924,8 @@ FIXTURE_LINES = {
 # The SKY130 discharge mirror of the hand fixture reads 31 % over its prediction, a miss that stays in.
 FIXTURE_STATUS = {"sky130": 1, "sg13g2": 0}
 FIXTURE_RUNS = {
-    "sky130": ["discharge_0", "discharge_1", "headroom", "mirror_0", "pair", "pole"],
-    "sg13g2": ["discharge_0", "discharge_1", "headroom", "mirror_0", "pair", "pole"],
+    "sky130": ["cascode_bias", "discharge_0", "discharge_1", "headroom", "mirror_0", "pair", "pole"],
+    "sg13g2": ["cascode_bias", "discharge_0", "discharge_1", "headroom", "mirror_0", "mirror_1", "pair", "pole"],
 }
 
 

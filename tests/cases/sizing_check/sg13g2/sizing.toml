@@ -25,15 +25,17 @@ target_met = true
 
 [output_mirror]
 cell = "size_output_mirror"
-kind = "nmos"
+kind = "pmos"
 input_units = 1
 output_units = 4
 width_um = 10.0
 length_um = 20.0
 series = 2
-cascode = false
+cascode = true
+cascode_width_um = 10.0
+cascode_length_um = 1.0
 input_current_a = 1.0e-6
-sigma_ratio_pct = 0.232
+sigma_ratio_pct = 0.112
 
 [discharge_mirror]
 cell = "size_discharge_mirror"
@@ -48,6 +50,18 @@ cascode_width_um = 2.0
 cascode_length_um = 5.0
 input_current_a = 1.0e-7
 sigma_ratio_pct = 0.781
+
+[cascode_bias]
+cell = "size_cascode_bias"
+mirror_cell = "size_output_mirror"
+width_um = 2.495
+length_um = 20.0
+series = 4
+current_a = 5.0e-8
+mirror_input_a = 2.0e-5
+body_factor = 0.45
+diode_vsg_v = 0.99713
+unit_vsd_v = 0.145
 
 [load_pole]
 cell = "size_load"

@@ -51,6 +51,18 @@ cascode_length_um = 5.0
 input_current_a = 1.0e-7
 sigma_ratio_pct = 0.808
 
+[cascode_bias]
+cell = "size_cascode_bias"
+mirror_cell = "size_output_mirror"
+width_um = 0.76
+length_um = 20.0
+series = 2
+current_a = 5.0e-8
+mirror_input_a = 2.0e-5
+body_factor = 0.3
+diode_vsg_v = 1.4177
+unit_vsd_v = 0.18
+
 [load_pole]
 cell = "size_load"
 kind = "nmos"

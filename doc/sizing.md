@@ -218,18 +218,19 @@ From the same runs. The gate area is that of the devices and their cascodes. The
 
 ## Second simulation
 
-`make sizing` holds seven of the sizing's figures against ngspice on each kit, and the offset target and the area lines against their rows in `signoff/pending`, through `measure/sizing_check.py`.
+`make sizing` holds eight of the sizing's figures against ngspice on each kit, and the offset target and the area lines against their rows in `signoff/pending`, through `measure/sizing_check.py`.
 
 - **Pair device.** One side of the OTA pair, as the netlist writer writes it, is biased at the predicted VGS and |VDS| = 1.65 V at tt with the nominal models. ID comes from the operating point, and gm from two more copies at VGS plus and minus 1 mV. Both must lie within 10 % of the prediction.
 - **Mirrors.** Forty instances of each mirror's schematic, from the Mirror primitive, run with the tt mismatch section. The output mirror takes 1 uA at IN and the discharge mirror 100 nA, with OUT held at the voltage of IN and the cascode gate 0.3 V from it. The samples are split into decks of about a thousand devices, the cheapest size for the SKY130 library, with seeds from 4017 for the output mirror and from 4117 for the discharge mirror. The sigma of each ratio must lie within 30 % of the prediction.
 - **Load pole.** One AC run of an OTA load node at the corner of its lowest predicted pole, with the diode and its copy on the node, the copy's drain at half the rail and the branch current fed in with a unit AC current. The frequency at which the node falls 3 dB under its low-frequency level, interpolated in dB against log frequency, must lie within 30 % of the prediction.
 - **Headroom point.** One side of the pair over the load diode on a 2.6 V rail, at the process and temperature of the hottest corner, with the gate at VREF and the branch current fed into the source. Its VSD must lie within 30 % of VREF + VSG - VGS. The line also prints the simulated VSG and VGS.
+- **Cascode bias.** The PMOS diode of `[cascode_bias]`, fed its 50 nA, sets VCAS of the whole output mirror at tt on the corner's rail, with the nominal models. IN sinks the 20 uA cell current of the CE limit and OUT is held at half the rail. The diode's VSG must lie within 10 % of the prediction and the VSD of an input unit, read at the unit's drain inside the mirror, within 30 %. One line prints both, and a miss of either fails it.
 - **Offset target.** The sizing's verdict on its own offset target. A miss needs its `miss:sizing_K_offset_target` row, and a met target with a row left in fails.
 - **Area lines.** Each part of the area table meets its line of the plan when both its gate and its drawn area are within it. A miss needs its `miss:sizing_K_PART_area` row, and a met line with a row left in fails.
 
 A factor of 2 either way fails each comparison, which the tests in `measure/test_sizing_check.py` show. A `miss:sizing_K_NAME` row lets a missed comparison through, and a row left after it is met fails.
 
-From `make sizing`:
+From the `make sizing` run that added the cascode bias comparison:
 
 | Kit | Figure | Predicted | ngspice | Difference | Limit |
 |---|---|---|---|---|---|
@@ -239,18 +240,23 @@ From `make sizing`:
 | SKY130 | discharge mirror sigma | 0.25 % | 0.23 % | -7.5 % | 30 % |
 | SKY130 | load pole at ff_hot | 510 kHz | 579 kHz | +13.6 % | 30 % |
 | SKY130 | pair VSD at ff_hot, 2.6 V | 0.256 V | 0.261 V | +1.8 % | 30 % |
+| SKY130 | cascode bias diode VSG | 1.418 V | 1.355 V | -4.4 % | 10 % |
+| SKY130 | output mirror unit VSD at 20 uA | 0.285 V | 0.250 V | -12.3 % | 30 % |
 | SG13G2 | pair ID | 75.0 nA | 73.3 nA | -2.3 % | 10 % |
 | SG13G2 | pair gm | 1.89 uS | 1.84 uS | -2.3 % | 10 % |
-| SG13G2 | output mirror sigma | 1.00 % | 0.92 % | -7.4 % | 30 % |
+| SG13G2 | output mirror sigma | 0.94 % | 0.86 % | -8.8 % | 30 % |
 | SG13G2 | discharge mirror sigma | 0.29 % | 0.29 % | -1.6 % | 30 % |
 | SG13G2 | load pole at ff_hot | 357 kHz | 364 kHz | +1.9 % | 30 % |
 | SG13G2 | pair VSD at ff_hot, 2.6 V | 0.244 V | 0.217 V | -10.9 % | 30 % |
+| SG13G2 | cascode bias diode VSG | 0.997 V | 0.994 V | -0.3 % | 10 % |
+| SG13G2 | output mirror unit VSD at 20 uA | 0.256 V | 0.250 V | -2.3 % | 30 % |
 
-All twelve are met. The SKY130 offset target, both kits' discharge mirror areas and the SKY130 output mirror's drawn area are listed as missed.
+All sixteen are met. The SKY130 offset target, both kits' discharge mirror areas and the SKY130 output mirror's drawn area are listed as missed.
 
 - The SKY130 pair now sits at L = 2 um and if = 0.007, below the fit's window, and its ID reads 7.9 % low, near the 10 % bound. Its gm/ID reads 8.5 % high against the prediction.
 - The SKY130 output mirror sigma reads low, as before. Its unit of 578 um2 lies well above the largest area of the mismatch fit (100 um2).
 - A 40-sample sigma has a standard error of about 11 %, so the 30 % band can reject a correct prediction now and then.
+- The SKY130 bias diode reads 63 mV under its predicted VSG, which raises VCAS and takes 35 mV from the unit's VSD.
 
 ## Offset budget against Monte Carlo
 
