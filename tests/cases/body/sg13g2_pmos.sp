@@ -5,7 +5,8 @@ body effect of the sg13g2 high-voltage pmos at 1 uA
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .temp 27
 
-Xcascode DRAIN DRAIN SOURCE BODY sg13_hv_pmos w=12.25u l=1u ng=1 m=2
+Xcascode0 DRAIN DRAIN SOURCE BODY sg13_hv_pmos w=12.25u l=1u ng=1
+Xcascode1 DRAIN DRAIN SOURCE BODY sg13_hv_pmos w=12.25u l=1u ng=1
 Vbody BODY 0 3.3
 Vsource SOURCE 0 3.3
 Idrain DRAIN 0 1u

@@ -6,7 +6,8 @@ body effect of the sky130 5 V pmos at 1 uA
 .temp 27
 .option scale=1.0u
 
-Xcascode DRAIN DRAIN SOURCE BODY sky130_fd_pr__pfet_g5v0d10v5 w=3.55 l=1 nf=1 m=2
+Xcascode0 DRAIN DRAIN SOURCE BODY sky130_fd_pr__pfet_g5v0d10v5 w=3.55 l=1 nf=1
+Xcascode1 DRAIN DRAIN SOURCE BODY sky130_fd_pr__pfet_g5v0d10v5 w=3.55 l=1 nf=1
 Vbody BODY 0 3.3
 Vsource SOURCE 0 3.3
 Idrain DRAIN 0 1u

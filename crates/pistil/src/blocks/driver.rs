@@ -160,26 +160,15 @@ pub fn sense(follow: &Follow) -> Association {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::blocks::ota::{BIAS_LENGTH_UM, REFERENCE_FINGERS};
-    use crate::fitted::Fitted;
-    use crate::sizing::{size, Limits, CASCODE_BIAS_A, IREF_A, LIMIT_SINK_A, SENSE_RATIO};
-    use std::path::Path;
-
-    fn kit_and_sizing(name: &str) -> (Kit, CoreSizing) {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../kits");
-        let kit = Kit::load(&root, name).unwrap();
-        let fitted = Fitted::load(&root, name).unwrap();
-        let limits = Limits::load(&root, name).unwrap();
-        let sizing = size(&kit, &fitted, &limits).unwrap();
-        (kit, sizing)
-    }
+    use crate::blocks::ota::REFERENCE_FINGERS;
+    use crate::blocks::tests::kit_and_sizing;
+    use crate::sizing::{CASCODE_BIAS_A, IREF_A, LIMIT_SINK_A, SENSE_RATIO};
 
     #[test]
     fn nbias_fingers_give_the_sizing_currents() {
         let finger = IREF_A / REFERENCE_FINGERS as f64;
         assert!((SINK_FINGERS as f64 * finger - LIMIT_SINK_A).abs() < 1e-15);
         assert!((CASCODE_COPY_FINGERS as f64 * finger - CASCODE_BIAS_A).abs() < 1e-15);
-        assert!(BIAS_LENGTH_UM > 0.0);
     }
 
     // The drawn sense is one finger of the unit's length and series count,

@@ -970,7 +970,7 @@ mod tests {
     use crate::sizing::{size, Limits};
     use std::path::Path;
 
-    fn kit_and_sizing(name: &str) -> (Kit, CoreSizing) {
+    pub(crate) fn kit_and_sizing(name: &str) -> (Kit, CoreSizing) {
         let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../kits");
         let kit = Kit::load(&root, name).unwrap();
         let fitted = Fitted::load(&root, name).unwrap();
