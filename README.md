@@ -26,7 +26,7 @@ The Makefile puts `build/venv/bin` first on PATH for every step, so the Python p
 |---|---|
 | `make build` | builds the generator and writes the views of each kit that the Makefile lists into `build/KIT` |
 | `make venv` | creates `build/venv` with the python3 that PATH finds first and installs numpy, scipy, pytest and klayout into it |
-| `make test` | makes `build/venv` if it is missing, runs the rings check on every built GDS, `cargo test --locked`, the pytest cases, `make sizing` and `signoff run` on every configuration in `signoff/`, holds the assoc bench's moderate-inversion misses to their rows in `signoff/pending` and the SKY130 offset budget to the Monte Carlo sigma of `offset_sigma`, then prints `signoff/pending` |
+| `make test` | makes `build/venv` if it is missing, runs the rings check on every built GDS, `cargo test --locked`, the pytest cases, `make sizing` and `signoff run` on every configuration in `signoff/`, holds the assoc bench's moderate-inversion misses to their rows in `signoff/pending` the SKY130 offset budget to the Monte Carlo sigma of `offset_sigma` and the ratio bench's worst typical point to a second simulation, then prints `signoff/pending` |
 | `make sizing` | repeats the device fit's regressions on the committed samples, sizes the core for each kit and holds the sizes against ngspice |
 
 The Makefile lists SKY130 and SG13G2, so `make build` writes `build/sky130` and `build/sg13g2` from the same source, with the primitive grid and the blocks `ota` and `driver` of the core. `make test` signs off both primitive grids and the SKY130 core configuration, which holds `ota` and `driver` so far. The blocks are described in `doc/ota_driver.md`. CI runs `.ci/run`, which installs what CI needs and calls `make test`.
@@ -54,7 +54,7 @@ Some folders are still empty, and each appears with the step of the plan that fi
 | `benches/` | ngspice decks, one per bench, shared by both kits |
 | `signoff/` | one configuration per design and kit, the locked limits and `pending` |
 | `checks/` | KLayout Python layout checks |
-| `measure/` | Python for the association study, the sizing check against ngspice, the check of the moderate-inversion misses, the offset budget against the Monte Carlo, and later the phase-time model and the datasheet tables |
+| `measure/` | Python for the association study, the sizing check against ngspice, the check of the moderate-inversion misses, the offset budget against the Monte Carlo, the ratio bench's second simulation, and later the phase-time model and the datasheet tables |
 | `views/` | xschem symbols, the Verilog-A model and the committed LEF |
 | `tests/cases/` | test inputs that the project writes itself, including the device fit's raw samples |
 | `tests/fixtures/` | files taken from elsewhere, such as kit Monte Carlo logs |
