@@ -79,6 +79,12 @@ pub struct DeviceSpec {
     // sets where a cascode's source sits over its well.
     #[serde(default)]
     pub body_factor: Option<f64>,
+    // Body resistance of one drawn square of the narrowest resistor width, at tt and 27 C.
+    #[serde(default)]
+    pub square_ohms: Option<f64>,
+    // Capacitance of one um2 of MIM plate, with its edges.
+    #[serde(default)]
+    pub farads_per_um2: Option<f64>,
 }
 
 // The bin [edge i, edge i+1) that holds a size, or None outside every bin.

@@ -10,6 +10,7 @@ use crate::{bail, Error, Result};
 use std::collections::{BTreeMap, BTreeSet};
 
 pub mod driver;
+pub mod oscillator;
 pub mod ota;
 
 // A block stands its devices in islands, one above the other, with a bus
@@ -960,7 +961,11 @@ pub fn island_box(kit: &Kit, kind: MosKind, cells: Vec<Cell>) -> Result<Rect> {
 }
 
 pub fn elaborate(kit: &Kit, sizing: &CoreSizing) -> Result<Vec<Cell>> {
-    Ok(vec![ota::ota(kit, sizing)?, driver::driver(kit, sizing)?])
+    Ok(vec![
+        ota::ota(kit, sizing)?,
+        driver::driver(kit, sizing)?,
+        oscillator::oscillator(kit, sizing)?,
+    ])
 }
 
 #[cfg(test)]

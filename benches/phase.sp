@@ -1,0 +1,95 @@
+Phase times of oscillator with ideal Imes and IREF
+* The deck is shared by both kits, so the driver's steering pair is two
+* switches here, and IMES carries the extracted capacitance of the driver's
+* Imes side (cimes). CT starts just above VDD/4 with the latch reset, so the
+* first full period follows a discharge, as in the core.
+
+.param imes=100n
+.param cimes=40f
+
+Vdd VDD 0 {vdd}
+Ven EN 0 {vdd}
+Vref_supply REF_SUPPLY 0 {vdd}
+Iref REF_SUPPLY IREF 100n
+Vmes_supply MES_SUPPLY 0 {vdd}
+Imes MES_SUPPLY IMES {imes}
+Cimes IMES 0 {cimes}
+
+Xosc VDD 0 EN IREF CT DUMP CHARGE CHARGE_B PHASE oscillator
+Cphase PHASE 0 20p
+
+Scharge IMES CT 0 CHARGE_B steer
+Sdump IMES DUMP 0 CHARGE steer
+.model steer sw vt={-vdd/2} vh=0.05 ron=1k roff=1e13
+
+.ic v(ct)={0.25*vdd+0.02} v(xosc.q)=0 v(xosc.qb)={vdd}
+
+* The run stops at 1.3 times the designed period, and a period longer than
+* that leaves a measure unmet, which voids the run.
+.csparam stop={1.3*(10p*(vdd/2)/imes + 10p*(vdd/2)/100n) + 20u}
+.csparam rail={vdd}
+.csparam mes={imes}
+.csparam pin_high={0.7*vdd}
+.csparam pin_low={0.3*vdd}
+.csparam half={0.5*vdd}
+.csparam upper={0.75*vdd}
+.csparam lower={0.25*vdd}
+
+.control
+tran 10n $&stop 0 0.1u
+
+* EDGES AT PHASE
+meas tran rise1 when v(phase)=$&pin_high rise=1
+meas tran fall1 when v(phase)=$&pin_low fall=1
+meas tran rise2 when v(phase)=$&pin_high rise=2
+let tch = (fall1 - rise1)*1e6
+let tdis = (rise2 - fall1)*1e6
+echo "tch_us = $&tch"
+echo "tdis_us = $&tdis"
+let error = 100*(100n*tdis/(mes*tch) - 1)
+echo "ratio_err_pct = $&error"
+
+* DRIVER DELAYS FROM THE LATCH
+meas tran q_rise when v(xosc.q)=$&half rise=1
+meas tran q_fall when v(xosc.q)=$&half fall=1
+let skew = ((rise1 - q_rise) - (fall1 - q_fall))*1e9
+echo "phase_skew_ns = $&skew"
+
+* COMPARATOR DELAYS TO THE CHANGE-OVER
+meas tran charge_on when v(charge)=$&half rise=1
+meas tran charge_off when v(charge)=$&half fall=1
+meas tran charge_next when v(charge)=$&half rise=2
+meas tran high_cross when v(ct)=$&upper rise=1
+meas tran low_cross when v(ct)=$&lower fall=2
+let td_high = (charge_off - high_cross)*1e6
+let td_low = (charge_next - low_cross)*1e6
+echo "td_high_us = $&td_high"
+echo "td_low_us = $&td_low"
+
+* DUMP NODES AT THE CHANGE-OVERS
+meas tran ct_on find v(ct) at=charge_on
+meas tran dump_on find v(dump) at=charge_on
+meas tran ct_off find v(ct) at=charge_off
+meas tran idle_off find v(xosc.dumph) at=charge_off
+meas tran ct_next find v(ct) at=charge_next
+meas tran dump_next find v(dump) at=charge_next
+let dump = abs(dump_on - ct_on)
+if abs(idle_off - ct_off) > dump
+  let dump = abs(idle_off - ct_off)
+end
+if abs(dump_next - ct_next) > dump
+  let dump = abs(dump_next - ct_next)
+end
+let dump = 1000*dump
+echo "dump_mv = $&dump"
+
+* SUPPLY OVER THE PERIOD AND WITH EN LOW
+meas tran supply avg i(vdd) from=rise1 to=rise2
+let idd = -supply*1e6
+echo "idd_ua = $&idd"
+alter ven dc=0
+op
+let off = -i(vdd)*1e9
+echo "idd_off_na = $&off"
+.endc
+.end

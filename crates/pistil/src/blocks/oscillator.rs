@@ -1,0 +1,531 @@
+use crate::blocks::ota::{bias, box_area, switch};
+use crate::blocks::{enable_inverter, Block, Side};
+use crate::cell::Cell;
+use crate::geometry::{nm, um};
+use crate::kit::{Kit, MosKind};
+use crate::primitives::association::Association;
+use crate::primitives::mim_array::MimArray;
+use crate::primitives::mos::Mos;
+use crate::primitives::resistor::Resistor;
+use crate::sizing::{CoreSizing, DISCHARGE_CURRENT_A};
+use crate::{bail, Error, Result};
+
+pub const PORTS: [&str; 9] = ["VDD", "VSS", "EN", "IREF", "CT", "DUMP", "CHARGE", "CHARGE_B", "PHASE"];
+
+// One chain of the discharge unit on the IREF gate carries the bias
+// current of every copy, so every finger count below is a share of it.
+pub const CHAIN_CURRENT_A: f64 = 25e-9;
+
+// Fingers of the 1/4 bias device at CHAIN_CURRENT_A each.
+pub const TAIL_FINGERS: usize = 2;
+pub const GAIN_FINGERS: usize = 2;
+pub const FOLLOWER_BIAS_FINGERS: usize = 4;
+
+// About 22 MOhm across VDD, in four equal quarters of segments of this length.
+pub const LADDER_OHMS: f64 = 22e6;
+pub const LADDER_SEGMENT_UM: f64 = 40.0;
+
+// CT is one MimArray of two halves joined together, of about 10 pF.
+pub const TIMING_FARADS: f64 = 10e-12;
+pub const TIMING_SHAPES: [(usize, usize); 3] = [(6, 6), (4, 9), (9, 4)];
+
+// The reset device is long, so that it leaks 0.02 pA at 85 C (R3.5).
+pub const RESET_LENGTH_UM: f64 = 10.0;
+
+// Logic that a slow comparator edge drives is long, so that a gate half on
+// draws little.
+pub const LOGIC_LENGTH_UM: f64 = 2.0;
+
+// The PHASE driver into 20 pF, tapered by about four a stage, each stage as
+// NMOS width and PMOS width in um.
+pub const PHASE_STAGES: [(f64, f64); 4] = [(0.42, 1.0), (1.25, 3.5), (5.0, 14.0), (20.0, 56.0)];
+pub const DRIVER_FINGER_UM: f64 = 5.0;
+
+// Miller capacitors of the dump followers, as gates over the output nodes.
+pub const MILLER_WIDTH_UM: f64 = 10.0;
+pub const MILLER_LENGTH_UM: f64 = 10.0;
+
+pub fn ladder_quarter(kit: &Kit) -> Result<Resistor> {
+    let spec = kit.device_named("resistor")?;
+    let Some(square_ohms) = spec.square_ohms else {
+        bail!("kit {}: devices.toml gives the resistor no square_ohms", kit.name);
+    };
+    let width = *kit
+        .choices("resistor_widths")?
+        .first()
+        .ok_or_else(|| Error::new("the kit lists no resistor width"))?;
+    let length = nm(LADDER_SEGMENT_UM);
+    let segment_ohms = square_ohms * length as f64 / width as f64;
+    // An odd count puts P and N at opposite ends. At one end their wires to
+    // the bus would run at one height and join.
+    let segments = 2 * ((LADDER_OHMS / 4.0 / segment_ohms - 1.0) / 2.0).round().max(0.0) as usize + 1;
+    Ok(Resistor {
+        segments,
+        length,
+        width,
+    })
+}
+
+pub fn timing_capacitor(kit: &Kit, rows: usize, columns: usize) -> Result<MimArray> {
+    let spec = kit.device_named("mim")?;
+    let Some(density) = spec.farads_per_um2 else {
+        bail!("kit {}: devices.toml gives the MIM no farads_per_um2", kit.name);
+    };
+    let units = rows * columns;
+    let side_um = (TIMING_FARADS / units as f64 / density).sqrt();
+    let side = kit.snap_up(nm(side_um));
+    Ok(MimArray {
+        width: side,
+        length: side,
+        rows,
+        columns,
+        pattern: vec![units / 2, units - units / 2],
+    })
+}
+
+fn device(kind: MosKind, width_um: f64, length_um: f64, fingers: usize) -> Mos {
+    Mos {
+        kind,
+        width: nm(width_um),
+        length: nm(length_um),
+        fingers,
+    }
+}
+
+fn logic(kit: &Kit, kind: MosKind) -> Mos {
+    Mos {
+        kind,
+        width: kit.rules.gate_width_min,
+        length: nm(LOGIC_LENGTH_UM),
+        fingers: 1,
+    }
+}
+
+fn phase_stage(kind: MosKind, width_um: f64, kit: &Kit) -> Mos {
+    let fingers = (width_um / DRIVER_FINGER_UM).ceil().max(1.0) as usize;
+    Mos {
+        kind,
+        width: kit.snap_up(nm(width_um / fingers as f64)).max(kit.rules.gate_width_min),
+        length: kit.rules.gate_length_min,
+        fingers,
+    }
+}
+
+// The bias copy is one chain of the discharge mirror's unit on its gate, so
+// that it takes a known share of IREF whatever the kit's unit.
+pub fn bias_chain(sizing: &CoreSizing) -> Result<Association> {
+    let mirror = &sizing.discharge_mirror;
+    let unit = &mirror.unit;
+    let chains = mirror.input_units * unit.fingers;
+    let current = DISCHARGE_CURRENT_A / chains as f64;
+    if (current / CHAIN_CURRENT_A - 1.0).abs() > 1e-9 {
+        bail!(
+            "oscillator: a chain of the discharge mirror carries {:.3} nA, and the bias fingers are counted for {:.3} nA",
+            current * 1e9,
+            CHAIN_CURRENT_A * 1e9
+        );
+    }
+    Ok(Association {
+        kind: unit.kind,
+        parallel: 1,
+        series: unit.series,
+        width: nm(unit.width_um),
+        length: nm(unit.length_um),
+        dummies: 1,
+        folds: 1,
+    })
+}
+
+pub fn oscillator(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
+    let mirror = sizing.discharge_mirror.primitive()?;
+    let total = sizing.discharge_mirror.units();
+    let mut best: Option<Cell> = None;
+    let mut refused = Vec::new();
+    for folds in (1..=total).filter(|folds| total.is_multiple_of(*folds)) {
+        if mirror.folded_pattern(folds).is_err() {
+            continue;
+        }
+        for (rows, columns) in TIMING_SHAPES {
+            match oscillator_drawn_with(kit, sizing, folds, timing_capacitor(kit, rows, columns)?) {
+                Ok(cell) => {
+                    if best.as_ref().is_none_or(|kept| box_area(&cell) < box_area(kept)) {
+                        best = Some(cell);
+                    }
+                }
+                Err(error) => refused.push(format!("{folds} rows, CT {rows} x {columns}: {error}")),
+            }
+        }
+    }
+    best.ok_or_else(|| {
+        Error::new(format!(
+            "oscillator: no fold of the discharge mirror is drawn ({})",
+            refused.join("; ")
+        ))
+    })
+}
+
+pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timing: MimArray) -> Result<Cell> {
+    use MosKind::{Nmos, Pmos};
+    use Side::{Left, Right};
+    let mut block = Block::new(kit, "oscillator", &PORTS);
+    block.rails(&["VDD", "VSS"]);
+    let switch_length = nm(1.0);
+    let pair = |kind| device(kind, 2.0, 2.0, 1);
+
+    // LADDER, CLEAR OF THE TIMING CAPACITOR
+    block.island(Nmos, "VSS");
+    let quarter = ladder_quarter(kit)?;
+    let ladder = [
+        ("ladder_top", "LTOP", "TAPH"),
+        ("ladder_upper", "TAPH", "MID"),
+        ("ladder_lower", "MID", "TAPL"),
+        ("ladder_bottom", "TAPL", "VSS"),
+    ];
+    for (index, (name, p, n)) in ladder.into_iter().enumerate() {
+        let side = if index < 2 { Left } else { Right };
+        block.place_ringed(
+            name,
+            quarter.cell(kit, name)?,
+            side,
+            &[("P", p), ("N", n), ("B", "VSS")],
+        )?;
+    }
+
+    // DISCHARGE MIRROR
+    let mirror = sizing.discharge_mirror.primitive()?;
+    for (fold, cell) in mirror
+        .fold_island_cells(kit, "discharge", folds)?
+        .into_iter()
+        .enumerate()
+    {
+        block.row()?;
+        let mut joins = vec![("IN", "IREF"), ("VCAS", "NCAS"), ("S", "VSS")];
+        if cell.ports.iter().any(|port| port == "OUT") {
+            joins.push(("OUT", "DIS"));
+        }
+        block.place(&format!("discharge{fold}"), cell, Left, &joins)?;
+    }
+
+    // BIAS FROM IREF AND STEERING
+    block.row()?;
+    block.place(
+        "bias_chain",
+        bias_chain(sizing)?.island_cell(kit, "bias_chain")?,
+        Left,
+        &[("D", "PB"), ("G", "IREF"), ("S", "VSS")],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            (
+                "steer_discharge",
+                switch(kit, Nmos, switch_length),
+                "CT",
+                "CHARGE_B",
+                "DIS",
+            ),
+            ("steer_idle", switch(kit, Nmos, switch_length), "DUMPH", "CHARGE", "DIS"),
+        ],
+    )?;
+    block.row()?;
+    let cascode_diode = Association {
+        kind: Nmos,
+        parallel: 1,
+        series: 4,
+        width: nm(1.0),
+        length: nm(20.0),
+        dummies: 1,
+        folds: 1,
+    };
+    block.place(
+        "cascode_diode",
+        cascode_diode.island_cell(kit, "cascode_diode")?,
+        Left,
+        &[("D", "NCAS"), ("G", "NCAS"), ("S", "VSS")],
+    )?;
+    let [enable_n, enable_p] = enable_inverter(kit);
+    block.place_devices(
+        Right,
+        &[
+            ("nbias_diode", bias(Nmos, 1), "NB", "NB", "VSS"),
+            ("off_reference", switch(kit, Nmos, switch_length), "IREF", "ENB", "VSS"),
+            enable_n,
+        ],
+    )?;
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            (
+                "reset",
+                device(Nmos, um(kit.rules.gate_width_min), RESET_LENGTH_UM, 1),
+                "CT",
+                "ENB",
+                "VSS",
+            ),
+            ("off_cascode", switch(kit, Nmos, switch_length), "NCAS", "ENB", "VSS"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[("off_nbias", switch(kit, Nmos, switch_length), "NB", "ENB", "VSS")],
+    )?;
+
+    // HIGH COMPARATOR AND IDLE FOLLOWER, NMOS SIDE
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("high_plus", pair(Nmos), "HD", "CT", "HT"),
+            ("high_minus", pair(Nmos), "HO", "TAPH", "HT"),
+            ("high_tail", bias(Nmos, TAIL_FINGERS), "HT", "NB", "VSS"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            ("high_sink", bias(Nmos, GAIN_FINGERS), "HS", "NB", "VSS"),
+            ("high_starve_n", bias(Nmos, 1), "HSN", "NB", "VSS"),
+            ("high_inverter_n", switch(kit, Nmos, 0), "HI", "HS", "HSN"),
+        ],
+    )?;
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("idle_plus", pair(Nmos), "GD", "DUMPH", "GT"),
+            ("idle_minus", pair(Nmos), "GO", "TAPH", "GT"),
+            ("idle_tail", bias(Nmos, TAIL_FINGERS), "GT", "NB", "VSS"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            ("idle_sink", bias(Nmos, FOLLOWER_BIAS_FINGERS), "DUMPH", "NB", "VSS"),
+            (
+                "idle_miller",
+                device(Nmos, MILLER_WIDTH_UM, MILLER_LENGTH_UM, 1),
+                "DUMPH",
+                "GO",
+                "DUMPH",
+            ),
+        ],
+    )?;
+
+    // LOW COMPARATOR AND DUMP FOLLOWER, NMOS SIDE
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("low_load_diode", bias(Nmos, 1), "LD", "LD", "VSS"),
+            ("low_load", bias(Nmos, 1), "LO", "LD", "VSS"),
+            ("low_gain", bias(Nmos, 1), "LS", "LO", "VSS"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            ("low_starve_n", bias(Nmos, 1), "LSN", "NB", "VSS"),
+            ("low_inverter_n", switch(kit, Nmos, 0), "LI", "LS", "LSN"),
+        ],
+    )?;
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("dump_load_diode", bias(Nmos, 1), "FD", "FD", "VSS"),
+            ("dump_load", bias(Nmos, 1), "FO", "FD", "VSS"),
+            ("dump_sink", device(Nmos, 4.0, 1.0, 1), "DUMP", "FO", "VSS"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[(
+            "dump_miller",
+            device(Nmos, MILLER_WIDTH_UM, MILLER_LENGTH_UM, 1),
+            "DUMP",
+            "FO",
+            "DUMP",
+        )],
+    )?;
+
+    // LATCH AND STEERING DRIVE, NMOS SIDE
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("set_n_low", logic(kit, Nmos), "SET", "LI", "VSS"),
+            ("set_n_enable", logic(kit, Nmos), "SET", "ENB", "VSS"),
+            ("q_n_high", logic(kit, Nmos), "Q", "HI", "VSS"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            ("q_n_enable", logic(kit, Nmos), "Q", "ENB", "VSS"),
+            ("q_n_back", logic(kit, Nmos), "Q", "QB", "VSS"),
+        ],
+    )?;
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("qb_n_set", logic(kit, Nmos), "QB", "SET", "VSS"),
+            ("qb_n_q", logic(kit, Nmos), "QB", "Q", "VSS"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            ("charge_b_n", switch(kit, Nmos, 0), "CHARGE_B", "Q", "VSS"),
+            ("charge_n", switch(kit, Nmos, 0), "CHARGE", "CHARGE_B", "VSS"),
+        ],
+    )?;
+
+    // PHASE DRIVER, NMOS SIDE
+    let stage_nets = ["Q", "P1", "P2", "P3", "PHASE"];
+    block.row()?;
+    for (index, (n_width, _)) in PHASE_STAGES.iter().enumerate() {
+        let side = if index < 2 { Left } else { Right };
+        let name = format!("phase{}_n", index + 1);
+        block.place_devices(
+            side,
+            &[(
+                &name,
+                phase_stage(Nmos, *n_width, kit),
+                stage_nets[index + 1],
+                stage_nets[index],
+                "VSS",
+            )],
+        )?;
+    }
+
+    // BIASES, COMPARATORS AND FOLLOWERS, PMOS SIDE
+    block.island(Pmos, "VDD");
+    block.place_devices(
+        Left,
+        &[
+            ("pbias_diode", bias(Pmos, 1), "PB", "PB", "VDD"),
+            ("nbias_feed", bias(Pmos, 1), "NB", "PB", "VDD"),
+            ("cascode_feed", bias(Pmos, 1), "NCAS", "PB", "VDD"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            enable_p,
+            ("off_pbias", switch(kit, Pmos, switch_length), "PB", "EN", "VDD"),
+            ("ladder_enable", switch(kit, Pmos, switch_length), "LTOP", "ENB", "VDD"),
+        ],
+    )?;
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("high_load_diode", bias(Pmos, 1), "HD", "HD", "VDD"),
+            ("high_load", bias(Pmos, 1), "HO", "HD", "VDD"),
+            ("high_gain", bias(Pmos, 1), "HS", "HO", "VDD"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            ("high_starve_p", bias(Pmos, 1), "HSP", "PB", "VDD"),
+            ("high_inverter_p", switch(kit, Pmos, 0), "HI", "HS", "HSP"),
+        ],
+    )?;
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("idle_load_diode", bias(Pmos, 1), "GD", "GD", "VDD"),
+            ("idle_load", bias(Pmos, 1), "GO", "GD", "VDD"),
+            ("idle_source", device(Pmos, 4.0, 1.0, 1), "DUMPH", "GO", "VDD"),
+        ],
+    )?;
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("low_plus", pair(Pmos), "LD", "CT", "LT"),
+            ("low_minus", pair(Pmos), "LO", "TAPL", "LT"),
+            ("low_tail", bias(Pmos, TAIL_FINGERS), "LT", "PB", "VDD"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            ("low_source", bias(Pmos, GAIN_FINGERS), "LS", "PB", "VDD"),
+            ("low_starve_p", bias(Pmos, 1), "LSP", "PB", "VDD"),
+            ("low_inverter_p", switch(kit, Pmos, 0), "LI", "LS", "LSP"),
+        ],
+    )?;
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("dump_plus", pair(Pmos), "FD", "DUMP", "FT"),
+            ("dump_minus", pair(Pmos), "FO", "TAPL", "FT"),
+            ("dump_tail", bias(Pmos, TAIL_FINGERS), "FT", "PB", "VDD"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[("dump_source", bias(Pmos, FOLLOWER_BIAS_FINGERS), "DUMP", "PB", "VDD")],
+    )?;
+
+    // LATCH AND STEERING DRIVE, PMOS SIDE
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("set_p_low", logic(kit, Pmos), "SETP", "LI", "VDD"),
+            ("set_p_enable", logic(kit, Pmos), "SET", "ENB", "SETP"),
+            ("qb_p_set", logic(kit, Pmos), "QBP", "SET", "VDD"),
+            ("qb_p_q", logic(kit, Pmos), "QB", "Q", "QBP"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            ("q_p_high", logic(kit, Pmos), "QP1", "HI", "VDD"),
+            ("q_p_enable", logic(kit, Pmos), "QP2", "ENB", "QP1"),
+            ("q_p_back", logic(kit, Pmos), "Q", "QB", "QP2"),
+        ],
+    )?;
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("charge_b_p", switch(kit, Pmos, 0), "CHARGE_B", "Q", "VDD"),
+            ("charge_p", switch(kit, Pmos, 0), "CHARGE", "CHARGE_B", "VDD"),
+        ],
+    )?;
+
+    // PHASE DRIVER, PMOS SIDE
+    block.row()?;
+    for (index, (_, p_width)) in PHASE_STAGES.iter().enumerate() {
+        let side = if index < 2 { Left } else { Right };
+        let name = format!("phase{}_p", index + 1);
+        block.place_devices(
+            side,
+            &[(
+                &name,
+                phase_stage(Pmos, *p_width, kit),
+                stage_nets[index + 1],
+                stage_nets[index],
+                "VDD",
+            )],
+        )?;
+    }
+
+    // TIMING CAPACITOR
+    block.place_over(
+        "timing",
+        timing.island_cell(kit, "timing")?,
+        Left,
+        &[("C1", "CT"), ("C2", "CT"), ("BOT", "VSS")],
+    )?;
+
+    block.cell()
+}
