@@ -36,7 +36,7 @@ Sdump IMES DUMP 0 CHARGE steer
 .csparam lower={0.25*vdd}
 
 .control
-tran 10n $&stop 0 0.1u
+tran 10n $&stop 0 0.2u
 
 * EDGES AT PHASE
 meas tran rise1 when v(phase)=$&pin_high rise=1
@@ -49,10 +49,10 @@ echo "tdis_us = $&tdis"
 let error = 100*(100n*tdis/(mes*tch) - 1)
 echo "ratio_err_pct = $&error"
 
-* DRIVER DELAYS FROM THE LATCH
-meas tran q_rise when v(xosc.q)=$&half rise=1
-meas tran q_fall when v(xosc.q)=$&half fall=1
-let skew = ((rise1 - q_rise) - (fall1 - q_fall))*1e9
+* DRIVER DELAYS FROM THE STEERING GATE
+meas tran steer_on when v(charge_b)=$&half fall=1
+meas tran steer_off when v(charge_b)=$&half rise=1
+let skew = ((rise1 - steer_on) - (fall1 - steer_off))*1e9
 echo "phase_skew_ns = $&skew"
 
 * COMPARATOR DELAYS TO THE CHANGE-OVER
@@ -73,21 +73,24 @@ meas tran ct_off find v(ct) at=charge_off
 meas tran idle_off find v(xosc.dumph) at=charge_off
 meas tran ct_next find v(ct) at=charge_next
 meas tran dump_next find v(dump) at=charge_next
-let dump = abs(dump_on - ct_on)
-if abs(idle_off - ct_off) > dump
-  let dump = abs(idle_off - ct_off)
+* The distance is not named dump, which would hide the node's voltage.
+let distance = abs(dump_on - ct_on)
+if abs(idle_off - ct_off) > distance
+  let distance = abs(idle_off - ct_off)
 end
-if abs(dump_next - ct_next) > dump
-  let dump = abs(dump_next - ct_next)
+if abs(dump_next - ct_next) > distance
+  let distance = abs(dump_next - ct_next)
 end
-let dump = 1000*dump
-echo "dump_mv = $&dump"
+let distance = 1000*distance
+echo "dump_mv = $&distance"
 
 * SUPPLY OVER THE PERIOD AND WITH EN LOW
 meas tran supply avg i(vdd) from=rise1 to=rise2
 let idd = -supply*1e6
 echo "idd_ua = $&idd"
+* The driver's mirror is off with EN low, so Imes is too.
 alter ven dc=0
+alter imes dc=0
 op
 let off = -i(vdd)*1e9
 echo "idd_off_na = $&off"

@@ -18,8 +18,9 @@ pub const CHAIN_CURRENT_A: f64 = 25e-9;
 
 // Fingers of the 1/4 bias device at CHAIN_CURRENT_A each.
 pub const TAIL_FINGERS: usize = 2;
-pub const GAIN_FINGERS: usize = 2;
+pub const GAIN_FINGERS: usize = 4;
 pub const FOLLOWER_BIAS_FINGERS: usize = 4;
+pub const STARVE_FINGERS: usize = 2;
 
 // About 22 MOhm across VDD, in four equal quarters of segments of this length.
 pub const LADDER_OHMS: f64 = 22e6;
@@ -36,14 +37,18 @@ pub const RESET_LENGTH_UM: f64 = 10.0;
 // draws little.
 pub const LOGIC_LENGTH_UM: f64 = 2.0;
 
-// The PHASE driver into 20 pF, tapered by about four a stage, each stage as
-// NMOS width and PMOS width in um.
-pub const PHASE_STAGES: [(f64, f64); 4] = [(0.42, 1.0), (1.25, 3.5), (5.0, 14.0), (20.0, 56.0)];
+// The PHASE driver into 20 pF takes its input from CHARGE_B, the gate of the
+// steering, so that its delays are counted from the change-over. It is
+// tapered by four a stage, each given as NMOS and PMOS width in um.
+pub const PHASE_STAGES: [(f64, f64); 3] = [(1.25, 3.5), (5.0, 14.0), (20.0, 56.0)];
 pub const DRIVER_FINGER_UM: f64 = 5.0;
 
-// Miller capacitors of the dump followers, as gates over the output nodes.
-pub const MILLER_WIDTH_UM: f64 = 10.0;
-pub const MILLER_LENGTH_UM: f64 = 10.0;
+// Each follower's first stage drives a diode, and its output device is a
+// copy of OUTPUT_FINGERS, so that it sinks or sources up to about 600 nA
+// while its node is the loop's only slow one. DUMP_FARADS on each dump node
+// sets the dominant pole.
+pub const OUTPUT_FINGERS: usize = 12;
+pub const DUMP_FARADS: f64 = 2e-12;
 
 pub fn ladder_quarter(kit: &Kit) -> Result<Resistor> {
     let spec = kit.device_named("resistor")?;
@@ -80,6 +85,21 @@ pub fn timing_capacitor(kit: &Kit, rows: usize, columns: usize) -> Result<MimArr
         rows,
         columns,
         pattern: vec![units / 2, units - units / 2],
+    })
+}
+
+pub fn dump_capacitor(kit: &Kit) -> Result<MimArray> {
+    let spec = kit.device_named("mim")?;
+    let Some(density) = spec.farads_per_um2 else {
+        bail!("kit {}: devices.toml gives the MIM no farads_per_um2", kit.name);
+    };
+    let side = kit.snap_up(nm((DUMP_FARADS / 8.0 / density).sqrt()));
+    Ok(MimArray {
+        width: side,
+        length: side,
+        rows: 4,
+        columns: 4,
+        pattern: vec![8, 8],
     })
 }
 
@@ -171,18 +191,23 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
     block.rails(&["VDD", "VSS"]);
     let switch_length = nm(1.0);
     let pair = |kind| device(kind, 2.0, 2.0, 1);
+    let [enable_n, enable_p] = enable_inverter(kit);
+
+    // The high comparator, its follower, the latch and the drivers stand on
+    // the left, and the low comparator and its follower on the right, so
+    // that only SET, CT and the static nets cross the block. A net on both
+    // sides runs under the whole block and takes about 150 fF.
 
     // LADDER, CLEAR OF THE TIMING CAPACITOR
     block.island(Nmos, "VSS");
     let quarter = ladder_quarter(kit)?;
     let ladder = [
-        ("ladder_top", "LTOP", "TAPH"),
-        ("ladder_upper", "TAPH", "MID"),
-        ("ladder_lower", "MID", "TAPL"),
-        ("ladder_bottom", "TAPL", "VSS"),
+        ("ladder_top", "LTOP", "TAPH", Left),
+        ("ladder_upper", "TAPH", "MID", Left),
+        ("ladder_lower", "MID", "TAPL", Right),
+        ("ladder_bottom", "TAPL", "VSS", Right),
     ];
-    for (index, (name, p, n)) in ladder.into_iter().enumerate() {
-        let side = if index < 2 { Left } else { Right };
+    for (name, p, n, side) in ladder {
         block.place_ringed(
             name,
             quarter.cell(kit, name)?,
@@ -206,7 +231,7 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
         block.place(&format!("discharge{fold}"), cell, Left, &joins)?;
     }
 
-    // BIAS FROM IREF AND STEERING
+    // BIAS FROM IREF, STEERING AND RESET
     block.row()?;
     block.place(
         "bias_chain",
@@ -215,16 +240,15 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
         &[("D", "PB"), ("G", "IREF"), ("S", "VSS")],
     )?;
     block.place_devices(
+        Left,
+        &[("off_reference", switch(kit, Nmos, switch_length), "IREF", "ENB", "VSS")],
+    )?;
+    block.place_devices(
         Right,
         &[
-            (
-                "steer_discharge",
-                switch(kit, Nmos, switch_length),
-                "CT",
-                "CHARGE_B",
-                "DIS",
-            ),
-            ("steer_idle", switch(kit, Nmos, switch_length), "DUMPH", "CHARGE", "DIS"),
+            ("nbias_diode", bias(Nmos, 1), "NB", "NB", "VSS"),
+            ("off_nbias", switch(kit, Nmos, switch_length), "NB", "ENB", "VSS"),
+            enable_n,
         ],
     )?;
     block.row()?;
@@ -243,35 +267,32 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
         Left,
         &[("D", "NCAS"), ("G", "NCAS"), ("S", "VSS")],
     )?;
-    let [enable_n, enable_p] = enable_inverter(kit);
-    block.place_devices(
-        Right,
-        &[
-            ("nbias_diode", bias(Nmos, 1), "NB", "NB", "VSS"),
-            ("off_reference", switch(kit, Nmos, switch_length), "IREF", "ENB", "VSS"),
-            enable_n,
-        ],
-    )?;
-    block.row()?;
     block.place_devices(
         Left,
         &[
-            (
-                "reset",
-                device(Nmos, um(kit.rules.gate_width_min), RESET_LENGTH_UM, 1),
-                "CT",
-                "ENB",
-                "VSS",
-            ),
             ("off_cascode", switch(kit, Nmos, switch_length), "NCAS", "ENB", "VSS"),
+            (
+                "steer_discharge",
+                switch(kit, Nmos, switch_length),
+                "CT",
+                "CHARGE_B",
+                "DIS",
+            ),
+            ("steer_idle", switch(kit, Nmos, switch_length), "DUMPH", "CHARGE", "DIS"),
         ],
     )?;
     block.place_devices(
         Right,
-        &[("off_nbias", switch(kit, Nmos, switch_length), "NB", "ENB", "VSS")],
+        &[(
+            "reset",
+            device(Nmos, um(kit.rules.gate_width_min), RESET_LENGTH_UM, 1),
+            "CT",
+            "ENB",
+            "VSS",
+        )],
     )?;
 
-    // HIGH COMPARATOR AND IDLE FOLLOWER, NMOS SIDE
+    // COMPARATORS AND FOLLOWERS, NMOS SIDE
     block.row()?;
     block.place_devices(
         Left,
@@ -279,14 +300,33 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
             ("high_plus", pair(Nmos), "HD", "CT", "HT"),
             ("high_minus", pair(Nmos), "HO", "TAPH", "HT"),
             ("high_tail", bias(Nmos, TAIL_FINGERS), "HT", "NB", "VSS"),
+            ("high_sink", bias(Nmos, GAIN_FINGERS), "HS", "NB", "VSS"),
         ],
     )?;
     block.place_devices(
         Right,
         &[
-            ("high_sink", bias(Nmos, GAIN_FINGERS), "HS", "NB", "VSS"),
-            ("high_starve_n", bias(Nmos, 1), "HSN", "NB", "VSS"),
+            ("low_load_diode", bias(Nmos, 1), "LD", "LD", "VSS"),
+            ("low_load", bias(Nmos, 1), "LO", "LD", "VSS"),
+            ("low_gain", bias(Nmos, GAIN_FINGERS), "LS", "LO", "VSS"),
+        ],
+    )?;
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("high_starve_n", bias(Nmos, STARVE_FINGERS), "HSN", "NB", "VSS"),
             ("high_inverter_n", switch(kit, Nmos, 0), "HI", "HS", "HSN"),
+            ("idle_tail", bias(Nmos, TAIL_FINGERS), "GT", "NB", "VSS"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            ("low_starve_n", bias(Nmos, STARVE_FINGERS), "LSN", "NB", "VSS"),
+            ("low_inverter_n", switch(kit, Nmos, 0), "LI", "LS", "LSN"),
+            ("set_n_low", logic(kit, Nmos), "SET", "LI", "VSS"),
+            ("set_n_enable", logic(kit, Nmos), "SET", "ENB", "VSS"),
         ],
     )?;
     block.row()?;
@@ -295,101 +335,45 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
         &[
             ("idle_plus", pair(Nmos), "GD", "DUMPH", "GT"),
             ("idle_minus", pair(Nmos), "GO", "TAPH", "GT"),
-            ("idle_tail", bias(Nmos, TAIL_FINGERS), "GT", "NB", "VSS"),
-        ],
-    )?;
-    block.place_devices(
-        Right,
-        &[
             ("idle_sink", bias(Nmos, FOLLOWER_BIAS_FINGERS), "DUMPH", "NB", "VSS"),
-            (
-                "idle_miller",
-                device(Nmos, MILLER_WIDTH_UM, MILLER_LENGTH_UM, 1),
-                "DUMPH",
-                "GO",
-                "DUMPH",
-            ),
-        ],
-    )?;
-
-    // LOW COMPARATOR AND DUMP FOLLOWER, NMOS SIDE
-    block.row()?;
-    block.place_devices(
-        Left,
-        &[
-            ("low_load_diode", bias(Nmos, 1), "LD", "LD", "VSS"),
-            ("low_load", bias(Nmos, 1), "LO", "LD", "VSS"),
-            ("low_gain", bias(Nmos, 1), "LS", "LO", "VSS"),
         ],
     )?;
     block.place_devices(
         Right,
-        &[
-            ("low_starve_n", bias(Nmos, 1), "LSN", "NB", "VSS"),
-            ("low_inverter_n", switch(kit, Nmos, 0), "LI", "LS", "LSN"),
-        ],
-    )?;
-    block.row()?;
-    block.place_devices(
-        Left,
         &[
             ("dump_load_diode", bias(Nmos, 1), "FD", "FD", "VSS"),
             ("dump_load", bias(Nmos, 1), "FO", "FD", "VSS"),
-            ("dump_sink", device(Nmos, 4.0, 1.0, 1), "DUMP", "FO", "VSS"),
+            ("dump_sink", bias(Nmos, OUTPUT_FINGERS), "DUMP", "FO", "VSS"),
         ],
     )?;
-    block.place_devices(
-        Right,
-        &[(
-            "dump_miller",
-            device(Nmos, MILLER_WIDTH_UM, MILLER_LENGTH_UM, 1),
-            "DUMP",
-            "FO",
-            "DUMP",
-        )],
-    )?;
+    block.row()?;
+    block.place_devices(Right, &[("dump_level", bias(Nmos, 1), "FO", "FO", "VSS")])?;
 
-    // LATCH AND STEERING DRIVE, NMOS SIDE
+    // LATCH, STEERING DRIVE AND PHASE DRIVER, NMOS SIDE
+    let stage_nets = ["CHARGE_B", "P1", "P2", "PHASE"];
     block.row()?;
     block.place_devices(
         Left,
         &[
-            ("set_n_low", logic(kit, Nmos), "SET", "LI", "VSS"),
-            ("set_n_enable", logic(kit, Nmos), "SET", "ENB", "VSS"),
             ("q_n_high", logic(kit, Nmos), "Q", "HI", "VSS"),
-        ],
-    )?;
-    block.place_devices(
-        Right,
-        &[
             ("q_n_enable", logic(kit, Nmos), "Q", "ENB", "VSS"),
             ("q_n_back", logic(kit, Nmos), "Q", "QB", "VSS"),
-        ],
-    )?;
-    block.row()?;
-    block.place_devices(
-        Left,
-        &[
             ("qb_n_set", logic(kit, Nmos), "QB", "SET", "VSS"),
             ("qb_n_q", logic(kit, Nmos), "QB", "Q", "VSS"),
         ],
     )?;
+    block.row()?;
     block.place_devices(
-        Right,
+        Left,
         &[
             ("charge_b_n", switch(kit, Nmos, 0), "CHARGE_B", "Q", "VSS"),
             ("charge_n", switch(kit, Nmos, 0), "CHARGE", "CHARGE_B", "VSS"),
         ],
     )?;
-
-    // PHASE DRIVER, NMOS SIDE
-    let stage_nets = ["Q", "P1", "P2", "P3", "PHASE"];
-    block.row()?;
     for (index, (n_width, _)) in PHASE_STAGES.iter().enumerate() {
-        let side = if index < 2 { Left } else { Right };
         let name = format!("phase{}_n", index + 1);
         block.place_devices(
-            side,
+            Left,
             &[(
                 &name,
                 phase_stage(Nmos, *n_width, kit),
@@ -405,92 +389,78 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
     block.place_devices(
         Left,
         &[
+            ("ladder_enable", switch(kit, Pmos, switch_length), "LTOP", "ENB", "VDD"),
+            ("high_load_diode", bias(Pmos, 1), "HD", "HD", "VDD"),
+            ("high_load", bias(Pmos, 1), "HO", "HD", "VDD"),
+            ("high_gain", bias(Pmos, GAIN_FINGERS), "HS", "HO", "VDD"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
             ("pbias_diode", bias(Pmos, 1), "PB", "PB", "VDD"),
             ("nbias_feed", bias(Pmos, 1), "NB", "PB", "VDD"),
             ("cascode_feed", bias(Pmos, 1), "NCAS", "PB", "VDD"),
-        ],
-    )?;
-    block.place_devices(
-        Right,
-        &[
-            enable_p,
             ("off_pbias", switch(kit, Pmos, switch_length), "PB", "EN", "VDD"),
-            ("ladder_enable", switch(kit, Pmos, switch_length), "LTOP", "ENB", "VDD"),
+            enable_p,
         ],
     )?;
     block.row()?;
     block.place_devices(
         Left,
         &[
-            ("high_load_diode", bias(Pmos, 1), "HD", "HD", "VDD"),
-            ("high_load", bias(Pmos, 1), "HO", "HD", "VDD"),
-            ("high_gain", bias(Pmos, 1), "HS", "HO", "VDD"),
-        ],
-    )?;
-    block.place_devices(
-        Right,
-        &[
-            ("high_starve_p", bias(Pmos, 1), "HSP", "PB", "VDD"),
+            ("high_starve_p", bias(Pmos, STARVE_FINGERS), "HSP", "PB", "VDD"),
             ("high_inverter_p", switch(kit, Pmos, 0), "HI", "HS", "HSP"),
-        ],
-    )?;
-    block.row()?;
-    block.place_devices(
-        Left,
-        &[
             ("idle_load_diode", bias(Pmos, 1), "GD", "GD", "VDD"),
             ("idle_load", bias(Pmos, 1), "GO", "GD", "VDD"),
-            ("idle_source", device(Pmos, 4.0, 1.0, 1), "DUMPH", "GO", "VDD"),
         ],
     )?;
-    block.row()?;
     block.place_devices(
-        Left,
+        Right,
         &[
             ("low_plus", pair(Pmos), "LD", "CT", "LT"),
             ("low_minus", pair(Pmos), "LO", "TAPL", "LT"),
             ("low_tail", bias(Pmos, TAIL_FINGERS), "LT", "PB", "VDD"),
-        ],
-    )?;
-    block.place_devices(
-        Right,
-        &[
             ("low_source", bias(Pmos, GAIN_FINGERS), "LS", "PB", "VDD"),
-            ("low_starve_p", bias(Pmos, 1), "LSP", "PB", "VDD"),
-            ("low_inverter_p", switch(kit, Pmos, 0), "LI", "LS", "LSP"),
         ],
     )?;
     block.row()?;
     block.place_devices(
         Left,
+        &[
+            ("idle_source", bias(Pmos, OUTPUT_FINGERS), "DUMPH", "GO", "VDD"),
+            ("idle_level", bias(Pmos, 1), "GO", "GO", "VDD"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            ("low_starve_p", bias(Pmos, STARVE_FINGERS), "LSP", "PB", "VDD"),
+            ("low_inverter_p", switch(kit, Pmos, 0), "LI", "LS", "LSP"),
+            ("set_p_low", logic(kit, Pmos), "SETP", "LI", "VDD"),
+            ("set_p_enable", logic(kit, Pmos), "SET", "ENB", "SETP"),
+        ],
+    )?;
+    block.row()?;
+    block.place_devices(
+        Right,
         &[
             ("dump_plus", pair(Pmos), "FD", "DUMP", "FT"),
             ("dump_minus", pair(Pmos), "FO", "TAPL", "FT"),
             ("dump_tail", bias(Pmos, TAIL_FINGERS), "FT", "PB", "VDD"),
+            ("dump_source", bias(Pmos, FOLLOWER_BIAS_FINGERS), "DUMP", "PB", "VDD"),
         ],
-    )?;
-    block.place_devices(
-        Right,
-        &[("dump_source", bias(Pmos, FOLLOWER_BIAS_FINGERS), "DUMP", "PB", "VDD")],
     )?;
 
-    // LATCH AND STEERING DRIVE, PMOS SIDE
-    block.row()?;
+    // LATCH, STEERING DRIVE AND PHASE DRIVER, PMOS SIDE
     block.place_devices(
         Left,
-        &[
-            ("set_p_low", logic(kit, Pmos), "SETP", "LI", "VDD"),
-            ("set_p_enable", logic(kit, Pmos), "SET", "ENB", "SETP"),
-            ("qb_p_set", logic(kit, Pmos), "QBP", "SET", "VDD"),
-            ("qb_p_q", logic(kit, Pmos), "QB", "Q", "QBP"),
-        ],
-    )?;
-    block.place_devices(
-        Right,
         &[
             ("q_p_high", logic(kit, Pmos), "QP1", "HI", "VDD"),
             ("q_p_enable", logic(kit, Pmos), "QP2", "ENB", "QP1"),
             ("q_p_back", logic(kit, Pmos), "Q", "QB", "QP2"),
+            ("qb_p_set", logic(kit, Pmos), "QBP", "SET", "VDD"),
+            ("qb_p_q", logic(kit, Pmos), "QB", "Q", "QBP"),
         ],
     )?;
     block.row()?;
@@ -501,14 +471,10 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
             ("charge_p", switch(kit, Pmos, 0), "CHARGE", "CHARGE_B", "VDD"),
         ],
     )?;
-
-    // PHASE DRIVER, PMOS SIDE
-    block.row()?;
     for (index, (_, p_width)) in PHASE_STAGES.iter().enumerate() {
-        let side = if index < 2 { Left } else { Right };
         let name = format!("phase{}_p", index + 1);
         block.place_devices(
-            side,
+            Left,
             &[(
                 &name,
                 phase_stage(Pmos, *p_width, kit),
@@ -525,6 +491,12 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
         timing.island_cell(kit, "timing")?,
         Left,
         &[("C1", "CT"), ("C2", "CT"), ("BOT", "VSS")],
+    )?;
+    block.place_over(
+        "dump_capacitor",
+        dump_capacitor(kit)?.island_cell(kit, "dump_capacitor")?,
+        Right,
+        &[("C1", "DUMP"), ("C2", "DUMPH"), ("BOT", "VSS")],
     )?;
 
     block.cell()
