@@ -1,0 +1,317 @@
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+import phase_model as model
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "phase_model"
+LIMITS = ROOT / "signoff" / "potentiostat_sky130.limits.toml"
+DELAYS = {"tt": (0.4e-6, 0.6e-6), "ss_cold": (0.7e-6, 0.9e-6), "ff_hot": (0.3e-6, 0.5e-6)}
+
+
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "run", folder)
+    return folder
+
+
+def folder(run, corner="tt"):
+    return run / "spec" / "phase" / f"{corner}_imes_1e-07"
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def set_figure(run, corner, name, value):
+    path = folder(run, corner) / "run.log"
+    lines = path.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith(f"{name} = "))
+    lines[index] = f"{name} = {value!r}"
+    path.write_text("\n".join(lines) + "\n")
+
+
+def predicted(corner, design=model.DESIGN):
+    _, vdd, _ = model.CORNERS[corner]
+    high, low = DELAYS[corner]
+    return model.predict(design.cell_current, design.a, design.iref, design.ct, vdd, 0.25, 0.75, high, low)
+
+
+# Sets the corner's bench output to the prediction scaled by these factors
+def set_times(run, corner, charge_factor, discharge_factor):
+    phases = predicted(corner)
+    set_figure(run, corner, "tch_us", 1e6 * phases.charge * charge_factor)
+    set_figure(run, corner, "tdis_us", 1e6 * phases.discharge * discharge_factor)
+
+
+def main(capsys, run):
+    status = model.main(["--run", str(run)])
+    return status, capsys.readouterr().out.strip().splitlines()
+
+
+def failed(capsys, run):
+    status, lines = main(capsys, run)
+    assert status == 1
+    assert len(lines) == 1
+    return lines[0]
+
+
+# MODEL
+
+
+def test_design_runs_at_the_bench_point():
+    assert model.DESIGN.cell_current / model.DESIGN.a == pytest.approx(model.BENCH_IMES, rel=1e-12)
+    assert model.DESIGN == (2e-6, 20, 100e-9, 10e-12)
+
+
+def test_hand_check():
+    # Icell 10 uA and A = 20 give Imes 500 nA. C_M 15 fF and C_D 48 fF give
+    # C_ch 10.015 pF and C_dis 10.048 pF. At 3.3 V the swing is 1.65 V, the
+    # overshoot 500 nA x 0.5 us / 10.015 pF = 0.0249626 V and the undershoot
+    # 100 nA x 1 us / 10.048 pF = 0.0099522 V, so the span is 1.6849148 V.
+    # Tch = 10.015 pF / 500 nA x 1.6849148 V = 33.748844 us, and
+    # Tdis = 10.048 pF / 100 nA x 1.6849148 V = 169.300242 us.
+    # With a skew of 50 ns the pin reads 33.698844 us and 169.350242 us,
+    # and the read-out 2 uA x 169.350242 / 33.698844 = 10.05079 uA.
+    phases = model.predict(10e-6, 20, 100e-9, 10e-12, 3.3, 0.25, 0.75, 0.5e-6, 1e-6, 15e-15, 48e-15)
+    assert phases.charge == pytest.approx(33.748844e-6, rel=1e-3)
+    assert phases.discharge == pytest.approx(169.300242e-6, rel=1e-3)
+
+    skewed = model.predict(10e-6, 20, 100e-9, 10e-12, 3.3, 0.25, 0.75, 0.5e-6, 1e-6, 15e-15, 48e-15, 50e-9)
+    assert skewed.charge == pytest.approx(33.698844e-6, rel=1e-3)
+    assert skewed.discharge == pytest.approx(169.350242e-6, rel=1e-3)
+    assert skewed.current == pytest.approx(10.05079e-6, rel=1e-3)
+
+
+def test_read_out_is_the_cell_current_without_skew_and_load():
+    phases = model.predict(7e-6, 20, 100e-9, 10e-12, 2.6, 0.25, 0.75, 0.8e-6, 0.3e-6)
+    assert phases.current == pytest.approx(7e-6, rel=1e-12)
+
+
+def test_unequal_load_moves_the_ratio_as_review_r32_says():
+    plain = model.predict(10e-6, 20, 100e-9, 10e-12, 3.3, 0.25, 0.75, 0, 0)
+    loaded = model.predict(10e-6, 20, 100e-9, 10e-12, 3.3, 0.25, 0.75, 0, 0, 15e-15, 48e-15)
+    assert loaded.current / plain.current == pytest.approx(10.048 / 10.015, rel=1e-12)
+
+
+# AGREEMENT
+
+
+def test_case_agrees(capsys, run):
+    status, lines = main(capsys, run)
+    assert status == 0
+    assert lines == [
+        "phase_model: tt, 3.3 V, 2 uA in the cell: Tch 166.00 us predicted, 166.90 us simulated, +0.54 %, "
+        "Tdis 166.00 us, 165.80 us, -0.12 %, Tdis/Tch 1.0000, 0.9934, -0.66 %, read-out 2.0000 uA, 1.9868 uA: "
+        "within 10, 10 and 2 %",
+        "phase_model: ss_cold, 3 V, 2 uA in the cell: Tch 151.60 us predicted, 152.40 us simulated, +0.53 %, "
+        "Tdis 151.60 us, 150.90 us, -0.46 %, Tdis/Tch 1.0000, 0.9902, -0.98 %, read-out 2.0000 uA, 1.9803 uA: "
+        "within 10, 10 and 2 %",
+        "phase_model: ff_hot, 3.6 V, 2 uA in the cell: Tch 180.80 us predicted, 181.50 us simulated, +0.39 %, "
+        "Tdis 180.80 us, 180.20 us, -0.33 %, Tdis/Tch 1.0000, 0.9928, -0.72 %, read-out 2.0000 uA, 1.9857 uA: "
+        "within 10, 10 and 2 %",
+        "phase_model: worst Tch +0.54 % at tt, Tdis -0.46 % at ss_cold, Tdis/Tch -0.98 % at ss_cold, against 10, 10 and 2 %",
+    ]
+
+
+def test_low_rail_run_is_not_read(capsys, run):
+    shutil.rmtree(folder(run))
+    assert folder(run).with_name("tt_imes_1e-07_vdd_2.6").is_dir()
+    assert failed(capsys, run).endswith("tt_imes_1e-07 is missing, so the phase bench did not run at tt with imes 1e-07")
+
+
+# PLANTED ERRORS (DR8)
+
+
+@pytest.mark.parametrize(
+    "design",
+    [
+        model.DESIGN._replace(a=40),
+        model.DESIGN._replace(ct=20e-12),
+        model.DESIGN._replace(iref=200e-9),
+        model.DESIGN._replace(cell_current=model.DESIGN.a * model.DESIGN.iref, iref=model.DESIGN.cell_current / model.DESIGN.a),
+    ],
+    ids=["2A", "2CT", "2IREF", "Imes swapped with IREF"],
+)
+def test_planted_error_fails(run, design):
+    lines, passed = model.check(run, design)
+    assert not passed
+    assert any("past" in line for line in lines)
+
+
+# TOLERANCES
+
+
+@pytest.mark.parametrize(
+    "charge, discharge, past",
+    [
+        (1.1001, 1.08, "Tch past 10 %"),
+        (0.8999, 0.91, "Tch past 10 %"),
+        (1.085, 1.1001, "Tdis past 10 %"),
+        (0.91, 0.8999, "Tdis past 10 %"),
+        (1.0, 1.0201, "Tdis/Tch past 2 %"),
+        (1.0, 0.9799, "Tdis/Tch past 2 %"),
+    ],
+)
+def test_just_past_a_tolerance_fails(capsys, run, charge, discharge, past):
+    set_times(run, "ss_cold", charge, discharge)
+    status, lines = main(capsys, run)
+    assert status == 1
+    assert lines[1].startswith("phase_model: ss_cold, 3 V")
+    assert lines[1].endswith(f": {past}")
+    assert lines[0].endswith("within 10, 10 and 2 %")
+    assert lines[2].endswith("within 10, 10 and 2 %")
+
+
+@pytest.mark.parametrize(
+    "charge, discharge",
+    [(1.0999, 1.08), (0.9001, 0.91), (1.085, 1.0999), (0.91, 0.9001), (1.0, 1.0199), (1.0, 0.9801)],
+)
+def test_just_inside_a_tolerance_passes(capsys, run, charge, discharge):
+    set_times(run, "ff_hot", charge, discharge)
+    status, lines = main(capsys, run)
+    assert status == 0
+    assert all(line.endswith("within 10, 10 and 2 %") for line in lines[:3])
+
+
+def test_two_misses_are_both_named(capsys, run):
+    set_times(run, "tt", 1.2, 1.2)
+    status, lines = main(capsys, run)
+    assert status == 1
+    assert lines[0].endswith(": Tch past 10 % and Tdis past 10 %")
+
+
+# WORST OVER CORNERS
+
+
+# Times in units of the prediction, so that ties are exact
+def comparison(corner, charge):
+    return model.Comparison(corner, 3.3, model.Phases(1.0, 1.0, 2e-6), charge, 1.0)
+
+
+@pytest.mark.parametrize(
+    "first, second, chosen",
+    [(1.125, 1.25, 1), (1.25, 1.125, 0), (0.75, 1.125, 0), (1.125, 0.75, 1), (1.25, 0.75, 0), (0.75, 1.25, 0)],
+)
+def test_worst_is_the_largest_magnitude(first, second, chosen):
+    comparisons = [comparison("tt", first), comparison("ff_hot", second)]
+    assert model.worst(comparisons, "Tch") is comparisons[chosen]
+
+
+@pytest.mark.parametrize("order", [("ss_cold", "ff_hot"), ("ff_hot", "ss_cold")])
+def test_worst_line_names_the_corner(capsys, run, order):
+    set_times(run, order[0], 1.03, 1.0)
+    set_times(run, order[1], 1.05, 1.0)
+    status, lines = main(capsys, run)
+    assert status == 1
+    assert lines[-1].startswith(f"phase_model: worst Tch +5.00 % at {order[1]}, ")
+    assert f"Tdis/Tch -4.76 % at {order[1]}" in lines[-1]
+
+
+# BROKEN RUNS
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_missing_run_folder_fails(capsys, run, corner):
+    shutil.rmtree(folder(run, corner))
+    assert failed(capsys, run) == (
+        f"phase_model: {folder(run, corner)} is missing, so the phase bench did not run at {corner} with imes 1e-07"
+    )
+
+
+def test_no_phase_runs_fail(capsys, run):
+    shutil.rmtree(run / "spec" / "phase")
+    assert failed(capsys, run).endswith("is missing, so the phase bench did not run at tt with imes 1e-07")
+
+
+@pytest.mark.parametrize("name", ["run.log", "run.sp"])
+def test_missing_file_fails(capsys, run, name):
+    (folder(run, "ss_cold") / name).unlink()
+    assert failed(capsys, run) == f"phase_model: {folder(run, 'ss_cold') / name} is missing"
+
+
+@pytest.mark.parametrize("name", ["tch_us", "tdis_us", "td_high_us", "td_low_us"])
+def test_missing_figure_fails(capsys, run, name):
+    path = folder(run, "ff_hot") / "run.log"
+    lines = [line for line in path.read_text().splitlines() if not line.startswith(f"{name} = ")]
+    path.write_text("\n".join(lines) + "\n")
+    assert failed(capsys, run) == f"phase_model: {path}: no {name}"
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("tch_us = 166.9", "tch_us = 166.9x", "tch_us reads '166.9x', not a number"),
+        ("tdis_us = 165.8", "tdis_us = nan", "tdis_us is nan, not a finite number"),
+        ("td_high_us = 0.4", "td_high_us = inf", "td_high_us is inf, not a finite number"),
+        ("td_low_us = 0.6", "td_low_us = 0.6 us", "unparsed line 'td_low_us = 0.6 us'"),
+        ("td_low_us = 0.6", "td_low_us = failed", "ngspice reports 'td_low_us = failed'"),
+        ("tch_us = 166.9", "tch_us = 0", "tch_us is 0, not a positive time"),
+        ("tdis_us = 165.8", "tdis_us = -165.8", "tdis_us is -165.8, not a positive time"),
+        ("td_high_us = 0.4", "td_high_us = -0.4", "td_high_us is -0.4, a negative delay"),
+        ("tdis_us = 165.8\n", "tdis_us = 165.8\ntdis_us = 165.8\n", "tdis_us is given twice"),
+        ("No. of Data Rows", "Error: no such vector phase\nNo. of Data Rows", "ngspice reports 'Error: no such vector phase'"),
+        ("No. of Data Rows", "doAnalyses: TRAN:  Timestep too small; simulation(s) aborted\nNo. of Data Rows", "simulation(s) aborted"),
+    ],
+)
+def test_garbled_log_fails(capsys, run, old, new, message):
+    path = folder(run) / "run.log"
+    edit(path, old, new)
+    line = failed(capsys, run)
+    assert line.startswith(f"phase_model: {path}: ")
+    assert message in line
+
+
+def test_other_figures_are_not_read(capsys, run):
+    edit(folder(run) / "run.log", "dump_mv = 5.1", "dump_mv = 5.1 mV")
+    assert main(capsys, run)[0] == 0
+
+
+@pytest.mark.parametrize(
+    "header",
+    ["", "* phase bench", "* run at tt 3.3 V 27 C", "* run at tt, 3.3V, 27 C", "* run at tt, 3.3 V, 27 C, sample 3 of 40"],
+)
+def test_unparsed_header_fails(capsys, run, header):
+    path = folder(run) / "run.sp"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([header, *lines[1:]]) + "\n")
+    assert failed(capsys, run) == f"phase_model: {path}: unparsed header '{header}'"
+
+
+def test_empty_deck_fails(capsys, run):
+    path = folder(run) / "run.sp"
+    path.write_text("")
+    assert failed(capsys, run) == f"phase_model: {path}: unparsed header ''"
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("* run at ss, 3 V,", "* run at tt, 3 V,", "is not the run of ss_cold (ss, 3 V, -40 C)"),
+        ("* run at ss, 3 V,", "* run at ss, 2.6 V,", "is not the run of ss_cold (ss, 3 V, -40 C)"),
+        ("-40 C,", "27 C,", "is not the run of ss_cold (ss, 3 V, -40 C)"),
+        ("* run at ss, 3 V,", "* run at ss, 3,0 V,", "the header's vdd reads '3,0', not a number"),
+    ],
+)
+def test_header_of_another_run_fails(capsys, run, old, new, message):
+    path = folder(run, "ss_cold") / "run.sp"
+    edit(path, old, new)
+    line = failed(capsys, run)
+    assert line.startswith(f"phase_model: {path}: ")
+    assert message in line
+
+
+# LIMITS
+
+
+def test_corners_are_those_of_the_limits():
+    with open(LIMITS, "rb") as file:
+        limits = tomllib.load(file)
+    corners = {corner["name"]: (corner["process"], corner["vdd"], corner["temp"]) for corner in limits["corner"]}
+    assert corners == model.CORNERS
