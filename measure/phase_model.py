@@ -7,12 +7,14 @@ from typing import NamedTuple
 
 LOW_FRACTION = 0.25
 HIGH_FRACTION = 0.75
-BENCH_IMES = 1e-07
+A = 20
+IREF = 100e-9
+CT = 10e-12
 CORNERS = {"tt": ("tt", 3.3, 27.0), "ss_cold": ("ss", 3.0, -40.0), "ff_hot": ("ff", 3.6, 85.0)}
 TIME_TOLERANCE = 0.10
 RATIO_TOLERANCE = 0.02
 FIGURES = ("tch_us", "tdis_us", "td_high_us", "td_low_us")
-HEADER = re.compile(r"^\* run at (?P<process>\w+), (?P<vdd>\S+) V, (?P<temp>\S+) C(?:, \w+ \w+)*\s*$")
+HEADER = re.compile(r"^\* run at (?P<name>\w+), (?P<vdd>\S+) V, (?P<temp>\S+) C(?:, \w+ \w+)*\s*$")
 FIGURE_LINE = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>\S+)(?P<rest>.*)$")
 FAILED_RUN = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|no such vector|^\w+\s*=\s*failed\s*$", re.I)
 
@@ -21,16 +23,20 @@ class PhaseError(Exception):
     pass
 
 
-class Design(NamedTuple):
+# Each bench point's imes, as its folder names it, and the cell current that
+# it stands for. The plan names the 100 nA point, so it is compared first.
+POINTS = ((1e-07, 2e-06), (5e-08, 1e-06), (2.5e-07, 5e-06), (5e-07, 1e-05))
+
+
+class Inputs(NamedTuple):
     cell_current: float
     a: float
     iref: float
     ct: float
 
 
-# The specification's design values, and the cell current at which the
-# bench runs with imes = 100 nA
-DESIGN = Design(cell_current=2e-6, a=20, iref=100e-9, ct=10e-12)
+def design_inputs():
+    return {imes: Inputs(cell_current, A, IREF, CT) for imes, cell_current in POINTS}
 
 
 class Phases(NamedTuple):
@@ -85,23 +91,25 @@ def number(text, where, name):
     return value
 
 
-def folder_of(run, corner):
-    return Path(run) / "spec" / "phase" / f"{corner}_imes_{BENCH_IMES!r}"
+def folder_of(run, corner, imes):
+    return Path(run) / "spec" / "phase" / f"{corner}_imes_{imes!r}"
 
 
-def read_text(path, corner):
+def read_text(path, corner, imes):
     try:
         return path.read_text()
     except FileNotFoundError:
         if not path.parent.is_dir():
-            raise PhaseError(f"{path.parent} is missing, so the phase bench did not run at {corner} with imes {BENCH_IMES:g}")
+            raise PhaseError(f"{path.parent} is missing, so the phase bench did not run at {corner} with imes {imes:g}")
         raise PhaseError(f"{path} is missing")
     except UnicodeDecodeError as error:
         raise PhaseError(f"{path} is not text ({error})")
 
 
-def read_header(path, corner):
-    lines = read_text(path, corner).splitlines()
+# signoff titles a deck with the corner's process, and its res and cap where
+# they are not typical. A title with the corner's own name is taken too.
+def read_header(path, corner, imes):
+    lines = read_text(path, corner, imes).splitlines()
     first = lines[0] if lines else ""
     match = HEADER.match(first)
     if not match:
@@ -109,14 +117,14 @@ def read_header(path, corner):
     vdd = number(match["vdd"], path, "the header's vdd")
     temp = number(match["temp"], path, "the header's temperature")
     process, rail, corner_temp = CORNERS[corner]
-    if match["process"] != process or not math.isclose(vdd, rail) or not math.isclose(temp, corner_temp):
+    if match["name"] not in (corner, process) or not math.isclose(vdd, rail) or not math.isclose(temp, corner_temp):
         raise PhaseError(f"{path}: header '{first.strip()}' is not the run of {corner} ({process}, {rail:g} V, {corner_temp:g} C)")
     return vdd
 
 
-def read_log(path, corner):
+def read_log(path, corner, imes):
     figures = {}
-    for line in read_text(path, corner).splitlines():
+    for line in read_text(path, corner, imes).splitlines():
         if FAILED_RUN.search(line):
             raise PhaseError(f"{path}: ngspice reports '{line.strip()}'")
         match = FIGURE_LINE.match(line)
@@ -143,10 +151,11 @@ def read_log(path, corner):
 
 def read_runs(run):
     runs = {}
-    for corner in CORNERS:
-        folder = folder_of(run, corner)
-        vdd = read_header(folder / "run.sp", corner)
-        runs[corner] = (vdd, read_log(folder / "run.log", corner))
+    for imes, _ in POINTS:
+        for corner in CORNERS:
+            folder = folder_of(run, corner, imes)
+            vdd = read_header(folder / "run.sp", corner, imes)
+            runs[imes, corner] = (vdd, read_log(folder / "run.log", corner, imes))
     return runs
 
 
@@ -155,6 +164,7 @@ def read_runs(run):
 
 class Comparison(NamedTuple):
     corner: str
+    cell_current: float
     vdd: float
     predicted: Phases
     charge: float
@@ -177,21 +187,24 @@ def within(deviation, tolerance):
     return abs(deviation) <= tolerance * (1 + 1e-9)
 
 
-def compare(runs, design=DESIGN):
+def compare(runs, inputs):
+    cell_currents = dict(POINTS)
     comparisons = []
-    for corner, (vdd, figures) in runs.items():
+    for (imes, corner), (vdd, figures) in runs.items():
+        point = inputs[imes]
         predicted = predict(
-            design.cell_current,
-            design.a,
-            design.iref,
-            design.ct,
+            point.cell_current,
+            point.a,
+            point.iref,
+            point.ct,
             vdd,
             LOW_FRACTION,
             HIGH_FRACTION,
             figures["td_high_us"] * 1e-6,
             figures["td_low_us"] * 1e-6,
         )
-        comparisons.append(Comparison(corner, vdd, predicted, figures["tch_us"] * 1e-6, figures["tdis_us"] * 1e-6))
+        charge, discharge = figures["tch_us"] * 1e-6, figures["tdis_us"] * 1e-6
+        comparisons.append(Comparison(corner, cell_currents[imes], vdd, predicted, charge, discharge))
     return comparisons
 
 
@@ -199,7 +212,7 @@ def misses(comparison):
     return [name for name, deviation in comparison.deviations.items() if not within(deviation, TOLERANCES[name])]
 
 
-# The first of equal magnitudes is kept, in the order of CORNERS
+# The first of equal magnitudes is kept, in the order of the output
 def worst(comparisons, name):
     chosen = None
     for comparison in comparisons:
@@ -210,7 +223,7 @@ def worst(comparisons, name):
 
 def describe(comparison):
     predicted, deviations = comparison.predicted, comparison.deviations
-    simulated_current = DESIGN.a * DESIGN.iref * comparison.discharge / comparison.charge
+    simulated_current = A * IREF * comparison.discharge / comparison.charge
     parts = [
         f"Tch {1e6 * predicted.charge:.2f} us predicted, {1e6 * comparison.charge:.2f} us simulated, {100 * deviations['Tch']:+.2f} %",
         f"Tdis {1e6 * predicted.discharge:.2f} us, {1e6 * comparison.discharge:.2f} us, {100 * deviations['Tdis']:+.2f} %",
@@ -220,16 +233,18 @@ def describe(comparison):
     ]
     missed = misses(comparison)
     verdict = "within 10, 10 and 2 %" if not missed else " and ".join(f"{name} past {100 * TOLERANCES[name]:g} %" for name in missed)
-    return f"phase_model: {comparison.corner}, {comparison.vdd:g} V, {1e6 * DESIGN.cell_current:g} uA in the cell: {', '.join(parts)}: {verdict}"
+    return f"phase_model: {comparison.corner}, {comparison.vdd:g} V, {1e6 * comparison.cell_current:g} uA in the cell: {', '.join(parts)}: {verdict}"
 
 
-def check(run, design=DESIGN):
-    comparisons = compare(read_runs(run), design)
+def check(run, inputs=None):
+    comparisons = compare(read_runs(run), inputs or design_inputs())
     lines = [describe(comparison) for comparison in comparisons]
     largest = [(name, worst(comparisons, name)) for name in TOLERANCES]
     lines.append(
         "phase_model: worst "
-        + ", ".join(f"{name} {100 * chosen.deviations[name]:+.2f} % at {chosen.corner}" for name, chosen in largest)
+        + ", ".join(
+            f"{name} {100 * chosen.deviations[name]:+.2f} % at {chosen.corner} and {1e6 * chosen.cell_current:g} uA" for name, chosen in largest
+        )
         + ", against 10, 10 and 2 %"
     )
     return lines, not any(misses(comparison) for comparison in comparisons)
@@ -237,8 +252,8 @@ def check(run, design=DESIGN):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Tch, Tdis and their ratio of the phase bench at 2 uA in the cell, at each corner on its own rail, "
-        "against the phase-time model."
+        description="Tch, Tdis and their ratio of the phase bench at 1, 2, 5 and 10 uA in the cell, at each corner "
+        "on its own rail, against the phase-time model."
     )
     parser.add_argument("--run", default="build/signoff/potentiostat_sky130", help="the whole run's folder")
     args = parser.parse_args(argv)

@@ -9,7 +9,11 @@ import phase_model as model
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "phase_model"
 LIMITS = ROOT / "signoff" / "potentiostat_sky130.limits.toml"
-DELAYS = {"tt": (0.4e-6, 0.6e-6), "ss_cold": (0.7e-6, 0.9e-6), "ff_hot": (0.3e-6, 0.5e-6)}
+POINTS = [1e-07, 5e-08, 2.5e-07, 5e-07]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CELL_CURRENTS = {1e-07: 2e-6, 5e-08: 1e-6, 2.5e-07: 5e-6, 5e-07: 10e-6}
+CELL = {1e-07: "2 uA", 5e-08: "1 uA", 2.5e-07: "5 uA", 5e-07: "10 uA"}
+WITHIN = "within 10, 10 and 2 %"
 
 
 @pytest.fixture
@@ -19,8 +23,8 @@ def run(tmp_path):
     return folder
 
 
-def folder(run, corner="tt"):
-    return run / "spec" / "phase" / f"{corner}_imes_1e-07"
+def folder(run, corner="tt", imes=1e-07):
+    return run / "spec" / "phase" / f"{corner}_imes_{imes!r}"
 
 
 def edit(path, old, new):
@@ -29,25 +33,39 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new, 1))
 
 
-def set_figure(run, corner, name, value):
-    path = folder(run, corner) / "run.log"
+def set_figure(run, corner, imes, name, value):
+    path = folder(run, corner, imes) / "run.log"
     lines = path.read_text().splitlines()
     index = next(number for number, line in enumerate(lines) if line.startswith(f"{name} = "))
     lines[index] = f"{name} = {value!r}"
     path.write_text("\n".join(lines) + "\n")
 
 
-def predicted(corner, design=model.DESIGN):
+def get_figure(run, corner, imes, name):
+    lines = (folder(run, corner, imes) / "run.log").read_text().splitlines()
+    return float(next(line for line in lines if line.startswith(f"{name} = ")).split("=")[1])
+
+
+def predicted(run, corner, imes):
     _, vdd, _ = model.CORNERS[corner]
-    high, low = DELAYS[corner]
-    return model.predict(design.cell_current, design.a, design.iref, design.ct, vdd, 0.25, 0.75, high, low)
+    high = 1e-6 * get_figure(run, corner, imes, "td_high_us")
+    low = 1e-6 * get_figure(run, corner, imes, "td_low_us")
+    return model.predict(CELL_CURRENTS[imes], 20, 100e-9, 10e-12, vdd, 0.25, 0.75, high, low)
 
 
-# Sets the corner's bench output to the prediction scaled by these factors
-def set_times(run, corner, charge_factor, discharge_factor):
-    phases = predicted(corner)
-    set_figure(run, corner, "tch_us", 1e6 * phases.charge * charge_factor)
-    set_figure(run, corner, "tdis_us", 1e6 * phases.discharge * discharge_factor)
+# Sets one run's bench output to the prediction scaled by these factors
+def set_times(run, corner, imes, charge_factor, discharge_factor):
+    phases = predicted(run, corner, imes)
+    set_figure(run, corner, imes, "tch_us", 1e6 * phases.charge * charge_factor)
+    set_figure(run, corner, imes, "tdis_us", 1e6 * phases.discharge * discharge_factor)
+
+
+# The output's line of one run, 100 nA first, corners in the order of the limits
+def line_of(lines, corner, imes):
+    line = lines[3 * POINTS.index(imes) + CORNERS.index(corner)]
+    assert line.startswith(f"phase_model: {corner}, ")
+    assert f" V, {CELL[imes]} in the cell: " in line
+    return line
 
 
 def main(capsys, run):
@@ -65,9 +83,12 @@ def failed(capsys, run):
 # MODEL
 
 
-def test_design_runs_at_the_bench_point():
-    assert model.DESIGN.cell_current / model.DESIGN.a == pytest.approx(model.BENCH_IMES, rel=1e-12)
-    assert model.DESIGN == (2e-6, 20, 100e-9, 10e-12)
+def test_design_runs_at_the_bench_points():
+    assert (model.A, model.IREF, model.CT) == (20, 100e-9, 10e-12)
+    assert [imes for imes, _ in model.POINTS] == POINTS
+    for imes, cell_current in model.POINTS:
+        assert cell_current / model.A == pytest.approx(imes, rel=1e-12)
+    assert model.design_inputs() == {imes: (cell_current, 20, 100e-9, 10e-12) for imes, cell_current in CELL_CURRENTS.items()}
 
 
 def test_hand_check():
@@ -106,7 +127,8 @@ def test_unequal_load_moves_the_ratio_as_review_r32_says():
 def test_case_agrees(capsys, run):
     status, lines = main(capsys, run)
     assert status == 0
-    assert lines == [
+    assert len(lines) == 13
+    assert lines[:3] == [
         "phase_model: tt, 3.3 V, 2 uA in the cell: Tch 166.00 us predicted, 166.90 us simulated, +0.54 %, "
         "Tdis 166.00 us, 165.80 us, -0.12 %, Tdis/Tch 1.0000, 0.9934, -0.66 %, read-out 2.0000 uA, 1.9868 uA: "
         "within 10, 10 and 2 %",
@@ -116,8 +138,19 @@ def test_case_agrees(capsys, run):
         "phase_model: ff_hot, 3.6 V, 2 uA in the cell: Tch 180.80 us predicted, 181.50 us simulated, +0.39 %, "
         "Tdis 180.80 us, 180.20 us, -0.33 %, Tdis/Tch 1.0000, 0.9928, -0.72 %, read-out 2.0000 uA, 1.9857 uA: "
         "within 10, 10 and 2 %",
-        "phase_model: worst Tch +0.54 % at tt, Tdis -0.46 % at ss_cold, Tdis/Tch -0.98 % at ss_cold, against 10, 10 and 2 %",
     ]
+    assert lines[9] == (
+        "phase_model: tt, 3.3 V, 10 uA in the cell: Tch 33.42 us predicted, 33.63 us simulated, +0.62 %, "
+        "Tdis 167.11 us, 166.90 us, -0.13 %, Tdis/Tch 5.0000, 4.9628, -0.74 %, read-out 10.0000 uA, 9.9257 uA: "
+        "within 10, 10 and 2 %"
+    )
+    for imes in POINTS:
+        for corner in CORNERS:
+            assert line_of(lines, corner, imes).endswith(WITHIN)
+    assert lines[-1] == (
+        "phase_model: worst Tch +0.70 % at ss_cold and 10 uA, Tdis -0.46 % at ss_cold and 2 uA, "
+        "Tdis/Tch -1.07 % at ss_cold and 10 uA, against 10, 10 and 2 %"
+    )
 
 
 def test_low_rail_run_is_not_read(capsys, run):
@@ -129,25 +162,45 @@ def test_low_rail_run_is_not_read(capsys, run):
 # PLANTED ERRORS (DR8)
 
 
+def planted(change):
+    return {imes: change(inputs) for imes, inputs in model.design_inputs().items()}
+
+
 @pytest.mark.parametrize(
-    "design",
+    "change",
     [
-        model.DESIGN._replace(a=40),
-        model.DESIGN._replace(ct=20e-12),
-        model.DESIGN._replace(iref=200e-9),
-        model.DESIGN._replace(cell_current=model.DESIGN.a * model.DESIGN.iref, iref=model.DESIGN.cell_current / model.DESIGN.a),
+        lambda inputs: inputs._replace(a=2 * inputs.a),
+        lambda inputs: inputs._replace(ct=2 * inputs.ct),
+        lambda inputs: inputs._replace(iref=2 * inputs.iref),
     ],
-    ids=["2A", "2CT", "2IREF", "Imes swapped with IREF"],
+    ids=["2A", "2CT", "2IREF"],
 )
-def test_planted_error_fails(run, design):
-    lines, passed = model.check(run, design)
+def test_planted_error_fails_everywhere(run, change):
+    lines, passed = model.check(run, planted(change))
     assert not passed
-    assert any("past" in line for line in lines)
+    assert all("past" in line for line in lines[:-1])
+
+
+# Imes = IREF at the 100 nA point, where the swap leaves the model's inputs
+# as they were. The miss must come from the points at 50, 250 and 500 nA.
+def test_planted_swap_of_imes_and_iref_fails_where_they_differ(run):
+    def swap(inputs):
+        return inputs._replace(cell_current=inputs.a * inputs.iref, iref=inputs.cell_current / inputs.a)
+
+    inputs = planted(swap)
+    assert inputs[1e-07] == model.design_inputs()[1e-07]
+    lines, passed = model.check(run, inputs)
+    assert not passed
+    for corner in CORNERS:
+        assert line_of(lines, corner, 1e-07).endswith(WITHIN)
+        for imes in (5e-08, 2.5e-07, 5e-07):
+            assert "Tch past 10 %" in line_of(lines, corner, imes)
 
 
 # TOLERANCES
 
 
+@pytest.mark.parametrize("imes", POINTS)
 @pytest.mark.parametrize(
     "charge, discharge, past",
     [
@@ -159,69 +212,89 @@ def test_planted_error_fails(run, design):
         (1.0, 0.9799, "Tdis/Tch past 2 %"),
     ],
 )
-def test_just_past_a_tolerance_fails(capsys, run, charge, discharge, past):
-    set_times(run, "ss_cold", charge, discharge)
+def test_just_past_a_tolerance_fails(capsys, run, imes, charge, discharge, past):
+    set_times(run, "ss_cold", imes, charge, discharge)
     status, lines = main(capsys, run)
     assert status == 1
-    assert lines[1].startswith("phase_model: ss_cold, 3 V")
-    assert lines[1].endswith(f": {past}")
-    assert lines[0].endswith("within 10, 10 and 2 %")
-    assert lines[2].endswith("within 10, 10 and 2 %")
+    for point in POINTS:
+        for corner in CORNERS:
+            line = line_of(lines, corner, point)
+            assert line.endswith(f": {past}" if (corner, point) == ("ss_cold", imes) else WITHIN)
 
 
+@pytest.mark.parametrize("imes", POINTS)
 @pytest.mark.parametrize(
     "charge, discharge",
     [(1.0999, 1.08), (0.9001, 0.91), (1.085, 1.0999), (0.91, 0.9001), (1.0, 1.0199), (1.0, 0.9801)],
 )
-def test_just_inside_a_tolerance_passes(capsys, run, charge, discharge):
-    set_times(run, "ff_hot", charge, discharge)
+def test_just_inside_a_tolerance_passes(capsys, run, imes, charge, discharge):
+    set_times(run, "ff_hot", imes, charge, discharge)
     status, lines = main(capsys, run)
     assert status == 0
-    assert all(line.endswith("within 10, 10 and 2 %") for line in lines[:3])
+    assert all(line.endswith(WITHIN) for line in lines[:-1])
 
 
 def test_two_misses_are_both_named(capsys, run):
-    set_times(run, "tt", 1.2, 1.2)
+    set_times(run, "tt", 5e-07, 1.2, 1.2)
     status, lines = main(capsys, run)
     assert status == 1
-    assert lines[0].endswith(": Tch past 10 % and Tdis past 10 %")
+    assert line_of(lines, "tt", 5e-07).endswith(": Tch past 10 % and Tdis past 10 %")
 
 
-# WORST OVER CORNERS
+# WORST OVER CORNERS AND POINTS
 
 
 # Times in units of the prediction, so that ties are exact
-def comparison(corner, charge):
-    return model.Comparison(corner, 3.3, model.Phases(1.0, 1.0, 2e-6), charge, 1.0)
+def comparison(corner, cell_current, charge):
+    return model.Comparison(corner, cell_current, 3.3, model.Phases(1.0, 1.0, 2e-6), charge, 1.0)
 
 
 @pytest.mark.parametrize(
     "first, second, chosen",
     [(1.125, 1.25, 1), (1.25, 1.125, 0), (0.75, 1.125, 0), (1.125, 0.75, 1), (1.25, 0.75, 0), (0.75, 1.25, 0)],
 )
-def test_worst_is_the_largest_magnitude(first, second, chosen):
-    comparisons = [comparison("tt", first), comparison("ff_hot", second)]
+@pytest.mark.parametrize("runs", [(("tt", 2e-6), ("ff_hot", 2e-6)), (("tt", 1e-6), ("tt", 10e-6)), (("ss_cold", 5e-6), ("tt", 1e-6))])
+def test_worst_is_the_largest_magnitude(runs, first, second, chosen):
+    comparisons = [comparison(*runs[0], first), comparison(*runs[1], second)]
     assert model.worst(comparisons, "Tch") is comparisons[chosen]
 
 
-@pytest.mark.parametrize("order", [("ss_cold", "ff_hot"), ("ff_hot", "ss_cold")])
-def test_worst_line_names_the_corner(capsys, run, order):
-    set_times(run, order[0], 1.03, 1.0)
-    set_times(run, order[1], 1.05, 1.0)
+@pytest.mark.parametrize("charge", [1.25, 0.75])
+def test_worst_of_equal_magnitudes_is_the_first(charge):
+    comparisons = [comparison("tt", 2e-6, charge), comparison("tt", 1e-6, 2 - charge)]
+    assert model.worst(comparisons, "Tch") is comparisons[0]
+
+
+@pytest.mark.parametrize(
+    "smaller, larger",
+    [
+        (("ss_cold", 1e-07), ("ff_hot", 1e-07)),
+        (("ff_hot", 1e-07), ("ss_cold", 1e-07)),
+        (("tt", 5e-08), ("tt", 2.5e-07)),
+        (("tt", 2.5e-07), ("tt", 5e-08)),
+        (("ss_cold", 1e-07), ("ff_hot", 5e-07)),
+        (("ff_hot", 5e-07), ("ss_cold", 1e-07)),
+    ],
+)
+def test_worst_line_names_the_corner_and_point(capsys, run, smaller, larger):
+    set_times(run, *smaller, 1.03, 1.0)
+    set_times(run, *larger, 1.05, 1.0)
     status, lines = main(capsys, run)
     assert status == 1
-    assert lines[-1].startswith(f"phase_model: worst Tch +5.00 % at {order[1]}, ")
-    assert f"Tdis/Tch -4.76 % at {order[1]}" in lines[-1]
+    where = f"{larger[0]} and {CELL[larger[1]]}"
+    assert lines[-1].startswith(f"phase_model: worst Tch +5.00 % at {where}, ")
+    assert f"Tdis/Tch -4.76 % at {where}, " in lines[-1]
 
 
 # BROKEN RUNS
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
-def test_missing_run_folder_fails(capsys, run, corner):
-    shutil.rmtree(folder(run, corner))
+@pytest.mark.parametrize("imes", POINTS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_missing_run_folder_fails(capsys, run, corner, imes):
+    shutil.rmtree(folder(run, corner, imes))
     assert failed(capsys, run) == (
-        f"phase_model: {folder(run, corner)} is missing, so the phase bench did not run at {corner} with imes 1e-07"
+        f"phase_model: {folder(run, corner, imes)} is missing, so the phase bench did not run at {corner} with imes {imes:g}"
     )
 
 
@@ -230,15 +303,17 @@ def test_no_phase_runs_fail(capsys, run):
     assert failed(capsys, run).endswith("is missing, so the phase bench did not run at tt with imes 1e-07")
 
 
+@pytest.mark.parametrize("imes", POINTS)
 @pytest.mark.parametrize("name", ["run.log", "run.sp"])
-def test_missing_file_fails(capsys, run, name):
-    (folder(run, "ss_cold") / name).unlink()
-    assert failed(capsys, run) == f"phase_model: {folder(run, 'ss_cold') / name} is missing"
+def test_missing_file_fails(capsys, run, name, imes):
+    (folder(run, "ss_cold", imes) / name).unlink()
+    assert failed(capsys, run) == f"phase_model: {folder(run, 'ss_cold', imes) / name} is missing"
 
 
+@pytest.mark.parametrize("imes", POINTS)
 @pytest.mark.parametrize("name", ["tch_us", "tdis_us", "td_high_us", "td_low_us"])
-def test_missing_figure_fails(capsys, run, name):
-    path = folder(run, "ff_hot") / "run.log"
+def test_missing_figure_fails(capsys, run, name, imes):
+    path = folder(run, "ff_hot", imes) / "run.log"
     lines = [line for line in path.read_text().splitlines() if not line.startswith(f"{name} = ")]
     path.write_text("\n".join(lines) + "\n")
     assert failed(capsys, run) == f"phase_model: {path}: no {name}"
@@ -268,6 +343,20 @@ def test_garbled_log_fails(capsys, run, old, new, message):
     assert message in line
 
 
+@pytest.mark.parametrize(
+    "corner, imes, old, new, message",
+    [
+        ("tt", 5e-08, "tch_us = 333.4", "tch_us = 333,4", "tch_us reads '333,4', not a number"),
+        ("ss_cold", 2.5e-07, "td_low_us = 0.92", "td_low_us = 0.92e", "td_low_us reads '0.92e', not a number"),
+        ("ff_hot", 5e-07, "tdis_us = 181.3", "tdis_us = 181.3 181.3", "unparsed line 'tdis_us = 181.3 181.3'"),
+    ],
+)
+def test_garbled_log_at_another_point_fails(capsys, run, corner, imes, old, new, message):
+    path = folder(run, corner, imes) / "run.log"
+    edit(path, old, new)
+    assert failed(capsys, run) == f"phase_model: {path}: {message}"
+
+
 def test_other_figures_are_not_read(capsys, run):
     edit(folder(run) / "run.log", "dump_mv = 5.1", "dump_mv = 5.1 mV")
     assert main(capsys, run)[0] == 0
@@ -284,6 +373,42 @@ def test_unparsed_header_fails(capsys, run, header):
     assert failed(capsys, run) == f"phase_model: {path}: unparsed header '{header}'"
 
 
+# signoff titles a deck with the corner's process, its rail as :g, and its
+# res and cap where they are not typical. The corner's own name is taken too.
+@pytest.mark.parametrize(
+    "corner, header",
+    [
+        ("tt", "* run at tt, 3.3 V, 27 C"),
+        ("ss_cold", "* run at ss_cold, 3.0 V, -40 C"),
+        ("ss_cold", "* run at ss_cold, 3 V, -40 C, res high, cap high"),
+        ("ss_cold", "* run at ss, 3.0 V, -40 C"),
+        ("ss_cold", "* run at ss, 3 V, -40 C, res high, cap high"),
+        ("ff_hot", "* run at ff_hot, 3.6 V, 85 C"),
+        ("ff_hot", "* run at ff, 3.6 V, 85 C, res low, cap low"),
+    ],
+)
+def test_header_names_the_corner_or_its_process(capsys, run, corner, header):
+    for imes in POINTS:
+        path = folder(run, corner, imes) / "run.sp"
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join([header, *lines[1:]]) + "\n")
+    status, lines = main(capsys, run)
+    assert status == 0
+    for imes in POINTS:
+        assert line_of(lines, corner, imes).endswith(WITHIN)
+
+
+def test_case_headers_are_signoff_titles():
+    titles = {
+        "tt": "* run at tt, 3.3 V, 27 C",
+        "ss_cold": "* run at ss, 3 V, -40 C, res high, cap high",
+        "ff_hot": "* run at ff, 3.6 V, 85 C, res low, cap low",
+    }
+    for corner in CORNERS:
+        for imes in POINTS:
+            assert (folder(CASES / "run", corner, imes) / "run.sp").read_text().splitlines()[0] == titles[corner]
+
+
 def test_empty_deck_fails(capsys, run):
     path = folder(run) / "run.sp"
     path.write_text("")
@@ -297,10 +422,15 @@ def test_empty_deck_fails(capsys, run):
         ("* run at ss, 3 V,", "* run at ss, 2.6 V,", "is not the run of ss_cold (ss, 3 V, -40 C)"),
         ("-40 C,", "27 C,", "is not the run of ss_cold (ss, 3 V, -40 C)"),
         ("* run at ss, 3 V,", "* run at ss, 3,0 V,", "the header's vdd reads '3,0', not a number"),
+        ("* run at ss, 3 V,", "* run at ff_hot, 3 V,", "is not the run of ss_cold (ss, 3 V, -40 C)"),
+        ("* run at ss, 3 V,", "* run at tt, 3.0 V,", "is not the run of ss_cold (ss, 3 V, -40 C)"),
+        ("* run at ss, 3 V,", "* run at ss_cold, 2.6 V,", "is not the run of ss_cold (ss, 3 V, -40 C)"),
+        ("* run at ss, 3 V,", "* run at ss_hot, 3 V,", "is not the run of ss_cold (ss, 3 V, -40 C)"),
     ],
 )
-def test_header_of_another_run_fails(capsys, run, old, new, message):
-    path = folder(run, "ss_cold") / "run.sp"
+@pytest.mark.parametrize("imes", POINTS)
+def test_header_of_another_run_fails(capsys, run, imes, old, new, message):
+    path = folder(run, "ss_cold", imes) / "run.sp"
     edit(path, old, new)
     line = failed(capsys, run)
     assert line.startswith(f"phase_model: {path}: ")

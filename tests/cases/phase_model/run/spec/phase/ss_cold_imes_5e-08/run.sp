@@ -1,0 +1,7 @@
+* run at ss, 3 V, -40 C, res high, cap high
+.option seed=1
+.temp -40
+.param vdd=3.0
+.include cells.spice
+.param imes=5e-08
+.end
