@@ -1,0 +1,271 @@
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+LOW_FRACTION = 0.25
+HIGH_FRACTION = 0.75
+A = 20
+IREF = 100e-9
+CT = 10e-12
+CORNERS = {"tt": ("tt", 3.3, 27.0), "ss_cold": ("ss", 3.0, -40.0), "ff_hot": ("ff", 3.6, 85.0)}
+TIME_TOLERANCE = 0.10
+RATIO_TOLERANCE = 0.02
+FIGURES = ("tch_us", "tdis_us", "td_high_us", "td_low_us")
+HEADER = re.compile(r"^\* run at (?P<name>\w+), (?P<vdd>\S+) V, (?P<temp>\S+) C(?:, \w+ \w+)*\s*$")
+FIGURE_LINE = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>\S+)(?P<rest>.*)$")
+FAILED_RUN = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|no such vector|^\w+\s*=\s*failed\s*$", re.I)
+
+
+class PhaseError(Exception):
+    pass
+
+
+# Each bench point's imes, as its folder names it, and the cell current that
+# it stands for. The plan names the 100 nA point, so it is compared first.
+POINTS = ((1e-07, 2e-06), (5e-08, 1e-06), (2.5e-07, 5e-06), (5e-07, 1e-05))
+
+
+class Inputs(NamedTuple):
+    cell_current: float
+    a: float
+    iref: float
+    ct: float
+
+
+def design_inputs():
+    return {imes: Inputs(cell_current, A, IREF, CT) for imes, cell_current in POINTS}
+
+
+class Phases(NamedTuple):
+    charge: float
+    discharge: float
+    current: float
+
+
+# MODEL
+
+
+def predict(
+    cell_current,
+    a,
+    iref,
+    ct,
+    vdd,
+    low_fraction,
+    high_fraction,
+    td_high,
+    td_low,
+    measuring_capacitance=0.0,
+    discharge_capacitance=0.0,
+    skew=0.0,
+):
+    imes = cell_current / a
+    charging_capacitance = ct + measuring_capacitance
+    discharging_capacitance = ct + discharge_capacitance
+    swing = (high_fraction - low_fraction) * vdd
+
+    # Both phases ramp over the same span, the threshold swing with the
+    # overshoot past V_H and the undershoot past V_L that the delays leave
+    span = swing + td_high * imes / charging_capacitance + td_low * iref / discharging_capacitance
+    charge = charging_capacitance / imes * span
+    discharge = discharging_capacitance / iref * span
+
+    charge_pin = charge - skew
+    discharge_pin = discharge + skew
+    return Phases(charge_pin, discharge_pin, a * iref * discharge_pin / charge_pin)
+
+
+# RUNS
+
+
+def number(text, where, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise PhaseError(f"{where}: {name} reads '{text}', not a number")
+    if not math.isfinite(value):
+        raise PhaseError(f"{where}: {name} is {value:g}, not a finite number")
+    return value
+
+
+def folder_of(run, corner, imes):
+    return Path(run) / "spec" / "phase" / f"{corner}_imes_{imes!r}"
+
+
+def read_text(path, corner, imes):
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        if not path.parent.is_dir():
+            raise PhaseError(f"{path.parent} is missing, so the phase bench did not run at {corner} with imes {imes:g}")
+        raise PhaseError(f"{path} is missing")
+    except UnicodeDecodeError as error:
+        raise PhaseError(f"{path} is not text ({error})")
+
+
+# signoff titles a deck with the corner's process, and its res and cap where
+# they are not typical. A title with the corner's own name is taken too.
+def read_header(path, corner, imes):
+    lines = read_text(path, corner, imes).splitlines()
+    first = lines[0] if lines else ""
+    match = HEADER.match(first)
+    if not match:
+        raise PhaseError(f"{path}: unparsed header '{first.strip()}'")
+    vdd = number(match["vdd"], path, "the header's vdd")
+    temp = number(match["temp"], path, "the header's temperature")
+    process, rail, corner_temp = CORNERS[corner]
+    if match["name"] not in (corner, process) or not math.isclose(vdd, rail) or not math.isclose(temp, corner_temp):
+        raise PhaseError(f"{path}: header '{first.strip()}' is not the run of {corner} ({process}, {rail:g} V, {corner_temp:g} C)")
+    return vdd
+
+
+def read_log(path, corner, imes):
+    figures = {}
+    for line in read_text(path, corner, imes).splitlines():
+        if FAILED_RUN.search(line):
+            raise PhaseError(f"{path}: ngspice reports '{line.strip()}'")
+        match = FIGURE_LINE.match(line)
+        if not match or match["name"] not in FIGURES:
+            continue
+        name = match["name"]
+        if match["rest"].strip():
+            raise PhaseError(f"{path}: unparsed line '{line.strip()}'")
+        if name in figures:
+            raise PhaseError(f"{path}: {name} is given twice")
+        figures[name] = number(match["value"], path, name)
+
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise PhaseError(f"{path}: no {' and no '.join(missing)}")
+    for name in ("tch_us", "tdis_us"):
+        if figures[name] <= 0:
+            raise PhaseError(f"{path}: {name} is {figures[name]:g}, not a positive time")
+    for name in ("td_high_us", "td_low_us"):
+        if figures[name] < 0:
+            raise PhaseError(f"{path}: {name} is {figures[name]:g}, a negative delay")
+    return figures
+
+
+def read_runs(run):
+    runs = {}
+    for imes, _ in POINTS:
+        for corner in CORNERS:
+            folder = folder_of(run, corner, imes)
+            vdd = read_header(folder / "run.sp", corner, imes)
+            runs[imes, corner] = (vdd, read_log(folder / "run.log", corner, imes))
+    return runs
+
+
+# VERDICT
+
+
+class Comparison(NamedTuple):
+    corner: str
+    cell_current: float
+    vdd: float
+    predicted: Phases
+    charge: float
+    discharge: float
+
+    @property
+    def deviations(self):
+        ratio = (self.discharge / self.charge) / (self.predicted.discharge / self.predicted.charge)
+        return {
+            "Tch": self.charge / self.predicted.charge - 1,
+            "Tdis": self.discharge / self.predicted.discharge - 1,
+            "Tdis/Tch": ratio - 1,
+        }
+
+
+TOLERANCES = {"Tch": TIME_TOLERANCE, "Tdis": TIME_TOLERANCE, "Tdis/Tch": RATIO_TOLERANCE}
+
+
+def within(deviation, tolerance):
+    return abs(deviation) <= tolerance * (1 + 1e-9)
+
+
+def compare(runs, inputs):
+    cell_currents = dict(POINTS)
+    comparisons = []
+    for (imes, corner), (vdd, figures) in runs.items():
+        point = inputs[imes]
+        predicted = predict(
+            point.cell_current,
+            point.a,
+            point.iref,
+            point.ct,
+            vdd,
+            LOW_FRACTION,
+            HIGH_FRACTION,
+            figures["td_high_us"] * 1e-6,
+            figures["td_low_us"] * 1e-6,
+        )
+        charge, discharge = figures["tch_us"] * 1e-6, figures["tdis_us"] * 1e-6
+        comparisons.append(Comparison(corner, cell_currents[imes], vdd, predicted, charge, discharge))
+    return comparisons
+
+
+def misses(comparison):
+    return [name for name, deviation in comparison.deviations.items() if not within(deviation, TOLERANCES[name])]
+
+
+# The first of equal magnitudes is kept, in the order of the output
+def worst(comparisons, name):
+    chosen = None
+    for comparison in comparisons:
+        if chosen is None or abs(comparison.deviations[name]) > abs(chosen.deviations[name]):
+            chosen = comparison
+    return chosen
+
+
+def describe(comparison):
+    predicted, deviations = comparison.predicted, comparison.deviations
+    simulated_current = A * IREF * comparison.discharge / comparison.charge
+    parts = [
+        f"Tch {1e6 * predicted.charge:.2f} us predicted, {1e6 * comparison.charge:.2f} us simulated, {100 * deviations['Tch']:+.2f} %",
+        f"Tdis {1e6 * predicted.discharge:.2f} us, {1e6 * comparison.discharge:.2f} us, {100 * deviations['Tdis']:+.2f} %",
+        f"Tdis/Tch {predicted.discharge / predicted.charge:.4f}, {comparison.discharge / comparison.charge:.4f}, "
+        f"{100 * deviations['Tdis/Tch']:+.2f} %",
+        f"read-out {1e6 * predicted.current:.4f} uA, {1e6 * simulated_current:.4f} uA",
+    ]
+    missed = misses(comparison)
+    verdict = "within 10, 10 and 2 %" if not missed else " and ".join(f"{name} past {100 * TOLERANCES[name]:g} %" for name in missed)
+    return f"phase_model: {comparison.corner}, {comparison.vdd:g} V, {1e6 * comparison.cell_current:g} uA in the cell: {', '.join(parts)}: {verdict}"
+
+
+def check(run, inputs=None):
+    comparisons = compare(read_runs(run), inputs or design_inputs())
+    lines = [describe(comparison) for comparison in comparisons]
+    largest = [(name, worst(comparisons, name)) for name in TOLERANCES]
+    lines.append(
+        "phase_model: worst "
+        + ", ".join(
+            f"{name} {100 * chosen.deviations[name]:+.2f} % at {chosen.corner} and {1e6 * chosen.cell_current:g} uA" for name, chosen in largest
+        )
+        + ", against 10, 10 and 2 %"
+    )
+    return lines, not any(misses(comparison) for comparison in comparisons)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Tch, Tdis and their ratio of the phase bench at 1, 2, 5 and 10 uA in the cell, at each corner "
+        "on its own rail, against the phase-time model."
+    )
+    parser.add_argument("--run", default="build/signoff/potentiostat_sky130", help="the whole run's folder")
+    args = parser.parse_args(argv)
+
+    try:
+        lines, passed = check(args.run)
+    except PhaseError as error:
+        print(f"phase_model: {error}")
+        return 1
+    print("\n".join(lines))
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
