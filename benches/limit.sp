@@ -7,10 +7,14 @@ Ven EN 0 {vdd}
 Vref VREF 0 0.7
 Vsource SUPPLY 0 {vdd}
 Iref SUPPLY IREF 100n
-Vimes IMES 0 {vdd/2}
+* charge phase, Imes into CT
+Vcharge CHARGE 0 {vdd}
+Vcharge_b CHARGE_B 0 0
+Vct CT 0 {vdd/2}
+Vdump DUMP 0 {vdd/4}
 
 Xota VDD 0 EN VREF RE GATE IREF ota
-Xdriver VDD 0 EN GATE CEOUT IMES IREF driver
+Xdriver VDD 0 EN GATE CEOUT CT DUMP CHARGE CHARGE_B IREF driver
 Vce CEOUT CE 0
 
 R1 CE RE 10k

@@ -9,12 +9,16 @@ Ven EN 0 {vdd}
 Vref VREF 0 0.7
 Vsource SUPPLY 0 {vdd}
 Iref SUPPLY IREF 100n
-Vimes IMES 0 {vdd/2}
+* charge phase, Imes into CT
+Vcharge CHARGE 0 {vdd}
+Vcharge_b CHARGE_B 0 0
+Vct CT 0 {vdd/2}
+Vdump DUMP 0 {vdd/4}
 
 Xota VDD 0 EN VREF RE OUT IREF ota
 Vprobe GATE OUT dc 0 ac 0
 Iprobe 0 OUT dc 0 ac 0
-Xdriver VDD 0 EN GATE CE IMES IREF driver
+Xdriver VDD 0 EN GATE CE CT DUMP CHARGE CHARGE_B IREF driver
 
 * cell model
 R1 CE RE 10k

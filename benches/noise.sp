@@ -7,10 +7,14 @@ Ven EN 0 {vdd}
 Vref VREF 0 dc 0.7 ac 1
 Vsource SUPPLY 0 {vdd}
 Iref SUPPLY IREF 100n
-Vimes IMES 0 {vdd/2}
+* charge phase, Imes into CT
+Vcharge CHARGE 0 {vdd}
+Vcharge_b CHARGE_B 0 0
+Vct CT 0 {vdd/2}
+Vdump DUMP 0 {vdd/4}
 
 Xota VDD 0 EN VREF RE GATE IREF ota
-Xdriver VDD 0 EN GATE CE IMES IREF driver
+Xdriver VDD 0 EN GATE CE CT DUMP CHARGE CHARGE_B IREF driver
 
 R1 CE RE 10k
 R2 RE 0 350k

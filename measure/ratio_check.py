@@ -308,8 +308,8 @@ def setup(header, netlists):
     return [*header, *([] if seeded else [SEED]), *[f".include {path}" for path in netlists], STEP_LIMITS]
 
 
-# I(CE) comes from the drop across R1 and I(IMES) from an ammeter of the
-# deck's own, in series with the source that holds IMES.
+# I(CE) comes from the drop across R1, and Imes from an ammeter of the deck's
+# own in series with the source that holds CT in the charge phase.
 def independent_deck(point, header, netlists):
     return "\n".join(
         [
@@ -320,10 +320,13 @@ def independent_deck(point, header, netlists):
             f"Vref VREF 0 {VREF}",
             "Vsource SUPPLY 0 {vdd}",
             "Iref SUPPLY IREF 100n",
-            "Vhold IMES 0 {frac*vdd}",
-            "Vmeter IMESOUT IMES 0",
+            "Vcharge CHARGE 0 {vdd}",
+            "Vcharge_b CHARGE_B 0 0",
+            "Vhold CT 0 {frac*vdd}",
+            "Vmeter CTOUT CT 0",
+            "Vdump DUMP 0 {vdd/4}",
             "Xota VDD 0 EN VREF RE GATE IREF ota",
-            "Xdriver VDD 0 EN GATE CE IMESOUT IREF driver",
+            "Xdriver VDD 0 EN GATE CE CTOUT DUMP CHARGE CHARGE_B IREF driver",
             f"R1 CE RE {R1_OHM:g}",
             "R2 RE 0 {r2}",
             f".nodeset v(re)={VREF}",
@@ -346,16 +349,16 @@ def read_bench(path):
     if ".control" not in [line.strip() for line in lines]:
         raise RatioError(f"{path} has no .control block")
     circuit = [line for line in lines[1:] if line.strip() and not line.startswith("*") and not line.startswith(".")]
-    if not any("IMES" in line.split()[1:] for line in circuit):
-        raise RatioError(f"{path} has no node IMES")
+    if not any("CT" in line.split()[1:] for line in circuit):
+        raise RatioError(f"{path} has no node CT")
     return lines
 
 
-# The injection sinks current from IMES, which the bench's source holds, so
+# The injection sinks current from CT, which the bench's source holds, so
 # only the current read into that source falls.
 def bench_deck(lines, header, netlists, injection):
     control = [line.strip() for line in lines].index(".control")
-    extra = [] if injection is None else [f"Iinject IMES 0 {injection!r}"]
+    extra = [] if injection is None else [f"Iinject CT 0 {injection!r}"]
     return "\n".join([lines[0], *setup(header, netlists), *lines[1:control], *extra, *lines[control:], ""])
 
 
@@ -397,7 +400,7 @@ def parse_independent(text, where):
         raise RatioError(f"{where}: RE is at {values['v(re)']:.4f} V, so the loop did not hold it at {VREF} V")
     cell = (values["v(ce)"] - values["v(re)"]) / R1_OHM
     if cell <= 0 or values["i(vmeter)"] <= 0:
-        raise RatioError(f"{where}: I(CE) {cell:g} A and I(IMES) {values['i(vmeter)']:g} A do not both leave driver")
+        raise RatioError(f"{where}: I(CE) {cell:g} A and I(CT) {values['i(vmeter)']:g} A do not both leave driver")
     return cell, values["i(vmeter)"]
 
 
@@ -429,7 +432,7 @@ def within(difference):
 
 
 def judge(kit, row, point, figure, independent, plain, injected, injection, cell):
-    place = f"{TYPICAL}, {point['vdd']:g} V, IMES at {point['frac']:g} VDD, r2 {point['r2'] / 1e3:g} kOhm"
+    place = f"{TYPICAL}, {point['vdd']:g} V, CT at {point['frac']:g} VDD, r2 {point['r2'] / 1e3:g} kOhm"
     head = f"ratio_check {kit}: {row} at {place}"
     difference = independent - figure
     compared = f"the run reads {figure:.6f} %, the independent deck {independent:.6f} %, {difference:+.1e} % apart"
@@ -438,7 +441,7 @@ def judge(kit, row, point, figure, independent, plain, injected, injection, cell
 
     predicted = -100 * MIRROR_RATIO * injection / cell
     moved = injected - plain
-    shown = f"{1e9 * injection:.4g} nA drawn from IMES moved the bench by {moved:+.6f} % against {predicted:+.6f} % predicted"
+    shown = f"{1e9 * injection:.4g} nA drawn from CT moved the bench by {moved:+.6f} % against {predicted:+.6f} % predicted"
     if moved * predicted <= 0:
         return f"{head}: {shown}, the wrong way", False
     if not within(moved - predicted):
@@ -473,7 +476,7 @@ def check(kit, run, limits, bench, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="The ratio bench's figure at the typical point of largest error in a whole signoff run, "
-        "against an independent deck, and the bench's move under a known current drawn from IMES."
+        "against an independent deck, and the bench's move under a known current drawn from CT."
     )
     parser.add_argument("--kit", required=True)
     parser.add_argument("--run", help="the whole run's folder, build/signoff/potentiostat_KIT by default")

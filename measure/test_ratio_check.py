@@ -19,7 +19,7 @@ INDEPENDENT = 100 * (20 * 5.003052298384325e-07 / CELL_A - 1)
 PREDICTED = -100 * 20 * 5e-09 / CELL_A
 PLAIN = 0.0605324
 TOLERANCE = check.TOLERANCE_PCT
-HEAD = "ratio_check sky130: output_mirror_systematic at tt, 3.3 V, IMES at 0.25 VDD, r2 70 kOhm"
+HEAD = "ratio_check sky130: output_mirror_systematic at tt, 3.3 V, CT at 0.25 VDD, r2 70 kOhm"
 
 
 class Simulator:
@@ -96,7 +96,7 @@ def test_case_agrees(capsys, run, tmp_path, simulator):
     assert status == 0
     assert lines == [
         f"{HEAD}: the run reads 0.060532 %, the independent deck 0.060532 %, +3.4e-08 % apart, and 5 nA drawn "
-        "from IMES moved the bench by -0.999994 % against -0.999995 % predicted, both within 0.001 %"
+        "from CT moved the bench by -0.999994 % against -0.999995 % predicted, both within 0.001 %"
     ]
 
 
@@ -121,10 +121,13 @@ def test_decks(capsys, run, tmp_path, simulator):
         assert [line for line in deck if line.startswith(".option seed")] == [".option seed=1 "]
         assert ".param vdd=3.3" in deck and ".param frac=0.25" in deck and ".param r2=70000.0" in deck
 
-    assert "Vmeter IMESOUT IMES 0" in independent
-    assert "Xdriver VDD 0 EN GATE CE IMESOUT IREF driver" in independent
-    assert "Iinject IMES 0 5e-09" in injected
-    assert injected.index("Iinject IMES 0 5e-09") < injected.index(".control")
+    assert "Vmeter CTOUT CT 0" in independent
+    assert "Xdriver VDD 0 EN GATE CE CTOUT DUMP CHARGE CHARGE_B IREF driver" in independent
+    for line in ("Vcharge CHARGE 0 {vdd}", "Vcharge_b CHARGE_B 0 0", "Vdump DUMP 0 {vdd/4}"):
+        assert line in independent
+        assert line in plain
+    assert "Iinject CT 0 5e-09" in injected
+    assert injected.index("Iinject CT 0 5e-09") < injected.index(".control")
     assert not any(line.startswith("Iinject") for line in plain)
     assert [line for line in injected if not line.startswith("Iinject")] == plain
     assert simulator.spiceinit.splitlines()[0] == "set num_threads=1"
@@ -176,7 +179,7 @@ def test_injection_moving_the_wrong_way_fails(capsys, run, tmp_path, simulator):
     simulator.figure("injected", round(PLAIN - PREDICTED, 6))
     line = failed(capsys, run, tmp_path)
     assert line == (
-        f"{HEAD}: 5 nA drawn from IMES moved the bench by +0.999995 % against -0.999995 % predicted, the wrong way"
+        f"{HEAD}: 5 nA drawn from CT moved the bench by +0.999995 % against -0.999995 % predicted, the wrong way"
     )
 
 
@@ -231,7 +234,7 @@ def test_low_rail_point_is_taken_when_it_is_largest(capsys, run, tmp_path, simul
     set_value(run, LOW_RAIL_POINT, -0.5, row="output_mirror_systematic_low_rail")
     line = failed(capsys, run, tmp_path)
     assert line.startswith(
-        "ratio_check sky130: output_mirror_systematic_low_rail at tt, 2.6 V, IMES at 0.25 VDD, r2 70 kOhm: "
+        "ratio_check sky130: output_mirror_systematic_low_rail at tt, 2.6 V, CT at 0.25 VDD, r2 70 kOhm: "
         "the run reads -0.500000 %"
     )
     assert ".param vdd=2.6" in simulator.decks["independent"].splitlines()
@@ -455,7 +458,7 @@ def test_missing_bench_fails(capsys, run, tmp_path, simulator):
     assert failed(capsys, run, tmp_path, bench=tmp_path / "ratio.sp") == f"ratio_check sky130: {tmp_path / 'ratio.sp'} is missing"
 
 
-@pytest.mark.parametrize("old, new, message", [(".control\n", "", "has no .control block"), ("IMES", "IOUT", "has no node IMES")])
+@pytest.mark.parametrize("old, new, message", [(".control\n", "", "has no .control block"), ("CT", "COUT", "has no node CT")])
 def test_bad_bench_fails(capsys, run, tmp_path, simulator, old, new, message):
     bench = tmp_path / "ratio.sp"
     text = BENCH.read_text()

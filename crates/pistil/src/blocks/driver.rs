@@ -8,7 +8,9 @@ use crate::primitives::mos::Mos;
 use crate::sizing::{CoreSizing, Follow};
 use crate::{bail, Error, Result};
 
-pub const PORTS: [&str; 7] = ["VDD", "VSS", "EN", "GATE", "CE", "IMES", "NBIAS"];
+pub const PORTS: [&str; 10] = [
+    "VDD", "VSS", "EN", "GATE", "CE", "CT", "DUMP", "CHARGE", "CHARGE_B", "NBIAS",
+];
 
 // M5 carries up to the CE limit in moderate inversion.
 pub const FOLLOWER_WIDTH_UM: f64 = 5.0;
@@ -54,7 +56,7 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
 
 // The small NMOS devices share one row of their island. The output mirror's
 // rows stand in the PMOS island, with the sense and its cascode, the cascode
-// bias and the PMOS switches in a row above them.
+// bias, the PMOS switches and the Imes steering pair in a row above them.
 pub fn driver_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize) -> Result<Cell> {
     use MosKind::{Nmos, Pmos};
     use Side::{Left, Right};
@@ -106,7 +108,7 @@ pub fn driver_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize) -> Result
         block.place(&format!("mirror{fold}"), cell, Left, &joins)?;
     }
 
-    // SENSE, CASCODE BIAS AND SWITCHES
+    // SENSE, CASCODE BIAS, SWITCHES AND STEERING
     block.row()?;
     block.place(
         "sense",
@@ -138,6 +140,17 @@ pub fn driver_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize) -> Result
             enable_p,
             ("off_mirror", switch(kit, Pmos, switch_length), "D", "EN", "VDD"),
             ("off_cascode", switch(kit, Pmos, switch_length), "VB", "EN", "VDD"),
+        ],
+    )?;
+
+    // The pair steers Imes at the output cascode, so that the route from here
+    // to the oscillator stays part of CT in both phases (R3.2).
+    let steering = switch(kit, Pmos, switch_length);
+    block.place_devices(
+        Right,
+        &[
+            ("steer_charge", steering.clone(), "CT", "CHARGE_B", "IMES"),
+            ("steer_dump", steering, "DUMP", "CHARGE", "IMES"),
         ],
     )?;
 
@@ -199,5 +212,43 @@ mod tests {
             units.push((unit.width_um, unit.length_um, unit.series));
         }
         assert_ne!(units[0], units[1]);
+    }
+
+    #[test]
+    fn the_steering_pair_joins_imes_to_ct_and_dump() {
+        for name in ["sky130", "sg13g2"] {
+            let (kit, sizing) = kit_and_sizing(name);
+            let cell = driver(&kit, &sizing).unwrap();
+            for (instance, drain, gate) in [("steer_charge", "CT", "CHARGE_B"), ("steer_dump", "DUMP", "CHARGE")] {
+                let devices: Vec<_> = cell
+                    .netlist
+                    .devices
+                    .iter()
+                    .filter(|device| device.name.starts_with(instance))
+                    .collect();
+                assert_eq!(devices.len(), 1, "{name}: {devices:?}");
+                let device = devices[0];
+                assert_eq!(device.kind, MosKind::Pmos, "{name}: {device:?}");
+                let nets = (
+                    &device.drain[..],
+                    &device.gate[..],
+                    &device.source[..],
+                    &device.body[..],
+                );
+                assert_eq!(nets, (drain, gate, "IMES", "VDD"), "{name}");
+            }
+
+            let outputs = cell
+                .netlist
+                .devices
+                .iter()
+                .filter(|device| device.name.starts_with("mirror"))
+                .filter(|device| device.drain == "IMES" || device.source == "IMES")
+                .count();
+            assert!(outputs > 0, "{name}: no mirror device drives IMES");
+            assert!(!PORTS.contains(&"IMES"));
+            assert!(cell.layout.names.iter().any(|label| label.net == "IMES"), "{name}");
+            assert!(cell.layout.pins.iter().all(|pin| pin.net != "IMES"), "{name}");
+        }
     }
 }

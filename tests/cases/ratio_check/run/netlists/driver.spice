@@ -1,2 +1,2 @@
-.subckt driver VDD VSS EN GATE CE IMES NBIAS
+.subckt driver VDD VSS EN GATE CE CT DUMP CHARGE CHARGE_B NBIAS
 .ends driver
