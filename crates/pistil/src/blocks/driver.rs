@@ -55,8 +55,8 @@ pub fn driver(kit: &Kit, sizing: &CoreSizing) -> Result<Cell> {
 }
 
 // The small NMOS devices share one row of their island. The output mirror's
-// rows stand in the PMOS island, with the sense and its cascode, the cascode
-// bias, the PMOS switches and the Imes steering pair in a row above them.
+// rows stand in the PMOS island, with the Imes steering pair, the sense and
+// its cascode, the cascode bias and the PMOS switches in a row above them.
 pub fn driver_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize) -> Result<Cell> {
     use MosKind::{Nmos, Pmos};
     use Side::{Left, Right};
@@ -108,8 +108,20 @@ pub fn driver_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize) -> Result
         block.place(&format!("mirror{fold}"), cell, Left, &joins)?;
     }
 
-    // SENSE, CASCODE BIAS, SWITCHES AND STEERING
+    // STEERING, SENSE, CASCODE BIAS AND SWITCHES
     block.row()?;
+    // The pair steers Imes at the output cascode, so that the route from here
+    // to the oscillator stays part of CT in both phases (R3.2). It stands on
+    // the mirror's side, so that IMES needs no bridge and the row keeps its height.
+    let steering = switch(kit, Pmos, switch_length);
+    block.place_devices(
+        Left,
+        &[
+            ("steer_charge", steering.clone(), "CT", "CHARGE_B", "IMES"),
+            ("steer_dump", steering, "DUMP", "CHARGE", "IMES"),
+        ],
+    )?;
+
     block.place(
         "sense",
         sense(follow).island_cell(kit, "sense")?,
@@ -140,17 +152,6 @@ pub fn driver_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize) -> Result
             enable_p,
             ("off_mirror", switch(kit, Pmos, switch_length), "D", "EN", "VDD"),
             ("off_cascode", switch(kit, Pmos, switch_length), "VB", "EN", "VDD"),
-        ],
-    )?;
-
-    // The pair steers Imes at the output cascode, so that the route from here
-    // to the oscillator stays part of CT in both phases (R3.2).
-    let steering = switch(kit, Pmos, switch_length);
-    block.place_devices(
-        Right,
-        &[
-            ("steer_charge", steering.clone(), "CT", "CHARGE_B", "IMES"),
-            ("steer_dump", steering, "DUMP", "CHARGE", "IMES"),
         ],
     )?;
 
