@@ -28,9 +28,12 @@ Ven EN 0 {vdd}
 Vref VREF 0 0.7
 Vsource SUPPLY 0 {vdd}
 Iref SUPPLY IREF 100n
-Vimes IMES 0 {frac*vdd}
+Vcharge CHARGE 0 {vdd}
+Vcharge_b CHARGE_B 0 0
+Vct CT 0 {frac*vdd}
+Vdump DUMP 0 {vdd/4}
 Xota VDD 0 EN VREF RE GATE IREF ota
-Xdriver VDD 0 EN GATE CEOUT IMES IREF driver
+Xdriver VDD 0 EN GATE CEOUT CT DUMP CHARGE CHARGE_B IREF driver
 Vce CEOUT CE 0
 R1 CE RE 10k
 R2 RE 0 {r2}
@@ -39,7 +42,7 @@ Cre RE 0 10p
 .nodeset v(re)=0.7
 .control
 op
-let error = 100*(20*i(vimes)/i(vce) - 1)
+let error = 100*(20*i(vct)/i(vce) - 1)
 echo "ratio_err_pct = $&error"
 .endc
 .param vdd=3.3
