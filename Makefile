@@ -81,7 +81,7 @@ sizing: venv build
 # offset_budget.py holds the predicted OTA offset against the offset_sigma row,
 # from build/sizing/sky130, which make sizing writes and make test runs first.
 # ratio_check.py repeats the ratio bench's worst typical point with a deck of
-# its own and with a known current drawn from IMES.
+# its own and with a known current drawn from CT.
 signoff: venv build
 	@status=0
 	for config in $(CONFIGS); do

@@ -1,6 +1,6 @@
 # OTA and output driver
 
-The potentiostat core's control loop is split into two cells at the net from the OTA output to the gate of the follower M5, which every feedback path crosses (design review R2.1). `ota` compares RE with VREF and drives that net. `driver` holds M5 and the output mirror, which sources the cell current into CE and copies 1/A of it to IMES for the oscillator. Both cells are drawn by `crates/pistil/src/blocks/` from the sizes of `pistil-gen size`, for SKY130 and SG13G2. The SKY130 cells are signed off in `signoff/potentiostat_sky130.toml`.
+The potentiostat core's control loop is split into two cells at the net from the OTA output to the gate of the follower M5, which every feedback path crosses (design review R2.1). `ota` compares RE with VREF and drives that net. `driver` holds M5 and the output mirror, which sources the cell current into CE and copies 1/A of it, Imes, which a steering pair passes to the oscillator's CT or DUMP. Both cells are drawn by `crates/pistil/src/blocks/` from the sizes of `pistil-gen size`, for SKY130 and SG13G2. The SKY130 cells are signed off in `signoff/potentiostat_sky130.toml`.
 
 ## OTA
 
@@ -35,8 +35,9 @@ The bias devices carry no matching, so the block fixes them instead of the sizin
 ## Driver
 
 - M5 is an NMOS follower of 4 fingers of 5/1. Its drain is the diode side IN of the output mirror and its source is CE.
-- The output mirror is the Mirror primitive as `pistil-gen size` sizes it, with 20 input units and 1 output unit of two fingers and a wide-swing cascode over each unit. Its output is IMES. The block draws it folded into each row count that its units allow (1, 3, 7 and 21 rows) and keeps the smallest box, with the output unit in the middle of the middle row.
+- The output mirror is the Mirror primitive as `pistil-gen size` sizes it, with 20 input units and 1 output unit of two fingers and a wide-swing cascode over each unit. Its output is the inner node IMES, between the output cascode and the steering pair. The block draws it folded into each row count that its units allow (1, 3, 7 and 21 rows) and keeps the smallest box, with the output unit in the middle of the middle row.
 - The cascode gate VB is one PMOS diode at 50 nA from NBIAS, which the sizing chooses so that the units keep their VDSAT at 20 uA and 0.1 V more at every corner (R4.2).
+- The Imes steering pair is two PMOS switches of the least width and L 1 um at IMES. `steer_charge` passes Imes into CT while CHARGE_B is low, in the charge phase, and `steer_dump` passes it into DUMP, which the oscillator holds at VDD/4, while CHARGE is low. As the pair sits in `driver` at the output cascode, the route from `driver` to `oscillator` is part of CT in both phases (R3.2).
 - The CE current limit compares a copy of the cell current with a share of IREF. The sense is a PMOS stack of the unit's length and series count on the mirror's gate, 1/390 of the diode side's width, under a cascode on VB of 1/390 of the input cascodes' width, so that it is a replica of the diode side at about the same VSD (R4.1). An NMOS copy of 6 fingers sinks 60 nA. Above that, the excess flows into a one-finger NMOS diode, and its copy of 20 fingers pulls the gate of M5 down. The loop settles where the clamp takes what the saturated OTA sources.
 
 The parts that follow the unit on each kit, from `pistil-gen size --kit K`:
@@ -59,7 +60,10 @@ We chose the current comparison over a limit set by the cascode's saturation. A 
 | EN | input | high enables the driver |
 | GATE | input | gate of M5, from OUT of `ota` |
 | CE | output | counter electrode |
-| IMES | output | Icell / 20 |
+| CT | output | Icell / 20 in the charge phase, to the timing capacitor |
+| DUMP | output | Icell / 20 in the discharge phase, to the dump node at VDD/4 |
+| CHARGE | input | high in the charge phase, gate of `steer_dump` |
+| CHARGE_B | input | complement of CHARGE, gate of `steer_charge` |
 | NBIAS | input | NMOS bias gate, joined to IREF of `ota` |
 
 ## Enable
@@ -69,7 +73,7 @@ While EN is low, every bias is off and CE is open.
 - In `ota`, an inverter gives ENB. IREF is pulled to VSS, which turns off every NMOS copy, the tail's PMOS diode is pulled to VDD and OUT is pulled to VSS.
 - In `driver`, a second inverter pulls GATE to VSS, and the mirror's gate and VB are pulled to VDD, so M5 and the mirror are off.
 
-No bench of the configuration drives EN low yet, and the startup bench of the whole core will (step 7). A scratch deck outside the project, run with `signoff sim` on the extracted cells at each corner with EN low and 0.5 V forced on CE, read 0.09 to 0.59 nA from VDD, 2.0 to 3.8 pA into CE, 3.0 to 3.8 pA out of IMES and GATE within 0.2 uV of VSS.
+No bench of the configuration drives EN low yet, and the startup bench of the whole core will (step 7). A scratch deck outside the project, run with `signoff sim` on the extracted cells at each corner with EN low and 0.5 V forced on CE, read 0.09 to 0.59 nA from VDD, 2.0 to 3.8 pA into CE, 3.0 to 3.8 pA out of IMES, then a port, and GATE within 0.2 uV of VSS.
 
 ## Layout
 
@@ -79,6 +83,7 @@ A block draws its devices in islands, stacked from the bottom up, with a bus cha
 - Every pin reaches its bus on one straight met2 wire, which crosses the ring and the members between it and its side. A member is stepped up in its row until none of its wires passes within the met2 spacing of another net's met2 in those members. The `driver`'s small NMOS devices share one row this way.
 - A matched group keeps its own unit order and a dummy at each end, as its primitive draws it.
 - The rails stand nearest the islands in each channel. A net used on both sides has a met2 bridge under the islands. Inner nets carry a text label on their bus.
+- The steering pair stands at the left end of the top PMOS row, on the mirror's side, so that IMES keeps to the left bus without a bridge and the row keeps its height. At the right end, beside the other switches, the SKY130 box was 350.16 x 108.35 um (37,938 um2) with the pair innermost and 350.16 x 106.18 um (37,180 um2) with it outermost, against 349.56 x 102.44 um (35,807 um2) on the left.
 - The pair keeps a ring of its own, since its well is its common source. It stands in the first row of the NMOS island, with 0.765 um more around it on SKY130 (0.625 um on SG13G2), so that its well tap keeps the kit's spacing to the island's p tap and its well keeps the spacing to the island's n diffusion.
 - The pair's fingers are halved until its diffusion lies within the latch-up distance of its own ring, which makes 40 fingers of 8.975 um a side on SKY130.
 - The output mirror's rows stand in one PMOS island (`Mirror::fold_island_cells`), with a tap strip between each pair of rows. That is three rows of seven units on SKY130 and one row of 21 on SG13G2, the smaller box of each kit's block.
@@ -88,7 +93,7 @@ A block draws its devices in islands, stacked from the bottom up, with a bus cha
 | ota | NMOS, VSS | pair in its own ring; m3 with enable_n; m7 with off_reference; m4 with off_output; m8; reference with tail_copy |
 | ota | PMOS, VDD | m9 with enable_p; m10 with off_tail; tail_diode with tail |
 | driver | NMOS, VSS | clamp, sink, excess and cascode_copy on the left, m5, off_gate and enable_n on the right |
-| driver | PMOS, VDD | mirror0; mirror1; mirror2 (SKY130) or mirror0 (SG13G2); sense and sense_cascode on the left, cascode_diode, enable_p, off_mirror and off_cascode on the right |
+| driver | PMOS, VDD | mirror0; mirror1; mirror2 (SKY130) or mirror0 (SG13G2); steer_charge, steer_dump, sense and sense_cascode on the left, cascode_diode, enable_p, off_mirror and off_cascode on the right |
 
 ### The compensation capacitor over the islands
 
@@ -117,10 +122,10 @@ From `signoff run signoff/potentiostat_sky130.toml`, run whole on the extracted 
 | CE current with RE on WE, uA | 22.2 / 17.5 | 20.5 / 15.7 | 23.0 / 18.5 | 12 to 30 |
 | Noise at RE, 0.1 Hz to 1 kHz, uVrms | 7.93 / 7.93 | 6.80 / 6.80 | 8.71 / 8.71 | none, stretch |
 | Output mirror ratio error, worst, % | | | | -0.3 to 0.3 |
-| on the corner's rail, now | +0.057 | +0.045 | +0.072 | |
-| on 2.6 V, now | -0.025 | -0.040 | +0.048 | |
+| on the corner's rail, now | +0.050 | -0.033 | +0.075 | |
+| on 2.6 V, now | -0.028 | -0.043 | +0.040 | |
 
-Every row of the configuration that has its bench is met. The margins, the offset and the noise did not move with the new sense and VB. The limit fell by 4.7 to 4.8 uA, as explained under Limit below.
+Every row of the configuration that has its bench is met. The margins, the offset and the noise did not move with the new sense and VB. The limit fell by 4.7 to 4.8 uA, as explained under Limit below. The ratio rows are from the tree with the Imes steering pair. The pair moved the margins by 0.005 degrees or less and the offset by 0.0001 mV, and left the limit and the noise as they were.
 
 Before the cells were drawn in islands, on the cells of one ring per device, the offset read 1.259 mV and the margins at 70 and 700 kOhm 71.0 and 60.1 degrees at tt, 72.2 and 62.5 at ss_cold and 69.1 and 56.4 at ff_hot. The margins fell by 0.7 to 0.8 degrees with the islands, which the capacitance of the wiring under the array and the longer buses account for.
 
@@ -167,7 +172,7 @@ The 40-sample figure moves with the layout. With the output mirror in one row, t
 
 ### Area
 
-`measure/block_areas.py` reads each cell's GDS. The gate area is poly over diffusion with the dummies, the tap is every tap shape that holds no gate, which is the rings and strips, and the capacitor columns give the MIM plates and the box around them. Before is a build of commit `a09dfd4`, with a ring for each device in two columns, after is commit `d17f40a`, drawn in islands, and re-sized is this tree, with the sense, its cascode and VB following the unit and the mirror's fold chosen by the block.
+`measure/block_areas.py` reads each cell's GDS. The gate area is poly over diffusion with the dummies, the tap is every tap shape that holds no gate, which is the rings and strips, and the capacitor columns give the MIM plates and the box around them. Before is a build of commit `a09dfd4`, with a ring for each device in two columns, after is commit `d17f40a`, drawn in islands, re-sized is commit `ff81612`, with the sense, its cascode and VB following the unit and the mirror's fold chosen by the block, and steered is this tree, with the Imes steering pair.
 
 | Cell | Kit | Box, um | Box, um2 | Gate, um2 | Ring and tap, um2 | MIM plates, um2 | Capacitor box, um2 | Line, um2 |
 |---|---|---|---|---|---|---|---|---|
@@ -176,13 +181,15 @@ The 40-sample figure moves with the layout. With the output mirror in one row, t
 | driver, before | SKY130 | 436.05 x 90.14 | 39,305 | 14,440 | 1,148 | 0 | 0 | 16,000 |
 | driver, after | SKY130 | 346.56 x 101.72 | 35,252 | 14,440 | 1,030 | 0 | 0 | 16,000 |
 | driver, re-sized | SKY130 | 347.16 x 102.44 | 35,561 | 14,342 | 1,031 | 0 | 0 | 16,000 |
+| driver, steered | SKY130 | 349.56 x 102.44 | 35,807 | 14,343 | 1,031 | 0 | 0 | 16,000 |
 | ota, before | SG13G2 | 215.99 x 127.94 | 27,634 | 660 | 546 | 4,303 | 8,450 | SKY130's figure |
 | ota, after | SG13G2 | 128.46 x 92.64 | 11,901 | 660 | 442 | 4,303 | 8,450 | SKY130's figure |
 | driver, before | SG13G2 | 281.22 x 94.52 | 26,580 | 2,519 | 533 | 0 | 0 | SKY130's figure |
 | driver, after | SG13G2 | 189.50 x 98.23 | 18,614 | 2,519 | 418 | 0 | 0 | SKY130's figure |
 | driver, re-sized | SG13G2 | 267.99 x 65.58 | 17,573 | 4,212 | 411 | 0 | 0 | SKY130's figure |
+| driver, steered | SG13G2 | 270.82 x 65.58 | 17,759 | 4,213 | 411 | 0 | 0 | SKY130's figure |
 
-The SKY130 boxes agree with signoff's `CELL.area_um2` of the whole runs (9,126.8 and 35,252 um2 after, 35,561 um2 re-sized). The `ota` rows did not change with the re-sizing. As a second count of the gate column, the W times L of the MOS devices in the SKY130 `ota` netlist sum to 1,781.5 um2 for the active devices and 323.8 um2 for the dummies, 2,105.3 um2 in all. On SKY130 the 4 by 9 core has 66 plates with its dummy ring against 64 for 6 by 6. The SG13G2 cells passed a scratch `signoff run --only drc,lvs,lef` of both cells outside CI, once after the islands and once on the re-sized `driver` of this tree, as SG13G2 has no sign-off configuration for the core yet.
+The SKY130 boxes agree with signoff's `CELL.area_um2` of the whole runs (9,126.8 and 35,252 um2 after, 35,561 um2 re-sized and 35,807 um2 steered). The steering pair widened `driver` by the buses of its four new ports and left its height as it was. The `ota` rows did not change with the re-sizing. As a second count of the gate column, the W times L of the MOS devices in the SKY130 `ota` netlist sum to 1,781.5 um2 for the active devices and 323.8 um2 for the dummies, 2,105.3 um2 in all. On SKY130 the 4 by 9 core has 66 plates with its dummy ring against 64 for 6 by 6. The SG13G2 cells passed a scratch `signoff run --only drc,lvs,lef` of both cells outside CI, once after the islands and once on the re-sized `driver`, as SG13G2 has no sign-off configuration for the core yet.
 
 - `ota` on SKY130 meets its line.
 - `driver` on SG13G2 lies under the SKY130 figure.
@@ -192,7 +199,7 @@ The SKY130 boxes agree with signoff's `CELL.area_um2` of the whole runs (9,126.8
 
 We recorded these attempts on the missed targets. Each figure is the box of a `pistil-gen build`.
 
-The block now draws the output mirror in each row count that its 21 units allow and keeps the smallest box. These boxes are from a scratch unit test, not kept in the tree, that called `driver_drawn_with` for each row count on both kits, with the small NMOS devices in one row.
+The block now draws the output mirror in each row count that its 21 units allow and keeps the smallest box. These boxes are from a scratch unit test, not kept in the tree, that called `driver_drawn_with` for each row count on both kits, with the small NMOS devices in one row, before the steering pair.
 
 | Mirror rows | SKY130 box, um | SKY130, um2 | SG13G2 box, um | SG13G2, um2 |
 |---|---|---|---|---|
@@ -228,29 +235,40 @@ The plan's lines for the OTA's branches and for the OTA and cascode bias come to
 
 ### Output mirror ratio
 
-`benches/ratio.sp` holds the core in the loop as `benches/offset.sp` does, with R1 of 10 kOhm from CE to RE and R2 = r2 from RE to ground, and holds IMES at frac times VDD with a voltage source. A 0 V source in series with CE reads I(CE), and the source on IMES reads I(IMES). Both read positive for current that leaves `driver`. The bench prints
+`benches/ratio.sp` holds the core in the loop as `benches/offset.sp` does, with R1 of 10 kOhm from CE to RE and R2 = r2 from RE to ground. CHARGE is high and CHARGE_B low, as in the charge phase, DUMP is held at VDD/4 and CT at frac times VDD, each by a voltage source. A 0 V source in series with CE reads I(CE), and the source on CT reads I(CT), which is Imes read through `steer_charge`. Both read positive for current that leaves `driver`. The bench prints
 
-    ratio_err_pct = 100 (A I(IMES) / I(CE) - 1)
+    ratio_err_pct = 100 (A I(CT) / I(CE) - 1)
 
-with A written as its design value 20 (`MIRROR_RATIO`), so a positive figure means that IMES carries more than I(CE) / A. The loop also settles with M5 off and no current, and a Newton start from zero can land there, so the deck sets a nodeset of 0.7 V on RE. The rows `output_mirror_systematic` and `output_mirror_systematic_low_rail` read it at r2 of 70 and 700 kOhm (10 and 1 uA) and frac of 0.25 and 0.75, at each corner's rail and on 2.6 V, within 0.3 %.
+with A written as its design value 20 (`MIRROR_RATIO`), so a positive figure means that CT takes more than I(CE) / A. The loop also settles with M5 off and no current, and a Newton start from zero can land there, so the deck sets a nodeset of 0.7 V on RE. The rows `output_mirror_systematic` and `output_mirror_systematic_low_rail` read it at r2 of 70 and 700 kOhm (10 and 1 uA) and frac of 0.25 and 0.75, at each corner's rail and on 2.6 V, within 0.3 %.
 
-These figures are from `signoff run signoff/potentiostat_sky130.toml` on the cells of this tree, 14.45/20 um units under a 3.55/1 cascode with VB from the 0.76/(2 x 20) diode, which ended SIGNOFF OPEN with both rows met. The first figure of each entry is from the same run with VB from the earlier 0.42/20 diode and the sense without a cascode (the branch of the ratio bench, on commit `d17f40a`). Each figure is in %.
+These figures are from two runs of `signoff run signoff/potentiostat_sky130.toml`, on 14.45/20 um units under a 3.55/1 cascode with VB from the 0.76/(2 x 20) diode. The first figure of each entry is from the tree before the steering pair (commit `ff81612`), with IMES a port held at frac times VDD, and the second from this tree. Both runs ended SIGNOFF OPEN with both rows met. Each figure is in %.
 
-| Corner | IMES at | 70 kOhm | 700 kOhm | 70 kOhm, 2.6 V | 700 kOhm, 2.6 V |
+| Corner | CT at | 70 kOhm | 700 kOhm | 70 kOhm, 2.6 V | 700 kOhm, 2.6 V |
 |---|---|---|---|---|---|
-| tt | VDD/4 | +0.0605 / +0.0363 | +0.0578 / +0.0566 | +0.0416 / +0.0246 | +0.0403 / +0.0395 |
-| tt | 3VDD/4 | -0.0239 / -0.0143 | -0.0092 / -0.0092 | -0.0426 / -0.0254 | -0.0218 / -0.0221 |
-| ss_cold | VDD/4 | +0.0704 / +0.0358 | +0.0468 / +0.0446 | +0.0525 / +0.0264 | +0.0354 / +0.0337 |
-| ss_cold | 3VDD/4 | -0.0611 / -0.0308 | -0.0237 / -0.0229 | -0.0790 / -0.0396 | -0.0314 / -0.0304 |
-| ff_hot | VDD/4 | +0.0615 / +0.0405 | +0.0727 / +0.0724 | +0.0405 / +0.0263 | +0.0482 / +0.0482 |
-| ff_hot | 3VDD/4 | -0.0075 / -0.0049 | +0.0050 / +0.0051 | -0.0283 / -0.0187 | -0.0140 / -0.0149 |
+| tt | VDD/4 | +0.0363 / +0.0197 | +0.0566 / +0.0504 | +0.0246 / +0.0013 | +0.0395 / +0.0247 |
+| tt | 3VDD/4 | -0.0143 / -0.0152 | -0.0092 / -0.0045 | -0.0254 / -0.0278 | -0.0221 / -0.0186 |
+| ss_cold | VDD/4 | +0.0358 / +0.0040 | +0.0446 / +0.0264 | +0.0264 / -0.0124 | +0.0337 / +0.0095 |
+| ss_cold | 3VDD/4 | -0.0308 / -0.0326 | -0.0229 / -0.0186 | -0.0396 / -0.0427 | -0.0304 / -0.0268 |
+| ff_hot | VDD/4 | +0.0405 / +0.0306 | +0.0724 / +0.0746 | +0.0263 / +0.0099 | +0.0482 / +0.0397 |
+| ff_hot | 3VDD/4 | -0.0049 / -0.0054 | +0.0051 / +0.0103 | -0.0187 / -0.0209 | -0.0149 / -0.0114 |
 
-The error falls by 0.03 to 0.07 % as IMES rises from VDD/4 to 3VDD/4, which the output unit's finite output resistance under its cascode accounts for. The worst figure is now +0.072 %, at ff_hot and 700 kOhm on 3.6 V, about a quarter of the line. The new VB roughly halved the spread at 10 uA, where the units had sat nearest their VDSAT.
+The error falls by 0.03 to 0.06 % as CT rises from VDD/4 to 3VDD/4, which the output unit's finite output resistance under its cascode accounts for. The worst figure is now +0.075 %, at ff_hot and 700 kOhm on 3.6 V, about a quarter of the line, and -0.043 % on 2.6 V. The new VB of the re-sizing had roughly halved the spread at 10 uA, where the units sit nearest their VDSAT, against the earlier 0.42/20 diode of commit `d17f40a`.
+
+With CT at VDD/4 the pair lowered the figures by up to 0.039 %, and with CT at 3VDD/4 it moved them by -0.003 to +0.005 %. The gate of `steer_charge` is at VSS, so its VSG is the voltage of IMES itself, and at VDD/4 the switch passes Imes only with IMES well above CT. Operating points of scratch copies of the run's ratio decks, outside the project, printed V(xdriver.imes) less V(CT):
+
+| CT at | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VDD/4, corner's rail, 10 / 1 uA | 0.741 / 0.581 V | 0.894 / 0.752 V | 0.593 / 0.423 V |
+| VDD/4, 2.6 V, 10 / 1 uA | 0.790 / 0.634 V | 0.919 / 0.780 V | 0.669 / 0.503 V |
+| 3VDD/4, corner's rail, 10 / 1 uA | 26.1 / 2.6 mV | 28.4 / 2.9 mV | 23.9 / 2.4 mV |
+| 3VDD/4, 2.6 V, 10 / 1 uA | 37.3 / 3.8 mV | 37.7 / 3.9 mV | 35.9 / 3.7 mV |
+
+IMES thus rises by 0.4 to 0.9 V at the low end of CT, where the output unit has room to spare, and by at most 38 mV at the top, where it has least. The sizing's Imes output test, against CT at 3VDD/4, does not count that drop. As DUMP sits at VDD/4, where the charge phase begins, and the two switches are alike, IMES should stand near the same voltage on both sides of that change of phase. No bench has tried the change yet.
 
 `measure/ratio_check.py` checks the bench after each whole run (`make signoff`). It takes the typical point of largest |ratio_err_pct| from `spec/values.csv`, and runs ngspice itself on the run's extracted netlists with the run's model setup and `.spiceinit`, on one thread and with ngspice's iteration limits.
 
-- An independent deck takes I(CE) from the drop across R1 and I(IMES) from an ammeter of its own in series with the source on IMES, and the error is computed in Python. It must agree with the run's figure within 0.001 %. On the run of this tree the point is 700 kOhm with IMES at VDD/4, and the deck read 0.056590 % against the run's 0.056590 %, 9.4e-8 % apart. On the earlier run, over all 24 points, the two agreed within 5.5e-5 %.
-- The bench itself is run twice, once as it stands and once with 1 % of I(CE) / A drawn from IMES by a current source, 5 nA at this point. The figure must fall by 100 A Iinject / I(CE), within the same 0.001 %. On this tree 0.5001 nA moved it by -1.000015 % against -1.000015 % predicted.
+- An independent deck, in the charge phase as the bench is, takes I(CE) from the drop across R1 and I(CT) from an ammeter of its own in series with the source on CT, and the error is computed in Python. It must agree with the run's figure within 0.001 %. On the run of this tree the point is 700 kOhm with CT at VDD/4, and the deck read 0.050370 % against the run's 0.050370 %, 1.3e-7 % apart. Before the steering pair it read 0.056590 % at the same point, 9.4e-8 % from the run, and on an earlier run, over all 24 points, the two agreed within 5.5e-5 %.
+- The bench itself is run twice, once as it stands and once with 1 % of I(CE) / A drawn from CT by a current source, 5 nA at this point. The figure must fall by 100 A Iinject / I(CE), within the same 0.001 %. On this tree 0.5001 nA moved it by -1.000015 % against -1.000015 % predicted.
 
 A swapped sign or a factor of 2 in the figure fails the comparison wherever the error exceeds 0.002 %, and the injection catches both even where the error is near zero. A scratch copy of the bench with the sign of the error swapped moved by +1.0 % under the injection, and one with 200 in place of 100 moved by -2.0 %, and the check failed on both.
 
