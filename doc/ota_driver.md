@@ -189,7 +189,7 @@ The 40-sample figure moves with the layout. With the output mirror in one row, t
 | driver, re-sized | SG13G2 | 267.99 x 65.58 | 17,573 | 4,212 | 411 | 0 | 0 | SKY130's figure |
 | driver, steered | SG13G2 | 270.82 x 65.58 | 17,759 | 4,213 | 411 | 0 | 0 | SKY130's figure |
 
-The SKY130 boxes agree with signoff's `CELL.area_um2` of the whole runs (9,126.8 and 35,252 um2 after, 35,561 um2 re-sized and 35,807 um2 steered). The steering pair widened `driver` by the buses of its four new ports and left its height as it was. The `ota` rows did not change with the re-sizing. As a second count of the gate column, the W times L of the MOS devices in the SKY130 `ota` netlist sum to 1,781.5 um2 for the active devices and 323.8 um2 for the dummies, 2,105.3 um2 in all. On SKY130 the 4 by 9 core has 66 plates with its dummy ring against 64 for 6 by 6. The SG13G2 cells passed a scratch `signoff run --only drc,lvs,lef` of both cells outside CI, once after the islands and once on the re-sized `driver`, as SG13G2 has no sign-off configuration for the core yet.
+The SKY130 boxes agree with signoff's `CELL.area_um2` of the whole runs (9,126.8 and 35,252 um2 after, 35,561 um2 re-sized and 35,807 um2 steered). The steering pair widened `driver` by the buses of its four new ports and left its height as it was. The `ota` rows did not change with the re-sizing. As a second count of the gate column, the W times L of the MOS devices in the SKY130 `ota` netlist sum to 1,781.5 um2 for the active devices and 323.8 um2 for the dummies, 2,105.3 um2 in all. On SKY130 the 4 by 9 core has 66 plates with its dummy ring against 64 for 6 by 6. The SG13G2 cells passed a scratch `signoff run --only drc,lvs,lef` of both cells outside CI, once after the islands, once on the re-sized `driver` and once on the steered `driver` of this tree, as SG13G2 has no sign-off configuration for the core yet.
 
 - `ota` on SKY130 meets its line.
 - `driver` on SG13G2 lies under the SKY130 figure.
