@@ -81,7 +81,7 @@ sizing: venv build
 # offset_budget.py holds the predicted OTA offset against the offset_sigma row,
 # from build/sizing/sky130, which make sizing writes and make test runs first.
 # ratio_check.py repeats the ratio bench's worst typical point with a deck of
-# its own and with a known current drawn from IMES.
+# its own and with a known current drawn from CT.
 # phase_model.py holds the phase-time model against the phase bench of the
 # extracted oscillator, and phase_report.py holds the bench's figures against
 # the plan's budget lines, printing each miss.
