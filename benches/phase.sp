@@ -24,9 +24,10 @@ Sdump IMES DUMP 0 CHARGE steer
 
 .ic v(ct)={0.25*vdd+0.02} v(xosc.q)=0 v(xosc.qb)={vdd}
 
-* The run stops at 1.3 times the designed period, and a period longer than
-* that leaves a measure unmet, which voids the run.
-.csparam stop={1.3*(10p*(vdd/2)/imes + 10p*(vdd/2)/100n) + 20u}
+* The run stops at 1.6 times the designed period and 40 us, which leaves room
+* for the high-capacitance corner and the comparator delays. A period longer
+* than that leaves a measure unmet, which voids the run.
+.csparam stop={1.6*(10p*(vdd/2)/imes + 10p*(vdd/2)/100n) + 40u}
 .csparam rail={vdd}
 .csparam mes={imes}
 .csparam pin_high={0.7*vdd}

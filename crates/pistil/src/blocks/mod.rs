@@ -1003,9 +1003,10 @@ mod tests {
             let (kit, sizing) = kit_and_sizing(name);
             let cells = elaborate(&kit, &sizing).unwrap();
             let names: Vec<&str> = cells.iter().map(|c| c.name.as_str()).collect();
-            assert_eq!(names, ["ota", "driver"], "{name}");
+            assert_eq!(names, ["ota", "driver", "oscillator"], "{name}");
             assert_eq!(cells[0].ports, ota::PORTS, "{name}");
             assert_eq!(cells[1].ports, driver::PORTS, "{name}");
+            assert_eq!(cells[2].ports, oscillator::PORTS, "{name}");
 
             let ota = &cells[0];
             let stacks = count(ota, Layer::Via2);

@@ -33,9 +33,10 @@ pub const TIMING_SHAPES: [(usize, usize); 3] = [(6, 6), (4, 9), (9, 4)];
 // The reset device is long, so that it leaks 0.02 pA at 85 C (R3.5).
 pub const RESET_LENGTH_UM: f64 = 10.0;
 
-// Logic that a slow comparator edge drives is long, so that a gate half on
-// draws little.
-pub const LOGIC_LENGTH_UM: f64 = 2.0;
+// The latch's PMOS stacks are widened, so that Q and QB settle within the
+// shortest SET pulse at ss_cold. With 0.42/2 devices a latch set at 50 nA
+// fell back before SET ended.
+pub const LOGIC_PMOS_WIDTH_UM: f64 = 1.0;
 
 // The PHASE driver into 20 pF takes its input from CHARGE_B, the gate of the
 // steering, so that its delays are counted from the change-over. It is
@@ -113,10 +114,14 @@ fn device(kind: MosKind, width_um: f64, length_um: f64, fingers: usize) -> Mos {
 }
 
 fn logic(kit: &Kit, kind: MosKind) -> Mos {
+    let width = match kind {
+        MosKind::Nmos => kit.rules.gate_width_min,
+        MosKind::Pmos => nm(LOGIC_PMOS_WIDTH_UM),
+    };
     Mos {
         kind,
-        width: kit.rules.gate_width_min,
-        length: nm(LOGIC_LENGTH_UM),
+        width,
+        length: kit.rules.gate_length_min,
         fingers: 1,
     }
 }
@@ -500,4 +505,76 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
     )?;
 
     block.cell()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::blocks::tests::kit_and_sizing;
+    use crate::netlist::Device;
+
+    fn devices<'a>(cell: &'a Cell, prefix: &str) -> Vec<&'a Device> {
+        cell.netlist
+            .devices
+            .iter()
+            .filter(|d| d.name.starts_with(prefix))
+            .collect()
+    }
+
+    // The reset device, the bias chain and the ladder follow the rules above
+    // on both kits, whose units, widths and sheet resistances differ.
+    #[test]
+    fn both_kits_draw_the_reset_chain_and_ladder() {
+        for name in ["sky130", "sg13g2"] {
+            let (kit, sizing) = kit_and_sizing(name);
+            let cell = oscillator(&kit, &sizing).unwrap();
+            let reset = devices(&cell, "reset");
+            assert_eq!(reset.len(), 1, "{name}");
+            assert_eq!(reset[0].length, nm(RESET_LENGTH_UM), "{name}");
+            assert_eq!(reset[0].width, kit.rules.gate_width_min, "{name}");
+            assert_eq!(
+                (reset[0].drain.as_str(), reset[0].gate.as_str()),
+                ("CT", "ENB"),
+                "{name}"
+            );
+
+            let unit = &sizing.discharge_mirror.unit;
+            let chain = devices(&cell, "bias_chain");
+            let gates: Vec<_> = chain.iter().filter(|d| d.gate == "IREF").collect();
+            assert_eq!(gates.len(), unit.series, "{name}");
+            assert!(gates.iter().all(|d| d.length == nm(unit.length_um)), "{name}");
+
+            let quarter = ladder_quarter(&kit).unwrap();
+            assert_eq!(quarter.segments % 2, 1, "{name}");
+            let spec = kit.device_named("resistor").unwrap();
+            let ohms = 4.0 * quarter.segments as f64 * spec.square_ohms.unwrap() * quarter.length as f64
+                / quarter.width as f64;
+            assert!((ohms / LADDER_OHMS - 1.0).abs() < 0.1, "{name}: {ohms}");
+        }
+    }
+
+    #[test]
+    fn a_chain_of_another_current_is_refused() {
+        let (_, mut sizing) = kit_and_sizing("sky130");
+        sizing.discharge_mirror.input_units *= 2;
+        let error = bias_chain(&sizing).unwrap_err().to_string();
+        assert!(error.contains("12.500 nA"), "{error}");
+    }
+
+    #[test]
+    fn the_timing_capacitor_is_near_ten_picofarads() {
+        for name in ["sky130", "sg13g2"] {
+            let (kit, _) = kit_and_sizing(name);
+            let density = kit.device_named("mim").unwrap().farads_per_um2.unwrap();
+            for (rows, columns) in TIMING_SHAPES {
+                let array = timing_capacitor(&kit, rows, columns).unwrap();
+                let side = crate::geometry::um(array.width);
+                let farads = (rows * columns) as f64 * side * side * density;
+                assert!(
+                    farads >= TIMING_FARADS && farads < 1.02 * TIMING_FARADS,
+                    "{name}: {farads}"
+                );
+            }
+        }
+    }
 }
