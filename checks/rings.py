@@ -20,6 +20,7 @@ class Kit:
     poly: str
     diffusion: str
     marker: str
+    resistor: str
     net_conductors: list
     joins: list
     guarded: list
@@ -120,6 +121,7 @@ def load_kit(kits, name):
         poly=role("gate", "poly"),
         diffusion=role("gate", "diffusion"),
         marker=role("gate", "marker"),
+        resistor=role("gate", "resistor"),
         net_conductors=list(role("nets", "conductors")),
         joins=[tuple(pair) for pair in role("nets", "joins")],
         guarded=list(role("guarded", "layers")),
@@ -143,6 +145,7 @@ def load_kit(kits, name):
     named = [(key, "ring conductor") for key in kit.ring_conductors]
     named += [(key, "ring contact") for key in kit.ring_contacts]
     named += [(kit.poly, "gate poly"), (kit.diffusion, "gate diffusion"), (kit.marker, "gate marker")]
+    named += [(kit.resistor, "resistor marker")]
     named += [(key, "net conductor") for key in kit.net_conductors]
     named += [(key, "net join") for pair in kit.joins for key in pair]
     named += [(key, "guarded layer") for key in kit.guarded]
@@ -546,6 +549,7 @@ class Cell:
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
         l2n = self.l2n
         layers = {key: l2n.make_layer(self.index[key], key) for key in kit.drawn}
+        layers[kit.poly] = layers[kit.poly] - layers[kit.resistor]
         gate = layers[kit.poly] & layers[kit.diffusion]
         thick = gate & layers[kit.marker]
         thin = gate - layers[kit.marker]

@@ -1,0 +1,67 @@
+# Relaxation oscillator
+
+The cell `oscillator` turns Imes and IREF into the two phase times of PHASE. CT charges from Imes until it crosses 3VDD/4, and a copy of IREF then discharges it until it crosses VDD/4. PHASE is high while CT charges, so the reader takes Icell = A x IREF x Tdis / Tch. The block is drawn by `crates/pistil/src/blocks/oscillator.rs` for both kits, and the SKY130 cell is signed off in `signoff/potentiostat_sky130.toml` beside `ota` and `driver`.
+
+## Circuit
+
+- **Timing capacitor.** CT is one MimArray of 36 units in two halves joined together, sized from the kit's `farads_per_um2` for 10 pF (11.645 um units on SKY130).
+- **Ladder.** Four equal Resistor quarters of 25 segments of 0.35/40 um (about 22.9 MOhm on SKY130) run from VDD, through a PMOS enable switch, to VSS. TAPH is 3VDD/4 and TAPL is VDD/4. The segment count is odd, so each quarter's ends lie at opposite edges.
+- **Bias.** IREF flows into the discharge mirror's diode side. One chain of the discharge unit on the same gate takes 25 nA into a PMOS diode PB, and a PMOS copy feeds the NMOS diode NB. Every bias is a finger of the 1/4 bias device on PB or NB at 25 nA.
+- **Comparators.** The high comparator has an NMOS pair on CT and TAPH with a 50 nA tail and a PMOS mirror load. The low comparator has a PMOS pair on CT and TAPL. Each has a second stage of 100 nA and a current-starved inverter limited to 50 nA (DR5).
+- **Latch.** A NOR latch with reset priority. SET is high while CT is under TAPL and EN is high, and Q falls when CT passes TAPH or EN is low. Q drives CHARGE_B and CHARGE through two inverters.
+- **Steering.** The discharge mirror's output DIS goes to CT through `steer_discharge` while CHARGE_B is high, and idles into DUMPH through `steer_idle`. The Imes pair is in `driver` (R3.2), on CHARGE_B and CHARGE.
+- **Followers.** DUMP is held at TAPL by a PMOS-input stage whose NMOS output device, a copy of twelve fingers of a diode, sinks the idle Imes. DUMPH is held at TAPH by the NMOS-input mirror image, whose PMOS output sources the idle IREF copy. Each follower draws 150 nA, and 2 pF of MIM on each dump node sets its dominant pole (DR2).
+- **PHASE driver.** Three inverters from CHARGE_B, tapered by four to an NMOS of 20 um and a PMOS of 56 um, drive the 20 pF pin load (R2.3, R3.4).
+- **EN low.** PB is pulled to VDD and NB, NCAS and IREF to VSS, the ladder's switch opens, the latch is held reset and the reset device of 0.42/10 clears CT (R3.5).
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | rail |
+| VSS | ground | ground |
+| EN | input | high enables the cell |
+| IREF | input | 100 nA sunk into the discharge mirror's diode side |
+| CT | inout | timing capacitor, joined to the Imes steering pair in `driver` |
+| DUMP | output | Imes dump node at VDD/4, joined to `driver` |
+| CHARGE, CHARGE_B | output | steering gates, CHARGE high while CT charges |
+| PHASE | output | read-out pin, up to 20 pF |
+
+## Floorplan and area
+
+One NMOS island holds the ladder in its first row, clear of CT, then the four rows of the discharge mirror and the rows of small devices. The PMOS island stands above it. CT stands over the left of both islands and the dump capacitors over the right. The high comparator, its follower, the latch and the drivers stand on the left, and the low comparator, its follower and the bias on the right, so that few nets cross the block.
+
+| Part | Drawn | Plan line, um2 |
+|---|---|---|
+| Timing capacitor, 36 units of 11.645 um with dummies | over the islands | 5,000 |
+| Ladder, four quarters of 25 segments | 4 rings of about 21 by 46 um | 8,000 |
+| Comparators, latch and followers | rows across the block | 6,000 |
+| Discharge mirror, 2:2 units of 3.6/(8 x 20) um | 4 rows of about 350 um | 2,000 |
+| Whole cell on SKY130 | 408.84 by 237.69 um, 97,175 um2 | |
+| Whole cell on SG13G2 | 417.02 by 241.41 um | |
+
+The cell misses the plan by far (`miss:oscillator_area_sky130`). The discharge mirror's rows of 16 series gates set its width, since the Mirror does not fold its series fingers (`miss:island_series_fold`), and most rows of small devices stand nearly empty across that width.
+
+## Phase bench
+
+`benches/phase.sp` runs a transient of the extracted cell with ideal Imes and IREF on nodes of their own, 20 pF on PHASE, and two switches for the driver's steering pair with 40 fF on IMES. CT starts just above VDD/4 with the latch reset, and the first full period is measured. The figures have no limit of the specification, so stretch rows without a bound make signoff run the bench at Imes of 50, 100, 250 and 500 nA, at each corner and on 2.6 V. `measure/phase_report.py` holds them against the plan's lines after each whole run, and `measure/phase_model.py` holds them against the phase-time model.
+
+The figures below are from `signoff run signoff/potentiostat_sky130.toml` on the tree of this note, at Imes = 500 nA (10 uA in the cell) unless the column says otherwise.
+
+| Corner | Rail, V | Tch, us | Tdis, us | Ratio error, % | Skew, ns | Dump, mV | Supply, uA | EN low, nA |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.3 | 40.73 | 204.47 | +0.41 | 1.5 | 370 | 0.95 | 0.21 |
+| ss_cold | 3.0 | 40.86 | 204.72 | +0.20 | 7.6 | 443 | 0.83 | 0.16 |
+| ff_hot | 3.6 | 39.55 | 198.93 | +0.60 | -7.6 | 410 | 1.25 | 1.69 |
+| tt | 2.6 | 32.37 | 162.36 | +0.32 | 2.0 | 437 | 0.82 | 0.16 |
+| ss_cold | 2.6 | 35.64 | 178.47 | +0.15 | 9.4 | 796 | 0.78 | 0.14 |
+| ff_hot | 2.6 | 29.11 | 146.34 | +0.56 | 7.3 | 401 | 0.91 | 1.21 |
+
+Against the plan's lines, over all four Imes:
+
+- The supply at 10 uA is within the oscillator's share of 1.18 uA at tt and 1.66 uA at ff_hot at every corner and rail.
+- The ratio error is +0.07 to +0.60 %, within the 0.6 % of the four oscillator lines except +0.604 % at ff_hot and 500 nA (`miss:phase_ratio_error_sky130`). Its sign and size follow the unequal capacitance of the two mirror sides. The extracted wiring on DIS is 135.8 fF and on IMES about 40 fF, against the 10 fF of R3.2 (`miss:ct_balance_sky130`).
+- The skew is within 20 ns except -25.05 ns at ss_cold, 2.6 V and 50 nA (`miss:phase_skew_sky130`).
+- The comparator delays are 5.7 to 9 us at 100 nA, far over the 1 us that the sizing takes for the overshoot of CT, and the dump distance grows with them (`miss:comparator_delay_sky130`).
+
+## Phase-time model
+
+At tt the model predicts Tch and Tdis within +3.2 to +4.0 % at all four points, and Tdis/Tch within 0.60 % at every corner. With CT at its design value it misses Tch and Tdis at ss_cold by about +15 %, where the kit's MIM corner gives 2.231 fF/um2 against 2.00, so `model:phase_time` stays in `signoff/pending`. Its planted cases of 2A, 2CT and 2IREF fail at every point, and a swap of Imes and IREF fails at the points where the two differ, since at 100 nA they are equal.
