@@ -10,6 +10,7 @@ use crate::{bail, Error, Result};
 use std::collections::{BTreeMap, BTreeSet};
 
 pub mod driver;
+pub mod oscillator;
 pub mod ota;
 
 // A block stands its devices in islands, one above the other, with a bus
@@ -960,7 +961,11 @@ pub fn island_box(kit: &Kit, kind: MosKind, cells: Vec<Cell>) -> Result<Rect> {
 }
 
 pub fn elaborate(kit: &Kit, sizing: &CoreSizing) -> Result<Vec<Cell>> {
-    Ok(vec![ota::ota(kit, sizing)?, driver::driver(kit, sizing)?])
+    Ok(vec![
+        ota::ota(kit, sizing)?,
+        driver::driver(kit, sizing)?,
+        oscillator::oscillator(kit, sizing)?,
+    ])
 }
 
 #[cfg(test)]
@@ -998,9 +1003,10 @@ mod tests {
             let (kit, sizing) = kit_and_sizing(name);
             let cells = elaborate(&kit, &sizing).unwrap();
             let names: Vec<&str> = cells.iter().map(|c| c.name.as_str()).collect();
-            assert_eq!(names, ["ota", "driver"], "{name}");
+            assert_eq!(names, ["ota", "driver", "oscillator"], "{name}");
             assert_eq!(cells[0].ports, ota::PORTS, "{name}");
             assert_eq!(cells[1].ports, driver::PORTS, "{name}");
+            assert_eq!(cells[2].ports, oscillator::PORTS, "{name}");
 
             let ota = &cells[0];
             let stacks = count(ota, Layer::Via2);
