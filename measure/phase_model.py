@@ -9,7 +9,6 @@ LOW_FRACTION = 0.25
 HIGH_FRACTION = 0.75
 A = 20
 IREF = 100e-9
-CT = 10e-12
 CORNERS = {"tt": ("tt", 3.3, 27.0), "ss_cold": ("ss", 3.0, -40.0), "ff_hot": ("ff", 3.6, 85.0)}
 TIME_TOLERANCE = 0.10
 RATIO_TOLERANCE = 0.02
@@ -17,6 +16,19 @@ FIGURES = ("tch_us", "tdis_us", "td_high_us", "td_low_us")
 HEADER = re.compile(r"^\* run at (?P<name>\w+), (?P<vdd>\S+) V, (?P<temp>\S+) C(?:, \w+ \w+)*\s*$")
 FIGURE_LINE = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>\S+)(?P<rest>.*)$")
 FAILED_RUN = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|no such vector|^\w+\s*=\s*failed\s*$", re.I)
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+TIMING_NET = "CT"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
+MIM_LINE = re.compile(rf"^X\S*\s+(?P<top>\S+)\s+(?P<bottom>\S+)\s+{MIM}\s+l=(?P<length>\S+)\s+w=(?P<width>\S+)\s*$", re.I)
+INCLUDE = re.compile(r"^\.include\s+(?P<quote>\"?)(?P<path>[^\"\s]+)(?P=quote)\s*$", re.I)
+PARAM = re.compile(r"^\.param\s+(?P<name>\w+)\s*=\s*(?P<value>\S+)\s*$", re.I)
+CAP_PARAMETERS = re.compile(r"^parameters_cap_\w+\.spice$")
+MIM_PARAMETER = re.compile(
+    rf"^\.param\s+(?P<name>sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*\{{(?P<nominal>{NUMBER})\s*\+\s*corner_factor\s*\*\s*(?P<shift>{NUMBER})\}}"
+    r"\s*\+\s*process_mc_factor\s*\*\s*MC_PR_SWITCH\s*\*\s*A?GAUSS\([^()]*\)\s*$",
+    re.I,
+)
 
 
 class PhaseError(Exception):
@@ -35,8 +47,9 @@ class Inputs(NamedTuple):
     ct: float
 
 
-def design_inputs():
-    return {imes: Inputs(cell_current, A, IREF, CT) for imes, cell_current in POINTS}
+def run_inputs(runs):
+    cell_currents = dict(POINTS)
+    return {(imes, corner): Inputs(cell_currents[imes], A, IREF, run.ct) for (imes, corner), run in runs.items()}
 
 
 class Phases(NamedTuple):
@@ -95,15 +108,19 @@ def folder_of(run, corner, imes):
     return Path(run) / "spec" / "phase" / f"{corner}_imes_{imes!r}"
 
 
-def read_text(path, corner, imes):
+def read_file(path):
     try:
         return path.read_text()
     except FileNotFoundError:
-        if not path.parent.is_dir():
-            raise PhaseError(f"{path.parent} is missing, so the phase bench did not run at {corner} with imes {imes:g}")
         raise PhaseError(f"{path} is missing")
     except UnicodeDecodeError as error:
         raise PhaseError(f"{path} is not text ({error})")
+
+
+def read_text(path, corner, imes):
+    if not path.parent.is_dir():
+        raise PhaseError(f"{path.parent} is missing, so the phase bench did not run at {corner} with imes {imes:g}")
+    return read_file(path)
 
 
 # signoff titles a deck with the corner's process, and its res and cap where
@@ -149,13 +166,120 @@ def read_log(path, corner, imes):
     return figures
 
 
+# CT AT THE CORNER
+
+
+class MimCorner(NamedTuple):
+    area: float
+    widening: float
+
+
+# The kit's sky130_fd_pr__cap_mim_m3_1 (combined/continuous/models_capacitors.spice)
+# is sw_cap_mim_ca x (w + dw) x (l + dw) with dw = sw_cap_mim_dw x 1e6 um, and
+# has no multiplier. camimc and cpmimc of the rescap __lin files are not read,
+# as they feed only the legacy model, which the bench does not include.
+def mim_capacitance(corner, width, length):
+    return corner.area * (width + corner.widening) * (length + corner.widening)
+
+
+# The corner's sw_cap_mim_ca and sw_cap_mim_dw, from the parameters_cap file
+# that the deck includes and the deck's own corner_factor
+def read_mim_corner(deck):
+    includes, parameters = [], {}
+    for line in read_file(deck).splitlines():
+        if match := INCLUDE.match(line):
+            includes.append(match["path"])
+        elif match := PARAM.match(line):
+            parameters[match["name"].lower()] = match["value"]
+
+    files = [include for include in includes if CAP_PARAMETERS.match(Path(include).name)]
+    if not files:
+        raise PhaseError(f"{deck}: no parameters_cap file is included, so the corner's MIM capacitance is unknown")
+    if len(files) > 1:
+        raise PhaseError(f"{deck}: {' and '.join(files)} are both included")
+    for name in ("corner_factor", "mc_pr_switch", "mc_mm_switch"):
+        if name not in parameters:
+            raise PhaseError(f"{deck}: no .param {name}")
+    for name in ("mc_pr_switch", "mc_mm_switch"):
+        if number(parameters[name], deck, name) != 0:
+            raise PhaseError(f"{deck}: {name} is {parameters[name]}, and a Monte Carlo draw of the MIM is not modeled")
+    corner_factor = number(parameters["corner_factor"], deck, "corner_factor")
+
+    path = deck.parent / files[0]
+    values = {}
+    for line in read_file(path).splitlines():
+        if not re.match(r"^\.param\b.*\bsw_cap_mim_(ca|dw)\b", line, re.I):
+            continue
+        match = MIM_PARAMETER.match(line)
+        if not match:
+            raise PhaseError(f"{path}: unparsed line '{line.strip()}'")
+        name = match["name"].lower()
+        if name in values:
+            raise PhaseError(f"{path}: {name} is given twice")
+        values[name] = float(match["nominal"]) + corner_factor * float(match["shift"])
+    missing = [name for name in ("sw_cap_mim_ca", "sw_cap_mim_dw") if name not in values]
+    if missing:
+        raise PhaseError(f"{path}: no {' and no '.join(missing)}")
+    if values["sw_cap_mim_ca"] <= 0:
+        raise PhaseError(f"{path}: sw_cap_mim_ca is {values['sw_cap_mim_ca']:g}, not a positive capacitance")
+    return MimCorner(values["sw_cap_mim_ca"], 1e6 * values["sw_cap_mim_dw"])
+
+
+def mim_devices_on_ct(path):
+    lines = []
+    for line in read_file(path).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    start = next((index for index, line in enumerate(lines) if re.match(r"^\.subckt\s+oscillator\s", line, re.I)), None)
+    if start is None:
+        raise PhaseError(f"{path}: no .subckt oscillator")
+    end = next((index for index in range(start + 1, len(lines)) if re.match(r"^\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise PhaseError(f"{path}: .subckt oscillator has no .ends")
+
+    devices = []
+    for line in lines[start + 1 : end]:
+        if line.startswith("*") or "cap_mim" not in line.lower():
+            continue
+        match = MIM_LINE.match(line)
+        if not match:
+            raise PhaseError(f"{path}: unparsed MIM line '{line.strip()}'")
+        if TIMING_NET not in (match["top"].upper(), match["bottom"].upper()):
+            continue
+        width = number(match["width"], path, "a MIM width")
+        length = number(match["length"], path, "a MIM length")
+        if width <= 0 or length <= 0:
+            raise PhaseError(f"{path}: MIM of {width:g} x {length:g} um in '{line.strip()}'")
+        devices.append((width, length))
+    if not devices:
+        raise PhaseError(f"{path}: no {MIM} on {TIMING_NET} in the oscillator")
+    return devices
+
+
+def timing_capacitance(folder):
+    corner = read_mim_corner(folder / "run.sp")
+    return sum(mim_capacitance(corner, width, length) for width, length in mim_devices_on_ct(folder / "cells.spice"))
+
+
+# WHOLE RUN
+
+
+class Run(NamedTuple):
+    vdd: float
+    ct: float
+    figures: dict
+
+
 def read_runs(run):
     runs = {}
     for imes, _ in POINTS:
         for corner in CORNERS:
             folder = folder_of(run, corner, imes)
             vdd = read_header(folder / "run.sp", corner, imes)
-            runs[imes, corner] = (vdd, read_log(folder / "run.log", corner, imes))
+            runs[imes, corner] = Run(vdd, timing_capacitance(folder), read_log(folder / "run.log", corner, imes))
     return runs
 
 
@@ -166,6 +290,7 @@ class Comparison(NamedTuple):
     corner: str
     cell_current: float
     vdd: float
+    ct: float
     predicted: Phases
     charge: float
     discharge: float
@@ -190,21 +315,22 @@ def within(deviation, tolerance):
 def compare(runs, inputs):
     cell_currents = dict(POINTS)
     comparisons = []
-    for (imes, corner), (vdd, figures) in runs.items():
-        point = inputs[imes]
+    for (imes, corner), run in runs.items():
+        point = inputs[imes, corner]
+        figures = run.figures
         predicted = predict(
             point.cell_current,
             point.a,
             point.iref,
             point.ct,
-            vdd,
+            run.vdd,
             LOW_FRACTION,
             HIGH_FRACTION,
             figures["td_high_us"] * 1e-6,
             figures["td_low_us"] * 1e-6,
         )
         charge, discharge = figures["tch_us"] * 1e-6, figures["tdis_us"] * 1e-6
-        comparisons.append(Comparison(corner, cell_currents[imes], vdd, predicted, charge, discharge))
+        comparisons.append(Comparison(corner, cell_currents[imes], run.vdd, point.ct, predicted, charge, discharge))
     return comparisons
 
 
@@ -233,11 +359,15 @@ def describe(comparison):
     ]
     missed = misses(comparison)
     verdict = "within 10, 10 and 2 %" if not missed else " and ".join(f"{name} past {100 * TOLERANCES[name]:g} %" for name in missed)
-    return f"phase_model: {comparison.corner}, {comparison.vdd:g} V, {1e6 * comparison.cell_current:g} uA in the cell: {', '.join(parts)}: {verdict}"
+    return (
+        f"phase_model: {comparison.corner}, {comparison.vdd:g} V, {1e6 * comparison.cell_current:g} uA in the cell, "
+        f"CT {1e12 * comparison.ct:.3f} pF: {', '.join(parts)}: {verdict}"
+    )
 
 
 def check(run, inputs=None):
-    comparisons = compare(read_runs(run), inputs or design_inputs())
+    runs = read_runs(run)
+    comparisons = compare(runs, inputs or run_inputs(runs))
     lines = [describe(comparison) for comparison in comparisons]
     largest = [(name, worst(comparisons, name)) for name in TOLERANCES]
     lines.append(

@@ -1,4 +1,7 @@
+import os
+import re
 import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -14,6 +17,11 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 CELL_CURRENTS = {1e-07: 2e-6, 5e-08: 1e-6, 2.5e-07: 5e-6, 5e-07: 10e-6}
 CELL = {1e-07: "2 uA", 5e-08: "1 uA", 2.5e-07: "5 uA", 5e-07: "10 uA"}
 WITHIN = "within 10, 10 and 2 %"
+
+# 36 units of 11.645 um on CT, each sw_cap_mim_ca x (w + dw)^2 at the corner
+UNIT = {"tt": 2.0e-15 * (11.645 + 0.15) ** 2, "ss_cold": 2.23e-15 * (11.645 + 0.245) ** 2, "ff_hot": 1.78e-15 * (11.645 + 0.055) ** 2}
+CT = {corner: 36 * unit for corner, unit in UNIT.items()}
+CT_TEXT = {"tt": "10.017 pF", "ss_cold": "11.349 pF", "ff_hot": "8.772 pF"}
 
 
 @pytest.fixture
@@ -50,7 +58,7 @@ def predicted(run, corner, imes):
     _, vdd, _ = model.CORNERS[corner]
     high = 1e-6 * get_figure(run, corner, imes, "td_high_us")
     low = 1e-6 * get_figure(run, corner, imes, "td_low_us")
-    return model.predict(CELL_CURRENTS[imes], 20, 100e-9, 10e-12, vdd, 0.25, 0.75, high, low)
+    return model.predict(CELL_CURRENTS[imes], 20, 100e-9, CT[corner], vdd, 0.25, 0.75, high, low)
 
 
 # Sets one run's bench output to the prediction scaled by these factors
@@ -64,7 +72,7 @@ def set_times(run, corner, imes, charge_factor, discharge_factor):
 def line_of(lines, corner, imes):
     line = lines[3 * POINTS.index(imes) + CORNERS.index(corner)]
     assert line.startswith(f"phase_model: {corner}, ")
-    assert f" V, {CELL[imes]} in the cell: " in line
+    assert f" V, {CELL[imes]} in the cell, CT {CT_TEXT[corner]}: " in line
     return line
 
 
@@ -83,12 +91,16 @@ def failed(capsys, run):
 # MODEL
 
 
-def test_design_runs_at_the_bench_points():
-    assert (model.A, model.IREF, model.CT) == (20, 100e-9, 10e-12)
+def test_design_runs_at_the_bench_points(run):
+    assert (model.A, model.IREF) == (20, 100e-9)
     assert [imes for imes, _ in model.POINTS] == POINTS
     for imes, cell_current in model.POINTS:
         assert cell_current / model.A == pytest.approx(imes, rel=1e-12)
-    assert model.design_inputs() == {imes: (cell_current, 20, 100e-9, 10e-12) for imes, cell_current in CELL_CURRENTS.items()}
+    inputs = model.run_inputs(model.read_runs(run))
+    assert list(inputs) == [(imes, corner) for imes in POINTS for corner in CORNERS]
+    for (imes, corner), point in inputs.items():
+        assert point[:3] == (CELL_CURRENTS[imes], 20, 100e-9)
+        assert point.ct == pytest.approx(CT[corner], rel=1e-12)
 
 
 def test_hand_check():
@@ -129,27 +141,27 @@ def test_case_agrees(capsys, run):
     assert status == 0
     assert len(lines) == 13
     assert lines[:3] == [
-        "phase_model: tt, 3.3 V, 2 uA in the cell: Tch 166.00 us predicted, 166.90 us simulated, +0.54 %, "
-        "Tdis 166.00 us, 165.80 us, -0.12 %, Tdis/Tch 1.0000, 0.9934, -0.66 %, read-out 2.0000 uA, 1.9868 uA: "
+        "phase_model: tt, 3.3 V, 2 uA in the cell, CT 10.017 pF: Tch 166.28 us predicted, 167.20 us simulated, +0.56 %, "
+        "Tdis 166.28 us, 166.10 us, -0.11 %, Tdis/Tch 1.0000, 0.9934, -0.66 %, read-out 2.0000 uA, 1.9868 uA: "
         "within 10, 10 and 2 %",
-        "phase_model: ss_cold, 3 V, 2 uA in the cell: Tch 151.60 us predicted, 152.40 us simulated, +0.53 %, "
-        "Tdis 151.60 us, 150.90 us, -0.46 %, Tdis/Tch 1.0000, 0.9902, -0.98 %, read-out 2.0000 uA, 1.9803 uA: "
+        "phase_model: ss_cold, 3 V, 2 uA in the cell, CT 11.349 pF: Tch 171.84 us predicted, 172.70 us simulated, +0.50 %, "
+        "Tdis 171.84 us, 171.00 us, -0.49 %, Tdis/Tch 1.0000, 0.9902, -0.98 %, read-out 2.0000 uA, 1.9803 uA: "
         "within 10, 10 and 2 %",
-        "phase_model: ff_hot, 3.6 V, 2 uA in the cell: Tch 180.80 us predicted, 181.50 us simulated, +0.39 %, "
-        "Tdis 180.80 us, 180.20 us, -0.33 %, Tdis/Tch 1.0000, 0.9928, -0.72 %, read-out 2.0000 uA, 1.9857 uA: "
+        "phase_model: ff_hot, 3.6 V, 2 uA in the cell, CT 8.772 pF: Tch 158.69 us predicted, 159.30 us simulated, +0.38 %, "
+        "Tdis 158.69 us, 158.20 us, -0.31 %, Tdis/Tch 1.0000, 0.9931, -0.69 %, read-out 2.0000 uA, 1.9862 uA: "
         "within 10, 10 and 2 %",
     ]
     assert lines[9] == (
-        "phase_model: tt, 3.3 V, 10 uA in the cell: Tch 33.42 us predicted, 33.63 us simulated, +0.62 %, "
-        "Tdis 167.11 us, 166.90 us, -0.13 %, Tdis/Tch 5.0000, 4.9628, -0.74 %, read-out 10.0000 uA, 9.9257 uA: "
+        "phase_model: tt, 3.3 V, 10 uA in the cell, CT 10.017 pF: Tch 33.48 us predicted, 33.69 us simulated, +0.64 %, "
+        "Tdis 167.39 us, 167.20 us, -0.11 %, Tdis/Tch 5.0000, 4.9629, -0.74 %, read-out 10.0000 uA, 9.9258 uA: "
         "within 10, 10 and 2 %"
     )
     for imes in POINTS:
         for corner in CORNERS:
             assert line_of(lines, corner, imes).endswith(WITHIN)
     assert lines[-1] == (
-        "phase_model: worst Tch +0.70 % at ss_cold and 10 uA, Tdis -0.46 % at ss_cold and 2 uA, "
-        "Tdis/Tch -1.07 % at ss_cold and 10 uA, against 10, 10 and 2 %"
+        "phase_model: worst Tch +0.71 % at ss_cold and 10 uA, Tdis -0.49 % at ss_cold and 2 uA, "
+        "Tdis/Tch -1.06 % at ss_cold and 10 uA, against 10, 10 and 2 %"
     )
 
 
@@ -162,8 +174,8 @@ def test_low_rail_run_is_not_read(capsys, run):
 # PLANTED ERRORS (DR8)
 
 
-def planted(change):
-    return {imes: change(inputs) for imes, inputs in model.design_inputs().items()}
+def planted(run, change):
+    return {key: change(inputs) for key, inputs in model.run_inputs(model.read_runs(run)).items()}
 
 
 @pytest.mark.parametrize(
@@ -176,7 +188,7 @@ def planted(change):
     ids=["2A", "2CT", "2IREF"],
 )
 def test_planted_error_fails_everywhere(run, change):
-    lines, passed = model.check(run, planted(change))
+    lines, passed = model.check(run, planted(run, change))
     assert not passed
     assert all("past" in line for line in lines[:-1])
 
@@ -187,8 +199,9 @@ def test_planted_swap_of_imes_and_iref_fails_where_they_differ(run):
     def swap(inputs):
         return inputs._replace(cell_current=inputs.a * inputs.iref, iref=inputs.cell_current / inputs.a)
 
-    inputs = planted(swap)
-    assert inputs[1e-07] == model.design_inputs()[1e-07]
+    inputs = planted(run, swap)
+    unchanged = model.run_inputs(model.read_runs(run))
+    assert all(inputs[1e-07, corner] == unchanged[1e-07, corner] for corner in CORNERS)
     lines, passed = model.check(run, inputs)
     assert not passed
     for corner in CORNERS:
@@ -246,7 +259,7 @@ def test_two_misses_are_both_named(capsys, run):
 
 # Times in units of the prediction, so that ties are exact
 def comparison(corner, cell_current, charge):
-    return model.Comparison(corner, cell_current, 3.3, model.Phases(1.0, 1.0, 2e-6), charge, 1.0)
+    return model.Comparison(corner, cell_current, 3.3, 10e-12, model.Phases(1.0, 1.0, 2e-6), charge, 1.0)
 
 
 @pytest.mark.parametrize(
@@ -304,7 +317,7 @@ def test_no_phase_runs_fail(capsys, run):
 
 
 @pytest.mark.parametrize("imes", POINTS)
-@pytest.mark.parametrize("name", ["run.log", "run.sp"])
+@pytest.mark.parametrize("name", ["run.log", "run.sp", "cells.spice"])
 def test_missing_file_fails(capsys, run, name, imes):
     (folder(run, "ss_cold", imes) / name).unlink()
     assert failed(capsys, run) == f"phase_model: {folder(run, 'ss_cold', imes) / name} is missing"
@@ -322,15 +335,15 @@ def test_missing_figure_fails(capsys, run, name, imes):
 @pytest.mark.parametrize(
     "old, new, message",
     [
-        ("tch_us = 166.9", "tch_us = 166.9x", "tch_us reads '166.9x', not a number"),
-        ("tdis_us = 165.8", "tdis_us = nan", "tdis_us is nan, not a finite number"),
+        ("tch_us = 167.2", "tch_us = 167.2x", "tch_us reads '167.2x', not a number"),
+        ("tdis_us = 166.1", "tdis_us = nan", "tdis_us is nan, not a finite number"),
         ("td_high_us = 0.4", "td_high_us = inf", "td_high_us is inf, not a finite number"),
         ("td_low_us = 0.6", "td_low_us = 0.6 us", "unparsed line 'td_low_us = 0.6 us'"),
         ("td_low_us = 0.6", "td_low_us = failed", "ngspice reports 'td_low_us = failed'"),
-        ("tch_us = 166.9", "tch_us = 0", "tch_us is 0, not a positive time"),
-        ("tdis_us = 165.8", "tdis_us = -165.8", "tdis_us is -165.8, not a positive time"),
+        ("tch_us = 167.2", "tch_us = 0", "tch_us is 0, not a positive time"),
+        ("tdis_us = 166.1", "tdis_us = -166.1", "tdis_us is -166.1, not a positive time"),
         ("td_high_us = 0.4", "td_high_us = -0.4", "td_high_us is -0.4, a negative delay"),
-        ("tdis_us = 165.8\n", "tdis_us = 165.8\ntdis_us = 165.8\n", "tdis_us is given twice"),
+        ("tdis_us = 166.1\n", "tdis_us = 166.1\ntdis_us = 166.1\n", "tdis_us is given twice"),
         ("No. of Data Rows", "Error: no such vector phase\nNo. of Data Rows", "ngspice reports 'Error: no such vector phase'"),
         ("No. of Data Rows", "doAnalyses: TRAN:  Timestep too small; simulation(s) aborted\nNo. of Data Rows", "simulation(s) aborted"),
     ],
@@ -346,9 +359,9 @@ def test_garbled_log_fails(capsys, run, old, new, message):
 @pytest.mark.parametrize(
     "corner, imes, old, new, message",
     [
-        ("tt", 5e-08, "tch_us = 333.4", "tch_us = 333,4", "tch_us reads '333,4', not a number"),
+        ("tt", 5e-08, "tch_us = 334.0", "tch_us = 334,0", "tch_us reads '334,0', not a number"),
         ("ss_cold", 2.5e-07, "td_low_us = 0.92", "td_low_us = 0.92e", "td_low_us reads '0.92e', not a number"),
-        ("ff_hot", 5e-07, "tdis_us = 181.3", "tdis_us = 181.3 181.3", "unparsed line 'tdis_us = 181.3 181.3'"),
+        ("ff_hot", 5e-07, "tdis_us = 159.2", "tdis_us = 159.2 159.2", "unparsed line 'tdis_us = 159.2 159.2'"),
     ],
 )
 def test_garbled_log_at_another_point_fails(capsys, run, corner, imes, old, new, message):
