@@ -171,6 +171,174 @@ def test_low_rail_run_is_not_read(capsys, run):
     assert failed(capsys, run).endswith("tt_imes_1e-07 is missing, so the phase bench did not run at tt with imes 1e-07")
 
 
+# CT AT THE CORNER
+
+
+@pytest.mark.parametrize("imes", POINTS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ct_is_the_sum_of_the_mim_units_at_the_corner(run, corner, imes):
+    assert model.timing_capacitance(folder(run, corner, imes)) == pytest.approx(CT[corner], rel=1e-12)
+
+
+def test_mim_devices_off_ct_are_not_counted(run):
+    path = folder(run) / "cells.spice"
+    assert "X5 DUMP VSS sky130_fd_pr__cap_mim_m3_1 l=11.045 w=11.045" in path.read_text()
+    assert " dumph VSS sky130_fd_pr__cap_mim_m3_1 " in path.read_text()
+    assert " VSS VSS sky130_fd_pr__cap_mim_m3_1 " in path.read_text()
+    edit(path, "X5 DUMP VSS", "X5 CT VSS")
+    assert model.timing_capacitance(folder(run)) == pytest.approx(CT["tt"] + 2.0e-15 * (11.045 + 0.15) ** 2, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("X0 CT VSS", "X0 VSS CT"),
+        ("X0 CT VSS", "X0 ct VSS"),
+        ("X0 CT VSS sky130_fd_pr__cap_mim_m3_1 l=11.645 w=11.645", "X0 CT VSS sky130_fd_pr__cap_mim_m3_1 l=11.645\n+ w=11.645"),
+        ("X0 CT VSS sky130_fd_pr__cap_mim_m3_1", "X0 CT VSS SKY130_FD_PR__CAP_MIM_M3_1"),
+        (".subckt oscillator", "* sky130_fd_pr__cap_mim_m3_1 on CT\n.subckt oscillator"),
+    ],
+    ids=["reversed", "lower case net", "continued", "upper case device", "comment"],
+)
+def test_mim_line_forms_of_the_same_ct(run, old, new):
+    edit(folder(run) / "cells.spice", old, new)
+    assert model.timing_capacitance(folder(run)) == pytest.approx(CT["tt"], rel=1e-12)
+
+
+def test_ct_follows_the_corner_factor(run):
+    edit(folder(run, "ss_cold") / "run.sp", ".param corner_factor=1", ".param corner_factor=0")
+    assert model.timing_capacitance(folder(run, "ss_cold")) == pytest.approx(CT["tt"], rel=1e-12)
+
+
+def test_ct_of_one_run_is_its_own(capsys, run):
+    edit(folder(run, "ff_hot", 2.5e-07) / "run.sp", "parameters_cap_low.spice", "parameters_cap_high.spice")
+    status, lines = main(capsys, run)
+    assert status == 1
+    assert " in the cell, CT 11.349 pF: " in lines[3 * POINTS.index(2.5e-07) + CORNERS.index("ff_hot")]
+    assert sum(" CT 11.349 pF: " in line for line in lines) == 5
+
+
+# The planted miss of CT: the corner's kit file moved to the typical one
+def test_typical_ct_at_ss_cold_fails(capsys, run):
+    for imes in POINTS:
+        edit(folder(run, "ss_cold", imes) / "run.sp", "parameters_cap_high.spice", "parameters_cap_nom.spice")
+    status, lines = main(capsys, run)
+    assert status == 1
+    for imes in POINTS:
+        line = lines[3 * POINTS.index(imes) + CORNERS.index("ss_cold")]
+        assert line.startswith(f"phase_model: ss_cold, 3 V, {CELL[imes]} in the cell, CT 10.017 pF: ")
+        assert line.endswith(": Tch past 10 % and Tdis past 10 %")
+
+
+@pytest.mark.parametrize("imes", POINTS)
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("old, new", [(" CT VSS sky130_fd", " DUMP VSS sky130_fd"), ("\nX", "\n*X")], ids=["moved", "commented"])
+def test_no_mim_on_ct_fails(capsys, run, corner, imes, old, new):
+    path = folder(run, corner, imes) / "cells.spice"
+    path.write_text(path.read_text().replace(old, new))
+    assert failed(capsys, run) == f"phase_model: {path}: no sky130_fd_pr__cap_mim_m3_1 on CT in the oscillator"
+
+
+@pytest.mark.parametrize("imes", POINTS)
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        (".subckt oscillator", ".subckt oscillator_core", "no .subckt oscillator"),
+        (".ends oscillator", "", ".subckt oscillator has no .ends"),
+        ("l=11.645 w=11.645\n", "l=11.645 w=11.645 m=2\n", "unparsed MIM line 'X0 CT VSS sky130_fd_pr__cap_mim_m3_1 l=11.645 w=11.645 m=2'"),
+        ("l=11.645 w=11.645\n", "w=11.645 l=11.645\n", "unparsed MIM line 'X0 CT VSS sky130_fd_pr__cap_mim_m3_1 w=11.645 l=11.645'"),
+        ("l=11.645 w=11.645\n", "l=11.645\n", "unparsed MIM line 'X0 CT VSS sky130_fd_pr__cap_mim_m3_1 l=11.645'"),
+        ("X0 CT VSS sky130_fd_pr__cap_mim_m3_1", "X0 CT VSS sky130_fd_pr__cap_mim_m3_2", "unparsed MIM line 'X0 CT VSS sky130_fd_pr__cap_mim_m3_2 "),
+        ("X0 CT VSS sky130_fd_pr__cap_mim_m3_1", "X0 CT sky130_fd_pr__cap_mim_m3_1", "unparsed MIM line 'X0 CT sky130_fd_pr__cap_mim_m3_1 "),
+        ("l=11.645 w=11.645\n", "l=11.645u w=11.645\n", "a MIM length reads '11.645u', not a number"),
+        ("l=11.645 w=11.645\n", "l=11.645 w=0\n", "MIM of 0 x 11.645 um in 'X0 CT VSS"),
+    ],
+)
+def test_garbled_cells_fail(capsys, run, corner, imes, old, new, message):
+    path = folder(run, corner, imes) / "cells.spice"
+    edit(path, old, new)
+    line = failed(capsys, run)
+    assert line.startswith(f"phase_model: {path}: ")
+    assert message in line
+
+
+@pytest.mark.parametrize("imes", POINTS)
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        (".include ../../../kit/parameters_cap_high.spice\n", "", "no parameters_cap file is included, so the corner's MIM capacitance is unknown"),
+        (
+            ".include ../../../kit/parameters_cap_high.spice\n",
+            ".include ../../../kit/parameters_cap_high.spice\n.include ../../../kit/parameters_cap_nom.spice\n",
+            "../../../kit/parameters_cap_high.spice and ../../../kit/parameters_cap_nom.spice are both included",
+        ),
+        (".param corner_factor=1\n", "", "no .param corner_factor"),
+        (".param MC_PR_SWITCH=0\n", "", "no .param mc_pr_switch"),
+        (".param MC_MM_SWITCH=0\n", "", "no .param mc_mm_switch"),
+        (".param MC_PR_SWITCH=0", ".param MC_PR_SWITCH=1", "mc_pr_switch is 1, and a Monte Carlo draw of the MIM is not modeled"),
+        (".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1", "mc_mm_switch is 1, and a Monte Carlo draw of the MIM is not modeled"),
+        (".param corner_factor=1", ".param corner_factor=one", "corner_factor reads 'one', not a number"),
+    ],
+)
+def test_deck_without_the_mim_corner_fails(capsys, run, imes, old, new, message):
+    path = folder(run, "ss_cold", imes) / "run.sp"
+    edit(path, old, new)
+    assert failed(capsys, run) == f"phase_model: {path}: {message}"
+
+
+def test_missing_kit_file_fails(capsys, run):
+    (run / "kit" / "parameters_cap_low.spice").unlink()
+    assert failed(capsys, run) == f"phase_model: {folder(run, 'ff_hot') / '../../../kit/parameters_cap_low.spice'} is missing"
+
+
+def test_quoted_include_is_read(run):
+    edit(folder(run, "ff_hot") / "run.sp", ".include ../../../kit/parameters_cap_low.spice", '.include "../../../kit/parameters_cap_low.spice"')
+    assert model.timing_capacitance(folder(run, "ff_hot")) == pytest.approx(CT["ff_hot"], rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "name, old, new, message",
+    [
+        ("high", ".param sw_cap_mim_ca", "* .param sw_cap_mim_ca", "no sw_cap_mim_ca"),
+        ("low", "AGAUSS(0,2.4e-08,1)", "AGAUSS(0,2.4e-08,1) * 1.1", "unparsed line '.param sw_cap_mim_dw = "),
+        ("low", ".param sw_cap_mim_dw", ".param sw_cap_mim_dw_spare", "no sw_cap_mim_dw"),
+        ("nom", ".param sw_cap_mim_dw =", "* .param sw_cap_mim_dw =", "no sw_cap_mim_dw"),
+        ("high", "{2e-15+corner_factor*2.3e-16}", "2.23e-15", "unparsed line '.param sw_cap_mim_ca = 2.23e-15 "),
+        ("low", "{1.5e-07+corner_factor*-9.5e-08}", "{1.5e-07-corner_factor*9.5e-08}", "unparsed line '.param sw_cap_mim_dw = {1.5e-07-corner_factor"),
+        ("nom", "{2e-15+corner_factor*0.0}", "{-2e-15+corner_factor*0.0}", "sw_cap_mim_ca is -2e-15, not a positive capacitance"),
+        ("high", "GAUSS(0,0.027,1)\n", "GAUSS(0,0.027,1)\n.param sw_cap_mim_ca = {2e-15+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.027,1)\n", "sw_cap_mim_ca is given twice"),
+    ],
+)
+def test_garbled_kit_file_fails(capsys, run, name, old, new, message):
+    path = run / "kit" / f"parameters_cap_{name}.spice"
+    edit(path, old, new)
+    line = failed(capsys, run)
+    assert line.startswith(f"phase_model: {path.parent.parent / 'spec'}")
+    assert f"/../../../kit/parameters_cap_{name}.spice: {message}" in line
+
+
+# The kit's own parameter files against ngspice's figure for one unit, as
+# written down in tests/cases/phase_model/README
+@pytest.mark.parametrize("deck, unit", [("tt.sp", 278.244e-15), ("cap_high.sp", 315.26e-15)])
+def test_mim_unit_agrees_with_ngspice(tmp_path, deck, unit):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    shutil.copy(CASES / "mim" / deck, tmp_path)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(tmp_path))
+    result = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True, env=environment)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector", output, re.I | re.M), output
+    simulated = re.findall(r"^unit_ff = (\S+)\s*$", output, re.M)
+    assert len(simulated) == 1, output
+    simulated = 1e-15 * float(simulated[0])
+
+    predicted = model.mim_capacitance(model.read_mim_corner(tmp_path / deck), 11.645, 11.645)
+    assert predicted == pytest.approx(simulated, rel=0.01)
+    assert simulated == pytest.approx(unit, rel=1e-4)
+
+
 # PLANTED ERRORS (DR8)
 
 

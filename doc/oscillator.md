@@ -64,4 +64,4 @@ Against the plan's lines, over all four Imes:
 
 ## Phase-time model
 
-At tt the model predicts Tch and Tdis within +3.2 to +4.0 % at all four points, and Tdis/Tch within 0.60 % at every corner. With CT at its design value it misses Tch and Tdis at ss_cold by about +15 %, where the kit's MIM corner gives 2.231 fF/um2 against 2.00, so `model:phase_time` stays in `signoff/pending`. Its planted cases of 2A, 2CT and 2IREF fail at every point, and a swap of Imes and IREF fails at the points where the two differ, since at 100 nA they are equal.
+The model takes CT at the run's corner, as the sum over the extracted MIM devices on CT of the kit's sw_cap_mim_ca x (w + dw) x (l + dw), with the corner's parameters read from the parameters_cap file that the run includes. This gives 10.017 pF at tt, 11.349 pF at ss_cold (cap high) and 8.772 pF at ff_hot (cap low), and a deck of one unit in ngspice agrees at tt and cap high (`tests/cases/phase_model/README`). The model then predicts Tch and Tdis within +2.8 to +4.5 % at every corner and point, and Tdis/Tch within 0.60 %. The remainder is close to the 0.32 pF of wiring on CT in the extraction (3.2 % of CT at tt), which the model leaves out. Its planted cases of 2A, 2CT and 2IREF fail at every point, and a swap of Imes and IREF fails at the points where the two differ, since at 100 nA they are equal.
