@@ -22,7 +22,7 @@ Scharge IMES CT 0 CHARGE_B steer
 Sdump IMES DUMP 0 CHARGE steer
 .model steer sw vt={-vdd/2} vh=0.05 ron=1k roff=1e13
 
-.ic v(ct)={0.25*vdd+0.02} v(xosc.q)=0 v(xosc.qb)={vdd}
+.ic v(ct)={0.25*vdd+0.06} v(xosc.q)=0 v(xosc.qb)={vdd}
 
 * The run stops at 1.6 times the designed period and 40 us, which leaves room
 * for the high-capacitance corner and the comparator delays. A period longer
@@ -60,10 +60,17 @@ echo "phase_skew_ns = $&skew"
 meas tran charge_on when v(charge)=$&half rise=1
 meas tran charge_off when v(charge)=$&half fall=1
 meas tran charge_next when v(charge)=$&half rise=2
-meas tran high_cross when v(ct)=$&upper rise=1
-meas tran low_cross when v(ct)=$&lower fall=2
-let td_high = (charge_off - high_cross)*1e6
-let td_low = (charge_next - low_cross)*1e6
+* Each delay is the distance of CT past its threshold at the change-over over
+* the ramp's slope in the last 5 us, so that a comparator that turns before
+* the threshold reads a negative delay instead of voiding the run.
+let high_before = charge_off - 5u
+let low_before = charge_next - 5u
+meas tran ct_high_before find v(ct) at=$&high_before
+meas tran ct_high_after find v(ct) at=charge_off
+meas tran ct_low_before find v(ct) at=$&low_before
+meas tran ct_low_after find v(ct) at=charge_next
+let td_high = (ct_high_after - upper)*5/(ct_high_after - ct_high_before)
+let td_low = (lower - ct_low_after)*5/(ct_low_before - ct_low_after)
 echo "td_high_us = $&td_high"
 echo "td_low_us = $&td_low"
 

@@ -160,9 +160,12 @@ def read_log(path, corner, imes):
     for name in ("tch_us", "tdis_us"):
         if figures[name] <= 0:
             raise PhaseError(f"{path}: {name} is {figures[name]:g}, not a positive time")
+    # A comparator that turns before its threshold reads a negative delay,
+    # which the model takes as it is. One as long as a phase is garbled.
+    shortest = min(figures["tch_us"], figures["tdis_us"])
     for name in ("td_high_us", "td_low_us"):
-        if figures[name] < 0:
-            raise PhaseError(f"{path}: {name} is {figures[name]:g}, a negative delay")
+        if abs(figures[name]) >= shortest:
+            raise PhaseError(f"{path}: {name} is {figures[name]:g}, as long as a phase of {shortest:g} us")
     return figures
 
 

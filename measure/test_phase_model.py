@@ -510,7 +510,8 @@ def test_missing_figure_fails(capsys, run, name, imes):
         ("td_low_us = 0.6", "td_low_us = failed", "ngspice reports 'td_low_us = failed'"),
         ("tch_us = 167.2", "tch_us = 0", "tch_us is 0, not a positive time"),
         ("tdis_us = 166.1", "tdis_us = -166.1", "tdis_us is -166.1, not a positive time"),
-        ("td_high_us = 0.4", "td_high_us = -0.4", "td_high_us is -0.4, a negative delay"),
+        ("td_high_us = 0.4", "td_high_us = -166.1", "td_high_us is -166.1, as long as a phase of 166.1 us"),
+        ("td_low_us = 0.6", "td_low_us = 166.1", "td_low_us is 166.1, as long as a phase of 166.1 us"),
         ("tdis_us = 166.1\n", "tdis_us = 166.1\ntdis_us = 166.1\n", "tdis_us is given twice"),
         ("No. of Data Rows", "Error: no such vector phase\nNo. of Data Rows", "ngspice reports 'Error: no such vector phase'"),
         ("No. of Data Rows", "doAnalyses: TRAN:  Timestep too small; simulation(s) aborted\nNo. of Data Rows", "simulation(s) aborted"),
@@ -626,3 +627,13 @@ def test_corners_are_those_of_the_limits():
         limits = tomllib.load(file)
     corners = {corner["name"]: (corner["process"], corner["vdd"], corner["temp"]) for corner in limits["corner"]}
     assert corners == model.CORNERS
+
+
+# A comparator that turns before its threshold gives a negative delay, which
+# the model takes, and the check still holds the phase times.
+def test_a_negative_delay_is_taken_by_the_model(capsys, run):
+    set_figure(run, "tt", 1e-07, "td_high_us", -0.4)
+    set_times(run, "tt", 1e-07, 1.0, 1.0)
+    status, lines = main(capsys, run)
+    assert status == 0
+    assert line_of(lines, "tt", 1e-07).endswith("within 10, 10 and 2 %")

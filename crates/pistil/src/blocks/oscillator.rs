@@ -19,9 +19,17 @@ pub const CHAIN_CURRENT_A: f64 = 25e-9;
 // Fingers of the 1/4 bias device at CHAIN_CURRENT_A each.
 pub const TAIL_FINGERS: usize = 2;
 pub const GAIN_FINGERS: usize = 4;
+pub const GAIN_RATIO: usize = 4;
 pub const FOLLOWER_BIAS_FINGERS: usize = 4;
-pub const STARVE_FINGERS: usize = 2;
+pub const STARVE_FINGERS: usize = 4;
 
+// A diode on each first stage's output holds it near the level at which the
+// second stage turns, while CT is far from the threshold. Without it the
+// output rests near the tail and took 2 to 4 us to slew back at 100 nA.
+// The gain device is GAIN_RATIO times the sink, so that the second stage
+// turns once the diode carries under 1/GAIN_RATIO of the sink's current,
+// about 8 mV before the threshold. The shift is the same every period.
+//
 // About 22 MOhm across VDD, in four equal quarters of segments of this length.
 pub const LADDER_OHMS: f64 = 22e6;
 pub const LADDER_SEGMENT_UM: f64 = 40.0;
@@ -297,6 +305,41 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
         )],
     )?;
 
+    // LATCH, STEERING DRIVE AND PHASE DRIVER, NMOS SIDE
+    let stage_nets = ["CHARGE_B", "P1", "P2", "PHASE"];
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("q_n_high", logic(kit, Nmos), "Q", "HI", "VSS"),
+            ("q_n_enable", logic(kit, Nmos), "Q", "ENB", "VSS"),
+            ("q_n_back", logic(kit, Nmos), "Q", "QB", "VSS"),
+            ("qb_n_set", logic(kit, Nmos), "QB", "SET", "VSS"),
+            ("qb_n_q", logic(kit, Nmos), "QB", "Q", "VSS"),
+        ],
+    )?;
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("charge_b_n", switch(kit, Nmos, 0), "CHARGE_B", "Q", "VSS"),
+            ("charge_n", switch(kit, Nmos, 0), "CHARGE", "CHARGE_B", "VSS"),
+        ],
+    )?;
+    for (index, (n_width, _)) in PHASE_STAGES.iter().enumerate() {
+        let name = format!("phase{}_n", index + 1);
+        block.place_devices(
+            Left,
+            &[(
+                &name,
+                phase_stage(Nmos, *n_width, kit),
+                stage_nets[index + 1],
+                stage_nets[index],
+                "VSS",
+            )],
+        )?;
+    }
+
     // COMPARATORS AND FOLLOWERS, NMOS SIDE
     block.row()?;
     block.place_devices(
@@ -313,7 +356,8 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
         &[
             ("low_load_diode", bias(Nmos, 1), "LD", "LD", "VSS"),
             ("low_load", bias(Nmos, 1), "LO", "LD", "VSS"),
-            ("low_gain", bias(Nmos, GAIN_FINGERS), "LS", "LO", "VSS"),
+            ("low_clamp", bias(Nmos, 1), "LO", "LO", "VSS"),
+            ("low_gain", bias(Nmos, GAIN_RATIO * GAIN_FINGERS), "LS", "LO", "VSS"),
         ],
     )?;
     block.row()?;
@@ -354,41 +398,6 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
     block.row()?;
     block.place_devices(Right, &[("dump_level", bias(Nmos, 1), "FO", "FO", "VSS")])?;
 
-    // LATCH, STEERING DRIVE AND PHASE DRIVER, NMOS SIDE
-    let stage_nets = ["CHARGE_B", "P1", "P2", "PHASE"];
-    block.row()?;
-    block.place_devices(
-        Left,
-        &[
-            ("q_n_high", logic(kit, Nmos), "Q", "HI", "VSS"),
-            ("q_n_enable", logic(kit, Nmos), "Q", "ENB", "VSS"),
-            ("q_n_back", logic(kit, Nmos), "Q", "QB", "VSS"),
-            ("qb_n_set", logic(kit, Nmos), "QB", "SET", "VSS"),
-            ("qb_n_q", logic(kit, Nmos), "QB", "Q", "VSS"),
-        ],
-    )?;
-    block.row()?;
-    block.place_devices(
-        Left,
-        &[
-            ("charge_b_n", switch(kit, Nmos, 0), "CHARGE_B", "Q", "VSS"),
-            ("charge_n", switch(kit, Nmos, 0), "CHARGE", "CHARGE_B", "VSS"),
-        ],
-    )?;
-    for (index, (n_width, _)) in PHASE_STAGES.iter().enumerate() {
-        let name = format!("phase{}_n", index + 1);
-        block.place_devices(
-            Left,
-            &[(
-                &name,
-                phase_stage(Nmos, *n_width, kit),
-                stage_nets[index + 1],
-                stage_nets[index],
-                "VSS",
-            )],
-        )?;
-    }
-
     // BIASES, COMPARATORS AND FOLLOWERS, PMOS SIDE
     block.island(Pmos, "VDD");
     block.place_devices(
@@ -397,7 +406,8 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
             ("ladder_enable", switch(kit, Pmos, switch_length), "LTOP", "ENB", "VDD"),
             ("high_load_diode", bias(Pmos, 1), "HD", "HD", "VDD"),
             ("high_load", bias(Pmos, 1), "HO", "HD", "VDD"),
-            ("high_gain", bias(Pmos, GAIN_FINGERS), "HS", "HO", "VDD"),
+            ("high_clamp", bias(Pmos, 1), "HO", "HO", "VDD"),
+            ("high_gain", bias(Pmos, GAIN_RATIO * GAIN_FINGERS), "HS", "HO", "VDD"),
         ],
     )?;
     block.place_devices(
