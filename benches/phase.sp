@@ -36,6 +36,13 @@ Sdump IMES DUMP 0 CHARGE steer
 .csparam upper={0.75*vdd}
 .csparam lower={0.25*vdd}
 
+* The trapezoidal rule rang on the latch's nodes, and a step of 0.2 us let
+* the latch settle on its other state at a change-over. The run integrates
+* with Gear, and chgtol is cut to 0.1 fC so that the step control sees the
+* latch's few fF. ratio_err_pct at ss_cold and 250 nA reads 0.724 % with
+* steps of 0.2 us and 0.727 % with 0.02 us.
+.option method=gear chgtol=1e-16
+
 .control
 tran 10n $&stop 0 0.2u
 

@@ -18,17 +18,21 @@ pub const CHAIN_CURRENT_A: f64 = 25e-9;
 
 // Fingers of the 1/4 bias device at CHAIN_CURRENT_A each.
 pub const TAIL_FINGERS: usize = 2;
-pub const GAIN_FINGERS: usize = 4;
-pub const GAIN_RATIO: usize = 4;
+pub const GAIN_FINGERS: usize = 8;
+pub const GAIN_RATIO: usize = 16;
+pub const GAIN_WIDTH_UM: f64 = 2.0;
+pub const FAST_WIDTH_UM: f64 = 1.0;
+pub const FAST_LENGTH_UM: f64 = 1.0;
 pub const FOLLOWER_BIAS_FINGERS: usize = 4;
 pub const STARVE_FINGERS: usize = 4;
 
 // A diode on each first stage's output holds it near the level at which the
 // second stage turns, while CT is far from the threshold. Without it the
 // output rests near the tail and took 2 to 4 us to slew back at 100 nA.
-// The gain device is GAIN_RATIO times the sink, so that the second stage
-// turns once the diode carries under 1/GAIN_RATIO of the sink's current,
-// about 8 mV before the threshold. The shift is the same every period.
+// The gain device has GAIN_RATIO times the clamp's W/L, so that the second
+// stage turns once the clamp carries under 1/GAIN_RATIO of the sink's
+// 200 nA, about 17 mV before the threshold. The shift is the same every
+// period.
 //
 // About 22 MOhm across VDD, in four equal quarters of segments of this length.
 pub const LADDER_OHMS: f64 = 22e6;
@@ -53,10 +57,12 @@ pub const PHASE_STAGES: [(f64, f64); 3] = [(1.25, 3.5), (5.0, 14.0), (20.0, 56.0
 pub const DRIVER_FINGER_UM: f64 = 5.0;
 
 // Each follower's first stage drives a diode, and its output device is a
-// copy of OUTPUT_FINGERS, so that it sinks or sources up to about 600 nA
+// copy of OUTPUT_FINGERS, so that it sinks or sources up to about 1.2 uA
 // while its node is the loop's only slow one. DUMP_FARADS on each dump node
 // sets the dominant pole.
-pub const OUTPUT_FINGERS: usize = 12;
+pub const OUTPUT_FINGERS: usize = 24;
+pub const TAP_HOLD_WIDTH_UM: f64 = 20.0;
+pub const TAP_HOLD_LENGTH_UM: f64 = 16.0;
 pub const DUMP_FARADS: f64 = 2e-12;
 
 pub fn ladder_quarter(kit: &Kit) -> Result<Resistor> {
@@ -110,6 +116,28 @@ pub fn dump_capacitor(kit: &Kit) -> Result<MimArray> {
         columns: 4,
         pattern: vec![8, 8],
     })
+}
+
+// The comparators' loads, clamps and gain devices are short, so that the
+// gain device's gate does not load the first stage. Their ratios hold in
+// weak inversion, where only W/L counts.
+fn fast(kind: MosKind, fingers: usize) -> Mos {
+    device(kind, FAST_WIDTH_UM, FAST_LENGTH_UM, fingers)
+}
+
+// The gain device takes fingers of GAIN_WIDTH_UM, which stay in the width
+// bin of the clamp's model card. A wider finger takes another card, whose
+// threshold moved the ratio by a factor of ten and, at ss_cold, below one.
+fn gain(kind: MosKind) -> Mos {
+    let fingers = (GAIN_RATIO as f64 * FAST_WIDTH_UM / GAIN_WIDTH_UM).round() as usize;
+    device(kind, GAIN_WIDTH_UM, FAST_LENGTH_UM, fingers)
+}
+
+// Each tap holds about 1 pF of gate in inversion, so that the kick of the
+// comparator and follower inputs at a change-over moves it by a few mV. The
+// ladder's quarters are several MOhm, and a bare tap moved by 130 mV.
+fn tap_hold(kind: MosKind) -> Mos {
+    device(kind, TAP_HOLD_WIDTH_UM, TAP_HOLD_LENGTH_UM, 1)
 }
 
 fn device(kind: MosKind, width_um: f64, length_um: f64, fingers: usize) -> Mos {
@@ -354,10 +382,10 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
     block.place_devices(
         Right,
         &[
-            ("low_load_diode", bias(Nmos, 1), "LD", "LD", "VSS"),
-            ("low_load", bias(Nmos, 1), "LO", "LD", "VSS"),
-            ("low_clamp", bias(Nmos, 1), "LO", "LO", "VSS"),
-            ("low_gain", bias(Nmos, GAIN_RATIO * GAIN_FINGERS), "LS", "LO", "VSS"),
+            ("low_load_diode", fast(Nmos, 1), "LD", "LD", "VSS"),
+            ("low_load", fast(Nmos, 1), "LO", "LD", "VSS"),
+            ("low_clamp", fast(Nmos, 1), "LO", "LO", "VSS"),
+            ("low_gain", gain(Nmos), "LS", "LO", "VSS"),
         ],
     )?;
     block.row()?;
@@ -385,6 +413,7 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
             ("idle_plus", pair(Nmos), "GD", "DUMPH", "GT"),
             ("idle_minus", pair(Nmos), "GO", "TAPH", "GT"),
             ("idle_sink", bias(Nmos, FOLLOWER_BIAS_FINGERS), "DUMPH", "NB", "VSS"),
+            ("tap_hold_high", tap_hold(Nmos), "VSS", "TAPH", "VSS"),
         ],
     )?;
     block.place_devices(
@@ -404,10 +433,10 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
         Left,
         &[
             ("ladder_enable", switch(kit, Pmos, switch_length), "LTOP", "ENB", "VDD"),
-            ("high_load_diode", bias(Pmos, 1), "HD", "HD", "VDD"),
-            ("high_load", bias(Pmos, 1), "HO", "HD", "VDD"),
-            ("high_clamp", bias(Pmos, 1), "HO", "HO", "VDD"),
-            ("high_gain", bias(Pmos, GAIN_RATIO * GAIN_FINGERS), "HS", "HO", "VDD"),
+            ("high_load_diode", fast(Pmos, 1), "HD", "HD", "VDD"),
+            ("high_load", fast(Pmos, 1), "HO", "HD", "VDD"),
+            ("high_clamp", fast(Pmos, 1), "HO", "HO", "VDD"),
+            ("high_gain", gain(Pmos), "HS", "HO", "VDD"),
         ],
     )?;
     block.place_devices(
@@ -464,6 +493,7 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
             ("dump_minus", pair(Pmos), "FO", "TAPL", "FT"),
             ("dump_tail", bias(Pmos, TAIL_FINGERS), "FT", "PB", "VDD"),
             ("dump_source", bias(Pmos, FOLLOWER_BIAS_FINGERS), "DUMP", "PB", "VDD"),
+            ("tap_hold_low", tap_hold(Pmos), "VDD", "TAPL", "VDD"),
         ],
     )?;
 
