@@ -702,9 +702,11 @@ impl<'a> Block<'a> {
         }
 
         // CAPACITORS TO BUSES
-        // A landing of the via stack needs the channel free of other nets'
-        // met2 at its height, so a met3 plate leaves at a free height and a
-        // met4 bar turns along its bus to one.
+        // A landing of the via stack needs the channel free of met2 at its
+        // height, so a met3 plate leaves at a free height and a met4 bar turns
+        // along its bus to one. A wire of its own net counts too, since a
+        // landing just beside it leaves a notch and two vias under the
+        // spacing rules.
         let mut probe = Layout::new();
         via_stack(kit, &mut probe, 0, 0, Layer::Met4, "probe")?;
         let probe = probe.bbox().expect("a via stack has shapes");
@@ -726,9 +728,7 @@ impl<'a> Block<'a> {
                     x + landing / 2 + clearance,
                     y + landing / 2 + clearance,
                 );
-                wires
-                    .iter()
-                    .all(|(c, w, n)| *c != column || n == net || !w.overlaps(&band))
+                wires.iter().all(|(c, w, _)| *c != column || !w.overlaps(&band))
                     && stacks
                         .iter()
                         .all(|(c, sy)| *c != column || (sy - y).abs() >= landing + clearance)
@@ -1320,6 +1320,32 @@ mod tests {
                 .collect();
             assert_eq!(kept, *areas.iter().min().unwrap(), "{name}: {areas:?}");
             assert!(areas.iter().any(|&a| a > kept), "{name}: {areas:?}");
+        }
+    }
+
+    // The oscillator's timing capacitor once landed 0.115 um from a pin wire
+    // of its own net on the CT bus.
+    #[test]
+    fn no_two_first_vias_of_a_block_break_the_via_spacing() {
+        for name in ["sky130", "sg13g2"] {
+            let (kit, sizing) = kit_and_sizing(name);
+            for cell in elaborate(&kit, &sizing).unwrap() {
+                let mut cuts: Vec<Rect> = cell.layout.on(Layer::Via).map(|s| s.rect).collect();
+                cuts.sort_by_key(|r| (r.x0, r.y0));
+                cuts.dedup();
+                for (i, a) in cuts.iter().enumerate() {
+                    for b in cuts[i + 1..].iter().take_while(|b| b.x0 < a.x1 + kit.rules.via_space) {
+                        let apart_x = b.x0 - a.x1;
+                        let apart_y = (b.y0 - a.y1).max(a.y0 - b.y1);
+                        let overlap = apart_x < 0 && apart_y < 0;
+                        assert!(
+                            overlap || apart_x >= kit.rules.via_space || apart_y >= kit.rules.via_space,
+                            "{name} {}: vias {a} and {b}",
+                            cell.name
+                        );
+                    }
+                }
+            }
         }
     }
 
