@@ -257,6 +257,63 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
         )?;
     }
 
+    // COMPARATORS AND FOLLOWERS, NMOS SIDE, BESIDE THE LADDER
+    block.place_devices(
+        Left,
+        &[
+            ("high_plus", pair(Nmos), "HD", "CT", "HT"),
+            ("high_minus", pair(Nmos), "HO", "TAPH", "HT"),
+            ("high_tail", bias(Nmos, TAIL_FINGERS), "HT", "NB", "VSS"),
+            ("high_sink", bias(Nmos, GAIN_FINGERS), "HS", "NB", "VSS"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            ("low_load_diode", fast(Nmos, 1), "LD", "LD", "VSS"),
+            ("low_load", fast(Nmos, 1), "LO", "LD", "VSS"),
+            ("low_clamp", fast(Nmos, 1), "LO", "LO", "VSS"),
+            ("low_gain", gain(Nmos), "LS", "LO", "VSS"),
+        ],
+    )?;
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("high_starve_n", bias(Nmos, STARVE_FINGERS), "HSN", "NB", "VSS"),
+            ("high_inverter_n", switch(kit, Nmos, 0), "HI", "HS", "HSN"),
+            ("idle_tail", bias(Nmos, TAIL_FINGERS), "GT", "NB", "VSS"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            ("low_starve_n", bias(Nmos, STARVE_FINGERS), "LSN", "NB", "VSS"),
+            ("low_inverter_n", switch(kit, Nmos, 0), "LI", "LS", "LSN"),
+            ("set_n_low", logic(kit, Nmos), "SET", "LI", "VSS"),
+            ("set_n_enable", logic(kit, Nmos), "SET", "ENB", "VSS"),
+        ],
+    )?;
+    block.row()?;
+    block.place_devices(
+        Left,
+        &[
+            ("idle_plus", pair(Nmos), "GD", "DUMPH", "GT"),
+            ("idle_minus", pair(Nmos), "GO", "TAPH", "GT"),
+            ("idle_sink", bias(Nmos, FOLLOWER_BIAS_FINGERS), "DUMPH", "NB", "VSS"),
+            ("tap_hold_high", tap_hold(Nmos), "VSS", "TAPH", "VSS"),
+        ],
+    )?;
+    block.place_devices(
+        Right,
+        &[
+            ("dump_load_diode", bias(Nmos, 1), "FD", "FD", "VSS"),
+            ("dump_load", bias(Nmos, 1), "FO", "FD", "VSS"),
+            ("dump_sink", bias(Nmos, OUTPUT_FINGERS), "DUMP", "FO", "VSS"),
+        ],
+    )?;
+    block.place_devices(Right, &[("dump_level", bias(Nmos, 1), "FO", "FO", "VSS")])?;
+
     // DISCHARGE MIRROR
     let mirror = sizing.discharge_mirror.primitive()?;
     for (fold, cell) in mirror
@@ -346,7 +403,6 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
             ("qb_n_q", logic(kit, Nmos), "QB", "Q", "VSS"),
         ],
     )?;
-    block.row()?;
     block.place_devices(
         Left,
         &[
@@ -367,65 +423,6 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
             )],
         )?;
     }
-
-    // COMPARATORS AND FOLLOWERS, NMOS SIDE
-    block.row()?;
-    block.place_devices(
-        Left,
-        &[
-            ("high_plus", pair(Nmos), "HD", "CT", "HT"),
-            ("high_minus", pair(Nmos), "HO", "TAPH", "HT"),
-            ("high_tail", bias(Nmos, TAIL_FINGERS), "HT", "NB", "VSS"),
-            ("high_sink", bias(Nmos, GAIN_FINGERS), "HS", "NB", "VSS"),
-        ],
-    )?;
-    block.place_devices(
-        Right,
-        &[
-            ("low_load_diode", fast(Nmos, 1), "LD", "LD", "VSS"),
-            ("low_load", fast(Nmos, 1), "LO", "LD", "VSS"),
-            ("low_clamp", fast(Nmos, 1), "LO", "LO", "VSS"),
-            ("low_gain", gain(Nmos), "LS", "LO", "VSS"),
-        ],
-    )?;
-    block.row()?;
-    block.place_devices(
-        Left,
-        &[
-            ("high_starve_n", bias(Nmos, STARVE_FINGERS), "HSN", "NB", "VSS"),
-            ("high_inverter_n", switch(kit, Nmos, 0), "HI", "HS", "HSN"),
-            ("idle_tail", bias(Nmos, TAIL_FINGERS), "GT", "NB", "VSS"),
-        ],
-    )?;
-    block.place_devices(
-        Right,
-        &[
-            ("low_starve_n", bias(Nmos, STARVE_FINGERS), "LSN", "NB", "VSS"),
-            ("low_inverter_n", switch(kit, Nmos, 0), "LI", "LS", "LSN"),
-            ("set_n_low", logic(kit, Nmos), "SET", "LI", "VSS"),
-            ("set_n_enable", logic(kit, Nmos), "SET", "ENB", "VSS"),
-        ],
-    )?;
-    block.row()?;
-    block.place_devices(
-        Left,
-        &[
-            ("idle_plus", pair(Nmos), "GD", "DUMPH", "GT"),
-            ("idle_minus", pair(Nmos), "GO", "TAPH", "GT"),
-            ("idle_sink", bias(Nmos, FOLLOWER_BIAS_FINGERS), "DUMPH", "NB", "VSS"),
-            ("tap_hold_high", tap_hold(Nmos), "VSS", "TAPH", "VSS"),
-        ],
-    )?;
-    block.place_devices(
-        Right,
-        &[
-            ("dump_load_diode", bias(Nmos, 1), "FD", "FD", "VSS"),
-            ("dump_load", bias(Nmos, 1), "FO", "FD", "VSS"),
-            ("dump_sink", bias(Nmos, OUTPUT_FINGERS), "DUMP", "FO", "VSS"),
-        ],
-    )?;
-    block.row()?;
-    block.place_devices(Right, &[("dump_level", bias(Nmos, 1), "FO", "FO", "VSS")])?;
 
     // BIASES, COMPARATORS AND FOLLOWERS, PMOS SIDE
     block.island(Pmos, "VDD");
@@ -468,7 +465,6 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
             ("low_source", bias(Pmos, GAIN_FINGERS), "LS", "PB", "VDD"),
         ],
     )?;
-    block.row()?;
     block.place_devices(
         Left,
         &[
@@ -508,7 +504,6 @@ pub fn oscillator_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize, timin
             ("qb_p_q", logic(kit, Pmos), "QB", "Q", "QBP"),
         ],
     )?;
-    block.row()?;
     block.place_devices(
         Left,
         &[
