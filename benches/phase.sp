@@ -38,10 +38,11 @@ Sdump IMES DUMP 0 CHARGE steer
 
 * The trapezoidal rule rang on the latch's nodes, and a step of 0.2 us let
 * the latch settle on its other state at a change-over. The run integrates
-* with Gear, and chgtol is cut to 0.1 fC so that the step control sees the
-* latch's few fF. ratio_err_pct at ss_cold and 250 nA reads 0.724 % with
-* steps of 0.2 us and 0.727 % with 0.02 us.
-.option method=gear chgtol=1e-16
+* with Gear, chgtol is cut to 0.1 fC so that the step control sees the
+* latch's few fF, and trtol is 1. At ff_hot and 100 nA these read Tch and
+* Tdis of 168.19 and 169.51 us, and steps of at most 10 ns 168.17 and
+* 169.50 us.
+.option method=gear chgtol=1e-16 trtol=1
 
 .control
 tran 10n $&stop 0 0.2u

@@ -18,7 +18,7 @@ pub const CHAIN_CURRENT_A: f64 = 25e-9;
 
 // Fingers of the 1/4 bias device at CHAIN_CURRENT_A each.
 pub const TAIL_FINGERS: usize = 2;
-pub const GAIN_FINGERS: usize = 8;
+pub const GAIN_FINGERS: usize = 4;
 pub const GAIN_RATIO: usize = 16;
 pub const GAIN_WIDTH_UM: f64 = 2.0;
 pub const FAST_WIDTH_UM: f64 = 1.0;
@@ -31,7 +31,7 @@ pub const STARVE_FINGERS: usize = 4;
 // output rests near the tail and took 2 to 4 us to slew back at 100 nA.
 // The gain device has GAIN_RATIO times the clamp's W/L, so that the second
 // stage turns once the clamp carries under 1/GAIN_RATIO of the sink's
-// 200 nA, about 17 mV before the threshold. The shift is the same every
+// 100 nA, about 17 mV before the threshold. The shift is the same every
 // period.
 //
 // About 22 MOhm across VDD, in four equal quarters of segments of this length.
