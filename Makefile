@@ -83,9 +83,7 @@ sizing: venv build
 # ratio_check.py repeats the ratio bench's worst typical point with a deck of
 # its own and with a known current drawn from CT.
 # phase_model.py holds the phase-time model against the phase bench of the
-# extracted oscillator. While model:phase_time stands in signoff/pending its
-# miss is printed and does not fail the run, and once the row is gone it does.
-# phase_report.py holds the bench's figures against the plan's budget lines,
+# extracted oscillator, with CT at each run's corner. phase_report.py holds the bench's figures against the plan's budget lines,
 # printing each miss.
 signoff: venv build
 	@status=0
@@ -106,7 +104,7 @@ signoff: venv build
 	python3 measure/ratio_check.py --kit sky130 || status=1
 	echo "== ratio check took $$(( $$(date +%s) - start )) s"
 	start=$$(date +%s)
-	python3 measure/phase_model.py --run build/signoff/potentiostat_sky130 || grep -q '^model:phase_time ' signoff/pending || status=1
+	python3 measure/phase_model.py --run build/signoff/potentiostat_sky130 || status=1
 	python3 measure/phase_report.py --run build/signoff/potentiostat_sky130 || status=1
 	echo "== phase model and report took $$(( $$(date +%s) - start )) s"
 	exit $$status

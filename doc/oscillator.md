@@ -7,10 +7,14 @@ The cell `oscillator` turns Imes and IREF into the two phase times of PHASE. CT 
 - **Timing capacitor.** CT is one MimArray of 36 units in two halves joined together, sized from the kit's `farads_per_um2` for 10 pF (11.645 um units on SKY130).
 - **Ladder.** Four equal Resistor quarters of 25 segments of 0.35/40 um (about 22.9 MOhm on SKY130) run from VDD, through a PMOS enable switch, to VSS. TAPH is 3VDD/4 and TAPL is VDD/4. The segment count is odd, so each quarter's ends lie at opposite edges.
 - **Bias.** IREF flows into the discharge mirror's diode side. One chain of the discharge unit on the same gate takes 25 nA into a PMOS diode PB, and a PMOS copy feeds the NMOS diode NB. Every bias is a finger of the 1/4 bias device on PB or NB at 25 nA.
-- **Comparators.** The high comparator has an NMOS pair on CT and TAPH with a 50 nA tail and a PMOS mirror load. The low comparator has a PMOS pair on CT and TAPL. Each has a second stage of 100 nA and a current-starved inverter limited to 50 nA (DR5).
+- **Comparators.** The high comparator has an NMOS pair on CT and TAPH with a 50 nA tail and a PMOS mirror load of short 1/1 devices. The low comparator is its mirror image, with a PMOS pair on CT and TAPL. Each has a second stage of 100 nA and a current-starved inverter limited to 100 nA (DR5).
+  - A diode clamp on the first stage's output holds it near the level at which the second stage turns, while CT is far from the threshold. With a bare mirror load the output rested near the tail and took 2 to 4 us to slew back at 100 nA.
+  - The second stage's gain device has 16 times the clamp's W/L in fingers of 2 um, which keep it in the clamp's width bin of the model cards. A wider finger takes another card, and at ss_cold its ratio to the clamp fell below one, which held the high comparator tripped.
+  - Each comparator therefore turns about 17 mV before its threshold, less its delay. The shift is the same in every period and cancels in Tdis/Tch.
+- **Taps.** Each tap carries about 1 pF of MOS gate in inversion, since the ladder's quarters are several MOhm and the comparator and follower inputs kicked a bare tap by 130 mV at a change-over.
 - **Latch.** A NOR latch with reset priority. SET is high while CT is under TAPL and EN is high, and Q falls when CT passes TAPH or EN is low. Q drives CHARGE_B and CHARGE through two inverters.
 - **Steering.** The discharge mirror's output DIS goes to CT through `steer_discharge` while CHARGE_B is high, and idles into DUMPH through `steer_idle`. The Imes pair is in `driver` (R3.2), on CHARGE_B and CHARGE.
-- **Followers.** DUMP is held at TAPL by a PMOS-input stage whose NMOS output device, a copy of twelve fingers of a diode, sinks the idle Imes. DUMPH is held at TAPH by the NMOS-input mirror image, whose PMOS output sources the idle IREF copy. Each follower draws 150 nA, and 2 pF of MIM on each dump node sets its dominant pole (DR2).
+- **Followers.** DUMP is held at TAPL by a PMOS-input stage whose NMOS output device, a copy of 24 fingers of a diode, sinks the idle Imes up to about 1.2 uA. With 12 fingers DUMP rose to 1.12 to 1.38 V at ss_cold and 500 nA. DUMPH is held at TAPH by the NMOS-input mirror image, whose PMOS output sources the idle IREF copy. Each follower draws 150 nA, and 2 pF of MIM on each dump node sets its dominant pole (DR2).
 - **PHASE driver.** Three inverters from CHARGE_B, tapered by four to an NMOS of 20 um and a PMOS of 56 um, drive the 20 pF pin load (R2.3, R3.4).
 - **EN low.** PB is pulled to VDD and NB, NCAS and IREF to VSS, the ladder's switch opens, the latch is held reset and the reset device of 0.42/10 clears CT (R3.5).
 
