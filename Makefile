@@ -86,7 +86,8 @@ sizing: venv build
 # extracted oscillator. While model:phase_time stands in signoff/pending its
 # miss is printed and does not fail the run, and once the row is gone it does.
 # phase_report.py holds the bench's figures against the plan's budget lines,
-# printing each miss.
+# printing each miss. ct_balance.py holds C_D - C_M on CT to 10 fF (R3.2),
+# and reads signoff/pending for its own miss row.
 signoff: venv build
 	@status=0
 	for config in $(CONFIGS); do
@@ -108,5 +109,6 @@ signoff: venv build
 	start=$$(date +%s)
 	python3 measure/phase_model.py --run build/signoff/potentiostat_sky130 || grep -q '^model:phase_time ' signoff/pending || status=1
 	python3 measure/phase_report.py --run build/signoff/potentiostat_sky130 || status=1
-	echo "== phase model and report took $$(( $$(date +%s) - start )) s"
+	python3 measure/ct_balance.py --run build/signoff/potentiostat_sky130 || status=1
+	echo "== phase model, report and CT balance took $$(( $$(date +%s) - start )) s"
 	exit $$status
