@@ -39,9 +39,9 @@ Sdump IMES DUMP 0 CHARGE steer
 * The trapezoidal rule rang on the latch's nodes, and a step of 0.2 us let
 * the latch settle on its other state at a change-over. The run integrates
 * with Gear, chgtol is cut to 0.1 fC so that the step control sees the
-* latch's few fF, and trtol is 1. At ff_hot and 100 nA these read Tch and
-* Tdis of 168.19 and 169.51 us, and steps of at most 10 ns 168.17 and
-* 169.50 us.
+* latch's few fF, and trtol is 1. At ff_hot and 100 nA, on the cell with
+* second stages of 200 nA, these read Tch and Tdis of 168.19 and 169.51 us,
+* and steps of at most 10 ns 168.17 and 169.50 us.
 .option method=gear chgtol=1e-16 trtol=1
 
 .control

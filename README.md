@@ -54,7 +54,7 @@ Some folders are still empty, and each appears with the step of the plan that fi
 | `benches/` | ngspice decks, one per bench, shared by both kits |
 | `signoff/` | one configuration per design and kit, the locked limits and `pending` |
 | `checks/` | KLayout Python layout checks |
-| `measure/` | Python for the association study, the sizing check against ngspice, the check of the moderate-inversion misses, the offset budget against the Monte Carlo, the ratio bench's second simulation, the phase-time model against the phase bench, the phase report, and later the datasheet tables |
+| `measure/` | Python for the association study, the sizing check against ngspice, the check of the moderate-inversion misses, the offset budget against the Monte Carlo, the ratio bench's second simulation, the phase-time model against the phase bench, the phase report, the check of the capacitance on CT in each phase, and later the datasheet tables |
 | `views/` | xschem symbols, the Verilog-A model and the committed LEF |
 | `tests/cases/` | test inputs that the project writes itself, including the device fit's raw samples |
 | `tests/fixtures/` | files taken from elsewhere, such as kit Monte Carlo logs |

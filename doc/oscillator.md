@@ -31,7 +31,7 @@ The cell `oscillator` turns Imes and IREF into the two phase times of PHASE. CT 
 
 ## Floorplan and area
 
-One NMOS island holds the ladder in its first row, clear of CT, then the four rows of the discharge mirror and the rows of small devices. The PMOS island stands above it. CT stands over the left of both islands and the dump capacitors over the right. The high comparator, its follower, the latch and the drivers stand on the left, and the low comparator, its follower and the bias on the right, so that few nets cross the block.
+One NMOS island holds the ladder in its first row, clear of CT, with the comparators' NMOS devices beside it, then the rows of the followers, the four rows of the discharge mirror and the rows of the bias, steering and logic. The PMOS island stands above it. CT stands over the left of both islands and the dump capacitors over the right. The high comparator, its follower, the latch and the drivers stand on the left, and the low comparator, its follower and the bias on the right, so that few nets cross the block. A row holds about six small devices a side past its outer members, as the wires of more find no height to pass them.
 
 | Part | Drawn | Plan line, um2 |
 |---|---|---|
@@ -39,33 +39,50 @@ One NMOS island holds the ladder in its first row, clear of CT, then the four ro
 | Ladder, four quarters of 25 segments | 4 rings of about 21 by 46 um | 8,000 |
 | Comparators, latch and followers | rows across the block | 6,000 |
 | Discharge mirror, 2:2 units of 3.6/(8 x 20) um | 4 rows of about 350 um | 2,000 |
-| Whole cell on SKY130 | 408.84 by 237.69 um, 97,175 um2 | |
-| Whole cell on SG13G2 | 417.02 by 241.41 um | |
+| Whole cell on SKY130 | 408.84 by 237.01 um, 96,899 um2 | |
+| Whole cell on SG13G2 | built by `pistil-gen build --kit sg13g2`, not signed off | |
 
 The cell misses the plan by far (`miss:oscillator_area_sky130`). The discharge mirror's rows of 16 series gates set its width, since the Mirror does not fold its series fingers (`miss:island_series_fold`), and most rows of small devices stand nearly empty across that width.
 
 ## Phase bench
 
-`benches/phase.sp` runs a transient of the extracted cell with ideal Imes and IREF on nodes of their own, 20 pF on PHASE, and two switches for the driver's steering pair with 40 fF on IMES. CT starts just above VDD/4 with the latch reset, and the first full period is measured. The figures have no limit of the specification, so stretch rows without a bound make signoff run the bench at Imes of 50, 100, 250 and 500 nA, at each corner and on 2.6 V. `measure/phase_report.py` holds them against the plan's lines after each whole run, and `measure/phase_model.py` holds them against the phase-time model.
+`benches/phase.sp` runs a transient of the extracted cell with ideal Imes and IREF on nodes of their own, 20 pF on PHASE, and two switches for the driver's steering pair with 40 fF on IMES. CT starts 60 mV above VDD/4 with the latch reset, and the first full period is measured. The figures have no limit of the specification, so stretch rows without a bound make signoff run the bench at Imes of 50, 100, 250 and 500 nA, at each corner and on 2.6 V. `measure/phase_report.py` holds them against the plan's lines after each whole run, and `measure/phase_model.py` holds them against the phase-time model.
 
-The figures below are from `signoff run signoff/potentiostat_sky130.toml` on the tree of this note, at Imes = 500 nA (10 uA in the cell) unless the column says otherwise.
+- The run integrates with Gear, chgtol of 0.1 fC and trtol of 1, in steps of at most 0.2 us. With the trapezoidal rule and the default tolerances the latch settled on its other state within one step at some change-overs. At ff_hot and 100 nA, on a revision of the cell with second stages of 200 nA, these settings read Tch and Tdis within 0.02 us of a run in steps of at most 10 ns.
+- Each comparator delay is CT's distance past its threshold at the change-over over the ramp's slope, so a comparator that turns early reads a negative delay.
+
+The figures below are from `signoff run signoff/potentiostat_sky130.toml` on the tree of this note, at Imes = 500 nA (10 uA in the cell).
 
 | Corner | Rail, V | Tch, us | Tdis, us | Ratio error, % | Skew, ns | Dump, mV | Supply, uA | EN low, nA |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.3 | 40.73 | 204.47 | +0.41 | 1.5 | 370 | 0.95 | 0.21 |
-| ss_cold | 3.0 | 40.86 | 204.72 | +0.20 | 7.6 | 443 | 0.83 | 0.16 |
-| ff_hot | 3.6 | 39.55 | 198.93 | +0.60 | -7.6 | 410 | 1.25 | 1.69 |
-| tt | 2.6 | 32.37 | 162.36 | +0.32 | 2.0 | 437 | 0.82 | 0.16 |
-| ss_cold | 2.6 | 35.64 | 178.47 | +0.15 | 9.4 | 796 | 0.78 | 0.14 |
-| ff_hot | 2.6 | 29.11 | 146.34 | +0.56 | 7.3 | 401 | 0.91 | 1.21 |
+| tt | 3.3 | 38.31 | 193.35 | +0.93 | -1.6 | 173 | 1.28 | 0.21 |
+| tt | 2.6 | 30.30 | 153.00 | +0.98 | -0.9 | 152 | 1.13 | 0.17 |
+| ss_cold | 3.0 | 38.67 | 194.71 | +0.71 | -1.0 | 135 | 1.12 | 0.16 |
+| ss_cold | 2.6 | 33.54 | 168.97 | +0.75 | -0.6 | 124 | 1.07 | 0.14 |
+| ff_hot | 3.6 | 36.93 | 186.59 | +1.06 | -2.2 | 207 | 1.61 | 1.70 |
+| ff_hot | 2.6 | 27.17 | 137.51 | +1.23 | -1.6 | 176 | 1.27 | 1.21 |
 
 Against the plan's lines, over all four Imes:
 
-- The supply at 10 uA is within the oscillator's share of 1.18 uA at tt and 1.66 uA at ff_hot at every corner and rail.
-- The ratio error is +0.07 to +0.60 %, within the 0.6 % of the four oscillator lines except +0.604 % at ff_hot and 500 nA (`miss:phase_ratio_error_sky130`). Its sign and size follow the unequal capacitance of the two mirror sides. The extracted wiring on DIS is 135.8 fF and on IMES about 40 fF, against the 10 fF of R3.2 (`miss:ct_balance_sky130`).
-- The skew is within 20 ns except -25.05 ns at ss_cold, 2.6 V and 50 nA (`miss:phase_skew_sky130`).
-- The comparator delays are 5.7 to 9 us at 100 nA, far over the 1 us that the sizing takes for the overshoot of CT, and the dump distance grows with them (`miss:comparator_delay_sky130`).
+- The supply at 10 uA is within the oscillator's share of 1.18 uA at tt and 1.66 uA at ff_hot except 1.281 uA at tt on 3.3 V (`miss:phase_supply_sky130`). Each comparator's clamp draws its 50 nA tail at rest.
+- The ratio error is +0.50 to +1.23 %, against the 0.6 % of the four oscillator lines (`miss:phase_ratio_error_sky130`). It is least at ss_cold, where CT is largest, and most at ff_hot, as the unequal capacitance of the two mirror sides makes it.
+- The skew is -2.19 to -0.51 ns, within 20 ns everywhere.
+- The dump distance is 20 to 207 mV, mostly CT's overshoot and undershoot at the change-over.
+- The comparator delays are 0.24 to 3.93 us at the high threshold and 4.11 to 5.49 us at the low one, over the 1 us that the sizing takes for the overshoot of CT (`miss:comparator_delay_sky130`).
+- With EN low the cell draws 0.14 to 1.70 nA.
+
+## Capacitance on CT in each phase
+
+`benches/ct_balance.sp` holds CT of the extracted `driver` and `oscillator` at 0.3, 0.5 and 0.7 of VDD in an AC run at 10 kHz, in each phase, and reads C_M, what the driver adds to CT in the charge phase, and C_D, what the oscillator adds in the discharge phase. `measure/ct_balance.py` holds C_D - C_M to 10 fF (R3.2).
+
+| CT | C_D - C_M over the corners and rails, fF |
+|---|---|
+| 0.3 VDD | +114.9 to +118.2 |
+| 0.5 VDD | +54.3 to +87.7 |
+| 0.7 VDD | -59.5 to -63.1 |
+
+Each steering switch runs out of gate drive at one end of the ramp, the NMOS `steer_discharge` near 3VDD/4 and the PMOS `steer_charge` near VDD/4, and the node behind it then stops following CT. So the two sides cannot agree at every point, and a trim on IMES can only match them on average over the ramp. No trim is drawn yet (`miss:ct_balance_sky130`).
 
 ## Phase-time model
 
-The model takes CT at the run's corner, as the sum over the extracted MIM devices on CT of the kit's sw_cap_mim_ca x (w + dw) x (l + dw), with the corner's parameters read from the parameters_cap file that the run includes. This gives 10.017 pF at tt, 11.349 pF at ss_cold (cap high) and 8.772 pF at ff_hot (cap low), and a deck of one unit in ngspice agrees at tt and cap high (`tests/cases/phase_model/README`). The model then predicts Tch and Tdis within +2.8 to +4.5 % at every corner and point, and Tdis/Tch within 0.60 %. The remainder is close to the 0.32 pF of wiring on CT in the extraction (3.2 % of CT at tt), which the model leaves out. Its planted cases of 2A, 2CT and 2IREF fail at every point, and a swap of Imes and IREF fails at the points where the two differ, since at 100 nA they are equal.
+The model takes CT at the run's corner, as the sum over the extracted MIM devices on CT of the kit's sw_cap_mim_ca x (w + dw) x (l + dw), with the corner's parameters read from the parameters_cap file that the run includes. This gives 10.017 pF at tt, 11.349 pF at ss_cold (cap high) and 8.772 pF at ff_hot (cap low), and a deck of one unit in ngspice agrees at tt and cap high (`tests/cases/phase_model/README`). On the run of the table above it predicts Tch within +3.96 % and Tdis within +4.83 % at every corner and point, and Tdis/Tch within 1.06 %, against 10, 10 and 2 %. The remainder of Tch and Tdis is close to the 0.32 pF of wiring on CT in the extraction, which the model leaves out. Its planted cases of 2A, 2CT and 2IREF fail at every point, and a swap of Imes and IREF fails at the points where the two differ, since at 100 nA they are equal.
