@@ -52,8 +52,8 @@ Vct_d0 CT_D0 0 dc {frac*vdd} ac 1
 Xosc_d0 VDD 0 EN IREF_D0 CT_D0 DUMP HIGH 0 PHASE_D0 oscillator
 
 * The latch holds either state while CT lies between the thresholds, and
-* nodesets on Q and QB did not survive ngspice's gmin stepping at most
-* corners. The latch reaches CT only through CHARGE and CHARGE_B, so those
+* nodesets on Q and QB did not survive ngspice's gmin stepping at 8 of
+* 18 points. The latch reaches CT only through CHARGE and CHARGE_B, so those
 * are held at the phase instead, and the inverters that drive them may fight
 * the rails here without changing what CT sees.
 

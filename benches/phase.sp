@@ -1,11 +1,14 @@
 Phase times of oscillator with ideal Imes and IREF
 * The deck is shared by both kits, so the driver's steering pair is two
 * switches here, and IMES carries the extracted capacitance of the driver's
-* Imes side (cimes). CT starts just above VDD/4 with the latch reset, so the
+* Imes side (cimes). The real steer_charge lets IMES follow CT only above
+* about 0.4 VDD, and these switches follow it over the whole ramp, so cimes
+* is C_M of benches/ct_balance.sp averaged over the ramp at tt, not its value
+* at one point. CT starts just above VDD/4 with the latch reset, so the
 * first full period follows a discharge, as in the core.
 
 .param imes=100n
-.param cimes=40f
+.param cimes=72f
 
 Vdd VDD 0 {vdd}
 Ven EN 0 {vdd}

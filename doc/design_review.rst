@@ -28,7 +28,7 @@ Only DR4 has its whole cover so far. DR1, DR6, DR7, R2.1, R2.8, R3.1 and R3.3 ha
      - serious
      - A ladder of diode-connected PMOS sized for 50 nA at tt draws about 4.5 uA at ff_hot, more than the 3 uA allowed for the whole core.
      - A resistive ladder of about 22 MOhm from the Resistor primitive, with a MIM divider as the fallback, and every supply figure budgeted at ff_hot as well as at tt.
-     - The ladder is four Resistor quarters of about 5.7 MOhm in ``oscillator``. ``phase.idd_ua`` of the whole cell at 10 uA is 1.07 to 1.61 uA over the corners and rails, within the oscillator's share of the budget at ff_hot and 101 nA over it at tt on 3.3 V (doc/oscillator.md, ``miss:phase_supply_sky130``). The ``supply_current`` row waits for the readout bench (step 7).
+     - The ladder is four Resistor quarters of about 5.7 MOhm in ``oscillator``. ``phase.idd_ua`` of the whole cell at 10 uA is 1.06 to 1.60 uA over the corners and rails, within the oscillator's share of the budget at ff_hot and 101 nA over it at tt on 3.3 V (doc/oscillator.md, ``miss:phase_supply_sky130``). The ``supply_current`` row waits for the readout bench (step 7).
    * - DR4
      - serious
      - The transients alone need at least 84 core-minutes and the whole run 170 to 270, while 60 minutes on 2 cores gives 120.
@@ -38,7 +38,7 @@ Only DR4 has its whole cover so far. DR1, DR6, DR7, R2.1, R2.8, R3.1 and R3.3 ha
      - moderate
      - A one-stage comparator at 3VDD/4 leaves the next inverter drawing 55 uA, and even with a second stage the switching costs 0.4 to 0.7 uA at ff_hot and 10 uA.
      - Two-stage comparators with current-starved output inverters, and a supply table at both tt and ff_hot.
-     - Both comparators of ``oscillator`` have a second stage and current-starved inverters. ``phase.idd_ua`` at ff_hot and 500 nA reads 1.61 uA on 3.6 V and 1.27 uA on 2.6 V with the PHASE load, within 1.66 uA (doc/oscillator.md). ``readout.idd_ua`` waits for step 7.
+     - Both comparators of ``oscillator`` have a second stage and current-starved inverters. ``phase.idd_ua`` at ff_hot and 500 nA reads 1.60 uA on 3.6 V and 1.27 uA on 2.6 V with the PHASE load, within 1.66 uA (doc/oscillator.md). ``readout.idd_ua`` waits for step 7.
    * - DR6
      - moderate
      - With the kit's AVT and realistic gm/ID, a 200 um2 pair with 20 um2 loads gives 2.2 to 2.5 mV, so a new 40-sample draw would read over 3 mV about 4% of the time.
@@ -53,7 +53,7 @@ Only DR4 has its whole cover so far. DR1, DR6, DR7, R2.1, R2.8, R3.1 and R3.3 ha
      - moderate
      - Comparing only Tdis/Tch, with a tolerance of a factor of 4, passes a doubled A or IREF and cannot see a doubled CT or threshold span.
      - Tch and Tdis are compared separately within 10% and their ratio within 2%, with planted cases for 2A, 2CT, 2IREF and swapped Imes and IREF.
-     - ``measure/phase_model.py`` against the phase bench of the extracted ``oscillator`` at every Imes and corner, with CT at the corner, after each whole run in ``make signoff``. Tch and Tdis hold within 4.83 % and Tdis/Tch within 1.06 %. Its pytest cases plant 2A, 2CT, 2IREF and a swap of Imes and IREF, which fails only where the two differ, so the check reads all four Imes points. The readout bench waits for step 7.
+     - ``measure/phase_model.py`` against the phase bench of the extracted ``oscillator`` at every Imes and corner, with CT at the corner, after each whole run in ``make signoff``. Tch and Tdis hold within 4.82 % and Tdis/Tch within 0.72 %. Its pytest cases plant 2A, 2CT, 2IREF and a swap of Imes and IREF, which fails only where the two differ, so the check reads all four Imes points. The readout bench waits for step 7.
    * - DR9
      - moderate
      - An ideal IREF source hung from VDD adds 100 nA to I(VDD) - I(R2), which the supply row excludes.
@@ -103,7 +103,7 @@ Only DR4 has its whole cover so far. DR1, DR6, DR7, R2.1, R2.8, R3.1 and R3.3 ha
      - serious
      - At ff_hot and 10 uA with CT = 2 pF, PHASE toggles near 23 kHz, and a 20 pF pin load adds about 1.7 uA, for about 3.9 uA against the 3 uA limit.
      - Load PHASE with 20 pF in the core benches, count its current in the supply budget, and enlarge CT to about 6 pF, which the area budget allows, to lower the frequency.
-     - The phase bench loads PHASE with 20 pF, and ``phase.idd_ua`` at 500 nA is within the oscillator's share at every corner and rail except 1.281 uA at tt on 3.3 V (doc/oscillator.md). The ``supply_current`` row waits for the readout bench of the whole core (step 7).
+     - The phase bench loads PHASE with 20 pF, and ``phase.idd_ua`` at 500 nA is within the oscillator's share at every corner and rail except 1.280 uA at tt on 3.3 V (doc/oscillator.md). The ``supply_current`` row waits for the readout bench of the whole core (step 7).
    * - R2.4
      - moderate
      - A detector that releases at 2.75 V with 300 mV of hysteresis holds EN down to 2.45 V, below the 2.6 V that the cell path needs, so PHASE keeps toggling with a wrong but plausible reading.
@@ -123,7 +123,7 @@ Only DR4 has its whole cover so far. DR1, DR6, DR7, R2.1, R2.8, R3.1 and R3.3 ha
      - serious
      - Each mirror's output node follows CT only in its own phase, so Tdis/Tch gains (CT + C_D)/(CT + C_M), +0.33% at 10 pF with the first sizing's cascodes, and about 0.1% per 100 um of route between ``driver`` and ``oscillator``.
      - The Imes steering pair sits at the driver's output cascode, so the route is part of CT in both phases, and the extracted capacitances on the two sides differ by at most 10 fF.
-     - The Imes steering pair now sits in ``driver``. ``benches/ct_balance.sp`` reads C_D - C_M of -63.1 to +118.2 fF over the ramp, corners and rails, held by ``measure/ct_balance.py`` against 10 fF and missed (``miss:ct_balance_sky130``). Each switch stops following CT at one end of the ramp, so no trim can meet 10 fF at every point. ``phase.ratio_err_pct`` reads +0.50 to +1.23 %.
+     - The Imes steering pair now sits in ``driver``. ``benches/ct_balance.sp`` reads C_D - C_M of -144.0 to +117.5 fF over the ramp, corners and rails, held by ``measure/ct_balance.py`` against 10 fF and missed (``miss:ct_balance_sky130``). Each switch stops following CT at one end of the ramp, so no trim can meet 10 fF at every point, and the IMES trim in ``driver`` matches the two sides on average over the ramp. ``phase.ratio_err_pct`` reads +0.23 to +0.90 %.
    * - R3.3
      - serious
      - With the inner path of DR7 the loop crosses near 47 kHz, where an NMOS load of 0.42/(8 x 20) at 75 nA (pole 108 kHz) lags 29 degrees and M9 M10 of 1/(4 x 20) lag 26 degrees.
@@ -138,7 +138,7 @@ Only DR4 has its whole cover so far. DR1, DR6, DR7, R2.1, R2.8, R3.1 and R3.3 ha
      - moderate
      - A minimum reset NMOS of 0.42/0.5 passes 30 to 53 pA at 85 C over the ramp, 0.14% at 1 uA against the 0.1% leakage line.
      - The reset device is drawn 0.42/10, which leaks 0.02 pA at 85 C and still clears 10 pF in 7.5 us at -40 C.
-     - The reset device of ``oscillator`` is 0.42/10, held by a unit test on both kits. ``phase.ratio_err_pct`` at 50 nA and ff_hot reads +0.83 %, in which the leakage is not separated from the unequal capacitance of R3.2.
+     - The reset device of ``oscillator`` is 0.42/10, held by a unit test on both kits. ``phase.ratio_err_pct`` at 50 nA and ff_hot reads +0.49 %, in which the leakage is not separated from the unequal capacitance of R3.2.
    * - R2.6
      - serious
      - At 1 uA a period grows to 495 us with CT = 10 pF, and with two periods a run, 40 mismatch samples, the fault rerun and six Randles start-ups the core simulates about 90 ms a kit. The 70 kOhm strip settles in 4.9 ms at 20 uA and 12.5 ms at 12 uA.

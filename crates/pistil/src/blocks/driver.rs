@@ -1,9 +1,10 @@
 use crate::blocks::ota::{bias, box_area, switch};
 use crate::blocks::{enable_inverter, Block, Side};
 use crate::cell::Cell;
-use crate::geometry::nm;
+use crate::geometry::{nm, Nm};
 use crate::kit::{Kit, MosKind};
 use crate::primitives::association::Association;
+use crate::primitives::mim_array::MimArray;
 use crate::primitives::mos::Mos;
 use crate::sizing::{CoreSizing, Follow};
 use crate::{bail, Error, Result};
@@ -24,6 +25,13 @@ pub const FOLLOWER_FINGERS: usize = 4;
 pub const SINK_FINGERS: usize = 6;
 pub const CASCODE_COPY_FINGERS: usize = 5;
 pub const CLAMP_FINGERS: usize = 20;
+
+// MIM on IMES, so that CT takes on average over its ramp as much in the
+// charge phase as in the discharge phase (R3.2). The value comes from
+// benches/ct_balance.sp swept over the ramp, which asks about 72 fF more on
+// IMES. Units this small gain about a third from their edges and the route,
+// so the plates are drawn for less.
+pub const IMES_TRIM_FARADS: f64 = 53e-15;
 
 // The output mirror is drawn folded into each row count that its units
 // allow, and the smallest box is kept.
@@ -155,7 +163,35 @@ pub fn driver_drawn_with(kit: &Kit, sizing: &CoreSizing, folds: usize) -> Result
         ],
     )?;
 
+    // IMES TRIM
+    block.place_over(
+        "imes_trim",
+        imes_trim(kit)?.island_cell(kit, "imes_trim")?,
+        Left,
+        &[("C1", "IMES"), ("C2", "IMES"), ("BOT", "VSS")],
+    )?;
+
     block.cell()
+}
+
+pub fn imes_trim(kit: &Kit) -> Result<MimArray> {
+    let spec = kit.device_named("mim")?;
+    let Some(density) = spec.farads_per_um2 else {
+        bail!("kit {}: devices.toml gives the MIM no farads_per_um2", kit.name);
+    };
+    // A unit narrower than the top-plate contacts is widened and shortened.
+    let area_um2 = IMES_TRIM_FARADS / 4.0 / density;
+    let width = kit.snap_up(nm(area_um2.sqrt())).max(MimArray::smallest_unit(kit));
+    let length = kit
+        .snap_up((1e6 * area_um2 / width as f64).ceil() as Nm)
+        .max(kit.rules.capm_width);
+    Ok(MimArray {
+        width,
+        length,
+        rows: 2,
+        columns: 2,
+        pattern: vec![2, 2],
+    })
 }
 
 pub fn sense(follow: &Follow) -> Association {
@@ -250,6 +286,34 @@ mod tests {
             assert!(!PORTS.contains(&"IMES"));
             assert!(cell.layout.names.iter().any(|label| label.net == "IMES"), "{name}");
             assert!(cell.layout.pins.iter().all(|pin| pin.net != "IMES"), "{name}");
+        }
+    }
+
+    // Four plates on IMES against VSS, of the trim's area on both kits,
+    // whose MIM contacts differ in width.
+    #[test]
+    fn the_trim_joins_imes_to_vss() {
+        for name in ["sky130", "sg13g2"] {
+            let (kit, sizing) = kit_and_sizing(name);
+            let cell = driver(&kit, &sizing).unwrap();
+            let plates: Vec<_> = cell
+                .netlist
+                .passives
+                .iter()
+                .filter(|passive| passive.name.starts_with("imes_trim"))
+                .filter(|passive| passive.terminals.iter().any(|net| net == "IMES"))
+                .collect();
+            assert_eq!(plates.len(), 4, "{name}: {plates:?}");
+            let density = kit.device_named("mim").unwrap().farads_per_um2.unwrap();
+            let mut farads = 0.0;
+            for plate in &plates {
+                assert_eq!(plate.terminals, ["IMES", "VSS"], "{name}");
+                farads += crate::geometry::um(plate.width) * crate::geometry::um(plate.length) * density;
+            }
+            assert!(
+                farads >= IMES_TRIM_FARADS && farads < 1.05 * IMES_TRIM_FARADS,
+                "{name}: {farads}"
+            );
         }
     }
 }

@@ -46,7 +46,7 @@ The cell misses the plan by far (`miss:oscillator_area_sky130`). The discharge m
 
 ## Phase bench
 
-`benches/phase.sp` runs a transient of the extracted cell with ideal Imes and IREF on nodes of their own, 20 pF on PHASE, and two switches for the driver's steering pair with 40 fF on IMES. CT starts 60 mV above VDD/4 with the latch reset, and the first full period is measured. The figures have no limit of the specification, so stretch rows without a bound make signoff run the bench at Imes of 50, 100, 250 and 500 nA, at each corner and on 2.6 V. `measure/phase_report.py` holds them against the plan's lines after each whole run, and `measure/phase_model.py` holds them against the phase-time model.
+`benches/phase.sp` runs a transient of the extracted cell with ideal Imes and IREF on nodes of their own, 20 pF on PHASE, and two switches for the driver's steering pair with 72 fF on IMES, the average over the ramp at tt of what `benches/ct_balance.sp` reads for the driver's Imes side with its trim. CT starts 60 mV above VDD/4 with the latch reset, and the first full period is measured. The figures have no limit of the specification, so stretch rows without a bound make signoff run the bench at Imes of 50, 100, 250 and 500 nA, at each corner and on 2.6 V. `measure/phase_report.py` holds them against the plan's lines after each whole run, and `measure/phase_model.py` holds them against the phase-time model.
 
 - The run integrates with Gear, chgtol of 0.1 fC and trtol of 1, in steps of at most 0.2 us. With the trapezoidal rule and the default tolerances the latch settled on its other state within one step at some change-overs. At ff_hot and 100 nA, on a revision of the cell with second stages of 200 nA, these settings read Tch and Tdis within 0.02 us of a run in steps of at most 10 ns.
 - Each comparator delay is CT's distance past its threshold at the change-over over the ramp's slope, so a comparator that turns early reads a negative delay.
@@ -55,19 +55,19 @@ The figures below are from `signoff run signoff/potentiostat_sky130.toml` on the
 
 | Corner | Rail, V | Tch, us | Tdis, us | Ratio error, % | Skew, ns | Dump, mV | Supply, uA | EN low, nA |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.3 | 38.31 | 193.35 | +0.93 | -1.6 | 173 | 1.28 | 0.21 |
-| tt | 2.6 | 30.30 | 153.00 | +0.98 | -0.9 | 152 | 1.13 | 0.17 |
-| ss_cold | 3.0 | 38.67 | 194.71 | +0.71 | -1.0 | 135 | 1.12 | 0.16 |
-| ss_cold | 2.6 | 33.54 | 168.97 | +0.75 | -0.6 | 124 | 1.07 | 0.14 |
-| ff_hot | 3.6 | 36.93 | 186.59 | +1.06 | -2.2 | 207 | 1.61 | 1.70 |
-| ff_hot | 2.6 | 27.17 | 137.51 | +1.23 | -1.6 | 176 | 1.27 | 1.21 |
+| tt | 3.3 | 38.42 | 193.30 | +0.63 | -1.6 | 173 | 1.28 | 0.21 |
+| tt | 2.6 | 30.39 | 152.96 | +0.68 | -0.9 | 151 | 1.13 | 0.17 |
+| ss_cold | 3.0 | 38.76 | 194.67 | +0.46 | -1.0 | 135 | 1.12 | 0.16 |
+| ss_cold | 2.6 | 33.62 | 168.93 | +0.49 | -0.6 | 124 | 1.06 | 0.14 |
+| ff_hot | 3.6 | 37.04 | 186.53 | +0.72 | -2.2 | 206 | 1.60 | 1.70 |
+| ff_hot | 2.6 | 27.25 | 137.47 | +0.90 | -1.6 | 176 | 1.27 | 1.21 |
 
 Against the plan's lines, over all four Imes:
 
-- The supply at 10 uA is within the oscillator's share of 1.18 uA at tt and 1.66 uA at ff_hot except 1.281 uA at tt on 3.3 V (`miss:phase_supply_sky130`). Each comparator's clamp draws its 50 nA tail at rest.
-- The ratio error is +0.50 to +1.23 %, against the 0.6 % of the four oscillator lines (`miss:phase_ratio_error_sky130`). It is least at ss_cold, where CT is largest, and most at ff_hot, as the unequal capacitance of the two mirror sides makes it.
-- The skew is -2.19 to -0.51 ns, within 20 ns everywhere.
-- The dump distance is 20 to 207 mV, mostly CT's overshoot and undershoot at the change-over.
+- The supply at 10 uA is within the oscillator's share of 1.18 uA at tt and 1.66 uA at ff_hot except 1.280 uA at tt on 3.3 V (`miss:phase_supply_sky130`). Each comparator's clamp draws its 50 nA tail at rest.
+- The ratio error is +0.23 to +0.90 %, within the 0.6 % of the four oscillator lines except at 500 nA at tt and ff_hot and at 250 nA at ff_hot on 2.6 V (`miss:phase_ratio_error_sky130`). It is least at ss_cold, where CT is largest, and most at ff_hot, as the unequal capacitance of the two mirror sides makes it.
+- The skew is -2.28 to -0.51 ns, within 20 ns everywhere.
+- The dump distance is 20 to 206 mV, mostly CT's overshoot and undershoot at the change-over.
 - The comparator delays are 0.24 to 3.93 us at the high threshold and 4.11 to 5.49 us at the low one, over the 1 us that the sizing takes for the overshoot of CT (`miss:comparator_delay_sky130`).
 - With EN low the cell draws 0.14 to 1.70 nA.
 
@@ -77,12 +77,12 @@ Against the plan's lines, over all four Imes:
 
 | CT | C_D - C_M over the corners and rails, fF |
 |---|---|
-| 0.3 VDD | +114.9 to +118.2 |
-| 0.5 VDD | +54.3 to +87.7 |
-| 0.7 VDD | -59.5 to -63.1 |
+| 0.3 VDD | +114.1 to +117.5 |
+| 0.5 VDD | +5.5 to +51.6 |
+| 0.7 VDD | -119.7 to -144.0 |
 
-Each steering switch runs out of gate drive at one end of the ramp, the NMOS `steer_discharge` near 3VDD/4 and the PMOS `steer_charge` near VDD/4, and the node behind it then stops following CT. So the two sides cannot agree at every point, and a trim on IMES can only match them on average over the ramp. No trim is drawn yet (`miss:ct_balance_sky130`).
+Each steering switch runs out of gate drive at one end of the ramp, the NMOS `steer_discharge` near 3VDD/4 and the PMOS `steer_charge` near VDD/4, and the node behind it then stops following CT. So the two sides cannot agree at every point, and a trim on IMES can only match them on average over the ramp. `driver` carries a MIM trim of about 70 fF on IMES (doc/ota_driver.md), which a sweep of the bench in steps of 0.025 VDD, run outside signoff on the tree before the comparators' last change, put within -2.4 to +3.1 fF of C_D on average over the ramp at every corner and rail. The table is from the whole run of this note, with the trim. The pointwise bound is still missed (`miss:ct_balance_sky130`). Switches that follow CT over the whole ramp, such as a transmission gate for each, would meet it and change the steering.
 
 ## Phase-time model
 
-The model takes CT at the run's corner, as the sum over the extracted MIM devices on CT of the kit's sw_cap_mim_ca x (w + dw) x (l + dw), with the corner's parameters read from the parameters_cap file that the run includes. This gives 10.017 pF at tt, 11.349 pF at ss_cold (cap high) and 8.772 pF at ff_hot (cap low), and a deck of one unit in ngspice agrees at tt and cap high (`tests/cases/phase_model/README`). On the run of the table above it predicts Tch within +3.96 % and Tdis within +4.83 % at every corner and point, and Tdis/Tch within 1.06 %, against 10, 10 and 2 %. The remainder of Tch and Tdis is close to the 0.32 pF of wiring on CT in the extraction, which the model leaves out. Its planted cases of 2A, 2CT and 2IREF fail at every point, and a swap of Imes and IREF fails at the points where the two differ, since at 100 nA they are equal.
+The model takes CT at the run's corner, as the sum over the extracted MIM devices on CT of the kit's sw_cap_mim_ca x (w + dw) x (l + dw), with the corner's parameters read from the parameters_cap file that the run includes. This gives 10.017 pF at tt, 11.349 pF at ss_cold (cap high) and 8.772 pF at ff_hot (cap low), and a deck of one unit in ngspice agrees at tt and cap high (`tests/cases/phase_model/README`). On the run of the table above it predicts Tch within +4.32 % and Tdis within +4.82 % at every corner and point, and Tdis/Tch within 0.72 %, against 10, 10 and 2 %. The remainder of Tch and Tdis is close to the 0.32 pF of wiring on CT in the extraction, which the model leaves out. Its planted cases of 2A, 2CT and 2IREF fail at every point, and a swap of Imes and IREF fails at the points where the two differ, since at 100 nA they are equal.

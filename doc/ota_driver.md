@@ -38,6 +38,7 @@ The bias devices carry no matching, so the block fixes them instead of the sizin
 - The output mirror is the Mirror primitive as `pistil-gen size` sizes it, with 20 input units and 1 output unit of two fingers and a wide-swing cascode over each unit. Its output is the inner node IMES, between the output cascode and the steering pair. The block draws it folded into each row count that its units allow (1, 3, 7 and 21 rows) and keeps the smallest box, with the output unit in the middle of the middle row.
 - The cascode gate VB is one PMOS diode at 50 nA from NBIAS, which the sizing chooses so that the units keep their VDSAT at 20 uA and 0.1 V more at every corner (R4.2).
 - The Imes steering pair is two PMOS switches of the least width and L 1 um at IMES. `steer_charge` passes Imes into CT while CHARGE_B is low, in the charge phase, and `steer_dump` passes it into DUMP, which the oscillator holds at VDD/4, while CHARGE is low. As the pair sits in `driver` at the output cascode, the route from `driver` to `oscillator` is part of CT in both phases (R3.2).
+- The IMES trim is a MimArray of four plates on IMES, two capacitors of two units each with their bottom plates on VSS, which stands over the left of the islands. It is drawn for 53 fF from the kit's plate density (`IMES_TRIM_FARADS`), and its edges and route bring the extracted addition on IMES to about 70 fF at tt, which `benches/ct_balance.sp` asks for (R3.2, `doc/oscillator.md`). The SKY130 units are 2.545 by 2.54 um and the SG13G2 units 4.92 by 1.8 um, widened for the top-plate contacts. The cell's box did not change on either kit.
 - The CE current limit compares a copy of the cell current with a share of IREF. The sense is a PMOS stack of the unit's length and series count on the mirror's gate, 1/390 of the diode side's width, under a cascode on VB of 1/390 of the input cascodes' width, so that it is a replica of the diode side at about the same VSD (R4.1). An NMOS copy of 6 fingers sinks 60 nA. Above that, the excess flows into a one-finger NMOS diode, and its copy of 20 fingers pulls the gate of M5 down. The loop settles where the clamp takes what the saturated OTA sources.
 
 The parts that follow the unit on each kit, from `pistil-gen size --kit K`:
@@ -93,7 +94,7 @@ A block draws its devices in islands, stacked from the bottom up, with a bus cha
 | ota | NMOS, VSS | pair in its own ring; m3 with enable_n; m7 with off_reference; m4 with off_output; m8; reference with tail_copy |
 | ota | PMOS, VDD | m9 with enable_p; m10 with off_tail; tail_diode with tail |
 | driver | NMOS, VSS | clamp, sink, excess and cascode_copy on the left, m5, off_gate and enable_n on the right |
-| driver | PMOS, VDD | mirror0; mirror1; mirror2 (SKY130) or mirror0 (SG13G2); steer_charge, steer_dump, sense and sense_cascode on the left, cascode_diode, enable_p, off_mirror and off_cascode on the right |
+| driver | PMOS, VDD | mirror0; mirror1; mirror2 (SKY130) or mirror0 (SG13G2); steer_charge, steer_dump, sense and sense_cascode on the left, cascode_diode, enable_p, off_mirror and off_cascode on the right; imes_trim over the left of both islands |
 
 ### The compensation capacitor over the islands
 
@@ -172,7 +173,7 @@ The 40-sample figure moves with the layout. With the output mirror in one row, t
 
 ### Area
 
-`measure/block_areas.py` reads each cell's GDS. The gate area is poly over diffusion with the dummies, the tap is every tap shape that holds no gate, which is the rings and strips, and the capacitor columns give the MIM plates and the box around them. Before is a build of commit `a09dfd4`, with a ring for each device in two columns, after is commit `d17f40a`, drawn in islands, re-sized is commit `ff81612`, with the sense, its cascode and VB following the unit and the mirror's fold chosen by the block, and steered is this tree, with the Imes steering pair.
+`measure/block_areas.py` reads each cell's GDS. The gate area is poly over diffusion with the dummies, the tap is every tap shape that holds no gate, which is the rings and strips, and the capacitor columns give the MIM plates and the box around them. Before is a build of commit `a09dfd4`, with a ring for each device in two columns, after is commit `d17f40a`, drawn in islands, re-sized is commit `ff81612`, with the sense, its cascode and VB following the unit and the mirror's fold chosen by the block, steered is commit `8714874`, with the Imes steering pair, and trimmed is this tree, with the IMES trim over the islands.
 
 | Cell | Kit | Box, um | Box, um2 | Gate, um2 | Ring and tap, um2 | MIM plates, um2 | Capacitor box, um2 | Line, um2 |
 |---|---|---|---|---|---|---|---|---|
@@ -182,14 +183,16 @@ The 40-sample figure moves with the layout. With the output mirror in one row, t
 | driver, after | SKY130 | 346.56 x 101.72 | 35,252 | 14,440 | 1,030 | 0 | 0 | 16,000 |
 | driver, re-sized | SKY130 | 347.16 x 102.44 | 35,561 | 14,342 | 1,031 | 0 | 0 | 16,000 |
 | driver, steered | SKY130 | 349.56 x 102.44 | 35,807 | 14,343 | 1,031 | 0 | 0 | 16,000 |
+| driver, trimmed | SKY130 | 349.56 x 102.44 | 35,807 | 14,343 | 1,031 | 103 | 163 | 16,000 |
 | ota, before | SG13G2 | 215.99 x 127.94 | 27,634 | 660 | 546 | 4,303 | 8,450 | SKY130's figure |
 | ota, after | SG13G2 | 128.46 x 92.64 | 11,901 | 660 | 442 | 4,303 | 8,450 | SKY130's figure |
 | driver, before | SG13G2 | 281.22 x 94.52 | 26,580 | 2,519 | 533 | 0 | 0 | SKY130's figure |
 | driver, after | SG13G2 | 189.50 x 98.23 | 18,614 | 2,519 | 418 | 0 | 0 | SKY130's figure |
 | driver, re-sized | SG13G2 | 267.99 x 65.58 | 17,573 | 4,212 | 411 | 0 | 0 | SKY130's figure |
 | driver, steered | SG13G2 | 270.82 x 65.58 | 17,759 | 4,213 | 411 | 0 | 0 | SKY130's figure |
+| driver, trimmed | SG13G2 | 270.82 x 65.58 | 17,759 | 4,213 | 411 | 142 | 475 | SKY130's figure |
 
-The SKY130 boxes agree with signoff's `CELL.area_um2` of the whole runs (9,126.8 and 35,252 um2 after, 35,561 um2 re-sized and 35,807 um2 steered). The steering pair widened `driver` by the buses of its four new ports and left its height as it was. The `ota` rows did not change with the re-sizing. As a second count of the gate column, the W times L of the MOS devices in the SKY130 `ota` netlist sum to 1,781.5 um2 for the active devices and 323.8 um2 for the dummies, 2,105.3 um2 in all. On SKY130 the 4 by 9 core has 66 plates with its dummy ring against 64 for 6 by 6. The SG13G2 cells passed a scratch `signoff run --only drc,lvs,lef` of both cells outside CI, once after the islands, once on the re-sized `driver` and once on the steered `driver` of this tree, as SG13G2 has no sign-off configuration for the core yet.
+The SKY130 boxes agree with signoff's `CELL.area_um2` of the whole runs (9,126.8 and 35,252 um2 after, 35,561 um2 re-sized and 35,807 um2 steered). The steering pair widened `driver` by the buses of its four new ports and left its height as it was, and the trim left the box as it was. The `ota` rows did not change with the re-sizing. As a second count of the gate column, the W times L of the MOS devices in the SKY130 `ota` netlist sum to 1,781.5 um2 for the active devices and 323.8 um2 for the dummies, 2,105.3 um2 in all. On SKY130 the 4 by 9 core has 66 plates with its dummy ring against 64 for 6 by 6. The SG13G2 cells passed a scratch `signoff run --only drc,lvs,lef` of both cells outside CI, once after the islands, once on the re-sized `driver`, once on the steered `driver` and once on the trimmed `driver` of this tree, as SG13G2 has no sign-off configuration for the core yet.
 
 - `ota` on SKY130 meets its line.
 - `driver` on SG13G2 lies under the SKY130 figure.
