@@ -28,7 +28,7 @@ Only DR4 has its whole cover so far. DR1, DR6, DR7, R2.1, R2.8, R3.1 and R3.3 ha
      - serious
      - A ladder of diode-connected PMOS sized for 50 nA at tt draws about 4.5 uA at ff_hot, more than the 3 uA allowed for the whole core.
      - A resistive ladder of about 22 MOhm from the Resistor primitive, with a MIM divider as the fallback, and every supply figure budgeted at ff_hot as well as at tt.
-     - The ladder is four Resistor quarters of about 5.7 MOhm in ``oscillator``. ``phase.idd_ua`` of the whole cell at 10 uA is 1.06 to 1.60 uA over the corners and rails, within the oscillator's share of the budget at ff_hot and 101 nA over it at tt on 3.3 V (doc/oscillator.md, ``miss:phase_supply_sky130``). The ``supply_current`` row waits for the readout bench (step 7).
+     - The ladder is four Resistor quarters in ``oscillator``, each about 7.4 MOhm at tt in the combined library that signoff simulates and 5.7 MOhm in ``sky130.lib.spice`` (doc/primitives.md). ``phase.idd_ua`` of the whole cell at 10 uA is 1.06 to 1.60 uA over the corners and rails, within the oscillator's share of the budget at ff_hot and 101 nA over it at tt on 3.3 V (doc/oscillator.md, ``miss:phase_supply_sky130``). The ``supply_current`` row waits for the readout bench (step 7).
    * - DR4
      - serious
      - The transients alone need at least 84 core-minutes and the whole run 170 to 270, while 60 minutes on 2 cores gives 120.

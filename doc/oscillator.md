@@ -5,7 +5,7 @@ The cell `oscillator` turns Imes and IREF into the two phase times of PHASE. CT 
 ## Circuit
 
 - **Timing capacitor.** CT is one MimArray of 36 units in two halves joined together, sized from the kit's `farads_per_um2` for 10 pF (11.645 um units on SKY130).
-- **Ladder.** Four equal Resistor quarters of 25 segments of 0.35/40 um (about 22.9 MOhm on SKY130) run from VDD, through a PMOS enable switch, to VSS. TAPH is 3VDD/4 and TAPL is VDD/4. The segment count is odd, so each quarter's ends lie at opposite edges.
+- **Ladder.** Four equal Resistor quarters of 25 segments of 0.35/40 um run from VDD, through a PMOS enable switch, to VSS. TAPH is 3VDD/4 and TAPL is VDD/4. The segment count is odd, so each quarter's ends lie at opposite edges. On SKY130 the ladder is about 29.5 MOhm at tt in the combined library that signoff simulates, and about 22.9 MOhm in the tt section of `sky130.lib.spice` (doc/primitives.md, Resistor). The generator counts the segments from the kit's `square_ohms` of 2000 ohm a drawn square, which holds for the older library only.
 - **Bias.** IREF flows into the discharge mirror's diode side. One chain of the discharge unit on the same gate takes 25 nA into a PMOS diode PB, and a PMOS copy feeds the NMOS diode NB. Every bias is a finger of the 1/4 bias device on PB or NB at 25 nA.
 - **Comparators.** The high comparator has an NMOS pair on CT and TAPH with a 50 nA tail and a PMOS mirror load of short 1/1 devices. The low comparator is its mirror image, with a PMOS pair on CT and TAPL. Each has a second stage of 100 nA and a current-starved inverter limited to 100 nA (DR5).
   - A diode clamp on the first stage's output holds it near the level at which the second stage turns, while CT is far from the threshold. With a bare mirror load the output rested near the tail and took 2 to 4 us to slew back at 100 nA.
@@ -16,7 +16,7 @@ The cell `oscillator` turns Imes and IREF into the two phase times of PHASE. CT 
 - **Steering.** The discharge mirror's output DIS goes to CT through `steer_discharge` while CHARGE_B is high, and idles into DUMPH through `steer_idle`. The Imes pair is in `driver` (R3.2), on CHARGE_B and CHARGE.
 - **Followers.** DUMP is held at TAPL by a PMOS-input stage whose NMOS output device, a copy of 24 fingers of a diode, sinks the idle Imes up to about 1.2 uA. With 12 fingers DUMP rose to 1.12 to 1.38 V at ss_cold and 500 nA. DUMPH is held at TAPH by the NMOS-input mirror image, whose PMOS output sources the idle IREF copy. Each follower draws 150 nA, and 2 pF of MIM on each dump node sets its dominant pole (DR2).
 - **PHASE driver.** Three inverters from CHARGE_B, tapered by four to an NMOS of 20 um and a PMOS of 56 um, drive the 20 pF pin load (R2.3, R3.4).
-- **EN low.** PB is pulled to VDD and NB, NCAS and IREF to VSS, the ladder's switch opens, the latch is held reset and the reset device of 0.42/10 clears CT (R3.5).
+- **EN low.** PB is pulled to VDD and NB, NCAS and IREF to VSS, the ladder's switch opens, the latch is held reset and the reset device of 0.42/10 clears CT (R3.5). The first charge phase after EN starts from CT at 0 V, so the first PHASE period after EN is no reading and the reader discards it (DR13).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -41,6 +41,8 @@ One NMOS island holds the ladder in its first row, clear of CT, with the compara
 | Discharge mirror, 2:2 units of 3.6/(8 x 20) um | 4 rows of about 350 um | 2,000 |
 | Whole cell on SKY130 | 408.84 by 237.01 um, 96,899 um2 | |
 | Whole cell on SG13G2 | built by `pistil-gen build --kit sg13g2`, not signed off | |
+
+On SKY130 the three blocks alone take 141,833 um2 (`ota` 9,127, `driver` 35,807 and `oscillator` 96,899 um2), so the core misses the specification's 0.1 mm2 before the top cell is drawn (`potentiostat_sky130:spec:core_area`).
 
 The cell misses the plan by far (`miss:oscillator_area_sky130`). The discharge mirror's rows of 16 series gates set its width, since the Mirror does not fold its series fingers (`miss:island_series_fold`), and most rows of small devices stand nearly empty across that width.
 

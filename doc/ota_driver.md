@@ -60,7 +60,7 @@ We chose the current comparison over a limit set by the cascode's saturation. A 
 | VSS | ground | ground |
 | EN | input | high enables the driver |
 | GATE | input | gate of M5, from OUT of `ota` |
-| CE | output | counter electrode |
+| CE | output | counter electrode, its voltage range and load under Cell model and pin loads |
 | CT | output | Icell / 20 in the charge phase, to the timing capacitor |
 | DUMP | output | Icell / 20 in the discharge phase, to the dump node at VDD/4 |
 | CHARGE | input | high in the charge phase, gate of `steer_dump` |
@@ -111,7 +111,7 @@ The array's core of 36 units is drawn as 6 by 6, 4 by 9 and 9 by 4 units, and `o
 
 ## Results on SKY130
 
-From `signoff run signoff/potentiostat_sky130.toml`, run whole on the extracted cells at each corner. The first figure of each entry is from the cells drawn in islands before the re-sizing of the output mirror's driver parts (commit `d17f40a`), and the second from this tree, with the sense, its cascode and VB following the unit. The offset row takes 40 fixed-seed mismatch samples at tt.
+From `signoff run signoff/potentiostat_sky130.toml`, run whole on the extracted cells at each corner, with the plan's cell model and 10 pF on each of CE and RE (see Cell model and pin loads below). The first figure of each entry is from the cells drawn in islands before the re-sizing of the output mirror's driver parts (commit `d17f40a`), and the second from this tree, with the sense, its cascode and VB following the unit. The offset row takes 40 fixed-seed mismatch samples at tt.
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
@@ -135,6 +135,32 @@ The offset sample moved with the device order of the extracted netlist when the 
 - The lowest margin is at 700 kOhm (1 uA), where M5's transconductance is least and the pole at CE lowest.
 - The Randles margin of 2.4 to 3.1 degrees is what review case DR7 expects without the inner path from CE to INN, which the stability study adds (step 8).
 - The noise sits on the cell potential. `benches/noise.sp` reads `onoise_total` at RE, which in this band is the noise referred to VREF, as RE follows VREF with unity gain. The enable inverter's NMOS is the only fully-on nfet_g5v0d10v5, and it only drives gates of switches that are off.
+
+### Cell model and pin loads
+
+Every figure is with R1 = 10 kOhm from CE to RE, which puts CE at 0.8 V at 10 uA. A strip with a larger R1 raises CE, and on the 2.6 V rail the loop then runs out of headroom. Scratch copies of the ratio bench's decks at 10 uA (R2 = 70 kOhm), outside the project, with R1 changed, read RE less VREF in mV on the extracted cells of `signoff sim signoff/potentiostat_sky130.toml ratio` on the tree of this note.
+
+| R1, kOhm | CE at 10 uA, V | tt, 2.6 V | ss_cold, 2.6 V | ff_hot, 2.6 V | ss_cold, 3.0 V |
+|---|---|---|---|---|---|
+| 10 | 0.8 | -0.38 | -0.46 | -0.32 | -0.24 |
+| 40 | 1.1 | -1.29 | -3.22 | -0.78 | -0.44 |
+| 60 | 1.3 | -25.0 | -43.1 | -14.1 | -0.66 |
+| 70 | 1.4 | -50.6 | -77.7 | -33.9 | -1.88 |
+| 80 | 1.5 | -81.0 | -114.0 | -59.4 | -10.8 |
+
+With R1 = R2 = 70 kOhm (CE at 1.4 V at 10 uA) on 2.6 V the loop saturates, with GATE within 0.13 V of VDD, and RE stands 34 to 78 mV under VREF, beyond the 10 mV of the `cell_potential_low_rail` row at every corner. The core holds RE within that row up to CE of about 1.1 V at 10 uA on 2.6 V. On the corners' own rails, 3.3 V at tt and 3.6 V at ff_hot, RE stayed within 0.5 mV of VREF up to R1 = 80 kOhm, and at ss_cold on 3.0 V it reached -10.8 mV there. The row itself waits for the readout bench (step 7).
+
+Scratch copies of the loop bench's decks, outside the project, with other pin loads than the 10 pF on each of CE and RE, read these margins in degrees at 700 kOhm, where the margin is least, on the extracted cells of `signoff sim signoff/potentiostat_sky130.toml loop` on the tree of this note.
+
+| Pin loads | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 pF on each, as the bench | 59.3 | 61.7 | 55.7 |
+| 12 pF on each | 57.4 | 60.0 | 53.6 |
+| 20 pF on CE, 10 pF on RE | 55.2 | 58.0 | 51.0 |
+| 50 pF on CE, 10 pF on RE | 45.4 | 48.8 | 40.6 |
+| 110 pF on CE, 10 pF on RE | 34.1 | 37.4 | 29.8 |
+
+With 100 pF more on CE the margin at ff_hot and 700 kOhm fails the 50-degree row. At 70 kOhm the same loads kept at least 61.9 degrees. So the core holds the row with up to 20 pF on CE, by 1 degree at ff_hot. More capacitance at CE is outside the figures of this note.
 
 ### Limit
 

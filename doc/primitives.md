@@ -247,7 +247,17 @@ The grid takes the kit's narrowest width for `resistor_min` and `resistor_l40_s2
 | resistor_l40_s24 | 24 segments, W 0.35, L 40 | 999.2 |
 | resistor_wide_l10_s3 | three segments, W 1.41, L 10 | 119.5 |
 
-At tt and 27 C the model gives each 0.35 um segment a body of 2000 ohm per square and 588 ohm of contact ends. An ngspice operating point of the extracted `resistor_l40_s24` (then `resistor_w0p35_l40_s24`) with the kit's tt models and 0.1 V across gave 5.50 MOhm, in line with the hand figure of 24 x (114.3 squares x 2000 + 588) ohm. That was a plain ngspice run outside signoff, not a signoff bench. A ladder of about 22 MOhm therefore takes four such cells.
+At tt and 27 C the tt section of `sky130.lib.spice`, the kit's older ngspice library, gives each 0.35 um segment a body of 2000 ohm per square and 588 ohm of contact ends. An ngspice operating point of the extracted `resistor_l40_s24` (then `resistor_w0p35_l40_s24`) with that section and 0.1 V across gave 5.50 MOhm, in line with the hand figure of 24 x (114.3 squares x 2000 + 588) ohm. That was a plain ngspice run outside signoff, not a signoff bench.
+
+The combined continuous library, which signoff simulates, reads higher. Its `sky130_fd_pr__res_xhigh_po` divides the same 2000 ohm per square by an effective width of 0.271 um at tt, the drawn 0.35 um less 0.056 um and a further 0.023 um for widths under 0.69 um. One 0.35/40 um segment then holds 2000 x 39.94 / 0.271 ohm of body and two heads of 112 ohm, 294.8 kOhm from the model's equations without its voltage terms. Plain ngspice operating points at tt, 27 C and 0.1 V, outside signoff, read these values for one segment, for the schematic cell of `pistil-gen build --kit sky130` and for the extracted cell of `signoff run signoff/primitives_sky130.toml --only lvs,pex`, on the tree of this note.
+
+| Netlist | `sky130.lib.spice`, tt | Combined library, tt, as signoff includes it |
+|---|---|---|
+| One 0.35/40 um segment | 229.1 kOhm | 294.8 kOhm |
+| `resistor_l40_s24`, schematic | 5.50 MOhm | 7.08 MOhm |
+| `resistor_l40_s24`, extracted | 5.50 MOhm | 7.08 MOhm |
+
+So the cell reads 29 % more under signoff than in the older library, and four such cells make about 28 MOhm there, not 22 MOhm. The oscillator's ladder follows the same ratio (doc/oscillator.md).
 
 ## GuardRing
 
