@@ -140,7 +140,7 @@ The offset sample moved with the device order of the extracted netlist when the 
 
 Every figure is with R1 = 10 kOhm from CE to RE, which puts CE at 0.8 V at 10 uA. A strip with a larger R1 raises CE, and on the 2.6 V rail the loop then runs out of headroom. Scratch copies of the ratio bench's decks at 10 uA (R2 = 70 kOhm), outside the project, with R1 changed, read RE less VREF in mV on the extracted cells of `signoff sim signoff/potentiostat_sky130.toml ratio` on the tree of this note.
 
-| R1, kOhm | CE at 10 uA, V | tt, 2.6 V | ss_cold, 2.6 V | ff_hot, 2.6 V | ss_cold, 3.0 V |
+| R1, kOhm | CE that 10 uA needs, V | tt, 2.6 V | ss_cold, 2.6 V | ff_hot, 2.6 V | ss_cold, 3.0 V |
 |---|---|---|---|---|---|
 | 10 | 0.8 | -0.38 | -0.46 | -0.32 | -0.24 |
 | 40 | 1.1 | -1.29 | -3.22 | -0.78 | -0.44 |
@@ -148,7 +148,7 @@ Every figure is with R1 = 10 kOhm from CE to RE, which puts CE at 0.8 V at 10 uA
 | 70 | 1.4 | -50.6 | -77.7 | -33.9 | -1.88 |
 | 80 | 1.5 | -81.0 | -114.0 | -59.4 | -10.8 |
 
-With R1 = R2 = 70 kOhm (CE at 1.4 V at 10 uA) on 2.6 V the loop saturates, with GATE within 0.13 V of VDD, and RE stands 34 to 78 mV under VREF, beyond the 10 mV of the `cell_potential_low_rail` row at every corner. The core holds RE within that row up to CE of about 1.1 V at 10 uA on 2.6 V. On the corners' own rails, 3.3 V at tt and 3.6 V at ff_hot, RE stayed within 0.5 mV of VREF up to R1 = 80 kOhm, and at ss_cold on 3.0 V it reached -10.8 mV there. The row itself waits for the readout bench (step 7).
+With R1 = R2 = 70 kOhm (CE at 1.4 V at 10 uA) on 2.6 V the loop saturates, with GATE within 0.13 V of VDD and CE at 1.24 to 1.33 V, and RE stands 34 to 78 mV under VREF, beyond the 10 mV of the `cell_potential_low_rail` row at every corner. The core holds RE within that row up to CE of about 1.1 V at 10 uA on 2.6 V. On the corners' own rails, 3.3 V at tt and 3.6 V at ff_hot, RE stayed within 0.5 mV of VREF up to R1 = 80 kOhm, and at ss_cold on 3.0 V it reached -10.8 mV there. The row itself waits for the readout bench (step 7).
 
 Scratch copies of the loop bench's decks, outside the project, with other pin loads than the 10 pF on each of CE and RE, read these margins in degrees at 700 kOhm, where the margin is least, on the extracted cells of `signoff sim signoff/potentiostat_sky130.toml loop` on the tree of this note.
 
